@@ -1,0 +1,24 @@
+* isq_buf_p0: single self-bias QSECRL buffer/inverter, Q = A, QB = !A.
+* Source: Methods for Designing Digital Circuits with Low-Power, High-Speed Structures (KMITL
+* doctoral thesis, 2008), section 4.1, figure 4.1 (b): the diodes of the QSECRL stage replaced by
+* diode-connected MOS. Written as the source of truth; never derived from the layout.
+* Charging path:    PHI -> diode sg13_lv_pmos (gate = drain) -> cross-coupled sg13_lv_pmos -> Q/QB
+* Discharging path: Q/QB -> NMOS network (AB/A) -> diode sg13_lv_nmos (gate = drain) -> PHIB
+* Sizes: the architecture's pre-study, wn/wp/wd_top/wd_bot = 4/0.5/4/8 um, L = 0.13 um (rule table
+* sizes.isq_buf); the shmoo study resizes. Fingers: wd_top 4 x 1 um, wn 2 x 2 um, wd_bot 4 x 2 um.
+* Ports: data, then the power-clock pins in rail order (rail A first), then the static rails.
+* Inner pairs (X/XB): PQ/PQB (charging nodes), NQ/NQB (discharging nodes).
+.subckt isq_buf_p0 A AB Q QB PHI PHIB VDD VSS
+* charging diodes (wd_top)
+XMPDQ  PQ  PQ  PHI VDD sg13_lv_pmos w=4u l=0.13u ng=4
+XMPDQB PQB PQB PHI VDD sg13_lv_pmos w=4u l=0.13u ng=4
+* cross-coupled pair (wp)
+XMPQ   Q   QB  PQ  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMPQB  QB  Q   PQB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* NMOS networks (wn): Q falls when AB is high, QB when A is high
+XMNQ   Q   AB  NQ  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMNQB  QB  A   NQB VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* recovering diodes (wd_bot)
+XMNDQ  NQ  NQ  PHIB VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XMNDQB NQB NQB PHIB VSS sg13_lv_nmos w=8u l=0.13u ng=4
+.ends isq_buf_p0

@@ -1,0 +1,219 @@
+"""Loader of the rule table, rules/isophase.toml.
+
+Every consumer reads numbers through `load()`; nothing repeats them. The loader refuses a missing
+key, a garbled file, a wrong type or a value outside its range, naming the file and the key.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+DEFAULT = ROOT / "rules" / "isophase.toml"
+KIT = "ihp-sg13g2"
+
+
+class RuleError(Exception):
+    """A rule table that can't be used: the message names the file and the key."""
+
+
+# key: (type, lo, hi) with lo/hi inclusive bounds (None: unbounded). Bounds are sanity and plan
+# limits (plan sections 3 and 4), not the table's values.
+NUM = (int, float)
+SCHEMA: dict[str, tuple] = {
+    "kit.name": (str,),
+    "kit.mfg_grid": (NUM, 0.001, 0.01),
+    "template.site": (str,),
+    "template.site_width": (NUM, 0.1, 2.0),
+    "template.height": (NUM, 1.0, 30.0),
+    "template.height_pitch": (NUM, 0.1, 2.0),
+    "template.height_min": (NUM, 1.0, 30.0),
+    "template.edge_margin": (NUM, 0.105, 1.0),      # half of Act.b 0.21
+    "rails.supply.layer": (str,),
+    "rails.supply.width": (NUM, 0.16, 2.0),         # M1.a
+    "rails.supply.vdd_net": (str,),
+    "rails.supply.vss_net": (str,),
+    "rails.clock.layer": (str,),
+    "rails.clock.width": (NUM, 0.48, 3.0),          # plan section 4: >= 0.48 um
+    "rails.clock.y_a": (NUM, 0.0, 30.0),
+    "rails.clock.keepout": (NUM, 0.24, 3.0),        # M2 wide-metal spacing
+    "rails.clock.net_a": (str,),
+    "rails.clock.net_b": (str,),
+    "ring.width": (NUM, 0.30, 2.0),                 # Cnt.a + 2 Cnt.c
+    "ring.cont_step": (NUM, 0.34, 5.0),             # Cnt.a + Cnt.b
+    "ring.contacts_min": (int, 1, 100),
+    "ring.contact_gap_max": (NUM, 0.34, 50.0),
+    "ring.m1_island_min": (NUM, 0.30, 5.0),
+    "harden.s_qq": (NUM, 0.21, 20.0),               # at least Act.b
+    "harden.d_tap": (NUM, 1.0, 100.0),
+    "pins.layer": (str,),
+    "pins.x_pitch": (NUM, 0.1, 2.0),
+    "pins.y_pitch": (NUM, 0.1, 2.0),
+    "pins.strip_width": (NUM, 0.16, 1.0),           # M1.a
+    "devices.nmos": (str,),
+    "devices.pmos": (str,),
+    "devices.l": (NUM, 0.13, 10.0),                 # Gat.a
+    "cells.interface": (list,),
+    "cells.level_pins": (list,),
+    "cells.logic": (list,),
+    "cells.physical": (list,),
+    "cells.fill_sites": (dict,),
+    "cells.tap_sites": (int, 1, 20),
+    "variants.p0": (dict,),
+    "variants.p1": (dict,),
+    "operating.vpc": (NUM, 0.5, 2.0),
+    "operating.f_op": (NUM, 0.001, 1000.0),
+    "operating.provisional": (bool,),
+    "levels.low_max": (str,),
+    "levels.high_min": (str,),
+    "sizes.isq_buf.wn": (NUM, 0.15, 100.0),         # Act.a
+    "sizes.isq_buf.wp": (NUM, 0.15, 100.0),
+    "sizes.isq_buf.wd_top": (NUM, 0.15, 100.0),
+    "sizes.isq_buf.wd_bot": (NUM, 0.15, 100.0),
+    "corners.signed": (list,),
+    "corners.next": (list,),
+}
+
+
+def _get(tree: dict, dotted: str, path: Path):
+    node = tree
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise RuleError(f"{path}: missing key {dotted}")
+        node = node[part]
+    return node
+
+
+def _check(path: Path, key: str, value, spec: tuple) -> None:
+    typ = spec[0]
+    if typ is bool or typ == (bool,):
+        ok = isinstance(value, bool)
+    elif typ is NUM:
+        ok = isinstance(value, NUM) and not isinstance(value, bool)
+    else:
+        ok = isinstance(value, typ) and not (typ is int and isinstance(value, bool))
+    if not ok:
+        raise RuleError(f"{path}: key {key}: {value!r} is not of the expected type")
+    if len(spec) == 3:
+        lo, hi = spec[1], spec[2]
+        if (lo is not None and value < lo) or (hi is not None and value > hi):
+            raise RuleError(f"{path}: key {key}: {value} is outside [{lo}, {hi}]")
+
+
+_LEVEL = re.compile(r"^\s*(?:([0-9.]+)\s*\*\s*vdd|vdd\s*-\s*([0-9.]+)|([0-9.]+))\s*$")
+
+
+def level(expr: str, vdd: float) -> float:
+    """Value of a level expression of the table ('0.3 * vdd', 'vdd - 0.35', '0.4') at vdd."""
+    m = _LEVEL.match(expr)
+    if not m:
+        raise RuleError(f"level expression {expr!r} is not 'k * vdd', 'vdd - x' or a number")
+    if m.group(1):
+        return float(m.group(1)) * vdd
+    if m.group(2):
+        return vdd - float(m.group(2))
+    return float(m.group(3))
+
+
+def _on_grid(x: float, g: float) -> bool:
+    return abs(x / g - round(x / g)) < 1e-6
+
+
+@dataclass(frozen=True)
+class Rules:
+    path: Path
+    t: dict
+
+    def __getitem__(self, dotted: str):
+        return _get(self.t, dotted, self.path)
+
+    # derived values: computed once here, never written twice
+    @property
+    def height(self) -> float:
+        return self["template.height"]
+
+    @property
+    def site_width(self) -> float:
+        return self["template.site_width"]
+
+    @property
+    def y_a(self) -> float:
+        return self["rails.clock.y_a"]
+
+    @property
+    def y_b(self) -> float:
+        return self.height - self.y_a
+
+    def rail_y(self, rail: str) -> float:
+        return {"A": self.y_a, "B": self.y_b}[rail]
+
+    def variant_rail(self, variant: str, pin: str) -> str:
+        return self[f"variants.{variant}"][pin]
+
+    def phases(self, base: str) -> dict:
+        return self[f"phases.{base}"]
+
+    def levels(self, vdd: float) -> dict:
+        return {k: level(self[f"levels.{k}"], vdd) for k in ("low_max", "high_min")}
+
+
+def load(path: str | os.PathLike | None = None) -> Rules:
+    path = Path(path) if path else DEFAULT
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise RuleError(f"{path}: can't read the rule table: {e.strerror}") from None
+    try:
+        tree = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise RuleError(f"{path}: garbled rule table: {e}") from None
+    for key, spec in SCHEMA.items():
+        _check(path, key, _get(tree, key, path), spec)
+    r = Rules(path, tree)
+    if r["kit.name"] != KIT:
+        raise RuleError(f"{path}: key kit.name: {r['kit.name']!r} is not {KIT}")
+    h, p = r["template.height"], r["template.height_pitch"]
+    if not _on_grid(h, p):
+        raise RuleError(f"{path}: key template.height: {h} is not a multiple of {p}")
+    if h <= r["template.height_min"]:
+        raise RuleError(f"{path}: key template.height: {h} is not above {r['template.height_min']}")
+    g = r["kit.mfg_grid"]
+    for key in ("template.site_width", "rails.clock.y_a", "rails.clock.width", "rails.supply.width",
+                "ring.width", "harden.s_qq", "pins.strip_width"):
+        if not _on_grid(r[key], g):
+            raise RuleError(f"{path}: key {key}: {r[key]} is off the {g} um grid")
+    # the two clock rails and their keep-out must fit between the supply rails, apart
+    w, ko = r["rails.clock.width"], r["rails.clock.keepout"]
+    if r.y_a + w / 2 + ko > r.y_b - w / 2:
+        raise RuleError(f"{path}: key rails.clock.y_a: rails A and B closer than the keep-out")
+    if r.y_a - w / 2 - ko < r["rails.supply.width"] / 2:
+        raise RuleError(f"{path}: key rails.clock.y_a: rail A runs into the VSS rail")
+    for v in ("p0", "p1"):
+        m = r[f"variants.{v}"]
+        if sorted(m) != ["PHI", "PHIB"] or sorted(m.values()) != ["A", "B"]:
+            raise RuleError(f"{path}: key variants.{v}: must map PHI and PHIB to rails A and B")
+    if r["variants.p0"] == r["variants.p1"]:
+        raise RuleError(f"{path}: key variants.p1: equal to p0")
+    for k in ("low_max", "high_min"):
+        try:
+            level(r[f"levels.{k}"], 1.0)
+        except RuleError as e:
+            raise RuleError(f"{path}: key levels.{k}: {e}") from None
+    for vdd in (1.08, 1.2, 1.32):
+        lv = r.levels(vdd)
+        if not (0 <= lv["low_max"] < lv["high_min"] <= vdd):
+            raise RuleError(f"{path}: key levels: need 0 <= low_max < high_min <= vdd at vdd = {vdd}")
+    phases = r.t.get("phases", {})
+    if not isinstance(phases, dict):
+        raise RuleError(f"{path}: key phases: not a table")
+    for base, pins in phases.items():
+        for pin, ph in pins.items():
+            if ph not in ("PHI", "PHIB"):
+                raise RuleError(f"{path}: key phases.{base}.{pin}: {ph!r} is not PHI or PHIB")
+    if not math.isfinite(r["operating.f_op"]):
+        raise RuleError(f"{path}: key operating.f_op: not finite")
+    return r
