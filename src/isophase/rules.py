@@ -54,6 +54,7 @@ SCHEMA: dict[str, tuple] = {
     "pins.x_pitch": (NUM, 0.1, 2.0),
     "pins.y_pitch": (NUM, 0.1, 2.0),
     "pins.strip_width": (NUM, 0.16, 1.0),           # M1.a
+    "pins.use": (dict,),
     "devices.nmos": (str,),
     "devices.pmos": (str,),
     "devices.l": (NUM, 0.13, 10.0),                 # Gat.a
