@@ -1,0 +1,252 @@
+"""LEF writer: build/gds/CELL.gds -> build/lef/CELL.lef, plus build/lef/isq_site.lef.
+
+Usage: python -m isophase.lef CELL...
+
+GDS conventions (kit layer numbers, in LAYERS below):
+- the prBoundary box in the top cell CELL is the cell outline, (0,0)-(W,H); H = template.height,
+  W a multiple of template.site_width;
+- each text on Metal1 text / Metal2 text in the top cell names a pin; the pin is the merged
+  Metal1 / Metal2 polygon(s) of the flattened layout that contain or touch the text point; several
+  texts of one name: union;
+- Metal1 and Metal2 in no pin: OBS. Via1 is not written: every Via1 lies under Metal1 and Metal2,
+  which are pin or OBS already.
+DIRECTION and USE of a pin come from pins.use of the rule table; every other project number from
+isophase.rules. A LEF is written to a temporary file and renamed, so an error leaves the old LEF.
+"""
+from __future__ import annotations
+
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from isophase import rules as rules_mod
+from isophase.rules import ROOT, RuleError
+
+# the kit's GDS layer numbers (IHP SG13G2 layer table); not rule-table numbers
+LAYERS = {
+    "prBoundary": (189, 4),
+    "Metal1": (8, 0),
+    "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.text": (10, 25),
+}
+METALS = ("Metal1", "Metal2")
+DIRECTIONS = {"INPUT", "OUTPUT", "INOUT", "FEEDTHRU", "OUTPUT TRISTATE"}
+USES = {"SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK"}
+LEF_DBU = 1000  # UNITS DATABASE MICRONS: coordinates written in um with 3 decimals
+
+HEADER = ('VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
+          f"UNITS\n  DATABASE MICRONS {LEF_DBU} ;\nEND UNITS\n\n")
+
+
+class LefError(Exception):
+    """A GDS that can't be turned into a LEF: the message names the file and the cell."""
+
+
+def _um(v: float) -> str:
+    return f"{v:.3f}"
+
+
+def _rel(p: Path) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def _multiple(x: float, step: float, tol: float) -> bool:
+    n = round(x / step)
+    return n >= 1 and abs(n * step - x) < tol
+
+
+def _pin_use(r, where: str, name: str) -> tuple[str, str]:
+    use = r["pins.use"]
+    if name not in use:
+        raise LefError(f"{where}: pin {name} is not in pins.use of {r.path}")
+    v = use[name]
+    if (not isinstance(v, list) or len(v) != 2 or v[0] not in DIRECTIONS or v[1] not in USES):
+        raise RuleError(f"{r.path}: key pins.use.{name}: {v!r} is not [DIRECTION, USE]")
+    return v[0], v[1]
+
+
+def _boxes(polys, where: str, layer: str, nm) -> list[tuple[int, int, int, int]]:
+    """Manhattan polygons -> sorted boxes in nm."""
+    out = []
+    for p in polys:
+        if not p.is_box() and not all(e.dx() == 0 or e.dy() == 0 for e in p.each_edge()):
+            raise LefError(f"{where}: {layer} polygon {p} is not manhattan")
+        for t in p.decompose_trapezoids(db.Polygon.TD_simple):
+            if not t.is_box():
+                raise LefError(f"{where}: {layer} polygon {p} does not decompose into boxes")
+            b = t.bbox()
+            out.append((nm(b.left), nm(b.bottom), nm(b.right), nm(b.top)))
+    return sorted(out, key=lambda b: (b[1], b[0], b[3], b[2]))
+
+
+def _rects(boxes, indent: str) -> str:
+    return "".join(f"{indent}RECT {_um(a / LEF_DBU)} {_um(b / LEF_DBU)} {_um(c / LEF_DBU)} "
+                   f"{_um(d / LEF_DBU)} ;\n" for a, b, c, d in boxes)
+
+
+def macro(cell: str, gds: str | os.PathLike, r=None) -> str:
+    """LEF text of CELL from the GDS file gds. Raises LefError naming the file and the cell."""
+    r = r if r is not None else rules_mod.load()
+    gds = Path(gds)
+    where = f"{_rel(gds)}: cell {cell}"
+    if not gds.is_file():
+        raise LefError(f"{where}: GDS file missing")
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise LefError(f"{where}: can't read the GDS: {e}") from None
+    top = ly.cell(cell)
+    if top is None or top.cell_index() not in [c.cell_index() for c in ly.top_cells()]:
+        raise LefError(f"{where}: no top cell {cell}")
+    dbu = ly.dbu
+
+    def nm(v: int) -> int:
+        x = v * dbu * LEF_DBU
+        n = round(x)
+        if abs(x - n) > 1e-6:
+            raise LefError(f"{where}: coordinate {v * dbu} um is off the 0.001 um LEF grid")
+        return n
+
+    li = {k: ly.layer(*v) for k, v in LAYERS.items()}
+
+    # outline
+    bnd = [s for s in top.shapes(li["prBoundary"]).each() if s.is_box() or s.is_polygon()]
+    if not bnd:
+        raise LefError(f"{where}: no prBoundary {LAYERS['prBoundary']} in the top cell")
+    if len(bnd) > 1 or not bnd[0].polygon.is_box():
+        raise LefError(f"{where}: prBoundary is not one box")
+    box = bnd[0].bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{where}: prBoundary {box.to_dtype(dbu)} does not start at (0,0)")
+    w_um, h_um = nm(box.right) / LEF_DBU, nm(box.top) / LEF_DBU
+    sw, h = r["template.site_width"], r["template.height"]
+    tol = 0.5 / LEF_DBU
+    if abs(h_um - h) >= tol:
+        raise LefError(f"{where}: height {h_um} um is not template.height {h} um")
+    if not _multiple(w_um, sw, tol):
+        raise LefError(f"{where}: width {w_um} um is not a multiple of template.site_width {sw} um")
+
+    # metal of the flattened layout, merged; pins by text
+    polys = {m: list(db.Region(top.begin_shapes_rec(li[m])).merged().each()) for m in METALS}
+    owner: dict[tuple[str, int], str] = {}
+    pins: dict[str, dict[str, set[int]]] = {}
+    for m in METALS:
+        for s in top.shapes(li[f"{m}.text"]).each():
+            if not s.is_text():
+                continue
+            name = s.text_string
+            pt = db.Point(s.text_pos.x, s.text_pos.y)
+            _pin_use(r, where, name)
+            if not box.contains(pt):
+                raise LefError(f"{where}: label {name} at {pt.to_dtype(dbu)} is outside the prBoundary")
+            hit = [i for i, p in enumerate(polys[m]) if p.bbox().contains(pt) and p.inside(pt)]
+            if not hit:
+                raise LefError(f"{where}: label {name} at {pt.to_dtype(dbu)} is on no {m}")
+            for i in hit:
+                other = owner.setdefault((m, i), name)
+                if other != name:
+                    raise LefError(f"{where}: labels {other} and {name} on one {m} shape")
+            pins.setdefault(name, {}).setdefault(m, set()).update(hit)
+
+    cls = ("CORE WELLTAP" if cell.startswith("isq_tap") else
+           "CORE SPACER" if cell.startswith("isq_fill") else "CORE")
+    out = [f"# Generated by `python -m isophase.lef {cell}` from {_rel(gds)}; do not edit.\n",
+           HEADER,
+           f"MACRO {cell}\n  CLASS {cls} ;\n  ORIGIN 0 0 ;\n  FOREIGN {cell} 0 0 ;\n"
+           f"  SIZE {_um(w_um)} BY {_um(h_um)} ;\n  SYMMETRY X Y ;\n  SITE {r['template.site']} ;\n"]
+    order = [n for n in r["pins.use"] if n in pins]
+    for name in order:
+        d, u = _pin_use(r, where, name)
+        out.append(f"  PIN {name}\n    DIRECTION {d} ;\n    USE {u} ;\n")
+        if u in ("POWER", "GROUND"):
+            out.append("    SHAPE ABUTMENT ;\n")
+        out.append("    PORT\n")
+        for m in METALS:
+            if m in pins[name]:
+                bx = _boxes([polys[m][i] for i in sorted(pins[name][m])], where, m, nm)
+                out.append(f"      LAYER {m} ;\n" + _rects(bx, "        "))
+        out.append(f"    END\n  END {name}\n")
+    obs = []
+    for m in METALS:
+        rest = [p for i, p in enumerate(polys[m]) if (m, i) not in owner]
+        if rest:
+            obs.append(f"    LAYER {m} ;\n" + _rects(_boxes(rest, where, m, nm), "      "))
+    if obs:
+        out.append("  OBS\n" + "".join(obs) + "  END\n")
+    out.append(f"END {cell}\n\nEND LIBRARY\n")
+    return "".join(out)
+
+
+def site(r=None) -> str:
+    """LEF text of the project's SITE (template.site) from the rule table."""
+    r = r if r is not None else rules_mod.load()
+    s = r["template.site"]
+    return (f"# Generated by `python -m isophase.lef` from {_rel(r.path)}; do not edit.\n" + HEADER
+            + f"SITE {s}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+            f"  SIZE {_um(r['template.site_width'])} BY {_um(r['template.height'])} ;\n"
+            f"END {s}\n\nEND LIBRARY\n")
+
+
+def _write(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def write(cell: str, gds: str | os.PathLike | None = None, out_dir: str | os.PathLike | None = None,
+          r=None) -> Path:
+    """Writes out_dir/CELL.lef (default build/lef) from gds (default build/gds/CELL.gds)."""
+    gds = Path(gds) if gds else ROOT / "build" / "gds" / f"{cell}.gds"
+    out_dir = Path(out_dir) if out_dir else ROOT / "build" / "lef"
+    text = macro(cell, gds, r)  # raises before anything is written
+    return _write(out_dir / f"{cell}.lef", text)
+
+
+def write_site(out_dir: str | os.PathLike | None = None, r=None) -> Path:
+    r = r if r is not None else rules_mod.load()
+    out_dir = Path(out_dir) if out_dir else ROOT / "build" / "lef"
+    return _write(out_dir / f"{r['template.site']}.lef", site(r))
+
+
+def main(argv=None, gds_dir: str | os.PathLike | None = None,
+         out_dir: str | os.PathLike | None = None) -> int:
+    cells = list(argv if argv is not None else sys.argv[1:])
+    if not cells:
+        print("usage: python -m isophase.lef CELL...", file=sys.stderr)
+        return 2
+    gds_dir = Path(gds_dir) if gds_dir else ROOT / "build" / "gds"
+    try:
+        r = rules_mod.load()
+        write_site(out_dir, r)
+    except (RuleError, OSError) as e:
+        print(f"isophase.lef: {e}", file=sys.stderr)
+        return 1
+    rc = 0
+    for cell in cells:
+        try:
+            p = write(cell, gds_dir / f"{cell}.gds", out_dir, r)
+            print(f"isophase.lef: wrote {_rel(p)}")
+        except (LefError, RuleError, OSError) as e:
+            print(f"isophase.lef: {e}", file=sys.stderr)
+            rc = 1
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())
