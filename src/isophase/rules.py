@@ -101,11 +101,13 @@ def _check(path: Path, key: str, value, spec: tuple) -> None:
         raise RuleError(f"{path}: key {key}: {value!r} is not of the expected type")
     if len(spec) == 3:
         lo, hi = spec[1], spec[2]
-        if (lo is not None and value < lo) or (hi is not None and value > hi):
+        # written as 'not inside' so that NaN, which compares false with every bound, fails too
+        if (lo is not None and not value >= lo) or (hi is not None and not value <= hi):
             raise RuleError(f"{path}: key {key}: {value} is outside [{lo}, {hi}]")
 
 
-_LEVEL = re.compile(r"^\s*(?:([0-9.]+)\s*\*\s*vdd|vdd\s*-\s*([0-9.]+)|([0-9.]+))\s*$")
+_NUMBER = r"(\d+(?:\.\d*)?|\.\d+)"
+_LEVEL = re.compile(rf"^\s*(?:{_NUMBER}\s*\*\s*vdd|vdd\s*-\s*{_NUMBER}|{_NUMBER})\s*$")
 
 
 def level(expr: str, vdd: float) -> float:
@@ -113,9 +115,9 @@ def level(expr: str, vdd: float) -> float:
     m = _LEVEL.match(expr)
     if not m:
         raise RuleError(f"level expression {expr!r} is not 'k * vdd', 'vdd - x' or a number")
-    if m.group(1):
+    if m.group(1) is not None:
         return float(m.group(1)) * vdd
-    if m.group(2):
+    if m.group(2) is not None:
         return vdd - float(m.group(2))
     return float(m.group(3))
 
@@ -165,12 +167,12 @@ class Rules:
 def load(path: str | os.PathLike | None = None) -> Rules:
     path = Path(path) if path else DEFAULT
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except OSError as e:
         raise RuleError(f"{path}: can't read the rule table: {e.strerror}") from None
     try:
-        tree = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as e:
+        tree = tomllib.loads(data.decode("utf-8"))
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
         raise RuleError(f"{path}: garbled rule table: {e}") from None
     for key, spec in SCHEMA.items():
         _check(path, key, _get(tree, key, path), spec)
@@ -195,7 +197,7 @@ def load(path: str | os.PathLike | None = None) -> Rules:
         raise RuleError(f"{path}: key rails.clock.y_a: rail A runs into the VSS rail")
     for v in ("p0", "p1"):
         m = r[f"variants.{v}"]
-        if sorted(m) != ["PHI", "PHIB"] or sorted(m.values()) != ["A", "B"]:
+        if sorted(m) != ["PHI", "PHIB"] or sorted(map(str, m.values())) != ["A", "B"]:
             raise RuleError(f"{path}: key variants.{v}: must map PHI and PHIB to rails A and B")
     if r["variants.p0"] == r["variants.p1"]:
         raise RuleError(f"{path}: key variants.p1: equal to p0")
@@ -212,6 +214,8 @@ def load(path: str | os.PathLike | None = None) -> Rules:
     if not isinstance(phases, dict):
         raise RuleError(f"{path}: key phases: not a table")
     for base, pins in phases.items():
+        if not isinstance(pins, dict):
+            raise RuleError(f"{path}: key phases.{base}: not a table")
         for pin, ph in pins.items():
             if ph not in ("PHI", "PHIB"):
                 raise RuleError(f"{path}: key phases.{base}.{pin}: {ph!r} is not PHI or PHIB")

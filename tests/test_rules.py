@@ -1,0 +1,163 @@
+"""Rule-table loader: each check of isophase.rules on a modified copy of rules/isophase.toml."""
+import json
+import math
+import tomllib
+
+import pytest
+
+from isophase import rules
+from isophase.rules import RuleError
+
+BASE = tomllib.loads(rules.DEFAULT.read_text(encoding="utf-8"))
+DROP = object()
+RANGED = [(k, s) for k, s in rules.SCHEMA.items() if len(s) == 3]
+
+
+def _val(v) -> str:
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, (int, float)):
+        return repr(v)   # repr of a float is a TOML float ('nan', 'inf' included)
+    if isinstance(v, str):
+        return json.dumps(v)
+    if isinstance(v, list):
+        return "[" + ", ".join(_val(x) for x in v) + "]"
+    raise TypeError(v)
+
+
+def _dump(t: dict, prefix=()) -> list[str]:
+    out = [f"{json.dumps(k)} = {_val(v)}" for k, v in t.items() if not isinstance(v, dict)]
+    for k, v in t.items():
+        if isinstance(v, dict):
+            out.append("[" + ".".join(json.dumps(x) for x in prefix + (k,)) + "]")
+            out += _dump(v, prefix + (k,))
+    return out
+
+
+def table(tmp_path, changes=None):
+    """Copy of the table with {dotted key: value or DROP} applied; returns its path."""
+    t = json.loads(json.dumps(BASE))   # deep copy; the table holds only JSON types
+    for key, v in (changes or {}).items():
+        *parents, last = key.split(".")
+        node = t
+        for p in parents:
+            node = node[p]
+        if v is DROP:
+            del node[last]
+        else:
+            node[last] = v
+    p = tmp_path / "isophase.toml"
+    p.write_text("\n".join(_dump(t)) + "\n", encoding="utf-8")
+    return p
+
+
+def fails(path, *words):
+    with pytest.raises(RuleError) as e:
+        rules.load(path)
+    msg = str(e.value)
+    assert str(path) in msg, msg
+    for w in words:
+        assert w in msg, msg
+    return msg
+
+
+def test_table_and_copy_load(tmp_path):
+    assert rules.load().path == rules.DEFAULT
+    r = rules.load(table(tmp_path))          # control: the writer alone changes nothing
+    assert r.t == BASE
+
+
+def _past(spec, side):
+    typ, lo, hi = spec
+    b = lo if side == "lo" else hi
+    if typ is int:
+        return b - 1 if side == "lo" else b + 1
+    return math.nextafter(float(b), -math.inf if side == "lo" else math.inf)
+
+
+CASES = [(k, s, side) for k, s in RANGED for side in ("lo", "hi")]
+IDS = [f"{k}-{side}" for k, _, side in CASES]
+
+
+@pytest.mark.parametrize("key,spec,side", CASES, ids=IDS)
+def test_past_limit_fails(tmp_path, key, spec, side):
+    fails(table(tmp_path, {key: _past(spec, side)}), f"key {key}", "outside")
+
+
+FLOATS = [k for k, s in RANGED if s[0] is not int]   # TOML has no integer NaN
+
+
+@pytest.mark.parametrize("key", FLOATS)
+def test_nan_fails(tmp_path, key):
+    fails(table(tmp_path, {key: math.nan}), f"key {key}", "outside")
+
+
+@pytest.mark.parametrize("key,spec,side", CASES, ids=IDS)
+def test_at_limit_passes_range(tmp_path, key, spec, side):
+    """Bounds are inclusive: the limit itself loads, or fails only on another check of the table."""
+    v = spec[1] if side == "lo" else spec[2]
+    p = table(tmp_path, {key: v})
+    try:
+        assert rules.load(p)[key] == v
+    except RuleError as e:
+        assert "outside" not in str(e), str(e)
+
+
+def test_at_limit_mostly_loads(tmp_path):
+    """The table leaves room: most keys load at either limit (guards the test above)."""
+    ok = 0
+    for key, spec, side in CASES:
+        try:
+            rules.load(table(tmp_path, {key: spec[1] if side == "lo" else spec[2]}))
+            ok += 1
+        except RuleError:
+            pass
+    assert ok >= len(CASES) // 2, f"{ok} of {len(CASES)}"
+
+
+@pytest.mark.parametrize("key", list(rules.SCHEMA))
+def test_missing_key_fails(tmp_path, key):
+    fails(table(tmp_path, {key: DROP}), f"missing key {key}")
+
+
+@pytest.mark.parametrize("data", [b"[kit\nname = \"ihp-sg13g2\"\n", b"kit = = 1\n", b"\xff\xfe[kit]\n"],
+                         ids=["open-bracket", "double-equals", "not-utf8"])
+def test_garbled_fails(tmp_path, data):
+    p = tmp_path / "isophase.toml"
+    p.write_bytes(data)
+    fails(p, "garbled")
+
+
+def test_missing_file_fails(tmp_path):
+    fails(tmp_path / "none.toml", "can't read")
+
+
+@pytest.mark.parametrize("changes,words", [
+    ({"kit.name": "nokit"}, ["key kit.name", "nokit"]),
+    ({"template.height": BASE["template"]["height"] + BASE["template"]["height_pitch"] / 2},
+     ["key template.height", "multiple"]),
+    ({"variants.p1": dict(BASE["variants"]["p0"])}, ["key variants.p1", "equal to p0"]),
+    ({"levels.low_max": "0.3 * vcc"}, ["key levels.low_max"]),
+    ({"levels.high_min": "1.2.3 * vdd"}, ["key levels.high_min"]),
+    ({"levels.low_max": "."}, ["key levels.low_max"]),
+    ({"operating.vpc": "1.2"}, ["key operating.vpc", "type"]),
+    ({"operating.provisional": 1}, ["key operating.provisional", "type"]),
+    ({"phases.isq_buf": 3}, ["key phases.isq_buf"]),
+    ({"variants.p1": {"PHI": 1, "PHIB": "A"}}, ["key variants.p1"]),
+], ids=["kit", "height-pitch", "p1-eq-p0", "level-vcc", "level-1.2.3", "level-dot", "type-str",
+        "type-bool", "phases-not-table", "variant-int"])
+def test_cross_checks_fail(tmp_path, changes, words):
+    fails(table(tmp_path, changes), *words)
+
+
+@pytest.mark.parametrize("expr,vdd,want", [
+    ("0.3 * vdd", 1.2, 0.36), ("vdd - 0.35", 1.2, 0.85), ("0.4", 1.2, 0.4), ("0.30*vdd", 1.08, 0.324),
+])
+def test_level(expr, vdd, want):
+    assert rules.level(expr, vdd) == pytest.approx(want)
+
+
+@pytest.mark.parametrize("expr", ["0.3 * vcc", "vdd + 0.1", "", ".", "1.2.3 * vdd", "vdd * 0.3"])
+def test_level_unparsed_fails(expr):
+    with pytest.raises(RuleError, match="level expression"):
+        rules.level(expr, 1.2)
