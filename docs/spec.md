@@ -1,0 +1,119 @@
+# isophase-sync-cells: specification notes
+
+Notes that bind the library's parts, built and not yet built. Sources: the plan,
+"isophase-sync-cells: architecture" (cited as architecture, section N); the thesis, "Methods for
+Designing Digital Circuits with Low-Power, High-Speed Structures" (KMITL doctoral thesis, 2008);
+"Design review of the architecture"; the cases of the second review (issue 7). Every number lives
+in rules/isophase.toml and is named here by its key only; the signed-off corners live in the
+locked limits file, signoff/isophase.limits.toml.
+
+## Electrical conventions (architecture, section 3)
+
+| topic | convention |
+|---|---|
+| power clock | two half-cosine rails in antiphase: PHI rises from 0 to Vpc and falls back once a period, PHIB = Vpc - PHI. Vpc is `[operating] vpc` at tt and the corner's vdd at the other corners; the working frequency is `[operating] f_op` (provisional while `[operating] provisional` is true) |
+| static rails | VDD (the corner's vdd) on NWell ties and n+ rings, VSS (0 V) on substrate ties and p+ rings. In logic cells they bias wells, taps and rings only; only the cells of `[cells] interface` may draw current from them |
+| phases | a stage evaluates while its own PHI pin rises and holds while it falls. Its data inputs must be stable over its whole evaluate window, so they come from stages of the other phase; its outputs are valid from the end of its evaluate window to the start of the next |
+| dual rail | every signal is a pair X/XB. The diode devices reduce the swing; the guaranteed levels are `[levels] low_max` (highest 0) and `[levels] high_min` (lowest 1), expressions in vdd valid at every signed-off corner. Every bench drives inputs at them; signoff gets them as `levels` |
+| parity | each logic cell exists as `_p0` and `_p1` with identical transistors; `[variants]` says which rail (A or B) each power-clock pin sits on. Rail A carries `[rails.clock] net_a` and rail B `net_b` in every row, so either variant fits any row |
+| pin phases | `[phases.BASE]` gives each data pin the stage that drives or samples it, PHI or PHIB of that cell; with the variant this names a rail. An edge is legal when the driving rail differs from the sampling rail. The block generator checks pin phases, never suffixes |
+| level pins | static CMOS pins exempt from the pin-phase rule, by name in `[cells] level_pins`. The plan names synchroniser D, output-latch Y, RST_N and RST; the table lists RST_N and RST today, D and Y join with their cells, and RST loses its exemption (case 1 below) |
+| timing model | a stage is open while its PHI is high (design review, R1). One-stage cell: Liberty latch, enable PHI, arcs from PHI and from the data pins, setup and hold against PHI falling. Two-stage cell (master on PHI, output on PHIB): `ff` with clocked_on "!PHI", arcs related to PHI falling, no clocked_on_also. Signoff pairs the clocks by `legal = "PHI ^ PHIB"` and each dual-rail input likewise. Verilog: level-sensitive latch or falling-edge flop, specify delays generated from Liberty |
+| reset | RST is a static full-swing CMOS level from isq_rst, a VDD-sourced interface cell: assertion follows RST_N asynchronously, release is synchronised. Consumers sample RST in their PHI stage like data, so a reset acts at the end of the first complete evaluate window after RST_N falls (with the clock parked: the first after it resumes). RST_N stays low for at least two cycles |
+| power | Liberty internal power and leakage from the VDD/VSS pg_pins; PHI pin capacitance is charge over swing. The energy that the power clock delivers and recovers is measured by the energy study (architecture, section 9.2), not put into Liberty |
+| corners | signed off: `[corners] signed`; next: `[corners] next`, once those pass. The locked limits file holds the signed-off set |
+
+## Template keys (rules/isophase.toml)
+
+Loaded by `isophase.rules`, which refuses a missing key, a garbled file or a value out of range,
+naming the file and the key. No number of the table is repeated in code, deck, LEF writer, flow or
+this file.
+
+| key | meaning |
+|---|---|
+| `[kit] name`, `mfg_grid` | the kit (ihp-sg13g2) and its grid; every drawn coordinate snaps to it |
+| `[template] site`, `site_width`, `height` | the SITE isq_site: width on the Metal2 pitch, cell height H |
+| `[template] height_pitch`, `height_min` | H is a multiple of the first, above the second |
+| `[template] edge_margin` | Activ, GatPoly and Cont keep this far inside a cell's side edges |
+| `[rails.supply] layer`, `width`, `vdd_net`, `vss_net` | Metal1 VDD (top) and VSS (bottom) rails centred on the cell edges, shared by abutting rows |
+| `[rails.clock] layer`, `width`, `y_a`, `keepout` | Metal2 power-clock rails: rail A centred at `y_a`, rail B at `height - y_a`, so N and FS rows line up; no other Metal2 within `keepout` of a rail |
+| `[rails.clock] net_a`, `net_b` | block nets on rails A and B in every row |
+| `[ring] width`, `cont_step`, `m1_island_min` | guard ring: Activ width, drawn contact step, Metal1 island length on a crossed segment |
+| `[ring] contacts_min`, `contact_gap_max` | least contacts a ring holds, and d_gc, the most distance between neighbouring ring contacts |
+| `[harden] s_qq` | least distance between any Activ of X and any Activ of XB, for every pair |
+| `[harden] d_tap` | isq_tap at row ends and at most this far apart |
+| `[pins] layer`, `x_pitch`, `y_pitch`, `strip_width` | signal pins on Metal1 between the supply rails, each holding a strip on the Metal2/Metal1 track grid |
+| `[pins.use]` | LEF DIRECTION and USE of each pin name |
+| `[devices] nmos`, `pmos`, `l` | sg13_lv_nmos, sg13_lv_pmos and the gate length of every cell |
+| `[cells] interface` | cells that may source from VDD/VSS (isq_sync2, isq_olat, isq_rst once drawn) |
+| `[cells] level_pins` | pins exempt from the pin-phase rule by name (see case 1) |
+| `[cells] logic`, `physical`, `fill_sites`, `tap_sites` | the drawn cells by kind; widths of fill and tap in sites |
+| `[phases.BASE]` | pin phases of each logic cell (PHI or PHIB per data pin) |
+| `[variants] p0`, `p1` | rail of PHI and PHIB for each variant |
+| `[operating] vpc`, `f_op`, `provisional` | power-clock amplitude at tt, working frequency; provisional until the shmoo study (pending: plan:study:shmoo) |
+| `[levels] low_max`, `high_min` | guaranteed dual-rail levels, expressions in vdd; provisional as above |
+| `[sizes.BASE] wn`, `wp`, `wd_top`, `wd_bot` | NMOS network, cross-coupled pair, charging and recovering diode widths |
+| `[corners] signed`, `next` | corner names as the kit's Liberty files |
+
+Keys still to come with the parts that need them: `[phases.isq_rst]`, `[phases.isq_srff]` and
+`[phases.isq_tff]` with an entry for RST (case 1); the critical-charge pulse's tau_rise and
+tau_fall (architecture, section 9.4) and the bench's charge ceiling (case 2); the hit rate for
+MTBF (case 3); the settling bound of the standby bench (case 4).
+
+## Rules from the second review (issue 7)
+
+Each case was judged by reading the plan; nothing was simulated. The reasoning is in
+doc/design_review.rst. Each rule binds a part not built in issue 2 and stands on signoff/pending
+until it is built and shown.
+
+### Case 1: reset release and phase variants (pending: plan:case2:1)
+
+Binds: rules/isophase.toml, isq_rst, isq_srff, isq_tff, the block generator, hitcount.
+
+- RST gets a pin phase like data: isq_rst's RST output names its driving stage, each consumer's
+  RST input its sampling stage (the PHI stage), in `[phases.BASE]`.
+- The block generator checks every RST edge as a data edge and refuses an illegal one, naming both
+  instances.
+- No exemption by name for RST. **The exemption of RST in `[cells] level_pins` is to be removed
+  when isq_rst and the sequential cells are built** (pending: plan:case2:1, plan:cell:isq_rst).
+  RST_N, the asynchronous input of isq_rst, stays a level pin.
+- Where a block resets cells of both variants, the second variant's release is derived from the
+  first through one more stage on the other rail; each RST net then has consumers on one rail only.
+- Shown by: a generator test that refuses a p0 release into a p1 consumer and accepts the legal
+  edge; a transistor-level bench of the release into isq_tff_p1 with Q = 0 and T = 1, every level
+  valid at the end of the window.
+
+### Case 2: critical charge (pending: plan:case2:2)
+
+Binds: the critical-charge study (architecture, section 9.4).
+
+- For every node that floats during hold, the bench runs both held values, both previous states
+  of the receiving stage (equal to and opposite the new value, set by the preceding cycle's data),
+  and both pulse polarities (charge removed, charge added), each swept over the hold window.
+- The node's figure is the least charge over all of these, reported with the combination that gave
+  it; a combination with no flip up to the bench's ceiling is listed as such, never as a number.
+- The check of injected against asked charge (architecture, section 9.4) stays on every run.
+
+### Case 3: synchroniser MTBF (pending: plan:case2:3)
+
+Binds: the synchroniser study (architecture, section 9.5), isq_sync2.
+
+- The sampling point is the start of the evaluate window of the stage that samples isq_sync2's
+  output, found from the pin phases.
+- W is the width of the input-time range, summed over the old/new boundaries of one period, whose
+  output is still not a valid dual-rail level at the sampling point. MTBF = 1 / (f_hit x f_op x W).
+- Where W is too small to sweep or bisect, it is carried on from a measurable earlier point by the
+  small-signal growth of the resolving nodes' difference, simulated over the real half-cosine clock
+  waveform; a constant tau over a half period is not used.
+- tau and T_w stay as a fit, beside the hand estimate tau = C / g_m, compared only.
+- The one-stage fault (pending: plan:fault:sync_one_stage) must move W and MTBF.
+
+### Case 4: standby current (pending: plan:case2:4)
+
+Binds: the standby and retention study (architecture, section 9.3), isq_olat.
+
+- The stored bit's output drives isq_olat as its load, in every park state and corner of the study.
+- Each source's current (VDD, VSS, PHI, PHIB) is logged from parking until every floating node has
+  settled, and at least past the loss of the bit.
+- Reported per source: the peak and the settled value, each with its time, the retention time
+  beside them, beside sg13g2_dfrbp_1's leakage.
