@@ -92,7 +92,19 @@ def _rects(boxes, indent: str) -> str:
                    f"{_um(d / LEF_DBU)} ;\n" for a, b, c, d in boxes)
 
 
-def macro(cell: str, gds: str | os.PathLike, r=None) -> str:
+def schematic_ports(cell: str, path: str | os.PathLike | None = None) -> list[str] | None:
+    """Port order of the cell's .subckt line (cells/CELL.spice), or None where there is none."""
+    path = Path(path) if path else ROOT / "cells" / f"{cell}.spice"
+    if not path.is_file():
+        return None
+    for line in path.read_text().splitlines():
+        t = line.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
+            return t[2:]
+    raise LefError(f"{path}: no .subckt {cell}")
+
+
+def macro(cell: str, gds: str | os.PathLike, r=None, ports: list[str] | None = None) -> str:
     """LEF text of CELL from the GDS file gds. Raises LefError naming the file and the cell."""
     r = r if r is not None else rules_mod.load()
     gds = Path(gds)
@@ -163,7 +175,8 @@ def macro(cell: str, gds: str | os.PathLike, r=None) -> str:
            HEADER,
            f"MACRO {cell}\n  CLASS {cls} ;\n  ORIGIN 0 0 ;\n  FOREIGN {cell} 0 0 ;\n"
            f"  SIZE {_um(w_um)} BY {_um(h_um)} ;\n  SYMMETRY X Y ;\n  SITE {r['template.site']} ;\n"]
-    order = [n for n in r["pins.use"] if n in pins]
+    order = [n for n in (ports or []) if n in pins]
+    order += [n for n in r["pins.use"] if n in pins and n not in order]
     for name in order:
         d, u = _pin_use(r, where, name)
         out.append(f"  PIN {name}\n    DIRECTION {d} ;\n    USE {u} ;\n")
@@ -214,7 +227,7 @@ def write(cell: str, gds: str | os.PathLike | None = None, out_dir: str | os.Pat
     """Writes out_dir/CELL.lef (default build/lef) from gds (default build/gds/CELL.gds)."""
     gds = Path(gds) if gds else ROOT / "build" / "gds" / f"{cell}.gds"
     out_dir = Path(out_dir) if out_dir else ROOT / "build" / "lef"
-    text = macro(cell, gds, r)  # raises before anything is written
+    text = macro(cell, gds, r, schematic_ports(cell))  # raises before anything is written
     return _write(out_dir / f"{cell}.lef", text)
 
 

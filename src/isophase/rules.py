@@ -33,6 +33,7 @@ SCHEMA: dict[str, tuple] = {
     "template.height_pitch": (NUM, 0.1, 2.0),
     "template.height_min": (NUM, 1.0, 30.0),
     "template.edge_margin": (NUM, 0.105, 1.0),      # half of Act.b 0.21
+    "template.p_ring_top": (NUM, 0.5, 30.0),
     "rails.supply.layer": (str,),
     "rails.supply.width": (NUM, 0.16, 2.0),         # M1.a
     "rails.supply.vdd_net": (str,),
@@ -185,7 +186,7 @@ def load(path: str | os.PathLike | None = None) -> Rules:
     if h <= r["template.height_min"]:
         raise RuleError(f"{path}: key template.height: {h} is not above {r['template.height_min']}")
     g = r["kit.mfg_grid"]
-    for key in ("template.site_width", "rails.clock.y_a", "rails.clock.width", "rails.supply.width",
+    for key in ("template.site_width", "template.p_ring_top", "rails.clock.y_a", "rails.clock.width", "rails.supply.width",
                 "ring.width", "harden.s_qq", "pins.strip_width"):
         if not _on_grid(r[key], g):
             raise RuleError(f"{path}: key {key}: {r[key]} is off the {g} um grid")

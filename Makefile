@@ -1,0 +1,49 @@
+# isophase-sync-cells. `make`: set-up, draw, views, sign-off. `make test`: set-up, pytest.
+# Every build writes only under build/; `make views` copies built views into lef/ (never in CI).
+SHELL := /bin/bash
+VENV  := build/venv
+PY    := $(VENV)/bin/python
+CELLS_LOGIC := isq_buf_p0 isq_buf_p1
+CELLS_PHYS  := isq_tap isq_fill1 isq_fill2 isq_fill4
+CELLS := $(CELLS_LOGIC) $(CELLS_PHYS)
+export PYTHONPATH := $(CURDIR)/src
+
+.PHONY: all setup cells schematics lefs views signoff test report clean
+all: signoff
+
+# Python 3.11 venv with the packages the project imports (pyproject.toml)
+$(VENV)/.done: pyproject.toml
+	python3.11 -m venv $(VENV) || python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q klayout numpy matplotlib pytest
+	touch $@
+setup: $(VENV)/.done
+	@command -v signoff >/dev/null || { echo "signoff: required tool not on PATH"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT: ihp-sg13g2 kit missing"; exit 1; }
+
+# p1 schematics are generated from p0 (committed; regenerated here, a test keeps them equal)
+schematics: setup
+	$(PY) -m isophase.variants isq_buf_p0
+
+cells: setup
+	$(PY) -m isophase.draw $(CELLS)
+
+lefs: cells
+	$(PY) -m isophase.lef $(CELLS)
+
+# never run by CI: copy built views into the committed folders
+views: lefs
+	mkdir -p lef && cp build/lef/*.lef lef/
+
+report: lefs
+	$(PY) -m isophase.report area
+
+signoff: lefs
+	signoff run signoff/isophase.toml | tee build/signoff.txt
+	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff: not PASS or OPEN"; exit 1; }
+
+test: setup
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build/gds build/lef build/signoff build/extracted

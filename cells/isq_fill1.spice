@@ -1,0 +1,4 @@
+* isq_fill1: rails only (Metal1 VDD/VSS, Metal2 power-clock rails A and B); no devices.
+* Ports: power-clock rails in rail order (rail A first), then the static rails.
+.subckt isq_fill1 PHI PHIB VDD VSS
+.ends isq_fill1

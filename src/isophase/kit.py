@@ -1,0 +1,92 @@
+"""The kit's side: SG13G2 layer numbers, the few layout-rule values the generators draw to, and the
+loader of the kit's SG13_dev PCell library (sg13g2_pycell_lib under $PDK_ROOT).
+
+Rule values are the kit's (SG13G2 Layout Rules, names as there); the project's own numbers are in
+rules/isophase.toml and are read through isophase.rules.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+# (layer, datatype) of the kit's layer map
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+# SG13G2 layout-rule values used when drawing (um)
+DR = {
+    "Act.b": 0.21,     # Activ space
+    "Gat.d": 0.07,     # GatPoly space to Activ
+    "Gat.b": 0.18,     # GatPoly space
+    "Cnt.a": 0.16,     # Cont size
+    "Cnt.b": 0.18,     # Cont space
+    "Cnt.c": 0.07,     # Activ enclosure of Cont
+    "Cnt.d": 0.07,     # GatPoly enclosure of Cont
+    "Cnt.e": 0.14,     # Cont on GatPoly space to Activ
+    "M1.a": 0.16,      # Metal1 width
+    "M1.b": 0.18,      # Metal1 space
+    "M1.c1": 0.05,     # Metal1 end-of-line enclosure of Cont
+    "M1.d": 0.09,      # Metal1 area (um2)
+    "M1.e": 0.22,      # Metal1 space where one side is wider than 0.30 um
+    "V1.a": 0.19,      # Via1 size
+    "V1.c": 0.01,      # Metal1 enclosure of Via1
+    "V1.c1": 0.05,     # Metal1 end-of-line enclosure of Via1
+    "M2.a": 0.20,      # Metal2 width
+    "M2.b": 0.21,      # Metal2 space
+    "M2.c1": 0.05,     # Metal2 end-of-line enclosure of Via1
+    "NW.c": 0.31,      # NWell enclosure of P+Activ
+    "NW.e": 0.24,      # NWell enclosure of NWell tie (N+Activ)
+    "NW.f": 0.24,      # NWell space to substrate tie (P+Activ)
+    "pSD.c1": 0.03,    # pSD enclosure of substrate tie P+Activ
+}
+
+
+class KitError(Exception):
+    pass
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: the kit ihp-sg13g2 is needed under $PDK_ROOT")
+    p = Path(root) / "ihp-sg13g2"
+    if not p.is_dir():
+        raise KitError(f"{p}: the kit ihp-sg13g2 is not there")
+    return p
+
+
+_loaded = False
+
+
+def load_pcells():
+    """Registers the kit's SG13_dev PCell library in klayout.db and returns it."""
+    global _loaded
+    import klayout.db as db
+    if not _loaded:
+        base = pdk_root() / "libs.tech" / "klayout" / "python"
+        for sub in (base, base / "pycell4klayout-api" / "source" / "python"):
+            if not sub.is_dir():
+                raise KitError(f"{sub}: kit PCell folder missing")
+            if str(sub) not in sys.path:
+                sys.path.insert(0, str(sub))
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        _loaded = True
+    lib = db.Library.library_by_name("SG13_dev")
+    if lib is None:
+        raise KitError("the kit's PCell library SG13_dev did not register")
+    return lib

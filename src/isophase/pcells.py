@@ -1,0 +1,381 @@
+"""The project's own parametric cells, drawn with klayout.db around the kit's SG13_dev nmos/pmos.
+
+- Canvas: a top cell with helpers in um (boxes, Cont, Via1, labels, kit MOS instances).
+- frame(): the template: prBoundary, Metal1 VDD/VSS rails, Metal2 power-clock rails A and B,
+  NWell band.
+- guard_ring(): closed p+ ring (pSD, Activ, Cont, Metal1) to VSS, or n+ ring in NWell to VDD;
+  Metal1 and contacts only where no foreign Metal1 comes within M1.b.
+- mos(): a kit nmos/pmos PCell with its gate fingers joined by a GatPoly bar (above or below
+  the Activ) and contacts on that bar at chosen strip columns: a diode-connected MOS when the bar
+  contacts land on its drain strips, a network device when they land beside it.
+- tap(): NWell and substrate ties.
+All project numbers come from isophase.rules; the kit's from isophase.kit.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from isophase.kit import DR, LAYERS, load_pcells
+from isophase.rules import Rules
+
+DBU = 0.001
+
+
+def n(x: float) -> int:
+    """um -> database units, on the 1 nm grid."""
+    return int(round(x / DBU))
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Strip:
+    """One source/drain Metal1 strip of a kit MOS instance, in um."""
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+
+    @property
+    def xc(self) -> float:
+        return (self.x0 + self.x1) / 2
+
+
+@dataclass
+class Mos:
+    x: float
+    y: float
+    w_f: float          # finger width (Activ height)
+    ng: int
+    strips: list = field(default_factory=list)
+    gates: list = field(default_factory=list)   # (x0, x1) of each finger
+
+    @property
+    def top(self) -> float:
+        return self.y + self.w_f
+
+    @property
+    def right(self) -> float:
+        return self.strips[-1].x1 + DR["Cnt.c"]
+
+
+class Canvas:
+    def __init__(self, name: str, rules: Rules):
+        self.r = rules
+        self.ly = db.Layout()
+        self.ly.dbu = DBU
+        self.top = self.ly.create_cell(name)
+        self.name = name
+        self.li = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+        self.ring_m1_own = db.Region()
+
+    # primitives
+    def box(self, layer: str, x0, y0, x1, y1):
+        if x1 < x0:
+            x0, x1 = x1, x0
+        if y1 < y0:
+            y0, y1 = y1, y0
+        self.top.shapes(self.li[layer]).insert(db.Box(n(x0), n(y0), n(x1), n(y1)))
+
+    def label(self, layer: str, text: str, x, y):
+        self.top.shapes(self.li[layer]).insert(db.Text(text, db.Trans(n(x), n(y))))
+
+    def cont(self, xc, yc):
+        h = DR["Cnt.a"] / 2
+        self.box("Cont", xc - h, yc - h, xc + h, yc + h)
+
+    def via1(self, xc, yc, m1_vertical=True, m2_vertical=True):
+        """Via1 with its Metal1 and Metal2 landing pads (end-of-line enclosure along the wire)."""
+        h = DR["V1.a"] / 2
+        self.box("Via1", xc - h, yc - h, xc + h, yc + h)
+        e, c = DR["V1.c"], DR["V1.c1"]
+        wide = h + e
+        long_ = max(h + c, math.ceil(DR["M1.d"] / (4 * wide) / 0.005) * 0.005)   # a lone pad meets M1.d
+        if m1_vertical:
+            self.box("Metal1", xc - wide, yc - long_, xc + wide, yc + long_)
+        else:
+            self.box("Metal1", xc - long_, yc - wide, xc + long_, yc + wide)
+        c2 = DR["M2.c1"]
+        w2 = max(DR["M2.a"], DR["V1.a"] + 2 * 0.005) / 2
+        if m2_vertical:
+            self.box("Metal2", xc - w2, yc - h - c2, xc + w2, yc + h + c2)
+        else:
+            self.box("Metal2", xc - h - c2, yc - w2, xc + h + c2, yc + w2)
+
+    def m1v(self, xc, y0, y1, w=None):
+        w = (w or DR["M1.a"]) / 2
+        self.box("Metal1", xc - w, y0, xc + w, y1)
+
+    def m1h(self, yc, x0, x1, w=None):
+        w = (w or DR["M1.a"]) / 2
+        self.box("Metal1", x0, yc - w, x1, yc + w)
+
+    def m2v(self, xc, y0, y1, w=None):
+        w = (w or DR["M2.a"]) / 2
+        self.box("Metal2", xc - w, y0, xc + w, y1)
+
+    def m2h(self, yc, x0, x1, w=None):
+        w = (w or DR["M2.a"]) / 2
+        self.box("Metal2", x0, yc - w, x1, yc + w)
+
+    def region(self, layer: str) -> db.Region:
+        return db.Region(self.top.begin_shapes_rec(self.li[layer]))
+
+    # kit devices
+    def pcell(self, kind: str, w: float, ng: int):
+        load_pcells()
+        l_um = self.r["devices.l"]
+        params = {"w": f"{w:.4g}u", "l": f"{l_um:.4g}u", "ng": str(ng)}
+        cell = self.ly.create_cell(kind, "SG13_dev", params)
+        if cell is None:
+            raise LayoutError(f"{self.name}: kit PCell {kind} {params} not created")
+        return cell
+
+    def mos_width(self, kind: str, w: float, ng: int) -> float:
+        """Activ width of a kit MOS (um)."""
+        cell = self.pcell(kind, w, ng)
+        return db.Region(cell.begin_shapes_rec(self.li["Activ"])).bbox().width() * DBU
+
+    def mos(self, kind: str, w: float, ng: int, x: float, y: float) -> Mos:
+        """Places the kit's SG13_dev nmos/pmos with its Activ's lower-left corner at (x, y)."""
+        cell = self.pcell(kind, w, ng)
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(n(x), n(y))))
+        act = db.Region(cell.begin_shapes_rec(self.li["Activ"])).merged()
+        big = max(act.each(), key=lambda p: p.area())
+        b = big.bbox()
+        if b.left != 0 or b.bottom != 0:
+            raise LayoutError(f"{self.name}: kit PCell {kind} Activ not at its origin")
+        params = (kind, w, ng)
+        wf = b.height() * DBU
+        m = Mos(x, y, wf, ng)
+        strips = sorted((s.box for s in cell.each_shape(self.li["Metal1"]) if s.is_box()),
+                        key=lambda bb: bb.left)
+        seen = set()
+        for bb in strips:
+            if bb.left in seen:
+                continue
+            seen.add(bb.left)
+            m.strips.append(Strip(x + bb.left * DBU, x + bb.right * DBU, y + bb.bottom * DBU,
+                                  y + bb.top * DBU))
+        gates = sorted({(s.box.left, s.box.right) for s in cell.each_shape(self.li["GatPoly"])
+                        if s.is_box()})
+        m.gates = [(x + a * DBU, x + c * DBU) for a, c in gates]
+        if len(m.strips) != ng + 1 or len(m.gates) != ng:
+            raise LayoutError(f"{self.name}: kit PCell {params}: "
+                              f"{len(m.strips)} strips, {len(m.gates)} gates")
+        return m
+
+
+def gate_bar(cv: Canvas, m: Mos, side: str, contacts_at: list[float], x_extra: tuple = (0, 0)):
+    """Joins the gate fingers of m with a GatPoly bar above ('top') or below ('bottom') its Activ,
+    and puts a Cont at each x of contacts_at on it. The Cont is M1.b clear of the strip ends so
+    that a strip not extended to it keeps its spacing. Returns the Cont centre y."""
+    c, d = DR["Cnt.a"], DR["Cnt.d"]
+    gap = max(DR["Cnt.e"], DR["M1.b"])                 # Cont (and its Metal1) clear of Activ/strips
+    x0 = min(g[0] for g in m.gates) + x_extra[0]
+    x1 = max(g[1] for g in m.gates) + x_extra[1]
+    for xc in contacts_at:
+        x0 = min(x0, xc - c / 2 - d)
+        x1 = max(x1, xc + c / 2 + d)
+    if side == "top":
+        yc = m.top + gap + c / 2
+        cv.box("GatPoly", x0, m.top + DR["Gat.d"], x1, yc + c / 2 + d)
+    else:
+        yc = m.y - gap - c / 2
+        cv.box("GatPoly", x0, yc - c / 2 - d, x1, m.y - DR["Gat.d"])
+    for xc in contacts_at:
+        cv.cont(xc, yc)
+    return yc
+
+
+def frame(cv: Canvas, width: float, variant: str = "p0", nwell: bool = True):
+    """The template: boundary, supply rails (Metal1), power-clock rails (Metal2) labelled PHI and
+    PHIB as the variant puts them (rule table variants.*), NWell band."""
+    r = cv.r
+    H = r.height
+    sw = r["template.site_width"]
+    if abs(width / sw - round(width / sw)) > 1e-6:
+        raise LayoutError(f"{cv.name}: width {width} is not a multiple of the site width {sw}")
+    cv.box("prBoundary", 0, 0, width, H)
+    hw = r["rails.supply.width"] / 2
+    cv.box("Metal1", 0, -hw, width, hw)
+    cv.box("Metal1", 0, H - hw, width, H + hw)
+    cv.label("Metal1.text", r["rails.supply.vss_net"], width / 2, 0)
+    cv.label("Metal1.text", r["rails.supply.vdd_net"], width / 2, H)
+    cw = r["rails.clock.width"] / 2
+    for y in (r.y_a, r.y_b):
+        cv.box("Metal2", 0, y - cw, width, y + cw)
+    for pin in ("PHI", "PHIB"):
+        cv.label("Metal2.text", pin, width / 2, r.rail_y(r.variant_rail(variant, pin)))
+    cv.ring_m1_own.insert(db.Box(n(0), n(-hw), n(width), n(hw)))
+    cv.ring_m1_own.insert(db.Box(n(0), n(H - hw), n(width), n(H + hw)))
+    if nwell:
+        y0 = nwell_bottom(r)
+        ext = DR["NW.e"]
+        cv.box("NWell", -ext, y0, width + ext, H + ext)
+
+
+def template_rows(r: Rules) -> dict:
+    """The template's rows (um): the p+ ring's outer box edges in y, the NWell edge (NW.f above the
+    p+ ring) and the n+ ring's (NW.e above the NWell edge). Every cell uses the same rows, so
+    wells and rings line up by abutment."""
+    m = r["template.edge_margin"]
+    p_top = r["template.p_ring_top"]
+    nw = p_top + DR["NW.f"]
+    return {"p": (m, p_top), "nwell": nw, "n": (nw + DR["NW.e"], r.height - m)}
+
+
+def nwell_bottom(r: Rules) -> float:
+    return template_rows(r)["nwell"]
+
+
+def guard_ring(cv: Canvas, kind: str, x0: float, y0: float, x1: float, y1: float,
+               pSD_to_edges: tuple | None = None):
+    """Closed guard ring, outer box (x0, y0)-(x1, y1). kind 'p': p+ ring (pSD) to VSS;
+    kind 'n': n+ ring in NWell to VDD (the NWell comes from the frame). Metal1 and Cont are put
+    wherever no foreign Metal1 comes within M1.b; call it after all other Metal1 is drawn.
+    Returns the list of contact centres; raises if the ring ends with fewer than
+    ring.contacts_min contacts or a gap between neighbouring contacts over ring.contact_gap_max."""
+    r = cv.r
+    w = r["ring.width"]
+    outer = db.Region(db.Box(n(x0), n(y0), n(x1), n(y1)))
+    inner = db.Region(db.Box(n(x0 + w), n(y0 + w), n(x1 - w), n(y1 - w)))
+    loop = outer - inner
+    cv.top.shapes(cv.li["Activ"]).insert(loop)
+    if kind == "p":
+        e = DR["pSD.c1"]
+        psd = db.Region(db.Box(n(x0 - e), n(y0 - e), n(x1 + e), n(y1 + e))) - \
+            db.Region(db.Box(n(x0 + w + e), n(y0 + w + e), n(x1 - w - e), n(y1 - w - e)))
+        if pSD_to_edges:
+            ex0, ey0, ex1, ey1 = pSD_to_edges
+            psd += db.Region(db.Box(n(ex0), n(y0 - e), n(x0), n(y1 + e)))
+            psd += db.Region(db.Box(n(x1), n(y0 - e), n(ex1), n(y1 + e)))
+            psd += db.Region(db.Box(n(ex0), n(ey0), n(ex1), n(y0)))
+        cv.top.shapes(cv.li["pSD"]).insert(psd.merged())
+    # free Metal1 along the loop
+    foreign = cv.region("Metal1").merged() - cv.ring_m1_own
+    # ring Metal1 is Cont + M1.c1 on each side across the segment: under 0.30 um, so not wide
+    # (M1.e); M1.b from everything else
+    m1w = DR["Cnt.a"] + 2 * DR["M1.c1"]
+    foreign = foreign.sized(n(DR["M1.b"]))
+    grid = r["kit.mfg_grid"]
+    c = DR["Cnt.a"]
+    step = r["ring.cont_step"]
+    end = DR["M1.c1"]
+    island_min = r["ring.m1_island_min"]
+    conts = []
+    m1 = db.Region()
+    # segments: (axis, fixed centre, lo, hi)
+    segs = [("x", y0 + w / 2, x0, x1), ("x", y1 - w / 2, x0, x1),
+            ("y", x0 + w / 2, y0 + w, y1 - w), ("y", x1 - w / 2, y0 + w, y1 - w)]
+    for axis, fc, lo, hi in segs:
+        if axis == "x":
+            band = db.Region(db.Box(n(lo), n(fc - m1w / 2), n(hi), n(fc + m1w / 2)))
+        else:
+            band = db.Region(db.Box(n(fc - m1w / 2), n(lo), n(fc + m1w / 2), n(hi)))
+        # free intervals along the segment: blocked wherever foreign Metal1 touches any part of
+        # its cross-section
+        blocked = sorted(((p.bbox().left, p.bbox().right) if axis == "x" else
+                          (p.bbox().bottom, p.bbox().top)) for p in (band & foreign).merged().each())
+        free_iv, cur = [], n(lo)
+        for b0, b1 in blocked:
+            if b0 > cur:
+                free_iv.append((cur, b0))
+            cur = max(cur, b1)
+        if cur < n(hi):
+            free_iv.append((cur, n(hi)))
+        for i0, i1 in free_iv:
+            a0, a1 = i0 * DBU, i1 * DBU
+            full = a1 - a0
+            if full < island_min:
+                continue
+            if axis == "x":
+                b = db.Box(i0, n(fc - m1w / 2), i1, n(fc + m1w / 2))
+            else:
+                b = db.Box(n(fc - m1w / 2), i0, n(fc + m1w / 2), i1)
+            k = max(1, int((full - 2 * end - c) // step) + 1)
+            span = (k - 1) * step
+            first = a0 + (full - span) / 2
+            for i in range(k):
+                t = round((first + i * step) / grid) * grid
+                if t - c / 2 - end < a0 - 1e-9 or t + c / 2 + end > a1 + 1e-9:
+                    continue
+                if axis == "x":
+                    cv.cont(t, fc)
+                    conts.append((t, fc))
+                else:
+                    cv.cont(fc, t)
+                    conts.append((fc, t))
+            m1 += db.Region(b)
+    # close the (w - m1w) notches where a side's Metal1 meets a top or bottom piece
+    half = n((w - m1w) / 2) // 2 + 1
+    m1 = m1.merged().sized(half).sized(-half)
+    cv.top.shapes(cv.li["Metal1"]).insert(m1)
+    check_ring_contacts(r, conts, (x0 + w / 2, y0 + w / 2, x1 - w / 2, y1 - w / 2), cv.name)
+    return conts
+
+
+def _perimeter_pos(pt, rect) -> float:
+    """Position of a point on a rectangle's centre line, measured along it from the lower-left."""
+    x, y = pt
+    x0, y0, x1, y1 = rect
+    W, H = x1 - x0, y1 - y0
+    if abs(y - y0) < 1e-6:
+        return x - x0
+    if abs(x - x1) < 1e-6:
+        return W + (y - y0)
+    if abs(y - y1) < 1e-6:
+        return W + H + (x1 - x)
+    return 2 * W + H + (y1 - y)
+
+
+def check_ring_contacts(r: Rules, conts, rect, name="ring"):
+    """A ring holds at least ring.contacts_min contacts, with no gap along its centre line over
+    ring.contact_gap_max."""
+    need = r["ring.contacts_min"]
+    if len(conts) < need:
+        raise LayoutError(f"{name}: guard ring {rect} holds {len(conts)} contacts, fewer than {need}")
+    x0, y0, x1, y1 = rect
+    per = 2 * ((x1 - x0) + (y1 - y0))
+    pos = sorted(_perimeter_pos(p, rect) for p in conts)
+    gaps = [b - a for a, b in zip(pos, pos[1:])] + [per - pos[-1] + pos[0]]
+    worst = max(gaps)
+    if worst > r["ring.contact_gap_max"] + 1e-9:
+        raise LayoutError(f"{name}: guard ring {rect}: {worst:.3f} um between contacts, over "
+                          f"{r['ring.contact_gap_max']} um")
+    return worst
+
+
+def write(cv: Canvas, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    tmp = path.with_suffix(".gds.tmp")
+    cv.ly.write(str(tmp), opt)
+    tmp.replace(path)
+
+
+def tap(cv: Canvas, width: float):
+    """isq_tap: an NWell tie (N+ Activ in the NWell band, Cont, Metal1 to VDD) under the VDD rail
+    and a substrate tie (P+ Activ in pSD, Cont, Metal1 to VSS) under the VSS rail."""
+    r = cv.r
+    rows = template_rows(r)
+    m, w = r["template.edge_margin"], r["ring.width"]
+    step = r["ring.cont_step"]
+    c = DR["Cnt.a"]
+    frame(cv, width)
+    for (y0, y1), kind in (((rows["p"][0], rows["p"][0] + w), "p"), ((rows["n"][1] - w, rows["n"][1]), "n")):
+        x0, x1 = m, width - m
+        cv.box("Activ", x0, y0, x1, y1)
+        if kind == "p":
+            cv.box("pSD", 0, 0, width, y1 + DR["pSD.c1"])
+        k = int((x1 - x0 - 2 * DR["Cnt.c"] - c) // step) + 1
+        first = (x0 + x1) / 2 - (k - 1) * step / 2
+        for i in range(k):
+            cv.cont(first + i * step, (y0 + y1) / 2)
+        cv.box("Metal1", x0 + DR["Cnt.c"] - DR["M1.c1"], y0, x1 - DR["Cnt.c"] + DR["M1.c1"], y1)

@@ -1,0 +1,13 @@
+// isq_buf_p1: single self-bias QSECRL buffer/inverter, one stage on PHI (architecture, section 3):
+// a latch enabled by PHI, transparent while PHI is high; Q = A, QB = !A. Dual-rail input (A, AB)
+// and power clock (PHI, PHIB) are legal only as complementary pairs. Behaviour written by hand.
+`timescale 1ns/1ps
+module isq_buf_p1 (A, AB, Q, QB, PHI, PHIB);
+  input A, AB, PHI, PHIB;
+  output reg Q, QB;
+  always @(*)
+    if (PHI) begin
+      Q = A;
+      QB = !A;
+    end
+endmodule
