@@ -25,15 +25,8 @@ import klayout.db as db
 from isophase import rules as rules_mod
 from isophase.rules import ROOT, RuleError
 
-# the kit's GDS layer numbers (IHP SG13G2 layer table); not rule-table numbers
-LAYERS = {
-    "prBoundary": (189, 4),
-    "Metal1": (8, 0),
-    "Metal1.text": (8, 25),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Metal2.text": (10, 25),
-}
+from isophase.kit import LAYERS  # the kit's GDS layer numbers (one table for the project)
+
 METALS = ("Metal1", "Metal2")
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT", "FEEDTHRU", "OUTPUT TRISTATE"}
 USES = {"SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK"}

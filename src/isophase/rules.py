@@ -51,6 +51,7 @@ SCHEMA: dict[str, tuple] = {
     "ring.m1_island_min": (NUM, 0.30, 5.0),
     "harden.s_qq": (NUM, 0.21, 20.0),               # at least Act.b
     "harden.d_tap": (NUM, 1.0, 100.0),
+    "checks.rails_current_max_na": (NUM, 0.0, 1000.0),
     "pins.layer": (str,),
     "pins.x_pitch": (NUM, 0.1, 2.0),
     "pins.y_pitch": (NUM, 0.1, 2.0),

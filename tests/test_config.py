@@ -1,0 +1,32 @@
+"""signoff/isophase.toml is generated from the rule table: the committed file must be current,
+and the generated power-clock edge must be the half-cosine of the plan (section 3)."""
+import math
+
+from isophase import config
+from isophase.rules import ROOT, load
+
+
+def test_committed_config_is_current():
+    assert (ROOT / "signoff" / "isophase.toml").read_text() == config.text(load()), \
+        "signoff/isophase.toml is stale: run python -m isophase.config"
+
+
+def test_half_cosine_edge_against_hand_values():
+    w = config.half_cosine(5)
+    # t = 0, 1/4, 1/2, 3/4, 1: (1 - cos(pi t)) / 2 = 0, 0.1464, 0.5, 0.8536, 1
+    assert [p[1] for p in w] == [0.0, 0.1464, 0.5, 0.8536, 1.0]
+    assert [p[0] for p in w] == [0.0, 0.25, 0.5, 0.75, 1.0]
+
+
+def test_step_is_half_the_power_clock_period():
+    r = load()
+    txt = config.text(r)
+    step = [l for l in txt.splitlines() if l.startswith("step_ns")][0]
+    assert math.isclose(float(step.split("=")[1]), 1e3 / (2 * r["operating.f_op"]))
+
+
+def test_legal_pairs_inputs_only():
+    txt = config.text(load())
+    for line in txt.splitlines():
+        if line.startswith("legal"):
+            assert "(PHI ^ PHIB)" in line and "(A ^ AB)" in line and "Q ^" not in line

@@ -1,0 +1,296 @@
+"""Template PCells and the draw command: guard rings on a bare Canvas with a frame, check of ring
+contact gaps on synthetic lists, the drawn isq_buf_p0/_p1 (Q/QB halves, harden.s_qq, PHI/PHIB
+rails, outline) and the physical cells. Everything is drawn into tmp_path; build/ is not read."""
+import copy
+
+import klayout.db as db
+import pytest
+
+from isophase import draw, rules
+from isophase.kit import DR, LAYERS
+from isophase.pcells import Canvas, LayoutError, check_ring_contacts, frame, guard_ring, n, template_rows
+
+R = rules.load()
+W = 10 * R.site_width                       # test canvas width: any whole number of sites
+M = R["template.edge_margin"]
+RW = R["ring.width"]
+GAP = R["ring.contact_gap_max"]
+GRID = R["kit.mfg_grid"]
+ROWS = template_rows(R)
+
+
+def canvas():
+    cv = Canvas("isq_t", R)
+    frame(cv, W)
+    return cv
+
+
+def centre(x0, y0, x1, y1):
+    """Centre-line rectangle of a ring with outer box (x0, y0)-(x1, y1)."""
+    return (x0 + RW / 2, y0 + RW / 2, x1 - RW / 2, y1 - RW / 2)
+
+
+def ring_box(kind):
+    y0, y1 = ROWS[kind]
+    return (M, y0, W - M, y1)
+
+
+# --- guard_ring() ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_free_ring_closed_and_contacted(kind):
+    cv = canvas()
+    box = ring_box(kind)
+    conts = guard_ring(cv, kind, *box)
+    act = cv.region("Activ").merged()
+    polys = list(act.each())
+    assert len(polys) == 1 and polys[0].holes() == 1, "ring Activ is not one closed loop"
+    outer = db.Region(db.Box(*(n(v) for v in box)))
+    inner = db.Region(db.Box(n(box[0] + RW), n(box[1] + RW), n(box[2] - RW), n(box[3] - RW)))
+    assert (act ^ (outer - inner)).is_empty()
+    assert len(conts) >= R["ring.contacts_min"]
+    cont = cv.region("Cont")
+    assert cont.count() == len(conts)
+    assert (cont - act).is_empty(), "Cont off the ring Activ"
+    assert (cont - cv.region("Metal1")).is_empty(), "Cont without Metal1"
+    assert check_ring_contacts(R, conts, centre(*box)) <= GAP
+
+
+def test_ring_metal_keeps_space_to_crossing_metal1():
+    cv = canvas()
+    box = ring_box("p")
+    x = W / 2
+    cv.m1v(x, box[3] - 2 * RW, box[3] + 2 * RW)           # a foreign strip across the top segment
+    cv.label("Metal1.text", "Q", x, box[3])
+    before = cv.region("Metal1").merged()
+    strip = db.Region(db.Box(n(x - DR["M1.a"] / 2), n(box[3] - 2 * RW), n(x + DR["M1.a"] / 2),
+                             n(box[3] + 2 * RW)))
+    conts = guard_ring(cv, "p", *box)
+    ring_m1 = cv.region("Metal1").merged() - before
+    assert not ring_m1.is_empty()
+    assert (ring_m1 & strip.sized(n(DR["M1.b"]) - 1)).is_empty(), "ring Metal1 within M1.b of the strip"
+    assert check_ring_contacts(R, conts, centre(*box)) <= GAP
+
+
+def test_blocked_ring_raises_contact_count():
+    cv = canvas()
+    x0, y0, x1, y1 = box = ring_box("p")
+    g = DR["M1.b"] + RW                                        # band plus margin
+    cv.box("Metal1", x0 - g, y0 - g, x1 + g, y1 + g)
+    cv.label("Metal1.text", "Q", (x0 + x1) / 2, (y0 + y1) / 2)  # not the ring's net
+    with pytest.raises(LayoutError, match="fewer than") as e:
+        guard_ring(cv, "p", *box)
+    assert "holds 0 contacts" in str(e.value)
+
+
+def test_long_blocked_stretch_raises_gap():
+    cv = canvas()
+    x0, y0, x1, y1 = box = ring_box("p")
+    xa = x0 + 4 * RW
+    cv.box("Metal1", xa, y1 - RW, xa + GAP, y1)               # top segment blocked over d_gc
+    with pytest.raises(LayoutError, match="between contacts"):
+        guard_ring(cv, "p", *box)
+
+
+@pytest.mark.xfail(strict=True, reason="pcells.frame() registers both supply rails in "
+                   "Canvas.ring_m1_own for every ring; guard_ring() subtracts them from the foreign "
+                   "Metal1 whatever its kind, so a p ring (VSS) under the VDD rail gets Cont and "
+                   "Metal1 merged into VDD. No cell drawn today places a ring so.")
+def test_p_ring_takes_no_contact_under_vdd_rail():
+    cv = canvas()
+    H = R.height
+    hw = R["rails.supply.width"] / 2
+    vdd = db.Region(db.Box(0, n(H - hw), n(W), n(H + hw))).sized(n(DR["M1.b"]) - 1)
+    try:
+        guard_ring(cv, "p", *ring_box("n"))                  # VSS ring in the row under VDD
+    except LayoutError:
+        return                                               # refusing is also correct
+    assert cv.region("Cont").interacting(vdd).is_empty(), "p ring Cont on or near the VDD rail"
+
+
+# --- check_ring_contacts() ---------------------------------------------------------------------
+
+def points(rect, positions):
+    """Points on the centre line of rect at distances along it, counter-clockwise from (x0, y0)."""
+    x0, y0, x1, y1 = rect
+    a, b = x1 - x0, y1 - y0
+    out = []
+    for s in positions:
+        if s < a:
+            out.append((x0 + s, y0))
+        elif s < a + b:
+            out.append((x1, y0 + s - a))
+        elif s < 2 * a + b:
+            out.append((x1 - (s - a - b), y1))
+        else:
+            out.append((x0, y1 - (s - 2 * a - b)))
+    return out
+
+
+def even(gap):
+    """Ten contacts at equal gaps on a 3 x 2 gap rectangle (perimeter 10 gaps)."""
+    rect = (0.0, 0.0, 3 * gap, 2 * gap)
+    return rect, points(rect, [i * gap for i in range(10)])
+
+
+@pytest.mark.parametrize("gap", [GAP - GRID, GAP])
+def test_gap_inside_passes(gap):
+    rect, pts = even(gap)
+    assert check_ring_contacts(R, pts, rect) == pytest.approx(gap)
+
+
+def test_gap_just_past_fails():
+    rect, pts = even(GAP + GRID)
+    with pytest.raises(LayoutError, match=f"{GAP + GRID:.3f} um between contacts"):
+        check_ring_contacts(R, pts, rect)
+
+
+def test_no_contacts_fails():
+    with pytest.raises(LayoutError, match="holds 0 contacts, fewer than"):
+        check_ring_contacts(R, [], even(GAP)[0])
+
+
+def unequal(big, small, where):
+    """Contacts on a 3 x 2 GAP rectangle with two gaps big > small next to each other, in the order
+    where = 'big first' / 'small first' / 'big wraps' (the big gap across the start point)."""
+    rect = (0.0, 0.0, 3 * GAP, 2 * GAP)
+    per = 10 * GAP
+    rest = [(per - big - small) / 9] * 9
+    gaps = {"big first": [big, small] + rest, "small first": [small, big] + rest,
+            "big wraps": [small] + rest + [big]}[where]
+    pos, s = [], 0.0
+    for g in gaps[:-1]:
+        pos.append(s)
+        s += g
+    pos.append(s)
+    return rect, points(rect, pos)
+
+
+@pytest.mark.parametrize("where", ["big first", "small first", "big wraps"])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unequal_gaps_report_larger(where, reverse):
+    big, small = GAP + 4 * GRID, GAP + 2 * GRID
+    rect, pts = unequal(big, small, where)
+    with pytest.raises(LayoutError, match=f"{big:.3f} um between contacts"):
+        check_ring_contacts(R, pts[::-1] if reverse else pts, rect)
+    big, small = GAP - 2 * GRID, GAP - 4 * GRID
+    rect, pts = unequal(big, small, where)
+    assert check_ring_contacts(R, pts[::-1] if reverse else pts, rect) == pytest.approx(big)
+
+
+# --- draw() ------------------------------------------------------------------------------------
+
+def read(path, cell):
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.cell(cell)
+    assert top is not None, f"{path}: no cell {cell}"
+    li = {k: ly.layer(*v) for k, v in LAYERS.items()}
+    return ly, top, li
+
+
+def outline(path, cell):
+    ly, top, li = read(path, cell)
+    bnd = [s for s in top.shapes(li["prBoundary"]).each()]
+    assert len(bnd) == 1, f"{cell}: {len(bnd)} prBoundary shapes"
+    b = bnd[0].bbox()
+    assert (b.left, b.bottom) == (0, 0)
+    return b.width() * ly.dbu, b.height() * ly.dbu
+
+
+def check_outline(path, cell, sites=None):
+    w, h = outline(path, cell)
+    assert h == pytest.approx(R.height)
+    k = round(w / R.site_width)
+    assert k >= 1 and w == pytest.approx(k * R.site_width), f"{cell}: width {w} um"
+    if sites is not None:
+        assert k == sites
+    return w
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    d = tmp_path_factory.mktemp("gds")
+    return {c: draw.draw(c, out_dir=d) for c in R["cells.logic"]}
+
+
+def texts(top, li, layer):
+    out = {}
+    for s in top.shapes(li[layer]).each():
+        if s.is_text():
+            out.setdefault(s.text_string, []).append(db.Point(s.text_pos.x, s.text_pos.y))
+    return out
+
+
+@pytest.mark.parametrize("cell", ["isq_buf_p0", "isq_buf_p1"])
+def test_q_qb_halves_and_s_qq(drawn, cell):
+    path = drawn[cell]
+    W_cell = check_outline(path, cell)
+    ly, top, li = read(path, cell)
+    dbu = ly.dbu
+    mid = round(W_cell / 2 / dbu)
+    m1 = db.Region(top.begin_shapes_rec(li["Metal1"])).merged()
+    act = db.Region(top.begin_shapes_rec(li["Activ"])).merged()
+    rings = [p for p in act.each() if p.holes() > 0]
+    devs = [p for p in act.each() if p.holes() == 0]
+    assert len(rings) == 2, f"{cell}: {len(rings)} closed ring loops"
+    lab = texts(top, li, "Metal1.text")
+    left, right = db.Region(), db.Region()
+    for p in devs:
+        b = p.bbox()
+        assert b.right <= mid or b.left >= mid, f"{cell}: Activ {b.to_dtype(dbu)} across the centre"
+        (left if b.right <= mid else right).insert(p)
+    for net, half, name in (("Q", left, "left"), ("QB", right, "right")):
+        assert len(lab.get(net, [])) == 1, f"{cell}: {net} label count"
+        pt = lab[net][0]
+        strip = db.Region([p for p in m1.each() if p.inside(pt)])
+        assert not strip.is_empty(), f"{cell}: {net} label on no Metal1"
+        touched = db.Region(devs).interacting(strip)
+        assert not touched.is_empty(), f"{cell}: {net} Metal1 touches no Activ"
+        assert (touched - half).is_empty(), f"{cell}: Activ of {net} outside the {name} half"
+    assert not left.is_empty() and not right.is_empty()
+    close = left.separation_check(right, round(R["harden.s_qq"] / dbu))
+    assert close.is_empty(), f"{cell}: Activ of the halves closer than harden.s_qq: {list(close.each())[:3]}"
+
+
+@pytest.mark.parametrize("cell", ["isq_buf_p0", "isq_buf_p1"])
+def test_phi_rails(drawn, cell):
+    ly, top, li = read(drawn[cell], cell)
+    variant = cell.rsplit("_", 1)[1]
+    lab = texts(top, li, "Metal2.text")
+    m2 = db.Region(top.begin_shapes_rec(li["Metal2"])).merged()
+    W_cell = outline(drawn[cell], cell)[0]
+    want = {"p0": {"PHI": R.y_a, "PHIB": R.y_b}, "p1": {"PHI": R.y_b, "PHIB": R.y_a}}[variant]
+    assert R.rail_y(R.variant_rail(variant, "PHI")) == pytest.approx(want["PHI"])
+    for pin, y in want.items():
+        assert len(lab.get(pin, [])) == 1, f"{cell}: {pin} label count"
+        pt = lab[pin][0]
+        assert pt.y * ly.dbu == pytest.approx(y), f"{cell}: {pin} at y = {pt.y * ly.dbu}"
+        rail = [p for p in m2.each() if p.inside(pt)]
+        assert rail and rail[0].bbox().width() * ly.dbu == pytest.approx(W_cell), \
+            f"{cell}: {pin} not on a Metal2 rail across the cell"
+
+
+@pytest.mark.parametrize("cell", R["cells.physical"])
+def test_physical_cells_draw(tmp_path, cell):
+    p = draw.draw(cell, out_dir=tmp_path)
+    assert p == tmp_path / f"{cell}.gds" and p.is_file()
+    sites = R["cells.tap_sites"] if cell == "isq_tap" else R["cells.fill_sites"][cell]
+    check_outline(p, cell, sites)
+
+
+def test_unknown_cell_raises(tmp_path):
+    with pytest.raises(draw.DrawError, match="isq_nope"):
+        draw.draw("isq_nope", out_dir=tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_recipe_raises(tmp_path):
+    t = copy.deepcopy(R.t)
+    t["cells"]["logic"] = list(t["cells"]["logic"]) + ["isq_nope_p0"]
+    r2 = rules.Rules(R.path, t)
+    with pytest.raises(draw.DrawError, match="no recipe for isq_nope"):
+        draw.draw("isq_nope_p0", out_dir=tmp_path, rules=r2)
+    with pytest.raises(draw.DrawError, match="no recipe"):
+        draw.recipe("isq_nope")
+    assert list(tmp_path.iterdir()) == []

@@ -1,0 +1,108 @@
+"""The _p1 generator isophase.variants.make_p1 on cells/isq_buf_p0.spice, its refusals, and the
+committed cells/isq_buf_p1.spice kept equal to the generated text."""
+import pytest
+
+from isophase.rules import ROOT
+from isophase.variants import HEADER, VariantError, make_p1
+
+SRC = "isq_buf_p0"
+DST = "isq_buf_p1"
+P0 = ROOT / "cells" / f"{SRC}.spice"
+P1 = ROOT / "cells" / f"{DST}.spice"
+
+
+def p0_text():
+    if not P0.is_file():
+        pytest.fail(f"cells/{SRC}.spice missing")
+    return P0.read_text()
+
+
+def first(lines, word):
+    return [i for i, ln in enumerate(lines) if ln.split() and ln.split()[0].lower() == word]
+
+
+def test_only_header_name_and_phi_swap_change():
+    src = p0_text()
+    out = make_p1(src, SRC)
+    head = HEADER.format(src=SRC)
+    assert out.startswith(head)
+    assert all(ln.startswith("*") for ln in head.splitlines()), "header is not comment lines"
+    a, b = src.splitlines(), out[len(head):].splitlines()
+    assert len(a) == len(b)
+    (sub,), (ends,) = first(a, ".subckt"), first(a, ".ends")
+    assert first(b, ".subckt") == [sub] and first(b, ".ends") == [ends]
+    for i, (x, y) in enumerate(zip(a, b)):
+        if i not in (sub, ends):
+            assert x == y, f"line {i + 1} changed: {x!r} -> {y!r}"
+    ta, tb = a[sub].split(), b[sub].split()
+    assert ta[1] == SRC and tb[1] == DST and ta[0] == tb[0]
+    pa, pb = ta[2:], tb[2:]
+    assert len(pa) == len(pb) and pa.count("PHI") == 1 and pa.count("PHIB") == 1
+    i, j = pa.index("PHI"), pa.index("PHIB")
+    want = list(pa)
+    want[i], want[j] = "PHIB", "PHI"
+    assert pb == want
+    assert a[ends].split() == [".ends", SRC] and b[ends].split() == [".ends", DST]
+
+
+def test_transistor_lines_identical():
+    src = p0_text()
+    out = make_p1(src, SRC)
+
+    def devices(t):
+        return [ln for ln in t.splitlines() if ln[:1].upper() in ("X", "M")]
+
+    assert devices(src) and devices(out) == devices(src)
+
+
+def _edit_ports(text, f):
+    out = []
+    for ln in text.splitlines(keepends=True):
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            ln = " ".join(t[:2] + f(t[2:])) + "\n"
+        out.append(ln)
+    return "".join(out)
+
+
+@pytest.mark.parametrize("drop", ["PHI", "PHIB"])
+def test_missing_clock_port_raises(drop):
+    text = _edit_ports(p0_text(), lambda ps: [p for p in ps if p != drop])
+    with pytest.raises(VariantError, match="lacks PHI or PHIB"):
+        make_p1(text, SRC)
+
+
+def test_doubled_clock_port_raises():
+    text = _edit_ports(p0_text(), lambda ps: ps + ["PHI"])
+    with pytest.raises(VariantError, match="lacks PHI or PHIB"):
+        make_p1(text, SRC)
+
+
+@pytest.mark.parametrize("name", ["isq_buf", "isq_buf_p1", "isq_buf_p0x"])
+def test_non_p0_name_raises(name):
+    with pytest.raises(VariantError, match="not a _p0 cell"):
+        make_p1(p0_text(), name)
+
+
+def test_subckt_of_another_cell_raises():
+    text = p0_text().replace(f".subckt {SRC} ", ".subckt isq_other_p0 ")
+    assert ".subckt isq_other_p0 " in text
+    with pytest.raises(VariantError, match="names isq_other_p0"):
+        make_p1(text, SRC)
+
+
+@pytest.mark.parametrize("case", ["none", "two"])
+def test_subckt_count_raises(case):
+    src = p0_text()
+    body = [ln for ln in src.splitlines(keepends=True)
+            if not (ln.split() and ln.split()[0].lower() in (".subckt", ".ends"))]
+    text = "".join(body) if case == "none" else src + src
+    with pytest.raises(VariantError, match="expected one .subckt"):
+        make_p1(text, SRC)
+
+
+def test_committed_p1_is_generated():
+    if not P1.is_file():
+        pytest.fail(f"cells/{DST}.spice missing")
+    assert P1.read_text() == make_p1(p0_text(), SRC), \
+        f"cells/{DST}.spice is stale: run python -m isophase.variants {SRC}"
