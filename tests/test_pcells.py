@@ -2,6 +2,7 @@
 contact gaps on synthetic lists, the drawn isq_buf_p0/_p1 (Q/QB halves, harden.s_qq, PHI/PHIB
 rails, outline) and the physical cells. Everything is drawn into tmp_path; build/ is not read."""
 import copy
+import math
 
 import klayout.db as db
 import pytest
@@ -11,10 +12,10 @@ from isophase.kit import DR, LAYERS
 from isophase.pcells import Canvas, LayoutError, check_ring_contacts, frame, guard_ring, n, template_rows
 
 R = rules.load()
-W = 10 * R.site_width                       # test canvas width: any whole number of sites
 M = R["template.edge_margin"]
 RW = R["ring.width"]
 GAP = R["ring.contact_gap_max"]
+W = R.site_width * math.ceil((2 * GAP + 8 * RW) / R.site_width)   # test canvas: whole sites, room for a d_gc stretch
 GRID = R["kit.mfg_grid"]
 ROWS = template_rows(R)
 

@@ -1,0 +1,201 @@
+"""Reports from built views: `python -m isophase.report area` writes reports/area.md.
+
+area: width, height (um) and area (um2) of each cell of the rule table (cells.logic, then
+cells.physical), from the prBoundary (189/4) of build/gds/CELL.gds, beside the kit cells of KIT_CELLS
+from the kit's LEF (MACRO ... SIZE W BY H), and the ratio of REF's area to each kit cell's. A
+missing GDS, a GDS without its top cell or a single prBoundary box, or a kit cell not in the LEF is
+an error naming the file: non-zero exit and no report written.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+import tempfile
+from datetime import datetime, timezone
+from pathlib import Path
+
+import klayout.db as db
+
+from isophase import kit
+from isophase import rules as rules_mod
+from isophase.rules import ROOT, RuleError
+
+PRBOUNDARY = kit.LAYERS["prBoundary"]
+KIT_LEF = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"   # under the kit
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbp_1")
+REF = "isq_buf_p0"
+COMMAND = "python -m isophase.report area"
+
+
+class ReportError(Exception):
+    """A report that can't be made: the message names the file."""
+
+
+def _rel(p: Path) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def lef_size(text: str, macro: str, where: str = "LEF") -> tuple[float, float]:
+    """(W, H) in um of `SIZE W BY H ;` of MACRO macro in LEF text. Raises ReportError if the
+    macro is missing, has no SIZE or more than one, or appears twice."""
+    found: list[tuple[float, float]] = []
+    inside, seen = False, 0
+    for ln in text.splitlines():
+        t = ln.split("#", 1)[0].split()
+        if not t:
+            continue
+        if not inside:
+            if t == ["MACRO", macro]:
+                inside, seen = True, seen + 1
+            continue
+        if t == ["END", macro]:
+            inside = False
+        elif t[0] == "SIZE":
+            if len(t) != 5 or t[2] != "BY" or t[4] != ";":
+                raise ReportError(f"{where}: MACRO {macro}: SIZE line {ln.strip()!r} is not 'SIZE W BY H ;'")
+            try:
+                found.append((float(t[1]), float(t[3])))
+            except ValueError:
+                raise ReportError(f"{where}: MACRO {macro}: SIZE line {ln.strip()!r} is not numeric") from None
+    if seen == 0:
+        raise ReportError(f"{where}: no MACRO {macro}")
+    if seen > 1:
+        raise ReportError(f"{where}: MACRO {macro} appears {seen} times")
+    if inside:
+        raise ReportError(f"{where}: MACRO {macro} has no END {macro}")
+    if len(found) != 1:
+        raise ReportError(f"{where}: MACRO {macro} has {len(found)} SIZE statements, not one")
+    w, h = found[0]
+    if not (w > 0 and h > 0):
+        raise ReportError(f"{where}: MACRO {macro}: SIZE {w} BY {h} is not positive")
+    return w, h
+
+
+def gds_size(cell: str, gds: str | os.PathLike) -> tuple[float, float]:
+    """(W, H) in um of the prBoundary box of top cell CELL in the GDS file."""
+    gds = Path(gds)
+    where = f"{_rel(gds)}: cell {cell}"
+    if not gds.is_file():
+        raise ReportError(f"{where}: GDS file missing")
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise ReportError(f"{where}: can't read the GDS: {e}") from None
+    top = ly.cell(cell)
+    if top is None or top.cell_index() not in [c.cell_index() for c in ly.top_cells()]:
+        raise ReportError(f"{where}: no top cell {cell}")
+    li = ly.layer(*PRBOUNDARY)
+    bnd = [s for s in top.shapes(li).each() if s.is_box() or s.is_polygon()]
+    if len(bnd) != 1 or not bnd[0].polygon.is_box():
+        raise ReportError(f"{where}: {len(bnd)} prBoundary {PRBOUNDARY} shapes, not one box")
+    b = bnd[0].bbox()
+    return b.width() * ly.dbu, b.height() * ly.dbu
+
+
+def run_id() -> str:
+    """'YYYY-MM-DD HH:MM:SS UTC, commit <short>[+dirty]' of this run; +dirty when `git status
+    --porcelain` lists anything (changed, staged or untracked files)."""
+    def git(*args):
+        try:
+            p = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True)
+        except (OSError, subprocess.CalledProcessError) as e:
+            raise ReportError(f"{ROOT.name}: git {' '.join(args)} failed: {e}") from None
+        return p.stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD")
+    dirty = "+dirty" if git("status", "--porcelain") else ""
+    now = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
+    return f"{now}, commit {commit}{dirty}"
+
+
+def area_rows(r=None, gds_dir: str | os.PathLike | None = None,
+              lef_path: str | os.PathLike | None = None) -> tuple[list, list]:
+    """([(cell, W, H, A)] of the rule table's cells, [(cell, W, H, A)] of KIT_CELLS)."""
+    r = r if r is not None else rules_mod.load()
+    gds_dir = Path(gds_dir) if gds_dir else ROOT / "build" / "gds"
+    own = []
+    for cell in list(r["cells.logic"]) + list(r["cells.physical"]):
+        w, h = gds_size(cell, gds_dir / f"{cell}.gds")
+        own.append((cell, w, h, w * h))
+    if lef_path is None:
+        lef_path, where = kit.pdk_root() / KIT_LEF, f"$PDK_ROOT/{r['kit.name']}/{KIT_LEF.as_posix()}"
+    else:
+        lef_path = Path(lef_path)
+        where = _rel(lef_path)
+    try:
+        text = Path(lef_path).read_text()
+    except OSError as e:
+        raise ReportError(f"{where}: can't read the kit LEF: {e.strerror}") from None
+    ref = []
+    for cell in KIT_CELLS:
+        w, h = lef_size(text, cell, where)
+        ref.append((cell, w, h, w * h))
+    return own, ref
+
+
+def area_md(own: list, ref: list, run: str, r=None) -> str:
+    r = r if r is not None else rules_mod.load()
+    by = {c: a for c, _, _, a in own}
+    if REF not in by:
+        raise ReportError(f"{_rel(r.path)}: {REF} is not a cell of the rule table")
+    lines = [f"Generated by `{COMMAND}`; do not edit.",
+             f"Run: {run}.",
+             "",
+             "# Cell area",
+             "",
+             "Own cells: prBoundary (189/4) of build/gds/CELL.gds. Kit cells: MACRO SIZE of "
+             f"$PDK_ROOT/{r['kit.name']}/{KIT_LEF.as_posix()}.",
+             "",
+             "| cell | source | width (um) | height (um) | area (um2) |",
+             "|---|---|---:|---:|---:|"]
+    for cell, w, h, a in own:
+        lines.append(f"| {cell} | build/gds/{cell}.gds | {w:.3f} | {h:.3f} | {a:.4f} |")
+    for cell, w, h, a in ref:
+        lines.append(f"| {cell} | kit LEF | {w:.3f} | {h:.3f} | {a:.4f} |")
+    lines += ["", f"| kit cell | {REF} area / kit cell area |", "|---|---:|"]
+    for cell, _, _, a in ref:
+        lines.append(f"| {cell} | {by[REF] / a:.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+def _write(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def area(out: str | os.PathLike | None = None, gds_dir=None, lef_path=None, r=None) -> Path:
+    r = r if r is not None else rules_mod.load()
+    own, ref = area_rows(r, gds_dir, lef_path)
+    text = area_md(own, ref, run_id(), r)          # every error raises before anything is written
+    return _write(Path(out) if out else ROOT / "reports" / "area.md", text)
+
+
+def main(argv=None) -> int:
+    args = list(argv if argv is not None else sys.argv[1:])
+    if args != ["area"]:
+        print(f"usage: {COMMAND}", file=sys.stderr)
+        return 2
+    try:
+        p = area()
+    except (ReportError, RuleError, kit.KitError, OSError) as e:
+        print(f"isophase.report: {e}", file=sys.stderr)
+        return 1
+    print(f"isophase.report: wrote {_rel(p)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
