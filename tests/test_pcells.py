@@ -93,10 +93,6 @@ def test_long_blocked_stretch_raises_gap():
         guard_ring(cv, "p", *box)
 
 
-@pytest.mark.xfail(strict=True, reason="pcells.frame() registers both supply rails in "
-                   "Canvas.ring_m1_own for every ring; guard_ring() subtracts them from the foreign "
-                   "Metal1 whatever its kind, so a p ring (VSS) under the VDD rail gets Cont and "
-                   "Metal1 merged into VDD. No cell drawn today places a ring so.")
 def test_p_ring_takes_no_contact_under_vdd_rail():
     cv = canvas()
     H = R.height

@@ -72,7 +72,7 @@ class Canvas:
         self.top = self.ly.create_cell(name)
         self.name = name
         self.li = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
-        self.ring_m1_own = db.Region()
+        self.ring_m1_own = {}          # net -> Metal1 a ring of that net may merge with (its rail)
 
     # primitives
     def box(self, layer: str, x0, y0, x1, y1):
@@ -212,8 +212,8 @@ def frame(cv: Canvas, width: float, variant: str = "p0", nwell: bool = True):
         cv.box("Metal2", 0, y - cw, width, y + cw)
     for pin in ("PHI", "PHIB"):
         cv.label("Metal2.text", pin, width / 2, r.rail_y(r.variant_rail(variant, pin)))
-    cv.ring_m1_own.insert(db.Box(n(0), n(-hw), n(width), n(hw)))
-    cv.ring_m1_own.insert(db.Box(n(0), n(H - hw), n(width), n(H + hw)))
+    cv.ring_m1_own[r["rails.supply.vss_net"]] = db.Region(db.Box(n(0), n(-hw), n(width), n(hw)))
+    cv.ring_m1_own[r["rails.supply.vdd_net"]] = db.Region(db.Box(n(0), n(H - hw), n(width), n(H + hw)))
     if nwell:
         y0 = nwell_bottom(r)
         ext = DR["NW.e"]
@@ -258,7 +258,8 @@ def guard_ring(cv: Canvas, kind: str, x0: float, y0: float, x1: float, y1: float
             psd += db.Region(db.Box(n(ex0), n(ey0), n(ex1), n(y0)))
         cv.top.shapes(cv.li["pSD"]).insert(psd.merged())
     # free Metal1 along the loop
-    foreign = cv.region("Metal1").merged() - cv.ring_m1_own
+    net = r["rails.supply.vss_net"] if kind == "p" else r["rails.supply.vdd_net"]
+    foreign = cv.region("Metal1").merged() - cv.ring_m1_own.get(net, db.Region())
     # ring Metal1 is Cont + M1.c1 on each side across the segment: under 0.30 um, so not wide
     # (M1.e); M1.b from everything else
     m1w = DR["Cnt.a"] + 2 * DR["M1.c1"]
