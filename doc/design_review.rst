@@ -48,8 +48,9 @@ can end the window at an invalid level.
 
 **Against the plan.** Holds.
 
-- Architecture, section 3 exempts RST from the pin-phase rule by name; rules/isophase.toml
-  ``[cells] level_pins`` lists it today. The generator would accept the edge.
+- Architecture, section 3 exempts RST from the pin-phase rule by name, and rules/isophase.toml
+  ``[cells] level_pins`` listed it until issue 2 removed it. A generator that honours the
+  exemption would accept the edge.
 - Architecture, section 8: hitcount uses every row cell, so both isq_tff_p0 and isq_tff_p1, and
   names one reset cell.
 - Architecture, section 2: a flip of a quasi-static stage is a fight between the cross-coupled
@@ -65,8 +66,8 @@ that resets cells of both variants takes the second variant's RST from the first
 stage on the other rail, so each RST net has consumers on one rail only. Assertion stays
 asynchronous.
 
-**Carried by.** The rule table (RST leaves ``level_pins`` when isq_rst and the sequential cells
-are built), isq_rst, the block generator; shown by a generator test that refuses a p0 release into
+**Carried by.** The rule table (RST left ``level_pins`` in issue 2; its pin phases come with
+isq_rst and the sequential cells), isq_rst, the block generator; shown by a generator test that refuses a p0 release into
 a p1 consumer, and a transistor-level bench of the release into isq_tff_p1 with Q = 0, T = 1.
 Pending: ``plan:case2:1``.
 

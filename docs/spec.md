@@ -17,7 +17,7 @@ locked limits file, signoff/isophase.limits.toml.
 | dual rail | every signal is a pair X/XB. The diode devices reduce the swing; the guaranteed levels are `[levels] low_max` (highest 0) and `[levels] high_min` (lowest 1), expressions in vdd valid at every signed-off corner. Every bench drives inputs at them; signoff gets them as `levels` |
 | parity | each logic cell exists as `_p0` and `_p1` with identical transistors; `[variants]` says which rail (A or B) each power-clock pin sits on. Rail A carries `[rails.clock] net_a` and rail B `net_b` in every row, so either variant fits any row |
 | pin phases | `[phases.BASE]` gives each data pin the stage that drives or samples it, PHI or PHIB of that cell; with the variant this names a rail. An edge is legal when the driving rail differs from the sampling rail. The block generator checks pin phases, never suffixes |
-| level pins | static CMOS pins exempt from the pin-phase rule, by name in `[cells] level_pins`. The plan names synchroniser D, output-latch Y, RST_N and RST; the table lists RST_N and RST today, D and Y join with their cells, and RST loses its exemption (case 1 below) |
+| level pins | static CMOS pins exempt from the pin-phase rule, by name in `[cells] level_pins`. The plan names synchroniser D, output-latch Y, RST_N and RST; the table lists RST_N; D and Y join with their cells; RST has no exemption (case 1 below) and gets a pin phase with isq_rst |
 | timing model | a stage is open while its PHI is high (design review, R1). One-stage cell: Liberty latch, enable PHI, arcs from PHI and from the data pins, setup and hold against PHI falling. Two-stage cell (master on PHI, output on PHIB): `ff` with clocked_on "!PHI", arcs related to PHI falling, no clocked_on_also. Signoff pairs the clocks by `legal = "PHI ^ PHIB"` and each dual-rail input likewise. Verilog: level-sensitive latch or falling-edge flop, specify delays generated from Liberty |
 | reset | RST is a static full-swing CMOS level from isq_rst, a VDD-sourced interface cell: assertion follows RST_N asynchronously, release is synchronised. Consumers sample RST in their PHI stage like data, so a reset acts at the end of the first complete evaluate window after RST_N falls (with the clock parked: the first after it resumes). RST_N stays low for at least two cycles |
 | power | Liberty internal power and leakage from the VDD/VSS pg_pins; PHI pin capacitance is charge over swing. The energy that the power clock delivers and recovers is measured by the energy study (architecture, section 9.2), not put into Liberty |
@@ -74,8 +74,8 @@ Binds: rules/isophase.toml, isq_rst, isq_srff, isq_tff, the block generator, hit
   RST input its sampling stage (the PHI stage), in `[phases.BASE]`.
 - The block generator checks every RST edge as a data edge and refuses an illegal one, naming both
   instances.
-- No exemption by name for RST. **The exemption of RST in `[cells] level_pins` is to be removed
-  when isq_rst and the sequential cells are built** (pending: plan:case2:1, plan:cell:isq_rst).
+- No exemption by name for RST: `[cells] level_pins` lists RST_N only (done in issue 2); RST's
+  pin phases come with isq_rst and the sequential cells (pending: plan:case2:1, plan:cell:isq_rst).
   RST_N, the asynchronous input of isq_rst, stays a level pin.
 - Where a block resets cells of both variants, the second variant's release is derived from the
   first through one more stage on the other rail; each RST net then has consumers on one rail only.
