@@ -19,12 +19,14 @@ every Activ of X lies on the left and every Activ of XB on the right (pairs Q/QB
   must change layer).
 """
 from isophase.kit import DR
-from isophase.pcells import Canvas, frame, gate_bar, guard_ring, template_rows
+from isophase.pcells import (Canvas, cross_couple, diode_mos, frame, guard_ring, network_input,
+                             template_rows)
 
 SITES = 21          # cell width in sites: two halves plus the centre channel with the A/AB pin strips
 A0 = 0.97           # NMOS Activ bottom: ring, NQ bus and gate bar below it
 P0 = 5.07           # PMOS Activ bottom: ring and PQ link below it
 GL_RISE = 0.50      # MP_Q's gate contact above MP_QB's, so the Q line passes beneath it
+PIN_TRACKS = 3      # A/AB pin strips reach this many Metal1 tracks below their gate pads
 
 
 def draw(cv: Canvas, variant: str):
@@ -79,9 +81,9 @@ def draw(cv: Canvas, variant: str):
         n_s, m_s, s_s, t_s = strips(mnd), strips(mn), strips(mpd), strips(mp)
         a1 = mnd.top
         # --- MND: diode, gate bar below with Cont on NQ strips 0 and 2
-        yb = gate_bar(cv, mnd, "bottom", [n_s[0].xc, n_s[2].xc])
+        yb = diode_mos(cv, mnd, "bottom", [n_s[0], n_s[2]], endcap=False)
         nq_lo = yb - DR["Cnt.a"] / 2
-        for s in (n_s[0], n_s[2], n_s[4], m_s[2]):      # NQ strips down to the NQ bus
+        for s in (n_s[4], m_s[2]):                      # the other NQ strips down to the NQ bus
             cv.box("Metal1", s.x0, nq_lo, s.x1, A0)
         x_a, x_b = sorted((n_s[0].x0 - ce, m_s[2].x1)) if not right else sorted((n_s[0].x1 + ce, m_s[2].x0))
         cv.box("Metal1", x_a, nq_lo, x_b, yb + DR["Cnt.a"] / 2)
@@ -93,20 +95,11 @@ def draw(cv: Canvas, variant: str):
         cv.box("Metal1", n_s[3].x0, y_bus, n_s[3].x1, rail_phib)
         cv.via1(n_s[3].xc, rail_phib)
         # --- MN: network, gate bar above, Cont at the inner strip's column, pad to the pin strip
-        yg = gate_bar(cv, mn, "top", [m_s[2].xc])
         x_pin = X(round((W / 2 - xp / 2) / xp) * xp, right)
-        if right:
-            cv.box("Metal1", x_pin - pins / 2, yg - m1 / 2, m_s[2].x1 + ce, yg + m1 / 2)
-        else:
-            cv.box("Metal1", m_s[2].x0 - ce, yg - m1 / 2, x_pin + pins / 2, yg + m1 / 2)
-        pin_lo = yg - 3 * r["pins.y_pitch"]
-        cv.box("Metal1", x_pin - pins / 2, pin_lo, x_pin + pins / 2, yg + m1 / 2)
-        cv.label("Metal1.text", "A" if right else "AB", x_pin, pin_lo + r["pins.y_pitch"])
+        network_input(cv, mn, "top", m_s[2], x_pin, "A" if right else "AB", PIN_TRACKS)
         # --- MPD: diode, gate bar above with Cont on PQ strips 0, 2, 4; PHI strips 1, 3 to the bus
-        yp = gate_bar(cv, mpd, "top", [s_s[0].xc, s_s[2].xc, s_s[4].xc])
+        yp = diode_mos(cv, mpd, "top", [s_s[0], s_s[2], s_s[4]])
         pq_hi = yp + DR["Cnt.a"] / 2 + ce
-        for s in (s_s[0], s_s[2], s_s[4]):
-            cv.box("Metal1", s.x0, mpd.top, s.x1, pq_hi)
         y_phi = pq_hi + sp + m1 / 2
         for s in (s_s[1], s_s[3]):
             cv.box("Metal1", s.x0, mpd.top, s.x1, y_phi + m1 / 2)
@@ -135,22 +128,7 @@ def draw(cv: Canvas, variant: str):
         dev[side] = (mnd, mn, mpd, mp, q)
 
     # --- cross-coupling: MP_QB's gate <- Q in Metal1; MP_Q's gate <- QB in Metal2
-    mpL, qL = dev["L"][3], dev["L"][4]
-    mpR, qR = dev["R"][3], dev["R"][4]
-    gR = (mpR.gates[0][0] + mpR.gates[0][1]) / 2
-    gL = (mpL.gates[0][0] + mpL.gates[0][1]) / 2
-    yq = gate_bar(cv, mpR, "top", [gR])
-    cv.box("Metal1", qL.x0, mpL.top, qL.x1, yq + m1 / 2)
-    cv.box("Metal1", qL.x0, yq - m1 / 2, gR + DR["Cnt.a"] / 2 + ce, yq + m1 / 2)
-    yqb = yq + GL_RISE
-    c, d = DR["Cnt.a"] / 2, DR["Cnt.d"]
-    cv.box("GatPoly", gL - c - d, mpL.top + DR["Gat.d"], gL + c + d, yqb + c + d)
-    cv.cont(gL, yqb)
-    cv.via1(gL, yqb, m2_vertical=False)
-    y_v = (P0 + mpR.top) / 2
-    cv.via1(qR.xc, y_v)
-    cv.m2h(yqb, gL - 0.15, qR.xc + DR["M2.a"] / 2)
-    cv.m2v(qR.xc, y_v - 0.15, yqb + DR["M2.a"] / 2)
+    cross_couple(cv, dev["L"][3], dev["L"][4], dev["R"][3], dev["R"][4], GL_RISE)
 
     # --- guard rings last: they take Metal1 and Cont only where nothing else runs
     rows = template_rows(r)

@@ -380,3 +380,61 @@ def tap(cv: Canvas, width: float):
         for i in range(k):
             cv.cont(first + i * step, (y0 + y1) / 2)
         cv.box("Metal1", x0 + DR["Cnt.c"] - DR["M1.c1"], y0, x1 - DR["Cnt.c"] + DR["M1.c1"], y1)
+
+
+def diode_mos(cv: Canvas, m: Mos, side: str, drains: list[Strip], endcap: bool = True) -> float:
+    """Diode-connected MOS: the gate bar on `side` ('top' or 'bottom') with a Cont over each drain
+    strip, and each drain strip extended over its Cont, so gate = drain. With endcap=False the
+    strips stop at the Cont's edge (a bus along the Cont row gives the Metal1 end enclosure).
+    Returns the y of the Cont row."""
+    yc = gate_bar(cv, m, side, [s.xc for s in drains])
+    reach = DR["Cnt.a"] / 2 + (DR["M1.c1"] if endcap else 0)
+    for s in drains:
+        if side == "top":
+            cv.box("Metal1", s.x0, m.top, s.x1, yc + reach)
+        else:
+            cv.box("Metal1", s.x0, yc - reach, s.x1, m.y)
+    return yc
+
+
+def network_input(cv: Canvas, m: Mos, side: str, at: Strip, x_pin: float, pin: str,
+                  tracks_down: int) -> float:
+    """Input of a one-device NMOS network: the gate bar on `side` with one Cont over the strip
+    `at` (a source strip that stops at the Activ), a Metal1 pad led to a pin strip on the track
+    x_pin, the strip reaching `tracks_down` Metal1 tracks below the pad, and the pin's label.
+    Returns the y of the Cont."""
+    r = cv.r
+    m1, ce = DR["M1.a"], DR["M1.c1"]
+    w = r["pins.strip_width"]
+    yg = gate_bar(cv, m, side, [at.xc])
+    if x_pin > at.xc:
+        cv.box("Metal1", at.x0 - ce, yg - m1 / 2, x_pin + w / 2, yg + m1 / 2)
+    else:
+        cv.box("Metal1", x_pin - w / 2, yg - m1 / 2, at.x1 + ce, yg + m1 / 2)
+    lo = yg - tracks_down * r["pins.y_pitch"]
+    cv.box("Metal1", x_pin - w / 2, lo, x_pin + w / 2, yg + m1 / 2)
+    cv.label("Metal1.text", pin, x_pin, lo + r["pins.y_pitch"])
+    return yg
+
+
+def cross_couple(cv: Canvas, mpL: Mos, qL: Strip, mpR: Mos, qR: Strip, rise: float):
+    """Cross-coupled sg13_lv_pmos pair (single-finger devices mpL, mpR with output strips qL, qR,
+    qL left of qR): mpR's gate takes qL's net in Metal1 (a line over both output strips, which
+    stop at their Activ), mpL's gate takes qR's net in Metal2, its Cont `rise` um above mpR's so
+    that the Metal1 line passes beneath it. One of two crossing nets must change layer."""
+    m1, ce = DR["M1.a"], DR["M1.c1"]
+    c, d = DR["Cnt.a"] / 2, DR["Cnt.d"]
+    gR = (mpR.gates[0][0] + mpR.gates[0][1]) / 2
+    gL = (mpL.gates[0][0] + mpL.gates[0][1]) / 2
+    yq = gate_bar(cv, mpR, "top", [gR])
+    cv.box("Metal1", qL.x0, mpL.top, qL.x1, yq + m1 / 2)
+    cv.box("Metal1", qL.x0, yq - m1 / 2, gR + c + ce, yq + m1 / 2)
+    yqb = yq + rise
+    cv.box("GatPoly", gL - c - d, mpL.top + DR["Gat.d"], gL + c + d, yqb + c + d)
+    cv.cont(gL, yqb)
+    cv.via1(gL, yqb, m2_vertical=False)
+    y_v = (mpR.y + mpR.top) / 2
+    cv.via1(qR.xc, y_v)
+    half = DR["V1.a"] / 2 + DR["M2.c1"]
+    cv.m2h(yqb, gL - half, qR.xc + DR["M2.a"] / 2)
+    cv.m2v(qR.xc, y_v - half, yqb + DR["M2.a"] / 2)
