@@ -21,7 +21,7 @@ setup: $(VENV)/.done
 	@command -v signoff >/dev/null || { echo "signoff: required tool not on PATH"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT: ihp-sg13g2 kit missing"; exit 1; }
 
-# p1 schematics are generated from p0 (committed; regenerated here, a test keeps them equal)
+# p1 schematics and Verilog models are generated from p0 (committed; tests keep them equal)
 schematics: setup
 	$(PY) -m isophase.variants isq_buf_p0
 

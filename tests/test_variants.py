@@ -3,6 +3,7 @@ committed cells/isq_buf_p1.spice kept equal to the generated text."""
 import pytest
 
 from isophase.rules import ROOT
+from isophase import variants
 from isophase.variants import HEADER, VariantError, make_p1
 
 SRC = "isq_buf_p0"
@@ -106,3 +107,22 @@ def test_committed_p1_is_generated():
         pytest.fail(f"cells/{DST}.spice missing")
     assert P1.read_text() == make_p1(p0_text(), SRC), \
         f"cells/{DST}.spice is stale: run python -m isophase.variants {SRC}"
+
+
+def test_verilog_p1_only_module_name_changes():
+    src = (ROOT / "verilog" / "isq_buf_p0.v").read_text()
+    out = variants.make_p1_verilog(src, "isq_buf_p0")
+    body = [l for l in out.splitlines() if not l.startswith("// GENERATED") and not l.startswith("// Same behaviour")]
+    assert [l.replace("isq_buf_p1", "isq_buf_p0") for l in body] == src.splitlines()
+    assert "module isq_buf_p1 (" in out and "module isq_buf_p0" not in out
+
+
+def test_verilog_p1_refuses_other_module():
+    with pytest.raises(variants.VariantError):
+        variants.make_p1_verilog("module other (A);\nendmodule\n", "isq_buf_p0")
+
+
+def test_committed_verilog_p1_is_generated():
+    src = (ROOT / "verilog" / "isq_buf_p0.v").read_text()
+    assert (ROOT / "verilog" / "isq_buf_p1.v").read_text() == variants.make_p1_verilog(src, "isq_buf_p0"), \
+        "verilog/isq_buf_p1.v is stale: run python -m isophase.variants isq_buf_p0"

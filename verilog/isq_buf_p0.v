@@ -1,6 +1,6 @@
 // isq_buf_p0: single self-bias QSECRL buffer/inverter, one stage on PHI (architecture, section 3):
 // a latch enabled by PHI, transparent while PHI is high; Q = A, QB = !A. Dual-rail input (A, AB)
-// and power clock (PHI, PHIB) are legal only as complementary pairs. Behaviour, not generated; the specify block comes from Liberty later (plan:view:verilog_specify).
+// and power clock (PHI, PHIB) are legal only as complementary pairs. The behaviour is the source (_p1 is generated from _p0); a specify block from Liberty follows (plan:view:verilog_specify).
 `timescale 1ns/1ps
 module isq_buf_p0 (A, AB, Q, QB, PHI, PHIB);
   input A, AB, PHI, PHIB;
