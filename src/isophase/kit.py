@@ -49,6 +49,7 @@ DR = {
     "M2.a": 0.20,      # Metal2 width
     "M2.b": 0.21,      # Metal2 space
     "M2.c1": 0.05,     # Metal2 end-of-line enclosure of Via1
+    "M2.c": 0.005,     # Metal2 enclosure of Via1
     "NW.c": 0.31,      # NWell enclosure of P+Activ
     "NW.e": 0.24,      # NWell enclosure of NWell tie (N+Activ)
     "NW.f": 0.24,      # NWell space to substrate tie (P+Activ)

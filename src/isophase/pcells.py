@@ -95,13 +95,14 @@ class Canvas:
         self.box("Via1", xc - h, yc - h, xc + h, yc + h)
         e, c = DR["V1.c"], DR["V1.c1"]
         wide = h + e
-        long_ = max(h + c, math.ceil(DR["M1.d"] / (4 * wide) / 0.005) * 0.005)   # a lone pad meets M1.d
+        g = self.r["kit.mfg_grid"]
+        long_ = max(h + c, math.ceil(DR["M1.d"] / (4 * wide) / g) * g)   # a lone pad meets M1.d
         if m1_vertical:
             self.box("Metal1", xc - wide, yc - long_, xc + wide, yc + long_)
         else:
             self.box("Metal1", xc - long_, yc - wide, xc + long_, yc + wide)
         c2 = DR["M2.c1"]
-        w2 = max(DR["M2.a"], DR["V1.a"] + 2 * 0.005) / 2
+        w2 = max(DR["M2.a"], DR["V1.a"] + 2 * DR["M2.c"]) / 2
         if m2_vertical:
             self.box("Metal2", xc - w2, yc - h - c2, xc + w2, yc + h + c2)
         else:
