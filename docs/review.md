@@ -38,3 +38,17 @@ run signoff/isophase.toml`, last line SIGNOFF OPEN) and the 2-core CI run of rep
 
 The four cases are written out in doc/design_review.rst and their rules in docs/spec.md; each
 stands on the pending list as plan:case2:1 to plan:case2:4 until the part that carries it is built.
+
+## Tests and runs of issue 2 (template, rule table, buffer, tap, fill)
+
+| what | shown by |
+|---|---|
+| rule table refuses a value just past each limit, a missing key, a garbled or missing file, the wrong kit (`nokit`) | tests/test_rules.py |
+| guard ring closed, at least ring.contacts_min contacts, no gap over ring.contact_gap_max; a ring with none is reported; a p+ ring never merges with the VDD rail | tests/test_pcells.py |
+| Q side left, QB side right, Activ of the two halves at least harden.s_qq apart; PHI on rail A for _p0, rail B for _p1 | tests/test_pcells.py |
+| _p1 schematic and Verilog generated from _p0, only PHI/PHIB port order and names change; committed files current | tests/test_variants.py |
+| LEF pins on labelled metal, OBS the rest, size and site from the rule table | tests/test_lef.py |
+| signoff/isophase.toml current with the rule table; half-cosine edge against hand values | tests/test_config.py |
+| area report: kit LEF SIZE parser, area = width x height | tests/test_report.py |
+| drc, lvs, pex, lef, original, abutment, rebuilt (LEF), spec (rails bench) on all six cells | `make` in CI: signoff run signoff/isophase.toml |
+| logic on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C | `make` in CI; fails on held levels, pending isophase:logic:isq_buf_* |
