@@ -19,7 +19,7 @@ run signoff/isophase.toml`, last line SIGNOFF OPEN) and the 2-core CI run of rep
 | R4 | reset cannot assert with the clock parked; an asynchronous RST violates the evaluate window | RST a static CMOS level from isq_rst, sampled like data, acts at the first complete evaluate window (3) | pending: plan:review:R4, plan:study:reset; release across both phase variants: plan:case2:1 | not built |
 | R5 | a fixed-step synchroniser sweep never lands in the metastable window | coarse scan, bisection to 1 fs, log-spaced offsets, tau and T_w fit, hand estimate, one-stage fault (9.5) | pending: plan:review:R5, plan:study:sync, plan:fault:sync_one_stage; MTBF definition: plan:case2:3 | not built |
 | R6 | views written in place make `rebuilt` compare a file with itself | builds write under build/ only, `make views` copies, [[rebuilt]] pairs committed with built (6) | LEF: builds write build/lef only, `make views` copies to lef/, signoff `rebuilt` pairs lef/*.lef with build/lef/*.lef (7 items pass in `make`); Liberty: pending plan:review:R6, plan:fault:lib_edit_2pct | LEF built; Liberty not built |
-| R7 | CI budget stated on the wrong core count | 60 min on 2 cores, stage shares, share test (11) | .ci/run prints each stage's wall time; reports/ci-time.md: whole CI 37.7 s under `taskset -c 0,1`; the share test of the characteriser: pending: plan:review:R10 | built (issue 2) |
+| R7 | CI budget stated on the wrong core count | 60 min on 2 cores, stage shares, share test (11) | .ci/run prints each stage's wall time; reports/ci-time.md: whole CI 37.9 s under `taskset -c 0,1`; the share test of the characteriser: pending: plan:review:R10 | built (issue 2) |
 | R8 | every study as a signoff bench at every corner is past the bench time limit | full studies by `make studies`, committed CSV, reduced form in CI compared with it (9) | pending: plan:review:R8 | not built |
 | R9 | `make test` as the whole CI is past the foreground limit | `make test` is pytest, `make` is the main job (11, 14) | README's two commands, `make test` (pytest, 2 s) and `make` (22 s), each timed in the stage log that .ci/run prints (reports/ci-time.md) | built (issue 2) |
 | R10 | phase variants double the characterised cells | arcs at most 5 x 5, scalar constraints, time per cell and corner, share enforced by test (6, 11) | pending: plan:review:R10, plan:view:liberty | not built |
