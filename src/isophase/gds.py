@@ -1,8 +1,10 @@
-"""Reading a cell's GDS: one top cell by name, and its prBoundary box. Shared by the LEF writer
-and the reports; every failure raises the caller's error class with the file and cell named."""
+"""Reading a cell's GDS (one top cell by name, its prBoundary box) and writing a view or report
+so that a failure leaves the old file. Shared by the LEF writer and the reports; every failure
+raises the caller's error class with the file and cell named."""
 from __future__ import annotations
 
 import os
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -46,3 +48,18 @@ def boundary(ly, top, where: str, err: type[Exception]) -> db.Box:
     if len(bnd) > 1 or not bnd[0].polygon.is_box():
         raise err(f"{where}: prBoundary is not one box ({len(bnd)} shapes)")
     return bnd[0].bbox()
+
+
+def write_atomic(path, text: str) -> Path:
+    """Writes text to path through a temporary file in the same folder and a rename."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path

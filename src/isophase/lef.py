@@ -17,7 +17,6 @@ from __future__ import annotations
 
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -180,32 +179,19 @@ def site(r=None) -> str:
             f"END {s}\n\nEND LIBRARY\n")
 
 
-def _write(path: Path, text: str) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-    return path
-
-
 def write(cell: str, gds: str | os.PathLike | None = None, out_dir: str | os.PathLike | None = None,
           r=None) -> Path:
     """Writes out_dir/CELL.lef (default build/lef) from gds (default build/gds/CELL.gds)."""
     gds = Path(gds) if gds else ROOT / "build" / "gds" / f"{cell}.gds"
     out_dir = Path(out_dir) if out_dir else ROOT / "build" / "lef"
     text = macro(cell, gds, r, schematic_ports(cell))  # raises before anything is written
-    return _write(out_dir / f"{cell}.lef", text)
+    return gdsio.write_atomic(out_dir / f"{cell}.lef", text)
 
 
 def write_site(out_dir: str | os.PathLike | None = None, r=None) -> Path:
     r = r if r is not None else rules_mod.load()
     out_dir = Path(out_dir) if out_dir else ROOT / "build" / "lef"
-    return _write(out_dir / f"{r['template.site']}.lef", site(r))
+    return gdsio.write_atomic(out_dir / f"{r['template.site']}.lef", site(r))
 
 
 def main(argv=None, gds_dir: str | os.PathLike | None = None,

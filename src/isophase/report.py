@@ -11,7 +11,6 @@ from __future__ import annotations
 import os
 import subprocess
 import sys
-import tempfile
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -139,24 +138,11 @@ def area_md(own: list, ref: list, run: str, r=None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _write(path: Path, text: str) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-    return path
-
-
 def area(out: str | os.PathLike | None = None, gds_dir=None, lef_path=None, r=None) -> Path:
     r = r if r is not None else rules_mod.load()
     own, ref = area_rows(r, gds_dir, lef_path)
     text = area_md(own, ref, run_id(), r)          # every error raises before anything is written
-    return _write(Path(out) if out else ROOT / "reports" / "area.md", text)
+    return gdsio.write_atomic(Path(out) if out else ROOT / "reports" / "area.md", text)
 
 
 def main(argv=None) -> int:
