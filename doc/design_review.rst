@@ -152,6 +152,11 @@ are not known without simulation.
   those of the other float; with both rails low, every stage floats.
 - The retention time of each bit is in the same study, so the bench already runs to loss of the
   bit; the current must be read over that whole run.
+- Seen in issue 2 (signoff ``logic`` on the extracted isq_buf_p0 at typ_1p20V_25C, PHI held at 0 V
+  and PHIB at 1.2 V during hold): 450 ns into hold a held 1 reads 0.800 V and a held 0 0.418 V,
+  from 1.011 V and 0.107-0.141 V at the end of evaluation; a data change during hold moved a held
+  0 by about 0.13 V. The held rails move within the first half period already; the study's longer
+  drift is not measured yet.
 
 **Rule.** In every park state and corner of the study, with isq_olat as the load of the stored
 bit: the current of each source (VDD, VSS, PHI, PHIB) is logged from parking until every floating
