@@ -291,3 +291,35 @@ def test_missing_recipe_raises(tmp_path):
     with pytest.raises(draw.DrawError, match="no recipe"):
         draw.recipe("isq_nope")
     assert list(tmp_path.iterdir()) == []
+
+
+def metal2_in_keepout(top, li, dbu, width):
+    """Metal2 other than the two power-clock rails that lies within rails.clock.keepout of them."""
+    m2 = db.Region(top.begin_shapes_rec(li["Metal2"])).merged()
+    hw, ko = R["rails.clock.width"] / 2, R["rails.clock.keepout"]
+    rails = db.Region()
+    for y in (R.y_a, R.y_b):
+        rails.insert(db.Box(0, n(y - hw), n(width), n(y + hw)))
+    band = rails.sized(0, n(ko), 2)
+    return (m2 - rails) & band
+
+
+@pytest.mark.parametrize("cell", ["isq_buf_p0", "isq_buf_p1"])
+def test_no_metal2_in_rail_keepout(drawn, cell):
+    ly, top, li = read(drawn[cell], cell)
+    w = check_outline(drawn[cell], cell)
+    bad = metal2_in_keepout(top, li, ly.dbu, w)
+    assert bad.is_empty(), f"{cell}: Metal2 in the rails' keep-out band at {bad.bbox()}"
+
+
+def test_keepout_check_catches_metal2_just_inside(tmp_path):
+    """A Metal2 wire 5 nm inside the keep-out band above rail B is found; one 5 nm outside is not."""
+    for inside, found in ((True, True), (False, False)):
+        cv = Canvas("isq_fill4", R)
+        w = 4 * R.site_width
+        frame(cv, w)
+        y0 = R.y_b + R["rails.clock.width"] / 2 + R["rails.clock.keepout"] + (-0.005 if inside else 0.005)
+        cv.box("Metal2", 0.5, y0, 1.5, y0 + DR["M2.a"])
+        li = cv.li
+        bad = metal2_in_keepout(cv.top, li, cv.ly.dbu, w)
+        assert (not bad.is_empty()) == found
