@@ -3,19 +3,17 @@
 SHELL := /bin/bash
 VENV  := build/venv
 PY    := $(VENV)/bin/python
-CELLS_LOGIC := isq_buf_p0 isq_buf_p1
-CELLS_PHYS  := isq_tap isq_fill1 isq_fill2 isq_fill4
-CELLS := $(CELLS_LOGIC) $(CELLS_PHYS)
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all setup cells schematics lefs views signoff test report clean
 all: signoff
 
-# Python 3.11 venv with the packages the project imports (pyproject.toml)
+# Python 3.11 venv with the project and the packages it imports (pyproject.toml); cell lists
+# come from the rule table (--all)
 $(VENV)/.done: pyproject.toml
 	python3.11 -m venv $(VENV) || python3 -m venv $(VENV)
 	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q klayout numpy matplotlib pytest
+	$(PY) -m pip install -q -e .
 	touch $@
 setup: $(VENV)/.done
 	@command -v signoff >/dev/null || { echo "signoff: required tool not on PATH"; exit 1; }
@@ -23,13 +21,13 @@ setup: $(VENV)/.done
 
 # p1 schematics and Verilog models are generated from p0 (committed; tests keep them equal)
 schematics: setup
-	$(PY) -m isophase.variants isq_buf_p0
+	$(PY) -m isophase.variants --all
 
 cells: setup
-	$(PY) -m isophase.draw $(CELLS)
+	$(PY) -m isophase.draw --all
 
 lefs: cells
-	$(PY) -m isophase.lef $(CELLS)
+	$(PY) -m isophase.lef --all
 
 # never run by CI: copy built views into the committed folders
 views: lefs

@@ -161,3 +161,9 @@ def test_level(expr, vdd, want):
 def test_level_unparsed_fails(expr):
     with pytest.raises(RuleError, match="level expression"):
         rules.level(expr, 1.2)
+
+
+def test_cell_args_all_expands_from_the_rule_table():
+    r = rules.load()
+    assert rules.cell_args(["--all"], r) == list(r["cells.logic"]) + list(r["cells.physical"])
+    assert rules.cell_args(["isq_tap"], r) == ["isq_tap"]

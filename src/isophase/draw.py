@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from isophase import pcells
-from isophase.rules import ROOT, load
+from isophase.rules import ROOT, cell_args, load
 
 BUILD = ROOT / "build" / "gds"
 
@@ -48,9 +48,9 @@ def draw(cell: str, out_dir: Path = BUILD, rules=None) -> Path:
 
 
 def main(argv=None) -> int:
-    cells = argv if argv is not None else sys.argv[1:]
+    cells = cell_args(argv if argv is not None else sys.argv[1:])
     if not cells:
-        print("usage: python -m isophase.draw CELL...", file=sys.stderr)
+        print("usage: python -m isophase.draw CELL... | --all", file=sys.stderr)
         return 2
     rc = 0
     for c in cells:

@@ -196,7 +196,7 @@ def write_site(out_dir: str | os.PathLike | None = None, r=None) -> Path:
 
 def main(argv=None, gds_dir: str | os.PathLike | None = None,
          out_dir: str | os.PathLike | None = None) -> int:
-    cells = list(argv if argv is not None else sys.argv[1:])
+    cells = rules_mod.cell_args(list(argv if argv is not None else sys.argv[1:]))
     if not cells:
         print("usage: python -m isophase.lef CELL...", file=sys.stderr)
         return 2

@@ -224,3 +224,13 @@ def load(path: str | os.PathLike | None = None) -> Rules:
     if not math.isfinite(r["operating.f_op"]):
         raise RuleError(f"{path}: key operating.f_op: not finite")
     return r
+
+
+def cell_args(args: list[str], rules: "Rules | None" = None) -> list[str]:
+    """Command-line cell names; `--all` stands for every cell of the rule table
+    (cells.logic + cells.physical), so no Makefile repeats the list."""
+    if "--all" not in args:
+        return list(args)
+    r = rules or load()
+    rest = [a for a in args if a != "--all"]
+    return list(r["cells.logic"]) + list(r["cells.physical"]) + rest
