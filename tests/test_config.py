@@ -30,3 +30,18 @@ def test_legal_pairs_inputs_only():
     for line in txt.splitlines():
         if line.startswith("legal"):
             assert "(PHI ^ PHIB)" in line and "(A ^ AB)" in line and "Q ^" not in line
+
+
+def test_committed_shmoo_benches_are_current():
+    for p, t in config.bench_texts(load()).items():
+        assert p.read_text() == t, f"{p.name} is stale: run python -m isophase.config"
+
+
+def test_shmoo_benches_at_f_op_and_margin():
+    r = load()
+    t = config.bench_texts(r)
+    f1 = [l for l in t[ROOT / "benches" / "shmoo_fop.sp"].splitlines() if l.startswith(".param")][0]
+    f2 = [l for l in t[ROOT / "benches" / "shmoo_fop15.sp"].splitlines() if l.startswith(".param")][0]
+    assert f"f={r['operating.f_op'] * 1e6:g}" in f1
+    assert f"f={r['shmoo.margin'] * r['operating.f_op'] * 1e6:g}" in f2
+    assert "vpc={vdd}" in f1 and ".lib" not in t[ROOT / "benches" / "shmoo_fop.sp"]

@@ -13,6 +13,8 @@ from isophase.rules import ROOT, Rules, load
 
 OUT = ROOT / "signoff" / "isophase.toml"
 WAVE_POINTS = 9     # samples of the half-cosine edge
+POST = "build/venv/bin/python -m isophase.studies.shmoo_post"
+BENCHES = ("shmoo_fop", "shmoo_fop15")
 
 
 def half_cosine(points: int = WAVE_POINTS) -> list[list[float]]:
@@ -64,6 +66,16 @@ def text(r: Rules) -> str:
                 'reason = "no logic: rails and ties only; the rails bench shows no DC path between its rails"',
                 ""]
     out += ["[[bench]]", 'name = "rails"', 'deck = "benches/rails.sp"', ""]
+    # the shmoo study's limit (issue 3): the chain passes, levels included, at f_op and at
+    # margin x f_op at every signed corner; signoff runs the chain, the study's judge reads it
+    f_op, m = r["operating.f_op"], r["shmoo.margin"]
+    for name, f in (("shmoo_fop", f_op), ("shmoo_fop15", m * f_op)):
+        out += ["[[bench]]", f"name = {_q(name)}", f'deck = "benches/{name}.sp"',
+                f'post = {_q(POST)}', ""]
+    for name, f in (("shmoo_fop", f_op), ("shmoo_fop15", m * f_op)):
+        out += ["[[spec]]", f'name = "{name}_pass"', f'figure = "{name}.pass"', "min = 1",
+                f'about = "five-stage isq_buf chain (p0/p1), Vpc = vdd, {f:g} MHz, {r["shmoo.load_ff"]:g} fF a rail: every stage holds the right bit inside the levels (isophase.studies.shmoo.judge)"',
+                ""]
     for c in phys:
         short = c.replace("isq_", "")
         out += ["[[spec]]", f'name = "rails_{short}"', f'figure = "rails.i_{short}_na"',
@@ -79,9 +91,18 @@ def text(r: Rules) -> str:
     return "\n".join(out)
 
 
+def bench_texts(r: Rules) -> dict:
+    from isophase.studies.shmoo import signoff_deck
+    return {ROOT / "benches" / f"{b}.sp": signoff_deck(r, b) for b in BENCHES}
+
+
 def main(argv=None) -> int:
-    OUT.write_text(text(load()))
+    r = load()
+    OUT.write_text(text(r))
     print(f"isophase.config: wrote {OUT.relative_to(ROOT)}")
+    for p, t in bench_texts(r).items():
+        p.write_text(t)
+        print(f"isophase.config: wrote {p.relative_to(ROOT)}")
     return 0
 
 

@@ -79,6 +79,32 @@ SCHEMA: dict[str, tuple] = {
     "sizes.isq_buf.wd_bot": (NUM, 0.15, 100.0),
     "corners.signed": (list,),
     "corners.next": (list,),
+    "shmoo.vpc": (list,),
+    "shmoo.f_mhz": (list,),
+    "shmoo.corners": (list,),
+    "shmoo.stages": (int, 2, 20),
+    "shmoo.cycles": (int, 4, 100),
+    "shmoo.judged": (int, 1, 50),
+    "shmoo.load_ff": (NUM, 0.0, 1000.0),
+    "shmoo.steps_per_period": (int, 50, 10000),
+    "shmoo.edge_at": (NUM, 0.5, 1.0),                # inside stage 1's hold (PHI falling)
+    "shmoo.edge_width": (NUM, 0.001, 0.2),
+    "shmoo.diff_min": (NUM, 0.0, 1.0),
+    "shmoo.margin": (NUM, 1.0, 10.0),
+    "shmoo.rch_rule": (NUM, 0.0, 1.0),
+    "shmoo.level_margin": (NUM, 0.0, 0.5),
+    "shmoo.ladder_lo_mhz": (NUM, 0.001, 1000.0),
+    "shmoo.ladder_per_octave": (int, 1, 24),
+    "shmoo.ladder_octaves": (int, 1, 20),
+    "shmoo.search_steps": (int, 1, 20),
+    "shmoo.search.wn": (list,),
+    "shmoo.search.wp": (list,),
+    "shmoo.search.wd_top": (list,),
+    "shmoo.search.wd_bot": (list,),
+    "shmoo.search.refine_factor": (NUM, 1.01, 4.0),
+    "shmoo.search.refine_rounds": (int, 0, 20),
+    "shmoo.area_max_um2": (NUM, 1.0, 10000.0),
+    "study_corners": (dict,),
 }
 
 
@@ -221,6 +247,23 @@ def load(path: str | os.PathLike | None = None) -> Rules:
         for pin, ph in pins.items():
             if ph not in ("PHI", "PHIB"):
                 raise RuleError(f"{path}: key phases.{base}.{pin}: {ph!r} is not PHI or PHIB")
+    for name, c in r["study_corners"].items():
+        if not isinstance(c, dict) or sorted(c) != ["process", "temp", "vdd"]:
+            raise RuleError(f"{path}: key study_corners.{name}: needs process, temp and vdd")
+        _check(path, f"study_corners.{name}.process", c["process"], (str,))
+        _check(path, f"study_corners.{name}.temp", c["temp"], (NUM, -55, 175))
+        _check(path, f"study_corners.{name}.vdd", c["vdd"], (NUM, 0.5, 2.0))
+    for name in r["shmoo.corners"]:
+        if name not in r["study_corners"]:
+            raise RuleError(f"{path}: key shmoo.corners: {name!r} is not in study_corners")
+    for key in ("shmoo.vpc", "shmoo.f_mhz", "shmoo.search.wn", "shmoo.search.wp",
+                "shmoo.search.wd_top", "shmoo.search.wd_bot"):
+        xs = r[key]
+        if not xs or not all(isinstance(x, NUM) and not isinstance(x, bool) and x > 0
+                             and math.isfinite(x) for x in xs):
+            raise RuleError(f"{path}: key {key}: a non-empty list of positive numbers")
+    if 2 ** r["shmoo.search_steps"] <= r["shmoo.ladder_per_octave"] * r["shmoo.ladder_octaves"] + 1:
+        raise RuleError(f"{path}: key shmoo.search_steps: too few to decide on the ladder")
     if not math.isfinite(r["operating.f_op"]):
         raise RuleError(f"{path}: key operating.f_op: not finite")
     return r

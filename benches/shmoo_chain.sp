@@ -1,0 +1,27 @@
+* shmoo_chain: a chain of isq_buf stages, _p0 and _p1 alternating, for the shmoo and sizing study
+* (python -m isophase.studies.shmoo; plan, section 9.1). A template: the study fills each field written between two @ signs.
+* Power clock PHI = Vpc/2 (1 - cos 2 pi f t) on net phi (rail A), PHIB = Vpc - PHI on net phib
+* (rail B); VDD = max(corner vdd, Vpc) on the wells and rings; cl on every rail of every stage.
+* Stage 1 is driven by a dual-rail PWL input (a0, a0b) whose edges lie in stage 1's hold window.
+* Stage 3 carries the probes of the R_CH figure (device currents of its networks and pairs).
+@HEADER@
+@CELLS@
+.param vpc=@VPC@ f=@F@ vddw=@VDD@ cl=@CL@
+vvdd vdd 0 {vddw}
+vvss vss 0 0
+vphi phi 0 sin({vpc/2} {-vpc/2} {f} 0 0 90)
+vphib phib 0 sin({vpc/2} {vpc/2} {f} 0 0 90)
+va a0 0 pwl(@PWL_A@)
+vab a0b 0 pwl(@PWL_AB@)
+@STAGES@
+.option klu method=gear reltol=1e-4
+.control
+save @SAVE@
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+@LETS@
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt @VECTORS@
+quit
+.endc
+.end

@@ -1,0 +1,1038 @@
+"""Shmoo and sizing study of the single self-bias QSECRL buffer (plan, section 9.1; issue 3).
+
+    python -m isophase.studies.shmoo grid      [--reduced]   the Vpc x f x corner grid on build/extracted
+    python -m isophase.studies.shmoo search                  sizing search (schematic), f_max per corner
+    python -m isophase.studies.shmoo confirm                 f_max, f_op, levels and R_CH on build/extracted
+    python -m isophase.studies.shmoo check                   reduced grid against reports/shmoo.csv (CI)
+
+The bench is benches/shmoo_chain.sp: a chain of `shmoo.stages` buffers, _p0 and _p1 alternating,
+`shmoo.load_ff` on every rail, a full-swing dual-rail input toggling every cycle, the two-phase
+half-cosine power clock. Its judge (judge()) is the study's pass mark:
+
+- Stage k evaluates while its PHI rises; in cycle c (0-based) its evaluate window ends at
+  t_e = (c + 1/2) T + (k - 1) T / 2 and its hold window is [t_e, t_e + T/2], in which it must hold
+  the bit that stage 1 took in cycle c (a buffer: Q = A, so every stage carries the input).
+- The sampling point is the end of the hold window: the end of the next stage's evaluate window.
+- A window passes when Q - QB at the sampling point has the bit's sign and at least
+  `shmoo.diff_min` x Vpc, and (levels given) Q and QB stay on their side of the rule table's
+  levels over the whole hold window: a 1 at least high_min, a 0 at most low_max, vdd := Vpc.
+- A run passes when each stage passes its last `shmoo.judged` complete windows. The depth is the
+  number of leading stages that pass.
+
+Every number comes from the rule table (rules/isophase.toml: [shmoo], [study_corners], [levels],
+[sizes.isq_buf]). Runs go to build/studies/shmoo/wN (one folder a worker, one thread a run).
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import multiprocessing as mp
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from isophase.rules import ROOT, level, load
+from isophase.studies import spice
+from isophase.studies.spice import Corner, SimError
+
+BENCH = ROOT / "benches" / "shmoo_chain.sp"
+EXTRACTED = ROOT / "build" / "extracted"
+RUNS = ROOT / "build" / "studies" / "shmoo"
+REPORT_CSV = ROOT / "reports" / "shmoo.csv"
+SCHEMATIC = ROOT / "cells" / "isq_buf_p0.spice"
+PROBE_STAGE = 3                    # the stage whose devices give R_CH (a _p0 stage)
+
+# schematic device name -> size key of the rule table (cells/isq_buf_p0.spice)
+ROLE = {"XMPDQ": "wd_top", "XMPDQB": "wd_top", "XMPQ": "wp", "XMPQB": "wp",
+        "XMNQ": "wn", "XMNQB": "wn", "XMNDQ": "wd_bot", "XMNDQB": "wd_bot"}
+
+
+class StudyError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------------------------
+# judge
+
+@dataclass
+class Window:
+    stage: int
+    cycle: int
+    bit: int
+    t_end: float
+    diff: float            # Q - QB at the sampling point (V)
+    q_min: float           # over the hold window
+    q_max: float
+    qb_min: float
+    qb_max: float
+    ok_sign: bool
+    ok_levels: bool
+
+
+@dataclass
+class Judgement:
+    passed: bool                   # every stage's judged windows pass (sign, and levels if given)
+    cascade: bool                  # every stage's judged windows have the right sign and diff_min
+    depth: int                     # leading stages that pass
+    held1_min: float               # least held 1 over all judged windows of all stages (V)
+    held0_max: float               # greatest held 0 (V)
+    diff_min: float                # least |Q - QB| with the right sign at a sampling point (negative: wrong sign)
+    windows: list[Window] = field(default_factory=list)
+    why: str = ""
+
+
+def _interp(t: list[float], v: list[float], x: float) -> float:
+    import bisect
+    i = bisect.bisect_left(t, x)
+    if i <= 0:
+        return v[0]
+    if i >= len(t):
+        if x <= t[-1] * (1 + 1e-9):
+            return v[-1]
+        raise StudyError(f"sampling point {x:.4g} s past the end of the run ({t[-1]:.4g} s)")
+    t0, t1 = t[i - 1], t[i]
+    return v[i - 1] + (v[i] - v[i - 1]) * (x - t0) / (t1 - t0) if t1 > t0 else v[i]
+
+
+def _span(t: list[float], v: list[float], a: float, b: float) -> tuple[float, float]:
+    import bisect
+    i, j = bisect.bisect_left(t, a), bisect.bisect_right(t, b)
+    xs = v[i:j] + [_interp(t, v, a), _interp(t, v, b)]
+    return min(xs), max(xs)
+
+
+def bits_for(cycles: int) -> list[int]:
+    """The input of stage 1, one bit a cycle, toggling every cycle: 0, 1, 0, 1, ..."""
+    return [c % 2 for c in range(cycles)]
+
+
+def judge(cols: dict, f_hz: float, vpc: float, stages: int, bits: list[int], judged: int,
+          diff_min: float, levels: tuple[float, float] | None) -> Judgement:
+    """Judges a chain run. cols holds 'time' and q1, q1b ... q<stages>, q<stages>b (V)."""
+    if "time" not in cols:
+        raise StudyError("chain output has no time column")
+    t = cols["time"]
+    if len(t) < 10 or any(b <= a for a, b in zip(t, t[1:])):
+        raise StudyError("chain output: time column short or not increasing")
+    T = 1.0 / f_hz
+    wins: list[Window] = []
+    for k in range(1, stages + 1):
+        q, qb = cols.get(f"q{k}"), cols.get(f"q{k}b")
+        if q is None or qb is None:
+            raise StudyError(f"chain output has no q{k}/q{k}b: a stage is missing")
+        if len(q) != len(t) or len(qb) != len(t):
+            raise StudyError(f"chain output: q{k} and time differ in length")
+        done = []
+        for c, bit in enumerate(bits):
+            t_e = (c + 0.5) * T + (k - 1) * T / 2
+            t_s = t_e + T / 2
+            if t_s > t[-1] + 1e-3 * T:
+                continue
+            t_s = min(t_s, t[-1])          # a run may stop a rounding short of its end
+            done.append((c, bit, t_e, t_s))
+        if len(done) < judged:
+            raise StudyError(f"stage {k}: {len(done)} complete hold windows, {judged} to judge")
+        for c, bit, t_e, t_s in done[-judged:]:
+            d = _interp(t, q, t_s) - _interp(t, qb, t_s)
+            sgn = d if bit else -d
+            q_lo, q_hi = _span(t, q, t_e, t_s)
+            b_lo, b_hi = _span(t, qb, t_e, t_s)
+            ok_sign = sgn >= diff_min * vpc
+            if levels is None:
+                ok_lv = True
+            else:
+                lo, hi = levels
+                ok_lv = (q_lo >= hi and b_hi <= lo) if bit else (q_hi <= lo and b_lo >= hi)
+            wins.append(Window(k, c, bit, t_s, d, q_lo, q_hi, b_lo, b_hi, ok_sign, ok_lv))
+    depth = 0
+    for k in range(1, stages + 1):
+        if all(w.ok_sign and w.ok_levels for w in wins if w.stage == k):
+            depth += 1
+        else:
+            break
+    held1 = min([w.q_min for w in wins if w.bit] + [w.qb_min for w in wins if not w.bit])
+    held0 = max([w.qb_max for w in wins if w.bit] + [w.q_max for w in wins if not w.bit])
+    dmin = min((w.diff if w.bit else -w.diff) for w in wins)
+    cascade = all(w.ok_sign for w in wins)
+    passed = cascade and all(w.ok_levels for w in wins)
+    why = ""
+    if not passed:
+        w = next(w for w in wins if not (w.ok_sign and w.ok_levels))
+        why = (f"stage {w.stage}, cycle {w.cycle}, bit {w.bit}: Q - QB = {w.diff:.3f} V at "
+               f"{w.t_end * 1e9:.1f} ns" + ("" if w.ok_levels else
+                                             f"; Q {w.q_min:.3f}-{w.q_max:.3f} V, QB {w.qb_min:.3f}-{w.qb_max:.3f} V over the hold window"))
+    return Judgement(passed, cascade, depth, held1, held0, dmin, wins, why)
+
+
+# --------------------------------------------------------------------------------------------
+# netlists
+
+def read_sizes(rules) -> dict:
+    return {k: float(rules[f"sizes.isq_buf.{k}"]) for k in ("wn", "wp", "wd_top", "wd_bot")}
+
+
+def sized_schematic(text: str, sizes: dict, fingers: dict | None = None) -> str:
+    """cells/isq_buf_p0.spice with each device's w (and ng, where fingers names it) set from sizes
+    by its role (ROLE). Every device of ROLE must be there exactly once."""
+    seen = set()
+    out = []
+    for line in text.splitlines(keepends=True):
+        toks = line.split()
+        if toks and toks[0].upper() in ROLE:
+            name = toks[0].upper()
+            key = ROLE[name]
+            if name in seen:
+                raise StudyError(f"{SCHEMATIC.name}: device {name} twice")
+            seen.add(name)
+            line, k = re.subn(r"\bw=[0-9.eE+-]+u?", f"w={sizes[key]:.6g}u", line)
+            if k != 1:
+                raise StudyError(f"{SCHEMATIC.name}: device {name}: no single w=")
+            if fingers is not None:
+                line, k = re.subn(r"\bng=\d+", f"ng={int(fingers[key])}", line)
+                if k != 1:
+                    raise StudyError(f"{SCHEMATIC.name}: device {name}: no single ng=")
+        out.append(line)
+    missing = set(ROLE) - seen
+    if missing:
+        raise StudyError(f"{SCHEMATIC.name}: devices missing: {', '.join(sorted(missing))}")
+    return "".join(out)
+
+
+def _strip_comments(text: str) -> str:
+    return "".join(l for l in text.splitlines(keepends=True) if not l.lstrip().startswith("*"))
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str          # "nmos" or "pmos"
+    d: str
+    g: str
+    s: str
+
+
+def devices(subckt_text: str) -> list[Device]:
+    """Transistors of a flat subcircuit (extracted or schematic): X lines with a kit MOS model."""
+    out = []
+    for line in subckt_text.splitlines():
+        toks = line.split()
+        if not toks or not toks[0][0] in "xX" or len(toks) < 6:
+            continue
+        model = toks[5]
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        out.append(Device(toks[0].lower(), "nmos" if "nmos" in model else "pmos",
+                          toks[1].lower(), toks[2].lower(), toks[3].lower()))
+    if not out:
+        raise StudyError("no sg13_lv_nmos/sg13_lv_pmos devices in the netlist")
+    return out
+
+
+def node_caps(subckt_text: str, node: str) -> float:
+    """Sum of the extracted capacitors (C lines) on a node of a flat subcircuit (F)."""
+    tot = 0.0
+    for line in subckt_text.splitlines():
+        toks = line.split()
+        if toks and toks[0][0] in "cC" and len(toks) >= 4:
+            if node.lower() in (toks[1].lower(), toks[2].lower()):
+                tot += _num(toks[3])
+    return tot
+
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _num(s: str) -> float:
+    m = re.match(r"^([0-9.eE+-]+)([fpnumk]?)", s.lower())
+    if not m:
+        raise StudyError(f"not a number: {s!r}")
+    return float(m.group(1)) * _SUFFIX.get(m.group(2), 1.0)
+
+
+@dataclass
+class Cells:
+    """The two variants' subcircuits as text, and where they came from."""
+    p0: str
+    p1: str
+    source: str            # "extracted" or "schematic w/p/dt/db"
+
+
+def extracted_cells() -> Cells:
+    txt = []
+    for v in ("p0", "p1"):
+        p = EXTRACTED / f"isq_buf_{v}.spice"
+        if not p.is_file():
+            raise StudyError(f"{p}: missing; run `signoff extract signoff/isophase.toml isq_buf_p0 isq_buf_p1`")
+        txt.append(p.read_text())
+    return Cells(txt[0], txt[1], "extracted")
+
+
+def schematic_cells(sizes: dict, fingers: dict | None = None) -> Cells:
+    from isophase.variants import make_p1
+    p0 = sized_schematic(SCHEMATIC.read_text(), sizes, fingers)
+    p1 = make_p1(p0, "isq_buf_p0")
+    tag = "/".join(f"{sizes[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot"))
+    return Cells(_strip_comments(p0), _strip_comments(p1), f"schematic {tag}")
+
+
+# --------------------------------------------------------------------------------------------
+# deck
+
+@dataclass
+class Point:
+    corner: Corner
+    vpc: float
+    f_mhz: float
+    vin: tuple[float, float] | None = None    # input 0 and 1 (V); None: 0 and Vpc (full swing)
+
+    @property
+    def vdd(self) -> float:
+        return max(self.corner.vdd, self.vpc)
+
+
+def _pwl(bits: list[int], T: float, at: float, width: float, lo, hi, inv: bool) -> str:
+    """Input of stage 1: bit c is stable over cycle c's evaluate window [c T, (c + 1/2) T]; the
+    change to it is centred at (c - 1 + at) T, inside the previous hold window."""
+    pts = [(0.0, (hi if bits[0] != inv else lo))]
+    for c in range(1, len(bits)):
+        if bits[c] == bits[c - 1]:
+            continue
+        tc = (c - 1 + at) * T
+        a = hi if bits[c - 1] != inv else lo
+        b = hi if bits[c] != inv else lo
+        pts += [(tc - width * T / 2, a), (tc + width * T / 2, b)]
+    return " ".join(f"{x:.6e} {y:.6g}" if not isinstance(y, str) else f"{x:.6e} {y}" for x, y in pts)
+
+
+def probe_devices(cells: Cells) -> dict[str, list[tuple[str, str]]]:
+    """Stage-3 devices whose currents give R_CH: for each output O in (q, qb), the fingers of its
+    pair device MP_O (pmos, gate the other output, channel to O) and of its network device MN_O
+    (nmos, gate an input, channel to O); each finger as (device name, its terminal on O: d or s)."""
+    devs = devices(cells.p0)
+    out: dict[str, list[tuple[str, str]]] = {}
+    for o, other in (("q", "qb"), ("qb", "q")):
+        mp_, mn_ = [], []
+        for d in devs:
+            if o not in (d.d, d.s):
+                continue
+            term = "d" if d.d == o else "s"
+            if d.kind == "pmos" and d.g == other:
+                mp_.append((d.name, term))
+            if d.kind == "nmos" and d.g in ("a", "ab"):
+                mn_.append((d.name, term))
+        if not mp_ or not mn_:
+            raise StudyError(f"{cells.source}: no pair or network device found on {o.upper()}")
+        out[f"mp_{o}"], out[f"mn_{o}"] = mp_, mn_
+    return out
+
+
+def probe_subckt(cells: Cells) -> str:
+    """isq_buf_probe: the _p0 subcircuit with a 0 V source in series with each probed finger, on
+    its terminal at Q or QB (vprb_DEV from the finger's side to the output): i(vprb_DEV) is the
+    current from the finger into the output."""
+    probes = {name: term for fingers in probe_devices(cells).values() for name, term in fingers}
+    out, found = [], set()
+    for line in cells.p0.splitlines():
+        toks = line.split()
+        if toks and toks[0].lower() == ".subckt":
+            if toks[1] != "isq_buf_p0":
+                raise StudyError(f"{cells.source}: .subckt {toks[1]}, not isq_buf_p0")
+            line = " ".join([toks[0], "isq_buf_probe"] + toks[2:])
+        elif toks and toks[0].lower() == ".ends":
+            line = ".ends isq_buf_probe"
+        elif toks and toks[0].lower() in probes:
+            name = toks[0].lower()
+            i = 1 if probes[name] == "d" else 3
+            node = toks[i]
+            toks[i] = f"{node}_prb_{name}"
+            line = " ".join(toks) + f"\nvprb_{name} {node}_prb_{name} {node} 0"
+            found.add(name)
+        out.append(line)
+    if found != set(probes):
+        raise StudyError(f"{cells.source}: probed devices not found: {sorted(set(probes) - found)}")
+    return "\n".join(out) + "\n"
+
+
+def deck(rules, cells: Cells, pt: Point, probes: bool = True) -> tuple[str, list[str]]:
+    n = rules["shmoo.stages"]
+    cyc = rules["shmoo.cycles"]
+    T = 1e-6 / pt.f_mhz
+    lo, hi = pt.vin if pt.vin is not None else (0.0, pt.vpc)
+    bits = bits_for(cyc)
+    at, width = rules["shmoo.edge_at"], rules["shmoo.edge_width"]
+    stages = []
+    for k in range(1, n + 1):
+        a, ab = ("a0", "a0b") if k == 1 else (f"q{k - 1}", f"q{k - 1}b")
+        cell = "isq_buf_p0" if k % 2 else "isq_buf_p1"
+        if probes and k == PROBE_STAGE:
+            cell = "isq_buf_probe"
+        stages.append(f"x{k} {a} {ab} q{k} q{k}b phi phib vdd vss {cell}")
+        stages.append(f"cl{k} q{k} 0 {{cl}}\ncl{k}b q{k}b 0 {{cl}}")
+    vecs = ["v(phi)", "v(phib)", "v(a0)", "v(a0b)"] + [f"v(q{k})" for k in range(1, n + 1)] + \
+           [f"v(q{k}b)" for k in range(1, n + 1)]
+    names = ["time", "v(phi)", "v(phib)"] + [f"v(q{k})" for k in range(1, n + 1)] + \
+            [f"v(q{k}b)" for k in range(1, n + 1)]
+    save, lets = list(vecs), []
+    if probes:
+        s = PROBE_STAGE
+        for node in ("pq", "pqb", "nq", "nqb"):
+            save.append(f"v(x{s}.{node})")
+        for key, fingers in probe_devices(cells).items():
+            terms = []
+            for dev, _ in fingers:
+                vec = f"i(v.x{s}.vprb_{dev})"
+                save.append(vec)
+                # into the output through MP; out of it through MN
+                terms.append(("+ " if key.startswith("mp") else "- ") + vec)
+            lets.append(f"let i_{key} = 0 {' '.join(terms)}")
+        extra = [f"v(x{s}.{n_})" for n_ in ("pq", "pqb", "nq", "nqb")] + \
+                [f"i_{k}" for k in ("mp_q", "mp_qb", "mn_q", "mn_qb")]
+        vecs += extra
+        names += extra
+    fill = {
+        "HEADER": spice.header(pt.corner),
+        "CELLS": cells.p0 + "\n" + cells.p1 + ("\n" + probe_subckt(cells) if probes else ""),
+        "VPC": f"{pt.vpc:g}", "F": f"{pt.f_mhz * 1e6:g}", "VDD": f"{pt.vdd:g}",
+        "CL": f"{rules['shmoo.load_ff'] * 1e-15:g}",
+        "PWL_A": _pwl(bits, T, at, width, lo, hi, False),
+        "PWL_AB": _pwl(bits, T, at, width, lo, hi, True),
+        "STAGES": "\n".join(stages),
+        "SAVE": " ".join(save),
+        "TSTEP": f"{T / rules['shmoo.steps_per_period']:.6e}",
+        "TSTOP": f"{cyc * T:.6e}",
+        "LETS": "\n".join(lets),
+        "VECTORS": " ".join(vecs),
+    }
+    text = BENCH.read_text()
+    for k, v in fill.items():
+        text = text.replace(f"@{k}@", v)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise StudyError(f"{BENCH}: fields left unfilled: {', '.join(sorted(set(left)))}")
+    return text, names
+
+
+SIGNOFF_BENCHES = {"shmoo_fop": 1.0, "shmoo_fop15": None}     # f_op and margin x f_op
+
+
+def signoff_deck(rules, name: str) -> str:
+    """The chain bench as signoff runs it ([[bench]] NAME in signoff/isophase.toml): no models and
+    no cells (signoff supplies the corner and the extracted netlists), Vpc = VDD = the corner's
+    vdd, full-swing input, no probes; f = f_op (shmoo_fop) or margin x f_op (shmoo_fop15).
+    benches/NAME.sp is written by `python -m isophase.config` and kept current by a test."""
+    f_op = rules["operating.f_op"]
+    f_mhz = f_op if name == "shmoo_fop" else round(rules["shmoo.margin"] * f_op, 6)
+    n, cyc = rules["shmoo.stages"], rules["shmoo.cycles"]
+    T = 1e-6 / f_mhz
+    bits = bits_for(cyc)
+    stages = []
+    for k in range(1, n + 1):
+        a, ab = ("a0", "a0b") if k == 1 else (f"q{k - 1}", f"q{k - 1}b")
+        stages.append(f"x{k} {a} {ab} q{k} q{k}b phi phib vdd vss {'isq_buf_p0' if k % 2 else 'isq_buf_p1'}")
+        stages.append(f"cl{k} q{k} 0 {{cl}}\ncl{k}b q{k}b 0 {{cl}}")
+    vecs = ["v(phi)", "v(phib)"] + [f"v(q{k})" for k in range(1, n + 1)] + [f"v(q{k}b)" for k in range(1, n + 1)]
+    at, width = rules["shmoo.edge_at"], rules["shmoo.edge_width"]
+    fill = {"HEADER": f"* GENERATED by `python -m isophase.config` (isophase.studies.shmoo.signoff_deck); do not edit.\n"
+                      f"* {name}: f = {f_mhz:g} MHz; judged by `python -m isophase.studies.shmoo_post` (bench post)",
+            "CELLS": "", "VPC": "{vdd}", "F": f"{f_mhz * 1e6:g}", "VDD": "{vdd}",
+            "CL": f"{rules['shmoo.load_ff'] * 1e-15:g}",
+            "PWL_A": _pwl(bits, T, at, width, "0", "{vpc}", False),
+            "PWL_AB": _pwl(bits, T, at, width, "0", "{vpc}", True),
+            "STAGES": "\n".join(stages), "SAVE": " ".join(vecs),
+            "TSTEP": f"{T / rules['shmoo.steps_per_period']:.6e}", "TSTOP": f"{cyc * T:.6e}",
+            "LETS": f"echo f_mhz = {f_mhz:g}", "VECTORS": " ".join(vecs)}
+    text = BENCH.read_text()
+    for k, v in fill.items():
+        text = text.replace(f"@{k}@", v)
+    return text
+
+
+def post(folder: Path, rules, vpc: float) -> dict:
+    """Figures of a signoff run of the chain bench: pass, depth, least held 1, greatest held 0."""
+    deck_f = None
+    for line in (folder / "run.log").read_text(errors="replace").splitlines() if (folder / "run.log").is_file() else []:
+        m = re.match(r"^\s*f_mhz\s*=\s*([0-9.eE+-]+)\s*$", line)
+        if m:
+            deck_f = float(m.group(1))
+    if deck_f is None:
+        raise StudyError(f"{folder}/run.log: no 'f_mhz = ' line from the deck")
+    n = rules["shmoo.stages"]
+    names = ["time", "v(phi)", "v(phib)"] + [f"v(q{k})" for k in range(1, n + 1)] + [f"v(q{k}b)" for k in range(1, n + 1)]
+    cols = _cols(spice.read_wrdata(folder / "chain.txt", names), n)
+    j = judge(cols, deck_f * 1e6, vpc, n, bits_for(rules["shmoo.cycles"]), rules["shmoo.judged"],
+              rules["shmoo.diff_min"], levels_at(rules, vpc))
+    return {"pass": int(j.passed), "depth": j.depth, "held1_min_v": round(j.held1_min, 4),
+            "held0_max_v": round(j.held0_max, 4), "diff_min_v": round(j.diff_min, 4)}
+
+
+def _cols(raw: dict, n: int) -> dict:
+    c = {"time": raw["time"], "phi": raw["v(phi)"], "phib": raw["v(phib)"]}
+    for k in range(1, n + 1):
+        c[f"q{k}"] = raw[f"v(q{k})"]
+        c[f"q{k}b"] = raw[f"v(q{k}b)"]
+    for key in list(raw):
+        m = re.match(r"v\(x\d+\.(\w+)\)$", key)
+        if m:
+            c[m.group(1)] = raw[key]
+        elif key.startswith("i_"):
+            c[key] = raw[key]
+    return c
+
+
+# --------------------------------------------------------------------------------------------
+# R_CH at the evaluate crossing
+
+@dataclass
+class Rch:
+    t: float               # crossing time (s)
+    rising: str            # the output that rises ("q" or "qb")
+    r_up_path: float       # (V(PHI) - V(rising)) / I(MP of rising)   (ohm)
+    r_up_dev: float        # (V(pX) - V(rising)) / I(MP)
+    r_dn_path: float       # (V(falling) - V(PHIB)) / I(MN of falling)
+    r_dn_dev: float        # (V(falling) - V(nX)) / I(MN)
+    vgs_mn: float          # MN of the falling output at the crossing: gate - source (V)
+    vds_mn: float
+    vs_mn: float           # its source (the nX node) (V)
+    vg_mn: float
+    c_l: float             # extracted capacitance on the rising output + load (F)
+
+
+def crossings(cols: dict, f_hz: float, stage: int, judged_from: float) -> list[tuple[float, str]]:
+    """Times where Q - QB of `stage` changes sign inside its evaluate windows after judged_from."""
+    t, q, qb = cols["time"], cols[f"q{stage}"], cols[f"q{stage}b"]
+    T = 1.0 / f_hz
+    out = []
+    for i in range(1, len(t)):
+        d0, d1 = q[i - 1] - qb[i - 1], q[i] - qb[i]
+        if t[i] < judged_from or (d0 > 0) == (d1 > 0):
+            continue
+        x = t[i - 1] + (t[i] - t[i - 1]) * d0 / (d0 - d1)
+        phase = ((x / T) - (stage - 1) / 2) % 1.0       # 0 at this stage's PHI trough
+        if phase <= 0.5:
+            out.append((x, "q" if d1 > 0 else "qb"))
+    return out
+
+
+def rch(cols: dict, f_hz: float, cells: Cells, load_f: float, judged_from: float) -> Rch:
+    s = PROBE_STAGE
+    xs = crossings(cols, f_hz, s, judged_from)
+    if not xs:
+        raise StudyError(f"stage {s}: no output crossing inside an evaluate window")
+    x, up = xs[-1]
+    dn = "qb" if up == "q" else "q"
+    t = cols["time"]
+    V = lambda name: _interp(t, cols[name], x)  # noqa: E731
+    vq = {"q": V(f"q{s}"), "qb": V(f"q{s}b")}
+    i_mp = V(f"i_mp_{up}")
+    i_mn = V(f"i_mn_{dn}")
+    if not (i_mp > 0 and i_mn > 0):
+        raise StudyError(f"stage {s} crossing at {x:.4g} s: pair or network current not positive "
+                         f"(MP {i_mp:.3g} A, MN {i_mn:.3g} A)")
+    p_up, n_dn = ("pq" if up == "q" else "pqb"), ("nq" if dn == "q" else "nqb")
+    vphi, vphib = V("phi"), V("phib")       # stage 3 is a _p0 stage: PHI on phi
+    vin = V(f"q{s - 1}b") if dn == "q" else V(f"q{s - 1}")   # gate of MN_Q is AB, of MN_QB is A
+    c_l = node_caps(cells.p0, "Q" if up == "q" else "QB") + load_f
+    return Rch(x, up, (vphi - vq[up]) / i_mp, (V(p_up) - vq[up]) / i_mp,
+               (vq[dn] - vphib) / i_mn, (vq[dn] - V(n_dn)) / i_mn,
+               vin - V(n_dn), vq[dn] - V(n_dn), V(n_dn), vin, c_l)
+
+
+# --------------------------------------------------------------------------------------------
+# runs
+
+_folder: Path | None = None
+
+
+def _init(base: str):
+    global _folder
+    ident = mp.current_process()._identity
+    _folder = Path(base) / f"w{ident[0] if ident else 0}"
+
+
+def run_point(rules, cells: Cells, pt: Point, levels: tuple[float, float] | None,
+              probes: bool = True, folder: Path | None = None) -> dict:
+    """One chain run, judged. Returns a row; a failed simulation raises SimError."""
+    folder = folder or _folder or (RUNS / "w0")
+    text, names = deck(rules, cells, pt, probes)
+    t0 = time.time()
+    raw = spice.run(text, folder, "chain.txt", names)
+    n = rules["shmoo.stages"]
+    cols = _cols(raw, n)
+    f = pt.f_mhz * 1e6
+    lv = None if levels is None else levels
+    j = judge(cols, f, pt.vpc, n, bits_for(rules["shmoo.cycles"]), rules["shmoo.judged"],
+              rules["shmoo.diff_min"], lv)
+    row = {"corner": pt.corner.name, "process": pt.corner.process, "temp_c": pt.corner.temp,
+           "vpc_v": pt.vpc, "vdd_v": pt.vdd, "f_mhz": pt.f_mhz, "cells": cells.source,
+           "pass": int(j.passed), "cascade": int(j.cascade), "depth": j.depth,
+           "held1_min_v": round(j.held1_min, 4), "held0_max_v": round(j.held0_max, 4),
+           "diff_min_v": round(j.diff_min, 4), "why": j.why, "sim_s": round(time.time() - t0, 1)}
+    if probes:
+        try:
+            T = 1.0 / f
+            r = rch(cols, f, cells, rules["shmoo.load_ff"] * 1e-15,
+                    (rules["shmoo.cycles"] - rules["shmoo.judged"]) * T)
+            ratio = max(r.r_up_path, r.r_dn_path) * r.c_l / (T / 2)
+            row.update({"rch_up_kohm": round(r.r_up_path / 1e3, 3),
+                        "rch_dn_kohm": round(r.r_dn_path / 1e3, 3),
+                        "rch_mp_kohm": round(r.r_up_dev / 1e3, 3),
+                        "rch_mn_kohm": round(r.r_dn_dev / 1e3, 3),
+                        "cl_ff": round(r.c_l * 1e15, 3), "rch_cl_t2": round(ratio, 4)})
+        except StudyError as e:
+            row.update({"rch_up_kohm": "", "rch_dn_kohm": "", "rch_mp_kohm": "", "rch_mn_kohm": "",
+                        "cl_ff": "", "rch_cl_t2": "", "rch_note": str(e)})
+    return row
+
+
+def _task(args):
+    rules, cells, pt, levels, probes = args
+    try:
+        return run_point(rules, cells, pt, levels, probes)
+    except (SimError, StudyError) as e:
+        return {"corner": pt.corner.name, "vpc_v": pt.vpc, "f_mhz": pt.f_mhz, "error": str(e)}
+
+
+def pool_map(tasks: list, workers: int | None = None, sub: str = "pool") -> list[dict]:
+    workers = workers or os.cpu_count() or 1
+    if len(tasks) == 1 or workers == 1:
+        _init(str(RUNS / sub))
+        return [_task(t) for t in tasks]
+    with mp.get_context("fork").Pool(workers, initializer=_init, initargs=(str(RUNS / sub),)) as p:
+        return p.map(_task, tasks, chunksize=1)
+
+
+def levels_at(rules, vdd: float) -> tuple[float, float]:
+    return level(rules["levels.low_max"], vdd), level(rules["levels.high_min"], vdd)
+
+
+# --------------------------------------------------------------------------------------------
+# f_max search and f_op
+
+def fmax_on_ladder(passes, ladder: list[float], steps: int) -> tuple[float, int]:
+    """Highest rung of `ladder` at which passes(f) is true, by bisection, assuming one pass/fail
+    boundary (passes below it, fails above). Returns (f_max, runs); f_max 0.0 when the lowest rung
+    fails. More than `steps` probes is an undecided search and raises StudyError."""
+    runs = 0
+    if not passes(ladder[0]):
+        return 0.0, 1
+    runs += 1
+    lo, hi = 0, len(ladder)         # ladder[lo] passes; ladder[hi:] not known to pass
+    while hi - lo > 1:
+        if runs >= steps + 1:
+            raise StudyError(f"f_max undecided after {runs} runs (between {ladder[lo]:g} and "
+                             f"{ladder[hi - 1]:g} MHz)")
+        mid = (lo + hi) // 2
+        runs += 1
+        if passes(ladder[mid]):
+            lo = mid
+        else:
+            hi = mid
+    return ladder[lo], runs
+
+
+def ladder(rules) -> list[float]:
+    """The f_max search ladder (MHz): ladder_lo_mhz x 2^(i / ladder_per_octave), three digits."""
+    lo, k, n = rules["shmoo.ladder_lo_mhz"], rules["shmoo.ladder_per_octave"], rules["shmoo.ladder_octaves"]
+    return [float(f"{lo * 2 ** (i / k):.3g}") for i in range(k * n + 1)]
+
+
+def choose_f_op(fmax: dict[str, float], margin: float) -> float:
+    """f_op: the least f_max over the given corners divided by the margin, rounded down to two
+    significant digits. A corner with no f_max (0) gives 0: no operating point."""
+    if not fmax:
+        raise StudyError("f_op: no corner given")
+    least = min(fmax.values())
+    if not least > 0:
+        return 0.0
+    x = least / margin
+    e = math.floor(math.log10(x)) - 1
+    return math.floor(x / 10 ** e + 1e-9) * 10 ** e
+
+
+def write_csv(rows: list[dict], path: Path, header_lines: list[str]):
+    from isophase.gds import write_atomic
+    keys: list[str] = []
+    for r in rows:
+        for k in r:
+            if k not in keys:
+                keys.append(k)
+    import io
+    buf = io.StringIO()
+    for h in header_lines:
+        buf.write(f"# {h}\n")
+    w = csv.DictWriter(buf, fieldnames=keys, lineterminator="\n")
+    w.writeheader()
+    for r in rows:
+        w.writerow(r)
+    write_atomic(path, buf.getvalue())
+
+
+def read_csv(path: Path) -> list[dict]:
+    if not path.is_file():
+        raise StudyError(f"{path}: missing")
+    lines = [l for l in path.read_text().splitlines() if not l.startswith("#")]
+    if not lines:
+        raise StudyError(f"{path}: empty")
+    rows = list(csv.DictReader(lines))
+    for i, r in enumerate(rows, start=2):
+        if None in r or any(v is None for v in r.values()):
+            raise StudyError(f"{path}: row {i}: wrong number of fields")
+    return rows
+
+
+# --------------------------------------------------------------------------------------------
+# sizing search (schematic level; the chosen sizing is redrawn, extracted and confirmed)
+
+SIGNED = ("typ_1p20V_25C", "slow_1p08V_125C")
+
+
+def _fmax_task(args):
+    """f_max of one sizing at one corner (Vpc = the corner's vdd), by bisection on the ladder."""
+    rules, sizes, fingers, corner, levels = args
+    cells = schematic_cells(sizes, fingers)
+    log = []
+
+    def passes(f):
+        row = run_point(rules, cells, Point(corner, corner.vdd, f), levels, probes=False)
+        log.append((f, row["pass"], row["depth"], row["diff_min_v"]))
+        return bool(row["pass"])
+
+    try:
+        fm, runs = fmax_on_ladder(passes, ladder(rules), rules["shmoo.search_steps"])
+        return {"sizes": sizes, "corner": corner.name, "fmax_mhz": fm, "runs": runs, "log": log}
+    except (SimError, StudyError) as e:
+        return {"sizes": sizes, "corner": corner.name, "error": str(e), "log": log}
+
+
+def fmax_many(rules, sizings: list[dict], fingers_of, corner_names=SIGNED, levels=None,
+              workers=None) -> list[dict]:
+    C = spice.corners(rules)
+    tasks = [(rules, s, fingers_of(s), C[c], levels) for s in sizings for c in corner_names]
+    idx = [i for i in range(len(sizings)) for _ in corner_names]
+    workers = workers or os.cpu_count() or 1
+    with mp.get_context("fork").Pool(workers, initializer=_init, initargs=(str(RUNS / "search"),)) as p:
+        res = p.map(_fmax_task, tasks, chunksize=1)
+    out = []
+    for i, s in enumerate(sizings):
+        rs = [r for r, k in zip(res, idx) if k == i]
+        row = dict(s)
+        for r in rs:
+            row[f"fmax_{r['corner']}"] = r.get("fmax_mhz", "")
+            if "error" in r:
+                row["error"] = r["error"]
+        row["runs"] = sum(r.get("runs", len(r["log"])) for r in rs)
+        vals = [r.get("fmax_mhz") for r in rs]
+        row["fmax_least"] = min(vals) if all(isinstance(v, float) for v in vals) else ""
+        out.append(row)
+    return out
+
+
+def _recipe():
+    from isophase.draw import recipe
+    return recipe("isq_buf")
+
+
+def fingers_of(sizes: dict) -> dict | None:
+    """Finger counts of a sizing as the recipe draws them (recipe function `fingers`), so that the
+    schematic runs of the search simulate the devices that would be drawn."""
+    rec = _recipe()
+    if not hasattr(rec, "fingers"):
+        return None
+    return rec.fingers(sizes)
+
+
+def area_of(rules, sizes: dict) -> float:
+    """Cell area (um2) of a sizing as the recipe would draw it (recipe function `width`)."""
+    import copy
+    rec = _recipe()
+    r2 = copy.deepcopy(rules)
+    for k, v in sizes.items():
+        r2.t["sizes"]["isq_buf"][k] = v
+    return rec.width(r2) * rules.height
+
+
+def _key(s: dict) -> tuple:
+    return tuple(round(s[k], 4) for k in ("wn", "wp", "wd_top", "wd_bot"))
+
+
+def search(rules, workers=None, log=print) -> list[dict]:
+    """Sizing search at the signed corners, each at Vpc = its vdd: the coarse grid of
+    [shmoo.search], then rounds that move each size up and down by refine_factor around the best
+    sizing within area_max_um2, until no neighbour has a greater least f_max. Rank: least f_max,
+    then the smaller area. Returns every evaluated sizing."""
+    g = rules["shmoo.search"]
+    amax = rules["shmoo.area_max_um2"]
+    seen: dict[tuple, dict] = {}
+
+    def evaluate(sizings):
+        new = [s for s in sizings if _key(s) not in seen]
+        rows = []
+        for s in new:
+            a = area_of(rules, s)
+            s_row = dict(s, area_um2=round(a, 2))
+            if a > amax:
+                s_row.update({"fmax_least": "", "note": f"area {a:.1f} um2 over {amax:g}"})
+                seen[_key(s)] = s_row
+            else:
+                rows.append(s)
+        t0 = time.time()
+        for res in (fmax_many(rules, rows, fingers_of, workers=workers) if rows else []):
+            res["area_um2"] = round(area_of(rules, res), 2)
+            seen[_key(res)] = res
+        log(f"search: {len(rows)} sizings in {time.time() - t0:.0f} s ({len(new) - len(rows)} over the area bound)")
+
+    def best():
+        ok = [r for r in seen.values() if isinstance(r.get("fmax_least"), float) and "error" not in r]
+        if not ok:
+            raise StudyError("search: no sizing gave an f_max")
+        return max(ok, key=lambda r: (r["fmax_least"], -r["area_um2"]))
+
+    import itertools
+    evaluate([{"wn": a, "wp": b, "wd_top": c, "wd_bot": d}
+              for a, b, c, d in itertools.product(g["wn"], g["wp"], g["wd_top"], g["wd_bot"])])
+    fac = g["refine_factor"]
+    for rnd in range(g["refine_rounds"]):
+        b = best()
+        log(f"search: round {rnd + 1}, best {_key(b)} f_max {b['fmax_least']} MHz, {b['area_um2']} um2")
+        nb = []
+        for k in ("wn", "wp", "wd_top", "wd_bot"):
+            for m in (fac, 1 / fac):
+                s = {x: b[x] for x in ("wn", "wp", "wd_top", "wd_bot")}
+                s[k] = float(f"{max(0.3, s[k] * m):.3g}")
+                nb.append(s)
+        before = _key(b)
+        evaluate(nb)
+        if _key(best()) == before:
+            break
+    return list(seen.values())
+
+
+# --------------------------------------------------------------------------------------------
+# grid, confirmation, CI check
+
+def grid_points(rules, reduced: bool = False) -> list[Point]:
+    """The study's points. Full: shmoo.vpc x shmoo.f_mhz x shmoo.corners, plus f_op and
+    margin x f_op at each signed corner's own vdd. Reduced (CI): the typical corner at its vdd,
+    at f_op and margin x f_op."""
+    C = spice.corners(rules)
+    f_op, m = rules["operating.f_op"], rules["shmoo.margin"]
+    extra = [f_op, round(m * f_op, 6)]
+    if reduced:
+        c = C[SIGNED[0]]
+        return [Point(c, c.vdd, f) for f in extra]
+    pts = [Point(C[c], v, f) for c in rules["shmoo.corners"] for v in rules["shmoo.vpc"]
+           for f in rules["shmoo.f_mhz"]]
+    have = {(p.corner.name, p.vpc, p.f_mhz) for p in pts}
+    for c in SIGNED:
+        for f in extra:
+            if (c, C[c].vdd, f) not in have:
+                pts.append(Point(C[c], C[c].vdd, f))
+    return pts
+
+
+def grid(rules, points: list[Point], cells: Cells, workers=None) -> list[dict]:
+    tasks = [(rules, cells, p, levels_at(rules, p.vpc), True) for p in points]
+    t0 = time.time()
+    rows = pool_map(tasks, workers, "grid")
+    print(f"shmoo: {len(rows)} runs in {time.time() - t0:.0f} s")
+    return rows
+
+
+COMPARE = ("pass", "cascade", "depth")
+COMPARE_V = ("held1_min_v", "held0_max_v", "diff_min_v")
+TOL_V = 0.010          # V: two runs of one netlist agree to far less; a resize moves levels by more
+
+
+def compare(new: list[dict], ref: list[dict]) -> list[str]:
+    """Differences between rows of a reduced run and the committed CSV at the same points
+    (corner, vpc, f): pass, cascade and depth equal, held levels and margin within TOL_V. A point
+    missing from the CSV, or a row with an error, is a difference."""
+    def k(r):
+        return (r["corner"], float(r["vpc_v"]), float(r["f_mhz"]))
+    idx = {k(r): r for r in ref}
+    out = []
+    for r in new:
+        if "error" in r:
+            out.append(f"{k(r)}: run failed: {r['error']}")
+            continue
+        old = idx.get(k(r))
+        if old is None:
+            out.append(f"{k(r)}: not in the committed CSV")
+            continue
+        for c in COMPARE:
+            if str(r[c]) != str(old.get(c)):
+                out.append(f"{k(r)}: {c} {r[c]} here, {old.get(c)} in the CSV")
+        for c in COMPARE_V:
+            try:
+                a, b = float(r[c]), float(old[c])
+            except (KeyError, TypeError, ValueError):
+                out.append(f"{k(r)}: {c} unreadable ({r.get(c)!r} / {old.get(c)!r})")
+                continue
+            if not abs(a - b) <= TOL_V:
+                out.append(f"{k(r)}: {c} {a:.4f} V here, {b:.4f} V in the CSV")
+    return out
+
+
+def _fmax_extracted(args):
+    rules, cells, corner = args
+    log = []
+
+    def passes(f):
+        row = run_point(rules, cells, Point(corner, corner.vdd, f), None, probes=False)
+        log.append(row)
+        return bool(row["cascade"])
+
+    try:
+        fm, runs = fmax_on_ladder(passes, ladder(rules), rules["shmoo.search_steps"])
+        return {"corner": corner.name, "fmax_mhz": fm, "runs": runs, "log": log}
+    except (SimError, StudyError) as e:
+        return {"corner": corner.name, "error": str(e), "log": log}
+
+
+def propose_levels(rows: list[dict], margin: float) -> tuple[float, float]:
+    """Level pair (shares of vdd) from chain runs at the signed corners: the greatest held 0 and
+    the least held 1 of every run, each over its corner's vdd, moved outward by margin and
+    rounded outward to 0.01. Refuses a run that did not cascade or a pair that crosses."""
+    if not rows:
+        raise StudyError("levels: no runs")
+    for r in rows:
+        if "error" in r or str(r.get("cascade")) != "1":
+            raise StudyError(f"levels: the run at {r.get('corner')} {r.get('f_mhz')} MHz did not cascade")
+    h0 = max(float(r["held0_max_v"]) / float(r["vdd_v"]) for r in rows)
+    h1 = min(float(r["held1_min_v"]) / float(r["vdd_v"]) for r in rows)
+    lo = math.ceil(round((h0 + margin) * 100, 6)) / 100
+    hi = math.floor(round((h1 - margin) * 100, 6)) / 100
+    if not lo < hi:
+        raise StudyError(f"levels: highest 0 {lo:.2f} vdd is not below lowest 1 {hi:.2f} vdd")
+    return lo, hi
+
+
+def confirm(rules, workers=None) -> dict:
+    """On build/extracted: f_max at each signed corner (Vpc = vdd, function judge), f_op, the
+    chain runs at f_op and margin x f_op that propose the levels, and the level bench (stage 1
+    driven exactly at the proposed highest 0 and lowest 1) at f_op at each signed corner."""
+    cells = extracted_cells()
+    C = spice.corners(rules)
+    t0 = time.time()
+    with mp.get_context("fork").Pool(len(SIGNED), initializer=_init, initargs=(str(RUNS / "confirm"),)) as p:
+        res = p.map(_fmax_extracted, [(rules, cells, C[c]) for c in SIGNED], chunksize=1)
+    for r in res:
+        if "error" in r:
+            raise StudyError(f"f_max at {r['corner']}: {r['error']}")
+    fmax = {r["corner"]: r["fmax_mhz"] for r in res}
+    f_op = choose_f_op(fmax, rules["shmoo.margin"])
+    print(f"confirm: f_max {fmax} MHz -> f_op {f_op:g} MHz ({time.time() - t0:.0f} s)")
+    if not f_op > 0:
+        raise StudyError("confirm: no f_op: a signed corner has no f_max on the ladder")
+    fs = [f_op, round(rules["shmoo.margin"] * f_op, 6)]
+    runs = pool_map([(rules, cells, Point(C[c], C[c].vdd, f), None, True) for c in SIGNED for f in fs],
+                    workers, "confirm")
+    lo, hi = propose_levels(runs, rules["shmoo.level_margin"])
+    print(f"confirm: levels low_max {lo:.2f} * vdd, high_min {hi:.2f} * vdd")
+    lvl = pool_map([(rules, cells, Point(C[c], C[c].vdd, f_op, (lo * C[c].vdd, hi * C[c].vdd)),
+                     (lo * C[c].vdd, hi * C[c].vdd), True) for c in SIGNED], workers, "confirm")
+    for r in lvl:
+        r["bench"] = "levels"
+    for r in runs:
+        r["bench"] = "chain"
+    return {"fmax": fmax, "f_op": f_op, "levels": (lo, hi), "runs": runs, "level_runs": lvl,
+            "fmax_log": {r["corner"]: r["log"] for r in res}}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m isophase.studies.shmoo")
+    ap.add_argument("what", choices=["grid", "search", "confirm", "check"])
+    ap.add_argument("--reduced", action="store_true")
+    ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--out", default=None)
+    a = ap.parse_args(argv)
+    rules = load()
+    try:
+        if a.what == "grid":
+            rows = grid(rules, grid_points(rules, a.reduced), extracted_cells(), a.workers)
+            out = Path(a.out) if a.out else (RUNS / "grid.csv")
+            write_csv(rows, out, [f"shmoo grid, {len(rows)} runs on build/extracted (python -m isophase.studies.shmoo grid)"])
+            print(f"shmoo: wrote {out}")
+            bad = [r for r in rows if "error" in r]
+            for r in bad:
+                print(f"shmoo: ERROR {r['corner']} {r['vpc_v']} V {r['f_mhz']} MHz: {r['error']}")
+            return 1 if bad else 0
+        if a.what == "search":
+            rows = search(rules, a.workers)
+            out = Path(a.out) if a.out else (RUNS / "search.csv")
+            write_csv(rows, out, ["shmoo sizing search (python -m isophase.studies.shmoo search)"])
+            print(f"shmoo: wrote {out}")
+            return 0
+        if a.what == "confirm":
+            res = confirm(rules, a.workers)
+            rows = [dict(r, fmax_probe=1) for c in res["fmax_log"].values() for r in c]
+            rows += res["runs"] + res["level_runs"]
+            out = Path(a.out) if a.out else (RUNS / "confirm.csv")
+            lo, hi = res["levels"]
+            write_csv(rows, out, [f"shmoo confirm on build/extracted: f_max {res['fmax']} MHz, "
+                                  f"f_op {res['f_op']:g} MHz, levels {lo:.2f}/{hi:.2f} x vdd"])
+            print(f"shmoo: wrote {out}")
+            bad = [r for r in res["level_runs"] if str(r.get("pass")) != "1"]
+            for r in bad:
+                print(f"shmoo: level bench FAILS at {r['corner']}: {r.get('why') or r.get('error')}")
+            return 1 if bad else 0
+        if a.what == "check":
+            rows = grid(rules, grid_points(rules, True), extracted_cells(), a.workers)
+            diffs = compare(rows, read_csv(REPORT_CSV))
+            for r in rows:
+                print(f"shmoo check: {r.get('corner')} Vpc {r.get('vpc_v')} V f {r.get('f_mhz')} MHz: "
+                      f"pass {r.get('pass')}, depth {r.get('depth')}, held 1 >= {r.get('held1_min_v')} V, "
+                      f"held 0 <= {r.get('held0_max_v')} V" + (f", ERROR {r['error']}" if 'error' in r else ""))
+            for d in diffs:
+                print(f"shmoo check: DIFFERS {d}")
+            print("shmoo check: " + ("FAIL: reports/shmoo.csv is stale or the cell changed" if diffs
+                                     else "equal to reports/shmoo.csv at the reduced points"))
+            return 1 if diffs else 0
+    except (StudyError, SimError) as e:
+        print(f"shmoo: ERROR: {e}", file=sys.stderr)
+        return 1
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+# --------------------------------------------------------------------------------------------
+# the thesis's R_CH formula (thesis, section 3.1.3, equation 3.4): R_CH = 1 / (K ((V_GS - V_th) - V_DS))
+
+def k_vth(rules, corner: Corner, kind: str, w_um: float, ng: int, vs: float, vds: float = 0.01,
+          folder: Path | None = None) -> tuple[float, float]:
+    """K (A/V2) and V_th (V) of one kit device from a DC run: V_GS swept at V_DS = vds with the
+    source at vs and the body at 0 (as the network device sits in the cell), V_th by linear
+    extrapolation at the greatest g_m, K = g_m,max / V_DS."""
+    model = rules[f"devices.{kind}"]
+    l_um = rules["devices.l"]
+    sgn = 1 if kind == "nmos" else -1
+    text = (f"* k_vth: DC run of {model} w={w_um:g}u ng={ng}\n" + spice.header(corner) +
+            f"vs s 0 {sgn * vs:g}\nvd d s {sgn * vds:g}\nvg g s 0\n"
+            f"xm d g s 0 {model} w={w_um:g}u l={l_um:g}u ng={ng}\n"
+            ".control\nsave i(vd) v(g) v(s)\n"
+            f"dc vg 0 {sgn * 1.5:g} {sgn * 0.005:g}\n"
+            "let id = abs(i(vd))\nlet vgs = abs(v(g) - v(s))\n"
+            "set wr_singlescale\nset wr_vecnames\nwrdata dc.txt vgs id\nquit\n.endc\n.end\n")
+    raw = spice.run(text, folder or (RUNS / "dc"), "dc.txt", ["vgs", "id"])
+    vg, i = raw["vgs"], raw["id"]
+    gm = [(i[k + 1] - i[k - 1]) / (vg[k + 1] - vg[k - 1]) for k in range(1, len(vg) - 1)]
+    k = max(range(len(gm)), key=lambda j: gm[j]) + 1
+    g = gm[k - 1]
+    if not g > 0:
+        raise StudyError(f"k_vth: no positive g_m for {model}")
+    vth = vg[k] - i[k] / g - vds / 2
+    return g / vds, vth
+
+
+def r_formula(K: float, vth: float, vgs: float, vds: float) -> float:
+    ov = (vgs - vth) - vds
+    if not ov > 0:
+        raise StudyError(f"R_CH formula: (V_GS - V_th) - V_DS = {ov:.3f} V, not in triode")
+    return 1.0 / (K * ov)

@@ -1,0 +1,236 @@
+"""reports/shmoo.md, .csv and .png from the study's runs: `python -m isophase.studies.shmoo_report`.
+
+Reads build/studies/shmoo/{grid,confirm,search}.csv (written by `python -m isophase.studies.shmoo
+grid | confirm | search`), copies them to reports/shmoo.csv, reports/shmoo_confirm.csv and
+reports/shmoo_search.csv, draws reports/shmoo.png and writes reports/shmoo.md. A missing or
+garbled input, or a grid row with an error, stops it with the file named; nothing is written then.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+from isophase.gds import write_atomic
+from isophase.rules import ROOT, load
+from isophase.studies.shmoo import RUNS, SIGNED, StudyError, read_csv, read_sizes
+
+OUT = ROOT / "reports"
+
+PRESTUDY = """\
+| Vpc (Vpp) | f | corner | chain cascades (5 stages) |
+|---|---|---|---|
+| 1.2 | 40 MHz, 10 MHz, 5 MHz | tt 27 C | no sizing of 54 tried (wn 0.5-8 um, wp 0.3-4 um, wd 1-16 um) |
+| 1.2 | 2 MHz | tt 27 C | no (4 of 5 stages at best) |
+| 1.2 | 1 MHz | tt 27 C, ss 125 C 1.08 V, ff -40 C 1.32 V, fs | yes for wn/wp/wd = 4/0.5/4 um; diff swing 0.62-0.75 V |
+| 1.2 | 1 MHz | ss -40 C 1.08 V | no |
+| 1.4, 1.6 | 40 MHz | tt 27 C | no |
+| 1.8 | 40 MHz | tt 27 C | yes (wn >= 2 wp) |
+| 1.2 | 2 MHz / 3-5 MHz | tt 27 C, top and bottom diode widths apart | yes for 6 of 54 (best 4/0.5/4/8 um) / none |"""
+
+
+def _git() -> str:
+    try:
+        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "src", "cells", "rules", "benches"],
+                               cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        return h + (" with uncommitted changes in src/cells/rules/benches" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown commit"
+
+
+def _mark(r: dict) -> str:
+    if "error" in r and r["error"]:
+        raise StudyError(f"grid row {r.get('corner')} {r.get('vpc_v')} V {r.get('f_mhz')} MHz has an error: {r['error']}")
+    if r["pass"] == "1":
+        return "P"
+    if r["cascade"] == "1":
+        return "c"
+    return r["depth"]
+
+
+def shmoo_table(rows: list[dict], rules) -> list[str]:
+    out = []
+    fs = [float(f) for f in rules["shmoo.f_mhz"]]
+    head = "| corner | Vpc (V) | VDD (V) | " + " | ".join(f"{f:g} MHz" for f in fs) + " |"
+    out += [head, "|" + "---|" * (3 + len(fs))]
+    for c in rules["shmoo.corners"]:
+        for v in rules["shmoo.vpc"]:
+            cells, vdd = [], ""
+            for f in fs:
+                m = [r for r in rows if r["corner"] == c and float(r["vpc_v"]) == v and float(r["f_mhz"]) == f]
+                if len(m) != 1:
+                    raise StudyError(f"grid: {len(m)} rows for {c} {v} V {f} MHz")
+                cells.append(_mark(m[0]))
+                vdd = m[0]["vdd_v"]
+            out.append(f"| {c} | {v:g} | {vdd} | " + " | ".join(cells) + " |")
+    return out
+
+
+def plot(rows: list[dict], rules, path: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fs = [float(f) for f in rules["shmoo.f_mhz"]]
+    vs = [float(v) for v in rules["shmoo.vpc"]]
+    corners = list(rules["shmoo.corners"])
+    fig, axes = plt.subplots(1, len(corners), figsize=(4 * len(corners), 3.6), sharey=True)
+    colour = {"P": "#3a9d3a", "c": "#e0c040"}
+    for ax, c in zip(axes, corners):
+        for i, f in enumerate(fs):
+            for j, v in enumerate(vs):
+                m = [r for r in rows if r["corner"] == c and float(r["vpc_v"]) == v and float(r["f_mhz"]) == f][0]
+                k = _mark(m)
+                ax.add_patch(plt.Rectangle((i - 0.45, j - 0.45), 0.9, 0.9, color=colour.get(k, "#c84040")))
+                ax.text(i, j, k, ha="center", va="center", fontsize=8)
+        ax.set_xlim(-0.5, len(fs) - 0.5)
+        ax.set_ylim(-0.5, len(vs) - 0.5)
+        ax.set_xticks(range(len(fs)), [f"{f:g}" for f in fs])
+        ax.set_yticks(range(len(vs)), [f"{v:g}" for v in vs])
+        ax.set_xlabel("f (MHz)")
+        ax.set_title(c, fontsize=9)
+    axes[0].set_ylabel("Vpc (V)")
+    fig.suptitle("isq_buf chain, extracted: P pass (levels), c cascades outside levels, n stages that pass", fontsize=9)
+    fig.tight_layout()
+    tmp = path.with_suffix(".tmp.png")
+    fig.savefig(tmp, dpi=110)
+    plt.close(fig)
+    os.replace(tmp, path)
+
+
+def _f(x, fmt="{:g}"):
+    try:
+        return fmt.format(float(x))
+    except (TypeError, ValueError):
+        return str(x) if x not in (None, "") else "-"
+
+
+def rch_rows(rows: list[dict], rules) -> list[str]:
+    """R_CH C_L / (T/2) at 40 MHz, 100 MHz and f_op at the typical corner's vdd and at the
+    grid's highest Vpc, with the function status of the same run."""
+    f_op = float(rules["operating.f_op"])
+    vmax = max(float(v) for v in rules["shmoo.vpc"])
+    out = ["| corner | Vpc (V) | f (MHz) | chain | R_CH up (kohm) | R_CH down (kohm) | R_MP (kohm) | R_MN (kohm) | C_L (fF) | R_CH C_L / (T/2) |",
+           "|---|---:|---:|---|---:|---:|---:|---:|---:|---:|"]
+    for c in SIGNED:
+        vdd = float(rules[f"study_corners.{c}.vdd"]) if False else None
+        for r in rows:
+            if r["corner"] != c:
+                continue
+            v, f = float(r["vpc_v"]), float(r["f_mhz"])
+            if not ((v == float(r["vdd_v"]) and v in (1.2, 1.08) or v == vmax) and f in (40.0, 100.0, f_op)):
+                continue
+            st = {"P": "pass", "c": "cascades, outside levels"}.get(_mark(r), f"{_mark(r)} of 5 stages")
+            if r.get("rch_cl_t2", "") == "":
+                out.append(f"| {c} | {v:g} | {f:g} | {st} | no crossing in stage 3: not measured | | | | | |")
+            else:
+                out.append(f"| {c} | {v:g} | {f:g} | {st} | {_f(r['rch_up_kohm'])} | {_f(r['rch_dn_kohm'])} | "
+                           f"{_f(r['rch_mp_kohm'])} | {_f(r['rch_mn_kohm'])} | {_f(r['cl_ff'])} | {_f(r['rch_cl_t2'], '{:.3f}')} |")
+    return out
+
+
+def main(argv=None) -> int:
+    rules = load()
+    try:
+        grid = read_csv(RUNS / "grid.csv")
+        conf = read_csv(RUNS / "confirm.csv")
+        srch = read_csv(RUNS / "search.csv")
+        for r in grid:
+            _mark(r)
+        table = shmoo_table(grid, rules)
+    except StudyError as e:
+        print(f"shmoo_report: ERROR: {e}", file=sys.stderr)
+        return 1
+    sizes = read_sizes(rules)
+    tag = "/".join(f"{sizes[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot"))
+    lo, hi = rules["levels.low_max"], rules["levels.high_min"]
+    f_op = float(rules["operating.f_op"])
+    run = f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, commit {_git()}, {os.cpu_count()} cores"
+    ok = [r for r in srch if r.get("fmax_least", "") not in ("",) and not r.get("error")]
+    ok.sort(key=lambda r: (-float(r["fmax_least"]), float(r["area_um2"])))
+    chosen = [r for r in srch if all(abs(float(r[k]) - sizes[k]) < 1e-6 for k in sizes)]
+    probes = [r for r in conf if r.get("fmax_probe") == "1"]
+    chain = [r for r in conf if r.get("bench") == "chain"]
+    lvl = [r for r in conf if r.get("bench") == "levels"]
+    L = [
+        "Generated by `python -m isophase.studies.shmoo_report` from the runs of `make studies`; do not edit.",
+        f"Run: {run}.",
+        "",
+        "# Shmoo and sizing of isq_buf (plan, section 9.1)",
+        "",
+        "Bench: benches/shmoo_chain.sp, a chain of five isq_buf stages (_p0, _p1 alternating), "
+        f"{rules['shmoo.load_ff']:g} fF on every rail, full-swing dual-rail input toggling every cycle, "
+        "PHI = Vpc/2 (1 - cos 2 pi f t), PHIB = Vpc - PHI, VDD = max(corner vdd, Vpc), "
+        f"{rules['shmoo.cycles']} cycles, the last {rules['shmoo.judged']} hold windows of every stage judged "
+        "(isophase.studies.shmoo.judge): Q - QB at the end of the hold window with the bit's sign and at least "
+        f"{rules['shmoo.diff_min']:g} Vpc, and Q, QB inside the rule table's levels ({lo}, {hi}; vdd := Vpc) over the whole hold window.",
+        "",
+        "## Operating point written into the rule table",
+        "",
+        "| figure | value | run |",
+        "|---|---|---|",
+        f"| sizes wn/wp/wd_top/wd_bot | {tag} um | sizing search (schematic), confirmed on build/extracted |",
+    ]
+    for c in SIGNED:
+        fm = [r for r in probes if r["corner"] == c]
+        best = max((float(r["f_mhz"]) for r in fm if r["cascade"] == "1"), default=0.0)
+        L.append(f"| f_max {c} (Vpc = vdd, cascade) | {best:g} MHz | `shmoo confirm`, {len(fm)} runs on the ladder |")
+    L += [f"| f_op | {f_op:g} MHz | least f_max / {rules['shmoo.margin']:g}, two digits down |",
+          f"| levels | highest 0 `{lo}`, lowest 1 `{hi}` | `shmoo confirm`: chain at f_op and {rules['shmoo.margin']:g} f_op, "
+          f"worst held values moved out by {rules['shmoo.level_margin']:g} vdd |"]
+    L += ["", "Chain runs behind the levels (full-swing input) and the level bench (stage 1 driven exactly "
+          "at the highest 0 and the lowest 1; both polarities, the state flipping every cycle):", "",
+          "| bench | corner | Vpc (V) | f (MHz) | pass | stages | least held 1 (V) | greatest held 0 (V) | least Q - QB (V) |",
+          "|---|---|---:|---:|---|---:|---:|---:|---:|"]
+    for r in chain + lvl:
+        L.append(f"| {r['bench']} | {r['corner']} | {_f(r['vpc_v'])} | {_f(r['f_mhz'])} | {r['pass']} | {r['depth']} | "
+                 f"{_f(r['held1_min_v'], '{:.3f}')} | {_f(r['held0_max_v'], '{:.3f}')} | {_f(r['diff_min_v'], '{:.3f}')} |")
+    L += ["", "## Shmoo on the extracted cells", "",
+          "P: passes with the levels; c: cascades through all five stages with the right sign, but a held "
+          "value leaves the levels; a number: the stages that pass from the input on (0: stage 1 fails). "
+          "Every point is a run; none is skipped. Plot: reports/shmoo.png; data: reports/shmoo.csv.", ""]
+    L += table
+    L += ["", "## R_CH C_L / (T/2) (thesis, section 3.3: below 0.1)", "",
+          "R_CH measured in the run at stage 3's evaluate crossing (Q = QB), V over I through 0 V probes in series "
+          "with the pair device MP of the rising output and the network device MN of the falling output: "
+          "up = (V(PHI) - V(rising)) / I(MP), down = (V(falling) - V(PHIB)) / I(MN), the whole conducting path "
+          "with its diode device; R_MP and R_MN the single devices. C_L = extracted capacitance on the rising "
+          "output (build/extracted) + the load; device capacitances not included. The ratio takes the larger path.", ""]
+    L += rch_rows(grid, rules)
+    L += ["", "## Sizing search (schematic netlists, Vpc = corner vdd)", "",
+          f"Coarse grid of [shmoo.search], then refinement by x/÷ {rules['shmoo.search.refine_factor']:g}; "
+          f"f_max by bisection on a 2^(1/{rules['shmoo.ladder_per_octave']}) ladder from {rules['shmoo.ladder_lo_mhz']:g} MHz "
+          f"(cascade judge); area bound {rules['shmoo.area_max_um2']:g} um2 (recipe width x height). "
+          f"{len(srch)} sizings evaluated; reports/shmoo_search.csv has all of them. Best ten:", "",
+          "| wn | wp | wd_top | wd_bot | area (um2) | f_max tt (MHz) | f_max ss 125 C (MHz) | least |",
+          "|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for r in ok[:10]:
+        L.append(f"| {r['wn']} | {r['wp']} | {r['wd_top']} | {r['wd_bot']} | {r['area_um2']} | "
+                 f"{r.get('fmax_typ_1p20V_25C', '')} | {r.get('fmax_slow_1p08V_125C', '')} | {r['fmax_least']} |")
+    L += ["", "## Schematic against extracted (chosen sizing)", "",
+          "| corner | f_max schematic (MHz) | f_max extracted (MHz) |", "|---|---:|---:|"]
+    for c in SIGNED:
+        s = chosen[0].get(f"fmax_{c}", "-") if chosen else "not in the search"
+        fm = [r for r in probes if r["corner"] == c]
+        e = max((float(r["f_mhz"]) for r in fm if r["cascade"] == "1"), default=0.0)
+        L.append(f"| {c} | {s} | {e:g} |")
+    L += ["", "## Pre-study (architecture, section 2; schematic level, before any layout)", "", PRESTUDY, ""]
+    text = "\n".join(L) + "\n"
+    import shutil
+    try:
+        plot(grid, rules, OUT / "shmoo.png")
+    except StudyError as e:
+        print(f"shmoo_report: ERROR: {e}", file=sys.stderr)
+        return 1
+    for src, dst in (("grid.csv", "shmoo.csv"), ("confirm.csv", "shmoo_confirm.csv"), ("search.csv", "shmoo_search.csv")):
+        write_atomic(OUT / dst, (RUNS / src).read_text())
+    write_atomic(OUT / "shmoo.md", text)
+    print("shmoo_report: wrote reports/shmoo.md, shmoo.csv, shmoo_confirm.csv, shmoo_search.csv, shmoo.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

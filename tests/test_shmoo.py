@@ -1,0 +1,272 @@
+"""Shmoo and sizing study (isophase.studies.shmoo, isophase.studies.spice): the cascade judge, the
+f_max bisection, the f_op choice, the output reader, the bench filler, the CI comparison, and one
+R_CH figure against the thesis's formula (section 3.1.3, equation 3.4)."""
+import math
+import tomllib
+
+import pytest
+
+from isophase.rules import ROOT, load
+from isophase.studies import shmoo, spice
+from isophase.studies.shmoo import StudyError
+from isophase.studies.spice import SimError
+
+R = load()
+F = 1e6
+N = 5
+CYC = 12
+
+
+def chain(bits=None, f=F, n=N, hi=0.95, lo=0.2, stuck=None, swapped=None, late=None, samples=40):
+    """Ideal chain waveforms: stage k takes its bit at the middle of its evaluate window and keeps
+    it to the middle of the next. stuck: a stage held at 1; swapped: a stage with Q and QB
+    exchanged; late: (stage, V) a held 1 that sags to V at the end of every hold window."""
+    bits = bits if bits is not None else shmoo.bits_for(CYC)
+    T = 1 / f
+    t = [i * T / samples for i in range(CYC * samples + 1)]
+    cols = {"time": t}
+    for k in range(1, n + 1):
+        q, qb = [], []
+        for x in t:
+            # evaluate window of cycle c for stage k: [(c + (k-1)/2) T, (c + 1/2 + (k-1)/2) T]
+            c = math.floor(x / T - (k - 1) / 2 - 0.25)
+            b = bits[c] if 0 <= c < len(bits) else 0
+            if stuck == k:
+                b = 1
+            v1 = hi
+            if late and late[0] == k:
+                ph = (x / T - (k - 1) / 2 - 0.5) % 1.0       # 0 at the end of evaluation
+                v1 = hi - (hi - late[1]) * min(ph, 0.5) / 0.5
+            vq, vqb = (v1, lo) if b else (lo, v1)
+            if swapped == k:
+                vq, vqb = vqb, vq
+            q.append(vq)
+            qb.append(vqb)
+        cols[f"q{k}"], cols[f"q{k}b"] = q, qb
+    return cols
+
+
+def J(cols, levels=None, n=N):
+    return shmoo.judge(cols, F, 1.2, n, shmoo.bits_for(CYC), 5, 0.1, levels)
+
+
+# --- the cascade judge
+
+def test_working_chain_passes():
+    j = J(chain(), levels=(0.3, 0.8))
+    assert j.passed and j.cascade and j.depth == N
+    assert j.held1_min == pytest.approx(0.95) and j.held0_max == pytest.approx(0.2)
+    assert len(j.windows) == N * 5
+
+
+def test_stuck_stage_fails():
+    j = J(chain(stuck=3))
+    assert not j.passed and not j.cascade and j.depth == 2
+    assert "stage 3" in j.why
+
+
+def test_swapped_sense_fails():
+    j = J(chain(swapped=4))
+    assert not j.passed and j.depth == 3 and j.diff_min < 0
+
+
+def test_chain_one_stage_short_fails():
+    with pytest.raises(StudyError, match="q5"):
+        J(chain(n=N - 1))
+
+
+def test_levels_just_inside_and_just_past():
+    # a held 1 that sags to 0.80 V at the end of the hold: passes a lowest 1 of 0.80, fails 0.801
+    cols = chain(late=(2, 0.80))
+    assert J(cols, levels=(0.3, 0.80)).passed
+    j = J(cols, levels=(0.3, 0.801))
+    assert not j.passed and j.cascade and j.depth == 1
+    # held 0 of 0.2 V against a highest 0 of 0.2 (passes) and 0.199 (fails)
+    assert J(chain(), levels=(0.2, 0.8)).passed
+    assert not J(chain(), levels=(0.199, 0.8)).passed
+
+
+def test_diff_min_just_inside_and_just_past():
+    # Q - QB = 0.12 V: diff_min 0.1 x 1.2 V = 0.12 V passes, 0.121 fails
+    cols = chain(hi=0.62, lo=0.5)
+    assert shmoo.judge(cols, F, 1.2, N, shmoo.bits_for(CYC), 5, 0.1 - 1e-9, None).cascade
+    assert not shmoo.judge(cols, F, 1.2, N, shmoo.bits_for(CYC), 5, 0.121 / 1.2, None).cascade
+
+
+def test_judge_refuses_short_or_garbled_output():
+    cols = chain()
+    short = {k: v[: len(v) // 3] for k, v in cols.items()}
+    with pytest.raises(StudyError, match="hold windows"):
+        J(short)
+    bad = dict(cols)
+    bad["q2"] = cols["q2"][:-1]
+    with pytest.raises(StudyError, match="length"):
+        J(bad)
+    with pytest.raises(StudyError, match="time"):
+        J({k: v for k, v in cols.items() if k != "time"})
+    back = dict(cols)
+    back["time"] = list(reversed(cols["time"]))
+    with pytest.raises(StudyError, match="increasing"):
+        J(back)
+
+
+# --- the output reader and the ngspice run
+
+def test_read_wrdata(tmp_path):
+    p = tmp_path / "o.txt"
+    p.write_text("time v(a)\n0 1\n1e-9 2\n2e-9 3\n")
+    assert spice.read_wrdata(p, ["time", "v(a)"])["v(a)"] == [1, 2, 3]
+    with pytest.raises(SimError, match="lacks v\\(b\\)"):
+        spice.read_wrdata(p, ["v(b)"])
+    p.write_text("time v(a)\n0 1\n1e-9 x\n2e-9 3\n")
+    with pytest.raises(SimError, match="not a number"):
+        spice.read_wrdata(p, ["v(a)"])
+    p.write_text("time v(a)\n0 1\n1e-9\n2e-9 3\n")
+    with pytest.raises(SimError, match="fields"):
+        spice.read_wrdata(p, ["v(a)"])
+    p.write_text("time v(a)\n0 1\n1e-9 nan\n2e-9 3\n")
+    with pytest.raises(SimError, match="finite"):
+        spice.read_wrdata(p, ["v(a)"])
+    with pytest.raises(SimError, match="no output"):
+        spice.read_wrdata(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    deck = "* broken\nr1 a 0 1k\nxq a b nosuchcell\n.control\ntran 1n 10n\nwrdata o.txt v(a)\nquit\n.endc\n.end\n"
+    with pytest.raises(SimError):
+        spice.run(deck, tmp_path, "o.txt", ["v(a)"])
+
+
+def test_run_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimError, match="not on PATH"):
+        spice.run("* x\n.end\n", tmp_path, "o.txt", ["v(a)"])
+
+
+# --- f_max bisection and f_op
+
+LAD = [0.5, 1, 2, 4, 8, 16, 32]
+
+
+def test_fmax_bisection_boundaries():
+    for edge in LAD:
+        fm, runs = shmoo.fmax_on_ladder(lambda f: f <= edge, LAD, 3)
+        assert fm == edge and runs <= 4
+    assert shmoo.fmax_on_ladder(lambda f: False, LAD, 3) == (0.0, 1)
+    # just below a rung: the rung under it
+    assert shmoo.fmax_on_ladder(lambda f: f < 4, LAD, 3)[0] == 2
+
+
+def test_fmax_undecided_fails():
+    with pytest.raises(StudyError, match="undecided"):
+        shmoo.fmax_on_ladder(lambda f: f <= 8, LAD, 1)
+
+
+def test_choose_f_op_least_in_both_orders():
+    a = shmoo.choose_f_op({"typ_1p20V_25C": 1.41, "slow_1p08V_125C": 2.38}, 1.5)
+    b = shmoo.choose_f_op({"typ_1p20V_25C": 2.38, "slow_1p08V_125C": 1.41}, 1.5)
+    assert a == b == pytest.approx(0.94)
+    assert shmoo.choose_f_op({"a": 3.0, "b": 0.0}, 1.5) == 0.0
+    # just at a two-digit value it is kept, just under it rounds down
+    assert shmoo.choose_f_op({"a": 1.5}, 1.5) == pytest.approx(1.0)
+    assert shmoo.choose_f_op({"a": 1.4999}, 1.5) == pytest.approx(0.99)
+    with pytest.raises(StudyError):
+        shmoo.choose_f_op({}, 1.5)
+
+
+def test_ladder_from_rule_table():
+    lad = shmoo.ladder(R)
+    assert lad[0] == R["shmoo.ladder_lo_mhz"] and len(lad) == R["shmoo.ladder_per_octave"] * R["shmoo.ladder_octaves"] + 1
+    assert all(b > a for a, b in zip(lad, lad[1:]))
+    assert 2 ** R["shmoo.search_steps"] > len(lad)
+
+
+# --- netlists, bench and CI comparison
+
+def test_sized_schematic_sets_every_role():
+    s = {"wn": 3.0, "wp": 0.7, "wd_top": 5.0, "wd_bot": 6.0}
+    txt = shmoo.sized_schematic(shmoo.SCHEMATIC.read_text(), s, {"wn": 1, "wp": 1, "wd_top": 2, "wd_bot": 3})
+    devs = {l.split()[0]: l for l in txt.splitlines() if l.startswith("XM")}
+    for name, key in shmoo.ROLE.items():
+        assert f"w={s[key]:g}u" in devs[name]
+    assert "ng=3" in devs["XMNDQ"] and "ng=2" in devs["XMPDQB"]
+    with pytest.raises(StudyError, match="missing"):
+        shmoo.sized_schematic(shmoo.SCHEMATIC.read_text().replace("XMNDQB", "* gone"), s)
+
+
+def test_deck_fills_every_field_and_stage_parity():
+    C = spice.corners(R)
+    cells = shmoo.schematic_cells(shmoo.read_sizes(R))
+    text, names = shmoo.deck(R, cells, shmoo.Point(C["slow_1p08V_125C"], 1.5, 2.0))
+    import re
+    assert not re.findall(r"@[A-Z_]+@", text)
+    assert ".param vpc=1.5 f=2e+06 vddw=1.5" in text           # VDD = max(corner vdd, Vpc)
+    assert "mos_ss" in text and ".temp 125" in text
+    for k in range(1, N + 1):
+        cell = "isq_buf_probe" if k == shmoo.PROBE_STAGE else ("isq_buf_p0" if k % 2 else "isq_buf_p1")
+        assert f"q{k} q{k}b phi phib vdd vss {cell}" in text
+    text2, _ = shmoo.deck(R, cells, shmoo.Point(C["typ_1p20V_25C"], 1.08, 2.0))
+    assert "vddw=1.2" in text2
+
+
+def test_input_edges_lie_in_stage1_hold():
+    T = 1e-6
+    pts = shmoo._pwl([0, 1, 0, 1], T, 0.9, 0.05, 0.0, 1.2, False).split()
+    ts = [float(x) for x in pts[0::2]]
+    for x in ts[1:]:
+        ph = (x / T) % 1.0
+        assert 0.5 < ph < 1.0, ph           # PHI falling: stage 1 holds
+
+
+def test_compare_finds_stale_rows():
+    ref = [{"corner": "typ_1p20V_25C", "vpc_v": "1.2", "f_mhz": "1.0", "pass": "1", "cascade": "1",
+            "depth": "5", "held1_min_v": "0.780", "held0_max_v": "0.380", "diff_min_v": "0.40"}]
+    new = dict(ref[0], vpc_v=1.2, f_mhz=1.0, pass_=None)
+    new.pop("pass_")
+    assert shmoo.compare([new], ref) == []
+    assert shmoo.compare([dict(new, held1_min_v=0.769)], ref)        # 11 mV: past TOL_V
+    assert shmoo.compare([dict(new, held1_min_v=0.771)], ref) == []  # 9 mV: inside
+    assert shmoo.compare([dict(new, **{"pass": 0})], ref)
+    assert shmoo.compare([dict(new, f_mhz=1.5)], ref)
+    assert shmoo.compare([{"corner": "x", "vpc_v": 1, "f_mhz": 1, "error": "boom"}], ref)
+
+
+def test_read_csv_garbled(tmp_path):
+    p = tmp_path / "s.csv"
+    p.write_text("# c\na,b\n1,2\n3\n")
+    with pytest.raises(StudyError, match="fields"):
+        shmoo.read_csv(p)
+    with pytest.raises(StudyError, match="missing"):
+        shmoo.read_csv(tmp_path / "none.csv")
+
+
+def test_signed_study_corners_equal_the_locked_limits():
+    lim = tomllib.loads((ROOT / "signoff" / "isophase.limits.toml").read_text())
+    C = spice.corners(R)
+    for c in lim["corner"]:
+        s = C[c["name"]]
+        assert (s.process, s.temp, s.vdd) == (c["process"], c["temp"], c["vdd"])
+    assert set(shmoo.SIGNED) == {c["name"] for c in lim["corner"]}
+
+
+# --- R_CH at one point against the thesis's formula (a simulation: ~10 s)
+
+def test_rch_against_thesis_formula(tmp_path):
+    """Schematic chain at 1.8 Vpp, 40 MHz, tt: the network device MN of the falling output at the
+    evaluate crossing; V_DS / I from the run against 1 / (K ((V_GS - V_th) - V_DS)) with K and V_th
+    from a DC run of the same device at the same source voltage. A factor of 2 either way fails."""
+    C = spice.corners(R)
+    c = C["typ_1p20V_25C"]
+    sizes = shmoo.read_sizes(R)
+    cells = shmoo.schematic_cells(sizes)
+    f = 40e6
+    text, names = shmoo.deck(R, cells, shmoo.Point(c, 1.8, 40.0))
+    cols = shmoo._cols(spice.run(text, tmp_path / "chain", "chain.txt", names), N)
+    x = shmoo.rch(cols, f, cells, R["shmoo.load_ff"] * 1e-15, 7 / f)
+    ng = int([l for l in shmoo.SCHEMATIC.read_text().splitlines() if l.startswith("XMNQ ")][0].split("ng=")[1].split()[0])
+    K, vth = shmoo.k_vth(R, c, "nmos", sizes["wn"], ng, x.vs_mn, folder=tmp_path / "dc")
+    r_hand = shmoo.r_formula(K, vth, x.vgs_mn, x.vds_mn)
+    ratio = x.r_dn_dev / r_hand
+    print(f"R_CH test: V_GS {x.vgs_mn:.3f} V, V_DS {x.vds_mn:.4f} V, V_S {x.vs_mn:.3f} V, K {K * 1e3:.3f} mA/V2, "
+          f"V_th {vth:.3f} V: run {x.r_dn_dev:.0f} ohm, formula {r_hand:.0f} ohm, ratio {ratio:.3f}")
+    assert 0.7 < ratio < 1.4, (x, K, vth, r_hand)
