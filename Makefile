@@ -5,8 +5,8 @@ VENV  := build/venv
 PY    := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup cells schematics lefs views signoff test report clean
-all: signoff
+.PHONY: all setup cells schematics lefs views signoff test report clean extracted studies shmoo-check
+all: signoff shmoo-check
 
 # Python 3.11 venv with the project and the packages it imports (pyproject.toml); cell lists
 # come from the rule table (--all)
@@ -33,6 +33,25 @@ lefs: cells
 views: lefs
 	mkdir -p lef && cp build/lef/*.lef lef/
 
+# netlists that the studies characterise: signoff's own extraction (build/extracted/CELL.spice)
+extracted: lefs
+	signoff extract signoff/isophase.toml
+
+# the full studies (never in CI): shmoo sizing search (its result is read, and sizes chosen, from
+# reports/shmoo.md), confirmation on the extracted cells, which writes f_op and the levels into the
+# rule table, the grid, the report; their CSV and report are committed
+studies: extracted
+	$(PY) -m isophase.studies.shmoo search
+	$(PY) -m isophase.studies.shmoo confirm
+	$(PY) -m isophase.config
+	$(PY) -m isophase.studies.shmoo grid
+	$(PY) -m isophase.studies.shmoo_report
+
+# CI: the reduced shmoo (typical corner, f_op and margin x f_op) against reports/shmoo.csv, and
+# the rule table's operating point against reports/shmoo_confirm.csv
+shmoo-check: extracted
+	$(PY) -m isophase.studies.shmoo check
+
 report: lefs
 	$(PY) -m isophase.report area
 
@@ -44,4 +63,4 @@ test: setup
 	$(PY) -m pytest -q tests
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/extracted
+	rm -rf build/gds build/lef build/signoff build/extracted build/studies

@@ -270,3 +270,84 @@ def test_rch_against_thesis_formula(tmp_path):
     print(f"R_CH test: V_GS {x.vgs_mn:.3f} V, V_DS {x.vds_mn:.4f} V, V_S {x.vs_mn:.3f} V, K {K * 1e3:.3f} mA/V2, "
           f"V_th {vth:.3f} V: run {x.r_dn_dev:.0f} ohm, formula {r_hand:.0f} ohm, ratio {ratio:.3f}")
     assert 0.7 < ratio < 1.4, (x, K, vth, r_hand)
+
+
+# --- levels proposal, signoff bench post-script
+
+def _row(corner, f, h0, h1, vdd=1.2, cascade="1"):
+    return {"corner": corner, "f_mhz": f, "held0_max_v": h0, "held1_min_v": h1, "vdd_v": vdd, "cascade": cascade}
+
+
+def test_propose_levels_takes_the_worst_run_in_both_orders():
+    a = _row("typ_1p20V_25C", 1, 0.30, 0.90)
+    b = _row("slow_1p08V_125C", 1, 0.35, 0.80, vdd=1.08)      # 0.324 and 0.741 of vdd
+    for rows in ([a, b], [b, a]):
+        lo, hi = shmoo.propose_levels(rows, 0.02)
+        assert (lo, hi) == (0.35, 0.72)                        # ceil(0.324 + 0.02), floor(0.7407 - 0.02)
+
+
+def test_propose_levels_refuses_a_failed_run_or_crossed_levels():
+    with pytest.raises(StudyError, match="did not cascade"):
+        shmoo.propose_levels([_row("t", 1, 0.3, 0.9, cascade="0")], 0.02)
+    with pytest.raises(StudyError, match="not below"):
+        shmoo.propose_levels([_row("t", 1, 0.58, 0.60)], 0.02)
+    with pytest.raises(StudyError, match="no runs"):
+        shmoo.propose_levels([], 0.02)
+
+
+def test_post_judges_a_signoff_run(tmp_path):
+    cols = chain()
+    names = ["time", "v(phi)", "v(phib)"] + [f"v(q{k})" for k in range(1, N + 1)] + [f"v(q{k}b)" for k in range(1, N + 1)]
+    lines = [" ".join(names)]
+    for i, t in enumerate(cols["time"]):
+        vals = [t, 0, 0] + [cols[f"q{k}"][i] for k in range(1, N + 1)] + [cols[f"q{k}b"][i] for k in range(1, N + 1)]
+        lines.append(" ".join(f"{v:.9e}" for v in vals))
+    (tmp_path / "chain.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(StudyError, match="f_mhz"):
+        shmoo.post(tmp_path, R, 1.2)
+    (tmp_path / "run.log").write_text("stuff\nf_mhz = 1\n")
+    figs = shmoo.post(tmp_path, R, 1.2)
+    lo, hi = shmoo.levels_at(R, 1.2)
+    assert figs["depth"] == N and figs["pass"] == int(0.2 <= lo and 0.95 >= hi)
+    (tmp_path / "chain.txt").write_text("\n".join(lines[:-3] + ["garbled"]) + "\n")
+    with pytest.raises(SimError):
+        shmoo.post(tmp_path, R, 1.2)
+
+
+def test_node_caps_hand_sum():
+    txt = "Cw0 Q QB 1.5e-16\nCw1 A Q 2f\nCw2 QB VSS 1e-15\nC3 q VDD 0.5f\n"
+    assert shmoo.node_caps(txt, "Q") == pytest.approx(0.15e-15 + 2e-15 + 0.5e-15)
+
+
+def test_check_operating_finds_a_stale_rule_table(tmp_path):
+    p = tmp_path / "c.csv"
+    sz = shmoo.read_sizes(R)
+    tag = "/".join(f"{sz[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot"))
+    lo = float(R["levels.low_max"].split("*")[0])
+    hi = float(R["levels.high_min"].split("*")[0])
+    good = f"# shmoo confirm ...: f_max {{}} MHz, f_op {R['operating.f_op']:g} MHz, levels {lo:.2f}/{hi:.2f} x vdd, sizes {tag} um\n"
+    p.write_text(good)
+    base = [d for d in shmoo.check_operating(R, p) if "provisional" not in d]
+    assert base == []
+    p.write_text(good.replace(f"f_op {R['operating.f_op']:g} MHz", "f_op 9.9 MHz"))
+    assert any("f_op" in d for d in shmoo.check_operating(R, p))
+    p.write_text(good.replace(f"levels {lo:.2f}", f"levels {lo + 0.01:.2f}"))
+    assert any("low_max" in d for d in shmoo.check_operating(R, p))
+    p.write_text(good.replace(f"sizes {tag}", "sizes 9/9/9/9"))
+    assert any("sizes" in d for d in shmoo.check_operating(R, p))
+    p.write_text("# nothing\n")
+    assert shmoo.check_operating(R, p)
+    assert shmoo.check_operating(R, tmp_path / "none.csv")
+
+
+def test_write_operating_replaces_the_four_keys(tmp_path):
+    p = tmp_path / "r.toml"
+    p.write_text((ROOT / "rules" / "isophase.toml").read_text())
+    txt = shmoo.write_operating(p, 0.94, 0.36, 0.61)
+    p.write_text(txt)
+    r = load(p)
+    assert r["operating.f_op"] == 0.94 and r["operating.provisional"] is False
+    assert r["levels.low_max"] == "0.36 * vdd" and r["levels.high_min"] == "0.61 * vdd"
+    p.write_text(txt.replace("high_min", "# gone", 1))
+    with pytest.raises(StudyError, match="high_min"):
+        shmoo.write_operating(p, 1, 0.3, 0.7)

@@ -711,7 +711,7 @@ def _fmax_task(args):
 def fmax_many(rules, sizings: list[dict], fingers_of, corner_names=SIGNED, levels=None,
               workers=None) -> list[dict]:
     C = spice.corners(rules)
-    tasks = [(rules, s, fingers_of(s), C[c], levels) for s in sizings for c in corner_names]
+    tasks = [(rules, s, fingers_of(rules, s), C[c], levels) for s in sizings for c in corner_names]
     idx = [i for i in range(len(sizings)) for _ in corner_names]
     workers = workers or os.cpu_count() or 1
     with mp.get_context("fork").Pool(workers, initializer=_init, initargs=(str(RUNS / "search"),)) as p:
@@ -736,23 +736,26 @@ def _recipe():
     return recipe("isq_buf")
 
 
-def fingers_of(sizes: dict) -> dict | None:
-    """Finger counts of a sizing as the recipe draws them (recipe function `fingers`), so that the
+def with_sizes(rules, sizes: dict):
+    """A copy of the rule table with sizes.isq_buf replaced."""
+    import copy
+    r2 = copy.deepcopy(rules)
+    for k, v in sizes.items():
+        if k in ("wn", "wp", "wd_top", "wd_bot"):
+            r2.t["sizes"]["isq_buf"][k] = float(v)
+    return r2
+
+
+def fingers_of(rules, sizes: dict) -> dict:
+    """Finger counts of a sizing as the recipe draws them (recipe finger_plan), so that the
     schematic runs of the search simulate the devices that would be drawn."""
-    rec = _recipe()
-    if not hasattr(rec, "fingers"):
-        return None
-    return rec.fingers(sizes)
+    fp = _recipe().finger_plan(with_sizes(rules, sizes))
+    return {k: ng for k, (ng, _) in fp.items()}
 
 
 def area_of(rules, sizes: dict) -> float:
-    """Cell area (um2) of a sizing as the recipe would draw it (recipe function `width`)."""
-    import copy
-    rec = _recipe()
-    r2 = copy.deepcopy(rules)
-    for k, v in sizes.items():
-        r2.t["sizes"]["isq_buf"][k] = v
-    return rec.width(r2) * rules.height
+    """Cell area (um2) of a sizing as the recipe would draw it (recipe width x rule table height)."""
+    return _recipe().width(with_sizes(rules, sizes)) * rules.height
 
 
 def _key(s: dict) -> tuple:
@@ -772,7 +775,11 @@ def search(rules, workers=None, log=print) -> list[dict]:
         new = [s for s in sizings if _key(s) not in seen]
         rows = []
         for s in new:
-            a = area_of(rules, s)
+            try:
+                a = area_of(rules, s)
+            except Exception as e:       # the recipe cannot draw it: listed, never simulated
+                seen[_key(s)] = dict(s, area_um2="", fmax_least="", note=f"not drawable: {e}")
+                continue
             s_row = dict(s, area_um2=round(a, 2))
             if a > amax:
                 s_row.update({"fmax_least": "", "note": f"area {a:.1f} um2 over {amax:g}"})
@@ -783,7 +790,7 @@ def search(rules, workers=None, log=print) -> list[dict]:
         for res in (fmax_many(rules, rows, fingers_of, workers=workers) if rows else []):
             res["area_um2"] = round(area_of(rules, res), 2)
             seen[_key(res)] = res
-        log(f"search: {len(rows)} sizings in {time.time() - t0:.0f} s ({len(new) - len(rows)} over the area bound)")
+        log(f"search: {len(rows)} sizings in {time.time() - t0:.0f} s ({len(new) - len(rows)} over the area bound or not drawable)")
 
     def best():
         ok = [r for r in seen.values() if isinstance(r.get("fmax_least"), float) and "error" not in r]
@@ -802,7 +809,8 @@ def search(rules, workers=None, log=print) -> list[dict]:
         for k in ("wn", "wp", "wd_top", "wd_bot"):
             for m in (fac, 1 / fac):
                 s = {x: b[x] for x in ("wn", "wp", "wd_top", "wd_bot")}
-                s[k] = float(f"{max(0.3, s[k] * m):.3g}")
+                s[k] = max(0.3, round(s[k] * m / 0.05) * 0.05)   # on a 0.05 um grid: drawable fingers
+                s[k] = float(f"{s[k]:.4g}")
                 nb.append(s)
         before = _key(b)
         evaluate(nb)
@@ -943,6 +951,64 @@ def confirm(rules, workers=None) -> dict:
             "fmax_log": {r["corner"]: r["log"] for r in res}}
 
 
+def write_operating(path: Path, f_op: float, lo: float, hi: float) -> str:
+    """Sets [operating] f_op and provisional, and [levels] low_max and high_min, in the rule table
+    text at path (each line replaced whole, comment included); returns the new text. Each of the
+    four keys must appear exactly once."""
+    text = path.read_text()
+    repl = {
+        "f_op": f"f_op = {f_op:g}" + " " * max(1, 39 - len(f"f_op = {f_op:g}")) +
+                "# from `python -m isophase.studies.shmoo confirm`: least f_max of the signed corners / shmoo.margin (reports/shmoo.md)",
+        "provisional": "provisional = false                    # f_op and levels come from the shmoo study (issue 3)",
+        "low_max": f'low_max = "{lo:.2f} * vdd"' + " " * max(1, 39 - len(f'low_max = "{lo:.2f} * vdd"')) +
+                   "# highest 0: `shmoo confirm`, worst held 0 at f_op and margin x f_op, signed corners, + shmoo.level_margin; the level bench resolves from it",
+        "high_min": f'high_min = "{hi:.2f} * vdd"' + " " * max(1, 39 - len(f'high_min = "{hi:.2f} * vdd"')) +
+                    "# lowest 1: as above, - shmoo.level_margin",
+    }
+    out = []
+    count = {k: 0 for k in repl}
+    for line in text.splitlines():
+        key = line.split("=", 1)[0].strip()
+        if key in repl and "=" in line:
+            count[key] += 1
+            line = repl[key]
+        out.append(line)
+    bad = [k for k, n in count.items() if n != 1]
+    if bad:
+        raise StudyError(f"{path}: keys {', '.join(bad)} not found exactly once")
+    return "\n".join(out) + "\n"
+
+
+REPORT_CONFIRM = ROOT / "reports" / "shmoo_confirm.csv"
+_HEAD = re.compile(r"f_op ([0-9.eE+-]+) MHz, levels ([0-9.]+)/([0-9.]+) x vdd, sizes ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+) um")
+
+
+def check_operating(rules, path: Path = REPORT_CONFIRM) -> list[str]:
+    """The rule table's f_op, levels and sizes against the confirm run's header in the committed
+    CSV: a rule table edited after the run, or a run not committed, is a difference."""
+    if not path.is_file():
+        return [f"{path}: missing"]
+    first = path.read_text().splitlines()[:1]
+    m = _HEAD.search(first[0]) if first else None
+    if not m:
+        return [f"{path}: first line does not name f_op, levels and sizes"]
+    out = []
+    f_op, lo, hi = float(m.group(1)), float(m.group(2)), float(m.group(3))
+    if abs(f_op - rules["operating.f_op"]) > 1e-9:
+        out.append(f"f_op {rules['operating.f_op']:g} MHz in the rule table, {f_op:g} in the confirm run")
+    for key, v in (("low_max", lo), ("high_min", hi)):
+        want = f"{v:.2f} * vdd"
+        if rules[f"levels.{key}"].replace(" ", "") != want.replace(" ", ""):
+            out.append(f"levels.{key} {rules[f'levels.{key}']!r} in the rule table, {want!r} in the confirm run")
+    sz = read_sizes(rules)
+    for k, g in zip(("wn", "wp", "wd_top", "wd_bot"), m.groups()[3:]):
+        if abs(sz[k] - float(g)) > 1e-9:
+            out.append(f"sizes.isq_buf.{k} {sz[k]:g} um in the rule table, {g} um in the confirm run")
+    if rules["operating.provisional"]:
+        out.append("operating.provisional is still true")
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m isophase.studies.shmoo")
     ap.add_argument("what", choices=["grid", "search", "confirm", "check"])
@@ -973,16 +1039,26 @@ def main(argv=None) -> int:
             rows += res["runs"] + res["level_runs"]
             out = Path(a.out) if a.out else (RUNS / "confirm.csv")
             lo, hi = res["levels"]
+            sz = read_sizes(rules)
             write_csv(rows, out, [f"shmoo confirm on build/extracted: f_max {res['fmax']} MHz, "
-                                  f"f_op {res['f_op']:g} MHz, levels {lo:.2f}/{hi:.2f} x vdd"])
+                                  f"f_op {res['f_op']:g} MHz, levels {lo:.2f}/{hi:.2f} x vdd, sizes "
+                                  + "/".join(f"{sz[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot")) + " um"])
             print(f"shmoo: wrote {out}")
             bad = [r for r in res["level_runs"] if str(r.get("pass")) != "1"]
             for r in bad:
                 print(f"shmoo: level bench FAILS at {r['corner']}: {r.get('why') or r.get('error')}")
-            return 1 if bad else 0
+            if bad:
+                print("shmoo: the levels are not written into the rule table: the level bench fails")
+                return 1
+            from isophase.gds import write_atomic
+            from isophase.rules import DEFAULT
+            write_atomic(DEFAULT, write_operating(DEFAULT, res["f_op"], lo, hi))
+            load()                  # the written table must still load
+            print(f"shmoo: wrote f_op and levels into {DEFAULT.relative_to(ROOT)}; run python -m isophase.config")
+            return 0
         if a.what == "check":
             rows = grid(rules, grid_points(rules, True), extracted_cells(), a.workers)
-            diffs = compare(rows, read_csv(REPORT_CSV))
+            diffs = compare(rows, read_csv(REPORT_CSV)) + check_operating(rules)
             for r in rows:
                 print(f"shmoo check: {r.get('corner')} Vpc {r.get('vpc_v')} V f {r.get('f_mhz')} MHz: "
                       f"pass {r.get('pass')}, depth {r.get('depth')}, held 1 >= {r.get('held1_min_v')} V, "
