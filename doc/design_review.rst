@@ -1,3 +1,149 @@
+Design review table
+===================
+
+The project's one review table: every finding of "Design review of the architecture" (R1-R10, the
+minor findings, and L1-L2 of the review at the first landing) and the four cases of the second review,
+with its failing case, severity, the fix in the plan ("isophase-sync-cells: architecture", cited by
+section) and the test or run in this project that shows it, or the signoff/pending row that stands
+for it until that test is built. State as of issue 3 (shmoo and sizing study).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 34 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R1
+     - A QSECRL stage is a latch, not a rising-edge register: with PHI high and PHIB low it is a static DCVSL gate; an ff model is wrong and arcs find no hold time.
+     - serious
+     - Single-stage cells are Liberty latches (enable PHI, setup/hold against PHI falling); two-stage cells ff on PHI falling (architecture, sections 3, 5).
+     - signoff ``logic`` on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model (``make``). Pending ``plan:review:R1``: bench holding PHI high while stepping A, and ``logic`` on isq_srff.
+     - in part
+   * - R2
+     - Parity by cell suffix is wrong for cells whose output stage is on PHIB.
+     - serious
+     - Per-pin phases in the rule table; the generator checks rails (section 3).
+     - Pending ``plan:review:R2`` (generator test; isq_sync2 into isq_srff at both parities); RST by ``plan:case2:1``. The shmoo chain (benches/shmoo_chain.sp) alternates _p0 and _p1 and shows a PHI-stage output sampled by the other rail's stage, five stages deep.
+     - not built
+   * - R3
+     - ``clocked_on_also`` leaves constraints unsimulated; OpenSTA 3.1.0 keeps one clock.
+     - serious
+     - One ``ff``, clocked_on "!PHI", arcs on PHI falling (sections 3, 5).
+     - Pending ``plan:review:R3``.
+     - not built
+   * - R4
+     - Reset cannot assert with the clock parked; an asynchronous RST violates the evaluate window.
+     - serious
+     - RST a static CMOS level from isq_rst, sampled like data (section 3).
+     - Pending ``plan:review:R4``, ``plan:study:reset``.
+     - not built
+   * - R5
+     - A fixed-step synchroniser sweep never lands in the metastable window.
+     - serious
+     - Coarse scan, bisection to 1 fs, log-spaced offsets, fit, hand estimate, one-stage fault (section 9.5).
+     - Pending ``plan:review:R5``, ``plan:study:sync``, ``plan:fault:sync_one_stage``.
+     - not built
+   * - R6
+     - Views written in place make ``rebuilt`` compare a file with itself.
+     - serious
+     - Builds write build/ only; ``make views`` copies; [[rebuilt]] pairs committed with built (section 6).
+     - LEF: signoff ``rebuilt`` pairs lef/*.lef with build/lef/*.lef in every ``make``. Liberty: pending ``plan:review:R6``, ``plan:fault:lib_edit_2pct``.
+     - LEF built; Liberty not built
+   * - R7
+     - CI budget stated on the wrong core count.
+     - serious
+     - 60 min on 2 cores (taskset -c 0,1), stage shares (section 11).
+     - .ci/run prints each stage's wall time; reports/ci-time.md (2-core run). Share test of the characteriser: pending ``plan:review:R10``.
+     - built
+   * - R8
+     - Every study as a signoff bench at every corner is past the bench time limit.
+     - serious
+     - Full studies by ``make studies``, committed CSV, reduced form in CI (section 9).
+     - Shmoo: ``make studies`` runs the full study; ``make`` runs ``shmoo-check`` (``python -m isophase.studies.shmoo check``: typical corner at f_op and margin x f_op against reports/shmoo.csv, rule table against reports/shmoo_confirm.csv); tests/test_shmoo.py::test_compare_finds_stale_rows, ::test_check_operating_finds_a_stale_rule_table. Only the shmoo's limit (chain passes at f_op and 1.5 f_op) is a signoff bench (shmoo_fop, shmoo_fop15), two runs a corner. Other studies: pending ``plan:review:R8``.
+     - shmoo built; other studies not
+   * - R9
+     - ``make test`` as the whole CI is past the foreground limit.
+     - serious
+     - ``make test`` is pytest, ``make`` the main job (sections 11, 14).
+     - README's two commands, each timed in the stage log of .ci/run.
+     - built
+   * - R10
+     - Phase variants double the characterised cells.
+     - serious
+     - Arcs at most 5 x 5, scalar constraints, time per cell and corner, share test (sections 6, 11).
+     - Pending ``plan:review:R10``.
+     - not built
+   * - minor: Metal2 rails
+     - Horizontal Metal2 rails block vertical Metal2 across rows.
+     - minor
+     - Vertical signals on Metal4; strap layer after a global-route trial (section 8).
+     - Pending ``plan:block:hitflag``.
+     - not built
+   * - minor: levels in vdd
+     - Levels must hold at every signed-off corner.
+     - minor
+     - Levels as expressions in vdd (section 3).
+     - [levels] in rules/isophase.toml, written by ``python -m isophase.studies.shmoo confirm`` as shares of vdd from the chain at both signed corners; tests/test_shmoo.py::test_propose_levels_takes_the_worst_run_in_both_orders.
+     - built (issue 3)
+   * - minor: VDD above 1.2 Vpp
+     - With VDD below Vpc the wells forward-bias in the shmoo above the nominal Vpc.
+     - minor
+     - VDD = max(vdd, Vpc), printed with each point (section 9.1).
+     - isophase.studies.shmoo.Point.vdd; the VDD column of reports/shmoo.md; tests/test_shmoo.py::test_deck_fills_every_field_and_stage_parity (1.5 Vpp at ss gives VDD 1.5 V; 1.08 Vpp at tt gives 1.2 V).
+     - built (issue 3)
+   * - minor: RST before isq_rst
+     - hitflag's SR flip-flop needs RST before the reset cell exists.
+     - minor
+     - RST from a block input pin (section 8).
+     - Pending ``plan:block:hitflag``.
+     - not built
+   * - minor: S/R fault rebuild
+     - The S/R swap in the cell must not rebuild every cell.
+     - minor
+     - The fault's build redraws and re-extracts only isq_srff (section 8).
+     - Pending ``plan:fault:sr_swap_cell``.
+     - not built
+   * - L1
+     - Provisional levels (0.30/0.70 vdd) lie outside what a diode-bounded stage holds; levels written from the chain alone pass by construction.
+     - serious
+     - A level pair enters the rule table only with two runs: the chain inside it over the hold window at f_op at every signed corner, and a buffer driven exactly at the highest 0 and lowest 1 resolves (section 3).
+     - ``python -m isophase.studies.shmoo confirm``: the chain at f_op and 1.5 f_op proposes the levels, the level bench (stage 1 driven at them, both polarities, flipping every cycle) must pass at both signed corners before they are written (reports/shmoo.md, level bench rows); signoff ``logic`` at tt and ss with the new levels, and signoff benches shmoo_fop, shmoo_fop15 (``make``).
+     - see reports/shmoo.md
+   * - L2
+     - Two review tables (docs/review.md, doc/design_review.rst) and two document folders.
+     - minor
+     - One table in doc/design_review.rst; doc/ holds the specification notes (section 12).
+     - This table; docs/review.md and docs/ removed, the specification notes moved to doc/spec.md (issue 3, done ahead of the SR flip-flop issue).
+     - built
+   * - case 1
+     - One RST net cannot release both phase variants (second review).
+     - serious
+     - RST gets a pin phase; second-phase release one stage later.
+     - Pending ``plan:case2:1``; below, case 1.
+     - not built
+   * - case 2
+     - Critical charge depends on the receiving stage's old state.
+     - serious
+     - Both held values, both receiver states, both polarities, least charge.
+     - Pending ``plan:case2:2``; below, case 2.
+     - not built
+   * - case 3
+     - MTBF from a constant tau counts time with no gain.
+     - serious
+     - MTBF from the measured invalid input-time width.
+     - Pending ``plan:case2:3``; below, case 3.
+     - not built
+   * - case 4
+     - Standby current read before the floating nodes drift.
+     - serious
+     - Each source logged from parking until the nodes settle, isq_olat as load.
+     - Pending ``plan:case2:4``; below, case 4.
+     - not built
+
 Design review: cases of the second review (issue 7)
 ====================================================
 
@@ -9,7 +155,7 @@ How each case was judged: by reading the plan, the thesis and the schematic of i
 the case. **Nothing was simulated** for any of the four; no ngspice run, no gate-level run. None of
 the parts that the cases concern (isq_rst, isq_tff, isq_sync2, isq_olat, the block generator, the
 studies) exists yet in issue 2, so each rule below is written into the part's specification
-(docs/spec.md) and stands on signoff/pending until that part is built and the case is shown by a
+(doc/spec.md) and stands on signoff/pending until that part is built and the case is shown by a
 run.
 
 .. list-table:: Summary
