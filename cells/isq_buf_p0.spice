@@ -5,7 +5,8 @@
 * Charging path:    PHI -> diode sg13_lv_pmos (gate = drain) -> cross-coupled sg13_lv_pmos -> Q/QB
 * Discharging path: Q/QB -> NMOS network (AB/A) -> diode sg13_lv_nmos (gate = drain) -> PHIB
 * Sizes: the architecture's pre-study, wn/wp/wd_top/wd_bot = 4/0.5/4/8 um, L = 0.13 um (rule table
-* sizes.isq_buf); the shmoo study resizes. Fingers: wd_top 4 x 1 um, wn 2 x 2 um, wd_bot 4 x 2 um.
+* sizes.isq_buf); the shmoo study resizes. Fingers (ng x finger width, as the recipe's finger count
+* for each row, cells/isq_buf.recipe.py): wd_top 4 x 1 um, wp 1 x 0.5 um, wn 2 x 2 um, wd_bot 4 x 2 um.
 * Ports: data, then the power-clock pins in rail order (rail A first), then the static rails.
 * Inner pairs (X/XB): PQ/PQB (charging nodes), NQ/NQB (discharging nodes).
 .subckt isq_buf_p0 A AB Q QB PHI PHIB VDD VSS

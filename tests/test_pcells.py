@@ -9,7 +9,8 @@ import pytest
 
 from isophase import draw, rules
 from isophase.kit import DR, LAYERS
-from isophase.pcells import Canvas, LayoutError, check_ring_contacts, frame, guard_ring, n, template_rows
+from isophase.pcells import (Canvas, LayoutError, check_ring_contacts, frame, guard_ring, n, psd_band_top,
+                             ring_contacts, template_rows)
 
 R = rules.load()
 M = R["template.edge_margin"]
@@ -323,3 +324,25 @@ def test_keepout_check_catches_metal2_just_inside(tmp_path):
         li = cv.li
         bad = metal2_in_keepout(cv.top, li, cv.ly.dbu, w)
         assert (not bad.is_empty()) == found
+
+
+# --- pSD band and ring contact stretches ---------------------------------------------------------
+
+@pytest.mark.parametrize("cell", R["cells.physical"] + R["cells.logic"])
+def test_every_cell_holds_the_psd_band(tmp_path, cell):
+    """pSD along the whole bottom edge up to psd_band_top in every cell, so that a row's pSD never
+    meets the flipped row's pSD at a corner only (abutment pSD.a, pSD.b)."""
+    p = draw.draw(cell, out_dir=tmp_path)
+    w, _ = outline(p, cell)
+    ly, top, li = read(p, cell)
+    psd = db.Region(top.begin_shapes_rec(li["pSD"])).merged()
+    band = db.Region(db.Box(0, 0, n(w), n(psd_band_top(R))))
+    assert (band - psd).is_empty(), f"{cell}: pSD band broken at {(band - psd).bbox()}"
+
+
+def test_ring_stretch_of_island_length_holds_a_contact():
+    isl = R["ring.m1_island_min"]
+    assert len(ring_contacts(R, 1.0, 1.0 + isl)) == 1
+    assert ring_contacts(R, 1.0, 1.0 + isl - GRID) == []
+    t = ring_contacts(R, 0.3, 0.3 + 3 * isl)
+    assert all(abs(b - a - R["ring.cont_step"]) < 1e-9 for a, b in zip(t, t[1:]))

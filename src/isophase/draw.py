@@ -35,6 +35,7 @@ def draw(cell: str, out_dir: Path = BUILD, rules=None) -> Path:
     fills = r["cells.fill_sites"]
     if cell in fills:
         pcells.frame(cv, fills[cell] * r.site_width)
+        pcells.psd_band(cv, fills[cell] * r.site_width)
     elif cell == "isq_tap":
         pcells.tap(cv, r["cells.tap_sites"] * r.site_width)
     elif cell in r["cells.logic"]:

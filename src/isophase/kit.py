@@ -30,6 +30,7 @@ LAYERS = {
 
 # SG13G2 layout-rule values used when drawing (um)
 DR = {
+    "Act.a": 0.15,     # Activ width
     "Act.b": 0.21,     # Activ space
     "Gat.d": 0.07,     # GatPoly space to Activ
     "Gat.b": 0.18,     # GatPoly space
@@ -42,7 +43,7 @@ DR = {
     "M1.b": 0.18,      # Metal1 space
     "M1.c1": 0.05,     # Metal1 end-of-line enclosure of Cont
     "M1.d": 0.09,      # Metal1 area (um2)
-    "M1.e": 0.22,      # Metal1 space where one side is wider than 0.30 um
+    "M1.e": 0.22,      # Metal1 space beside a line over 0.30 um wide, parallel run over 1.0 um
     "V1.a": 0.19,      # Via1 size
     "V1.c": 0.01,      # Metal1 enclosure of Via1
     "V1.c1": 0.05,     # Metal1 end-of-line enclosure of Via1
@@ -54,6 +55,14 @@ DR = {
     "NW.e": 0.24,      # NWell enclosure of NWell tie (N+Activ)
     "NW.f": 0.24,      # NWell space to substrate tie (P+Activ)
     "pSD.c1": 0.03,    # pSD enclosure of substrate tie P+Activ
+}
+
+# The kit's SG13_dev nmos/pmos PCells: w is the total width of ng equal fingers. A finger narrower
+# than fine_below that is no multiple of fine_grid comes out broken (no contacts), and the PCell
+# does not refuse it (signoff help drawn, Traps). Finger widths below Act.a are no device.
+PCELL_FINGER = {
+    "fine_below": 0.30,
+    "fine_grid": 0.01,
 }
 
 

@@ -8,7 +8,10 @@
 - mos(): a kit nmos/pmos PCell with its gate fingers joined by a GatPoly bar (above or below
   the Activ) and contacts on that bar at chosen strip columns: a diode-connected MOS when the bar
   contacts land on its drain strips, a network device when they land beside it.
-- tap(): NWell and substrate ties.
+- tap(): NWell and substrate ties; psd_band(): the pSD band along the bottom edge of every cell.
+- diode_mos(), network_input(), cross_couple(), strap(): wiring of the QSECRL devices (diode
+  MOS, NMOS network input to its pin strip, cross-coupled pair, Metal2 strap of strips).
+- template_rows(), ring_m1_bands(): the rows and the rings' Metal1 bands that placement fits to.
 All project numbers come from isophase.rules; the kit's from isophase.kit.
 """
 from __future__ import annotations
@@ -64,6 +67,15 @@ class Mos:
         return self.strips[-1].x1 + DR["Cnt.c"]
 
 
+def via1_pad(r: Rules) -> tuple[float, float]:
+    """Half width across and half length along of the Metal1 pad of a Via1 (um): V1.c across,
+    V1.c1 at the ends, long enough that a lone pad meets M1.d."""
+    h = DR["V1.a"] / 2
+    wide = h + DR["V1.c"]
+    g = r["kit.mfg_grid"]
+    return wide, max(h + DR["V1.c1"], math.ceil(DR["M1.d"] / (4 * wide) / g) * g)
+
+
 class Canvas:
     def __init__(self, name: str, rules: Rules):
         self.r = rules
@@ -93,10 +105,7 @@ class Canvas:
         """Via1 with its Metal1 and Metal2 landing pads (end-of-line enclosure along the wire)."""
         h = DR["V1.a"] / 2
         self.box("Via1", xc - h, yc - h, xc + h, yc + h)
-        e, c = DR["V1.c"], DR["V1.c1"]
-        wide = h + e
-        g = self.r["kit.mfg_grid"]
-        long_ = max(h + c, math.ceil(DR["M1.d"] / (4 * wide) / g) * g)   # a lone pad meets M1.d
+        wide, long_ = via1_pad(self.r)
         if m1_vertical:
             self.box("Metal1", xc - wide, yc - long_, xc + wide, yc + long_)
         else:
@@ -235,6 +244,34 @@ def nwell_bottom(r: Rules) -> float:
     return template_rows(r)["nwell"]
 
 
+def ring_m1_width() -> float:
+    """Width of a guard ring's Metal1 across a segment: Cont plus M1.c1 on each side (under 0.30 um,
+    so not wide metal, M1.e)."""
+    return DR["Cnt.a"] + 2 * DR["M1.c1"]
+
+
+def ring_m1_bands(r: Rules) -> dict:
+    """The y bands (um) that the guard rings' Metal1 takes along their horizontal segments, and the
+    Metal1 space a wire running along each band keeps: kind -> (bottom segment (y0, y1, space),
+    top segment (y0, y1, space)). A segment under a supply rail merges with it into wide Metal1,
+    so a long wire beside it keeps M1.e; beside the others, M1.b. Wires kept that clear of these
+    bands leave the ring's contacts in place."""
+    rows = template_rows(r)
+    w, h = r["ring.width"], ring_m1_width() / 2
+    hw = r["rails.supply.width"] / 2
+    rails = ((-hw, hw), (r.height - hw, r.height + hw))
+    out = {}
+    for kind in ("p", "n"):
+        y0, y1 = rows[kind]
+        segs = []
+        for yc in (y0 + w / 2, y1 - w / 2):
+            a, b = yc - h, yc + h
+            merged = any(a <= r1 and b >= r0 for r0, r1 in rails)
+            segs.append((a, b, DR["M1.e"] if merged else DR["M1.b"]))
+        out[kind] = tuple(segs)
+    return out
+
+
 def guard_ring(cv: Canvas, kind: str, x0: float, y0: float, x1: float, y1: float,
                pSD_to_edges: tuple | None = None):
     """Closed guard ring, outer box (x0, y0)-(x1, y1). kind 'p': p+ ring (pSD) to VSS;
@@ -263,12 +300,8 @@ def guard_ring(cv: Canvas, kind: str, x0: float, y0: float, x1: float, y1: float
     foreign = cv.region("Metal1").merged() - cv.ring_m1_own.get(net, db.Region())
     # ring Metal1 is Cont + M1.c1 on each side across the segment: under 0.30 um, so not wide
     # (M1.e); M1.b from everything else
-    m1w = DR["Cnt.a"] + 2 * DR["M1.c1"]
+    m1w = ring_m1_width()
     foreign = foreign.sized(n(DR["M1.b"]))
-    grid = r["kit.mfg_grid"]
-    c = DR["Cnt.a"]
-    step = r["ring.cont_step"]
-    end = DR["M1.c1"]
     island_min = r["ring.m1_island_min"]
     conts = []
     m1 = db.Region()
@@ -293,20 +326,13 @@ def guard_ring(cv: Canvas, kind: str, x0: float, y0: float, x1: float, y1: float
             free_iv.append((cur, n(hi)))
         for i0, i1 in free_iv:
             a0, a1 = i0 * DBU, i1 * DBU
-            full = a1 - a0
-            if full < island_min:
+            if i1 - i0 < n(island_min):
                 continue
             if axis == "x":
                 b = db.Box(i0, n(fc - m1w / 2), i1, n(fc + m1w / 2))
             else:
                 b = db.Box(n(fc - m1w / 2), i0, n(fc + m1w / 2), i1)
-            k = max(1, int((full - 2 * end - c) // step) + 1)
-            span = (k - 1) * step
-            first = a0 + (full - span) / 2
-            for i in range(k):
-                t = round((first + i * step) / grid) * grid
-                if t - c / 2 - end < a0 - 1e-9 or t + c / 2 + end > a1 + 1e-9:
-                    continue
+            for t in ring_contacts(r, a0, a1, (lo, hi) if axis == "x" else None):
                 if axis == "x":
                     cv.cont(t, fc)
                     conts.append((t, fc))
@@ -320,6 +346,35 @@ def guard_ring(cv: Canvas, kind: str, x0: float, y0: float, x1: float, y1: float
     cv.top.shapes(cv.li["Metal1"]).insert(m1)
     check_ring_contacts(r, conts, (x0 + w / 2, y0 + w / 2, x1 - w / 2, y1 - w / 2), cv.name)
     return conts
+
+
+def ring_contacts(r: Rules, a0: float, a1: float, ends: tuple | None = None) -> list[float]:
+    """Contact centres (um) that guard_ring() puts on a free stretch [a0, a1] of a ring segment:
+    none on a stretch under ring.m1_island_min, else as many as fit at ring.cont_step, centred,
+    on the manufacturing grid. ends: where the segment's Activ ends along it (the ring's outer
+    edge at a top or bottom segment's corners); a stretch reaching an end gives up Cnt.c - M1.c1
+    there, so that its contacts keep Cnt.c inside the Activ. Worked in whole nm, so that a stretch
+    of exactly the island length holds its contact."""
+    def nm(v):
+        return int(round(v / DBU))
+    A0, A1 = nm(a0), nm(a1)
+    full = A1 - A0
+    if full < nm(r["ring.m1_island_min"]):
+        return []
+    if ends is not None:
+        keep = nm(DR["Cnt.c"]) - nm(DR["M1.c1"])
+        A0, A1 = max(A0, nm(ends[0]) + keep), min(A1, nm(ends[1]) - keep)
+        full = A1 - A0
+    c, end, step, grid = nm(DR["Cnt.a"]), nm(DR["M1.c1"]), nm(r["ring.cont_step"]), nm(r["kit.mfg_grid"])
+    k = max(1, (full - 2 * end - c) // step + 1)
+    out = []
+    for i in range(k):
+        t2 = 2 * A0 + full - (k - 1) * step + 2 * i * step          # twice the centre
+        t = (t2 + grid) // (2 * grid) * grid                          # to the grid, halves up
+        if t - c // 2 - end < A0 or t + c // 2 + end > A1:
+            continue
+        out.append(t * DBU)
+    return out
 
 
 def _perimeter_pos(pt, rect) -> float:
@@ -362,6 +417,19 @@ def write(cv: Canvas, path):
     tmp.replace(path)
 
 
+def psd_band_top(r: Rules) -> float:
+    """Top (um) of the pSD band along a cell's bottom edge: the p+ ring row's Activ plus pSD.c1."""
+    return template_rows(r)["p"][0] + r["ring.width"] + DR["pSD.c1"]
+
+
+def psd_band(cv: Canvas, width: float):
+    """The pSD band along the bottom edge, (0, 0)-(width, psd_band_top), that every cell holds:
+    logic cells as their p+ ring's pSD taken to the edges, isq_tap as its substrate tie's, fill
+    cells bare. pSD then runs unbroken along a row, and never meets the pSD of the row below
+    (flipped) at a corner only, next to a cell without it (pSD.a, pSD.b)."""
+    cv.box("pSD", 0, 0, width, psd_band_top(cv.r))
+
+
 def tap(cv: Canvas, width: float):
     """isq_tap: an NWell tie (N+ Activ in the NWell band, Cont, Metal1 to VDD) under the VDD rail
     and a substrate tie (P+ Activ in pSD, Cont, Metal1 to VSS) under the VSS rail."""
@@ -375,7 +443,7 @@ def tap(cv: Canvas, width: float):
         x0, x1 = m, width - m
         cv.box("Activ", x0, y0, x1, y1)
         if kind == "p":
-            cv.box("pSD", 0, 0, width, y1 + DR["pSD.c1"])
+            psd_band(cv, width)
         k = int((x1 - x0 - 2 * DR["Cnt.c"] - c) // step) + 1
         first = (x0 + x1) / 2 - (k - 1) * step / 2
         for i in range(k):
@@ -398,44 +466,75 @@ def diode_mos(cv: Canvas, m: Mos, side: str, drains: list[Strip], endcap: bool =
     return yc
 
 
-def network_input(cv: Canvas, m: Mos, side: str, at: Strip, x_pin: float, pin: str,
+def network_input(cv: Canvas, m: Mos, side: str, x_cont: float, x_pin: float, pin: str,
                   tracks_down: int) -> float:
-    """Input of a one-device NMOS network: the gate bar on `side` with one Cont over the strip
-    `at` (a source strip that stops at the Activ), a Metal1 pad led to a pin strip on the track
-    x_pin, the strip reaching `tracks_down` Metal1 tracks below the pad, and the pin's label.
-    Returns the y of the Cont."""
+    """Input of a one-device NMOS network: the gate bar on `side` with one Cont at x_cont (over a
+    source strip that stops at the Activ, or beyond the device's last strip), a Metal1 pad from the
+    Cont to a pin strip on the track x_pin, the strip reaching `tracks_down` Metal1 tracks below
+    the pad, and the pin's label. Returns the y of the Cont."""
     r = cv.r
     m1, ce = DR["M1.a"], DR["M1.c1"]
+    c = DR["Cnt.a"] / 2
     w = r["pins.strip_width"]
-    yg = gate_bar(cv, m, side, [at.xc])
-    if x_pin > at.xc:
-        cv.box("Metal1", at.x0 - ce, yg - m1 / 2, x_pin + w / 2, yg + m1 / 2)
-    else:
-        cv.box("Metal1", x_pin - w / 2, yg - m1 / 2, at.x1 + ce, yg + m1 / 2)
+    yg = gate_bar(cv, m, side, [x_cont])
+    cv.box("Metal1", min(x_cont - c - ce, x_pin - w / 2), yg - m1 / 2,
+           max(x_cont + c + ce, x_pin + w / 2), yg + m1 / 2)
     lo = yg - tracks_down * r["pins.y_pitch"]
     cv.box("Metal1", x_pin - w / 2, lo, x_pin + w / 2, yg + m1 / 2)
     cv.label("Metal1.text", pin, x_pin, lo + r["pins.y_pitch"])
     return yg
 
 
-def cross_couple(cv: Canvas, mpL: Mos, qL: Strip, mpR: Mos, qR: Strip, rise: float):
-    """Cross-coupled sg13_lv_pmos pair (single-finger devices mpL, mpR with output strips qL, qR,
-    qL left of qR): mpR's gate takes qL's net in Metal1 (a line over both output strips, which
-    stop at their Activ), mpL's gate takes qR's net in Metal2, its Cont `rise` um above mpR's so
-    that the Metal1 line passes beneath it. One of two crossing nets must change layer."""
+def strap(cv: Canvas, strips: list[Strip], y: float, across: bool = True):
+    """Joins source/drain strips of one net in Metal2 along y: a Via1 on each strip and a Metal2
+    wire over them. The Via1's Metal1 pad lies across the strip (fits any finger width; keeps M1.b
+    to the neighbouring strips at the kit's strip pitch), or along it (across=False: reaches least
+    beside the strip, for a finger at least as long as the pad). For a device whose strips of that
+    net cannot reach a Metal1 bus."""
+    for s in strips:
+        cv.via1(s.xc, y, m1_vertical=not across, m2_vertical=False)
+    if len(strips) > 1:
+        half = DR["V1.a"] / 2 + DR["M2.c1"]
+        cv.m2h(y, min(s.xc for s in strips) - half, max(s.xc for s in strips) + half)
+
+
+def via_rise() -> float:
+    """Least rise of a Via1 (Metal1 pad across, as via1(m1_vertical=False)) above the centre of a
+    Metal1 line of width M1.a that it must clear by M1.b."""
+    return DR["M1.a"] / 2 + DR["M1.b"] + DR["V1.a"] / 2 + DR["V1.c"]
+
+
+def cross_couple(cv: Canvas, mpL: Mos, qL: list[Strip], mpR: Mos, qR: list[Strip], rise: float,
+                 grid: float):
+    """Cross-coupled sg13_lv_pmos pair mpL (left) and mpR (right), each of one or more fingers,
+    with output strips qL (net Q, of mpL) and qR (net QB, of mpR); every output strip stops at its
+    Activ. One of the two crossing nets must change layer:
+    - mpR's gate takes Q in Metal1: its gate bar above with one Cont over its innermost (leftmost)
+      gate, and a Metal1 line at that Cont's height from mpL's outermost Q strip; every Q strip of
+      mpL rises to it; the line passes over mpR's innermost QB strip only.
+    - mpL's gate takes QB in Metal2: its gate bar above, a GatPoly riser at its innermost
+      (rightmost) gate up to a Cont `rise` um above the Q line (Via1 with its Metal1 pad across),
+      Metal2 to above mpR's innermost QB strip and down to the strap that joins mpR's QB strips
+      at the middle of its Activ."""
     m1, ce = DR["M1.a"], DR["M1.c1"]
     c, d = DR["Cnt.a"] / 2, DR["Cnt.d"]
+    qL = sorted(qL, key=lambda s: s.x0)
+    qR = sorted(qR, key=lambda s: s.x0)
     gR = (mpR.gates[0][0] + mpR.gates[0][1]) / 2
-    gL = (mpL.gates[0][0] + mpL.gates[0][1]) / 2
+    gL = (mpL.gates[-1][0] + mpL.gates[-1][1]) / 2
     yq = gate_bar(cv, mpR, "top", [gR])
-    cv.box("Metal1", qL.x0, mpL.top, qL.x1, yq + m1 / 2)
-    cv.box("Metal1", qL.x0, yq - m1 / 2, gR + c + ce, yq + m1 / 2)
+    for s in qL:
+        cv.box("Metal1", s.x0, mpL.top, s.x1, yq + m1 / 2)
+    cv.box("Metal1", qL[0].x0, yq - m1 / 2, gR + c + ce, yq + m1 / 2)
     yqb = yq + rise
+    if mpL.ng > 1:
+        gate_bar(cv, mpL, "top", [])
     cv.box("GatPoly", gL - c - d, mpL.top + DR["Gat.d"], gL + c + d, yqb + c + d)
     cv.cont(gL, yqb)
-    cv.via1(gL, yqb, m2_vertical=False)
-    y_v = (mpR.y + mpR.top) / 2
-    cv.via1(qR.xc, y_v)
+    cv.via1(gL, yqb, m1_vertical=False, m2_vertical=False)
+    y_v = round((mpR.y + mpR.top) / 2 / grid) * grid
+    strap(cv, qR, y_v)
+    q = qR[0]
     half = DR["V1.a"] / 2 + DR["M2.c1"]
-    cv.m2h(yqb, gL - half, qR.xc + DR["M2.a"] / 2)
-    cv.m2v(qR.xc, y_v - half, yqb + DR["M2.a"] / 2)
+    cv.m2h(yqb, gL - half, q.xc + DR["M2.a"] / 2)
+    cv.m2v(q.xc, y_v - DR["M2.a"] / 2, yqb + DR["M2.a"] / 2)

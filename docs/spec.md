@@ -52,7 +52,7 @@ this file.
 | `[variants] p0`, `p1` | rail of PHI and PHIB for each variant |
 | `[operating] vpc`, `f_op`, `provisional` | power-clock amplitude at tt, working frequency; provisional until the shmoo study (pending: plan:study:shmoo) |
 | `[levels] low_max`, `high_min` | guaranteed dual-rail levels, expressions in vdd; provisional as above |
-| `[sizes.BASE] wn`, `wp`, `wd_top`, `wd_bot` | NMOS network, cross-coupled pair, charging and recovering diode widths |
+| `[sizes.BASE] wn`, `wp`, `wd_top`, `wd_bot` | NMOS network, cross-coupled pair, charging and recovering diode widths; the recipe (cells/BASE.recipe.py) splits each into the fewest equal fingers that fit its row, and the schematic states w and ng (tests/test_isq_buf.py) |
 | `[corners] signed`, `next` | corner names as the kit's Liberty files |
 
 Keys still to come with the parts that need them: `[phases.isq_rst]`, `[phases.isq_srff]` and
