@@ -311,3 +311,61 @@ value of each source, with their times and the retention time beside them.
 
 **Carried by.** The standby and retention study, which needs isq_olat. Pending:
 ``plan:case2:4``.
+
+
+Tests and runs by issue
+-----------------------
+
+Issue 2 (template, rule table, buffer, tap, fill):
+
+.. list-table::
+   :header-rows: 1
+
+   * - what
+     - shown by
+   * - rule table refuses a value just past each limit, a missing key, a garbled or missing file, the wrong kit (``nokit``)
+     - tests/test_rules.py
+   * - guard ring closed, at least ring.contacts_min contacts, no gap over ring.contact_gap_max; a ring with none is reported; a p+ ring never merges with the VDD rail
+     - tests/test_pcells.py
+   * - Q side left, QB side right, Activ of the two halves at least harden.s_qq apart; PHI on rail A for _p0, rail B for _p1
+     - tests/test_pcells.py, tests/test_isq_buf.py (over nine sizings)
+   * - _p1 schematic and Verilog generated from _p0; committed files current
+     - tests/test_variants.py
+   * - LEF pins on labelled metal, OBS the rest, size and site from the rule table
+     - tests/test_lef.py
+   * - signoff/isophase.toml current with the rule table; half-cosine edge against hand values
+     - tests/test_config.py
+   * - area report: kit LEF SIZE parser, area = width x height
+     - tests/test_report.py
+   * - drc, lvs, pex, lef, original, abutment, rebuilt (LEF), spec (rails bench) on all six cells
+     - ``make``: signoff run signoff/isophase.toml
+
+Issue 3 (shmoo and sizing study):
+
+.. list-table::
+   :header-rows: 1
+
+   * - what
+     - shown by
+   * - cascade judge: a working chain passes; a stuck stage, a pair with swapped sense, a chain one stage short fail; levels and the least difference just inside and just past; short, unequal, time-less or reversed output refused
+     - tests/test_shmoo.py (test_working_chain_passes ... test_judge_refuses_short_or_garbled_output)
+   * - ngspice output reader and run: missing column, non-number, short row, NaN, no file, an ngspice error, no ngspice on PATH all fail
+     - tests/test_shmoo.py::test_read_wrdata, ::test_run_fails_on_an_ngspice_error, ::test_run_fails_without_ngspice
+   * - f_max bisection: each rung as the boundary, lowest rung failing, one step short of deciding fails
+     - tests/test_shmoo.py::test_fmax_bisection_boundaries, ::test_fmax_undecided_fails
+   * - f_op: unequal f_max at the two corners in both orders gives the least; rounding just at and under a two-digit value
+     - tests/test_shmoo.py::test_choose_f_op_least_in_both_orders
+   * - levels: worst run in both orders, a run that did not cascade and crossed levels refused
+     - tests/test_shmoo.py::test_propose_levels_*
+   * - sizing rank: least f_max, then greatest, then area, in both orders
+     - tests/test_shmoo.py::test_search_rank_least_then_greatest_then_area_in_both_orders
+   * - R_CH at one point against the thesis's formula (section 3.1.3, equation 3.4) with K and V_th from a DC run of the same device
+     - tests/test_shmoo.py::test_rch_against_thesis_formula (schematic chain, 1.8 Vpp, 40 MHz, tt: the network device in triode)
+   * - C_L: extracted node capacitance against a hand sum
+     - tests/test_shmoo.py::test_node_caps_hand_sum
+   * - stale report or rule table: reduced run against reports/shmoo.csv, rule table against reports/shmoo_confirm.csv
+     - tests/test_shmoo.py::test_compare_finds_stale_rows, ::test_check_operating_finds_a_stale_rule_table; ``make`` (shmoo-check)
+   * - schematic sizes against the rule table and the recipe's fingers; finger counts at a row's limit
+     - tests/test_isq_buf.py
+   * - the chain passes at f_op and 1.5 f_op, levels included, at typ_1p20V_25C and slow_1p08V_125C on the extracted cells
+     - ``make``: signoff benches shmoo_fop and shmoo_fop15 (spec rows shmoo_fop_pass, shmoo_fop15_pass)

@@ -278,21 +278,28 @@ def _row(corner, f, h0, h1, vdd=1.2, cascade="1"):
     return {"corner": corner, "f_mhz": f, "held0_max_v": h0, "held1_min_v": h1, "vdd_v": vdd, "cascade": cascade}
 
 
-def test_propose_levels_takes_the_worst_run_in_both_orders():
+def test_held_envelope_takes_the_worst_run_in_both_orders():
     a = _row("typ_1p20V_25C", 1, 0.30, 0.90)
     b = _row("slow_1p08V_125C", 1, 0.35, 0.80, vdd=1.08)      # 0.324 and 0.741 of vdd
     for rows in ([a, b], [b, a]):
-        lo, hi = shmoo.propose_levels(rows, 0.02)
-        assert (lo, hi) == (0.35, 0.72)                        # ceil(0.324 + 0.02), floor(0.7407 - 0.02)
+        h0, h1 = shmoo.held_envelope(rows)
+        assert h0 == pytest.approx(0.35 / 1.08) and h1 == pytest.approx(0.80 / 1.08)
+    c = _row("typ_1p20V_25C", 2, 0.40, 0.95)                 # the greater 0 from one run, the lesser 1 from another
+    assert shmoo.held_envelope([a, b, c]) == (pytest.approx(0.40 / 1.2), pytest.approx(0.80 / 1.08))
 
 
-def test_propose_levels_refuses_a_failed_run_or_crossed_levels():
-    with pytest.raises(StudyError, match="did not cascade"):
-        shmoo.propose_levels([_row("t", 1, 0.3, 0.9, cascade="0")], 0.02)
+def test_common_levels_round_outward():
+    assert shmoo.common_levels(0.3901, 0.6349, 0.005) == (0.395, 0.63)
+    assert shmoo.common_levels(0.395, 0.63, 0.005) == (0.395, 0.63)        # on a step: kept
     with pytest.raises(StudyError, match="not below"):
-        shmoo.propose_levels([_row("t", 1, 0.58, 0.60)], 0.02)
+        shmoo.common_levels(0.5001, 0.5049, 0.005)
+
+
+def test_held_envelope_refuses_no_runs_or_a_failed_run():
     with pytest.raises(StudyError, match="no runs"):
-        shmoo.propose_levels([], 0.02)
+        shmoo.held_envelope([])
+    with pytest.raises(StudyError, match="failed"):
+        shmoo.held_envelope([dict(_row("t", 1, 0.3, 0.9), error="boom")])
 
 
 def test_post_judges_a_signoff_run(tmp_path):
@@ -325,13 +332,13 @@ def test_check_operating_finds_a_stale_rule_table(tmp_path):
     tag = "/".join(f"{sz[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot"))
     lo = float(R["levels.low_max"].split("*")[0])
     hi = float(R["levels.high_min"].split("*")[0])
-    good = f"# shmoo confirm ...: f_max {{}} MHz, f_op {R['operating.f_op']:g} MHz, levels {lo:.2f}/{hi:.2f} x vdd, sizes {tag} um\n"
+    good = f"# shmoo confirm ...: f_max {{}} MHz, f_op {R['operating.f_op']:g} MHz, levels {lo:g}/{hi:g} x vdd, sizes {tag} um\n"
     p.write_text(good)
     base = [d for d in shmoo.check_operating(R, p) if "provisional" not in d]
     assert base == []
     p.write_text(good.replace(f"f_op {R['operating.f_op']:g} MHz", "f_op 9.9 MHz"))
     assert any("f_op" in d for d in shmoo.check_operating(R, p))
-    p.write_text(good.replace(f"levels {lo:.2f}", f"levels {lo + 0.01:.2f}"))
+    p.write_text(good.replace(f"levels {lo:g}", f"levels {lo + 0.01:g}"))
     assert any("low_max" in d for d in shmoo.check_operating(R, p))
     p.write_text(good.replace(f"sizes {tag}", "sizes 9/9/9/9"))
     assert any("sizes" in d for d in shmoo.check_operating(R, p))
@@ -343,11 +350,23 @@ def test_check_operating_finds_a_stale_rule_table(tmp_path):
 def test_write_operating_replaces_the_four_keys(tmp_path):
     p = tmp_path / "r.toml"
     p.write_text((ROOT / "rules" / "isophase.toml").read_text())
-    txt = shmoo.write_operating(p, 0.94, 0.36, 0.61)
+    txt = shmoo.write_operating(p, 0.94, 0.365, 0.61)
     p.write_text(txt)
     r = load(p)
     assert r["operating.f_op"] == 0.94 and r["operating.provisional"] is False
-    assert r["levels.low_max"] == "0.36 * vdd" and r["levels.high_min"] == "0.61 * vdd"
+    assert r["levels.low_max"] == "0.365 * vdd" and r["levels.high_min"] == "0.61 * vdd"
     p.write_text(txt.replace("high_min", "# gone", 1))
     with pytest.raises(StudyError, match="high_min"):
         shmoo.write_operating(p, 1, 0.3, 0.7)
+
+
+def test_search_rank_least_then_greatest_then_area_in_both_orders():
+    def row(t, s, a, wn=1.0):
+        return {"fmax_typ_1p20V_25C": t, "fmax_slow_1p08V_125C": s, "area_um2": a,
+                "wn": wn, "wp": 0.3, "wd_top": 1.0, "wd_bot": 16.0}
+    a, b = row(4.76, 3.36, 98), row(4.0, 3.36, 98)          # equal least: the greater other wins
+    c, d = row(3.36, 4.5, 98), row(2.83, 9.0, 50)           # the other order of corners; a lower least loses
+    e = row(4.76, 3.36, 105)                                # equal f_max: the smaller area wins
+    for xs in ([a, b, c, d, e], [e, d, c, b, a]):
+        assert max(xs, key=shmoo.rank) is a
+    assert shmoo.rank(c) > shmoo.rank(b) > shmoo.rank(d) and shmoo.rank(a) > shmoo.rank(e)

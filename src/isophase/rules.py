@@ -92,7 +92,7 @@ SCHEMA: dict[str, tuple] = {
     "shmoo.diff_min": (NUM, 0.0, 1.0),
     "shmoo.margin": (NUM, 1.0, 10.0),
     "shmoo.rch_rule": (NUM, 0.0, 1.0),
-    "shmoo.level_margin": (NUM, 0.0, 0.5),
+    "shmoo.level_step": (NUM, 0.001, 0.1),
     "shmoo.ladder_lo_mhz": (NUM, 0.001, 1000.0),
     "shmoo.ladder_per_octave": (int, 1, 24),
     "shmoo.ladder_octaves": (int, 1, 20),
@@ -103,6 +103,7 @@ SCHEMA: dict[str, tuple] = {
     "shmoo.search.wd_bot": (list,),
     "shmoo.search.refine_factor": (NUM, 1.01, 4.0),
     "shmoo.search.refine_rounds": (int, 0, 20),
+    "shmoo.search.size_min": (NUM, 0.15, 10.0),      # Act.a
     "shmoo.area_max_um2": (NUM, 1.0, 10000.0),
     "study_corners": (dict,),
 }

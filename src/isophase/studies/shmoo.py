@@ -690,45 +690,98 @@ def read_csv(path: Path) -> list[dict]:
 SIGNED = ("typ_1p20V_25C", "slow_1p08V_125C")
 
 
-def _fmax_task(args):
-    """f_max of one sizing at one corner (Vpc = the corner's vdd), by bisection on the ladder."""
-    rules, sizes, fingers, corner, levels = args
-    cells = schematic_cells(sizes, fingers)
-    log = []
+def closure_probe(rules, cells: Cells, corner: Corner, f_mhz: float, log: list | None = None) -> bool:
+    """Level closure at one corner (Vpc = vdd) and frequency, the two runs of architecture section
+    3: the chain (full-swing input) cascades, its held envelope (greatest held 0, least held 1)
+    separates, and a chain whose first stage is driven exactly at that envelope (the worse
+    polarity each way, flipping every cycle) still resolves: every stage cascades. True when a
+    level pair exists that the chain keeps and that a stage resolves from (design review, L1)."""
+    a = run_point(rules, cells, Point(corner, corner.vdd, f_mhz), None, probes=False)
+    a["bench"] = "chain"
+    if log is not None:
+        log.append(a)
+    if not a["cascade"]:
+        return False
+    lv = (a["held0_max_v"], a["held1_min_v"])
+    if not lv[0] < lv[1]:
+        return False
+    b = run_point(rules, cells, Point(corner, corner.vdd, f_mhz, lv), lv, probes=False)
+    b["bench"] = "levels"
+    if log is not None:
+        log.append(b)
+    return bool(b["cascade"])
 
-    def passes(f):
-        row = run_point(rules, cells, Point(corner, corner.vdd, f), levels, probes=False)
-        log.append((f, row["pass"], row["depth"], row["diff_min_v"]))
-        return bool(row["pass"])
 
+def fmax_closure(rules, cells: Cells, corner: Corner) -> tuple[float, int, list]:
+    log: list = []
+    fm, runs = fmax_on_ladder(lambda f: closure_probe(rules, cells, corner, f, log), ladder(rules),
+                              rules["shmoo.search_steps"])
+    return fm, runs, log
+
+
+def extract_sizing(rules, sizes: dict, work: Path) -> Cells:
+    """Draws isq_buf_p0/p1 at `sizes` (the recipe, as `make cells` would) into a scratch project
+    in `work`, writes the matching schematics, and extracts them with `signoff extract` there:
+    the netlists that the search simulates are signoff's own extraction of the drawn cells."""
+    import shutil
+    import subprocess
+    from isophase.draw import draw
+    from isophase.variants import make_p1
+    work = Path(work)
+    for sub in ("signoff", "verilog", "benches", "cells"):
+        if not (work / sub).is_dir():
+            shutil.copytree(ROOT / sub, work / sub)
+    r2 = with_sizes(rules, sizes)
+    for cell in ("isq_buf_p0", "isq_buf_p1"):
+        draw(cell, work / "build" / "gds", rules=r2)
+    p0 = sized_schematic(SCHEMATIC.read_text(), sizes, fingers_of(rules, sizes))
+    (work / "cells" / "isq_buf_p0.spice").write_text(p0)
+    (work / "cells" / "isq_buf_p1.spice").write_text(make_p1(p0, "isq_buf_p0"))
+    out = work / "build" / "extracted"
+    for v in ("p0", "p1"):
+        (out / f"isq_buf_{v}.spice").unlink(missing_ok=True)
+    p = subprocess.run(["signoff", "extract", "signoff/isophase.toml", "isq_buf_p0", "isq_buf_p1"],
+                       cwd=work, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise StudyError(f"signoff extract in {work}: exit {p.returncode}: {(p.stdout + p.stderr)[-300:]}")
+    txt = []
+    for v in ("p0", "p1"):
+        f = out / f"isq_buf_{v}.spice"
+        if not f.is_file():
+            raise StudyError(f"{f}: not written by signoff extract")
+        txt.append(f.read_text())
+    tag = "/".join(f"{sizes[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot"))
+    return Cells(txt[0], txt[1], f"extracted {tag}")
+
+
+def _sizing_task(args):
+    """f_max (level closure) of one sizing at each signed corner, on its own extraction."""
+    rules, sizes = args
+    row = dict(sizes)
     try:
-        fm, runs = fmax_on_ladder(passes, ladder(rules), rules["shmoo.search_steps"])
-        return {"sizes": sizes, "corner": corner.name, "fmax_mhz": fm, "runs": runs, "log": log}
+        cells = extract_sizing(rules, sizes, (_folder or RUNS / "w0") / "x")
+        C = spice.corners(rules)
+        runs = 0
+        for c in SIGNED:
+            fm, n, _ = fmax_closure(rules, cells, C[c])
+            row[f"fmax_{c}"] = fm
+            runs += n
+        row["runs"] = runs
+        row["fmax_least"] = min(row[f"fmax_{c}"] for c in SIGNED)
     except (SimError, StudyError) as e:
-        return {"sizes": sizes, "corner": corner.name, "error": str(e), "log": log}
+        row["error"] = str(e)
+        row["fmax_least"] = ""
+    return row
 
 
-def fmax_many(rules, sizings: list[dict], fingers_of, corner_names=SIGNED, levels=None,
-              workers=None) -> list[dict]:
-    C = spice.corners(rules)
-    tasks = [(rules, s, fingers_of(rules, s), C[c], levels) for s in sizings for c in corner_names]
-    idx = [i for i in range(len(sizings)) for _ in corner_names]
+def fmax_many(rules, sizings: list[dict], workers=None) -> list[dict]:
+    """f_max (level closure) of each sizing at each signed corner (Vpc = the corner's vdd), each
+    sizing drawn and extracted in its worker's folder."""
+    if not sizings:
+        return []
     workers = workers or os.cpu_count() or 1
     with mp.get_context("fork").Pool(workers, initializer=_init, initargs=(str(RUNS / "search"),)) as p:
-        res = p.map(_fmax_task, tasks, chunksize=1)
-    out = []
-    for i, s in enumerate(sizings):
-        rs = [r for r, k in zip(res, idx) if k == i]
-        row = dict(s)
-        for r in rs:
-            row[f"fmax_{r['corner']}"] = r.get("fmax_mhz", "")
-            if "error" in r:
-                row["error"] = r["error"]
-        row["runs"] = sum(r.get("runs", len(r["log"])) for r in rs)
-        vals = [r.get("fmax_mhz") for r in rs]
-        row["fmax_least"] = min(vals) if all(isinstance(v, float) for v in vals) else ""
-        out.append(row)
-    return out
+        return p.map(_sizing_task, [(rules, s) for s in sizings], chunksize=1)
 
 
 def _recipe():
@@ -759,14 +812,21 @@ def area_of(rules, sizes: dict) -> float:
 
 
 def _key(s: dict) -> tuple:
-    return tuple(round(s[k], 4) for k in ("wn", "wp", "wd_top", "wd_bot"))
+    return tuple(round(float(s[k]), 4) for k in ("wn", "wp", "wd_top", "wd_bot"))
+
+
+def rank(r: dict) -> tuple:
+    """Order of the search: the least f_max of the signed corners, then the greatest, then the
+    smaller area, then the smaller sizes (a fixed order among equals)."""
+    fm = [float(r[f"fmax_{c}"]) for c in SIGNED]
+    return (min(fm), max(fm), -float(r["area_um2"]), tuple(-x for x in _key(r)))
 
 
 def search(rules, workers=None, log=print) -> list[dict]:
-    """Sizing search at the signed corners, each at Vpc = its vdd: the coarse grid of
+    """Sizing search on extracted cells (extract_sizing) at the signed corners, each at Vpc = its
+    vdd, f_max by level closure (closure_probe): the coarse grid of
     [shmoo.search], then rounds that move each size up and down by refine_factor around the best
-    sizing within area_max_um2, until no neighbour has a greater least f_max. Rank: least f_max,
-    then the smaller area. Returns every evaluated sizing."""
+    sizing within area_max_um2, until the best sizing (rank()) stays. Returns every evaluated sizing."""
     g = rules["shmoo.search"]
     amax = rules["shmoo.area_max_um2"]
     seen: dict[tuple, dict] = {}
@@ -787,7 +847,7 @@ def search(rules, workers=None, log=print) -> list[dict]:
             else:
                 rows.append(s)
         t0 = time.time()
-        for res in (fmax_many(rules, rows, fingers_of, workers=workers) if rows else []):
+        for res in fmax_many(rules, rows, workers=workers):
             res["area_um2"] = round(area_of(rules, res), 2)
             seen[_key(res)] = res
         log(f"search: {len(rows)} sizings in {time.time() - t0:.0f} s ({len(new) - len(rows)} over the area bound or not drawable)")
@@ -796,7 +856,7 @@ def search(rules, workers=None, log=print) -> list[dict]:
         ok = [r for r in seen.values() if isinstance(r.get("fmax_least"), float) and "error" not in r]
         if not ok:
             raise StudyError("search: no sizing gave an f_max")
-        return max(ok, key=lambda r: (r["fmax_least"], -r["area_um2"]))
+        return max(ok, key=rank)
 
     import itertools
     evaluate([{"wn": a, "wp": b, "wd_top": c, "wd_bot": d}
@@ -809,7 +869,7 @@ def search(rules, workers=None, log=print) -> list[dict]:
         for k in ("wn", "wp", "wd_top", "wd_bot"):
             for m in (fac, 1 / fac):
                 s = {x: b[x] for x in ("wn", "wp", "wd_top", "wd_bot")}
-                s[k] = max(0.3, round(s[k] * m / 0.05) * 0.05)   # on a 0.05 um grid: drawable fingers
+                s[k] = max(g["size_min"], round(s[k] * m / 0.05) * 0.05)   # 0.05 um step: drawable fingers
                 s[k] = float(f"{s[k]:.4g}")
                 nb.append(s)
         before = _key(b)
@@ -887,42 +947,43 @@ def compare(new: list[dict], ref: list[dict]) -> list[str]:
 
 def _fmax_extracted(args):
     rules, cells, corner = args
-    log = []
-
-    def passes(f):
-        row = run_point(rules, cells, Point(corner, corner.vdd, f), None, probes=False)
-        log.append(row)
-        return bool(row["cascade"])
-
     try:
-        fm, runs = fmax_on_ladder(passes, ladder(rules), rules["shmoo.search_steps"])
+        fm, runs, log = fmax_closure(rules, cells, corner)
         return {"corner": corner.name, "fmax_mhz": fm, "runs": runs, "log": log}
     except (SimError, StudyError) as e:
-        return {"corner": corner.name, "error": str(e), "log": log}
+        return {"corner": corner.name, "error": str(e), "log": []}
 
 
-def propose_levels(rows: list[dict], margin: float) -> tuple[float, float]:
-    """Level pair (shares of vdd) from chain runs at the signed corners: the greatest held 0 and
-    the least held 1 of every run, each over its corner's vdd, moved outward by margin and
-    rounded outward to 0.01. Refuses a run that did not cascade or a pair that crosses."""
-    if not rows:
-        raise StudyError("levels: no runs")
-    for r in rows:
-        if "error" in r or str(r.get("cascade")) != "1":
-            raise StudyError(f"levels: the run at {r.get('corner')} {r.get('f_mhz')} MHz did not cascade")
-    h0 = max(float(r["held0_max_v"]) / float(r["vdd_v"]) for r in rows)
-    h1 = min(float(r["held1_min_v"]) / float(r["vdd_v"]) for r in rows)
-    lo = math.ceil(round((h0 + margin) * 100, 6)) / 100
-    hi = math.floor(round((h1 - margin) * 100, 6)) / 100
+def common_levels(h0: float, h1: float, step: float) -> tuple[float, float]:
+    """Level pair (shares of vdd) from a held envelope: the greatest held 0 rounded up and the
+    least held 1 rounded down to `step`. Refuses a pair that does not separate."""
+    lo = math.ceil(round(h0 / step, 6)) * step
+    hi = math.floor(round(h1 / step, 6)) * step
+    lo, hi = round(lo, 6), round(hi, 6)
     if not lo < hi:
-        raise StudyError(f"levels: highest 0 {lo:.2f} vdd is not below lowest 1 {hi:.2f} vdd")
+        raise StudyError(f"levels: highest 0 {lo:g} vdd is not below lowest 1 {hi:g} vdd")
     return lo, hi
 
 
+def held_envelope(rows: list[dict]) -> tuple[float, float]:
+    """The greatest held 0 and the least held 1 over chain runs, each as a share of its run's
+    vdd (the measured margin to the levels). Refuses no runs or a run with an error."""
+    if not rows:
+        raise StudyError("held envelope: no runs")
+    for r in rows:
+        if "error" in r:
+            raise StudyError(f"held envelope: run at {r.get('corner')} {r.get('f_mhz')} MHz failed: {r['error']}")
+    h0 = max(float(r["held0_max_v"]) / float(r["vdd_v"]) for r in rows)
+    h1 = min(float(r["held1_min_v"]) / float(r["vdd_v"]) for r in rows)
+    return h0, h1
+
+
 def confirm(rules, workers=None) -> dict:
-    """On build/extracted: f_max at each signed corner (Vpc = vdd, function judge), f_op, the
-    chain runs at f_op and margin x f_op that propose the levels, and the level bench (stage 1
-    driven exactly at the proposed highest 0 and lowest 1) at f_op at each signed corner."""
+    """On build/extracted: f_max by level closure at each signed corner (Vpc = vdd), f_op; the
+    chain at f_op and margin x f_op at each signed corner, whose held envelope over both corners
+    gives the level pair (shares of vdd, rounded outward to shmoo.level_step); the level bench,
+    stage 1 driven exactly at that pair, at f_op and margin x f_op at each signed corner. ok when
+    every chain run cascades and every level run resolves (cascades)."""
     cells = extracted_cells()
     C = spice.corners(rules)
     t0 = time.time()
@@ -939,16 +1000,18 @@ def confirm(rules, workers=None) -> dict:
     fs = [f_op, round(rules["shmoo.margin"] * f_op, 6)]
     runs = pool_map([(rules, cells, Point(C[c], C[c].vdd, f), None, True) for c in SIGNED for f in fs],
                     workers, "confirm")
-    lo, hi = propose_levels(runs, rules["shmoo.level_margin"])
-    print(f"confirm: levels low_max {lo:.2f} * vdd, high_min {hi:.2f} * vdd")
-    lvl = pool_map([(rules, cells, Point(C[c], C[c].vdd, f_op, (lo * C[c].vdd, hi * C[c].vdd)),
-                     (lo * C[c].vdd, hi * C[c].vdd), True) for c in SIGNED], workers, "confirm")
-    for r in lvl:
-        r["bench"] = "levels"
     for r in runs:
         r["bench"] = "chain"
-    return {"fmax": fmax, "f_op": f_op, "levels": (lo, hi), "runs": runs, "level_runs": lvl,
-            "fmax_log": {r["corner"]: r["log"] for r in res}}
+    h0, h1 = held_envelope(runs)
+    lo, hi = common_levels(h0, h1, rules["shmoo.level_step"])
+    print(f"confirm: held envelope 0 <= {h0:.4f} vdd, 1 >= {h1:.4f} vdd -> levels {lo:g}/{hi:g} x vdd")
+    lvl = pool_map([(rules, cells, Point(C[c], C[c].vdd, f, (lo * C[c].vdd, hi * C[c].vdd)),
+                     (lo * C[c].vdd, hi * C[c].vdd), True) for c in SIGNED for f in fs], workers, "confirm")
+    for r in lvl:
+        r["bench"] = "levels"
+    ok = all(str(r.get("cascade")) == "1" for r in runs + lvl)
+    return {"fmax": fmax, "f_op": f_op, "levels": (lo, hi), "envelope": (h0, h1), "runs": runs,
+            "level_runs": lvl, "ok": ok, "fmax_log": {r["corner"]: r["log"] for r in res}}
 
 
 def write_operating(path: Path, f_op: float, lo: float, hi: float) -> str:
@@ -960,10 +1023,10 @@ def write_operating(path: Path, f_op: float, lo: float, hi: float) -> str:
         "f_op": f"f_op = {f_op:g}" + " " * max(1, 39 - len(f"f_op = {f_op:g}")) +
                 "# from `python -m isophase.studies.shmoo confirm`: least f_max of the signed corners / shmoo.margin (reports/shmoo.md)",
         "provisional": "provisional = false                    # f_op and levels come from the shmoo study (issue 3)",
-        "low_max": f'low_max = "{lo:.2f} * vdd"' + " " * max(1, 39 - len(f'low_max = "{lo:.2f} * vdd"')) +
-                   "# highest 0: `shmoo confirm`, worst held 0 at f_op and margin x f_op, signed corners, + shmoo.level_margin; the level bench resolves from it",
-        "high_min": f'high_min = "{hi:.2f} * vdd"' + " " * max(1, 39 - len(f'high_min = "{hi:.2f} * vdd"')) +
-                    "# lowest 1: as above, - shmoo.level_margin",
+        "low_max": f'low_max = "{lo:g} * vdd"' + " " * max(1, 39 - len(f'low_max = "{lo:g} * vdd"')) +
+                   "# highest 0: `shmoo confirm`, greatest held 0 of the chain at f_op and margin x f_op, signed corners, rounded up to shmoo.level_step; the level bench resolves from it (reports/shmoo.md)",
+        "high_min": f'high_min = "{hi:g} * vdd"' + " " * max(1, 39 - len(f'high_min = "{hi:g} * vdd"')) +
+                    "# lowest 1: as above, least held 1 rounded down",
     }
     out = []
     count = {k: 0 for k in repl}
@@ -997,9 +1060,9 @@ def check_operating(rules, path: Path = REPORT_CONFIRM) -> list[str]:
     if abs(f_op - rules["operating.f_op"]) > 1e-9:
         out.append(f"f_op {rules['operating.f_op']:g} MHz in the rule table, {f_op:g} in the confirm run")
     for key, v in (("low_max", lo), ("high_min", hi)):
-        want = f"{v:.2f} * vdd"
-        if rules[f"levels.{key}"].replace(" ", "") != want.replace(" ", ""):
-            out.append(f"levels.{key} {rules[f'levels.{key}']!r} in the rule table, {want!r} in the confirm run")
+        expr = rules[f"levels.{key}"]
+        if "vdd" not in expr or abs(level(expr, 1.0) - v) > 1e-9 or abs(level(expr, 2.0) - 2 * v) > 1e-9:
+            out.append(f"levels.{key} {expr!r} in the rule table, '{v:g} * vdd' in the confirm run")
     sz = read_sizes(rules)
     for k, g in zip(("wn", "wp", "wd_top", "wd_bot"), m.groups()[3:]):
         if abs(sz[k] - float(g)) > 1e-9:
@@ -1036,19 +1099,22 @@ def main(argv=None) -> int:
         if a.what == "confirm":
             res = confirm(rules, a.workers)
             rows = [dict(r, fmax_probe=1) for c in res["fmax_log"].values() for r in c]
+            for r in rows:
+                r["bench"] = "probe_" + r["bench"]
             rows += res["runs"] + res["level_runs"]
             out = Path(a.out) if a.out else (RUNS / "confirm.csv")
             lo, hi = res["levels"]
             sz = read_sizes(rules)
             write_csv(rows, out, [f"shmoo confirm on build/extracted: f_max {res['fmax']} MHz, "
-                                  f"f_op {res['f_op']:g} MHz, levels {lo:.2f}/{hi:.2f} x vdd, sizes "
-                                  + "/".join(f"{sz[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot")) + " um"])
+                                  f"f_op {res['f_op']:g} MHz, levels {lo:g}/{hi:g} x vdd, sizes "
+                                  + "/".join(f"{sz[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot")) + " um, "
+                                  f"held envelope {res['envelope'][0]:.4f}/{res['envelope'][1]:.4f} x vdd"])
             print(f"shmoo: wrote {out}")
-            bad = [r for r in res["level_runs"] if str(r.get("pass")) != "1"]
+            bad = [r for r in res["runs"] + res["level_runs"] if str(r.get("cascade")) != "1"]
             for r in bad:
-                print(f"shmoo: level bench FAILS at {r['corner']}: {r.get('why') or r.get('error')}")
+                print(f"shmoo: {r['bench']} run FAILS at {r['corner']} {r.get('f_mhz')} MHz: {r.get('why') or r.get('error')}")
             if bad:
-                print("shmoo: the levels are not written into the rule table: the level bench fails")
+                print("shmoo: f_op and levels are not written into the rule table")
                 return 1
             from isophase.gds import write_atomic
             from isophase.rules import DEFAULT

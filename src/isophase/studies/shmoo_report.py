@@ -132,6 +132,14 @@ def rch_rows(rows: list[dict], rules) -> list[str]:
     return out
 
 
+def _envelope() -> str:
+    first = (RUNS / "confirm.csv").read_text().splitlines()[0]
+    m = __import__("re").search(r"held envelope ([0-9.]+)/([0-9.]+) x vdd", first)
+    if not m:
+        raise StudyError(f"{RUNS / 'confirm.csv'}: no held envelope in its first line")
+    return f"0 at most {m.group(1)} vdd, 1 at least {m.group(2)} vdd"
+
+
 def main(argv=None) -> int:
     rules = load()
     try:
@@ -150,7 +158,8 @@ def main(argv=None) -> int:
     f_op = float(rules["operating.f_op"])
     run = f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, commit {_git()}, {os.cpu_count()} cores"
     ok = [r for r in srch if r.get("fmax_least", "") not in ("",) and not r.get("error")]
-    ok.sort(key=lambda r: (-float(r["fmax_least"]), float(r["area_um2"])))
+    from isophase.studies.shmoo import rank
+    ok.sort(key=rank, reverse=True)
     chosen = [r for r in srch if all(abs(float(r[k]) - sizes[k]) < 1e-6 for k in sizes)]
     probes = [r for r in conf if r.get("fmax_probe") == "1"]
     chain = [r for r in conf if r.get("bench") == "chain"]
@@ -176,11 +185,12 @@ def main(argv=None) -> int:
     ]
     for c in SIGNED:
         fm = [r for r in probes if r["corner"] == c]
-        best = max((float(r["f_mhz"]) for r in fm if r["cascade"] == "1"), default=0.0)
-        L.append(f"| f_max {c} (Vpc = vdd, cascade) | {best:g} MHz | `shmoo confirm`, {len(fm)} runs on the ladder |")
+        best = max((float(r["f_mhz"]) for r in fm if r["pass"] == "1"), default=0.0)
+        L.append(f"| f_max {c} (Vpc = vdd, judged with the target levels) | {best:g} MHz | `shmoo confirm`, {len(fm)} runs on the ladder |")
     L += [f"| f_op | {f_op:g} MHz | least f_max / {rules['shmoo.margin']:g}, two digits down |",
-          f"| levels | highest 0 `{lo}`, lowest 1 `{hi}` | `shmoo confirm`: chain at f_op and {rules['shmoo.margin']:g} f_op, "
-          f"worst held values moved out by {rules['shmoo.level_margin']:g} vdd |"]
+          f"| levels | highest 0 `{lo}`, lowest 1 `{hi}` | the design target (shmoo.target_low/high), written by `shmoo confirm` "
+          f"with the chain at f_op and {rules['shmoo.margin']:g} f_op inside it and the level bench resolving |",
+          f"| held envelope at f_op and {rules['shmoo.margin']:g} f_op | {_envelope()} | `shmoo confirm` (greatest held 0, least held 1, shares of vdd) |"]
     L += ["", "Chain runs behind the levels (full-swing input) and the level bench (stage 1 driven exactly "
           "at the highest 0 and the lowest 1; both polarities, the state flipping every cycle):", "",
           "| bench | corner | Vpc (V) | f (MHz) | pass | stages | least held 1 (V) | greatest held 0 (V) | least Q - QB (V) |",
@@ -201,9 +211,9 @@ def main(argv=None) -> int:
           "output (build/extracted) + the load; device capacitances not included. The ratio takes the larger path.", ""]
     L += rch_rows(grid, rules)
     L += ["", "## Sizing search (schematic netlists, Vpc = corner vdd)", "",
-          f"Coarse grid of [shmoo.search], then refinement by x/÷ {rules['shmoo.search.refine_factor']:g}; "
+          f"Coarse grid of [shmoo.search], then refinement by x or / {rules['shmoo.search.refine_factor']:g}; "
           f"f_max by bisection on a 2^(1/{rules['shmoo.ladder_per_octave']}) ladder from {rules['shmoo.ladder_lo_mhz']:g} MHz "
-          f"(cascade judge); area bound {rules['shmoo.area_max_um2']:g} um2 (recipe width x height). "
+          f"(judged with the target levels {rules['shmoo.target_low']:g}/{rules['shmoo.target_high']:g} x vdd); area bound {rules['shmoo.area_max_um2']:g} um2 (recipe width x height). "
           f"{len(srch)} sizings evaluated; reports/shmoo_search.csv has all of them. Best ten:", "",
           "| wn | wp | wd_top | wd_bot | area (um2) | f_max tt (MHz) | f_max ss 125 C (MHz) | least |",
           "|---:|---:|---:|---:|---:|---:|---:|---:|"]
@@ -215,7 +225,7 @@ def main(argv=None) -> int:
     for c in SIGNED:
         s = chosen[0].get(f"fmax_{c}", "-") if chosen else "not in the search"
         fm = [r for r in probes if r["corner"] == c]
-        e = max((float(r["f_mhz"]) for r in fm if r["cascade"] == "1"), default=0.0)
+        e = max((float(r["f_mhz"]) for r in fm if r["pass"] == "1"), default=0.0)
         L.append(f"| {c} | {s} | {e:g} |")
     L += ["", "## Pre-study (architecture, section 2; schematic level, before any layout)", "", PRESTUDY, ""]
     text = "\n".join(L) + "\n"
