@@ -3,14 +3,16 @@
 * Power clock PHI = Vpc/2 (1 - cos 2 pi f t) on net phi (rail A), PHIB = Vpc - PHI on net phib
 * (rail B); VDD = max(corner vdd, Vpc) on the wells and rings; cl on every rail of every stage.
 * Stage 1 is driven by a dual-rail PWL input (a0, a0b) whose edges lie in stage 1's hold window.
+* The clock sources are sin() sources (the half-cosine); a comparison run may replace them by
+* trapezoids with short edges (isophase.studies.shmoo.Point.edge_ns).
 * Stage 3 carries the probes of the R_CH figure (device currents of its networks and pairs).
 @HEADER@
 @CELLS@
 .param vpc=@VPC@ f=@F@ vddw=@VDD@ cl=@CL@
 vvdd vdd 0 {vddw}
 vvss vss 0 0
-vphi phi 0 sin({vpc/2} {-vpc/2} {f} 0 0 90)
-vphib phib 0 sin({vpc/2} {vpc/2} {f} 0 0 90)
+vphi phi 0 @PHI@
+vphib phib 0 @PHIB@
 va a0 0 pwl(@PWL_A@)
 vab a0b 0 pwl(@PWL_AB@)
 @STAGES@

@@ -22,7 +22,8 @@ def test_step_is_half_the_power_clock_period():
     r = load()
     txt = config.text(r)
     step = [l for l in txt.splitlines() if l.startswith("step_ns")][0]
-    assert math.isclose(float(step.split("=")[1]), 1e3 / (2 * r["operating.f_op"]))
+    # half the period to the ps (the generator writes step_ns to 3 decimals)
+    assert abs(float(step.split("=")[1].split("#")[0]) - 1e3 / (2 * r["operating.f_op"])) <= 0.0005
 
 
 def test_legal_pairs_inputs_only():

@@ -370,3 +370,19 @@ def test_search_rank_least_then_greatest_then_area_in_both_orders():
     for xs in ([a, b, c, d, e], [e, d, c, b, a]):
         assert max(xs, key=shmoo.rank) is a
     assert shmoo.rank(c) > shmoo.rank(b) > shmoo.rank(d) and shmoo.rank(a) > shmoo.rank(e)
+
+
+def test_trapezoid_clock_edges_where_the_half_cosine_crosses_half():
+    T, e = 1e-6, 4.6e-9
+    pts = shmoo.trapezoid(T, 2, e, 1.2, False)[4:-1].split()
+    xy = [(float(a), float(b)) for a, b in zip(pts[0::2], pts[1::2])]
+    assert xy[0] == (0.0, 0.0)
+    assert xy[1] == (pytest.approx(T / 4 - e / 2), 0.0) and xy[2] == (pytest.approx(T / 4 + e / 2), 1.2)
+    assert xy[3] == (pytest.approx(3 * T / 4 - e / 2), 1.2) and xy[4] == (pytest.approx(3 * T / 4 + e / 2), 0.0)
+    inv = shmoo.trapezoid(T, 2, e, 1.2, True)
+    assert inv.startswith("pwl(0.000000e+00 1.2")
+    C = spice.corners(R)
+    text, _ = shmoo.deck(R, shmoo.schematic_cells(shmoo.read_sizes(R)), shmoo.Point(C["typ_1p20V_25C"], 1.2, 1.0, None, 4.6))
+    assert "vphi phi 0 pwl(" in text and "vphib phib 0 pwl(" in text
+    text, _ = shmoo.deck(R, shmoo.schematic_cells(shmoo.read_sizes(R)), shmoo.Point(C["typ_1p20V_25C"], 1.2, 1.0))
+    assert "vphi phi 0 sin({vpc/2} {-vpc/2} {f} 0 0 90)" in text

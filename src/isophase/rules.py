@@ -93,6 +93,7 @@ SCHEMA: dict[str, tuple] = {
     "shmoo.margin": (NUM, 1.0, 10.0),
     "shmoo.rch_rule": (NUM, 0.0, 1.0),
     "shmoo.level_step": (NUM, 0.001, 0.1),
+    "shmoo.square_edge_ns": (NUM, 0.01, 1000.0),
     "shmoo.ladder_lo_mhz": (NUM, 0.001, 1000.0),
     "shmoo.ladder_per_octave": (int, 1, 24),
     "shmoo.ladder_octaves": (int, 1, 20),

@@ -50,8 +50,11 @@ this file.
 | `[cells] logic`, `physical`, `fill_sites`, `tap_sites` | the drawn cells by kind; widths of fill and tap in sites |
 | `[phases.BASE]` | pin phases of each logic cell (PHI or PHIB per data pin) |
 | `[variants] p0`, `p1` | rail of PHI and PHIB for each variant |
-| `[operating] vpc`, `f_op`, `provisional` | power-clock amplitude at tt, working frequency; provisional until the shmoo study (pending: plan:study:shmoo) |
-| `[levels] low_max`, `high_min` | guaranteed dual-rail levels, expressions in vdd; provisional as above |
+| `[operating] vpc`, `f_op`, `provisional` | power-clock amplitude at tt, working frequency; f_op is written by `python -m isophase.studies.shmoo confirm`: the least level-closure f_max of the signed corners over `[shmoo] margin`, two digits down |
+| `[levels] low_max`, `high_min` | guaranteed dual-rail levels, shares of vdd, written by the same run: the chain's held envelope at f_op and margin x f_op over both signed corners, rounded outward to `[shmoo] level_step`, written only when the level bench (stage 1 driven exactly at them) cascades at both corners and both frequencies (design review, L1) |
+| `[study_corners.NAME]` | process, temperature and vdd of each study corner; the signed ones equal the locked limits file (tests/test_shmoo.py) |
+| `[shmoo]` | grid (vpc, f_mhz, corners), chain (stages, cycles, judged, load_ff, steps_per_period, edge_at, edge_width), judge (diff_min), f_op margin, level_step, the thesis's rch_rule, the f_max ladder and its bisection count, the search's area bound |
+| `[shmoo.search]` | the sizing search's coarse grid, refinement factor and rounds, size floor |
 | `[sizes.BASE] wn`, `wp`, `wd_top`, `wd_bot` | NMOS network, cross-coupled pair, charging and recovering diode widths; the recipe (cells/BASE.recipe.py) splits each into the fewest equal fingers that fit its row, and the schematic states w and ng (tests/test_isq_buf.py) |
 | `[corners] signed`, `next` | corner names as the kit's Liberty files |
 
@@ -59,6 +62,17 @@ Keys still to come with the parts that need them: `[phases.isq_rst]`, `[phases.i
 `[phases.isq_tff]` with an entry for RST (case 1); the critical-charge pulse's tau_rise and
 tau_fall (architecture, section 9.4) and the bench's charge ceiling (case 2); the hit rate for
 MTBF (case 3); the settling bound of the standby bench (case 4).
+
+## The shmoo study's judge (issue 3)
+
+| term | meaning (isophase.studies.shmoo) |
+|---|---|
+| hold window | stage k, cycle c: from the end of its evaluate window, (c + 1/2) T + (k - 1) T / 2, for T/2; the sampling point is its end, the end of the next stage's evaluate window |
+| cascades | at every judged sampling point Q - QB has the bit's sign and at least `diff_min` x Vpc |
+| passes | cascades, and Q and QB stay inside `[levels]` (vdd := Vpc) over every judged hold window |
+| held envelope | the greatest held 0 and the least held 1 over every judged hold window of every stage |
+| level closure | the chain cascades, its held envelope separates, and the level bench (stage 1 driven exactly at the envelope) cascades |
+| f_max | highest ladder rung with level closure, by bisection, at Vpc = the corner's vdd |
 
 ## Rules from the second review (issue 7)
 
