@@ -5,7 +5,8 @@ The project's one review table: every finding of "Design review of the architect
 minor findings, and L1-L2 of the review at the first landing) and the four cases of the second review,
 with its failing case, severity, the fix in the plan ("isophase-sync-cells: architecture", cited by
 section) and the test or run in this project that shows it, or the signoff/pending row that stands
-for it until that test is built. State as of issue 3 (shmoo and sizing study).
+for it until that test is built. State as of issue 3 (shmoo and sizing study). Figures named here
+come from reports/shmoo.md, which names its run.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +22,7 @@ for it until that test is built. State as of issue 3 (shmoo and sizing study).
      - A QSECRL stage is a latch, not a rising-edge register: with PHI high and PHIB low it is a static DCVSL gate; an ff model is wrong and arcs find no hold time.
      - serious
      - Single-stage cells are Liberty latches (enable PHI, setup/hold against PHI falling); two-stage cells ff on PHI falling (architecture, sections 3, 5).
-     - signoff ``logic`` on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model (``make``). Pending ``plan:review:R1``: bench holding PHI high while stepping A, and ``logic`` on isq_srff.
+     - signoff ``logic`` on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model (``make``); with the issue 3 levels it fails: with PHI held high and inputs at the levels (0.486/0.732 V at tt) both networks conduct and the stage does not follow A; reruns of signoff's deck with 300 ns PHI ramps or 10 fF loads fail the same (pending ``isophase:logic:isq_buf_*``). Transparency while PHI is high (R1's run used 0.35/0.85 V inputs) does not hold at these levels; issue 4's latch model and level pair must answer it. Pending ``plan:review:R1``: bench holding PHI high while stepping A, and ``logic`` on isq_srff.
      - in part
    * - R2
      - Parity by cell suffix is wrong for cells whose output stage is on PHIB.
@@ -111,8 +112,8 @@ for it until that test is built. State as of issue 3 (shmoo and sizing study).
      - Provisional levels (0.30/0.70 vdd) lie outside what a diode-bounded stage holds; levels written from the chain alone pass by construction.
      - serious
      - A level pair enters the rule table only with two runs: the chain inside it over the hold window at f_op at every signed corner, and a buffer driven exactly at the highest 0 and lowest 1 resolves (section 3).
-     - ``python -m isophase.studies.shmoo confirm``: the chain at f_op and 1.5 f_op proposes the levels, the level bench (stage 1 driven at them, both polarities, flipping every cycle) must pass at both signed corners before they are written (reports/shmoo.md, level bench rows); signoff ``logic`` at tt and ss with the new levels, and signoff benches shmoo_fop, shmoo_fop15 (``make``).
-     - see reports/shmoo.md
+     - ``python -m isophase.studies.shmoo confirm``: the chain's held envelope at f_op and 1.5 f_op at both signed corners gives the pair (first run); the level bench, stage 1 driven exactly at it (the worse polarity each way, flipping every cycle), must cascade at both corners and both frequencies before the pair is written (second run); reports/shmoo.md. The sizing search requires the same closure at every f_max it reports. signoff benches shmoo_fop and shmoo_fop15 judge the chain with the levels in every ``make``. signoff ``logic`` with the new levels fails: with signoff's vectors (PHI held high, two-step holds) a stage driven at the levels does not follow its inputs (pending ``isophase:logic:isq_buf_*``); the level bench's outputs enter the levels late in the hold window (pending ``plan:levels:closure``).
+     - built (issue 3), with two open rows
    * - L2
      - Two review tables (docs/review.md, doc/design_review.rst) and two document folders.
      - minor
@@ -369,3 +370,9 @@ Issue 3 (shmoo and sizing study):
      - tests/test_isq_buf.py
    * - the chain passes at f_op and 1.5 f_op, levels included, at typ_1p20V_25C and slow_1p08V_125C on the extracted cells
      - ``make``: signoff benches shmoo_fop and shmoo_fop15 (spec rows shmoo_fop_pass, shmoo_fop15_pass)
+   * - the signoff benches' figures against the study: the post-script judges signoff's own run with the study's judge
+     - tests/test_shmoo.py::test_post_judges_a_signoff_run; signoff prints held1_min_v and held0_max_v beside reports/shmoo.csv's rows at the same points
+   * - square clock against the half-cosine: the level bench with a 4.6 ns trapezoid clock, signoff logic's edge (compared only; it cascades at both corners, so the edge alone does not fail signoff ``logic``)
+     - tests/test_shmoo.py::test_trapezoid_clock_edges_where_the_half_cosine_crosses_half; rows levels_square_clock of reports/shmoo_confirm.csv
+   * - committed signoff benches current with the rule table; step_ns half the period to the ps
+     - tests/test_config.py::test_committed_shmoo_benches_are_current, ::test_shmoo_benches_at_f_op_and_margin, ::test_step_is_half_the_power_clock_period

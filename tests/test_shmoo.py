@@ -386,3 +386,45 @@ def test_trapezoid_clock_edges_where_the_half_cosine_crosses_half():
     assert "vphi phi 0 pwl(" in text and "vphib phib 0 pwl(" in text
     text, _ = shmoo.deck(R, shmoo.schematic_cells(shmoo.read_sizes(R)), shmoo.Point(C["typ_1p20V_25C"], 1.2, 1.0))
     assert "vphi phi 0 sin({vpc/2} {-vpc/2} {f} 0 0 90)" in text
+
+
+def test_check_signoff_against_the_committed_csv(tmp_path):
+    f_op = R["operating.f_op"]
+    C = spice.corners(R)
+    ref = []
+    for c in shmoo.SIGNED:
+        for f in (f_op, round(R["shmoo.margin"] * f_op, 6)):
+            ref.append({"corner": c, "vpc_v": str(C[c].vdd), "f_mhz": str(f), "pass": "1", "cascade": "1", "depth": "5",
+                        "held1_min_v": "0.700", "held0_max_v": "0.400", "diff_min_v": "0.300"})
+    # no signoff run: every bench and corner is a difference
+    assert len(shmoo.check_signoff(R, ref, tmp_path)) == 4
+    for b in ("shmoo_fop", "shmoo_fop15"):
+        for c in shmoo.SIGNED:
+            d = tmp_path / b / c
+            d.mkdir(parents=True)
+            (d / "post.log").write_text("pass = 1\ndepth = 5\nheld1_min_v = 0.705\nheld0_max_v = 0.395\ndiff_min_v = 0.309\n")
+    assert shmoo.check_signoff(R, ref, tmp_path) == []
+    (tmp_path / "shmoo_fop15" / shmoo.SIGNED[1] / "post.log").write_text("pass = 0\ndepth = 3\nheld1_min_v = 0.6\nheld0_max_v = 0.4\ndiff_min_v = 0.3\n")
+    bad = shmoo.check_signoff(R, ref, tmp_path)
+    assert any("pass" in d for d in bad) and any("depth" in d for d in bad) and any("held1_min_v" in d for d in bad)
+
+
+def test_fmax_of_the_confirm_run_against_the_grid():
+    """f_max (bisection, reports/shmoo_confirm.csv) against the grid's fixed frequencies
+    (reports/shmoo.csv), a second set of runs: at Vpc = vdd every grid frequency at or below
+    f_max cascades, and none above the next ladder rung passes."""
+    grid = shmoo.read_csv(ROOT / "reports" / "shmoo.csv")
+    conf = shmoo.read_csv(ROOT / "reports" / "shmoo_confirm.csv")
+    lad = shmoo.ladder(R)
+    C = spice.corners(R)
+    for c in shmoo.SIGNED:
+        ok = [float(r["f_mhz"]) for r in conf if r.get("bench") == "probe_levels" and r["corner"] == c and r["cascade"] == "1"]
+        fmax = max(ok)
+        nxt = lad[lad.index(fmax) + 1]
+        for r in grid:
+            if r["corner"] == c and float(r["vpc_v"]) == C[c].vdd:
+                f = float(r["f_mhz"])
+                if f <= fmax:
+                    assert r["cascade"] == "1", (c, f)
+                if f > nxt:
+                    assert r["pass"] == "0", (c, f)

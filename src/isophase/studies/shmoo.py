@@ -1097,6 +1097,39 @@ REPORT_CONFIRM = ROOT / "reports" / "shmoo_confirm.csv"
 _HEAD = re.compile(r"f_op ([0-9.eE+-]+) MHz, levels ([0-9.]+)/([0-9.]+) x vdd, sizes ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+) um")
 
 
+SIGNOFF_SPEC = ROOT / "build" / "signoff" / "isophase" / "spec"
+
+
+def check_signoff(rules, ref: list[dict], spec: Path = SIGNOFF_SPEC) -> list[str]:
+    """A second simulation of the committed figures: signoff's own runs of the chain benches
+    (shmoo_fop, shmoo_fop15; their post-script's figures in post.log) against reports/shmoo.csv at
+    the same corner and frequency: pass and depth equal, held levels within TOL_V. A missing or
+    unreadable post.log is a difference (signoff must have run first: `make signoff`)."""
+    C = spice.corners(rules)
+    f_op = rules["operating.f_op"]
+    out = []
+    for bench, f in (("shmoo_fop", f_op), ("shmoo_fop15", round(rules["shmoo.margin"] * f_op, 6))):
+        for c in SIGNED:
+            p = spec / bench / c / "post.log"
+            if not p.is_file():
+                out.append(f"{p}: missing (run signoff first)")
+                continue
+            figs = {}
+            for line in p.read_text(errors="replace").splitlines():
+                m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+                if m:
+                    figs[m.group(1)] = m.group(2)
+            row = [r for r in ref if r["corner"] == c and abs(float(r["vpc_v"]) - C[c].vdd) < 1e-9
+                   and abs(float(r["f_mhz"]) - f) < 1e-9]
+            if len(row) != 1:
+                out.append(f"{bench} {c}: {len(row)} rows in the committed CSV at {f:g} MHz")
+                continue
+            out += [f"{bench} {c}: {d}" for d in compare(
+                [dict(figs, corner=c, vpc_v=C[c].vdd, f_mhz=f, cascade=row[0]["cascade"])], row)
+                if "cascade" not in d]
+    return out
+
+
 def check_operating(rules, path: Path = REPORT_CONFIRM) -> list[str]:
     """The rule table's f_op, levels and sizes against the confirm run's header in the committed
     CSV: a rule table edited after the run, or a run not committed, is a difference."""
@@ -1175,15 +1208,16 @@ def main(argv=None) -> int:
             return 0
         if a.what == "check":
             rows = grid(rules, grid_points(rules, True), extracted_cells(), a.workers)
-            diffs = compare(rows, read_csv(REPORT_CSV)) + check_operating(rules)
+            ref = read_csv(REPORT_CSV)
+            diffs = compare(rows, ref) + check_operating(rules) + check_signoff(rules, ref)
             for r in rows:
                 print(f"shmoo check: {r.get('corner')} Vpc {r.get('vpc_v')} V f {r.get('f_mhz')} MHz: "
                       f"pass {r.get('pass')}, depth {r.get('depth')}, held 1 >= {r.get('held1_min_v')} V, "
                       f"held 0 <= {r.get('held0_max_v')} V" + (f", ERROR {r['error']}" if 'error' in r else ""))
             for d in diffs:
                 print(f"shmoo check: DIFFERS {d}")
-            print("shmoo check: " + ("FAIL: reports/shmoo.csv is stale or the cell changed" if diffs
-                                     else "equal to reports/shmoo.csv at the reduced points"))
+            print("shmoo check: " + ("FAIL: reports/shmoo.csv is stale, the cell changed, or signoff's runs differ" if diffs
+                                     else "equal to reports/shmoo.csv at the reduced points, and signoff's chain runs equal to it"))
             return 1 if diffs else 0
     except (StudyError, SimError) as e:
         print(f"shmoo: ERROR: {e}", file=sys.stderr)
