@@ -673,8 +673,25 @@ def choose_f_op(fmax: dict[str, float], margin: float) -> float:
     return math.floor(x / 10 ** e + 1e-9) * 10 ** e
 
 
+def run_tag() -> str:
+    """When, at which commit and on how many cores a run was made; a tree with uncommitted
+    changes in the study's inputs (src, cells, rules, benches) says so."""
+    import subprocess
+    from datetime import datetime, timezone
+    try:
+        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "src", "cells", "rules", "benches"],
+                               cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        commit = h + (" with uncommitted changes in src/cells/rules/benches" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown commit"
+    return f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, commit {commit}, {os.cpu_count()} cores"
+
+
 def write_csv(rows: list[dict], path: Path, header_lines: list[str]):
     from isophase.gds import write_atomic
+    header_lines = list(header_lines) + [f"run: {run_tag()}"]
     keys: list[str] = []
     for r in rows:
         for k in r:
