@@ -41,5 +41,5 @@ that failed is listed in `signoff/pending` with its reason, which CI prints.
 
 Other targets: `make cells`, `make lefs`, `make views`, `make report`, `make extracted`
 (`signoff extract`), `make studies` (the full studies, never in CI: the shmoo study's sizing search,
-confirmation, grid and report, about 40 minutes on 8 cores); while working,
+confirmation, grid and report: 21 minutes on 8 cores in the issue 3 run); while working,
 `signoff run signoff/isophase.toml --only drc,lvs` and `signoff sim`.
