@@ -22,7 +22,7 @@ come from reports/shmoo.md, which names its run.
      - A QSECRL stage is a latch, not a rising-edge register: with PHI high and PHIB low it is a static DCVSL gate; an ff model is wrong and arcs find no hold time.
      - serious
      - Single-stage cells are Liberty latches (enable PHI, setup/hold against PHI falling); two-stage cells ff on PHI falling (architecture, sections 3, 5).
-     - signoff ``logic`` on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model (``make``); with the issue 3 levels it fails: with PHI held high and inputs at the levels (0.486/0.732 V at tt) both networks conduct and the stage does not follow A; reruns of signoff's deck with 300 ns PHI ramps or 10 fF loads fail the same (pending ``isophase:logic:isq_buf_*``). Transparency while PHI is high (R1's run used 0.35/0.85 V inputs) does not hold at these levels; issue 4's latch model and level pair must answer it. Pending ``plan:review:R1``: bench holding PHI high while stepping A, and ``logic`` on isq_srff.
+     - signoff ``logic`` on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model (``make``); with the issue 3 levels it fails: with PHI held high and inputs at the levels (0.486/0.732 V at tt) both networks conduct and the stage does not follow A; reruns of signoff's deck with 300 ns PHI ramps or 10 fF loads fail the same (a diagnosis in issue 3, not kept in the repository; pending ``isophase:logic:isq_buf_*``). Transparency while PHI is high (R1's run used 0.35/0.85 V inputs) does not hold at these levels; issue 4's latch model and level pair must answer it. Pending ``plan:review:R1``: bench holding PHI high while stepping A, and ``logic`` on isq_srff.
      - in part
    * - R2
      - Parity by cell suffix is wrong for cells whose output stage is on PHIB.
