@@ -428,3 +428,43 @@ def test_fmax_of_the_confirm_run_against_the_grid():
                     assert r["cascade"] == "1", (c, f)
                 if f > nxt:
                     assert r["pass"] == "0", (c, f)
+
+
+# --- the sizing search's plumbing (no transient runs)
+
+def test_extract_sizing_is_signoffs_extraction_of_the_drawn_cell(tmp_path):
+    """A sizing drawn and extracted in a scratch project: both variants, every finger of the
+    recipe's plan as a device, the schematic's ports in rail order."""
+    sz = shmoo.read_sizes(R)
+    cells = shmoo.extract_sizing(R, sz, tmp_path / "x")
+    fp = shmoo.fingers_of(R, sz)
+    for txt in (cells.p0, cells.p1):
+        devs = shmoo.devices(txt)
+        assert len(devs) == 2 * sum(fp.values())
+    assert ".subckt isq_buf_p0 A AB Q QB PHI PHIB VDD VSS" in cells.p0
+    assert ".subckt isq_buf_p1 A AB Q QB PHIB PHI VDD VSS" in cells.p1
+    # a sizing with other fingers gives other devices
+    other = shmoo.extract_sizing(R, dict(sz, wd_bot=4.0), tmp_path / "y")
+    assert len(shmoo.devices(other.p0)) == 2 * sum(shmoo.fingers_of(R, dict(sz, wd_bot=4.0)).values())
+
+
+def test_search_bounds_area_ranks_and_refines(monkeypatch):
+    """search() with f_max from a stand-in (no simulation): sizings over the area bound are listed
+    and never evaluated; refinement moves around the best on the size step, never below size_min."""
+    calls = []
+
+    def fake_many(rules, sizings, workers=None):
+        calls.extend(sizings)
+        return [dict(s, **{f"fmax_{c}": 1.0 + s["wn"] / 10 - abs(s["wd_bot"] - 8) / 100 for c in shmoo.SIGNED},
+                     fmax_least=1.0 + s["wn"] / 10 - abs(s["wd_bot"] - 8) / 100, runs=2) for s in sizings]
+
+    monkeypatch.setattr(shmoo, "fmax_many", fake_many)
+    monkeypatch.setattr(shmoo, "area_of", lambda rules, s: 10 * s["wn"] + s["wd_top"] + s["wd_bot"])
+    rows = shmoo.search(R, log=lambda *_: None)
+    amax = R["shmoo.area_max_um2"]
+    over = [r for r in rows if r.get("note", "").startswith("area")]
+    assert over and all(10 * r["wn"] + r["wd_top"] + r["wd_bot"] > amax for r in over)
+    assert all(10 * s["wn"] + s["wd_top"] + s["wd_bot"] <= amax for s in calls)
+    assert all(s[k] >= R["shmoo.search.size_min"] for s in calls for k in ("wn", "wp", "wd_top", "wd_bot"))
+    best = max((r for r in rows if r.get("fmax_least") != ""), key=shmoo.rank)
+    assert 10 * best["wn"] + best["wd_top"] + best["wd_bot"] <= amax
