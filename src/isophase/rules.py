@@ -105,6 +105,8 @@ SCHEMA: dict[str, tuple] = {
     "shmoo.search.refine_factor": (NUM, 1.01, 4.0),
     "shmoo.search.refine_rounds": (int, 0, 20),
     "shmoo.search.size_min": (NUM, 0.15, 10.0),      # Act.a
+    "shmoo.search.size_step": (NUM, 0.005, 1.0),     # at least the manufacturing grid
+    "shmoo.check_tol_v": (NUM, 0.0, 0.1),
     "shmoo.area_max_um2": (NUM, 1.0, 10000.0),
     "study_corners": (dict,),
 }

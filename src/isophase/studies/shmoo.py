@@ -434,9 +434,6 @@ def deck(rules, cells: Cells, pt: Point, probes: bool = True) -> tuple[str, list
     return text, names
 
 
-SIGNOFF_BENCHES = {"shmoo_fop": 1.0, "shmoo_fop15": None}     # f_op and margin x f_op
-
-
 def signoff_deck(rules, name: str) -> str:
     """The chain bench as signoff runs it ([[bench]] NAME in signoff/isophase.toml): no models and
     no cells (signoff supplies the corner and the extracted netlists), Vpc = VDD = the corner's
@@ -724,7 +721,7 @@ def read_csv(path: Path) -> list[dict]:
 # --------------------------------------------------------------------------------------------
 # sizing search (schematic level; the chosen sizing is redrawn, extracted and confirmed)
 
-SIGNED = ("typ_1p20V_25C", "slow_1p08V_125C")
+SIGNED = tuple(load()["corners.signed"])     # the signed corners, from the rule table
 
 
 def closure_probe(rules, cells: Cells, corner: Corner, f_mhz: float, log: list | None = None) -> bool:
@@ -906,7 +903,8 @@ def search(rules, workers=None, log=print) -> list[dict]:
         for k in ("wn", "wp", "wd_top", "wd_bot"):
             for m in (fac, 1 / fac):
                 s = {x: b[x] for x in ("wn", "wp", "wd_top", "wd_bot")}
-                s[k] = max(g["size_min"], round(s[k] * m / 0.05) * 0.05)   # 0.05 um step: drawable fingers
+                step = g["size_step"]
+                s[k] = max(g["size_min"], round(s[k] * m / step) * step)
                 s[k] = float(f"{s[k]:.4g}")
                 nb.append(s)
         before = _key(b)
@@ -949,7 +947,7 @@ def grid(rules, points: list[Point], cells: Cells, workers=None) -> list[dict]:
 
 COMPARE = ("pass", "cascade", "depth")
 COMPARE_V = ("held1_min_v", "held0_max_v", "diff_min_v")
-TOL_V = 0.010          # V: two runs of one netlist agree to far less; a resize moves levels by more
+TOL_V = load()["shmoo.check_tol_v"]     # rule table: held levels of a rerun against the committed CSV
 
 
 def compare(new: list[dict], ref: list[dict]) -> list[str]:

@@ -265,7 +265,10 @@ def main(argv=None) -> int:
           "(isophase.studies.shmoo.extract_sizing); f_max by level closure. "
           f"Coarse grid of [shmoo.search], then refinement by x or / {rules['shmoo.search.refine_factor']:g} around the best; "
           f"area bound {rules['shmoo.area_max_um2']:g} um2 (recipe width x height). Rank: least f_max of the two "
-          f"signed corners, then the greater, then the smaller area. {len(srch)} sizings; "
+          f"signed corners, then the greater, then the smaller area. {len(srch)} sizings: "
+          f"{len(ok)} with an f_max, {sum(1 for r in srch if str(r.get('note', '')).startswith('area'))} over the area bound, "
+          f"{sum(1 for r in srch if str(r.get('note', '')).startswith('not drawable'))} not drawable, "
+          f"{sum(1 for r in srch if r.get('error'))} whose runs failed (listed with the error); "
           "reports/shmoo_search.csv has every one, with those over the bound or not drawable. Best ten, and the pre-study's:", "",
           "| wn | wp | wd_top | wd_bot | area (um2) | f_max tt (MHz) | f_max ss 125 C (MHz) | least |",
           "|---:|---:|---:|---:|---:|---:|---:|---:|"]
