@@ -1,0 +1,221 @@
+"""Writes the specify block of verilog/CELL.v from the cell's Liberty (typical corner).
+
+Usage: python -m isophase.specify [--lib lib/isophase_typ_1p20V_25C.lib] CELL... | --all
+
+The block sits between two marker lines just before `endmodule` and replaces an earlier block;
+the hand-written behaviour above it is never changed. Entries, in the Liberty file's order:
+- each timing arc with cell_rise / cell_fall: `(RELATED => PIN) = (rise, fall);` (a `when` as
+  `if (...)`), each value the table entry at the middle grid point (index (n - 1) // 2 of index_1
+  and of index_2), ns under `timescale 1ns/1ps;
+- setup_E / hold_E of PIN against CLK: `$setuphold(Eedge CLK, PIN, setup, hold);` with the larger of
+  rise_constraint and fall_constraint (at the middle grid point for a table); negative allowed;
+- min_pulse_width_high / _low of a pin, if positive: `$width(posedge / negedge PIN, w);`.
+Every value lies within its tables' range (checked). Numbers as in Liberty (%.6g).
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+from isophase import liberty
+from isophase.liberty import LibertyError, Table, num, table_range
+from isophase.rules import ROOT, load
+
+LIB = ROOT / "lib" / "isophase_typ_1p20V_25C.lib"
+VERILOG = ROOT / "verilog"
+BEGIN = "// BEGIN GENERATED specify"
+END = "// END GENERATED specify"
+TIMESCALE = re.compile(r"^\s*`timescale\s+(\S+?)\s*/\s*(\S+)\s*$", re.M)
+EDGE = {"falling": "negedge", "rising": "posedge"}
+
+
+class SpecifyError(Exception):
+    """A Verilog model or Liberty cell the generator can't use: the message names the file."""
+
+
+def label(path) -> str:
+    """A path as written in the marker line: relative to the project's root when inside it."""
+    p = Path(path).resolve()
+    try:
+        return str(p.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def mid(t: Table) -> float:
+    """The table's entry at the middle grid point; a scalar's value."""
+    if not t.index_1:
+        return float(t.values[0])
+    i = (len(t.index_1) - 1) // 2
+    if t.index_2 is None:
+        return float(t.values[i])
+    return float(t.values[i][(len(t.index_2) - 1) // 2])
+
+
+def _within(v: float, tables: list[Table], what: str):
+    lo = min(table_range(t)[0] for t in tables)
+    hi = max(table_range(t)[1] for t in tables)
+    if not lo <= v <= hi:
+        raise SpecifyError(f"{what}: {num(v)} outside its tables' range {num(lo)}..{num(hi)}")
+
+
+def _cond(when: str) -> str:
+    """A Liberty boolean (! & | ^ * + ') as a Verilog expression."""
+    e = re.sub(r"([A-Za-z_]\w*)\s*'", r"!\1", when)
+    return e.replace("*", "&").replace("+", "|").replace("&&", "&").replace("||", "|")
+
+
+def block(tree: liberty.Group, cell: str, lib_label: str, path: str = "<tree>") -> str:
+    """The marked specify block of a cell, ending in a newline."""
+    c = liberty.cell(tree, cell, path)
+    lines, seen, checks = [], set(), {}
+    for a in liberty.arcs(tree, cell, path):
+        tt, t = a["timing_type"], a["tables"]
+        what = f"{path}:{a['line']}: cell {cell} pin {a['pin']} timing {a['related_pin']}"
+        kind = tt.split("_")[0]
+        if kind in ("setup", "hold"):
+            cons = [t[k] for k in liberty.CONSTRAINTS if k in t]
+            if not cons:
+                raise SpecifyError(f"{what}: {tt} without rise_constraint or fall_constraint")
+            v = max(mid(x) for x in cons)
+            _within(v, cons, f"{what} {tt}")
+            key = (a["pin"], a["related_pin"], tt.split("_")[1])
+            if kind in checks.setdefault(key, {}):
+                raise SpecifyError(f"{what}: two {tt} arcs")
+            checks[key][kind] = v
+            continue
+        delays = [t.get("cell_rise"), t.get("cell_fall")]
+        if delays == [None, None]:
+            continue
+        key = (a["related_pin"], a["pin"], a["when"])
+        if key in seen:
+            raise SpecifyError(f"{what}: two arcs {a['related_pin']} -> {a['pin']}"
+                               + (f" when {a['when']}" if a["when"] else ""))
+        seen.add(key)
+        vals = []
+        for name, d in zip(("cell_rise", "cell_fall"), delays):
+            if d is not None:
+                _within(mid(d), [d], f"{what} {name}")
+                vals.append(num(mid(d)))
+        cond = f"if ({_cond(a['when'])}) " if a["when"] else ""
+        lines.append(f"    {cond}({a['related_pin']} => {a['pin']}) = "
+                     + (f"({vals[0]}, {vals[1]});" if len(vals) == 2 else f"{vals[0]};"))
+    for (pin, clk, edge), v in checks.items():
+        e = EDGE[edge]
+        if "setup" in v and "hold" in v:
+            lines.append(f"    $setuphold({e} {clk}, {pin}, {num(v['setup'])}, {num(v['hold'])});")
+        elif "setup" in v:
+            lines.append(f"    $setup({pin}, {e} {clk}, {num(v['setup'])});")
+        else:
+            lines.append(f"    $hold({e} {clk}, {pin}, {num(v['hold'])});")
+    for p in c.groups("pin"):
+        for key, e in (("min_pulse_width_high", "posedge"), ("min_pulse_width_low", "negedge")):
+            w = p.attr(key)
+            if w is not None and liberty._num(w, f"{path}:{p.line}: cell {cell} pin {p.name} {key}") > 0:
+                lines.append(f"    $width({e} {p.name}, {num(float(w))});")
+    if not lines:
+        raise SpecifyError(f"{path}: cell {cell} has no delay arc and no constraint")
+    head = f"{BEGIN}: python -m isophase.specify from {lib_label}, cell {cell}; do not edit"
+    return "\n".join([head, "  specify", *lines, "  endspecify", END]) + "\n"
+
+
+def strip(text: str, path: str = "<text>") -> str:
+    """The Verilog text without its generated specify block (marker lines included)."""
+    lines = text.splitlines(keepends=True)
+    begins = [i for i, ln in enumerate(lines) if ln.lstrip().startswith(BEGIN)]
+    ends = [i for i, ln in enumerate(lines) if ln.strip() == END]
+    if not begins and not ends:
+        return text
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise SpecifyError(f"{path}: {len(begins)} BEGIN and {len(ends)} END specify markers, "
+                           "not one pair")
+    return "".join(lines[:begins[0]] + lines[ends[0] + 1:])
+
+
+def existing(text: str, path: str = "<text>") -> str | None:
+    """The generated block of a text (marker lines included), or None."""
+    rest = strip(text, path)
+    if rest == text:
+        return None
+    lines = text.splitlines(keepends=True)
+    b = next(i for i, ln in enumerate(lines) if ln.lstrip().startswith(BEGIN))
+    e = next(i for i, ln in enumerate(lines) if ln.strip() == END)
+    return "".join(lines[b:e + 1])
+
+
+def module_name(text: str, path: str) -> str:
+    names = re.findall(r"^\s*module\s+(\w+)", text, re.M)
+    if len(names) != 1:
+        raise SpecifyError(f"{path}: expected one module, found {len(names)}")
+    return names[0]
+
+
+def insert(text: str, blk: str, cell: str, path: str = "<text>") -> str:
+    """text with blk as its specify block, just before endmodule (an old block is replaced)."""
+    if module_name(text, path) != cell:
+        raise SpecifyError(f"{path}: module {module_name(text, path)}, not {cell}")
+    m = TIMESCALE.findall(text)
+    if m != [("1ns", "1ps")]:
+        raise SpecifyError(f"{path}: timescale {m or 'missing'}, not 1ns/1ps")
+    lines = strip(text, path).splitlines(keepends=True)
+    ends = [i for i, ln in enumerate(lines) if ln.strip() == "endmodule"]
+    if len(ends) != 1:
+        raise SpecifyError(f"{path}: expected one endmodule line, found {len(ends)}")
+    return "".join(lines[:ends[0]]) + blk + "".join(lines[ends[0]:])
+
+
+def run(cell_names: list[str], lib_path=LIB, vdir=VERILOG) -> list[Path]:
+    """Writes the block of each cell into vdir/CELL.v; returns the files changed."""
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        raise SpecifyError(f"{label(lib_path)}: Liberty file missing")
+    try:
+        tree = liberty.read(lib_path.read_text(), label(lib_path))
+        liberty.check(tree, label(lib_path))
+    except LibertyError as e:
+        raise SpecifyError(str(e)) from None
+    outs = {}
+    for name in cell_names:
+        vpath = Path(vdir) / f"{name}.v"
+        if not vpath.is_file():
+            raise SpecifyError(f"{label(vpath)}: Verilog model missing")
+        try:
+            blk = block(tree, name, label(lib_path), label(lib_path))
+        except LibertyError as e:
+            raise SpecifyError(str(e)) from None
+        text = vpath.read_text()
+        outs[vpath] = (text, insert(text, blk, name, label(vpath)))
+    changed = []
+    for vpath, (old, new) in outs.items():      # write only once every cell passed
+        if new != old:
+            vpath.write_text(new)
+            changed.append(vpath)
+    return changed
+
+
+def main(argv=None) -> int:
+    args = list(argv if argv is not None else sys.argv[1:])
+    lib_path = LIB
+    if args[:1] == ["--lib"]:
+        if len(args) < 2:
+            print("specify: --lib needs a path", file=sys.stderr)
+            return 1
+        lib_path, args = Path(args[1]), args[2:]
+    if args == ["--all"]:
+        args = list(load()["cells.logic"])
+    if not args or "--all" in args:
+        print(__doc__.splitlines()[2], file=sys.stderr)
+        return 1
+    try:
+        changed = run(args, lib_path)
+    except SpecifyError as e:
+        print(f"specify: {e}", file=sys.stderr)
+        return 1
+    for p in changed:
+        print(f"isophase.specify: wrote {label(p)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
