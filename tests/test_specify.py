@@ -1,6 +1,6 @@
 """isophase.specify on copies of verilog/*.v in tmp_path with the fixture Liberty
-tests/cases/specify_fixture.lib (made-up figures), iverilog on the result, and the committed
-Verilog against the committed lib/."""
+tests/cases/specify_fixture.lib (made-up figures), iverilog on the result, the variants generator
+leaving p0's block out of p1, and the committed Verilog against the committed lib/."""
 import re
 import shutil
 import subprocess
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from isophase import liberty, specify
+from isophase import liberty, specify, variants
 from isophase.rules import ROOT, load
 
 FIX = Path(__file__).parent / "cases" / "specify_fixture.lib"
@@ -111,6 +111,16 @@ def test_iverilog_compiles(vdir):
                                capture_output=True, text=True, timeout=60)
             assert r.returncode == 0, r.stdout + r.stderr
             assert "error" not in (r.stdout + r.stderr).lower(), r.stdout + r.stderr
+
+
+def test_variants_leave_p0_block_out(vdir):
+    specify.run(LOGIC, FIX, vdir)
+    p0, p1 = (vdir / "isq_buf_p0.v").read_text(), (vdir / "isq_buf_p1.v").read_text()
+    out = variants.make_p1_verilog(p0, "isq_buf_p0")
+    assert specify.BEGIN not in out and out == variants.make_p1_verilog(specify.strip(p0), "isq_buf_p0")
+    kept = variants.p1_verilog(p0, "isq_buf_p0", p1)           # p1's own block is kept
+    assert kept == specify.insert(out, specify.existing(p1), "isq_buf_p1")
+    assert specify.existing(kept) == specify.existing(p1) != specify.existing(p0).replace("p0", "p1")
 
 
 LIB = ROOT / "lib" / "isophase_typ_1p20V_25C.lib"

@@ -3,7 +3,7 @@ committed cells/isq_buf_p1.spice kept equal to the generated text."""
 import pytest
 
 from isophase.rules import ROOT
-from isophase import variants
+from isophase import specify, variants
 from isophase.variants import HEADER, VariantError, make_p1
 
 SRC = "isq_buf_p0"
@@ -110,11 +110,25 @@ def test_committed_p1_is_generated():
 
 
 def test_verilog_p1_only_module_name_changes():
-    src = (ROOT / "verilog" / "isq_buf_p0.v").read_text()
+    src = specify.strip((ROOT / "verilog" / "isq_buf_p0.v").read_text())
     out = variants.make_p1_verilog(src, "isq_buf_p0")
-    body = [l for l in out.splitlines() if not l.startswith("// GENERATED") and not l.startswith("// Same behaviour")]
+    head = variants.VHEADER.format(src="isq_buf_p0")
+    assert out.startswith(head) and all(l.startswith("//") for l in head.splitlines())
+    body = out[len(head):].splitlines()
     assert [l.replace("isq_buf_p1", "isq_buf_p0") for l in body] == src.splitlines()
     assert "module isq_buf_p1 (" in out and "module isq_buf_p0" not in out
+
+
+def test_verilog_p1_leaves_p0_specify_out():
+    src = (ROOT / "verilog" / "isq_buf_p0.v").read_text()
+    blk = (f"{specify.BEGIN}: python -m isophase.specify from x.lib, cell isq_buf_p0; do not edit\n"
+           f"  specify\n    (A => Q) = (1.234, 5.678);\n  endspecify\n{specify.END}\n")
+    with_blk = specify.insert(specify.strip(src), blk, "isq_buf_p0")
+    out = variants.make_p1_verilog(with_blk, "isq_buf_p0")
+    assert "1.234" not in out and specify.BEGIN not in out
+    assert out == variants.make_p1_verilog(specify.strip(src), "isq_buf_p0")
+    with pytest.raises(variants.VariantError, match="not one pair"):
+        variants.make_p1_verilog(with_blk.replace(specify.END, "// gone"), "isq_buf_p0")
 
 
 def test_verilog_p1_refuses_other_module():
@@ -123,6 +137,9 @@ def test_verilog_p1_refuses_other_module():
 
 
 def test_committed_verilog_p1_is_generated():
+    """Equal but for p1's own specify block (tests/test_specify.py checks that against lib/)."""
     src = (ROOT / "verilog" / "isq_buf_p0.v").read_text()
-    assert (ROOT / "verilog" / "isq_buf_p1.v").read_text() == variants.make_p1_verilog(src, "isq_buf_p0"), \
+    p1 = (ROOT / "verilog" / "isq_buf_p1.v").read_text()
+    assert specify.strip(p1) == variants.make_p1_verilog(src, "isq_buf_p0"), \
         "verilog/isq_buf_p1.v is stale: run python -m isophase.variants isq_buf_p0"
+    assert variants.p1_verilog(src, "isq_buf_p0", p1) == p1
