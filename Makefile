@@ -5,7 +5,7 @@ VENV  := build/venv
 PY    := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup cells schematics lefs views signoff test report clean extracted studies shmoo-check
+.PHONY: all setup cells schematics lefs views signoff test report clean extracted studies shmoo-check specify
 all: signoff shmoo-check
 
 # Python 3.11 venv with the project and the packages it imports (pyproject.toml); cell lists
@@ -22,6 +22,11 @@ setup: $(VENV)/.done
 # p1 schematics and Verilog models are generated from p0 (committed; tests keep them equal)
 schematics: setup
 	$(PY) -m isophase.variants --all
+
+# specify blocks of verilog/*.v from the committed typical-corner Liberty, lib/ (issue 4; after
+# `make schematics`, which keeps p1's own block)
+specify: setup
+	$(PY) -m isophase.specify --all
 
 cells: setup
 	$(PY) -m isophase.draw --all
