@@ -5,7 +5,7 @@ VENV  := build/venv
 PY    := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup cells schematics lefs views signoff test report clean extracted studies shmoo-check specify
+.PHONY: all setup cells schematics lefs views signoff test report clean extracted studies shmoo-check specify lib charz-time
 all: signoff shmoo-check
 
 # Python 3.11 venv with the project and the packages it imports (pyproject.toml); cell lists
@@ -34,9 +34,11 @@ cells: setup
 lefs: cells
 	$(PY) -m isophase.lef --all
 
-# never run by CI: copy built views into the committed folders
-views: lefs
-	mkdir -p lef && cp build/lef/*.lef lef/
+# never run by CI: copy built views into the committed folders, then the Verilog specify blocks
+# from the committed Liberty
+views: lefs lib
+	mkdir -p lef lib && cp build/lef/*.lef lef/ && cp build/lib/*.lib lib/
+	$(PY) -m isophase.specify --all
 
 # netlists that the studies characterise: signoff's own extraction (build/extracted/CELL.spice)
 extracted: lefs
@@ -57,10 +59,20 @@ studies: extracted
 shmoo-check: extracted
 	$(PY) -m isophase.studies.shmoo check
 
+# the characteriser on signoff's extraction: build/lib/isophase_CORNER.lib at every signed corner
+# of the rule table (one ngspice thread a run, nproc workers; time per cell and corner printed)
+lib: extracted
+	$(PY) -m isophase.charz --all --signed
+
+# never run by CI: the characteriser's time on 2 cores (architecture, section 11; design review
+# R10), written to reports/charz_time.csv, which the projected-time test reads
+charz-time: extracted
+	taskset -c 0,1 $(PY) -m isophase.charz_time
+
 report: lefs
 	$(PY) -m isophase.report area
 
-signoff: lefs
+signoff: lefs lib
 	signoff run signoff/isophase.toml | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff: not PASS or OPEN"; exit 1; }
 
@@ -68,4 +80,4 @@ test: setup
 	$(PY) -m pytest -q tests
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/extracted build/studies
+	rm -rf build/gds build/lef build/lib build/signoff build/extracted build/studies

@@ -138,6 +138,16 @@ def rows(r) -> dict:
     return {"n": (_up(a0, g), _down(a1, g)), "p": (_up(p0, g), _down(p1, g))}
 
 
+# width key -> gate length key of sizes.isq_buf
+LENGTH = {"wn": "ln", "wp": "lp", "wd_top": "ld_top", "wd_bot": "ld_bot"}
+
+
+def length(r, key: str) -> float:
+    """Gate length (um) of the device of width key `key`: sizes.isq_buf's length key, which the
+    rule table must hold."""
+    return float(r["sizes.isq_buf"][LENGTH[key]])
+
+
 def finger_plan(r) -> dict:
     """size key -> (ng, finger width) for wn, wp, wd_top, wd_bot of sizes.isq_buf."""
     sz = r["sizes.isq_buf"]
@@ -175,12 +185,12 @@ class Plan:
 _GEOM: dict = {}
 
 
-def _geom(r, kind: str, w: float, ng: int) -> dict:
+def _geom(r, kind: str, w: float, ng: int, l: float) -> dict:
     """Activ width and strip/gate offsets of a kit MOS, from the kit PCell (in a scratch layout)."""
-    key = (kind, round(w, 6), ng, r["devices.l"])
+    key = (kind, round(w, 6), ng, round(l, 6))
     if key not in _GEOM:
         cv = Canvas("isq_buf_plan", r)
-        m = cv.mos(kind, w, ng, 0.0, 0.0)
+        m = cv.mos(kind, w, ng, 0.0, 0.0, l)
         _GEOM[key] = {"width": m.right, "strips": [(s.x0, s.x1) for s in m.strips],
                       "gates": list(m.gates), "top": m.top}
     return _GEOM[key]
@@ -339,7 +349,7 @@ def plan(r) -> Plan:
     m1, sp = DR["M1.a"], DR["M1.b"]
     pad = via1_pad(r)[0]
     kind = {"wd_bot": "nmos", "wn": "nmos", "wd_top": "pmos", "wp": "pmos"}
-    geo = {k: _geom(r, kind[k], sz[k], fp[k][0]) for k in fp}
+    geo = {k: _geom(r, kind[k], sz[k], fp[k][0], length(r, k)) for k in fp}
     ng = {k: fp[k][0] for k in fp}
     # PHI drop column next to the rings' sides: M1.b from the ring's Activ, and its Via1 pad M1.b
     # from the side's Metal1, which then runs up to the corner and keeps a contact there
@@ -406,9 +416,9 @@ def draw(cv: Canvas, variant: str):
         side = "R" if right else "L"
 
         def place(kind, key, x):
-            w_act = cv.mos_width(kind, sz[key], ng[key])
+            w_act = cv.mos_width(kind, sz[key], ng[key], length(r, key))
             return cv.mos(kind, sz[key], ng[key], X(x + w_act, right) if right else x,
-                          a0 if kind == "nmos" else p0)
+                          a0 if kind == "nmos" else p0, length(r, key))
 
         mnd = place("nmos", "wd_bot", pl.x["MND"])
         mn = place("nmos", "wn", pl.x["MN"])

@@ -28,7 +28,7 @@ SIZINGS = [(4, 0.5, 4, 8), (2, 0.5, 2, 2), (1, 0.3, 1, 1), (8, 1, 8, 16), (3, 1.
 
 def sized(sz) -> rules.Rules:
     t = copy.deepcopy(R.t)
-    t["sizes"]["isq_buf"] = dict(zip(KEYS, sz))
+    t["sizes"]["isq_buf"] = dict(R.t["sizes"]["isq_buf"], **dict(zip(KEYS, sz)))   # lengths kept
     return rules.Rules(R.path, t)
 
 
@@ -51,11 +51,17 @@ def schematic_mismatches(r: rules.Rules, text: str) -> list[str]:
             bad.append(f"{tok[0]}: w = {w} um, rule table {key} = {want[key]} um")
         if ng != fp[key][0]:
             bad.append(f"{tok[0]}: ng = {ng}, recipe {fp[key][0]}")
+        lk = RECIPE.LENGTH[key]
+        if abs(float(kv["l"].rstrip("u")) - want[lk]) > 1e-9:
+            bad.append(f"{tok[0]}: l = {kv['l']}, rule table {lk} = {want[lk]} um")
     if seen != set(KEYS):
         bad.append(f"devices for {sorted(set(KEYS) - seen)} missing")
     m = re.search(r"wn/wp/wd_top/wd_bot = ([0-9./]+) um", text)
     if not m or [float(x) for x in m.group(1).split("/")] != [want[k] for k in KEYS]:
         bad.append("Sizes comment differs from the rule table")
+    m = re.search(r"ln/lp/ld_top/ld_bot = ([0-9./]+) um", text)
+    if not m or [float(x) for x in m.group(1).split("/")] != [want[RECIPE.LENGTH[k]] for k in KEYS]:
+        bad.append("Lengths comment differs from the rule table")
     for k in KEYS:
         m = re.search(rf"\b{k} (\d+) x ([0-9.]+) um", text)
         if not m or (int(m.group(1)), float(m.group(2))) != fp[k]:

@@ -17,8 +17,11 @@ LOGIC = list(load()["cells.logic"])
 
 @pytest.fixture
 def vdir(tmp_path):
+    """The committed models with their generated specify block taken out: the hand-written
+    behaviour that the generator starts from."""
     for c in LOGIC:
-        shutil.copy(ROOT / "verilog" / f"{c}.v", tmp_path / f"{c}.v")
+        src = ROOT / "verilog" / f"{c}.v"
+        (tmp_path / f"{c}.v").write_text(specify.strip(src.read_text(), str(src)))
     return tmp_path
 
 

@@ -13,4 +13,14 @@ module isq_buf_p1 (A, AB, Q, QB, PHI, PHIB);
       Q = A;
       QB = !A;
     end
+// BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_buf_p1; do not edit
+  specify
+    (PHI => Q) = (309.223, 250.746);
+    (A => Q) = (455.855, 402.509);
+    (PHI => QB) = (305.291, 255.38);
+    (A => QB) = (456.272, 402.421);
+    $setuphold(negedge PHI, A, 434.878, -102.739);
+    $width(posedge PHI, 294.391);
+  endspecify
+// END GENERATED specify
 endmodule

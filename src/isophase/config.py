@@ -14,7 +14,9 @@ from isophase.rules import ROOT, Rules, load
 OUT = ROOT / "signoff" / "isophase.toml"
 WAVE_POINTS = 9     # samples of the half-cosine edge
 POST = "build/venv/bin/python -m isophase.studies.shmoo_post"
+LATCH_POST = "build/venv/bin/python -m isophase.studies.latch_post"
 BENCHES = ("shmoo_fop", "shmoo_fop15")
+LATCH = {"latch_p0": "isq_buf_p0", "latch_p1": "isq_buf_p1"}     # the latch bench (R1), on each variant
 
 
 def half_cosine(points: int = WAVE_POINTS) -> list[list[float]]:
@@ -65,7 +67,17 @@ def text(r: Rules) -> str:
         out += ["[[cell]]", f"name = {_q(c)}", 'verilog = ""', 'bench = "rails"',
                 'reason = "no logic: rails and ties only; the rails bench shows no DC path between its rails"',
                 ""]
+    # the characteriser's Liberty, committed by `make views` (issue 4)
+    for c in r["corners.signed"]:
+        out += ["[[corner]]", f"name = {_q(c)}", f'lib = ["lib/isophase_{c}.lib"]', ""]
     out += ["[[bench]]", 'name = "rails"', 'deck = "benches/rails.sp"', ""]
+    # the latch bench (design review R1): PHI held high steps A, Q follows; PHI held low, Q holds
+    for name in LATCH:
+        out += ["[[bench]]", f"name = {_q(name)}", f'deck = "benches/{name}.sp"', f"post = {_q(LATCH_POST)}", ""]
+    for name, cell in LATCH.items():
+        out += ["[[spec]]", f'name = "{name}_pass"', f'figure = "{name}.pass"', "min = 1", f"cell = {_q(cell)}",
+                f'about = "latch bench (design review R1) on {cell}: PHI and PHIB held a step each, A/AB at the levels; Q and QB inside the levels as the latch model says at 0.9 of every step and at its end (isophase.studies.latch.judge)"',
+                ""]
     # the shmoo study's limit (issue 3): the chain passes, levels included, at f_op and at
     # margin x f_op at every signed corner; signoff runs the chain, the study's judge reads it
     f_op, m = r["operating.f_op"], r["shmoo.margin"]
@@ -81,19 +93,28 @@ def text(r: Rules) -> str:
         out += ["[[spec]]", f'name = "rails_{short}"', f'figure = "rails.i_{short}_na"',
                 f"max = {r['checks.rails_current_max_na']:g}", 'unit = "nA"', f"cell = {_q(c)}",
                 f'about = "DC current between the rails of {c} (PHI at vdd, PHIB at 0)"', ""]
+    # planted faults of the project (each a patch whose first lines say it is a deliberate test bug)
+    out += ["[[fault]]", 'name = "lib_edit_2pct"', 'patch = "tests/faults/lib_edit_2pct.patch"', 'fails = "rebuilt"', ""]
     out += ["[models]",
             "waveform = " + str(half_cosine()).replace("'", '"'),
             "",
             "[[rebuilt]]",
             'committed = "lef/*.lef"',
             'built = "build/lef/*.lef"',
+            "",
+            "[[rebuilt]]",
+            'committed = "lib/*.lib"',
+            'built = "build/lib/*.lib"',
             ""]
     return "\n".join(out)
 
 
 def bench_texts(r: Rules) -> dict:
+    from isophase.studies import latch
     from isophase.studies.shmoo import signoff_deck
-    return {ROOT / "benches" / f"{b}.sp": signoff_deck(r, b) for b in BENCHES}
+    out = {ROOT / "benches" / f"{b}.sp": signoff_deck(r, b) for b in BENCHES}
+    out.update({ROOT / "benches" / f"{b}.sp": latch.signoff_deck(r, cell) for b, cell in LATCH.items()})
+    return out
 
 
 def main(argv=None) -> int:

@@ -137,30 +137,32 @@ class Canvas:
         return db.Region(self.top.begin_shapes_rec(self.li[layer]))
 
     # kit devices
-    def pcell(self, kind: str, w: float, ng: int):
+    def pcell(self, kind: str, w: float, ng: int, l: float | None = None):
+        """The kit's SG13_dev nmos/pmos at total width w, ng fingers and gate length l (um;
+        default the rule table's devices.l)."""
         load_pcells()
-        l_um = self.r["devices.l"]
+        l_um = self.r["devices.l"] if l is None else l
         params = {"w": f"{w:.4g}u", "l": f"{l_um:.4g}u", "ng": str(ng)}
         cell = self.ly.create_cell(kind, "SG13_dev", params)
         if cell is None:
             raise LayoutError(f"{self.name}: kit PCell {kind} {params} not created")
         return cell
 
-    def mos_width(self, kind: str, w: float, ng: int) -> float:
+    def mos_width(self, kind: str, w: float, ng: int, l: float | None = None) -> float:
         """Activ width of a kit MOS (um)."""
-        cell = self.pcell(kind, w, ng)
+        cell = self.pcell(kind, w, ng, l)
         return db.Region(cell.begin_shapes_rec(self.li["Activ"])).bbox().width() * DBU
 
-    def mos(self, kind: str, w: float, ng: int, x: float, y: float) -> Mos:
+    def mos(self, kind: str, w: float, ng: int, x: float, y: float, l: float | None = None) -> Mos:
         """Places the kit's SG13_dev nmos/pmos with its Activ's lower-left corner at (x, y)."""
-        cell = self.pcell(kind, w, ng)
+        cell = self.pcell(kind, w, ng, l)
         self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(n(x), n(y))))
         act = db.Region(cell.begin_shapes_rec(self.li["Activ"])).merged()
         big = max(act.each(), key=lambda p: p.area())
         b = big.bbox()
         if b.left != 0 or b.bottom != 0:
             raise LayoutError(f"{self.name}: kit PCell {kind} Activ not at its origin")
-        params = (kind, w, ng)
+        params = (kind, w, ng, l)
         wf = b.height() * DBU
         m = Mos(x, y, wf, ng)
         strips = sorted((s.box for s in cell.each_shape(self.li["Metal1"]) if s.is_box()),

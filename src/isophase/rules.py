@@ -77,6 +77,10 @@ SCHEMA: dict[str, tuple] = {
     "sizes.isq_buf.wp": (NUM, 0.15, 100.0),
     "sizes.isq_buf.wd_top": (NUM, 0.15, 100.0),
     "sizes.isq_buf.wd_bot": (NUM, 0.15, 100.0),
+    "sizes.isq_buf.ln": (NUM, 0.13, 10.0),          # Gat.a
+    "sizes.isq_buf.lp": (NUM, 0.13, 10.0),
+    "sizes.isq_buf.ld_top": (NUM, 0.13, 10.0),
+    "sizes.isq_buf.ld_bot": (NUM, 0.13, 10.0),
     "corners.signed": (list,),
     "corners.next": (list,),
     "shmoo.vpc": (list,),
@@ -102,10 +106,34 @@ SCHEMA: dict[str, tuple] = {
     "shmoo.search.wp": (list,),
     "shmoo.search.wd_top": (list,),
     "shmoo.search.wd_bot": (list,),
+    "shmoo.search.ln": (list,),
+    "shmoo.search.lp": (list,),
+    "shmoo.search.ld_top": (list,),
+    "shmoo.search.ld_bot": (list,),
+    "charz.slew_octaves": (int, 1, 8),
+    "ci.budget_min": (NUM, 1.0, 1000.0),
+    "ci.cores": (int, 1, 64),
+    "ci.share_charz_min": (NUM, 0.1, 1000.0),
+    "ci.planned_bases": (list,),
+    "ci.planned_corners": (list,),
+    "charz.load_pf": (list,),
+    "charz.bisect_steps": (int, 4, 40),
+    "charz.step_rounds": (int, 1, 20),
+    "charz.step_tol": (NUM, 0.001, 0.2),
+    "charz.bisect_tol_ns": (NUM, 0.001, 100.0),
+    "charz.leakage_gmin": (NUM, 1e-18, 1e-9),
+    "latch.load_ff": (NUM, 0.0, 1000.0),
+    "latch.long_step_ns": (dict,),
+    "latch.closure_rounds": (int, 0, 20),
+    "latch.margin_min_mv": (NUM, 0.0, 1000.0),
+    "latch.edge_ns": (NUM, 0.01, 1000.0),
+    "latch.judge_at": (NUM, 0.5, 1.0),
+    "latch.sequence": (list,),
     "shmoo.search.refine_factor": (NUM, 1.01, 4.0),
     "shmoo.search.refine_rounds": (int, 0, 20),
     "shmoo.search.size_min": (NUM, 0.15, 10.0),      # Act.a
     "shmoo.search.size_step": (NUM, 0.005, 1.0),     # at least the manufacturing grid
+    "shmoo.search.length_step": (NUM, 0.005, 1.0),
     "shmoo.check_tol_v": (NUM, 0.0, 0.1),
     "shmoo.area_max_um2": (NUM, 1.0, 10000.0),
     "study_corners": (dict,),
@@ -261,11 +289,33 @@ def load(path: str | os.PathLike | None = None) -> Rules:
         if name not in r["study_corners"]:
             raise RuleError(f"{path}: key shmoo.corners: {name!r} is not in study_corners")
     for key in ("shmoo.vpc", "shmoo.f_mhz", "shmoo.search.wn", "shmoo.search.wp",
-                "shmoo.search.wd_top", "shmoo.search.wd_bot"):
+                "shmoo.search.wd_top", "shmoo.search.wd_bot", "shmoo.search.ln", "shmoo.search.lp",
+                "shmoo.search.ld_top", "shmoo.search.ld_bot"):
         xs = r[key]
         if not xs or not all(isinstance(x, NUM) and not isinstance(x, bool) and x > 0
                              and math.isfinite(x) for x in xs):
             raise RuleError(f"{path}: key {key}: a non-empty list of positive numbers")
+    lp = r["charz.load_pf"]
+    if not (1 <= len(lp) <= 5 and all(isinstance(x, NUM) and x > 0 for x in lp)
+            and all(b > a for a, b in zip(lp, lp[1:]))):
+        raise RuleError(f"{path}: key charz.load_pf: 1 to 5 rising positive loads (pF)")
+    if r["charz.slew_octaves"] + 1 > 5:
+        raise RuleError(f"{path}: key charz.slew_octaves: at most 4 (5 slew points)")
+    seq = r["latch.sequence"]
+    if len(seq) < 2 or not all(isinstance(x, list) and len(x) == 2 and all(v in (0, 1) for v in x)
+                               for x in seq):
+        raise RuleError(f"{path}: key latch.sequence: a list of at least two [PHI, A] pairs of 0/1")
+    if not any(x[0] == 1 for x in seq):
+        raise RuleError(f"{path}: key latch.sequence: PHI is never high, nothing is judged")
+    for c, v in r["latch.long_step_ns"].items():
+        _check(path, f"latch.long_step_ns.{c}", v, (NUM, 1.0, 1e6))
+    missing = [c for c in r["corners.signed"] if c not in r["latch.long_step_ns"]]
+    if missing:
+        raise RuleError(f"{path}: key latch.long_step_ns: no entry for signed corner {missing[0]}")
+    race = [i for i in range(1, len(seq)) if seq[i][0] != seq[i - 1][0] and seq[i][1] != seq[i - 1][1]]
+    if race:
+        raise RuleError(f"{path}: key latch.sequence: step {race[0]} moves PHI and A together (a race "
+                        "with the latch's hold time, not a test of the model)")
     if 2 ** r["shmoo.search_steps"] <= r["shmoo.ladder_per_octave"] * r["shmoo.ladder_octaves"] + 1:
         raise RuleError(f"{path}: key shmoo.search_steps: too few to decide on the ladder")
     if not math.isfinite(r["operating.f_op"]):

@@ -49,6 +49,16 @@ PROBE_STAGE = 3                    # the stage whose devices give R_CH (a _p0 st
 # schematic device name -> size key of the rule table (cells/isq_buf_p0.spice)
 ROLE = {"XMPDQ": "wd_top", "XMPDQB": "wd_top", "XMPQ": "wp", "XMPQB": "wp",
         "XMNQ": "wn", "XMNQB": "wn", "XMNDQ": "wd_bot", "XMNDQB": "wd_bot"}
+# width key -> gate length key (cells/isq_buf.recipe.py LENGTH)
+LENGTH = {"wn": "ln", "wp": "lp", "wd_top": "ld_top", "wd_bot": "ld_bot"}
+WIDTHS = ("wn", "wp", "wd_top", "wd_bot")
+KEYS = WIDTHS + tuple(LENGTH[k] for k in WIDTHS)      # a sizing: widths and gate lengths (um)
+
+
+def tag(sizes: dict) -> str:
+    """A sizing as 'wn/wp/wd_top/wd_bot' um, then ' L ln/lp/ld_top/ld_bot' um."""
+    return ("/".join(f"{float(sizes[k]):g}" for k in WIDTHS) + " L "
+            + "/".join(f"{float(sizes[LENGTH[k]]):g}" for k in WIDTHS))
 
 
 class StudyError(Exception):
@@ -172,7 +182,7 @@ def judge(cols: dict, f_hz: float, vpc: float, stages: int, bits: list[int], jud
 # netlists
 
 def read_sizes(rules) -> dict:
-    return {k: float(rules[f"sizes.isq_buf.{k}"]) for k in ("wn", "wp", "wd_top", "wd_bot")}
+    return {k: float(rules[f"sizes.isq_buf.{k}"]) for k in KEYS}
 
 
 def sized_schematic(text: str, sizes: dict, fingers: dict | None = None) -> str:
@@ -191,6 +201,9 @@ def sized_schematic(text: str, sizes: dict, fingers: dict | None = None) -> str:
             line, k = re.subn(r"\bw=[0-9.eE+-]+u?", f"w={sizes[key]:.6g}u", line)
             if k != 1:
                 raise StudyError(f"{SCHEMATIC.name}: device {name}: no single w=")
+            line, k = re.subn(r"\bl=[0-9.eE+-]+u?", f"l={sizes[LENGTH[key]]:.6g}u", line)
+            if k != 1:
+                raise StudyError(f"{SCHEMATIC.name}: device {name}: no single l=")
             if fingers is not None:
                 line, k = re.subn(r"\bng=\d+", f"ng={int(fingers[key])}", line)
                 if k != 1:
@@ -275,8 +288,7 @@ def schematic_cells(sizes: dict, fingers: dict | None = None) -> Cells:
     from isophase.variants import make_p1
     p0 = sized_schematic(SCHEMATIC.read_text(), sizes, fingers)
     p1 = make_p1(p0, "isq_buf_p0")
-    tag = "/".join(f"{sizes[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot"))
-    return Cells(_strip_comments(p0), _strip_comments(p1), f"schematic {tag}")
+    return Cells(_strip_comments(p0), _strip_comments(p1), f"schematic {tag(sizes)}")
 
 
 # --------------------------------------------------------------------------------------------
@@ -784,25 +796,37 @@ def extract_sizing(rules, sizes: dict, work: Path) -> Cells:
         if not f.is_file():
             raise StudyError(f"{f}: not written by signoff extract")
         txt.append(f.read_text())
-    tag = "/".join(f"{sizes[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot"))
-    return Cells(txt[0], txt[1], f"extracted {tag}")
+    return Cells(txt[0], txt[1], f"extracted {tag(sizes)}")
 
 
 def _sizing_task(args):
-    """f_max (level closure) of one sizing at each signed corner, on its own extraction."""
+    """One sizing on its own extraction: the latch bench (isophase.studies.latch, p0 and p1, each
+    signed corner, at the rule table's levels), then, only where every latch run passes, f_max
+    (level closure) at each signed corner."""
+    from isophase.studies import latch
     rules, sizes = args
     row = dict(sizes)
     try:
         cells = extract_sizing(rules, sizes, (_folder or RUNS / "w0") / "x")
         C = spice.corners(rules)
+        margins = []
+        for c in SIGNED:
+            for v, text in (("p0", cells.p0), ("p1", cells.p1)):
+                r = latch.run(rules, C[c], text, (_folder or RUNS / "w0") / "latch", f"isq_buf_{v}")
+                margins.append(r.margin_v)
+        row["latch_margin_mv"] = round(min(margins) * 1e3, 1)
+        row["latch_pass"] = int(min(margins) * 1e3 >= rules["latch.margin_min_mv"])
         runs = 0
         for c in SIGNED:
-            fm, n, _ = fmax_closure(rules, cells, C[c])
+            if row["latch_pass"]:
+                fm, n, _ = fmax_closure(rules, cells, C[c])
+            else:
+                fm, n = 0.0, 0
             row[f"fmax_{c}"] = fm
             runs += n
         row["runs"] = runs
         row["fmax_least"] = min(row[f"fmax_{c}"] for c in SIGNED)
-    except (SimError, StudyError) as e:
+    except (SimError, StudyError, latch.LatchError) as e:
         row["error"] = str(e)
         row["fmax_least"] = ""
     return row
@@ -828,7 +852,7 @@ def with_sizes(rules, sizes: dict):
     import copy
     r2 = copy.deepcopy(rules)
     for k, v in sizes.items():
-        if k in ("wn", "wp", "wd_top", "wd_bot"):
+        if k in KEYS:
             r2.t["sizes"]["isq_buf"][k] = float(v)
     return r2
 
@@ -846,24 +870,46 @@ def area_of(rules, sizes: dict) -> float:
 
 
 def _key(s: dict) -> tuple:
-    return tuple(round(float(s[k]), 4) for k in ("wn", "wp", "wd_top", "wd_bot"))
+    return tuple(round(float(s[k]), 4) for k in KEYS)
 
 
 def rank(r: dict) -> tuple:
-    """Order of the search: the least f_max of the signed corners, then the greatest, then the
-    smaller area, then the smaller sizes (a fixed order among equals)."""
+    """Order of the search: a sizing that passes the latch bench first; among those the least f_max
+    of the signed corners, then the greatest; among those that fail it the greater latch margin;
+    then the smaller area, then the smaller sizes (a fixed order among equals)."""
     fm = [float(r[f"fmax_{c}"]) for c in SIGNED]
-    return (min(fm), max(fm), -float(r["area_um2"]), tuple(-x for x in _key(r)))
+    ok = int(r.get("latch_pass", 0))
+    return (ok, min(fm) if ok else float(r.get("latch_margin_mv", float("-inf"))),
+            max(fm) if ok else 0.0, -float(r["area_um2"]), tuple(-x for x in _key(r)))
 
 
-def search(rules, workers=None, log=print) -> list[dict]:
+def search(rules, workers=None, log=print, resume: list[dict] | None = None) -> list[dict]:
     """Sizing search on extracted cells (extract_sizing) at the signed corners, each at Vpc = its
-    vdd, f_max by level closure (closure_probe): the coarse grid of
-    [shmoo.search], then rounds that move each size up and down by refine_factor around the best
-    sizing within area_max_um2, until the best sizing (rank()) stays. Returns every evaluated sizing."""
+    vdd: the latch bench (design review R1) at the rule table's levels, and f_max by level closure
+    (closure_probe) where it passes: the coarse grid of [shmoo.search] (widths and gate lengths),
+    then rounds that move each size up and down by refine_factor around the best sizing within
+    area_max_um2, until the best sizing (rank()) stays. Returns every evaluated sizing. `resume`:
+    rows of an earlier search of the same rule table (its CSV), not evaluated again; their latch
+    pass is judged again against latch.margin_min_mv."""
     g = rules["shmoo.search"]
     amax = rules["shmoo.area_max_um2"]
     seen: dict[tuple, dict] = {}
+    for r in resume or []:
+        row = dict(r)
+        for k in KEYS:
+            row[k] = float(row[k])
+        for k in ("area_um2", "fmax_least", "latch_margin_mv") + tuple(f"fmax_{c}" for c in SIGNED):
+            if row.get(k) not in (None, ""):
+                row[k] = float(row[k])
+        if row.get("latch_margin_mv") not in (None, ""):
+            row["latch_pass"] = int(row["latch_margin_mv"] >= rules["latch.margin_min_mv"])
+            if not row["latch_pass"] and isinstance(row.get("fmax_least"), float):
+                for c in SIGNED:
+                    row[f"fmax_{c}"] = 0.0
+                row["fmax_least"] = 0.0
+        if not row.get("error"):
+            row.pop("error", None)
+        seen[_key(row)] = row
 
     def evaluate(sizings):
         new = [s for s in sizings if _key(s) not in seen]
@@ -893,18 +939,21 @@ def search(rules, workers=None, log=print) -> list[dict]:
         return max(ok, key=rank)
 
     import itertools
-    evaluate([{"wn": a, "wp": b, "wd_top": c, "wd_bot": d}
-              for a, b, c, d in itertools.product(g["wn"], g["wp"], g["wd_top"], g["wd_bot"])])
+    evaluate([dict(zip(KEYS, v)) for v in itertools.product(*(g[k] for k in KEYS))])
     fac = g["refine_factor"]
     for rnd in range(g["refine_rounds"]):
         b = best()
-        log(f"search: round {rnd + 1}, best {_key(b)} f_max {b['fmax_least']} MHz, {b['area_um2']} um2")
+        log(f"search: round {rnd + 1}, best {tag(b)} latch margin {b.get('latch_margin_mv')} mV, "
+            f"f_max {b['fmax_least']} MHz, {b['area_um2']} um2")
         nb = []
-        for k in ("wn", "wp", "wd_top", "wd_bot"):
+        for k in KEYS:
             for m in (fac, 1 / fac):
-                s = {x: b[x] for x in ("wn", "wp", "wd_top", "wd_bot")}
-                step = g["size_step"]
-                s[k] = max(g["size_min"], round(s[k] * m / step) * step)
+                s = {x: float(b[x]) for x in KEYS}
+                if k in WIDTHS:
+                    step, floor = g["size_step"], g["size_min"]
+                else:
+                    step, floor = g["length_step"], rules["devices.l"]
+                s[k] = max(floor, round(s[k] * m / step) * step)
                 s[k] = float(f"{s[k]:.4g}")
                 nb.append(s)
         before = _key(b)
@@ -1017,8 +1066,10 @@ def confirm(rules, workers=None) -> dict:
     """On build/extracted: f_max by level closure at each signed corner (Vpc = vdd), f_op; the
     chain at f_op and margin x f_op at each signed corner, whose held envelope over both corners
     gives the level pair (shares of vdd, rounded outward to shmoo.level_step); the level bench,
-    stage 1 driven exactly at that pair, at f_op and margin x f_op at each signed corner. ok when
-    every chain run cascades and every level run resolves (cascades)."""
+    stage 1 driven exactly at that pair, at f_op and margin x f_op at each signed corner; the latch
+    bench (isophase.studies.latch; design review R1) at that pair on each variant at each signed
+    corner. ok when every chain run cascades, every level run resolves (cascades) and every latch
+    run passes."""
     cells = extracted_cells()
     C = spice.corners(rules)
     t0 = time.time()
@@ -1040,6 +1091,29 @@ def confirm(rules, workers=None) -> dict:
     h0, h1 = held_envelope(runs)
     lo, hi = common_levels(h0, h1, rules["shmoo.level_step"])
     print(f"confirm: held envelope 0 <= {h0:.4f} vdd, 1 >= {h1:.4f} vdd -> levels {lo:g}/{hi:g} x vdd")
+    # level closure with the latch bench (design review R1): driven at the pair, the latch's own
+    # held values, latch.margin_min_mv further out, widen it where they lie outside, until the pair
+    # holds them (latch.closure_rounds)
+    from isophase.studies import latch
+    for rnd in range(rules["latch.closure_rounds"] + 1):
+        l0, l1 = float("-inf"), float("inf")
+        for c in SIGNED:
+            for v, text in (("p0", cells.p0), ("p1", cells.p1)):
+                lr = latch.run(rules, C[c], text, RUNS / "confirm" / "latch", f"isq_buf_{v}",
+                               (lo * C[c].vdd, hi * C[c].vdd))
+                m = rules["latch.margin_min_mv"] * 1e-3
+                l0 = max(l0, (lr.held0_max + m) / C[c].vdd)
+                l1 = min(l1, (lr.held1_min - m) / C[c].vdd)
+        n0, n1 = common_levels(max(h0, l0), min(h1, l1), rules["shmoo.level_step"])
+        print(f"confirm: latch bench at {lo:g}/{hi:g} x vdd holds 0 <= {l0:.4f} vdd, 1 >= {l1:.4f} vdd "
+              f"(latch.margin_min_mv added)")
+        if (n0, n1) == (lo, hi):
+            break
+        if rnd == rules["latch.closure_rounds"]:
+            raise StudyError(f"confirm: levels not closed after {rnd} rounds of the latch bench "
+                             f"(last {lo:g}/{hi:g}, asked {n0:g}/{n1:g} x vdd)")
+        lo, hi = n0, n1
+        print(f"confirm: levels widened to {lo:g}/{hi:g} x vdd")
     lvl = pool_map([(rules, cells, Point(C[c], C[c].vdd, f, (lo * C[c].vdd, hi * C[c].vdd)),
                      (lo * C[c].vdd, hi * C[c].vdd), True) for c in SIGNED for f in fs], workers, "confirm")
     for r in lvl:
@@ -1051,7 +1125,21 @@ def confirm(rules, workers=None) -> dict:
                   workers, "confirm")
     for r in sq:
         r["bench"] = "levels_square_clock"
-    ok = all(str(r.get("cascade")) == "1" for r in runs + lvl)
+    # the latch bench (design review R1) at the confirmed levels: each variant, each signed corner
+    from isophase.studies import latch
+    latch_rows = []
+    for c in SIGNED:
+        for v, text in (("p0", cells.p0), ("p1", cells.p1)):
+            row = {"bench": "latch", "corner": c, "cells": f"isq_buf_{v}"}
+            try:
+                lr = latch.run(rules, C[c], text, RUNS / "confirm" / "latch", f"isq_buf_{v}",
+                               (lo * C[c].vdd, hi * C[c].vdd))
+                row.update({"pass": int(lr.passed), "cascade": int(lr.passed),
+                            "latch_margin_mv": round(lr.margin_v * 1e3, 1), "why": lr.worst})
+            except (SimError, latch.LatchError) as e:
+                row.update({"pass": 0, "cascade": 0, "error": str(e)})
+            latch_rows.append(row)
+    ok = all(str(r.get("cascade")) == "1" for r in runs + lvl + latch_rows)
     # what differs between schematic and extracted: f_max (level closure and cascade alone) of
     # the same sizing on the schematic netlist and on build/extracted
     sch = schematic_cells(read_sizes(rules), fingers_of(rules, read_sizes(rules)))
@@ -1061,7 +1149,7 @@ def confirm(rules, workers=None) -> dict:
         cmp_rows = p.map(_fmax_kind, tasks, chunksize=1)
     return {"fmax": fmax, "f_op": f_op, "levels": (lo, hi), "envelope": (h0, h1), "runs": runs,
             "level_runs": lvl, "ok": ok, "fmax_log": {r["corner"]: r["log"] for r in res},
-            "compare": cmp_rows, "square": sq}
+            "compare": cmp_rows, "square": sq, "latch": latch_rows}
 
 
 def _fmax_kind(args):
@@ -1109,7 +1197,8 @@ def write_operating(path: Path, f_op: float, lo: float, hi: float) -> str:
 
 
 REPORT_CONFIRM = ROOT / "reports" / "shmoo_confirm.csv"
-_HEAD = re.compile(r"f_op ([0-9.eE+-]+) MHz, levels ([0-9.]+)/([0-9.]+) x vdd, sizes ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+) um")
+_HEAD = re.compile(r"f_op ([0-9.eE+-]+) MHz, levels ([0-9.]+)/([0-9.]+) x vdd, sizes ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+)"
+                   r" L ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+) um")
 
 
 SIGNOFF_SPEC = ROOT / "build" / "signoff" / "isophase" / "spec"
@@ -1163,7 +1252,7 @@ def check_operating(rules, path: Path = REPORT_CONFIRM) -> list[str]:
         if "vdd" not in expr or abs(level(expr, 1.0) - v) > 1e-9 or abs(level(expr, 2.0) - 2 * v) > 1e-9:
             out.append(f"levels.{key} {expr!r} in the rule table, '{v:g} * vdd' in the confirm run")
     sz = read_sizes(rules)
-    for k, g in zip(("wn", "wp", "wd_top", "wd_bot"), m.groups()[3:]):
+    for k, g in zip(KEYS, m.groups()[3:]):
         if abs(sz[k] - float(g)) > 1e-9:
             out.append(f"sizes.isq_buf.{k} {sz[k]:g} um in the rule table, {g} um in the confirm run")
     if rules["operating.provisional"]:
@@ -1177,6 +1266,7 @@ def main(argv=None) -> int:
     ap.add_argument("--reduced", action="store_true")
     ap.add_argument("--workers", type=int, default=None)
     ap.add_argument("--out", default=None)
+    ap.add_argument("--resume", default=None, help="search: an earlier search CSV, not evaluated again")
     a = ap.parse_args(argv)
     rules = load()
     try:
@@ -1190,7 +1280,7 @@ def main(argv=None) -> int:
                 print(f"shmoo: ERROR {r['corner']} {r['vpc_v']} V {r['f_mhz']} MHz: {r['error']}")
             return 1 if bad else 0
         if a.what == "search":
-            rows = search(rules, a.workers)
+            rows = search(rules, a.workers, resume=read_csv(Path(a.resume)) if a.resume else None)
             out = Path(a.out) if a.out else (RUNS / "search.csv")
             write_csv(rows, out, ["shmoo sizing search (python -m isophase.studies.shmoo search)"])
             print(f"shmoo: wrote {out}")
@@ -1200,16 +1290,16 @@ def main(argv=None) -> int:
             rows = [dict(r, fmax_probe=1) for c in res["fmax_log"].values() for r in c]
             for r in rows:
                 r["bench"] = "probe_" + r["bench"]
-            rows += res["runs"] + res["level_runs"] + res["square"] + res["compare"]
+            rows += res["runs"] + res["level_runs"] + res["latch"] + res["square"] + res["compare"]
             out = Path(a.out) if a.out else (RUNS / "confirm.csv")
             lo, hi = res["levels"]
             sz = read_sizes(rules)
             write_csv(rows, out, [f"shmoo confirm on build/extracted: f_max {res['fmax']} MHz, "
                                   f"f_op {res['f_op']:g} MHz, levels {lo:g}/{hi:g} x vdd, sizes "
-                                  + "/".join(f"{sz[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot")) + " um, "
+                                  + tag(sz) + " um, "
                                   f"held envelope {res['envelope'][0]:.4f}/{res['envelope'][1]:.4f} x vdd"])
             print(f"shmoo: wrote {out}")
-            bad = [r for r in res["runs"] + res["level_runs"] if str(r.get("cascade")) != "1"]
+            bad = [r for r in res["runs"] + res["level_runs"] + res["latch"] if str(r.get("cascade")) != "1"]
             for r in bad:
                 print(f"shmoo: {r['bench']} run FAILS at {r['corner']} {r.get('f_mhz')} MHz: {r.get('why') or r.get('error')}")
             if bad:

@@ -191,7 +191,8 @@ def main(argv=None) -> int:
         print(f"shmoo_report: ERROR: {e}", file=sys.stderr)
         return 1
     sizes = read_sizes(rules)
-    tag = "/".join(f"{sizes[k]:g}" for k in ("wn", "wp", "wd_top", "wd_bot"))
+    from isophase.studies.shmoo import tag as _tag
+    tag = _tag(sizes)
     lo, hi = rules["levels.low_max"], rules["levels.high_min"]
     f_op = float(rules["operating.f_op"])
     ok = [r for r in srch if r.get("fmax_least", "") not in ("",) and not r.get("error")]
@@ -230,7 +231,7 @@ def main(argv=None) -> int:
         "",
         "| figure | value | run |",
         "|---|---|---|",
-        f"| sizes wn/wp/wd_top/wd_bot | {tag} um (area {chosen[0]['area_um2'] if chosen else '-'} um2) | sizing search on extracted cells |",
+        f"| sizes wn/wp/wd_top/wd_bot L ln/lp/ld_top/ld_bot | {tag} um (area {chosen[0]['area_um2'] if chosen else '-'} um2) | sizing search on extracted cells, then `shmoo confirm` (below) |",
     ]
     for c in SIGNED:
         fm = [r for r in probes if r["corner"] == c and r.get("bench") == "probe_levels" and r["cascade"] == "1"]
@@ -239,7 +240,8 @@ def main(argv=None) -> int:
         L.append(f"| f_max {c} (level closure) | {best:g} MHz | `shmoo confirm` on build/extracted, {n} rungs tried |")
     L += [f"| f_op | {f_op:g} MHz | least f_max / {rules['shmoo.margin']:g}, two digits down |",
           f"| levels | highest 0 `{lo}`, lowest 1 `{hi}` | `shmoo confirm`: {_envelope()} over the chain at f_op and "
-          f"{rules['shmoo.margin']:g} f_op at both signed corners, rounded outward to {rules['shmoo.level_step']:g} vdd |"]
+          f"{rules['shmoo.margin']:g} f_op at both signed corners, rounded outward to {rules['shmoo.level_step']:g} vdd; "
+          f"then widened until the latch bench's held values lie {rules['latch.margin_min_mv']:g} mV inside them (its lines in the confirm run) |"]
     L += ["", "The runs behind the levels: the chain (full-swing input) and the level bench (stage 1 driven exactly "
           "at the levels). *cascade* is the level bench's mark; *pass* adds the levels to every stage's output.", "",
           "| bench | corner | Vpc (V) | f (MHz) | cascade | pass | stages | least held 1 (V) | greatest held 0 (V) | least Q - QB (V) |",
@@ -247,6 +249,14 @@ def main(argv=None) -> int:
     for r in chain + lvl:
         L.append(f"| {r['bench']} | {r['corner']} | {_f(r['vpc_v'])} | {_f(r['f_mhz'])} | {r['cascade']} | {r['pass']} | {r['depth']} | "
                  f"{_f(r['held1_min_v'], '{:.3f}')} | {_f(r['held0_max_v'], '{:.3f}')} | {_f(r['diff_min_v'], '{:.3f}')} |")
+    lat = [r for r in conf if r.get("bench") == "latch"]
+    L += ["", "The latch bench at the written levels (isophase.studies.latch; design review R1): PHI and PHIB held "
+          "a step each, A/AB at the levels, `latch.sequence` once with steps of half a period at f_op and once "
+          "with the corner's `latch.long_step_ns`; Q and QB judged against the latch model at 0.9 of every step "
+          "and at its end. Margin: the least distance of a judged value inside its level.", "",
+          "| cell | corner | pass | margin (mV) | least at |", "|---|---|---|---:|---|"]
+    for r in lat:
+        L.append(f"| {r['cells']} | {r['corner']} | {r['pass']} | {r.get('latch_margin_mv', '')} | {r.get('why') or r.get('error', '')} |")
     L += ["", "## Results in short", ""] + summary(grid, rules, pre, chosen) + [""]
     L += ["", "## Shmoo on the extracted cells", "",
           "P: passes with the levels; c: cascades through all five stages with the right sign, but a held "
@@ -264,17 +274,31 @@ def main(argv=None) -> int:
           "Each sizing drawn by the recipe and extracted by `signoff extract` in a scratch project "
           "(isophase.studies.shmoo.extract_sizing); f_max by level closure. "
           f"Coarse grid of [shmoo.search], then refinement by x or / {rules['shmoo.search.refine_factor']:g} around the best; "
-          f"area bound {rules['shmoo.area_max_um2']:g} um2 (recipe width x height). Rank: least f_max of the two "
-          f"signed corners, then the greater, then the smaller area. {len(srch)} sizings: "
+          f"area bound {rules['shmoo.area_max_um2']:g} um2 (recipe width x height). Gate lengths are a dimension "
+          "of the search since issue 4. A sizing first runs the latch bench (both variants, both signed corners, "
+          "at the rule table's levels of the time of the run); only one whose least margin is at least "
+          f"{rules['latch.margin_min_mv']:g} mV gets an f_max. Rank: passes the latch bench, then least f_max of the two "
+          f"signed corners, then the greater, then the smaller area, then the smaller sizes. {len(srch)} sizings: "
           f"{len(ok)} with an f_max, {sum(1 for r in srch if str(r.get('note', '')).startswith('area'))} over the area bound, "
           f"{sum(1 for r in srch if str(r.get('note', '')).startswith('not drawable'))} not drawable, "
           f"{sum(1 for r in srch if r.get('error'))} whose runs failed (listed with the error); "
           "reports/shmoo_search.csv has every one, with those over the bound or not drawable. Best ten, and the pre-study's:", "",
-          "| wn | wp | wd_top | wd_bot | area (um2) | f_max tt (MHz) | f_max ss 125 C (MHz) | least |",
-          "|---:|---:|---:|---:|---:|---:|---:|---:|"]
+          "| wn | wp | wd_top | wd_bot | ln | lp | ld_top | ld_bot | area (um2) | latch margin (mV) | f_max tt (MHz) | f_max ss 125 C (MHz) | least |",
+          "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for r in ok[:10] + [dict(x, wn=f"{x['wn']} (pre-study)") for x in pre]:
-        L.append(f"| {r['wn']} | {r['wp']} | {r['wd_top']} | {r['wd_bot']} | {r['area_um2']} | "
+        L.append(f"| {r['wn']} | {r['wp']} | {r['wd_top']} | {r['wd_bot']} | {r.get('ln', '')} | {r.get('lp', '')} | "
+                 f"{r.get('ld_top', '')} | {r.get('ld_bot', '')} | {r['area_um2']} | {r.get('latch_margin_mv', '')} | "
                  f"{r.get('fmax_typ_1p20V_25C', '')} | {r.get('fmax_slow_1p08V_125C', '')} | {r['fmax_least']} |")
+    L += ["", "The chosen sizing is not the search's last best. The search judged the latch bench at the "
+          "levels that the rule table held then (0.38/0.605 vdd, f_op 1.3 MHz, long step 1 us at both corners), "
+          "not at each sizing's own level pair. Its refinement moved wd_top from 1.0 to 0.85 um at equal f_max "
+          "(the tie goes to the smaller size). `shmoo confirm` on 4/0.3/0.85/4.75 L 0.13/0.6/0.13/0.2 um "
+          "(issue 4 session, not kept) found the chain's least held 1 at f_op 1.1 MHz at 0.583 vdd (levels "
+          "0.27/0.58 vdd), and driven at those levels the latch bench stays in its old state (held 0 up to "
+          "0.61 vdd, held 1 down to 0 V: confirm stopped with 'highest 0 0.61 vdd is not below lowest 1'): "
+          "its levels do not close. The round-1 best, wd_top 1.0 um (same f_max), confirms: the run above. A search that "
+          "judges each sizing at its own level pair (confirm in the loop) is not built (signoff/pending "
+          "plan:study:search_own_levels)."]
     L += ["", "## Schematic against extracted (chosen sizing)", "",
           "The same sizing as the schematic netlist (cells/isq_buf_p0.spice with the recipe's finger counts; "
           "the kit model's own diffusion estimate, no wiring) and as build/extracted:", "",

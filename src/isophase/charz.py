@@ -1,0 +1,850 @@
+"""The project's characteriser (architecture, sections 3 and 6; issue 4).
+
+    python -m isophase.charz CELL... --corner NAME [--workers N] [--out build/lib]
+
+Writes build/lib/isophase_CORNER.lib from ngspice 45 runs on the netlists that `signoff extract`
+writes (build/extracted/CELL.spice). A single-stage QSECRL cell is a latch enabled by PHI
+(transparent while PHI is high):
+
+- arcs PHI -> Q/QB (rising_edge, non_unate) and A -> Q (positive_unate) / A -> QB (negative_unate)
+  while the latch is open, indexed by the related pin's 20-80% transition ([charz] slews: the
+  half-cosine edge over half a period at f_op and octaves under it) and the output load
+  ([charz] load_pf); delay from the related pin's 50% crossing (PHI: of 0..vdd; A: of the
+  rule table's levels) to the output's 50% crossing, slew 20-80%;
+- scalar setup and hold of A against PHI falling, by bisection limited by count ([charz]
+  bisect_steps): the least data-to-clock (setup) and clock-to-data (hold) time at which the
+  latch still stores the right value;
+- the least PHI high pulse that still makes the latch take a new value (min_pulse_width_high);
+- pin capacitance as charge over swing (A, AB: over the levels; PHI, PHIB: over 0..vdd);
+- leakage in three states from the VDD/VSS pg_pins (DC operating point, gmin [charz]
+  leakage_gmin); internal power from the VDD/VSS pg_pins, as Liberty defines it (energy the
+  supplies deliver in a switching event, less their standing current). The energy drawn from
+  PHI/PHIB belongs to the energy study, not to Liberty.
+
+Every input edge has the shape of `[models] waveform` in signoff/isophase.toml, scaled so that its
+20-80% time is the slew and its 50% point the event time. A run walks a path of input vectors
+(one step each: half a period at f_op, or longer where the tables ask for it, as signoff's logic
+check does) to the state before the event. One ngspice thread a run, a pool of `--workers` (default
+nproc) workers, one run folder a worker; limits by count. A failed or unparsed run is an error,
+never a zero; nothing is written over a good file then. It prints its time per cell and corner.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import multiprocessing as mp
+import os
+import re
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from isophase.rules import ROOT, level, load
+from isophase.studies import spice
+from isophase.studies.spice import Corner, SimError
+
+RUNS = ROOT / "build" / "studies" / "charz"
+EXTRACTED = ROOT / "build" / "extracted"
+SIGNOFF_CONFIG = ROOT / "signoff" / "isophase.toml"
+# ngspice options of each run: those of signoff's own cell runs (its FINE set), so that both
+# integrate alike
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+POINTS = 20                        # output points over the watched window (tmax = window / POINTS)
+
+
+class CharzError(Exception):
+    """A characterisation that cannot give a figure: a failed run, a threshold never crossed, an
+    undecided bisection."""
+
+
+# ---------------------------------------------------------------------------------------------
+# measurement (pure functions; tests/test_charz.py)
+
+def crossings(t: list[float], v: list[float], level_v: float, rising: bool) -> list[float]:
+    """Times at which v crosses level_v in the given sense (linear between samples): a rising
+    crossing goes from below to at-or-above, a falling one from above to at-or-below."""
+    out = []
+    s = 1.0 if rising else -1.0
+    for i in range(len(t) - 1):
+        a, b = (v[i] - level_v) * s, (v[i + 1] - level_v) * s
+        if a < 0 <= b:
+            out.append(t[i] + (t[i + 1] - t[i]) * a / (a - b))
+    return out
+
+
+def delay(t, v, t_event: float, level_v: float, rising: bool) -> float:
+    """Time from t_event to the first crossing of level_v in the given sense after it. A waveform
+    that never crosses it is an error."""
+    c = [x for x in crossings(t, v, level_v, rising) if x >= t_event - 1e-15]
+    if not c:
+        raise CharzError(f"output never crosses {level_v:.4g} V {'rising' if rising else 'falling'} "
+                         f"after {t_event:.4e} s")
+    return c[0] - t_event
+
+
+def transition(t, v, lo_v: float, hi_v: float, rising: bool, after: float = 0.0) -> float:
+    """20-80% (or any lo/hi pair) time of the first full edge in the given sense after `after`."""
+    a, b = (lo_v, hi_v) if rising else (hi_v, lo_v)
+    ca = [x for x in crossings(t, v, a, rising) if x >= after]
+    if not ca:
+        raise CharzError(f"output never crosses {a:.4g} V {'rising' if rising else 'falling'}")
+    cb = [x for x in crossings(t, v, b, rising) if x >= ca[0]]
+    if not cb:
+        raise CharzError(f"output never crosses {b:.4g} V {'rising' if rising else 'falling'}")
+    return cb[0] - ca[0]
+
+
+def charge(t: list[float], i: list[float], t0: float, t1: float) -> float:
+    """Charge (C) that a source delivers from t0 to t1, less its current at the end (its standing
+    current): the trapezoid rule over the samples."""
+    stand = i[-1]
+    q = 0.0
+    for k in range(len(t) - 1):
+        a, b = max(t[k], t0), min(t[k + 1], t1)
+        if b <= a:
+            continue
+        fa = _lin(t[k], t[k + 1], i[k], i[k + 1], a) - stand
+        fb = _lin(t[k], t[k + 1], i[k], i[k + 1], b) - stand
+        q += (fa + fb) / 2 * (b - a)
+    return q
+
+
+def _lin(ta, tb, ya, yb, x):
+    return ya if tb == ta else ya + (yb - ya) * (x - ta) / (tb - ta)
+
+
+def value_at(t: list[float], v: list[float], x: float) -> float:
+    if x <= t[0]:
+        return v[0]
+    for k in range(len(t) - 1):
+        if t[k] <= x <= t[k + 1]:
+            return _lin(t[k], t[k + 1], v[k], v[k + 1], x)
+    return v[-1]
+
+
+def bisect(works, lo: float, hi: float, steps: int, tol: float) -> tuple[float, int]:
+    """Least x in [lo, hi] at which works(x) holds, assuming one boundary (fails below, works
+    above): works(hi) must hold and works(lo) must fail. Returns (x on the working side, runs).
+    A bracket wider than tol after `steps` probes is an undecided bisection: CharzError."""
+    runs = 2
+    if not works(hi):
+        raise CharzError(f"bisection: fails even at the upper end {hi:.4g}")
+    if works(lo):
+        raise CharzError(f"bisection: works already at the lower end {lo:.4g} (no boundary inside)")
+    n = 0
+    while hi - lo > tol:
+        if n >= steps:
+            raise CharzError(f"bisection undecided after {steps} probes: between {lo:.4g} and {hi:.4g}")
+        mid = (lo + hi) / 2
+        n += 1
+        runs += 1
+        if works(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi, runs
+
+
+# ---------------------------------------------------------------------------------------------
+# the input edge
+
+def waveform(config: Path = SIGNOFF_CONFIG) -> tuple[list[float], list[float]]:
+    """[models] waveform of the sign-off configuration: (times, shares), rising from 0 to 1."""
+    if not config.is_file():
+        raise CharzError(f"{config}: missing")
+    try:
+        pts = tomllib.loads(config.read_text())["models"]["waveform"]
+    except (KeyError, tomllib.TOMLDecodeError) as e:
+        raise CharzError(f"{config}: no [models] waveform ({e})") from None
+    t = [float(p[0]) for p in pts]
+    s = [float(p[1]) for p in pts]
+    if s[0] != 0 or s[-1] != 1 or any(b <= a for a, b in zip(t, t[1:])):
+        raise CharzError(f"{config}: [models] waveform must rise from share 0 to 1 in time order")
+    return t, s
+
+
+def _interp(x, xs, ys):
+    for k in range(len(xs) - 1):
+        if xs[k] <= x <= xs[k + 1]:
+            return _lin(xs[k], xs[k + 1], ys[k], ys[k + 1], x)
+    raise CharzError(f"{x} outside {xs[0]}..{xs[-1]}")
+
+
+def edge(wave, slew: float, lower: float = 0.2, upper: float = 0.8) -> tuple[list[float], list[float]]:
+    """(times relative to the 50% point, shares) of a rising edge whose lower-upper time is slew."""
+    t, s = wave
+    tl, tm, tu = (_interp(m, s, t) for m in (lower, 0.5, upper))
+    k = slew / (tu - tl)
+    return [(x - tm) * k for x in t], list(s)
+
+
+def ramp(wave, slew: float) -> float:
+    times, _ = edge(wave, slew)
+    return times[-1] - times[0]
+
+
+def slew_of_period(wave, half_period: float) -> float:
+    """20-80% time of an edge of the waveform's shape lasting half_period."""
+    t, s = wave
+    return (_interp(0.8, s, t) - _interp(0.2, s, t)) / (t[-1] - t[0]) * half_period
+
+
+# ---------------------------------------------------------------------------------------------
+# runs
+
+@dataclass
+class Bench:
+    """One cell at one corner: what every run shares."""
+    cell: str
+    corner: Corner
+    netlist: str                 # the extracted subcircuit text
+    ports: list[str]
+    lo: float                    # highest 0 (V), inputs and outputs
+    hi: float                    # lowest 1 (V)
+    wave: tuple
+    step: float                  # s
+    quick: float                 # slew of the edges that only lead up to an event (s)
+
+    def rails(self, pin: str) -> tuple[float, float]:
+        return (self.lo, self.hi) if pin in ("A", "AB") else (0.0, self.corner.vdd)
+
+
+PAIR = {"A": "AB", "PHI": "PHIB"}
+
+
+@dataclass
+class Trial:
+    """Vectors of (A, PHI), one step each from an operating point at the first; then events
+    (pin, time after the first event's 50% point, slew) at the end of the last step plus a ramp;
+    loads on Q and QB; the run ends a step after the last event's ramp."""
+    path: list[tuple[int, int]]
+    events: list[tuple[str, float, float]]
+    load: float                          # F, on Q and on QB
+    tail: float | None = None            # s after the last event's ramp (default: a step)
+
+
+def _sources(b: Bench, tr: Trial) -> tuple[dict, float, float]:
+    """{pin: PWL text}, first event time, end time."""
+    st = b.step
+    edges = {"A": [], "PHI": []}         # (50% time, slew)
+    for k in range(1, len(tr.path)):
+        for j, pin in enumerate(("A", "PHI")):
+            if tr.path[k][j] != tr.path[k - 1][j]:
+                edges[pin].append((k * st, b.quick))
+    r = max([ramp(b.wave, s) for _, _, s in tr.events] or [0.0])
+    t_ev = watch_of(b, tr) + r
+    for pin, dt, s in tr.events:
+        edges[pin].append((t_ev + dt, s))
+    last = max([t_ev + dt for _, dt, _ in tr.events] or [t_ev])
+    end = last + r + (b.step if tr.tail is None else tr.tail)
+    start = {"A": tr.path[0][0], "PHI": tr.path[0][1]}
+    out = {}
+    for pin in ("A", "PHI"):
+        shapes = []
+        lvl = start[pin]
+        for t0, s in sorted(edges[pin]):
+            rising = (lvl + len(shapes)) % 2 == 0
+            times, shares = edge(b.wave, s)
+            shapes.append(([x + t0 for x in times], shares if rising else [-x for x in shares]))
+        pts = sorted({0.0, end * 1.001, *(x for ts, _ in shapes for x in ts)})
+        for name, inv in ((pin, False), (PAIR[pin], True)):
+            lo, hi = b.rails(name)
+            vals = []
+            for x in pts:
+                sh = lvl + sum(_shape_at(ts, ss, x) for ts, ss in shapes)
+                sh = min(1.0, max(0.0, sh))
+                if inv:
+                    sh = 1.0 - sh
+                vals.append(lo + (hi - lo) * sh)
+            out[name] = " ".join(f"{x:.12g} {v:.9g}" for x, v in zip(pts, vals))
+    return out, t_ev, end
+
+
+def _shape_at(ts, ss, x):
+    if x <= ts[0]:
+        return ss[0]
+    if x >= ts[-1]:
+        return ss[-1]
+    return _interp(x, ts, ss)
+
+
+VECTORS = ["v(q)", "v(qb)", "v(a)", "v(phi)", "i(va)", "i(vab)", "i(vphi)", "i(vphib)", "i(vvdd)", "i(vvss)"]
+
+
+def watch_of(b: Bench, tr: Trial) -> float:
+    """Start of the watched window: the end of the path's last step, or 2% of a step where the path
+    is its start vector alone (signoff's rig: a run from that vector's operating point)."""
+    return len(tr.path) * b.step if len(tr.path) > 1 else 0.02 * b.step
+
+
+def deck(b: Bench, tr: Trial) -> tuple[str, float, float]:
+    src, t_ev, end = _sources(b, tr)
+    watch = watch_of(b, tr)
+    longest = (end - watch) / POINTS
+    amps = SIGNOFF_LOAD * b.corner.vdd / b.step     # signoff's abstol rule (its rig's 2 fF load)
+    inst = "xdut " + " ".join(p.lower() for p in b.ports) + f" {b.cell}"
+    lines = [f"* charz {b.cell} {b.corner.name}", spice.header(b.corner).rstrip(), b.netlist.strip(), inst,
+             f"vvdd vdd 0 {b.corner.vdd:g}", "vvss vss 0 0"]
+    for pin in ("A", "AB", "PHI", "PHIB"):
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({src[pin]})")
+    lines += [f"cq q 0 {tr.load:.6g}", f"cqb qb 0 {tr.load:.6g}",
+              f".option noinit {OPTIONS} abstol={amps / 1000:.3g}",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {longest / 10:.6g} {end:.12g} {max(0.0, watch - longest):.12g} {longest:.6g}",
+              "wrdata run.txt " + " ".join(VECTORS), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_ev, end
+
+
+_folder: Path | None = None
+
+
+def _init(base: str):
+    global _folder
+    ident = mp.current_process()._identity
+    _folder = Path(base) / f"w{ident[0] if ident else 0}"
+
+
+def simulate(b: Bench, tr: Trial, folder: Path | None = None) -> tuple[dict, float]:
+    """One run: (columns, first event time)."""
+    text, t_ev, end = deck(b, tr)
+    cols = spice.run(text, folder or _folder or RUNS / "w0", "run.txt", ["time"] + VECTORS)
+    if cols["time"][-1] < end * 0.9999:
+        raise CharzError(f"{b.cell} {b.corner.name}: run ended at {cols['time'][-1]:.4e} s of {end:.4e} s")
+    return cols, t_ev
+
+
+# ---------------------------------------------------------------------------------------------
+# what a run says
+
+def outputs_of(seq_a: int) -> tuple[int, int]:
+    """(Q, QB) that the buffer stores for A."""
+    return seq_a, 1 - seq_a
+
+
+def edge_figures(b: Bench, cols: dict, t_ev: float, out: str, rising: bool) -> tuple[float, float]:
+    """(delay, transition) of output `out` after the event at t_ev, over the watched window (the
+    run's output starts there): thresholds of 0..vdd and of the output's own swing (its values at
+    the window's start and end); the first and the last crossing of each threshold in the edge's
+    sense give a delay (50%) and a transition (20-80%, where both are crossed). Each figure is the
+    middle of the least and the greatest of its values: signoff's arcs check takes any value
+    between them."""
+    t, v = cols["time"], cols[f"v({out})"]
+    v0, v1 = v[0], v[-1]
+    if (v1 > v0) != rising or abs(v1 - v0) < 0.05 * b.corner.vdd:
+        raise CharzError(f"{b.cell} {b.corner.name}: {out.upper()} does not "
+                         f"{'rise' if rising else 'fall'} ({v0:.3f} V -> {v1:.3f} V)")
+    delays, slews = [], []
+    for lo, hi in ((0.0, b.corner.vdd), (min(v0, v1), max(v0, v1))):
+        mid = crossings(t, v, (lo + hi) / 2, rising)
+        delays += [x - t_ev for x in mid[:1] + mid[-1:]]
+        low = crossings(t, v, lo + 0.2 * (hi - lo), rising)
+        high = crossings(t, v, lo + 0.8 * (hi - lo), rising)
+        if low and high:
+            slews += [abs(high[k] - low[k]) for k in (0, -1)]
+    if not delays or not slews:
+        raise CharzError(f"{b.cell} {b.corner.name}: {out.upper()} crosses no threshold after the event")
+    return (min(delays) + max(delays)) / 2, (min(slews) + max(slews)) / 2
+
+
+def supply_energy(b: Bench, cols: dict, t0: float) -> float:
+    """Energy (J) that the VDD/VSS pg_pins deliver from t0 to the end, less their standing
+    current: vdd x the VDD source's delivered charge (VSS is at 0 V)."""
+    t = cols["time"]
+    # ngspice's i(vvdd) flows into the source's + node: delivered current is its negative
+    return b.corner.vdd * charge(t, [-x for x in cols["i(vvdd)"]], t0, t[-1])
+
+
+def works(b: Bench, cols: dict, q_final: int, stand: bool) -> bool:
+    """signoff's sense of a stored value: Q and QB end within 30% of the level swing of the right
+    level; where the output should stand, it never moves half the swing away (glitch)."""
+    t = cols["time"]
+    sw = b.hi - b.lo
+    ok = True
+    for out, val in (("q", q_final), ("qb", 1 - q_final)):
+        v = cols[f"v({out})"]
+        away = [(b.hi - x) / sw if val else (x - b.lo) / sw for x in v]
+        ok &= away[-1] < 0.3
+        if stand:
+            ok &= max(away) < 0.5
+    return ok
+
+
+# ---------------------------------------------------------------------------------------------
+# the tasks of one cell at one corner
+
+# paths to the state before each event, (A, PHI) a step: the shortest, from the operating point of
+# a vector that sets the state (PHI high: the latch is open), as signoff's checks walk them. A held
+# node's history moves the delay: from such an operating point, or after a step of PHI high, the
+# same change differs by 45% (PHI -> Q fall at tt, 47 ns, 20 fF: 249 ns and 136 ns, issue 4 run)
+PATH_PHI = {1: [(0, 1), (0, 0), (1, 0)],     # Q held 0, A = 1: PHI rises, Q rises
+            0: [(1, 1), (1, 0), (0, 0)]}     # Q held 1, A = 0: PHI rises, Q falls
+PATH_A = {1: [(0, 1)],                       # open, Q = 0: A rises
+          0: [(1, 1)]}                       # open, Q = 1: A falls
+
+
+def _delay_task(args):
+    b, kind, a_new, slew, load_f = args
+    t0 = time.time()
+    try:
+        if kind == "PHI":
+            tr = Trial(PATH_PHI[a_new], [("PHI", 0.0, slew)], load_f)
+        else:
+            tr = Trial(PATH_A[a_new], [("A", 0.0, slew)], load_f)
+        cols, t_ev = simulate(b, tr)
+        q_rise = bool(a_new)
+        dq, sq = edge_figures(b, cols, t_ev, "q", q_rise)
+        dqb, sqb = edge_figures(b, cols, t_ev, "qb", not q_rise)
+        r = ramp(b.wave, slew)
+        e = supply_energy(b, cols, t_ev - r)
+        return {"ok": True, "dq": dq, "sq": sq, "dqb": dqb, "sqb": sqb, "e": e, "s": time.time() - t0}
+    except (CharzError, SimError) as err:
+        return {"ok": False, "error": f"{kind} arc, A -> {a_new}, slew {slew * 1e9:.4g} ns, "
+                                      f"load {load_f * 1e15:.4g} fF: {err}"}
+
+
+def _constraint_task(args):
+    """Setup or hold of A (rising when a_new = 1) against PHI falling, by bisection."""
+    b, kind, a_new, steps, tol, load_f = args
+    t0 = time.time()
+    a_old = 1 - a_new
+    path = [(a_old, 1)]                  # open, Q = a_old, from its operating point
+
+    def probe(gap):
+        if kind == "setup":       # A moves, PHI falls `gap` later: the new value must be stored
+            ev = [("A", 0.0, b.quick), ("PHI", gap, b.quick)]
+            return works(b, simulate(b, Trial(path, ev, load_f))[0], a_new, False)
+        # hold: PHI falls, A moves `gap` later: the old value must stand
+        ev = [("PHI", 0.0, b.quick), ("A", gap, b.quick)]
+        return works(b, simulate(b, Trial(path, ev, load_f))[0], a_old, True)
+
+    try:
+        lo, hi = (-b.step / 2, b.step) if kind == "setup" else (-b.step, b.step)
+        x, runs = bisect(probe, lo, hi, steps, tol)
+        return {"ok": True, "value": x, "runs": runs, "s": time.time() - t0}
+    except (CharzError, SimError) as err:
+        return {"ok": False, "error": f"{kind} of A {'rising' if a_new else 'falling'}: {err}"}
+
+
+def _pulse_task(args):
+    """Least PHI high pulse after which the latch holds a new value (Q held 0, A = 1)."""
+    b, steps, tol, load_f = args
+    t0 = time.time()
+
+    def probe(w):
+        ev = [("PHI", 0.0, b.quick), ("PHI", w, b.quick)]
+        return works(b, simulate(b, Trial(PATH_PHI[1], ev, load_f))[0], 1, False)
+
+    try:
+        x, runs = bisect(probe, ramp(b.wave, b.quick), b.step, steps, tol)
+        return {"ok": True, "value": x, "runs": runs, "s": time.time() - t0}
+    except (CharzError, SimError) as err:
+        return {"ok": False, "error": f"PHI pulse width: {err}"}
+
+
+def _cap_task(args):
+    """Charge over swing of each input's source in one event: pin and pair move at the quick slew."""
+    b, pin, path, load_f = args
+    t0 = time.time()
+    try:
+        cols, t_ev = simulate(b, Trial(path, [(pin, 0.0, b.quick)], load_f))
+        r = ramp(b.wave, b.quick)
+        out = {}
+        for p in (pin, PAIR[pin]):
+            lo, hi = b.rails(p)
+            q = charge(cols["time"], [-x for x in cols[f"i(v{p.lower()})"]], t_ev - r, cols["time"][-1])
+            out[p] = abs(q) / (hi - lo)
+        return {"ok": True, "cap": out, "s": time.time() - t0}
+    except (CharzError, SimError) as err:
+        return {"ok": False, "error": f"capacitance of {pin}: {err}"}
+
+
+def _leak_task(args):
+    """Leakage (W) from the VDD/VSS pg_pins in a state: a run walks to it, then a DC operating point
+    from the run's node voltages (.nodeset) at gmin = leakage_gmin."""
+    b, when, path, gmin = args
+    t0 = time.time()
+    folder = _folder or RUNS / "w0"
+    try:
+        text, _, end = deck(b, Trial(path, [], SIGNOFF_LOAD, tail=b.step))
+        # the state itself: no event; the walk ends a step after the path's last vector
+        text = text.replace("wrdata run.txt", "wrnodev nodes.txt\nwrdata run.txt")
+        spice.run(text, folder, "run.txt", ["time"] + VECTORS)
+        nodes = (folder / "nodes.txt").read_text(errors="replace")
+        sets = re.findall(r"v\((xdut\.[^)]+|q|qb)\)\s*=\s*(\S+)", nodes)
+        if not sets:
+            raise CharzError(f"{folder / 'nodes.txt'}: no node voltages")
+        a, phi = path[-1]
+        lines = [f"* charz leakage {b.cell} {b.corner.name} {when}", spice.header(b.corner).rstrip(),
+                 b.netlist.strip(), "xdut " + " ".join(p.lower() for p in b.ports) + f" {b.cell}",
+                 f"vvdd vdd 0 {b.corner.vdd:g}", "vvss vss 0 0"]
+        for pin, lv in (("A", a), ("AB", 1 - a), ("PHI", phi), ("PHIB", 1 - phi)):
+            lo, hi = b.rails(pin)
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {hi if lv else lo:.9g}")
+        lines += [f".nodeset v({n})={v}" for n, v in sets]
+        lines += [f".option klu gmin={gmin:g} abstol=1e-15 vntol=1e-7 itl1=1000", ".control", "op",
+                  f"let pw = -{b.corner.vdd:g} * i(vvdd)", "print pw", "print v(q) v(qb)",
+                  "quit", ".endc", ".end"]
+        log = _run_text(folder / "leak", "\n".join(lines) + "\n")
+        m = re.search(r"^\s*pw\s*=\s*(\S+)", log, re.M)
+        qv = re.search(r"^\s*v\(q\)\s*=\s*(\S+)", log, re.M)
+        qbv = re.search(r"^\s*v\(qb\)\s*=\s*(\S+)", log, re.M)
+        if not (m and qv and qbv):
+            raise CharzError(f"{folder / 'leak'}: no operating point printed")
+        return {"ok": True, "when": when, "w": float(m.group(1)), "q": float(qv.group(1)),
+                "qb": float(qbv.group(1)), "s": time.time() - t0}
+    except (CharzError, SimError, OSError, ValueError) as err:
+        return {"ok": False, "error": f"leakage when {when}: {err}"}
+
+
+def _phys_cap_task(args):
+    """Charge over swing of PHI and of PHIB of a physical cell (tap, fill): each pin in turn ramps
+    0 -> vdd over 10 ns while the other is held at 0 V, VDD at vdd, VSS at 0."""
+    rules, cell, corner = args
+    t0 = time.time()
+    folder = _folder or RUNS / "w0"
+    try:
+        p = EXTRACTED / f"{cell}.spice"
+        if not p.is_file():
+            raise CharzError(f"{p}: missing; run `make extracted`")
+        ports = ports_of(cell)
+        out = {}
+        for pin in ("PHI", "PHIB"):
+            other = "PHIB" if pin == "PHI" else "PHI"
+            lines = [f"* charz pin capacitance {cell} {pin}", spice.header(corner).rstrip(), p.read_text().strip(),
+                     "xdut " + " ".join(x.lower() for x in ports) + f" {cell}",
+                     f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
+                     f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 10n 0 20n {corner.vdd:g} 100n {corner.vdd:g})",
+                     f"v{other.lower()} {other.lower()} 0 0",
+                     ".option klu method=gear reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames",
+                     "tran 0.1n 100n", f"wrdata run.txt i(v{pin.lower()})", "quit", ".endc", ".end"]
+            cols = spice.run("\n".join(lines) + "\n", folder / "phys", "run.txt", ["time", f"i(v{pin.lower()})"])
+            q = charge(cols["time"], [-x for x in cols[f"i(v{pin.lower()})"]], 0.0, cols["time"][-1])
+            out[pin] = abs(q) / corner.vdd
+        return {"ok": True, "cap": out, "s": time.time() - t0}
+    except (CharzError, SimError) as err:
+        return {"ok": False, "error": f"{cell} pin capacitance: {err}"}
+
+
+def _run_text(folder: Path, text: str) -> str:
+    import shutil
+    import subprocess
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SimError("ngspice: not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.spiceinit())
+    (folder / "deck.sp").write_text(text)
+    p = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                       env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = p.stdout + p.stderr
+    (folder / "run.log").write_text(log)
+    if p.returncode != 0 or spice._first_error(log):
+        raise SimError(f"{folder}: ngspice exit {p.returncode}: {spice._first_error(log)}")
+    return log
+
+
+# ---------------------------------------------------------------------------------------------
+# one corner
+
+def _task(args):
+    kind = args[0]
+    fn = {"delay": _delay_task, "constraint": _constraint_task, "pulse": _pulse_task,
+          "cap": _cap_task, "leak": _leak_task, "phys": _phys_cap_task}[kind]
+    return fn(args[1:])
+
+
+def _pool_map(tasks, workers):
+    if workers <= 1 or len(tasks) <= 1:
+        _init(str(RUNS / "serial"))
+        return [_task(t) for t in tasks]
+    with mp.get_context("fork").Pool(workers, initializer=_init, initargs=(str(RUNS),)) as p:
+        return p.map(_task, tasks, chunksize=1)
+
+
+def _fail(results):
+    bad = [r["error"] for r in results if not r.get("ok")]
+    if bad:
+        raise CharzError("; ".join(bad[:3]) + (f" (and {len(bad) - 3} more)" if len(bad) > 3 else ""))
+
+
+def ports_of(cell: str) -> list[str]:
+    p = ROOT / "cells" / f"{cell}.spice"
+    if not p.is_file():
+        raise CharzError(f"{p}: missing")
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", p.read_text(), re.M | re.I)
+    if not m:
+        raise CharzError(f"{p}: no .subckt {cell}")
+    return m.group(1).split()
+
+
+def bench(rules, cell: str, corner: Corner, step: float, netlist: str | None = None) -> Bench:
+    """What every run of a cell at a corner shares; the netlist is build/extracted/CELL.spice unless
+    a netlist text is given (a test's schematic)."""
+    p = EXTRACTED / f"{cell}.spice"
+    if netlist is None and not p.is_file():
+        raise CharzError(f"{p}: missing; run `make extracted`")
+    ports = ports_of(cell)
+    if sorted(x.upper() for x in ports) != sorted(["A", "AB", "Q", "QB", "PHI", "PHIB", "VDD", "VSS"]):
+        raise CharzError(f"{cell}: ports {' '.join(ports)}: the characteriser knows the buffer's only")
+    wave = waveform()
+    return Bench(cell, corner, p.read_text() if netlist is None else netlist, ports, level(rules["levels.low_max"], corner.vdd),
+                 level(rules["levels.high_min"], corner.vdd), wave, step,
+                 max(50e-12, step / 200))
+
+
+def index(rules) -> tuple[list[float], list[float]]:
+    """(slews in s, loads in F): slews are the half-cosine edge over half a period at f_op and
+    charz.slew_octaves octaves under it; loads from charz.load_pf."""
+    half = 0.5e-6 / rules["operating.f_op"]
+    top = slew_of_period(waveform(), half)
+    n = rules["charz.slew_octaves"]
+    slews = [top / 2 ** (n - k) for k in range(n + 1)]
+    return [float(f"{s:.4g}") for s in slews], [x * 1e-12 for x in rules["charz.load_pf"]]
+
+
+@dataclass
+class CellResult:
+    cell: str
+    delay: dict = field(default_factory=dict)     # (kind, a_new, i_slew, i_load) -> row
+    setup: dict = field(default_factory=dict)     # a_new -> s
+    hold: dict = field(default_factory=dict)
+    pulse: float = 0.0
+    cap: dict = field(default_factory=dict)       # pin -> F
+    leak: list = field(default_factory=list)      # (when, W)
+    seconds: float = 0.0
+    runs: int = 0
+    step: float = 0.0
+
+
+SIGNOFF_LOAD = 2e-15      # the load at which signoff's rig sets its quick edges (its `quick`: step(2 fF) / 200)
+
+
+def _steps(results: dict, loads: list[float], base: float) -> tuple[list[float], float]:
+    """signoff's step for each load of the index, and its quick slew: the longer of step_ns and
+    4 delays + 5 transitions at the least slew and that load, over every arc and edge (its rig's
+    step rule); quick = step at 2 fF / 200. results: (kind, a, j) -> delay row at the least slew."""
+    need = []
+    for j in range(len(loads)):
+        need.append(max([base] + [4 * r[d] + 5 * r[sl] for (kind, a, jj), r in results.items() if jj == j
+                                  for d, sl in (("dq", "sq"), ("dqb", "sqb"))]))
+    at2 = _interp_loads(loads, need, SIGNOFF_LOAD)
+    return need, max(50e-12, at2 / 200)
+
+
+def _interp_loads(loads, ys, x):
+    if x <= loads[0]:
+        k = 0
+    else:
+        k = min(len(loads) - 2, max(i for i in range(len(loads)) if loads[i] <= x))
+    return ys[k] + (ys[k + 1] - ys[k]) * (x - loads[k]) / (loads[k + 1] - loads[k])
+
+
+def characterise(rules, cells: list[str], corner: Corner, workers: int, log=print) -> list[CellResult]:
+    """Every figure of each cell at a corner, with the walk's step that signoff's checks will take
+    from the tables written (its rig: the longer of step_ns, half a period at f_op, and 4 delays
+    + 5 transitions at the least slew, for each load): rounds of the least-slew points, from the
+    base step, until the steps that they ask for move by under charz.step_tol (at most
+    charz.step_rounds rounds, else an error); then the whole tables at those steps; then
+    constraints, pulse width, capacitance and leakage at the least load's step."""
+    import dataclasses
+    slews, loads = index(rules)
+    base = 0.5e-6 / rules["operating.f_op"]
+    out = []
+    for cell in cells:
+        t0 = time.time()
+        res = CellResult(cell)
+        b0 = bench(rules, cell, corner, base)
+        need, quick = [base] * len(loads), max(50e-12, base / 200)
+        moved = 1.0
+        # the walk's step: rounds of the least-slew points only (the step rule reads no other)
+        # until the steps that the tables ask for move by under charz.step_tol
+        for rnd in range(rules["charz.step_rounds"]):
+            tasks = [("delay", dataclasses.replace(b0, step=need[j], quick=quick), kind, a, slews[0], ld)
+                     for kind in ("PHI", "A") for a in (1, 0) for j, ld in enumerate(loads)]
+            rows = _pool_map(tasks, workers)
+            _fail(rows)
+            res.runs += len(rows)
+            first = {(kind, a, j): rows[k] for k, (kind, a, j) in enumerate(
+                (kind, a, j) for kind in ("PHI", "A") for a in (1, 0) for j in range(len(loads)))}
+            new, nq = _steps(first, loads, base)
+            moved = max(abs(x / y - 1) for x, y in zip(new + [nq], need + [quick]))
+            log(f"charz: {cell} {corner.name}: steps {', '.join(f'{x * 1e9:.0f}' for x in need)} ns used, "
+                f"the tables ask for {', '.join(f'{x * 1e9:.0f}' for x in new)} ns ({moved * 100:.1f}% apart)")
+            if moved < rules["charz.step_tol"]:
+                break
+            need, quick = new, nq
+        if moved >= rules["charz.step_tol"]:
+            raise CharzError(f"{cell} {corner.name}: the walk's step did not settle in "
+                             f"{rules['charz.step_rounds']} rounds ({moved * 100:.1f}% apart)")
+        tasks = [("delay", dataclasses.replace(b0, step=need[j], quick=quick), kind, a, s, ld)
+                 for kind in ("PHI", "A") for a in (1, 0) for s in slews for j, ld in enumerate(loads)]
+        rows = _pool_map(tasks, workers)
+        _fail(rows)
+        res.runs += len(rows)
+        k = 0
+        for kind in ("PHI", "A"):
+            for a in (1, 0):
+                for i in range(len(slews)):
+                    for j in range(len(loads)):
+                        res.delay[(kind, a, i, j)] = rows[k]
+                        k += 1
+        res.steps = list(need)
+        step = need[0]
+        b = dataclasses.replace(b0, step=step, quick=quick)
+        res.step = step
+        light = loads[0]
+        bs, bt = rules["charz.bisect_steps"], rules["charz.bisect_tol_ns"] * 1e-9
+        tasks = [("constraint", b, kind, a, bs, bt, light) for kind in ("setup", "hold") for a in (1, 0)]
+        tasks.append(("pulse", b, bs, bt, light))
+        tasks += [("cap", b, "A", [(0, 1)], light), ("cap", b, "A", [(1, 1)], light),
+                  ("cap", b, "PHI", PATH_PHI[1], light), ("cap", b, "PHI", PATH_PHI[0], light),
+                  ("cap", b, "PHI", [(0, 1)], light)]
+        states = {"PHI & A": [(1, 1)], "PHI & !A": [(0, 1)], "!PHI & A": [(1, 1), (1, 0)]}
+        tasks += [("leak", b, w, p, rules["charz.leakage_gmin"]) for w, p in states.items()]
+        rows = _pool_map(tasks, workers)
+        _fail(rows)
+        for (kind, a), r in zip([(k_, a_) for k_ in ("setup", "hold") for a_ in (1, 0)], rows[:4]):
+            getattr(res, kind)[a] = r["value"]
+            res.runs += r["runs"]
+        res.pulse = rows[4]["value"]
+        res.runs += rows[4]["runs"]
+        caps = {}
+        for r in rows[5:10]:
+            for p, c in r["cap"].items():
+                caps.setdefault(p, []).append(c)
+        # the geometric mean of the least and greatest charge over swing of the events measured
+        res.cap = {p: math.sqrt(min(v) * max(v)) for p, v in caps.items()}
+        res.leak = [(r["when"], r["w"]) for r in rows[10:]]
+        res.runs += len(rows) - 5
+        res.seconds = time.time() - t0
+        log(f"charz: {cell} {corner.name}: {res.runs} runs in {res.seconds:.1f} s on {workers} workers "
+            f"(step {step * 1e9:.1f} ns)")
+        out.append(res)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Liberty
+
+def physical(rules, corner: Corner, workers: int) -> dict:
+    """{cell: {PHI: F, PHIB: F}} of the rule table's physical cells (rails and ties only)."""
+    cells = list(rules["cells.physical"])
+    rows = _pool_map([("phys", rules, c, corner) for c in cells], workers)
+    _fail(rows)
+    return {c: r["cap"] for c, r in zip(cells, rows)}
+
+
+def library(rules, corner: Corner, results: list[CellResult], phys: dict | None = None):
+    from isophase import liberty as L
+    slews, loads = index(rules)
+    i1 = [s * 1e9 for s in slews]
+    i2 = [x * 1e12 for x in loads]
+    cells = []
+    for res in results:
+        def tab(kind, a, key):
+            return L.Table(i1, i2, [[res.delay[(kind, a, i, j)][key] * 1e9 for j in range(len(loads))]
+                                    for i in range(len(slews))])
+
+        def etab(kind, a):
+            # pJ; both outputs switch in each event: half of the supplies' energy to each
+            return L.Table(i1, i2, [[res.delay[(kind, a, i, j)]["e"] / 2 * 1e12 for j in range(len(loads))]
+                                    for i in range(len(slews))])
+        pins = []
+        for name in ("A", "AB", "PHI", "PHIB"):
+            p = L.Pin(name, "input", capacitance=res.cap[name] * 1e12, clock=name == "PHI")
+            if name == "A":
+                p.arcs = [L.Arc("PHI", "setup_falling", rise_constraint=res.setup[1] * 1e9,
+                                fall_constraint=res.setup[0] * 1e9),
+                          L.Arc("PHI", "hold_falling", rise_constraint=res.hold[1] * 1e9,
+                                fall_constraint=res.hold[0] * 1e9)]
+            if name == "PHI":
+                p.min_pulse_width_high = res.pulse * 1e9
+            pins.append(p)
+        for out, fn, q_of in (("Q", "IQ", lambda a: a), ("QB", "IQN", lambda a: 1 - a)):
+            d, s = ("dq", "sq") if out == "Q" else ("dqb", "sqb")
+            rise_a, fall_a = (1, 0) if out == "Q" else (0, 1)      # A after the event that makes out rise / fall
+            arcs = [L.Arc("PHI", "rising_edge", "non_unate", cell_rise=tab("PHI", rise_a, d),
+                          rise_transition=tab("PHI", rise_a, s), cell_fall=tab("PHI", fall_a, d),
+                          fall_transition=tab("PHI", fall_a, s)),
+                    L.Arc("A", "combinational", "positive_unate" if out == "Q" else "negative_unate",
+                          cell_rise=tab("A", rise_a, d), rise_transition=tab("A", rise_a, s),
+                          cell_fall=tab("A", fall_a, d), fall_transition=tab("A", fall_a, s))]
+            power = [L.Power("PHI", None, etab("PHI", rise_a), etab("PHI", fall_a)),
+                     L.Power("A", None, etab("A", rise_a), etab("A", fall_a))]
+            pins.append(L.Pin(out, "output", function=fn, arcs=arcs, power=power,
+                              max_capacitance=loads[-1] * 1e12))
+        leak = [(w, x * 1e12) for w, x in res.leak]
+        area = _area(rules, res.cell)
+        cells.append(L.Cell(res.cell, area, pins, leakage=leak,
+                            cell_leakage_power=sum(x for _, x in leak) / len(leak), latch=("PHI", "A")))
+    for name, caps in (phys or {}).items():
+        # rails and ties only: no function, no arc; the power-clock pins load their rails
+        pins = [L.Pin(p, "input", capacitance=caps[p] * 1e12) for p in ("PHI", "PHIB")]
+        cells.append(L.Cell(name, _area(rules, name), pins, leakage=[], cell_leakage_power=0.0))
+    proc = {"tt": "typ", "ss": "slow", "ff": "fast"}[corner.process]
+    comment = (f"isophase-sync-cells, {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C; "
+               f"characterised by python -m isophase.charz on build/extracted (signoff extract); "
+               f"levels {rules['levels.low_max']} / {rules['levels.high_min']}, f_op {rules['operating.f_op']:g} MHz")
+    return L.Library(f"isophase_{corner.name}", proc, corner.vdd, corner.temp, cells, None, comment)
+
+
+def _area(rules, cell: str) -> float:
+    """Cell area (um2) from the built LEF's SIZE (the LEF that signoff holds the Liberty to)."""
+    p = ROOT / "build" / "lef" / f"{cell}.lef"
+    if not p.is_file():
+        raise CharzError(f"{p}: missing; run `make lefs`")
+    m = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", p.read_text(), re.M)
+    if not m:
+        raise CharzError(f"{p}: no SIZE")
+    return round(float(m.group(1)) * float(m.group(2)), 4)
+
+
+def required(cells: list[str]) -> tuple[dict, dict]:
+    arcs = {c: [(o, r) for o in ("Q", "QB") for r in ("PHI", "A")] for c in cells}
+    return arcs, {c: ["A"] for c in cells}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m isophase.charz")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--all", action="store_true", help="every logic cell of the rule table")
+    ap.add_argument("--corner", action="append", default=[])
+    ap.add_argument("--signed", action="store_true", help="every signed corner of the rule table")
+    ap.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--out", default=str(ROOT / "build" / "lib"))
+    a = ap.parse_args(argv)
+    rules = load()
+    cells = list(a.cells) + (list(rules["cells.logic"]) if a.all else [])
+    if not cells:
+        print("charz: ERROR: no cell named", file=sys.stderr)
+        return 2
+    C = spice.corners(rules)
+    corners = list(a.corner) + (list(rules["corners.signed"]) if a.signed else [])
+    if not corners:
+        print("charz: ERROR: no corner named (--corner NAME or --signed)", file=sys.stderr)
+        return 2
+    for c in corners:
+        if c not in C:
+            print(f"charz: ERROR: corner {c} is not in the rule table's study_corners", file=sys.stderr)
+            return 2
+    from isophase import liberty as L
+    for c in corners:
+        t0 = time.time()
+        try:
+            res = characterise(rules, cells, C[c], a.workers)
+            phys = physical(rules, C[c], a.workers) if a.all else {}
+            lib = library(rules, C[c], res, phys)
+            out = Path(a.out) / f"isophase_{c}.lib"
+            arcs, cons = required(cells)
+            L.write_checked(lib, out, required_arcs=arcs, required_constraints=cons)
+        except (CharzError, SimError, L.LibertyError) as e:
+            print(f"charz: ERROR at {c}: {e}", file=sys.stderr)
+            return 1
+        print(f"charz: wrote {out} ({len(cells)} cells, {c}) in {time.time() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
