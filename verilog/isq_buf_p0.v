@@ -12,12 +12,12 @@ module isq_buf_p0 (A, AB, Q, QB, PHI, PHIB);
     end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_buf_p0; do not edit
   specify
-    (PHI => Q) = (310.904, 259.877);
-    (A => Q) = (457.413, 404.115);
-    (PHI => QB) = (314.863, 255.922);
-    (A => QB) = (457.928, 403.908);
-    $setuphold(negedge PHI, A, 436.106, -103.113);
-    $width(posedge PHI, 296.951);
+    (PHI => Q) = (310.878, 259.842);
+    (A => Q) = (457.414, 404.115);
+    (PHI => QB) = (314.827, 255.907);
+    (A => QB) = (457.928, 403.909);
+    $setuphold(negedge PHI, A, 435.992, -103.125);
+    $width(posedge PHI, 296.985);
   endspecify
 // END GENERATED specify
 endmodule

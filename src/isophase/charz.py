@@ -633,6 +633,35 @@ def _steps(results: dict, loads: list[float], base: float) -> tuple[list[float],
     return need, max(50e-12, at2 / 200)
 
 
+def committed_steps(rules, cell: str, corner: Corner, loads: list[float], base: float) -> tuple[list[float], float]:
+    """The walk's steps to start from: those that the committed Liberty (lib/isophase_CORNER.lib)
+    asks for, where it holds the cell with the same index; else the base step. Only the start of
+    the rounds: the steps are still those that the new tables ask for, within charz.step_tol."""
+    from isophase import liberty as L
+    p = ROOT / "lib" / f"isophase_{corner.name}.lib"
+    fallback = ([base] * len(loads), max(50e-12, base / 200))
+    try:
+        tree = L.read(p.read_text(), str(p))
+        rows = {}
+        for a in L.arcs(tree, cell, str(p)):
+            t = a["tables"]
+            for k, (d, sl) in enumerate((("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))):
+                if d not in t or sl not in t:
+                    continue
+                ix = t[d].index_2 or []
+                if len(ix) != len(loads) or any(abs(x * 1e-12 - y) > 1e-6 * y for x, y in zip(ix, loads)):
+                    return fallback
+                for j in range(len(loads)):
+                    rows[(a["related_pin"], a["pin"], k, j)] = {"dq": t[d].values[0][j] * 1e-9,
+                                                                 "sq": t[sl].values[0][j] * 1e-9,
+                                                                 "dqb": 0.0, "sqb": 0.0}
+        if not rows:
+            return fallback
+        return _steps({(key[:3], 0, key[3]): r for key, r in rows.items()}, loads, base)
+    except (OSError, L.LibertyError, KeyError, IndexError):
+        return fallback
+
+
 def _interp_loads(loads, ys, x):
     if x <= loads[0]:
         k = 0
@@ -656,7 +685,7 @@ def characterise(rules, cells: list[str], corner: Corner, workers: int, log=prin
         t0 = time.time()
         res = CellResult(cell)
         b0 = bench(rules, cell, corner, base)
-        need, quick = [base] * len(loads), max(50e-12, base / 200)
+        need, quick = committed_steps(rules, cell, corner, loads, base)
         moved = 1.0
         # the walk's step: rounds of the least-slew points only (the step rule reads no other)
         # until the steps that the tables ask for move by under charz.step_tol
