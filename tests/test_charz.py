@@ -196,7 +196,7 @@ def _chain_rise_delays(cells, corner, tmp_path):
     return out
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending isophase:test:delay_vs_chain): the "
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending check:test:delay_vs_chain): the "
                    "characteriser's PHI -> Q rise at the top slew and 10 fF, tt, is 625 ns, the chain's last stage "
                    "200 ns (the level bench's first stage, inputs exactly at the levels: 215 ns): under signoff's "
                    "walk PHI and PHIB are parked a whole step before the edge, and the flip waits 600 ns")

@@ -252,7 +252,7 @@ def test_signed_study_corners_equal_the_locked_limits():
 
 # --- R_CH at one point against the thesis's formula (a simulation: ~10 s)
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending isophase:test:rch_formula): with the issue 4 "
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending check:test:rch_formula): with the issue 4 "
                    "sizing (L 0.6 um cross-coupled pair, 0.2 um recovering diodes) the run gives 0.66 of the "
                    "thesis formula's R_CH, under this test's 0.7 bound (0.75 with issue 3's cell)")
 def test_rch_against_thesis_formula(tmp_path):

@@ -214,7 +214,7 @@ def delay_md(rows: list[dict], run: str, r=None) -> str:
               "the inputs exactly at the levels. In the running half-cosine chain the same stage is faster: at tt "
               "and f_op, PHI -> Q rise of the shmoo chain's last stage 200 ns against 625 ns from the characteriser's "
               "bench, both on the schematic netlist at the top slew and 10 fF (tests/test_charz.py::"
-              "test_phi_to_q_delay_against_the_shmoo_chain, issue 4 run; signoff/pending isophase:test:delay_vs_chain).",
+              "test_phi_to_q_delay_against_the_shmoo_chain, issue 4 run; signoff/pending check:test:delay_vs_chain).",
               "", "| corner | isq_buf_p0 PHI -> Q (worse edge) / sg13g2_buf_1 A -> X (worse edge) |", "|---|---:|"]
     for c in r["corners.signed"]:
         own = next(x for x in rows if x["corner"] == c and x["arc"] == "PHI -> Q")
