@@ -224,3 +224,55 @@ def test_phi_to_q_delay_against_the_shmoo_chain(tmp_path):
           f"{rise['dq'] * 1e9:.1f} ns; fall {fall['dq'] * 1e9:.1f} ns")
     assert rise["dq"] == pytest.approx(c, rel=0.30)
     assert not fall["dq"] == pytest.approx(c, rel=0.30), "the falling delay is as near as the rising one"
+
+
+def test_physical_pin_capacitance_against_the_hand_sum(tmp_path, monkeypatch):
+    """charge over swing of PHI and PHIB of a capacitor-only cell (tests/cases/charz_caps.spice)
+    against the hand sum of the capacitors on each pin, the other pins held: 0.17 fF and 0.09 fF.
+    A factor of 2 or the two pins swapped fails."""
+    from pathlib import Path
+    from isophase.studies import spice
+    case = Path(__file__).parent / "cases" / "charz_caps.spice"
+    monkeypatch.setattr(charz, "ports_of", lambda cell: ["PHI", "PHIB", "VDD", "VSS"])
+    (tmp_path / "charz_caps.spice").write_text(case.read_text())
+    monkeypatch.setattr(charz, "EXTRACTED", tmp_path)
+    charz._init(str(tmp_path / "runs"))
+    corner = spice.corners(R)[R["corners.signed"][0]]
+    r = charz._phys_cap_task((R, "charz_caps", corner))
+    assert r["ok"], r.get("error")
+    assert r["cap"]["PHI"] == pytest.approx(0.17e-15, rel=0.02)
+    assert r["cap"]["PHIB"] == pytest.approx(0.09e-15, rel=0.02)
+
+
+def test_physical_pin_capacitance_without_a_netlist_fails(tmp_path, monkeypatch):
+    from isophase.studies import spice
+    monkeypatch.setattr(charz, "EXTRACTED", tmp_path)
+    charz._init(str(tmp_path / "runs"))
+    r = charz._phys_cap_task((R, "isq_fill1", spice.corners(R)[R["corners.signed"][0]]))
+    assert not r["ok"] and "missing" in r["error"]
+
+
+def test_works_holds_the_levels_and_the_glitch_limit():
+    """signoff's sense of a stored value: the last value within 30% of the level swing of its
+    level, and (standing) no excursion of half the swing; just inside and just past each."""
+    b = charz.Bench("x", None, "", [], 0.4, 0.8, None, 1e-6, 1e-9)
+    sw = 0.4
+
+    def cols(q, qb):
+        return {"time": [0.0, 1.0, 2.0], "v(q)": q, "v(qb)": qb}
+    assert charz.works(b, cols([0.1, 0.2, 0.8 - 0.299 * sw], [0.9, 0.5, 0.4]), 1, False)
+    assert not charz.works(b, cols([0.1, 0.2, 0.8 - 0.301 * sw], [0.9, 0.5, 0.4]), 1, False)
+    assert not charz.works(b, cols([0.8, 0.8 - 0.501 * sw, 0.8], [0.4, 0.4, 0.4]), 1, True)
+    assert charz.works(b, cols([0.8, 0.8 - 0.499 * sw, 0.8], [0.4, 0.4, 0.4]), 1, True)
+
+
+def test_committed_steps_fall_back_without_a_matching_liberty(tmp_path, monkeypatch):
+    from isophase.studies import spice
+    corner = spice.corners(R)[R["corners.signed"][0]]
+    slews, loads = charz.index(R)
+    base = 0.5e-6 / R["operating.f_op"]
+    monkeypatch.setattr(charz, "ROOT", tmp_path)                     # no lib/ there
+    assert charz.committed_steps(R, "isq_buf_p0", corner, loads, base) == ([base] * len(loads), base / 200)
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"isophase_{corner.name}.lib").write_text("library (x) { garbled")
+    assert charz.committed_steps(R, "isq_buf_p0", corner, loads, base)[0] == [base] * len(loads)
