@@ -821,13 +821,15 @@ def library(rules, corner: Corner, results: list[CellResult], phys: dict | None 
 
 def _area(rules, cell: str) -> float:
     """Cell area (um2) from the built LEF's SIZE (the LEF that signoff holds the Liberty to)."""
+    from isophase.report import ReportError, lef_size
     p = ROOT / "build" / "lef" / f"{cell}.lef"
     if not p.is_file():
         raise CharzError(f"{p}: missing; run `make lefs`")
-    m = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", p.read_text(), re.M)
-    if not m:
-        raise CharzError(f"{p}: no SIZE")
-    return round(float(m.group(1)) * float(m.group(2)), 4)
+    try:
+        w, h = lef_size(p.read_text(), cell, str(p))
+    except ReportError as e:
+        raise CharzError(str(e)) from None
+    return round(w * h, 4)
 
 
 def required(cells: list[str]) -> tuple[dict, dict]:

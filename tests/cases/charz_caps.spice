@@ -1,5 +1,5 @@
 * A made-up physical cell for the characteriser's pin-capacitance measurement (tests/test_charz.py):
-* capacitors only, values chosen by hand. PHI: 0.10 fF to VSS, 0.05 fF to VDD, 0.02 fF to PHIB;
+* capacitors only, made-up values. PHI: 0.10 fF to VSS, 0.05 fF to VDD, 0.02 fF to PHIB;
 * PHIB: 0.07 fF to VSS and the 0.02 fF to PHI.
 .subckt charz_caps PHI PHIB VDD VSS
 C0 PHI VSS 0.10f

@@ -100,13 +100,11 @@ def instance(cell: str) -> str:
     """The bench's instance line, each port of the cell's schematic (cells/CELL.spice: its port
     order, which `signoff extract` keeps) on the bench node of the same name: a _p1 cell lists
     PHIB before PHI (rail order), and its PHI pin must still see the bench's phi."""
-    p = ROOT / "cells" / f"{cell}.spice"
-    if not p.is_file():
-        raise LatchError(f"{p}: missing")
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", p.read_text(), re.M | re.I)
-    if not m:
-        raise LatchError(f"{p}: no .subckt {cell}")
-    ports = m.group(1).split()
+    from isophase.charz import CharzError, ports_of
+    try:
+        ports = ports_of(cell)
+    except CharzError as e:
+        raise LatchError(str(e)) from None
     if sorted(x.upper() for x in ports) != sorted(["A", "AB", "Q", "QB", "PHI", "PHIB", "VDD", "VSS"]):
         raise LatchError(f"{p}: ports {' '.join(ports)} are not those of a buffer")
     return f"xdut {' '.join(x.lower() for x in ports)} {cell}"

@@ -3,30 +3,15 @@ that signoff made in $SIGNOFF_DIR with isophase.studies.latch.judge and prints i
 'name = value'. A missing or garbled output is an error (exit 1), never a pass."""
 from __future__ import annotations
 
-import os
 import sys
-from pathlib import Path
 
-from isophase.rules import load
 from isophase.studies.latch import LatchError, post
+from isophase.studies.shmoo_post import run_post
 from isophase.studies.spice import SimError
 
 
 def main() -> int:
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as e:
-        print(f"latch_post: ERROR: SIGNOFF_DIR and SIGNOFF_VDD needed ({e})", file=sys.stderr)
-        return 1
-    try:
-        figs = post(folder, load(), vdd)
-    except (LatchError, SimError) as e:
-        print(f"latch_post: ERROR: {e}", file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v}")
-    return 0
+    return run_post("latch_post", post, (LatchError, SimError))
 
 
 if __name__ == "__main__":

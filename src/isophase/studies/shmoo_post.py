@@ -12,21 +12,27 @@ from isophase.studies.shmoo import StudyError, post
 from isophase.studies.spice import SimError
 
 
-def main() -> int:
+def run_post(name: str, judge, errors: tuple) -> int:
+    """A signoff bench's post-script: judge(folder, rules, vdd) on the run in $SIGNOFF_DIR at
+    $SIGNOFF_VDD, its figures printed as 'name = value'; any error exits 1."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        vpc = float(os.environ["SIGNOFF_VDD"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as e:
-        print(f"shmoo_post: ERROR: SIGNOFF_DIR and SIGNOFF_VDD needed ({e})", file=sys.stderr)
+        print(f"{name}: ERROR: SIGNOFF_DIR and SIGNOFF_VDD needed ({e})", file=sys.stderr)
         return 1
     try:
-        figs = post(folder, load(), vpc)
-    except (StudyError, SimError) as e:
-        print(f"shmoo_post: ERROR: {e}", file=sys.stderr)
+        figs = judge(folder, load(), vdd)
+    except errors as e:
+        print(f"{name}: ERROR: {e}", file=sys.stderr)
         return 1
     for k, v in figs.items():
         print(f"{k} = {v}")
     return 0
+
+
+def main() -> int:
+    return run_post("shmoo_post", post, (StudyError, SimError))
 
 
 if __name__ == "__main__":
