@@ -843,7 +843,8 @@ def main(argv=None) -> int:
     ap.add_argument("--all", action="store_true", help="every logic cell of the rule table")
     ap.add_argument("--corner", action="append", default=[])
     ap.add_argument("--signed", action="store_true", help="every signed corner of the rule table")
-    ap.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)) or 1,
+                    help="process pool size (default: the cores this process may use, as nproc)")
     ap.add_argument("--out", default=str(ROOT / "build" / "lib"))
     a = ap.parse_args(argv)
     rules = load()
