@@ -2,7 +2,7 @@
 * A template: isophase.studies.latch fills each field written between two @ signs.
 * PHI and PHIB are held, not swept: PHI at vdd and PHIB at 0 V while the stage is open, the reverse
 * while it holds, a step each, edges of @EDGE_NS@ ns; the sequence runs once with steps of each length
-* (@STEP_NS@ ns: half a period at f_op, then latch.step_min_ns). A/AB step between the
+* (@STEP_NS@ ns: half a period at f_op, then latch.long_step_ns). A/AB step between the
 * rule table's levels (highest 0, lowest 1) with the same edges, following the rule table's
 * latch.sequence of [PHI, A] pairs. The latch model says: Q = A while PHI is high, Q held while PHI is
 * low. Q and QB are printed at latch.judge_at of every step and at its end; the study's judge

@@ -114,13 +114,17 @@ def test_input_edge_has_the_slew_and_its_middle_at_zero():
 
 
 def test_slew_index_tops_at_the_half_cosine_over_half_a_period():
-    # (1 - cos(pi t)) / 2 crosses 0.2 and 0.8 at acos(0.6)/pi and acos(-0.6)/pi: a 20-80% time of
-    # 0.4097 of the edge; the [models] waveform, 9 samples joined by straight lines, gives 1.9%
-    # more
+    # The [models] waveform is the half-cosine (1 - cos(pi t)) / 2 sampled at t = i/8 and joined by
+    # straight lines: 0.2 lies between the samples i = 2 and 3, 0.8 between i = 5 and 6, so its
+    # 20-80% time is (t80 - t20) of the edge; the top slew is that share of half a period at f_op.
+    s = [(1 - math.cos(math.pi * i / 8)) / 2 for i in range(9)]
+    t20 = (2 + (0.2 - s[2]) / (s[3] - s[2])) / 8
+    t80 = (5 + (0.8 - s[5]) / (s[6] - s[5])) / 8
     slews, loads = charz.index(R)
     half = 0.5e-6 / R["operating.f_op"]
-    hand = (math.acos(-0.6) - math.acos(0.6)) / math.pi * half
-    assert slews[-1] == pytest.approx(hand * 1.019, rel=0.003)
+    assert slews[-1] == pytest.approx((t80 - t20) * half, rel=2e-3)       # 4 digits in the index
+    # the exact half-cosine's 0.4097 of the edge is 1.9% under it; a factor of 2 is far outside
+    assert not slews[-1] == pytest.approx((math.acos(-0.6) - math.acos(0.6)) / math.pi * half, rel=0.01)
     assert len(slews) <= 5 and len(loads) <= 5
     assert slews == sorted(slews) and loads == sorted(loads)
 
@@ -255,7 +259,7 @@ def test_physical_pin_capacitance_without_a_netlist_fails(tmp_path, monkeypatch)
 def test_works_holds_the_levels_and_the_glitch_limit():
     """signoff's sense of a stored value: the last value within 30% of the level swing of its
     level, and (standing) no excursion of half the swing; just inside and just past each."""
-    b = charz.Bench("x", None, "", [], 0.4, 0.8, None, 1e-6, 1e-9)
+    b = charz.Bench("x", None, "", [], 0.4, 0.8, None, 1e-6, 1e-9, R["latch.load_ff"] * 1e-15)
     sw = 0.4
 
     def cols(q, qb):

@@ -206,6 +206,7 @@ class Bench:
     wave: tuple
     step: float                  # s
     quick: float                 # slew of the edges that only lead up to an event (s)
+    rig_load: float              # signoff's cell rig load (rule table latch.load_ff): abstol and quick edges
 
     def rails(self, pin: str) -> tuple[float, float]:
         return (self.lo, self.hi) if pin in ("A", "AB") else (0.0, self.corner.vdd)
@@ -283,7 +284,7 @@ def deck(b: Bench, tr: Trial) -> tuple[str, float, float]:
     src, t_ev, end = _sources(b, tr)
     watch = watch_of(b, tr)
     longest = (end - watch) / POINTS
-    amps = SIGNOFF_LOAD * b.corner.vdd / b.step     # signoff's abstol rule (its rig's 2 fF load)
+    amps = b.rig_load * b.corner.vdd / b.step       # signoff's abstol rule, at its rig's load
     inst = "xdut " + " ".join(p.lower() for p in b.ports) + f" {b.cell}"
     lines = [f"* charz {b.cell} {b.corner.name}", spice.header(b.corner).rstrip(), b.netlist.strip(), inst,
              f"vvdd vdd 0 {b.corner.vdd:g}", "vvss vss 0 0"]
@@ -467,7 +468,7 @@ def _leak_task(args):
     t0 = time.time()
     folder = _folder or RUNS / "w0"
     try:
-        text, _, end = deck(b, Trial(path, [], SIGNOFF_LOAD, tail=b.step))
+        text, _, end = deck(b, Trial(path, [], b.rig_load, tail=b.step))
         # the state itself: no event; the walk ends a step after the path's last vector
         text = text.replace("wrdata run.txt", "wrnodev nodes.txt\nwrdata run.txt")
         spice.run(text, folder, "run.txt", ["time"] + VECTORS)
@@ -591,7 +592,7 @@ def bench(rules, cell: str, corner: Corner, step: float, netlist: str | None = N
     wave = waveform()
     return Bench(cell, corner, p.read_text() if netlist is None else netlist, ports, level(rules["levels.low_max"], corner.vdd),
                  level(rules["levels.high_min"], corner.vdd), wave, step,
-                 max(50e-12, step / 200))
+                 max(50e-12, step / 200), rules["latch.load_ff"] * 1e-15)
 
 
 def index(rules) -> tuple[list[float], list[float]]:
@@ -618,18 +619,15 @@ class CellResult:
     step: float = 0.0
 
 
-SIGNOFF_LOAD = 2e-15      # the load at which signoff's rig sets its quick edges (its `quick`: step(2 fF) / 200)
-
-
-def _steps(results: dict, loads: list[float], base: float) -> tuple[list[float], float]:
+def _steps(results: dict, loads: list[float], base: float, rig_load: float) -> tuple[list[float], float]:
     """signoff's step for each load of the index, and its quick slew: the longer of step_ns and
     4 delays + 5 transitions at the least slew and that load, over every arc and edge (its rig's
-    step rule); quick = step at 2 fF / 200. results: (kind, a, j) -> delay row at the least slew."""
+    step rule); quick = step at the rig's load (latch.load_ff) / 200. results: (kind, a, j) -> delay row at the least slew."""
     need = []
     for j in range(len(loads)):
         need.append(max([base] + [4 * r[d] + 5 * r[sl] for (kind, a, jj), r in results.items() if jj == j
                                   for d, sl in (("dq", "sq"), ("dqb", "sqb"))]))
-    at2 = _interp_loads(loads, need, SIGNOFF_LOAD)
+    at2 = _interp_loads(loads, need, rig_load)
     return need, max(50e-12, at2 / 200)
 
 
@@ -657,7 +655,7 @@ def committed_steps(rules, cell: str, corner: Corner, loads: list[float], base: 
                                                                  "dqb": 0.0, "sqb": 0.0}
         if not rows:
             return fallback
-        return _steps({(key[:3], 0, key[3]): r for key, r in rows.items()}, loads, base)
+        return _steps({(key[:3], 0, key[3]): r for key, r in rows.items()}, loads, base, rules["latch.load_ff"] * 1e-15)
     except (OSError, L.LibertyError, KeyError, IndexError):
         return fallback
 
@@ -697,7 +695,7 @@ def characterise(rules, cells: list[str], corner: Corner, workers: int, log=prin
             res.runs += len(rows)
             first = {(kind, a, j): rows[k] for k, (kind, a, j) in enumerate(
                 (kind, a, j) for kind in ("PHI", "A") for a in (1, 0) for j in range(len(loads)))}
-            new, nq = _steps(first, loads, base)
+            new, nq = _steps(first, loads, base, b0.rig_load)
             moved = max(abs(x / y - 1) for x, y in zip(new + [nq], need + [quick]))
             log(f"charz: {cell} {corner.name}: steps {', '.join(f'{x * 1e9:.0f}' for x in need)} ns used, "
                 f"the tables ask for {', '.join(f'{x * 1e9:.0f}' for x in new)} ns ({moved * 100:.1f}% apart)")

@@ -126,7 +126,6 @@ SCHEMA: dict[str, tuple] = {
     "latch.long_step_ns": (dict,),
     "latch.closure_rounds": (int, 0, 20),
     "latch.margin_min_mv": (NUM, 0.0, 1000.0),
-    "latch.edge_ns": (NUM, 0.01, 1000.0),
     "latch.judge_at": (NUM, 0.5, 1.0),
     "latch.sequence": (list,),
     "shmoo.search.refine_factor": (NUM, 1.01, 4.0),

@@ -4,7 +4,7 @@ enabled by PHI, transparent while PHI is high).
     python -m isophase.studies.latch [--corner NAME]...    the bench on build/extracted, printed
 
 The bench is benches/latch.sp. PHI/PHIB are held at the rails for a step each with
-`latch.edge_ns` edges, the sequence once with steps of half a period at f_op and once with steps of
+`shmoo.square_edge_ns` edges (signoff logic's edge), the sequence once with steps of half a period at f_op and once with steps of
 latch.long_step_ns of the corner (steps()); A/AB step between the rule table's levels (the highest 0 and the
 lowest 1 at the corner's vdd) following `latch.sequence` ([PHI, A] a step). The latch model gives
 the expected Q after each step: A while PHI is high, the old Q while PHI is low, unknown before the
@@ -13,7 +13,7 @@ with a known value and at its end: a 1 at least high_min, a 0 at most low_max. T
 least distance to the level on the right side (V; negative where a step fails).
 
 Every number comes from the rule table ([latch], [levels], [operating] f_op, [shmoo]
-square_edge_ns is not used here). A missing or short ngspice output is an error, never a pass.
+square_edge_ns). A missing or short ngspice output is an error, never a pass.
 """
 from __future__ import annotations
 
@@ -113,7 +113,7 @@ def instance(cell: str) -> str:
 def fill(rules, cell: str, vdd: str, header: str, cells: str, lo_expr: str, hi_expr: str,
          corner: str | None = None) -> str:
     seq = sequence(rules, corner)
-    at, edge = starts(rules, corner), rules["latch.edge_ns"] * 1e-9
+    at, edge = starts(rules, corner), rules["shmoo.square_edge_ns"] * 1e-9
     exp = expected(seq)
     meas = []
     for i, tag, t in judge_times(rules, len(seq), corner):
@@ -122,7 +122,7 @@ def fill(rules, cell: str, vdd: str, header: str, cells: str, lo_expr: str, hi_e
         for node in ("q", "qb"):
             meas.append(f"meas tran {node}_{tag}{i:02d} find v({node}) at={t:.9e}")
     f = {
-        "EDGE_NS": f"{rules['latch.edge_ns']:g}", "STEP_NS": " and ".join(f"{x * 1e9:g}" for x in steps(rules, corner)), "HEADER": header, "CELLS": cells, "VDD": vdd,
+        "EDGE_NS": f"{rules['shmoo.square_edge_ns']:g}", "STEP_NS": " and ".join(f"{x * 1e9:g}" for x in steps(rules, corner)), "HEADER": header, "CELLS": cells, "VDD": vdd,
         "LO": lo_expr, "HI": hi_expr, "CL": f"{rules['latch.load_ff'] * 1e-15:g}",
         "PWL_PHI": _pwl(["{vpc}" if p else "0" for p, _ in seq], at, edge),
         "PWL_PHIB": _pwl(["0" if p else "{vpc}" for p, _ in seq], at, edge),
