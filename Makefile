@@ -5,8 +5,8 @@ VENV  := build/venv
 PY    := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup cells schematics lefs views signoff test report clean extracted studies shmoo-check specify lib charz-time
-all: signoff shmoo-check
+.PHONY: all setup cells schematics lefs views signoff test report clean extracted studies shmoo-check specify lib charz-time deck
+all: deck signoff shmoo-check
 
 # Python 3.11 venv with the project and the packages it imports (pyproject.toml); cell lists
 # come from the rule table (--all)
@@ -30,6 +30,12 @@ specify: setup
 
 cells: setup
 	$(PY) -m isophase.draw --all
+
+# the own rule deck (rules/isophase.lydrc, numbers from the rule table) on every drawn cell: guard
+# rings closed, tied and contacted, Q/QB diffusion separation per pair, PHI/PHIB rails per
+# variant and on their diodes, VDD/VSS use, template; exits non-zero on any violation
+deck: cells
+	$(PY) -m isophase.deck --all
 
 lefs: cells
 	$(PY) -m isophase.lef --all

@@ -17,6 +17,18 @@ POST = "build/venv/bin/python -m isophase.studies.shmoo_post"
 LATCH_POST = "build/venv/bin/python -m isophase.studies.latch_post"
 BENCHES = ("shmoo_fop", "shmoo_fop15")
 LATCH = {"latch_p0": "isq_buf_p0", "latch_p1": "isq_buf_p1"}     # the latch bench (R1), on each variant
+PY = "build/venv/bin/python"
+DECK_FAULT_CELL = "isq_buf_p0"      # the cell that the deck faults' patches draw wrong
+DECK_FAULT_NM = 5                   # qq_separation: the pair at harden.s_qq less this (architecture, section 7)
+
+
+def deck_faults(r: Rules) -> dict:
+    """The deck faults and what the deck prints on each (its rule's message)."""
+    return {
+        "guard_ring_contact": f"holds 0 contacts, fewer than ring.contacts_min {r['ring.contacts_min']}",
+        "qq_separation": f"pair NQ/NQB: Activ {r['harden.s_qq'] - DECK_FAULT_NM / 1000:.3f} um apart, under harden.s_qq",
+        "phi_swap": "rail A of a p0 cell carries PHIB, not PHI",
+    }
 
 
 def half_cosine(points: int = WAVE_POINTS) -> list[list[float]]:
@@ -95,6 +107,12 @@ def text(r: Rules) -> str:
                 f'about = "DC current between the rails of {c} (PHI at vdd, PHIB at 0)"', ""]
     # planted faults of the project (each a patch whose first lines say it is a deliberate test bug)
     out += ["[[fault]]", 'name = "lib_edit_2pct"', 'patch = "tests/faults/lib_edit_2pct.patch"', 'fails = "rebuilt"', ""]
+    # the own rule deck's three faults (architecture, section 7): each patch redraws isq_buf_p0
+    # only, and the deck on it must print the rule's message and exit non-zero
+    for name, says in deck_faults(r).items():
+        out += ["[[fault]]", f"name = {_q(name)}", f'patch = "tests/faults/{name}.patch"',
+                f'build = "{PY} -m isophase.draw {DECK_FAULT_CELL}"',
+                f'command = "{PY} -m isophase.deck {DECK_FAULT_CELL}"', f"says = {_q(says)}", ""]
     out += ["[models]",
             "waveform = " + str(half_cosine()).replace("'", '"'),
             "",

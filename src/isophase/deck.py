@@ -1,0 +1,200 @@
+"""Runner of the project's own rule deck, rules/isophase.lydrc (architecture, section 7):
+`python -m isophase.deck [--rules TABLE] [-v] CELL... | --all` (`make deck`).
+
+The deck checks what the kit's deck cannot: guard rings closed, tied and contacted (ring.*),
+Q/QB diffusion separation per pair of the schematic (harden.s_qq), PHI and PHIB on the rails of
+the cell's variant and on the diodes of their role (variants), VDD/VSS use in logic cells
+(cells.supply_use) and the template (template.*, rails.*). This runner reads every number from the
+rule table and every layer number from isophase.kit, passes them to KLayout as -rd variables, reads
+the deck's report and prints each violation as 'deck: CELL RULE at (x, y) um: message'. It exits 1
+on any violation and on any run that can't be judged: a missing layout or schematic, a cell that is
+in no list of the rule table, a garbled rule table, a KLayout error or time-out, a report without
+its closing line or with a line it can't read.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from isophase.kit import LAYERS
+from isophase.rules import ROOT, Rules, cell_args, load
+
+DECK = ROOT / "rules" / "isophase.lydrc"
+TIMEOUT_S = 600          # a hung KLayout is a failed run, never a pass
+RULES = ("template.boundary", "rails.supply", "rails.clock", "rails.clock.keepout", "variants",
+         "ring.closed", "ring.contacts_min", "ring.contact_gap_max", "harden.s_qq",
+         "cells.supply_use", "match")
+
+
+class DeckError(Exception):
+    """The deck could not judge a cell: the message says why. Never a pass."""
+
+
+@dataclass(frozen=True)
+class Violation:
+    cell: str
+    rule: str
+    x: float
+    y: float
+    message: str
+
+    def __str__(self) -> str:
+        return f"deck: {self.cell} {self.rule} at ({self.x:.3f}, {self.y:.3f}) um: {self.message}"
+
+
+@dataclass
+class Result:
+    cell: str
+    violations: list
+    info: list
+
+
+def kind(cell: str, r: Rules) -> str:
+    """'interface', 'logic' or 'physical', from the rule table's cell lists; interface cells are
+    listed by base name or full name."""
+    base = cell.rsplit("_", 1)[0]
+    if cell in r["cells.interface"] or base in r["cells.interface"]:
+        return "interface"
+    if cell in r["cells.logic"]:
+        return "logic"
+    if cell in r["cells.physical"]:
+        return "physical"
+    raise DeckError(f"{cell}: in no cell list of the rule table (cells.logic, cells.physical, cells.interface)")
+
+
+def variant(cell: str, k: str) -> str:
+    if k == "physical":
+        return "none"
+    v = cell.rsplit("_", 1)[-1]
+    if v not in ("p0", "p1"):
+        raise DeckError(f"{cell}: a {k} cell's name must end in _p0 or _p1")
+    return v
+
+
+def rd_vars(cell: str, r: Rules, gds: Path, schematic: Path, report: Path, k: str | None = None) -> dict:
+    """The deck's -rd variables: every number from the rule table, every layer from the kit.
+    k: the cell's kind, default from the rule table's cell lists (kind())."""
+    k = k or kind(cell, r)
+    v = variant(cell, k)
+    rail_pin = {rail: pin for pin, rail in r[f"variants.{'p0' if v == 'none' else v}"].items()}
+    return {
+        "input": str(gds), "top_cell": cell, "report": str(report), "schematic": str(schematic),
+        "kind": k, "variant": v,
+        "layers": ",".join(f"{name}:{l}/{d}" for name, (l, d) in LAYERS.items()),
+        "height": r.height, "site_width": r.site_width,
+        "supply_width": r["rails.supply.width"], "clock_width": r["rails.clock.width"],
+        "y_a": r.y_a, "keepout": r["rails.clock.keepout"],
+        "ring_width": r["ring.width"], "contacts_min": r["ring.contacts_min"],
+        "contact_gap_max": r["ring.contact_gap_max"], "s_qq": r["harden.s_qq"],
+        "vdd": r["rails.supply.vdd_net"], "vss": r["rails.supply.vss_net"],
+        "rail_a_pin": rail_pin["A"], "rail_b_pin": rail_pin["B"], "pin_phi": "PHI", "pin_phib": "PHIB",
+        "nmos": r["devices.nmos"], "pmos": r["devices.pmos"],
+    }
+
+
+def parse(text: str, cell: str) -> Result:
+    """Reads the deck's report. Raises DeckError on a line it can't read, a missing or wrong
+    closing line ('end<TAB>N', N the count of violation lines) or anything after it."""
+    vio, info, end = [], [], None
+    for i, line in enumerate(text.splitlines(), 1):
+        if end is not None:
+            raise DeckError(f"{cell}: deck report line {i} after its closing line: {line!r}")
+        f = line.split("\t")
+        if f[0] == "info" and len(f) == 2:
+            info.append(f[1])
+        elif f[0] == "end" and len(f) == 2 and f[1].isdigit():
+            end = int(f[1])
+        elif f[0] in RULES and len(f) == 4:
+            try:
+                x, y = float(f[1]), float(f[2])
+            except ValueError:
+                raise DeckError(f"{cell}: deck report line {i} unreadable: {line!r}") from None
+            vio.append(Violation(cell, f[0], x, y, f[3]))
+        else:
+            raise DeckError(f"{cell}: deck report line {i} unreadable: {line!r}")
+    if end is None:
+        raise DeckError(f"{cell}: deck report has no closing line (the deck did not finish)")
+    if end != len(vio):
+        raise DeckError(f"{cell}: deck report closes with {end} violations but holds {len(vio)}")
+    return Result(cell, vio, info)
+
+
+def run(cell: str, r: Rules | None = None, gds: Path | None = None, schematic: Path | None = None,
+        deck: Path = DECK, k: str | None = None) -> Result:
+    """Runs the deck on one cell (default: build/gds/CELL.gds against cells/CELL.spice); k: its
+    kind, default from the rule table (drawn test cases name theirs)."""
+    r = r or load()
+    gds = Path(gds) if gds else ROOT / "build" / "gds" / f"{cell}.gds"
+    schematic = Path(schematic) if schematic else ROOT / "cells" / f"{cell}.spice"
+    if not gds.is_file():
+        raise DeckError(f"{cell}: layout {gds} missing")
+    if not schematic.is_file():
+        raise DeckError(f"{cell}: schematic {schematic} missing")
+    if not Path(deck).is_file():
+        raise DeckError(f"{deck}: rule deck missing")
+    with tempfile.TemporaryDirectory(prefix="isophase-deck-") as tmp:
+        report = Path(tmp) / "report.tsv"
+        cmd = ["klayout", "-b", "-r", str(deck)]
+        for key, val in rd_vars(cell, r, gds.resolve(), schematic.resolve(), report, k).items():
+            cmd += ["-rd", f"{key}={val}"]
+        try:
+            p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S,
+                               env={**os.environ, "HOME": os.environ.get("HOME") or tmp})
+        except FileNotFoundError:
+            raise DeckError("klayout: not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise DeckError(f"{cell}: klayout did not finish within {TIMEOUT_S} s") from None
+        if p.returncode != 0 or "ERROR" in p.stderr:
+            tail = "\n".join((p.stdout + p.stderr).strip().splitlines()[-6:])
+            raise DeckError(f"{cell}: klayout exited {p.returncode}:\n{tail}")
+        if not report.is_file():
+            raise DeckError(f"{cell}: the deck wrote no report")
+        return parse(report.read_text(), cell)
+
+
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    verbose = "-v" in argv
+    argv = [a for a in argv if a != "-v"]
+    table = None
+    if "--rules" in argv:
+        i = argv.index("--rules")
+        if i + 1 >= len(argv):
+            print("deck: ERROR: --rules needs a file", file=sys.stderr)
+            return 1
+        table = argv[i + 1]
+        del argv[i:i + 2]
+    try:
+        r = load(table)
+        cells = cell_args(argv, r)
+    except Exception as e:          # a garbled rule table fails the deck, never passes it
+        print(f"deck: ERROR: {e}", file=sys.stderr)
+        return 1
+    if not cells:
+        print("usage: python -m isophase.deck [--rules TABLE] [-v] CELL... | --all", file=sys.stderr)
+        return 2
+    bad = errors = 0
+    for c in cells:
+        try:
+            res = run(c, r)
+        except DeckError as e:
+            print(f"deck: {c}: ERROR: {e}", file=sys.stderr)
+            errors += 1
+            continue
+        if verbose:
+            for m in res.info:
+                print(f"deck: {c} info: {m}")
+        for v in res.violations:
+            print(v)
+        bad += bool(res.violations)
+        print(f"deck: {c}: {'clean' if not res.violations else f'{len(res.violations)} violations'}")
+    print(f"deck: {len(cells)} cells, {len(cells) - bad - errors} clean, {bad} with violations, {errors} not judged")
+    return 1 if bad or errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

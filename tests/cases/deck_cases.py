@@ -1,0 +1,237 @@
+"""Drawn cases of the own rule deck (tests/test_deck.py): a small two-pair cell on the template,
+written as GDS and SPICE into a test's folder, with one knob for each rule's limit.
+
+The cell ("mini"): the template frame (pcells.frame: prBoundary, VDD/VSS Metal1 rails, Metal2
+rails A and B with their labels, NWell); a p+ ring (Activ, pSD, Cont with Metal1 islands) round two
+diode-connected NMOS, X and XB, whose sources go to the PHIB rail; an n+ ring in the NWell round two
+diode-connected PMOS, P and PB (or X and XB, joined to the NMOS drains), whose sources go to the
+PHI rail. The devices are plain Activ/GatPoly boxes, not the kit's PCells: the deck's own
+extraction is what is under test, not the kit's DRC. Sizes: 1 um wide fingers of 0.13 um, 0.5 um
+source/drain Activ on each side.
+
+Every number of a limit comes from the rule table (isophase.rules) and the cases step 5 nm, the
+kit's manufacturing grid, to either side of it.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from isophase import pcells
+from isophase.kit import DR
+from isophase.rules import Rules
+
+SD = 0.5        # source/drain Activ length on each side of a gate
+L = 0.13        # gate length
+WF = 1.0        # finger width
+ISL = 0.13      # half side of a ring contact's Metal1 island (Cont 0.16 / 2 + M1.c1 0.05)
+WIRE = 0.10     # half width of a Metal1 wire
+Y_N = 1.0       # NMOS Activ bottom
+Y_P = 5.5       # PMOS Activ bottom
+Y_JOIN = 5.0    # height of the jog of an X wire from the NMOS to the PMOS row
+
+
+@dataclass
+class Mini:
+    name: str = "mini_p1"
+    variant: str = "p1"
+    sites: int = 13
+    gap_n: float = 1.5                 # Activ distance X/XB (NMOS row)
+    gap_p: float = 2.4                 # Activ distance P/PB (PMOS row)
+    join: bool = False                 # PMOS drains on X/XB too (one pair, two distances)
+    labels: bool = True                # X/XB (and P/PB) labelled on Metal1
+    p_contacts: list | None = None     # arc positions (um) along the p+ ring's centre line, or None
+    n_contacts: list | None = None
+    p_gaps: list = field(default_factory=list)    # (a0, g): the default contacts with a gap g from arc a0
+    p_cut: float = 0.0                 # width of a cut through the p+ ring's left side (0: closed)
+    n_cut: float = 0.0
+    x_source: str = "PHIB"             # net of NMOS X's source: PHIB, or VSS (a static rail)
+    swap_labels: bool = False          # rail labels as the other variant says, wiring unchanged
+    height_extra: float = 0.0          # prBoundary taller by this
+    width_extra: float = 0.0           # prBoundary wider by this
+    vdd_rail_narrow: float = 0.0       # VDD rail narrower by this (its top edge moved down)
+    clock_rail_narrow: float = 0.0     # rail A narrower by this (its top edge moved down)
+    m2_below_a: float | None = None    # a foreign Metal2 box this far below rail A
+    sch_extra: list = field(default_factory=list)   # schematic lines with no layout
+    extra: list = field(default_factory=list)
+
+    def pair_names(self):
+        return ("X", "XB", "X", "XB") if self.join else ("X", "XB", "P", "PB")
+
+
+def _ring(cv, r, kind, x0, y0, x1, y1, arcs, cut, crossing_x, gaps=()):
+    """A closed ring of Activ (pSD for 'p'), Cont at the arc positions along its centre line
+    (from the lower-left corner, along the bottom first), a Metal1 island over each; arcs None
+    puts them every ring.cont_step, clear of the wires that cross the ring (crossing_x), and then
+    opens each gap (a0, g) of gaps: none strictly between arc a0 and a0 + g, one at each end."""
+    w = r["ring.width"]
+    loop = db.Region(db.Box(pcells.n(x0), pcells.n(y0), pcells.n(x1), pcells.n(y1))) - \
+        db.Region(db.Box(pcells.n(x0 + w), pcells.n(y0 + w), pcells.n(x1 - w), pcells.n(y1 - w)))
+    if cut > 0:
+        ym = (y0 + y1) / 2
+        loop -= db.Region(db.Box(pcells.n(x0 - 1), pcells.n(ym), pcells.n(x0 + w + 1), pcells.n(ym + cut)))
+    cv.top.shapes(cv.li["Activ"]).insert(loop)
+    if kind == "p":
+        e = DR["pSD.c1"]
+        psd = db.Region(db.Box(pcells.n(x0 - e), pcells.n(y0 - e), pcells.n(x1 + e), pcells.n(y1 + e))) - \
+            db.Region(db.Box(pcells.n(x0 + w + e), pcells.n(y0 + w + e), pcells.n(x1 - w - e), pcells.n(y1 - w - e)))
+        cv.top.shapes(cv.li["pSD"]).insert(psd)
+    cx0, cy0, cx1, cy1 = x0 + w / 2, y0 + w / 2, x1 - w / 2, y1 - w / 2
+    cw, ch = cx1 - cx0, cy1 - cy0
+    per = 2 * (cw + ch)
+
+    def point(a):
+        a %= per
+        if a <= cw:
+            return cx0 + a, cy0
+        if a <= cw + ch:
+            return cx1, cy0 + a - cw
+        if a <= 2 * cw + ch:
+            return cx1 - (a - cw - ch), cy1
+        return cx0, cy1 - (a - 2 * cw - ch)
+
+    if arcs is None:
+        step = r["ring.cont_step"]
+        clear = ISL + WIRE + 0.03
+        arcs = [a for a in (i * step for i in range(int(per / step)))
+                if not ((point(a)[1] in (cy0, cy1)) and any(abs(point(a)[0] - x) < clear for x in crossing_x))]
+        for a0, g in gaps:
+            arcs = [a for a in arcs if not a0 < a < a0 + g] + [a0, a0 + g]
+        arcs = sorted(set(round(a, 3) for a in arcs))
+    pts = [point(a) for a in arcs]
+    for x, y in pts:
+        cv.cont(x, y)
+        cv.box("Metal1", x - ISL, y - ISL, x + ISL, y + ISL)
+    return pts
+
+
+def _mos(cv, x0, y0, gate_side, drain_inner_right):
+    """A one-finger MOS, Activ lower-left at (x0, y0), with a GatPoly pad above the Activ
+    (gate_side 'top', the only one drawn) and Cont on both source/drain strips. Returns
+    (x of the source Cont, x of the drain Cont, x of the gate, y of the Cont row, y of the gate
+    Cont). drain_inner_right: the drain is the right strip."""
+    cv.box("Activ", x0, y0, x0 + 2 * SD + L, y0 + WF)
+    g0 = x0 + SD
+    gc = g0 + L / 2
+    cv.box("GatPoly", g0, y0 - 0.2, g0 + L, y0 + WF + 0.45)
+    yg = y0 + WF + 0.3
+    cv.box("GatPoly", gc - 0.15, yg - 0.15, gc + 0.15, yg + 0.15)
+    cv.cont(gc, yg)
+    yc = y0 + WF / 2
+    xl, xr = x0 + SD / 2, x0 + SD + L + SD / 2
+    cv.cont(xl, yc)
+    cv.cont(xr, yc)
+    xd, xs = (xr, xl) if drain_inner_right else (xl, xr)
+    return xs, xd, gc, yc, yg
+
+
+def _grid(x, r):
+    g = r["kit.mfg_grid"]
+    return round(x / g) * g
+
+
+def _diode_wire(cv, xd, gc, yc, yg):
+    """Drain strip up to the gate Cont row and across to the gate: gate = drain."""
+    cv.box("Metal1", xd - WIRE, yc - 0.2, xd + WIRE, yg + WIRE)
+    cv.box("Metal1", min(xd, gc) - WIRE, yg - WIRE, max(xd, gc) + WIRE, yg + WIRE)
+
+
+def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
+    """Writes OUT/NAME.gds and OUT/NAME.spice; returns their paths."""
+    cv = pcells.Canvas(m.name, r)
+    H = r.height
+    W = m.sites * r.site_width
+    pcells.frame(cv, W, "p0" if (m.variant == "p1") == m.swap_labels else "p1")
+    rows = pcells.template_rows(r)
+    edge = r["template.edge_margin"]
+    cx = W / 2
+    phib_y = r.rail_y(r.variant_rail(m.variant, "PHIB"))
+    phi_y = r.rail_y(r.variant_rail(m.variant, "PHI"))
+    vss_y = 0.0
+    nx, nxb, npn, npb = m.pair_names()
+    crossings_p, crossings_n = [], []
+    # NMOS pair
+    a_l = _grid(cx - m.gap_n / 2 - (2 * SD + L), r)         # whole nm, so that the gap is exact
+    a_r = a_l + (2 * SD + L) + m.gap_n
+    dn = {}
+    for side, x0 in (("L", a_l), ("R", a_r)):
+        xs, xd, gc, yc, yg = _mos(cv, x0, Y_N, "top", side == "L")
+        _diode_wire(cv, xd, gc, yc, yg)
+        dn[side] = xd
+        to = vss_y if (side == "L" and m.x_source == "VSS") else phib_y
+        cv.box("Metal1", xs - WIRE, min(yc, to), xs + WIRE, max(yc, to))
+        if to == vss_y:
+            crossings_p.append(xs)
+        else:
+            cv.via1(xs, to)
+            if to + 0.3 > rows["p"][1] - r["ring.width"]:       # the wire or its Via1 pad
+                crossings_p.append(xs)
+            if to > rows["n"][0]:
+                crossings_n.append(xs)
+    # PMOS pair
+    b_l = _grid(cx - m.gap_p / 2 - (2 * SD + L), r)
+    b_r = b_l + (2 * SD + L) + m.gap_p
+    for side, x0 in (("L", b_l), ("R", b_r)):
+        xs, xd, gc, yc, yg = _mos(cv, x0, Y_P, "top", side == "L")
+        cv.box("pSD", x0 - 0.2, Y_P - 0.3, x0 + 2 * SD + L + 0.2, yg + 0.3)
+        _diode_wire(cv, xd, gc, yc, yg)
+        cv.box("Metal1", xs - WIRE, min(yc, phi_y), xs + WIRE, max(yc, phi_y))
+        cv.via1(xs, phi_y)
+        crossings_n.append(xs)
+        if phi_y < rows["p"][1]:
+            crossings_p.append(xs)
+        if m.join:
+            xn = dn[side]
+            cv.box("Metal1", xn - WIRE, Y_N + WF / 2, xn + WIRE, Y_JOIN + WIRE)
+            cv.box("Metal1", min(xn, xd) - WIRE, Y_JOIN - WIRE, max(xn, xd) + WIRE, Y_JOIN + WIRE)
+            cv.box("Metal1", xd - WIRE, Y_JOIN, xd + WIRE, yc)
+            crossings_p.append(xn)
+            crossings_n.append(xn)
+    if m.labels:
+        for name, x, y in ((nx, dn["L"], Y_N + WF / 2), (nxb, dn["R"], Y_N + WF / 2)):
+            cv.label("Metal1.text", name, x, y)
+        if not m.join:
+            cv.label("Metal1.text", npn, b_l + SD + L + SD / 2, Y_P + WF / 2)
+            cv.label("Metal1.text", npb, b_r + SD / 2, Y_P + WF / 2)
+    # rings last, contacts clear of the wires that cross them
+    _ring(cv, r, "p", edge, rows["p"][0], W - edge, rows["p"][1], m.p_contacts, m.p_cut, crossings_p, m.p_gaps)
+    _ring(cv, r, "n", edge, rows["n"][0], W - edge, rows["n"][1], m.n_contacts, m.n_cut, crossings_n)
+    # template knobs
+    if m.height_extra or m.width_extra:
+        li = cv.li["prBoundary"]
+        cv.top.shapes(li).clear()
+        cv.box("prBoundary", 0, 0, W + m.width_extra, H + m.height_extra)
+    if m.vdd_rail_narrow:
+        hw = r["rails.supply.width"] / 2
+        m1 = cv.region("Metal1") - db.Region(db.Box(pcells.n(0), pcells.n(H + hw - m.vdd_rail_narrow), pcells.n(W), pcells.n(H + hw)))
+        cv.top.shapes(cv.li["Metal1"]).clear()
+        cv.top.shapes(cv.li["Metal1"]).insert(m1)
+    if m.clock_rail_narrow:
+        top = r.y_a + r["rails.clock.width"] / 2
+        m2 = cv.region("Metal2") - db.Region(db.Box(pcells.n(0), pcells.n(top - m.clock_rail_narrow), pcells.n(W), pcells.n(top)))
+        cv.top.shapes(cv.li["Metal2"]).clear()
+        cv.top.shapes(cv.li["Metal2"]).insert(m2)
+    if m.m2_below_a is not None:
+        ya = r.y_a - r["rails.clock.width"] / 2 - m.m2_below_a
+        cv.box("Metal2", 1.0, ya - 0.3, 2.0, ya)
+    for layer, box in m.extra:
+        cv.box(layer, *box)
+    out = Path(out)
+    gds = out / f"{m.name}.gds"
+    pcells.write(cv, gds)
+    src = "VSS" if m.x_source == "VSS" else "PHIB"
+    nmos, pmos = r["devices.nmos"], r["devices.pmos"]
+    pins = [nx, nxb] + ([] if m.join else [npn, npb]) + ["PHI", "PHIB", "VDD", "VSS"]
+    sp = out / f"{m.name}.spice"
+    sp.write_text("\n".join([
+        f"* {m.name}: drawn case of the own rule deck (tests/cases/deck_cases.py)",
+        f".subckt {m.name} {' '.join(pins)}",
+        f"XMNX {nx} {nx} {src} VSS {nmos} w=1u l=0.13u ng=1",
+        f"XMNXB {nxb} {nxb} PHIB VSS {nmos} w=1u l=0.13u ng=1",
+        f"XMPX {npn} {npn} PHI VDD {pmos} w=1u l=0.13u ng=1",
+        f"XMPXB {npb} {npb} PHI VDD {pmos} w=1u l=0.13u ng=1",
+        *[x.format(nmos=nmos, pmos=pmos) for x in m.sch_extra],
+        f".ends {m.name}", ""]))
+    return gds, sp

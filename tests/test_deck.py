@@ -1,0 +1,242 @@
+"""The own rule deck (rules/isophase.lydrc, isophase.deck) on drawn cases (tests/cases/deck_cases.py):
+for each rule a case at its limit (passes) and one 5 nm past it (fails); the separation rule with
+two distances of one pair in both orders; the contact-gap rule with two gaps in both orders; a
+missing layout, schematic or closing line, a garbled rule table or report, and a crashing deck
+each fail. Every limit is the rule table's. The drawn cells themselves are run by `make deck`."""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import os
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from isophase import deck
+from isophase.rules import ROOT, load
+
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import deck_cases as dc  # noqa: E402
+
+R = load()
+S_QQ = R["harden.s_qq"]
+GAP = R["ring.contact_gap_max"]
+CMIN = R["ring.contacts_min"]
+KO = R["rails.clock.keepout"]
+G = R["kit.mfg_grid"]          # 5 nm: one grid step past each limit
+
+# name: (case, kind)
+CASES = {
+    "clean_p1": (dc.Mini(), "logic"),
+    "clean_p0": (dc.Mini(name="mini_p0", variant="p0"), "logic"),
+    "sqq_at": (dc.Mini(gap_n=S_QQ), "logic"),
+    "sqq_past": (dc.Mini(gap_n=S_QQ - G), "logic"),
+    "sqq_unlabelled_past": (dc.Mini(gap_n=S_QQ - G, labels=False), "logic"),
+    "sqq_nearer_n": (dc.Mini(join=True, gap_n=S_QQ - 0.10, gap_p=S_QQ - 0.05), "logic"),
+    "sqq_nearer_p": (dc.Mini(join=True, gap_n=S_QQ - 0.05, gap_p=S_QQ - 0.10), "logic"),
+    "gap_at": (dc.Mini(p_gaps=[(1.0, GAP)]), "logic"),
+    "gap_past": (dc.Mini(p_gaps=[(1.0, GAP + G)]), "logic"),
+    "gap_two_a": (dc.Mini(p_gaps=[(0.5, GAP + 0.05), (3.0, GAP + 0.10)]), "logic"),
+    "gap_two_b": (dc.Mini(p_gaps=[(0.5, GAP + 0.10), (3.0, GAP + 0.05)]), "logic"),
+    "count_at": (dc.Mini(p_contacts=[1.0 + 0.5 * i for i in range(CMIN)]), "logic"),
+    "count_past": (dc.Mini(p_contacts=[1.0 + 0.5 * i for i in range(CMIN - 1)]), "logic"),
+    "p_ring_cut": (dc.Mini(p_cut=G), "logic"),
+    "n_ring_cut": (dc.Mini(n_cut=G), "logic"),
+    "labels_swapped": (dc.Mini(swap_labels=True), "logic"),
+    "source_on_vss": (dc.Mini(x_source="VSS"), "logic"),
+    "source_on_vss_interface": (dc.Mini(x_source="VSS"), "interface"),
+    "taller": (dc.Mini(height_extra=G), "logic"),
+    "wider": (dc.Mini(width_extra=G), "logic"),
+    "vdd_rail_narrow": (dc.Mini(vdd_rail_narrow=G), "logic"),
+    "clock_rail_narrow": (dc.Mini(clock_rail_narrow=G), "logic"),
+    "unmatched_pair": (dc.Mini(sch_extra=["XMNY Y Y PHIB VSS {nmos} w=1u l=0.13u ng=1",
+                                          "XMNYB YB YB PHIB VSS {nmos} w=1u l=0.13u ng=1"]), "logic"),
+    "m2_at_keepout": (dc.Mini(m2_below_a=KO), "logic"),
+    "m2_past_keepout": (dc.Mini(m2_below_a=KO - G), "logic"),
+}
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    """Every case drawn into its own folder and run through the deck, on the cores this process
+    may use (one KLayout a case)."""
+    base = tmp_path_factory.mktemp("deck")
+
+    def one(name):
+        m, k = CASES[name]
+        out = base / name
+        out.mkdir()
+        gds, sp = dc.draw(m, R, out)
+        return name, deck.run(m.name, R, gds, sp, k=k)
+
+    workers = max(1, len(os.sched_getaffinity(0)))
+    with cf.ThreadPoolExecutor(workers) as ex:
+        return dict(ex.map(one, CASES))
+
+
+def rules_of(res):
+    return sorted({v.rule for v in res.violations})
+
+
+def of(res, rule):
+    return [v for v in res.violations if v.rule == rule]
+
+
+@pytest.mark.parametrize("name", ["clean_p1", "clean_p0", "sqq_at", "gap_at", "m2_at_keepout"])
+def test_cases_at_the_limit_are_clean(results, name):
+    assert results[name].violations == [], [str(v) for v in results[name].violations]
+
+
+def test_separation_past_the_limit(results):
+    v = of(results["sqq_past"], "harden.s_qq")
+    assert len(v) == 1 and "pair X/XB" in v[0].message
+    assert f"{S_QQ - G:.3f} um apart" in v[0].message
+    assert rules_of(results["sqq_past"]) == ["harden.s_qq"]
+
+
+def test_separation_finds_unlabelled_pairs_through_the_netlist(results):
+    v = of(results["sqq_unlabelled_past"], "harden.s_qq")
+    assert len(v) == 1 and f"{S_QQ - G:.3f} um apart" in v[0].message
+
+
+@pytest.mark.parametrize("name,row_y", [("sqq_nearer_n", dc.Y_N + dc.WF / 2),
+                                        ("sqq_nearer_p", dc.Y_P + dc.WF / 2)])
+def test_separation_reports_the_nearer_of_two_distances(results, name, row_y):
+    v = of(results[name], "harden.s_qq")
+    assert len(v) == 1
+    assert f"{S_QQ - 0.10:.3f} um apart" in v[0].message
+    assert v[0].y == pytest.approx(row_y, abs=0.01)
+
+
+def test_contact_gap_past_the_limit(results):
+    v = of(results["gap_past"], "ring.contact_gap_max")
+    assert len(v) == 1 and f"{GAP + G:.3f} um between" in v[0].message
+    assert "p+ ring" in v[0].message
+
+
+@pytest.mark.parametrize("name", ["gap_two_a", "gap_two_b"])
+def test_contact_gap_reports_the_larger_of_two(results, name):
+    v = of(results[name], "ring.contact_gap_max")
+    assert len(v) == 1 and f"{GAP + 0.10:.3f} um between" in v[0].message
+
+
+def test_contact_count(results):
+    assert of(results["count_at"], "ring.contacts_min") == []
+    v = of(results["count_past"], "ring.contacts_min")
+    assert len(v) == 1 and f"holds {CMIN - 1} contacts" in v[0].message
+
+
+def test_ring_without_contacts_is_not_tied(results):
+    assert any("not tied to" in v.message for v in of(results["count_past"], "ring.closed"))
+
+
+def test_opened_p_ring_leaves_every_nmos_outside(results):
+    v = of(results["p_ring_cut"], "ring.closed")
+    assert len(v) == 2 and all("sg13_lv_nmos" in x.message and "p+ ring" in x.message for x in v)
+
+
+def test_opened_n_ring_leaves_the_charging_diodes_outside(results):
+    v = of(results["n_ring_cut"], "ring.closed")
+    assert len(v) == 2 and all("sg13_lv_pmos diode" in x.message and "n+ ring" in x.message for x in v)
+
+
+def test_rail_labels_of_the_other_variant(results):
+    v = of(results["labels_swapped"], "variants")
+    msgs = " | ".join(x.message for x in v)
+    assert "rail A of a p1 cell carries PHI, not PHIB" in msgs
+    assert "not charging diodes" in msgs or "not recovering diodes" in msgs
+
+
+def test_supply_use_in_logic_cells_only(results):
+    v = of(results["source_on_vss"], "cells.supply_use")
+    assert len(v) == 1 and "S on" in v[0].message and "VSS" in v[0].message
+    assert of(results["source_on_vss_interface"], "cells.supply_use") == []
+
+
+@pytest.mark.parametrize("name,rule", [("taller", "template.boundary"), ("wider", "template.boundary"),
+                                       ("vdd_rail_narrow", "rails.supply"),
+                                       ("clock_rail_narrow", "rails.clock"),
+                                       ("m2_past_keepout", "rails.clock.keepout")])
+def test_template_past_the_limit(results, name, rule):
+    assert of(results[name], rule), rules_of(results[name])
+
+
+def test_a_pair_the_layout_lacks_fails(results):
+    v = of(results["unmatched_pair"], "match")
+    assert len(v) == 1 and "pair Y/YB" in v[0].message
+
+
+def test_keepout_reports_the_distance(results):
+    v = of(results["m2_past_keepout"], "rails.clock.keepout")
+    assert f"{KO - G:.3f} um from a power-clock rail" in v[0].message
+
+
+# ---- inputs that can't be judged fail ----------------------------------------------------------
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(deck.DeckError, match="layout .* missing"):
+        deck.run("isq_buf_p0", R, tmp_path / "none.gds", ROOT / "cells" / "isq_buf_p0.spice")
+
+
+def test_missing_schematic_fails(tmp_path):
+    gds, _ = dc.draw(dc.Mini(), R, tmp_path)
+    with pytest.raises(deck.DeckError, match="schematic .* missing"):
+        deck.run("mini_p1", R, gds, tmp_path / "none.spice", k="logic")
+
+
+def test_garbled_rule_table_fails(tmp_path):
+    bad = tmp_path / "isophase.toml"
+    bad.write_text((ROOT / "rules" / "isophase.toml").read_text().replace("[harden]", "[harden"))
+    assert deck.main(["--rules", str(bad), "isq_buf_p0"]) == 1
+
+
+def test_cell_in_no_list_fails():
+    with pytest.raises(deck.DeckError, match="in no cell list"):
+        deck.kind("nokit_cell_p0", R)
+
+
+def test_crashing_deck_fails(tmp_path):
+    gds, sp = dc.draw(dc.Mini(), R, tmp_path)
+    broken = tmp_path / "broken.lydrc"
+    text = deck.DECK.read_text()
+    broken.write_text(text.replace("nl = netlist", "raise 'deliberate test bug: the deck stops here'"))
+    with pytest.raises(deck.DeckError):
+        deck.run("mini_p1", R, gds, sp, deck=broken, k="logic")
+
+
+def test_garbled_schematic_fails(tmp_path):
+    gds, sp = dc.draw(dc.Mini(), R, tmp_path)
+    sp.write_text(sp.read_text().replace("w=1u", "w=1q", 1))
+    with pytest.raises(deck.DeckError):
+        deck.run("mini_p1", R, gds, sp, k="logic")
+
+
+@pytest.mark.parametrize("text,why", [
+    ("info\tx\n", "no closing line"),
+    ("info\tx\nend\t1\n", "closes with 1"),
+    ("harden.s_qq\t1.0\t2.0\tm\nend\t0\n", "closes with 0"),
+    ("harden.s_qq\t1.0\tnan?\tm\nend\t1\n", "unreadable"),
+    ("nokit.rule\t1.0\t2.0\tm\nend\t1\n", "unreadable"),
+    ("end\t0\ninfo\tlate\n", "after its closing line"),
+    ("", "no closing line"),
+])
+def test_report_reader_refuses(text, why):
+    with pytest.raises(deck.DeckError, match=why):
+        deck.parse(text, "c")
+
+
+def test_report_reader_reads():
+    res = deck.parse("info\tm\nharden.s_qq\t1.000\t2.500\tpair X/XB\nend\t1\n", "c")
+    assert res.info == ["m"] and len(res.violations) == 1
+    v = res.violations[0]
+    assert (v.rule, v.x, v.y) == ("harden.s_qq", 1.0, 2.5)
+    assert str(v) == "deck: c harden.s_qq at (1.000, 2.500) um: pair X/XB"
+
+
+def test_every_deck_number_comes_from_the_rule_table(tmp_path):
+    v = deck.rd_vars("isq_buf_p1", R, Path("a.gds"), Path("a.spice"), Path("r.tsv"))
+    assert v["s_qq"] == S_QQ and v["contact_gap_max"] == GAP and v["contacts_min"] == CMIN
+    assert v["keepout"] == KO and v["height"] == R.height and v["y_a"] == R.y_a
+    assert (v["rail_a_pin"], v["rail_b_pin"]) == ("PHIB", "PHI")        # p1 (variants.p1)
+    assert replace(CASES["clean_p1"][0]).variant == "p1"

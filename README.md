@@ -12,7 +12,7 @@ long beam-off periods; its figures, good or bad, are in reports/.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: set-up (a Python 3.11 venv under build/ with the packages of pyproject.toml), draw every cell into build/gds, write build/lef, extract (`signoff extract`), characterise (`python -m isophase.charz --all --signed`: build/lib/isophase_CORNER.lib), then `signoff run signoff/isophase.toml` (DRC, LVS, LEF, abutment, logic, liberty, arcs, rebuilt, the shmoo and latch benches, faults, ...), then `shmoo-check`: the reduced shmoo study on `signoff extract`'s netlists against reports/shmoo.csv |
+| `make` | the main job: set-up (a Python 3.11 venv under build/ with the packages of pyproject.toml), draw every cell into build/gds, run the project's own rule deck on every cell (`python -m isophase.deck --all`: rules/isophase.lydrc), write build/lef, extract (`signoff extract`), characterise (`python -m isophase.charz --all --signed`: build/lib/isophase_CORNER.lib), then `signoff run signoff/isophase.toml` (DRC, LVS, LEF, abutment, logic, liberty, arcs, rebuilt, the shmoo and latch benches, faults, ...), then `shmoo-check`: the reduced shmoo study on `signoff extract`'s netlists against reports/shmoo.csv |
 | `make test` | set-up, then pytest on the product code (seconds to minutes) |
 
 Both do all set-up on a fresh machine of the project's kind. `.ci/run` runs `make test`, then
@@ -28,9 +28,10 @@ that failed is listed in `signoff/pending` with its reason, which CI prints.
 | path | what |
 |---|---|
 | rules/isophase.toml | the one rule table: template, rails, rings, hardening rules, pin phases, variants, operating point, levels, sizes |
+| rules/isophase.lydrc | the project's own rule deck (KLayout Ruby DRC), run by `python -m isophase.deck` (`make deck`) with every number from the rule table: guard rings closed, tied to their rail and contacted (ring.contacts_min, ring.contact_gap_max); least Activ distance of each X/XB pair of the schematic (harden.s_qq), pairs found by labels and by matching the extracted netlist to the schematic; PHI/PHIB on the rails of the variant and on the diodes of their role; no transistor terminal on VDD/VSS in logic cells; template (boundary, rails, Metal2 keep-out). Its three planted faults are [[fault]] entries (tests/faults/guard_ring_contact.patch, qq_separation.patch, phi_swap.patch) |
 | cells/NAME.spice | schematics, the source of truth (`_p1` generated from `_p0` by `python -m isophase.variants`) |
 | cells/BASE.recipe.py | per-cell placement and wiring on the template |
-| src/isophase/ | rules loader, kit PCell loader, own PCells, draw, LEF writer, characteriser (charz; its time on 2 cores: charz_time), Liberty writer/reader/check (liberty), specify generator (specify), sign-off configuration generator, reports |
+| src/isophase/ | rules loader, kit PCell loader, own PCells, draw, the own rule deck's runner (deck), LEF writer, characteriser (charz; its time on 2 cores: charz_time), Liberty writer/reader/check (liberty), specify generator (specify), sign-off configuration generator, reports |
 | lib/ | committed Liberty, isophase_CORNER.lib at each signed corner, copied from build/lib by `make views` (never by CI); signoff's `rebuilt` holds them equal to build/lib |
 | verilog/ | behavioural models (a single-stage cell is a latch enabled by PHI); the specify block before endmodule is generated from lib/ by `python -m isophase.specify` (`make specify`) |
 | lef/ | committed LEF views, copied from build/lef by `make views` (never by CI) |
@@ -40,7 +41,7 @@ that failed is listed in `signoff/pending` with its reason, which CI prints.
 | doc/ | specification notes (doc/spec.md), the project's review table and the second review's cases (doc/design_review.rst) |
 | reports/ | generated short reports, each naming the run that made it |
 
-Other targets: `make cells`, `make lefs`, `make lib` (the characteriser), `make views` (copies
+Other targets: `make cells`, `make deck`, `make lefs`, `make lib` (the characteriser), `make views` (copies
 build/lef and build/lib into lef/ and lib/, then the Verilog specify blocks from lib/), `make
 charz-time` (the characteriser under `taskset -c 0,1`, reports/charz_time.csv), `make report`, `make extracted`
 (`signoff extract`), `make studies` (the full studies, never in CI: the shmoo study's sizing search,
