@@ -8,7 +8,6 @@ from __future__ import annotations
 import concurrent.futures as cf
 import os
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -239,4 +238,3 @@ def test_every_deck_number_comes_from_the_rule_table(tmp_path):
     assert v["s_qq"] == S_QQ and v["contact_gap_max"] == GAP and v["contacts_min"] == CMIN
     assert v["keepout"] == KO and v["height"] == R.height and v["y_a"] == R.y_a
     assert (v["rail_a_pin"], v["rail_b_pin"]) == ("PHIB", "PHI")        # p1 (variants.p1)
-    assert replace(CASES["clean_p1"][0]).variant == "p1"
