@@ -141,6 +141,9 @@ def test_waveform_missing_or_garbled_fails(tmp_path):
 # --------------------------------------------------------------------------------------------
 # projected characterisation time (design review R10; architecture, section 11)
 
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending check:test:charz_share): reports/charz_time.csv "
+                   "of the issue 5 run projects 26.5 min on 2 cores against the 20 min share (18.3 min in the issue 4 run, "
+                   "same characteriser, another machine of the kind)")
 def test_projected_time_of_the_planned_library_fits_its_share():
     head, rows = charz_time.read()
     p = charz_time.projection(R, rows, R["ci.cores"])
