@@ -40,8 +40,9 @@
 #                       source/drain Activ of X and any of XB at least harden.s_qq; nets found by
 #                       labels and by matching the extracted netlist to the schematic
 #   cells.supply_use    in logic cells no transistor source, drain or gate on VDD or VSS
-#   match               the extracted netlist matches the schematic well enough to find every
-#                       pair (a failed match is a violation, never a pass)
+#   match               the extracted netlist matches the schematic (KLayout's NetlistComparer,
+#                       sizes not compared: signoff's LVS does that) and every pair is found; a
+#                       failed match is a violation, never a pass
 #
 # Output ($report): one line a violation, "RULE<TAB>x_um<TAB>y_um<TAB>message"; lines "info<TAB>
 # ..." carry measured values; the last line is "end<TAB>N" with N the violation count. A report
@@ -446,6 +447,8 @@ if sch_path != "none"
   xref = RBA::NetlistCrossReference.new
   matched = comp.compare(lnl, sch, xref)
   note("netlist match #{matched ? 'yes' : 'no'}")
+  # a layout that does not match its schematic leaves the pairs' nets in doubt: never a pass
+  matched or violation("match", 0, 0, "the extracted netlist does not match #{File.basename(sch_path)} (#{lnl.circuit_by_name(scirc.name).each_device.count} devices against #{scirc.each_device.count}); pairs found through it can't be trusted")
   by_sch = {}
   xref.each_circuit_pair do |cp|
     xref.each_net_pair(cp) do |np|

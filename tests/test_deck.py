@@ -163,7 +163,8 @@ def test_template_past_the_limit(results, name, rule):
 
 def test_a_pair_the_layout_lacks_fails(results):
     v = of(results["unmatched_pair"], "match")
-    assert len(v) == 1 and "pair Y/YB" in v[0].message
+    assert any("does not match" in x.message for x in v)
+    assert [x for x in v if "pair Y/YB" in x.message]
 
 
 def test_keepout_reports_the_distance(results):
