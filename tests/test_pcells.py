@@ -346,3 +346,38 @@ def test_ring_stretch_of_island_length_holds_a_contact():
     assert ring_contacts(R, 1.0, 1.0 + isl - GRID) == []
     t = ring_contacts(R, 0.3, 0.3 + 3 * isl)
     assert all(abs(b - a - R["ring.cont_step"]) < 1e-9 for a, b in zip(t, t[1:]))
+
+
+
+def test_kit_pcells_load_through_a_folder_of_their_own(tmp_path):
+    """The kit's PCell loader writes its preprocessed modules under fixed names in the temp
+    folder and deletes them; isophase.kit.load_pcells points it at a fresh folder for each
+    process, so processes that load at once (signoff's fault builds, parallel draws) do not race
+    on one file. Checked in a child process: every temp folder the loader asked for is such a
+    folder, gone afterwards, and the temp folder is the caller's again; and 6 children loading
+    at once all succeed."""
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ, TMPDIR=str(tmp_path))
+    code = ("import os, tempfile\n"
+            "from isophase import kit\n"
+            "seen = []\n"
+            "orig = tempfile.gettempdir\n"
+            "tempfile.gettempdir = lambda: seen.append(orig()) or seen[-1]\n"
+            "kit.load_pcells()\n"
+            "tempfile.gettempdir = orig\n"
+            "own = [d for d in seen if os.path.basename(d).startswith('isophase-pcells-')]\n"
+            "print('seen', len(seen), 'own', len(own), 'left', sum(os.path.exists(d) for d in own),\n"
+            "      'restored', tempfile.gettempdir() == os.environ['TMPDIR'])\n")
+    procs = [subprocess.Popen([sys.executable, "-c", code], env=env, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True) for _ in range(6)]
+    outs = [p.communicate(timeout=300)[0] for p in procs]
+    assert all(p.returncode == 0 for p in procs), outs
+    for o in outs:
+        line = next(x for x in o.splitlines() if x.startswith("seen "))
+        f = line.split()
+        # every temp path the kit's loader took was the process's own folder; the one other call
+        # is mkdtemp's, which makes that folder
+        assert int(f[3]) > 0 and int(f[1]) - int(f[3]) <= 1, line
+        assert f[5] == "0" and f[7] == "True", line

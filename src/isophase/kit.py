@@ -7,7 +7,9 @@ rules/isophase.toml and are read through isophase.rules.
 from __future__ import annotations
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 # (layer, datatype) of the kit's layer map
@@ -94,7 +96,17 @@ def load_pcells():
                 raise KitError(f"{sub}: kit PCell folder missing")
             if str(sub) not in sys.path:
                 sys.path.insert(0, str(sub))
-        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        # The kit's loader writes each preprocessed PCell module to tempfile.gettempdir() under a
+        # fixed name and deletes it after import, so two processes loading at once race on the
+        # same file (seen: a fault build of signoff failing on /tmp/ptap1_code_pre.py). Each
+        # process loads through a folder of its own.
+        old = tempfile.tempdir
+        tempfile.tempdir = tempfile.mkdtemp(prefix="isophase-pcells-")
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        finally:
+            shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+            tempfile.tempdir = old
         _loaded = True
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:
