@@ -13,11 +13,11 @@ from isophase.rules import ROOT, Rules, load
 
 OUT = ROOT / "signoff" / "isophase.toml"
 WAVE_POINTS = 9     # samples of the half-cosine edge
-POST = "build/venv/bin/python -m isophase.studies.shmoo_post"
-LATCH_POST = "build/venv/bin/python -m isophase.studies.latch_post"
+PY = "build/venv/bin/python"       # the project's venv, as signoff's post-scripts and faults call it
+POST = f"{PY} -m isophase.studies.shmoo_post"
+LATCH_POST = f"{PY} -m isophase.studies.latch_post"
 BENCHES = ("shmoo_fop", "shmoo_fop15")
 LATCH = {"latch_p0": "isq_buf_p0", "latch_p1": "isq_buf_p1"}     # the latch bench (R1), on each variant
-PY = "build/venv/bin/python"
 DECK_FAULT_CELL = "isq_buf_p0"      # the cell that the deck faults' patches draw wrong
 DECK_FAULT_NM = 5                   # qq_separation: the pair at harden.s_qq less this (architecture, section 7)
 

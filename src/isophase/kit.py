@@ -98,8 +98,8 @@ def load_pcells():
                 sys.path.insert(0, str(sub))
         # The kit's loader writes each preprocessed PCell module to tempfile.gettempdir() under a
         # fixed name and deletes it after import, so two processes loading at once race on the
-        # same file (seen: a fault build of signoff failing on /tmp/ptap1_code_pre.py). Each
-        # process loads through a folder of its own.
+        # same file (seen: a fault build of signoff failing on ptap1_code_pre.py, missing from the
+        # temp folder while another build drew). Each process loads through a folder of its own.
         old = tempfile.tempdir
         tempfile.tempdir = tempfile.mkdtemp(prefix="isophase-pcells-")
         try:
