@@ -1,5 +1,4 @@
-# isophase-sync-cells. `make`: set-up, draw, views, sign-off. `make test`: set-up, pytest.
-# Every build writes only under build/; `make views` copies built views into lef/ (never in CI).
+# isophase-sync-cells build
 SHELL := /bin/bash
 VENV  := build/venv
 PY    := $(VENV)/bin/python
@@ -8,8 +7,7 @@ export PYTHONPATH := $(CURDIR)/src
 .PHONY: all setup cells schematics lefs views signoff test report clean extracted studies shmoo-check specify lib charz-time deck
 all: deck signoff shmoo-check
 
-# Python 3.11 venv with the project and the packages it imports (pyproject.toml); cell lists
-# come from the rule table (--all)
+# venv and required tools
 $(VENV)/.done: pyproject.toml
 	python3.11 -m venv $(VENV) || python3 -m venv $(VENV)
 	$(PY) -m pip install -q --upgrade pip
@@ -19,40 +17,37 @@ setup: $(VENV)/.done
 	@command -v signoff >/dev/null || { echo "signoff: required tool not on PATH"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT: ihp-sg13g2 kit missing"; exit 1; }
 
-# p1 schematics and Verilog models are generated from p0 (committed; tests keep them equal)
+# p1 schematics and models from p0
 schematics: setup
 	$(PY) -m isophase.variants --all
 
-# specify blocks of verilog/*.v from the committed typical-corner Liberty, lib/ (issue 4; after
-# `make schematics`, which keeps p1's own block)
+# Write the specify blocks from lib/. Run it after `make schematics`, which regenerates
+# the p1 models around their own block.
 specify: setup
 	$(PY) -m isophase.specify --all
 
 cells: setup
 	$(PY) -m isophase.draw --all
 
-# the own rule deck (rules/isophase.lydrc, numbers from the rule table) on every drawn cell: guard
-# rings closed, tied and contacted, Q/QB diffusion separation per pair, PHI/PHIB rails per
-# variant and on their diodes, VDD/VSS use, template; exits non-zero on any violation
+# own rule deck on every cell
 deck: cells
 	$(PY) -m isophase.deck --all
 
 lefs: cells
 	$(PY) -m isophase.lef --all
 
-# never run by CI: copy built views into the committed folders, then the Verilog specify blocks
-# from the committed Liberty
+# Copy built views into lef/ and lib/, then the specify blocks. CI never runs this, so that
+# signoff's rebuilt check compares the committed views with fresh ones.
 views: lefs lib
 	mkdir -p lef lib && cp build/lef/*.lef lef/ && cp build/lib/*.lib lib/
 	$(PY) -m isophase.specify --all
 
-# netlists that the studies characterise: signoff's own extraction (build/extracted/CELL.spice)
+# signoff's extraction
 extracted: lefs
 	signoff extract signoff/isophase.toml
 
-# the full studies (never in CI): shmoo sizing search (its result is read, and sizes chosen, from
-# reports/shmoo.md), confirmation on the extracted cells, which writes f_op and the levels into the
-# rule table, the grid, the report; their CSV and report are committed
+# Full studies, never in CI. `shmoo confirm` writes f_op and the levels into the rule table,
+# and the sizes are chosen from reports/shmoo.md.
 studies: extracted
 	$(PY) -m isophase.studies.shmoo search
 	$(PY) -m isophase.studies.shmoo confirm
@@ -60,18 +55,16 @@ studies: extracted
 	$(PY) -m isophase.studies.shmoo grid
 	$(PY) -m isophase.studies.shmoo_report
 
-# CI: the reduced shmoo (typical corner, f_op and margin x f_op) against reports/shmoo.csv, and
-# the rule table's operating point against reports/shmoo_confirm.csv
+# reduced shmoo study against reports/
 shmoo-check: extracted
 	$(PY) -m isophase.studies.shmoo check
 
-# the characteriser on signoff's extraction: build/lib/isophase_CORNER.lib at every signed corner
-# of the rule table (one ngspice thread a run, nproc workers; time per cell and corner printed)
+# Liberty at the signed corners
 lib: extracted
 	$(PY) -m isophase.charz --all --signed
 
-# never run by CI: the characteriser's time on 2 cores (architecture, section 11; design review
-# R10), written to reports/charz_time.csv, which the projected-time test reads
+# Time the characteriser on 2 cores, the machine kind's size. CI never runs this; the
+# projected-time test reads reports/charz_time.csv.
 charz-time: extracted
 	taskset -c 0,1 $(PY) -m isophase.charz_time
 

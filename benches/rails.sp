@@ -1,7 +1,9 @@
-* rails: the physical cells (isq_tap, isq_fill1/2/4) carry no DC current between their rails
-* Each cell gets its own sources: PHI at vdd, PHIB at 0, VDD at vdd, VSS at 0 (the static rails and
-* the power-clock rails at the levels that stress them most). The current out of each source is
-* printed in nA; a drawn short between two rails shows as a current of vdd over the short.
+* rails bench of the physical cells
+* Each physical cell (isq_tap, isq_fill1/2/4) must carry no DC current between its rails. Each cell
+* gets its own sources at the levels that stress its rails most: PHI at vdd, PHIB at 0, VDD at vdd,
+* VSS at 0. A drawn short between two rails shows as a current of vdd over the short.
+
+* Cells with their own sources
 VDD1 d1 0 {vdd}
 VSS1 s1 0 0
 VA1  a1 0 {vdd}
@@ -22,6 +24,8 @@ VSS4 s4 0 0
 VA4  a4 0 {vdd}
 VB4  b4 0 0
 x4 a4 b4 d4 s4 isq_fill4
+
+* Current out of every source (nA)
 .control
 op
 let i_tap_na = 1e9 * (abs(i(VA1)) + abs(i(VB1)) + abs(i(VDD1)) + abs(i(VSS1)))

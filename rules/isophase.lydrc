@@ -1,6 +1,6 @@
 <?xml version="1.0" encoding="utf-8"?>
 <klayout-macro>
- <description>isophase-sync-cells: the project's own hardening rules (architecture, section 7)</description>
+ <description>isophase-sync-cells: own hardening rules</description>
  <version/>
  <category>drc</category>
  <prolog/>
@@ -15,39 +15,11 @@
  <interpreter>dsl</interpreter>
  <dsl-interpreter-name>drc-dsl-xml</dsl-interpreter-name>
  <text><![CDATA[
-# isophase own rule deck: what the kit's deck cannot check (architecture, section 7).
-#
-# Run through the Python runner (`python -m isophase.deck CELL...`), which reads every number
-# from the rule table (rules/isophase.toml) and every kit layer number from isophase.kit, and
-# passes them as -rd variables; this file holds no number of its own.
-#
-# Rules (the name is the rule table's key where one exists):
-#   template.boundary   one prBoundary box at the origin, height template.height, width a multiple
-#                       of template.site_width
-#   rails.supply        VDD and VSS Metal1 rails over the full width, centred on the top and bottom
-#                       edges, rails.supply.width wide, each holding its label
-#   rails.clock         Metal2 rails A (y_a) and B (height - y_a), full width, rails.clock.width
-#   rails.clock.keepout no Metal2 that is not part of a rail within rails.clock.keepout of a rail
-#   variants            PHI and PHIB labels on the rails the variant names; in logic cells each
-#                       rail connected to the diodes of its role (PHI: charging diode
-#                       sg13_lv_pmos, PHIB: recovering diode sg13_lv_nmos), and only to those
-#   ring.closed         every sg13_lv_nmos inside a closed p+ ring on VSS; every diode
-#                       sg13_lv_pmos inside a closed n+ ring in NWell on VDD
-#   ring.contacts_min   each ring holds at least ring.contacts_min Cont
-#   ring.contact_gap_max  no gap between neighbouring ring contacts along the ring's centre line
-#                       over ring.contact_gap_max
-#   harden.s_qq         for each pair X/XB of the schematic, least distance between any
-#                       source/drain Activ of X and any of XB at least harden.s_qq; nets found by
-#                       labels and by matching the extracted netlist to the schematic
-#   cells.supply_use    in logic cells no transistor source, drain or gate on VDD or VSS
-#   match               the extracted netlist matches the schematic (KLayout's NetlistComparer,
-#                       sizes not compared: signoff's LVS does that) and every pair is found; a
-#                       failed match is a violation, never a pass
-#
-# Output ($report): one line a violation, "RULE<TAB>x_um<TAB>y_um<TAB>message"; lines "info<TAB>
-# ..." carry measured values; the last line is "end<TAB>N" with N the violation count. A report
-# without that line is an unfinished run, which the runner fails.
+# Own rule deck
 
+# -rd variables
+# isophase.deck passes every rule value from the rule table and every kit layer number from
+# isophase.kit, so this deck holds no number of its own. Rule names are the rule table's keys.
 def need(name)
   v = $vars_in[name]
   (v.nil? || v.to_s.empty?) and raise "isophase deck: -rd #{name} missing"
@@ -59,6 +31,7 @@ def num(name)
   Float(s) rescue raise("isophase deck: -rd #{name}=#{s} is not a number")
 end
 
+# Collect the -rd variables, which KLayout sets as globals
 $vars_in = {}
 %w(input top_cell report schematic kind variant layers height site_width supply_width
    clock_width y_a keepout ring_width contacts_min contact_gap_max s_qq vdd vss
@@ -66,40 +39,44 @@ $vars_in = {}
   $vars_in[k] = eval("$#{k}")
 end
 
+# Delete an old report first, so that a run that stops early leaves none
 out_path = need("report")
 File.delete(out_path) if File.exist?(out_path)
-$viol = []
+$violations = []
 $info = []
 
+# Database units to um, at the kit's 1 nm database unit
 def um(v)
   v * 0.001
 end
 
-# a length in database units, printed in um to the nm
+# Database units printed in um to the nm
 def f3(v)
   format("%.3f", um(v))
 end
 
+# Collect violations and measured values
 def violation(rule, x_dbu, y_dbu, msg)
-  $viol << [rule, um(x_dbu), um(y_dbu), msg]
+  $violations << [rule, um(x_dbu), um(y_dbu), msg]
 end
 
 def note(msg)
   $info << msg
 end
 
+# Cell kind, layers and layout
 kind = need("kind")
 %w(logic physical interface).include?(kind) or raise "isophase deck: kind #{kind} unknown"
 H = num("height")
-SW = num("site_width")
-LAY = {}
+SITE_WIDTH = num("site_width")
+LAYERS = {}
 need("layers").split(",").each do |e|
   name, ld = e.split(":")
   l, d = ld.split("/").map { |s| Integer(s) }
-  LAY[name] = [l, d]
+  LAYERS[name] = [l, d]
 end
 %w(Activ GatPoly Cont Metal1 Metal1.text Metal1.pin pSD Via1 Metal2 Metal2.text Metal2.pin NWell
-   prBoundary).each { |k| LAY[k] or raise "isophase deck: layer #{k} not passed" }
+   prBoundary).each { |k| LAYERS[k] or raise "isophase deck: layer #{k} not passed" }
 
 File.exist?(need("input")) or raise "isophase deck: layout #{$input} missing"
 source($input, need("top_cell"))
@@ -107,71 +84,77 @@ ly = source.layout
 top = ly.cell(need("top_cell"))
 top or raise "isophase deck: no cell #{$top_cell} in #{$input}"
 dbu = ly.dbu
-d = lambda { |v| (v / dbu).round }
+to_dbu = lambda { |v| (v / dbu).round }
 
+# Input layers, flat
 flat
+activ    = input(*LAYERS["Activ"])
+gatpoly  = input(*LAYERS["GatPoly"])
+cont     = input(*LAYERS["Cont"])
+metal1   = input(*LAYERS["Metal1"])
+psd      = input(*LAYERS["pSD"])
+via1     = input(*LAYERS["Via1"])
+metal2   = input(*LAYERS["Metal2"])
+nwell    = input(*LAYERS["NWell"])
+boundary = input(*LAYERS["prBoundary"])
+m1_text  = labels(*LAYERS["Metal1.text"]) + labels(*LAYERS["Metal1.pin"])
+m2_text  = labels(*LAYERS["Metal2.text"]) + labels(*LAYERS["Metal2.pin"])
 
-activ    = input(*LAY["Activ"])
-gatpoly  = input(*LAY["GatPoly"])
-cont     = input(*LAY["Cont"])
-metal1   = input(*LAY["Metal1"])
-psd      = input(*LAY["pSD"])
-via1     = input(*LAY["Via1"])
-metal2   = input(*LAY["Metal2"])
-nwell    = input(*LAY["NWell"])
-bnd      = input(*LAY["prBoundary"])
-m1_text  = labels(*LAY["Metal1.text"]) + labels(*LAY["Metal1.pin"])
-m2_text  = labels(*LAY["Metal2.text"]) + labels(*LAY["Metal2.pin"])
-
-# ---- template.boundary -------------------------------------------------------------------
-boxes = bnd.data.each.to_a
-wid = nil
+# template.boundary: one prBoundary box at the origin, template.height high, a multiple of
+# template.site_width wide
+boxes = boundary.data.each.to_a
+width_um = nil
 if boxes.size != 1 || !boxes[0].is_box?
   violation("template.boundary", 0, 0, "#{boxes.size} prBoundary shapes, not one box")
 else
   b = boxes[0].bbox
-  wid = um(b.width)
+  width_um = um(b.width)
   b.left == 0 && b.bottom == 0 or
     violation("template.boundary", b.left, b.bottom, "prBoundary not at the origin")
-  b.height == d.call(H) or
+  b.height == to_dbu.call(H) or
     violation("template.boundary", b.left, b.top, "height #{f3(b.height)} um, not template.height #{H} um")
-  (b.width % d.call(SW)) == 0 or
-    violation("template.boundary", b.right, b.bottom, "width #{wid} um is not a multiple of template.site_width #{SW} um")
+  (b.width % to_dbu.call(SITE_WIDTH)) == 0 or
+    violation("template.boundary", b.right, b.bottom, "width #{width_um} um is not a multiple of template.site_width #{SITE_WIDTH} um")
 end
-wid ||= um(top.bbox.width)
-Wd = d.call(wid)
+width_um ||= um(top.bbox.width)
+Wd = to_dbu.call(width_um)
 
-# ---- rails.supply, rails.clock -------------------------------------------------------------
+# rails.supply: VDD and VSS Metal1 rails over the full width, rails.supply.width wide, centred
+# on the top and bottom edges, each holding its label
 def covered(region, box)
   (RBA::Region.new(box) - region).is_empty?
 end
 
-hw = d.call(num("supply_width") / 2)
-m1d = metal1.data.merged
-{ need("vss") => 0, need("vdd") => d.call(H) }.each do |net, y|
-  rail = RBA::Box.new(0, y - hw, Wd, y + hw)
-  covered(m1d, rail) or violation("rails.supply", Wd / 2, y, "#{net} rail: Metal1 does not cover #{f3(rail.left)}..#{f3(rail.right)} x #{f3(rail.bottom)}..#{f3(rail.top)} um")
+supply_half = to_dbu.call(num("supply_width") / 2)
+metal1_merged = metal1.data.merged
+{ need("vss") => 0, need("vdd") => to_dbu.call(H) }.each do |net, y|
+  rail = RBA::Box.new(0, y - supply_half, Wd, y + supply_half)
+  covered(metal1_merged, rail) or violation("rails.supply", Wd / 2, y, "#{net} rail: Metal1 does not cover #{f3(rail.left)}..#{f3(rail.right)} x #{f3(rail.bottom)}..#{f3(rail.top)} um")
   m1_text.data.each.any? { |t| t.string == net && rail.contains?(t.position) } or
     violation("rails.supply", Wd / 2, y, "#{net} rail holds no #{net} label")
 end
-cw = d.call(num("clock_width") / 2)
-ya = d.call(num("y_a"))
-yb = d.call(H) - ya
-rail_box = { "A" => RBA::Box.new(0, ya - cw, Wd, ya + cw), "B" => RBA::Box.new(0, yb - cw, Wd, yb + cw) }
-m2d = metal2.data.merged
+
+# rails.clock: Metal2 rails A (y_a) and B (height - y_a) over the full width, rails.clock.width wide
+clock_half = to_dbu.call(num("clock_width") / 2)
+ya = to_dbu.call(num("y_a"))
+yb = to_dbu.call(H) - ya
+rail_box = { "A" => RBA::Box.new(0, ya - clock_half, Wd, ya + clock_half), "B" => RBA::Box.new(0, yb - clock_half, Wd, yb + clock_half) }
+metal2_merged = metal2.data.merged
 rail_box.each do |name, rb|
-  covered(m2d, rb) or violation("rails.clock", Wd / 2, rb.center.y, "rail #{name}: Metal2 does not cover #{f3(rb.left)}..#{f3(rb.right)} x #{f3(rb.bottom)}..#{f3(rb.top)} um")
-end
-rails_r = RBA::Region.new
-rail_box.each_value { |rb| rails_r.insert(rb) }
-others = m2d.not_interacting(rails_r)
-ko = d.call(num("keepout"))
-rails_r.separation_check(others, ko, false, RBA::Region::Euclidian).each do |ep|
-  c = ep.bbox.center
-  violation("rails.clock.keepout", c.x, c.y, "Metal2 #{f3(ep.distance)} um from a power-clock rail, under rails.clock.keepout #{f3(ko)} um")
+  covered(metal2_merged, rb) or violation("rails.clock", Wd / 2, rb.center.y, "rail #{name}: Metal2 does not cover #{f3(rb.left)}..#{f3(rb.right)} x #{f3(rb.bottom)}..#{f3(rb.top)} um")
 end
 
-# rail labels as the variant says
+# rails.clock.keepout: no other Metal2 within rails.clock.keepout of a rail
+rails = RBA::Region.new
+rail_box.each_value { |rb| rails.insert(rb) }
+others = metal2_merged.not_interacting(rails)
+keepout = to_dbu.call(num("keepout"))
+rails.separation_check(others, keepout, false, RBA::Region::Euclidian).each do |ep|
+  c = ep.bbox.center
+  violation("rails.clock.keepout", c.x, c.y, "Metal2 #{f3(ep.distance)} um from a power-clock rail, under rails.clock.keepout #{f3(keepout)} um")
+end
+
+# variants: PHI and PHIB labels on the rails that the variant names
 variant = need("variant")
 pin_of = { "A" => need("rail_a_pin"), "B" => need("rail_b_pin") }
 rail_box.each do |name, rb|
@@ -181,7 +164,7 @@ rail_box.each do |name, rb|
   end
 end
 
-# ---- devices and nets ---------------------------------------------------------------------
+# Devices and nets
 pactiv = activ & psd
 nactiv = activ - psd
 tgate  = gatpoly & activ
@@ -191,11 +174,14 @@ nsd    = (nactiv - nwell).interacting(ngate) - ngate
 psdr   = (pactiv & nwell).interacting(pgate) - pgate
 ptap   = (pactiv - nwell).not_interacting(tgate)
 ntap   = (nactiv & nwell).not_interacting(tgate)
-chip   = (bnd + activ + nwell).extents.sized(1.0)
+
+# Substrate outside NWell as the NMOS bulk
+chip   = (boundary + activ + nwell).extents.sized(1.0)
 pwell  = chip - nwell
+
+# Extraction and connectivity
 nmos_name = need("nmos")
 pmos_name = need("pmos")
-
 extract_devices(mos4(nmos_name), { "SD" => nsd, "G" => ngate, "tS" => nsd, "tD" => nsd, "tG" => gatpoly, "W" => pwell })
 extract_devices(mos4(pmos_name), { "SD" => psdr, "G" => pgate, "tS" => psdr, "tD" => psdr, "tG" => gatpoly, "W" => nwell })
 
@@ -212,6 +198,7 @@ connect(metal2, m2_text)
 connect(ptap, pwell)
 connect(ntap, nwell)
 
+# Netlist and supply nets
 nl = netlist
 l2n = l2n_data
 circ = nl.circuit_by_name(top.name) || nl.top_circuits_count > 0 && nl.each_circuit_top_down.first
@@ -226,8 +213,8 @@ vss_net = net_named(circ, need("vss"))
 phi_net = net_named(circ, need("pin_phi"))
 phib_net = net_named(circ, need("pin_phib"))
 
-# devices: class, nets, gate region, diode or not (gate on its own source or drain)
-devs = []
+# Devices: class, nets, gate region, diode or not (gate on its own source or drain)
+devices = []
 circ.each_device do |dv|
   dc = dv.device_class
   t = {}
@@ -242,16 +229,16 @@ circ.each_device do |dv|
   gate = gate & (dc.name == nmos_name ? ngate.data : pgate.data)
   diode = t["G"] && [t["S"], t["D"]].compact.any? { |n| n.cluster_id == t["G"].cluster_id }
   c = gate.is_empty? ? RBA::Point.new(0, 0) : gate.bbox.center
-  devs << { :dev => dv, :cls => dc.name, :t => t, :gate => gate, :diode => diode, :at => c }
+  devices << { :dev => dv, :cls => dc.name, :t => t, :gate => gate, :diode => diode, :at => c }
 end
-note("devices #{devs.size}: #{devs.count { |x| x[:cls] == nmos_name }} #{nmos_name}, #{devs.count { |x| x[:cls] == pmos_name }} #{pmos_name}, #{devs.count { |x| x[:diode] }} diodes")
+note("devices #{devices.size}: #{devices.count { |x| x[:cls] == nmos_name }} #{nmos_name}, #{devices.count { |x| x[:cls] == pmos_name }} #{pmos_name}, #{devices.count { |x| x[:diode] }} diodes")
 
-# ---- ring.closed, ring.contacts_min, ring.contact_gap_max ----------------------------------
-rw = d.call(num("ring_width"))
-cmin = Integer(num("contacts_min"))
-gmax = num("contact_gap_max")
+# Guard rings
+ring_width = to_dbu.call(num("ring_width"))
+contacts_min = Integer(num("contacts_min"))
+gap_max = num("contact_gap_max")
 
-# position of point p along the closed path pts (arc length from pts[0]), by its nearest edge
+# Position of point p along the closed path pts (arc length from pts[0]), by its nearest edge
 def arc_pos(pts, p)
   best = nil
   acc = 0.0
@@ -268,19 +255,20 @@ def arc_pos(pts, p)
   [best[1], acc]
 end
 
-def ring_check(rings, net, type, cont_r, rw, cmin, gmax, l2n, tap_layer)
+# Check each ring's tie (ring.closed), its contacts (ring.contacts_min) and its largest contact gap
+# along the centre line (ring.contact_gap_max), and return the area inside the tied rings
+def ring_check(rings, net, type, cont_r, ring_width, contacts_min, gap_max, l2n, tap_layer)
   good = RBA::Region.new
   net_r = net ? l2n.shapes_of_net(net, tap_layer.data, true) : RBA::Region.new
   rings.each do |poly|
     pr = RBA::Region.new(poly)
-    c = poly.bbox.center
     on_net = !net.nil? && !pr.interacting(net_r).is_empty?
     on_net or violation("ring.closed", poly.bbox.left, poly.bbox.bottom, "#{type} ring at #{f3(poly.bbox.left)},#{f3(poly.bbox.bottom)} um is not tied to #{net ? net.name : 'its supply (no such net)'}")
     conts = cont_r.inside(pr).each.map { |cp| cp.bbox.center }
-    if conts.size < cmin
-      violation("ring.contacts_min", poly.bbox.left, poly.bbox.bottom, "#{type} ring at #{f3(poly.bbox.left)},#{f3(poly.bbox.bottom)} um holds #{conts.size} contacts, fewer than ring.contacts_min #{cmin}")
+    if conts.size < contacts_min
+      violation("ring.contacts_min", poly.bbox.left, poly.bbox.bottom, "#{type} ring at #{f3(poly.bbox.left)},#{f3(poly.bbox.bottom)} um holds #{conts.size} contacts, fewer than ring.contacts_min #{contacts_min}")
     else
-      mid = RBA::Region.new(RBA::Polygon.new(poly.each_point_hull.to_a)).sized(-rw / 2).each.to_a
+      mid = RBA::Region.new(RBA::Polygon.new(poly.each_point_hull.to_a)).sized(-ring_width / 2).each.to_a
       mid.size == 1 or raise "isophase deck: ring at #{f3(poly.bbox.left)},#{f3(poly.bbox.bottom)} um: centre line not one loop"
       pts = mid[0].each_point_hull.to_a
       pos = conts.map { |q| arc_pos(pts, q) }
@@ -289,8 +277,8 @@ def ring_check(rings, net, type, cont_r, rw, cmin, gmax, l2n, tap_layer)
       gaps = s.each_cons(2).map { |a, b| [b - a, a] } + [[per - s[-1] + s[0], s[-1]]]
       worst = gaps.max_by { |g| g[0] }
       note("#{type} ring at #{f3(poly.bbox.left)},#{f3(poly.bbox.bottom)} um: #{conts.size} contacts, largest gap #{f3(worst[0])} um")
-      if um(worst[0]) > gmax + 1e-9
-        violation("ring.contact_gap_max", poly.bbox.left, poly.bbox.bottom, "#{type} ring at #{f3(poly.bbox.left)},#{f3(poly.bbox.bottom)} um: #{f3(worst[0])} um between neighbouring contacts along it, over ring.contact_gap_max #{gmax} um")
+      if um(worst[0]) > gap_max + 1e-9
+        violation("ring.contact_gap_max", poly.bbox.left, poly.bbox.bottom, "#{type} ring at #{f3(poly.bbox.left)},#{f3(poly.bbox.bottom)} um: #{f3(worst[0])} um between neighbouring contacts along it, over ring.contact_gap_max #{gap_max} um")
       end
     end
     good += RBA::Region.new(poly).holes if on_net
@@ -298,11 +286,15 @@ def ring_check(rings, net, type, cont_r, rw, cmin, gmax, l2n, tap_layer)
   good
 end
 
+# Take a ring as a merged tap with a hole: a ring drawn open has none and encloses nothing
 p_rings = ptap.data.merged.with_holes(1, nil, false)
 n_rings = ntap.data.merged.with_holes(1, nil, false)
-p_in = ring_check(p_rings.each.to_a, vss_net, "p+", cont.data, rw, cmin, gmax, l2n, ptap)
-n_in = ring_check(n_rings.each.to_a, vdd_net, "n+", cont.data, rw, cmin, gmax, l2n, ntap)
-devs.each do |x|
+p_in = ring_check(p_rings.each.to_a, vss_net, "p+", cont.data, ring_width, contacts_min, gap_max, l2n, ptap)
+n_in = ring_check(n_rings.each.to_a, vdd_net, "n+", cont.data, ring_width, contacts_min, gap_max, l2n, ntap)
+
+# ring.closed: every sg13_lv_nmos inside a closed p+ ring on VSS, every diode sg13_lv_pmos inside a
+# closed n+ ring in NWell on VDD
+devices.each do |x|
   if x[:cls] == nmos_name
     need_in, what = p_in, "#{nmos_name} #{x[:diode] ? 'diode' : 'network device'}"
     ring = "a closed p+ ring on #{need('vss')}"
@@ -317,9 +309,9 @@ devs.each do |x|
   end
 end
 
-# ---- cells.supply_use (logic cells) ----------------------------------------------------------
+# cells.supply_use: in logic cells no transistor source, drain or gate on VDD or VSS
 if kind == "logic"
-  devs.each do |x|
+  devices.each do |x|
     %w(S G D).each do |tn|
       n = x[:t][tn]
       next unless n && [vdd_net, vss_net].compact.any? { |s| s.cluster_id == n.cluster_id }
@@ -328,10 +320,10 @@ if kind == "logic"
   end
 end
 
-# ---- variants: rails and clock nets to the diodes of their role (logic cells) ---------------
-# Judged twice: each rail by the pin that the variant puts on it, and each clock net by its
-# label, so that neither a cell drawn as the other variant nor a cell whose labels alone are
-# swapped passes.
+# variants: in logic cells each rail reaches the diodes of its role and only those, PHI the
+# charging diodes sg13_lv_pmos and PHIB the recovering diodes sg13_lv_nmos. Each rail is judged by
+# the pin that the variant puts on it and each clock net by its label, so that neither a cell drawn
+# as the other variant nor a cell whose labels alone are swapped passes.
 if kind == "logic"
   role = { need("pin_phi") => [pmos_name, "charging diode"], need("pin_phib") => [nmos_name, "recovering diode"] }
   judged = []
@@ -348,13 +340,13 @@ if kind == "logic"
       violation("variants", Wd / 2, y, "#{where}: no such net")
       next
     end
-    on_rail = devs.select { |x| x[:diode] && [x[:t]["S"], x[:t]["D"]].compact.any? { |n| n.cluster_id == rn.cluster_id } }
+    on_rail = devices.select { |x| x[:diode] && [x[:t]["S"], x[:t]["D"]].compact.any? { |n| n.cluster_id == rn.cluster_id } }
     wrong = on_rail.reject { |x| x[:cls] == cls }
     unless wrong.empty?
       at = wrong[0][:at]
       violation("variants", at.x, at.y, "#{where} reaches #{wrong.size} #{wrong.map { |x| x[:cls] }.uniq.join('/')} diodes (first at #{f3(at.x)},#{f3(at.y)} um), not #{what}s #{cls}")
     end
-    role_devs = devs.select { |x| x[:diode] && x[:cls] == cls }
+    role_devs = devices.select { |x| x[:diode] && x[:cls] == cls }
     off = role_devs.reject { |x| [x[:t]["S"], x[:t]["D"]].compact.any? { |n| n.cluster_id == rn.cluster_id } }
     unless off.empty?
       at = off[0][:at]
@@ -364,8 +356,9 @@ if kind == "logic"
   end
 end
 
-# ---- harden.s_qq via the schematic ----------------------------------------------------------
+# Schematic netlist, one .subckt of the two MOS classes
 def read_schematic(path, nmos_name, pmos_name)
+  # Lines without comments, continuations joined
   File.exist?(path) or raise "isophase deck: schematic #{path} missing"
   lines = []
   File.readlines(path).each do |l|
@@ -377,6 +370,8 @@ def read_schematic(path, nmos_name, pmos_name)
       lines << l
     end
   end
+
+  # Device classes
   nl = RBA::Netlist.new
   cls = {}
   [nmos_name, pmos_name].each do |m|
@@ -385,6 +380,8 @@ def read_schematic(path, nmos_name, pmos_name)
     nl.add(dc)
     cls[m] = dc
   end
+
+  # Subcircuit, devices, w and l
   circ = nil
   nets = {}
   getnet = lambda { |nm| nets[nm] ||= (circ.net_by_name(nm) || circ.create_net(nm)) }
@@ -424,6 +421,7 @@ def read_schematic(path, nmos_name, pmos_name)
   [nl, circ]
 end
 
+# match: the extracted netlist matches the schematic and every pair is found
 sch_path = need("schematic")
 if sch_path != "none"
   sch, scirc = read_schematic(sch_path, nmos_name, pmos_name)
@@ -433,6 +431,7 @@ if sch_path != "none"
   lcirc = lnl.circuit_by_name(top.name)
   lcirc.name = scirc.name
   lnl.make_top_level_pins
+  # Ignore W and L (an absolute tolerance of 1e9), since signoff's LVS compares sizes
   [lnl, sch].each do |n|
     n.each_device_class do |dc|
       dc.equal_parameters = RBA::EqualDeviceParameters.new(RBA::DeviceClassMOS4Transistor::PARAM_W, 1e9, 0.0) +
@@ -447,7 +446,7 @@ if sch_path != "none"
   xref = RBA::NetlistCrossReference.new
   matched = comp.compare(lnl, sch, xref)
   note("netlist match #{matched ? 'yes' : 'no'}")
-  # a layout that does not match its schematic leaves the pairs' nets in doubt: never a pass
+  # Count a failed match as a violation, since it leaves the pairs' nets in doubt
   matched or violation("match", 0, 0, "the extracted netlist does not match #{File.basename(sch_path)} (#{lnl.circuit_by_name(scirc.name).each_device.count} devices against #{scirc.each_device.count}); pairs found through it can't be trusted")
   by_sch = {}
   xref.each_circuit_pair do |cp|
@@ -457,12 +456,14 @@ if sch_path != "none"
       by_sch[np.second.name] = np.first
     end
   end
-  sd = nsd.data + psdr.data
+
+  # harden.s_qq: for each pair X/XB of the schematic, source/drain Activ of X at least
+  # harden.s_qq from any of XB
   pairs = scirc.each_net.map(&:name).select { |n| scirc.net_by_name(n + "B") }.sort
   pairs.each do |x|
     xb = x + "B"
-    # a labelled net by its label; an inner net through the netlist match (the layout nets of
-    # the combined netlist keep the cluster ids of the extracted ones)
+    # Find a labelled net by its label and an inner net through the netlist match. The layout nets
+    # of the combined netlist keep the cluster ids of the extracted ones.
     found = [x, xb].map do |nm|
       net_named(circ, nm) || (by_sch[nm] && circ.net_by_cluster_id(by_sch[nm].cluster_id))
     end
@@ -482,7 +483,8 @@ if sch_path != "none"
       note("pair #{x}/#{xb}: no source/drain Activ on #{rx.is_empty? ? x : xb}")
       next
     end
-    big = [Wd, d.call(H)].max * 2
+    # Measure up to twice the cell's size, so that every pair gets a distance
+    big = [Wd, to_dbu.call(H)].max * 2
     eps = rx.separation_check(rxb, big, false, RBA::Region::Euclidian).each.to_a
     if eps.empty?
       violation("harden.s_qq", 0, 0, "pair #{x}/#{xb}: no distance measured")
@@ -491,16 +493,19 @@ if sch_path != "none"
     near = eps.min_by { |ep| [ep.distance, ep.bbox.center.x, ep.bbox.center.y] }
     c = near.bbox.center
     note("pair #{x}/#{xb}: least Activ distance #{f3(near.distance)} um at #{f3(c.x)},#{f3(c.y)} um")
-    if near.distance < d.call(num("s_qq"))
+    if near.distance < to_dbu.call(num("s_qq"))
       violation("harden.s_qq", c.x, c.y, "pair #{x}/#{xb}: Activ #{f3(near.distance)} um apart, under harden.s_qq #{num('s_qq')} um")
     end
   end
 end
 
+# Report: one line a violation, "RULE<TAB>x_um<TAB>y_um<TAB>message", lines "info<TAB>..." with
+# measured values, and "end<TAB>N" last with N the violation count. The runner fails a report
+# without that closing line as an unfinished run.
 File.open(out_path, "w") do |f|
   $info.each { |m| f.puts("info\t#{m}") }
-  $viol.each { |r, x, y, m| f.puts("#{r}\t#{format('%.3f', x)}\t#{format('%.3f', y)}\t#{m}") }
-  f.puts("end\t#{$viol.size}")
+  $violations.each { |r, x, y, m| f.puts("#{r}\t#{format('%.3f', x)}\t#{format('%.3f', y)}\t#{m}") }
+  f.puts("end\t#{$violations.size}")
 end
 ]]></text>
 </klayout-macro>

@@ -1,33 +1,4 @@
-"""The project's characteriser (architecture, sections 3 and 6; issue 4).
-
-    python -m isophase.charz CELL... --corner NAME [--workers N] [--out build/lib]
-
-Writes build/lib/isophase_CORNER.lib from ngspice 45 runs on the netlists that `signoff extract`
-writes (build/extracted/CELL.spice). A single-stage QSECRL cell is a latch enabled by PHI
-(transparent while PHI is high):
-
-- arcs PHI -> Q/QB (rising_edge, non_unate) and A -> Q (positive_unate) / A -> QB (negative_unate)
-  while the latch is open, indexed by the related pin's 20-80% transition ([charz] slews: the
-  half-cosine edge over half a period at f_op and octaves under it) and the output load
-  ([charz] load_pf); delay from the related pin's 50% crossing (PHI: of 0..vdd; A: of the
-  rule table's levels) to the output's 50% crossing, slew 20-80%;
-- scalar setup and hold of A against PHI falling, by bisection limited by count ([charz]
-  bisect_steps): the least data-to-clock (setup) and clock-to-data (hold) time at which the
-  latch still stores the right value;
-- the least PHI high pulse that still makes the latch take a new value (min_pulse_width_high);
-- pin capacitance as charge over swing (A, AB: over the levels; PHI, PHIB: over 0..vdd);
-- leakage in three states from the VDD/VSS pg_pins (DC operating point, gmin [charz]
-  leakage_gmin); internal power from the VDD/VSS pg_pins, as Liberty defines it (energy the
-  supplies deliver in a switching event, less their standing current). The energy drawn from
-  PHI/PHIB belongs to the energy study, not to Liberty.
-
-Every input edge has the shape of `[models] waveform` in signoff/isophase.toml, scaled so that its
-20-80% time is the slew and its 50% point the event time. A run walks a path of input vectors
-(one step each: half a period at f_op, or longer where the tables ask for it, as signoff's logic
-check does) to the state before the event. One ngspice thread a run, a pool of `--workers` (default
-nproc) workers, one run folder a worker; limits by count. A failed or unparsed run is an error,
-never a zero; nothing is written over a good file then. It prints its time per cell and corner.
-"""
+"""Liberty characteriser."""
 from __future__ import annotations
 
 import argparse
@@ -48,23 +19,21 @@ from isophase.studies.spice import Corner, SimError
 RUNS = ROOT / "build" / "studies" / "charz"
 EXTRACTED = ROOT / "build" / "extracted"
 SIGNOFF_CONFIG = ROOT / "signoff" / "isophase.toml"
-# ngspice options of each run: those of signoff's own cell runs (its FINE set), so that both
-# integrate alike
+# Use the options of signoff's own cell runs (its FINE set), so that both integrate alike
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 POINTS = 20                        # output points over the watched window (tmax = window / POINTS)
 
 
 class CharzError(Exception):
-    """A characterisation that cannot give a figure: a failed run, a threshold never crossed, an
-    undecided bisection."""
+    """A figure that cannot be had: a failed run, a threshold never crossed, an undecided bisection."""
 
 
-# ---------------------------------------------------------------------------------------------
-# measurement (pure functions; tests/test_charz.py)
+# Waveform measurement
 
 def crossings(t: list[float], v: list[float], level_v: float, rising: bool) -> list[float]:
-    """Times at which v crosses level_v in the given sense (linear between samples): a rising
-    crossing goes from below to at-or-above, a falling one from above to at-or-below."""
+    """Times at which v crosses level_v in the given sense, linear between samples.
+
+    A rising crossing goes from below to at-or-above, a falling one from above to at-or-below."""
     out = []
     s = 1.0 if rising else -1.0
     for i in range(len(t) - 1):
@@ -75,8 +44,7 @@ def crossings(t: list[float], v: list[float], level_v: float, rising: bool) -> l
 
 
 def delay(t, v, t_event: float, level_v: float, rising: bool) -> float:
-    """Time from t_event to the first crossing of level_v in the given sense after it. A waveform
-    that never crosses it is an error."""
+    """Time from t_event to the first crossing of level_v after it; no crossing is an error."""
     c = [x for x in crossings(t, v, level_v, rising) if x >= t_event - 1e-15]
     if not c:
         raise CharzError(f"output never crosses {level_v:.4g} V {'rising' if rising else 'falling'} "
@@ -97,8 +65,9 @@ def transition(t, v, lo_v: float, hi_v: float, rising: bool, after: float = 0.0)
 
 
 def charge(t: list[float], i: list[float], t0: float, t1: float) -> float:
-    """Charge (C) that a source delivers from t0 to t1, less its current at the end (its standing
-    current): the trapezoid rule over the samples."""
+    """Charge (C) a source delivers from t0 to t1, by the trapezoid rule.
+
+    The current at the last sample is taken as the standing current and subtracted throughout."""
     stand = i[-1]
     q = 0.0
     for k in range(len(t) - 1):
@@ -115,19 +84,11 @@ def _lin(ta, tb, ya, yb, x):
     return ya if tb == ta else ya + (yb - ya) * (x - ta) / (tb - ta)
 
 
-def value_at(t: list[float], v: list[float], x: float) -> float:
-    if x <= t[0]:
-        return v[0]
-    for k in range(len(t) - 1):
-        if t[k] <= x <= t[k + 1]:
-            return _lin(t[k], t[k + 1], v[k], v[k + 1], x)
-    return v[-1]
-
-
 def bisect(works, lo: float, hi: float, steps: int, tol: float) -> tuple[float, int]:
-    """Least x in [lo, hi] at which works(x) holds, assuming one boundary (fails below, works
-    above): works(hi) must hold and works(lo) must fail. Returns (x on the working side, runs).
-    A bracket wider than tol after `steps` probes is an undecided bisection: CharzError."""
+    """Least x in [lo, hi] at which works(x) holds: (x on the working side, runs).
+
+    One boundary is assumed, so works(hi) must hold and works(lo) must fail. The probes are limited
+    by count, and a bracket still wider than tol after `steps` probes is an error."""
     runs = 2
     if not works(hi):
         raise CharzError(f"bisection: fails even at the upper end {hi:.4g}")
@@ -147,8 +108,7 @@ def bisect(works, lo: float, hi: float, steps: int, tol: float) -> tuple[float, 
     return hi, runs
 
 
-# ---------------------------------------------------------------------------------------------
-# the input edge
+# Input edge
 
 def waveform(config: Path = SIGNOFF_CONFIG) -> tuple[list[float], list[float]]:
     """[models] waveform of the sign-off configuration: (times, shares), rising from 0 to 1."""
@@ -173,7 +133,10 @@ def _interp(x, xs, ys):
 
 
 def edge(wave, slew: float, lower: float = 0.2, upper: float = 0.8) -> tuple[list[float], list[float]]:
-    """(times relative to the 50% point, shares) of a rising edge whose lower-upper time is slew."""
+    """(times relative to the 50% point, shares) of a rising edge whose lower-upper time is slew.
+
+    Every input edge of a run has this shape, so that its 20-80% time is the slew and its 50% point
+    the event time."""
     t, s = wave
     tl, tm, tu = (_interp(m, s, t) for m in (lower, 0.5, upper))
     k = slew / (tu - tl)
@@ -191,8 +154,7 @@ def slew_of_period(wave, half_period: float) -> float:
     return (_interp(0.8, s, t) - _interp(0.2, s, t)) / (t[-1] - t[0]) * half_period
 
 
-# ---------------------------------------------------------------------------------------------
-# runs
+# Simulation runs
 
 @dataclass
 class Bench:
@@ -209,6 +171,7 @@ class Bench:
     rig_load: float              # signoff's cell rig load (rule table latch.load_ff): abstol and quick edges
 
     def rails(self, pin: str) -> tuple[float, float]:
+        """Swing of a pin: the levels for A and AB, 0..vdd for the power clocks."""
         return (self.lo, self.hi) if pin in ("A", "AB") else (0.0, self.corner.vdd)
 
 
@@ -217,9 +180,11 @@ PAIR = {"A": "AB", "PHI": "PHIB"}
 
 @dataclass
 class Trial:
-    """Vectors of (A, PHI), one step each from an operating point at the first; then events
-    (pin, time after the first event's 50% point, slew) at the end of the last step plus a ramp;
-    loads on Q and QB; the run ends a step after the last event's ramp."""
+    """Input vectors of (A, PHI), then the events of one run.
+
+    The run starts from the operating point at the first vector and holds each vector for a step.
+    Events (pin, time after the first event's 50% point, slew) start at the end of the last step
+    plus a ramp, and the run ends a step after the last event's ramp."""
     path: list[tuple[int, int]]
     events: list[tuple[str, float, float]]
     load: float                          # F, on Q and on QB
@@ -228,6 +193,7 @@ class Trial:
 
 def _sources(b: Bench, tr: Trial) -> tuple[dict, float, float]:
     """{pin: PWL text}, first event time, end time."""
+    # Edges of the path, then of the events
     st = b.step
     edges = {"A": [], "PHI": []}         # (50% time, slew)
     for k in range(1, len(tr.path)):
@@ -240,6 +206,8 @@ def _sources(b: Bench, tr: Trial) -> tuple[dict, float, float]:
         edges[pin].append((t_ev + dt, s))
     last = max([t_ev + dt for _, dt, _ in tr.events] or [t_ev])
     end = last + r + (b.step if tr.tail is None else tr.tail)
+
+    # PWL of each pin and its complement
     start = {"A": tr.path[0][0], "PHI": tr.path[0][1]}
     out = {}
     for pin in ("A", "PHI"):
@@ -275,8 +243,10 @@ VECTORS = ["v(q)", "v(qb)", "v(a)", "v(phi)", "i(va)", "i(vab)", "i(vphi)", "i(v
 
 
 def watch_of(b: Bench, tr: Trial) -> float:
-    """Start of the watched window: the end of the path's last step, or 2% of a step where the path
-    is its start vector alone (signoff's rig: a run from that vector's operating point)."""
+    """Start of the watched window: the end of the path's last step.
+
+    A path of its start vector alone starts at 2% of a step, as signoff's rig does when it runs
+    from that vector's operating point."""
     return len(tr.path) * b.step if len(tr.path) > 1 else 0.02 * b.step
 
 
@@ -286,10 +256,14 @@ def deck(b: Bench, tr: Trial) -> tuple[str, float, float]:
     longest = (end - watch) / POINTS
     amps = b.rig_load * b.corner.vdd / b.step       # signoff's abstol rule, at its rig's load
     inst = "xdut " + " ".join(p.lower() for p in b.ports) + f" {b.cell}"
+
+    # Circuit and sources
     lines = [f"* charz {b.cell} {b.corner.name}", spice.header(b.corner).rstrip(), b.netlist.strip(), inst,
              f"vvdd vdd 0 {b.corner.vdd:g}", "vvss vss 0 0"]
     for pin in ("A", "AB", "PHI", "PHIB"):
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({src[pin]})")
+
+    # Loads and analysis
     lines += [f"cq q 0 {tr.load:.6g}", f"cqb qb 0 {tr.load:.6g}",
               f".option noinit {OPTIONS} abstol={amps / 1000:.3g}",
               ".control", "set wr_singlescale", "set wr_vecnames",
@@ -302,6 +276,7 @@ _folder: Path | None = None
 
 
 def _init(base: str):
+    """Give each pool worker a run folder of its own."""
     global _folder
     ident = mp.current_process()._identity
     _folder = Path(base) / f"w{ident[0] if ident else 0}"
@@ -316,21 +291,16 @@ def simulate(b: Bench, tr: Trial, folder: Path | None = None) -> tuple[dict, flo
     return cols, t_ev
 
 
-# ---------------------------------------------------------------------------------------------
-# what a run says
-
-def outputs_of(seq_a: int) -> tuple[int, int]:
-    """(Q, QB) that the buffer stores for A."""
-    return seq_a, 1 - seq_a
-
+# Reading a run
 
 def edge_figures(b: Bench, cols: dict, t_ev: float, out: str, rising: bool) -> tuple[float, float]:
-    """(delay, transition) of output `out` after the event at t_ev, over the watched window (the
-    run's output starts there): thresholds of 0..vdd and of the output's own swing (its values at
-    the window's start and end); the first and the last crossing of each threshold in the edge's
-    sense give a delay (50%) and a transition (20-80%, where both are crossed). Each figure is the
-    middle of the least and the greatest of its values: signoff's arcs check takes any value
-    between them."""
+    """(delay, transition) of output `out` after the event at t_ev, over the watched window.
+
+    The delay runs from the related pin's 50% point (t_ev) to the output's 50% crossing, the
+    transition is 20-80%. Each is taken against two swings, 0..vdd and the output's own swing
+    (its values at the window's start and end), at the first and the last crossing in the edge's
+    sense. The figure is the middle of the least and the greatest of these values, because
+    signoff's arcs check accepts any value between them."""
     t, v = cols["time"], cols[f"v({out})"]
     v0, v1 = v[0], v[-1]
     if (v1 > v0) != rising or abs(v1 - v0) < 0.05 * b.corner.vdd:
@@ -350,16 +320,20 @@ def edge_figures(b: Bench, cols: dict, t_ev: float, out: str, rising: bool) -> t
 
 
 def supply_energy(b: Bench, cols: dict, t0: float) -> float:
-    """Energy (J) that the VDD/VSS pg_pins deliver from t0 to the end, less their standing
-    current: vdd x the VDD source's delivered charge (VSS is at 0 V)."""
+    """Energy (J) the VDD/VSS pg_pins deliver from t0 to the end, less their standing current.
+
+    This is internal power as Liberty defines it. The energy drawn from PHI and PHIB belongs to
+    the energy study, not to Liberty. VSS is at 0 V, so vdd times the VDD charge is the energy."""
     t = cols["time"]
-    # ngspice's i(vvdd) flows into the source's + node: delivered current is its negative
+    # Negate i(vvdd), since ngspice gives the current into the source's + node
     return b.corner.vdd * charge(t, [-x for x in cols["i(vvdd)"]], t0, t[-1])
 
 
 def works(b: Bench, cols: dict, q_final: int, stand: bool) -> bool:
-    """signoff's sense of a stored value: Q and QB end within 30% of the level swing of the right
-    level; where the output should stand, it never moves half the swing away (glitch)."""
+    """True where the run stored the value as signoff reads one.
+
+    Q and QB must end within 30% of the level swing of the right level. Where the output should
+    stand, it must never move half the swing away (a glitch)."""
     t = cols["time"]
     sw = b.hi - b.lo
     ok = True
@@ -372,13 +346,13 @@ def works(b: Bench, cols: dict, q_final: int, stand: bool) -> bool:
     return ok
 
 
-# ---------------------------------------------------------------------------------------------
-# the tasks of one cell at one corner
+# Tasks of a cell and corner
 
-# paths to the state before each event, (A, PHI) a step: the shortest, from the operating point of
-# a vector that sets the state (PHI high: the latch is open), as signoff's checks walk them. A held
-# node's history moves the delay: from such an operating point, or after a step of PHI high, the
-# same change differs by 45% (PHI -> Q fall at tt, 47 ns, 20 fF: 249 ns and 136 ns, issue 4 run)
+# Paths to the state before each event, (A, PHI) a step, for a latch that is open while PHI is
+# high. Each is the shortest from the operating point of a vector that sets the state, as signoff's
+# checks walk them. Walk them, because a held node's history moves the delay. The same change
+# differs by 45% from such an operating point and after a step of PHI high (PHI -> Q fall at tt,
+# 47 ns slew, 20 fF, 249 ns and 136 ns in scratch runs of this bench, not kept).
 PATH_PHI = {1: [(0, 1), (0, 0), (1, 0)],     # Q held 0, A = 1: PHI rises, Q rises
             0: [(1, 1), (1, 0), (0, 0)]}     # Q held 1, A = 0: PHI rises, Q falls
 PATH_A = {1: [(0, 1)],                       # open, Q = 0: A rises
@@ -386,6 +360,7 @@ PATH_A = {1: [(0, 1)],                       # open, Q = 0: A rises
 
 
 def _delay_task(args):
+    """Delays, transitions and supply energy of one event at one slew and load."""
     b, kind, a_new, slew, load_f = args
     t0 = time.time()
     try:
@@ -394,6 +369,8 @@ def _delay_task(args):
         else:
             tr = Trial(PATH_A[a_new], [("A", 0.0, slew)], load_f)
         cols, t_ev = simulate(b, tr)
+
+        # Both outputs, then the energy from the edge's start
         q_rise = bool(a_new)
         dq, sq = edge_figures(b, cols, t_ev, "q", q_rise)
         dqb, sqb = edge_figures(b, cols, t_ev, "qb", not q_rise)
@@ -406,7 +383,10 @@ def _delay_task(args):
 
 
 def _constraint_task(args):
-    """Setup or hold of A (rising when a_new = 1) against PHI falling, by bisection."""
+    """Setup or hold of A (rising when a_new = 1) against PHI falling, by bisection.
+
+    Setup is the least data-to-clock time and hold the least clock-to-data time at which the latch
+    still stores the right value."""
     b, kind, a_new, steps, tol, load_f = args
     t0 = time.time()
     a_old = 1 - a_new
@@ -445,7 +425,10 @@ def _pulse_task(args):
 
 
 def _cap_task(args):
-    """Charge over swing of each input's source in one event: pin and pair move at the quick slew."""
+    """Charge over swing of each input's source in one event at the quick slew.
+
+    The pin and its pair move together. The swing is the levels for A and AB, 0..vdd for PHI and
+    PHIB."""
     b, pin, path, load_f = args
     t0 = time.time()
     try:
@@ -462,20 +445,24 @@ def _cap_task(args):
 
 
 def _leak_task(args):
-    """Leakage (W) from the VDD/VSS pg_pins in a state: a run walks to it, then a DC operating point
-    from the run's node voltages (.nodeset) at gmin = leakage_gmin."""
+    """Leakage (W) from the VDD/VSS pg_pins in one state.
+
+    A run walks to the state, then a DC operating point starts from the run's node voltages
+    (.nodeset) at gmin = charz.leakage_gmin."""
     b, when, path, gmin = args
     t0 = time.time()
     folder = _folder or RUNS / "w0"
     try:
+        # Walk to the state, no event
         text, _, end = deck(b, Trial(path, [], b.rig_load, tail=b.step))
-        # the state itself: no event; the walk ends a step after the path's last vector
         text = text.replace("wrdata run.txt", "wrnodev nodes.txt\nwrdata run.txt")
         spice.run(text, folder, "run.txt", ["time"] + VECTORS)
         nodes = (folder / "nodes.txt").read_text(errors="replace")
         sets = re.findall(r"v\((xdut\.[^)]+|q|qb)\)\s*=\s*(\S+)", nodes)
         if not sets:
             raise CharzError(f"{folder / 'nodes.txt'}: no node voltages")
+
+        # Operating point deck
         a, phi = path[-1]
         lines = [f"* charz leakage {b.cell} {b.corner.name} {when}", spice.header(b.corner).rstrip(),
                  b.netlist.strip(), "xdut " + " ".join(p.lower() for p in b.ports) + f" {b.cell}",
@@ -487,6 +474,8 @@ def _leak_task(args):
         lines += [f".option klu gmin={gmin:g} abstol=1e-15 vntol=1e-7 itl1=1000", ".control", "op",
                   f"let pw = -{b.corner.vdd:g} * i(vvdd)", "print pw", "print v(q) v(qb)",
                   "quit", ".endc", ".end"]
+
+        # Run and read
         log = _run_text(folder / "leak", "\n".join(lines) + "\n")
         m = re.search(r"^\s*pw\s*=\s*(\S+)", log, re.M)
         qv = re.search(r"^\s*v\(q\)\s*=\s*(\S+)", log, re.M)
@@ -500,8 +489,9 @@ def _leak_task(args):
 
 
 def _phys_cap_task(args):
-    """Charge over swing of PHI and of PHIB of a physical cell (tap, fill): each pin in turn ramps
-    0 -> vdd over 10 ns while the other is held at 0 V, VDD at vdd, VSS at 0."""
+    """Charge over swing of PHI and of PHIB of a physical cell (tap, fill).
+
+    Each pin in turn ramps 0 -> vdd over 10 ns while the other is held at 0 V, VDD at vdd, VSS at 0."""
     rules, cell, corner = args
     t0 = time.time()
     folder = _folder or RUNS / "w0"
@@ -529,6 +519,7 @@ def _phys_cap_task(args):
 
 
 def _run_text(folder: Path, text: str) -> str:
+    """Run a deck whose results are printed to the log; returns the log."""
     import shutil
     import subprocess
     exe = shutil.which("ngspice")
@@ -537,6 +528,8 @@ def _run_text(folder: Path, text: str) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.spiceinit())
     (folder / "deck.sp").write_text(text)
+
+    # Run ngspice on one thread, since the pool of workers gives the parallelism
     p = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                        env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = p.stdout + p.stderr
@@ -546,8 +539,7 @@ def _run_text(folder: Path, text: str) -> str:
     return log
 
 
-# ---------------------------------------------------------------------------------------------
-# one corner
+# Characterising one corner
 
 def _task(args):
     kind = args[0]
@@ -557,6 +549,7 @@ def _task(args):
 
 
 def _pool_map(tasks, workers):
+    """Results of the tasks, in order, from a pool of `workers` processes with a run folder each."""
     if workers <= 1 or len(tasks) <= 1:
         _init(str(RUNS / "serial"))
         return [_task(t) for t in tasks]
@@ -565,6 +558,7 @@ def _pool_map(tasks, workers):
 
 
 def _fail(results):
+    """Raise on any failed task, so that a failed or unparsed run never becomes a zero in a table."""
     bad = [r["error"] for r in results if not r.get("ok")]
     if bad:
         raise CharzError("; ".join(bad[:3]) + (f" (and {len(bad) - 3} more)" if len(bad) > 3 else ""))
@@ -581,8 +575,9 @@ def ports_of(cell: str) -> list[str]:
 
 
 def bench(rules, cell: str, corner: Corner, step: float, netlist: str | None = None) -> Bench:
-    """What every run of a cell at a corner shares; the netlist is build/extracted/CELL.spice unless
-    a netlist text is given (a test's schematic)."""
+    """What every run of a cell at a corner shares.
+
+    The netlist is build/extracted/CELL.spice unless a netlist text is given (a test's schematic)."""
     p = EXTRACTED / f"{cell}.spice"
     if netlist is None and not p.is_file():
         raise CharzError(f"{p}: missing; run `make extracted`")
@@ -596,8 +591,10 @@ def bench(rules, cell: str, corner: Corner, step: float, netlist: str | None = N
 
 
 def index(rules) -> tuple[list[float], list[float]]:
-    """(slews in s, loads in F): slews are the half-cosine edge over half a period at f_op and
-    charz.slew_octaves octaves under it; loads from charz.load_pf."""
+    """(slews in s, loads in F) of the tables: index_1 is the related pin's 20-80% transition.
+
+    The slews are the half-cosine edge over half a period at f_op and charz.slew_octaves octaves
+    under it. The loads are charz.load_pf."""
     half = 0.5e-6 / rules["operating.f_op"]
     top = slew_of_period(waveform(), half)
     n = rules["charz.slew_octaves"]
@@ -620,28 +617,31 @@ class CellResult:
 
 
 def _steps(results: dict, loads: list[float], base: float, rig_load: float) -> tuple[list[float], float]:
-    """signoff's step for each load of the index, and its quick slew: the longer of step_ns and
-    4 delays + 5 transitions at the least slew and that load, over every arc and edge (its rig's
-    step rule); quick = step at the rig's load (latch.load_ff) / 200. results: (kind, a, j) -> delay row at the least slew."""
+    """signoff's step for each load of the index, and its quick slew.
+
+    signoff's rig takes the longer of step_ns (base) and 4 delays + 5 transitions at the least
+    slew and that load, over every arc and edge. Its quick slew is the step at the rig's load
+    (latch.load_ff) / 200. results maps (kind, a, j) to the delay row at the least slew."""
     need = []
     for j in range(len(loads)):
         need.append(max([base] + [4 * r[d] + 5 * r[sl] for (kind, a, jj), r in results.items() if jj == j
                                   for d, sl in (("dq", "sq"), ("dqb", "sqb"))]))
-    at2 = _interp_loads(loads, need, rig_load)
-    return need, max(50e-12, at2 / 200)
+    rig_step = _interp_loads(loads, need, rig_load)
+    return need, max(50e-12, rig_step / 200)
 
 
 def committed_steps(rules, cell: str, corner: Corner, loads: list[float], base: float) -> tuple[list[float], float]:
-    """The walk's steps to start from: those that the committed Liberty (lib/isophase_CORNER.lib)
-    asks for, where it holds the cell with the same index; else the base step. Only the start of
-    the rounds: the steps are still those that the new tables ask for, within charz.step_tol."""
-    from isophase import liberty as L
+    """The walk's steps to start from: those the committed lib/isophase_CORNER.lib asks for.
+
+    The committed tables are used where they hold the cell with the same load index, else the base
+    step. They only start the rounds, and the steps are still those the new tables ask for."""
+    from isophase import liberty
     p = ROOT / "lib" / f"isophase_{corner.name}.lib"
     fallback = ([base] * len(loads), max(50e-12, base / 200))
     try:
-        tree = L.read(p.read_text(), str(p))
+        tree = liberty.read(p.read_text(), str(p))
         rows = {}
-        for a in L.arcs(tree, cell, str(p)):
+        for a in liberty.arcs(tree, cell, str(p)):
             t = a["tables"]
             for k, (d, sl) in enumerate((("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))):
                 if d not in t or sl not in t:
@@ -656,7 +656,7 @@ def committed_steps(rules, cell: str, corner: Corner, loads: list[float], base: 
         if not rows:
             return fallback
         return _steps({(key[:3], 0, key[3]): r for key, r in rows.items()}, loads, base, rules["latch.load_ff"] * 1e-15)
-    except (OSError, L.LibertyError, KeyError, IndexError):
+    except (OSError, liberty.LibertyError, KeyError, IndexError):
         return fallback
 
 
@@ -669,12 +669,11 @@ def _interp_loads(loads, ys, x):
 
 
 def characterise(rules, cells: list[str], corner: Corner, workers: int, log=print) -> list[CellResult]:
-    """Every figure of each cell at a corner, with the walk's step that signoff's checks will take
-    from the tables written (its rig: the longer of step_ns, half a period at f_op, and 4 delays
-    + 5 transitions at the least slew, for each load): rounds of the least-slew points, from the
-    base step, until the steps that they ask for move by under charz.step_tol (at most
-    charz.step_rounds rounds, else an error); then the whole tables at those steps; then
-    constraints, pulse width, capacitance and leakage at the least load's step."""
+    """Every figure of each cell at a corner.
+
+    Each load's tables are measured at the walk's step that signoff's checks will take from them.
+    Its rig takes the longer of step_ns, half a period at f_op, and 4 delays + 5 transitions at the
+    least slew."""
     import dataclasses
     slews, loads = index(rules)
     base = 0.5e-6 / rules["operating.f_op"]
@@ -684,9 +683,9 @@ def characterise(rules, cells: list[str], corner: Corner, workers: int, log=prin
         res = CellResult(cell)
         b0 = bench(rules, cell, corner, base)
         need, quick = committed_steps(rules, cell, corner, loads, base)
+
+        # Settle the walk's step on the least-slew points, which are all that the step rule reads
         moved = 1.0
-        # the walk's step: rounds of the least-slew points only (the step rule reads no other)
-        # until the steps that the tables ask for move by under charz.step_tol
         for rnd in range(rules["charz.step_rounds"]):
             tasks = [("delay", dataclasses.replace(b0, step=need[j], quick=quick), kind, a, slews[0], ld)
                      for kind in ("PHI", "A") for a in (1, 0) for j, ld in enumerate(loads)]
@@ -695,16 +694,18 @@ def characterise(rules, cells: list[str], corner: Corner, workers: int, log=prin
             res.runs += len(rows)
             first = {(kind, a, j): rows[k] for k, (kind, a, j) in enumerate(
                 (kind, a, j) for kind in ("PHI", "A") for a in (1, 0) for j in range(len(loads)))}
-            new, nq = _steps(first, loads, base, b0.rig_load)
-            moved = max(abs(x / y - 1) for x, y in zip(new + [nq], need + [quick]))
+            new, new_quick = _steps(first, loads, base, b0.rig_load)
+            moved = max(abs(x / y - 1) for x, y in zip(new + [new_quick], need + [quick]))
             log(f"charz: {cell} {corner.name}: steps {', '.join(f'{x * 1e9:.0f}' for x in need)} ns used, "
                 f"the tables ask for {', '.join(f'{x * 1e9:.0f}' for x in new)} ns ({moved * 100:.1f}% apart)")
             if moved < rules["charz.step_tol"]:
                 break
-            need, quick = new, nq
+            need, quick = new, new_quick
         if moved >= rules["charz.step_tol"]:
             raise CharzError(f"{cell} {corner.name}: the walk's step did not settle in "
                              f"{rules['charz.step_rounds']} rounds ({moved * 100:.1f}% apart)")
+
+        # Delay tables
         tasks = [("delay", dataclasses.replace(b0, step=need[j], quick=quick), kind, a, s, ld)
                  for kind in ("PHI", "A") for a in (1, 0) for s in slews for j, ld in enumerate(loads)]
         rows = _pool_map(tasks, workers)
@@ -718,20 +719,26 @@ def characterise(rules, cells: list[str], corner: Corner, workers: int, log=prin
                         res.delay[(kind, a, i, j)] = rows[k]
                         k += 1
         res.steps = list(need)
+
+        # Constraints, pulse width, capacitance and leakage at the least load's step
         step = need[0]
         b = dataclasses.replace(b0, step=step, quick=quick)
         res.step = step
         light = loads[0]
-        bs, bt = rules["charz.bisect_steps"], rules["charz.bisect_tol_ns"] * 1e-9
-        tasks = [("constraint", b, kind, a, bs, bt, light) for kind in ("setup", "hold") for a in (1, 0)]
-        tasks.append(("pulse", b, bs, bt, light))
+        bisect_steps, bisect_tol = rules["charz.bisect_steps"], rules["charz.bisect_tol_ns"] * 1e-9
+        tasks = [("constraint", b, kind, a, bisect_steps, bisect_tol, light)
+                 for kind in ("setup", "hold") for a in (1, 0)]
+        tasks.append(("pulse", b, bisect_steps, bisect_tol, light))
         tasks += [("cap", b, "A", [(0, 1)], light), ("cap", b, "A", [(1, 1)], light),
                   ("cap", b, "PHI", PATH_PHI[1], light), ("cap", b, "PHI", PATH_PHI[0], light),
                   ("cap", b, "PHI", [(0, 1)], light)]
+        # Leakage states, each with the path that walks to it
         states = {"PHI & A": [(1, 1)], "PHI & !A": [(0, 1)], "!PHI & A": [(1, 1), (1, 0)]}
         tasks += [("leak", b, w, p, rules["charz.leakage_gmin"]) for w, p in states.items()]
         rows = _pool_map(tasks, workers)
         _fail(rows)
+
+        # Collect the figures
         for (kind, a), r in zip([(k_, a_) for k_ in ("setup", "hold") for a_ in (1, 0)], rows[:4]):
             getattr(res, kind)[a] = r["value"]
             res.runs += r["runs"]
@@ -741,7 +748,7 @@ def characterise(rules, cells: list[str], corner: Corner, workers: int, log=prin
         for r in rows[5:10]:
             for p, c in r["cap"].items():
                 caps.setdefault(p, []).append(c)
-        # the geometric mean of the least and greatest charge over swing of the events measured
+        # Take the geometric mean of the least and the greatest charge over swing of the events
         res.cap = {p: math.sqrt(min(v) * max(v)) for p, v in caps.items()}
         res.leak = [(r["when"], r["w"]) for r in rows[10:]]
         res.runs += len(rows) - 5
@@ -752,8 +759,7 @@ def characterise(rules, cells: list[str], corner: Corner, workers: int, log=prin
     return out
 
 
-# ---------------------------------------------------------------------------------------------
-# Liberty
+# Liberty library
 
 def physical(rules, corner: Corner, workers: int) -> dict:
     """{cell: {PHI: F, PHIB: F}} of the rule table's physical cells (rails and ties only)."""
@@ -764,61 +770,71 @@ def physical(rules, corner: Corner, workers: int) -> dict:
 
 
 def library(rules, corner: Corner, results: list[CellResult], phys: dict | None = None):
-    from isophase import liberty as L
+    """The Liberty library of a corner, in its units (ns, pF, pJ, pW)."""
+    from isophase import liberty
     slews, loads = index(rules)
     i1 = [s * 1e9 for s in slews]
     i2 = [x * 1e12 for x in loads]
     cells = []
     for res in results:
         def tab(kind, a, key):
-            return L.Table(i1, i2, [[res.delay[(kind, a, i, j)][key] * 1e9 for j in range(len(loads))]
-                                    for i in range(len(slews))])
+            return liberty.Table(i1, i2, [[res.delay[(kind, a, i, j)][key] * 1e9 for j in range(len(loads))]
+                                          for i in range(len(slews))])
 
         def etab(kind, a):
-            # pJ; both outputs switch in each event: half of the supplies' energy to each
-            return L.Table(i1, i2, [[res.delay[(kind, a, i, j)]["e"] / 2 * 1e12 for j in range(len(loads))]
-                                    for i in range(len(slews))])
+            # Give each output half of the supplies' energy, since both switch in each event
+            return liberty.Table(i1, i2, [[res.delay[(kind, a, i, j)]["e"] / 2 * 1e12 for j in range(len(loads))]
+                                          for i in range(len(slews))])
+
+        # Inputs, with the constraints against PHI falling, when the latch closes
         pins = []
         for name in ("A", "AB", "PHI", "PHIB"):
-            p = L.Pin(name, "input", capacitance=res.cap[name] * 1e12, clock=name == "PHI")
+            p = liberty.Pin(name, "input", capacitance=res.cap[name] * 1e12, clock=name == "PHI")
             if name == "A":
-                p.arcs = [L.Arc("PHI", "setup_falling", rise_constraint=res.setup[1] * 1e9,
-                                fall_constraint=res.setup[0] * 1e9),
-                          L.Arc("PHI", "hold_falling", rise_constraint=res.hold[1] * 1e9,
-                                fall_constraint=res.hold[0] * 1e9)]
+                p.arcs = [liberty.Arc("PHI", "setup_falling", rise_constraint=res.setup[1] * 1e9,
+                                      fall_constraint=res.setup[0] * 1e9),
+                          liberty.Arc("PHI", "hold_falling", rise_constraint=res.hold[1] * 1e9,
+                                      fall_constraint=res.hold[0] * 1e9)]
             if name == "PHI":
                 p.min_pulse_width_high = res.pulse * 1e9
             pins.append(p)
-        for out, fn, q_of in (("Q", "IQ", lambda a: a), ("QB", "IQN", lambda a: 1 - a)):
+
+        # Outputs, with the arcs while the latch is open
+        for out, fn in (("Q", "IQ"), ("QB", "IQN")):
             d, s = ("dq", "sq") if out == "Q" else ("dqb", "sqb")
             rise_a, fall_a = (1, 0) if out == "Q" else (0, 1)      # A after the event that makes out rise / fall
-            arcs = [L.Arc("PHI", "rising_edge", "non_unate", cell_rise=tab("PHI", rise_a, d),
-                          rise_transition=tab("PHI", rise_a, s), cell_fall=tab("PHI", fall_a, d),
-                          fall_transition=tab("PHI", fall_a, s)),
-                    L.Arc("A", "combinational", "positive_unate" if out == "Q" else "negative_unate",
-                          cell_rise=tab("A", rise_a, d), rise_transition=tab("A", rise_a, s),
-                          cell_fall=tab("A", fall_a, d), fall_transition=tab("A", fall_a, s))]
-            power = [L.Power("PHI", None, etab("PHI", rise_a), etab("PHI", fall_a)),
-                     L.Power("A", None, etab("A", rise_a), etab("A", fall_a))]
-            pins.append(L.Pin(out, "output", function=fn, arcs=arcs, power=power,
-                              max_capacitance=loads[-1] * 1e12))
+            arcs = [liberty.Arc("PHI", "rising_edge", "non_unate", cell_rise=tab("PHI", rise_a, d),
+                                rise_transition=tab("PHI", rise_a, s), cell_fall=tab("PHI", fall_a, d),
+                                fall_transition=tab("PHI", fall_a, s)),
+                    liberty.Arc("A", "combinational", "positive_unate" if out == "Q" else "negative_unate",
+                                cell_rise=tab("A", rise_a, d), rise_transition=tab("A", rise_a, s),
+                                cell_fall=tab("A", fall_a, d), fall_transition=tab("A", fall_a, s))]
+            power = [liberty.Power("PHI", None, etab("PHI", rise_a), etab("PHI", fall_a)),
+                     liberty.Power("A", None, etab("A", rise_a), etab("A", fall_a))]
+            pins.append(liberty.Pin(out, "output", function=fn, arcs=arcs, power=power,
+                                    max_capacitance=loads[-1] * 1e12))
+
+        # Cell, latch enabled by PHI
         leak = [(w, x * 1e12) for w, x in res.leak]
         area = _area(rules, res.cell)
-        cells.append(L.Cell(res.cell, area, pins, leakage=leak,
-                            cell_leakage_power=sum(x for _, x in leak) / len(leak), latch=("PHI", "A")))
+        cells.append(liberty.Cell(res.cell, area, pins, leakage=leak,
+                                  cell_leakage_power=sum(x for _, x in leak) / len(leak), latch=("PHI", "A")))
+
+    # Physical cells
     for name, caps in (phys or {}).items():
-        # rails and ties only: no function, no arc; the power-clock pins load their rails
-        pins = [L.Pin(p, "input", capacitance=caps[p] * 1e12) for p in ("PHI", "PHIB")]
-        cells.append(L.Cell(name, _area(rules, name), pins, leakage=[], cell_leakage_power=0.0))
+        # Rails and ties only, no function and no arc, but the power-clock pins load their rails
+        pins = [liberty.Pin(p, "input", capacitance=caps[p] * 1e12) for p in ("PHI", "PHIB")]
+        cells.append(liberty.Cell(name, _area(rules, name), pins, leakage=[], cell_leakage_power=0.0))
+
     proc = {"tt": "typ", "ss": "slow", "ff": "fast"}[corner.process]
     comment = (f"isophase-sync-cells, {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C; "
                f"characterised by python -m isophase.charz on build/extracted (signoff extract); "
                f"levels {rules['levels.low_max']} / {rules['levels.high_min']}, f_op {rules['operating.f_op']:g} MHz")
-    return L.Library(f"isophase_{corner.name}", proc, corner.vdd, corner.temp, cells, None, comment)
+    return liberty.Library(f"isophase_{corner.name}", proc, corner.vdd, corner.temp, cells, None, comment)
 
 
 def _area(rules, cell: str) -> float:
-    """Cell area (um2) from the built LEF's SIZE (the LEF that signoff holds the Liberty to)."""
+    """Cell area (um2) from the built LEF's SIZE, the LEF that signoff holds the Liberty to."""
     from isophase.report import ReportError, lef_size
     p = ROOT / "build" / "lef" / f"{cell}.lef"
     if not p.is_file():
@@ -836,40 +852,53 @@ def required(cells: list[str]) -> tuple[dict, dict]:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m isophase.charz")
-    ap.add_argument("cells", nargs="*")
-    ap.add_argument("--all", action="store_true", help="every logic cell of the rule table")
-    ap.add_argument("--corner", action="append", default=[])
-    ap.add_argument("--signed", action="store_true", help="every signed corner of the rule table")
-    ap.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)) or 1,
-                    help="process pool size (default: the cores this process may use, as nproc)")
-    ap.add_argument("--out", default=str(ROOT / "build" / "lib"))
-    a = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(
+        prog="python -m isophase.charz",
+        description="Characterise logic cells at one or more corners into build/lib/isophase_CORNER.lib, "
+                    "from ngspice 45 runs on the netlists that `signoff extract` writes "
+                    "(build/extracted/CELL.spice). A failed or unparsed run is an error, and the corner's file "
+                    "is then left as it was.",
+        epilog="example: python -m isophase.charz --all --signed --workers 2")
+    parser.add_argument("cells", nargs="*", help="logic cells to characterise")
+    parser.add_argument("--all", action="store_true", help="every logic cell of the rule table")
+    parser.add_argument("--corner", action="append", default=[],
+                        help="a corner of the rule table's study_corners (repeatable)")
+    parser.add_argument("--signed", action="store_true", help="every signed corner of the rule table")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)) or 1,
+                        help="process pool size (default: the cores this process may use, as nproc)")
+    parser.add_argument("--out", default=str(ROOT / "build" / "lib"),
+                        help="folder of the Liberty files (default: build/lib)")
+    args = parser.parse_args(argv)
+
+    # Cells and corners
     rules = load()
-    cells = list(a.cells) + (list(rules["cells.logic"]) if a.all else [])
+    cells = list(args.cells) + (list(rules["cells.logic"]) if args.all else [])
     if not cells:
         print("charz: ERROR: no cell named", file=sys.stderr)
         return 2
-    C = spice.corners(rules)
-    corners = list(a.corner) + (list(rules["corners.signed"]) if a.signed else [])
+    study_corners = spice.corners(rules)
+    corners = list(args.corner) + (list(rules["corners.signed"]) if args.signed else [])
     if not corners:
         print("charz: ERROR: no corner named (--corner NAME or --signed)", file=sys.stderr)
         return 2
     for c in corners:
-        if c not in C:
+        if c not in study_corners:
             print(f"charz: ERROR: corner {c} is not in the rule table's study_corners", file=sys.stderr)
             return 2
-    from isophase import liberty as L
+
+    # Characterise and write each corner
+    from isophase import liberty
     for c in corners:
         t0 = time.time()
         try:
-            res = characterise(rules, cells, C[c], a.workers)
-            phys = physical(rules, C[c], a.workers) if a.all else {}
-            lib = library(rules, C[c], res, phys)
-            out = Path(a.out) / f"isophase_{c}.lib"
+            res = characterise(rules, cells, study_corners[c], args.workers)
+            phys = physical(rules, study_corners[c], args.workers) if args.all else {}
+            lib = library(rules, study_corners[c], res, phys)
+            out = Path(args.out) / f"isophase_{c}.lib"
             arcs, cons = required(cells)
-            L.write_checked(lib, out, required_arcs=arcs, required_constraints=cons)
-        except (CharzError, SimError, L.LibertyError) as e:
+            # Write only a text that reads back and passes the check, so that a bad run leaves a good file
+            liberty.write_checked(lib, out, required_arcs=arcs, required_constraints=cons)
+        except (CharzError, SimError, liberty.LibertyError) as e:
             print(f"charz: ERROR at {c}: {e}", file=sys.stderr)
             return 1
         print(f"charz: wrote {out} ({len(cells)} cells, {c}) in {time.time() - t0:.1f} s")

@@ -1,15 +1,4 @@
-"""The characteriser's time per cell and corner on the machine kind's cores (architecture, section
-11; design review R10), and the projection for the planned library.
-
-    taskset -c 0,1 python -m isophase.charz_time      (make charz-time; never in CI)
-
-Characterises every logic cell of the rule table at every signed corner with as many workers as
-the process may use (2 under taskset -c 0,1), into a scratch folder, and writes
-reports/charz_time.csv: one row a cell and corner (seconds, runs, workers), and a header naming
-the run. `projection()` turns it into the planned library's time (ci.planned_bases x 2 variants x
-ci.planned_corners x the mean time a cell and corner), which tests/test_charz.py holds to the
-characteriser's share of CI (ci.share_charz_min).
-"""
+"""Characteriser time and projection."""
 from __future__ import annotations
 
 import csv
@@ -24,7 +13,7 @@ REPORT = ROOT / "reports" / "charz_time.csv"
 
 
 class TimeError(Exception):
-    pass
+    """A time report that is missing, garbled or measured on other cores."""
 
 
 def read(path: Path = REPORT) -> tuple[list[str], list[dict]]:
@@ -47,8 +36,11 @@ def read(path: Path = REPORT) -> tuple[list[str], list[dict]]:
 
 
 def projection(rules, rows: list[dict], cores: int) -> dict:
-    """The planned library's characterisation time (minutes) on `cores` workers, from the measured
-    rows: all rows must have been measured with that many workers."""
+    """Projected characterisation time (minutes) of the full library on `cores` workers.
+
+    Every row must have been measured with that many workers. The full library is
+    ci.planned_bases x 2 variants x ci.planned_corners, at the mean time a cell and corner, and
+    tests/test_charz.py holds it to ci.share_charz_min."""
     other = [r for r in rows if int(r["workers"]) != cores]
     if other:
         raise TimeError(f"time report: {len(other)} rows measured with other than {cores} workers")
@@ -61,23 +53,29 @@ def projection(rules, rows: list[dict], cores: int) -> dict:
 
 
 def main(argv=None) -> int:
+    """Time every logic cell at every signed corner into reports/charz_time.csv (make charz-time, not CI)."""
     from isophase import charz
     from isophase.studies import spice
     from isophase.studies.shmoo import run_tag
     rules = load()
-    C = spice.corners(rules)
+    study_corners = spice.corners(rules)
+    # Take as many workers as the process may use, 2 under `taskset -c 0,1` (make charz-time)
     workers = len(os.sched_getaffinity(0))
+
+    # Characterise into a scratch folder
     rows = []
     with tempfile.TemporaryDirectory() as tmp:
         charz.RUNS = Path(tmp)
         for c in rules["corners.signed"]:
             try:
-                res = charz.characterise(rules, list(rules["cells.logic"]), C[c], workers)
+                res = charz.characterise(rules, list(rules["cells.logic"]), study_corners[c], workers)
             except (charz.CharzError, spice.SimError) as e:
                 print(f"charz_time: ERROR at {c}: {e}", file=sys.stderr)
                 return 1
             rows += [{"cell": r.cell, "corner": c, "seconds": round(r.seconds, 1), "runs": r.runs,
                       "workers": workers} for r in res]
+
+    # Report, with a header naming the run
     p = projection(rules, rows, workers)
     head = [f"characteriser time a cell and corner (python -m isophase.charz_time), {workers} workers",
             f"run: {run_tag()}",

@@ -1,16 +1,4 @@
-"""Runner of the project's own rule deck, rules/isophase.lydrc (architecture, section 7):
-`python -m isophase.deck [--rules TABLE] [-v] CELL... | --all` (`make deck`).
-
-The deck checks what the kit's deck cannot: guard rings closed, tied and contacted (ring.*),
-Q/QB diffusion separation per pair of the schematic (harden.s_qq), PHI and PHIB on the rails of
-the cell's variant and on the diodes of their role (variants), VDD/VSS use in logic cells
-(cells.supply_use) and the template (template.*, rails.*). This runner reads every number from the
-rule table and every layer number from isophase.kit, passes them to KLayout as -rd variables, reads
-the deck's report and prints each violation as 'deck: CELL RULE at (x, y) um: message'. It exits 1
-on any violation and on any run that can't be judged: a missing layout or schematic, a cell that is
-in no list of the rule table, a garbled rule table, a KLayout error or time-out, a report without
-its closing line or with a line it can't read.
-"""
+"""Runner of the own rule deck."""
 from __future__ import annotations
 
 import os
@@ -25,6 +13,9 @@ from isophase.rules import ROOT, Rules, cell_args, load
 
 DECK = ROOT / "rules" / "isophase.lydrc"
 TIMEOUT_S = 600          # a hung KLayout is a failed run, never a pass
+USAGE = "usage: python -m isophase.deck [--rules TABLE] [-v] CELL... | --all"
+
+# Rule names that the deck's report may carry
 RULES = ("template.boundary", "rails.supply", "rails.clock", "rails.clock.keepout", "variants",
          "ring.closed", "ring.contacts_min", "ring.contact_gap_max", "harden.s_qq",
          "cells.supply_use", "match")
@@ -54,8 +45,7 @@ class Result:
 
 
 def kind(cell: str, r: Rules) -> str:
-    """'interface', 'logic' or 'physical', from the rule table's cell lists; interface cells are
-    listed by base name or full name."""
+    """The cell's kind from the rule table; interface cells are listed by base or full name."""
     base = cell.rsplit("_", 1)[0]
     if cell in r["cells.interface"] or base in r["cells.interface"]:
         return "interface"
@@ -76,10 +66,11 @@ def variant(cell: str, k: str) -> str:
 
 
 def rd_vars(cell: str, r: Rules, gds: Path, schematic: Path, report: Path, k: str | None = None) -> dict:
-    """The deck's -rd variables: every number from the rule table, every layer from the kit.
-    k: the cell's kind, default from the rule table's cell lists (kind())."""
+    """The deck's -rd variables, numbers from the rule table and layers from the kit; k defaults to kind()."""
     k = k or kind(cell, r)
     v = variant(cell, k)
+
+    # Take p0's rail pins for a physical cell: the deck checks no rail label on it
     rail_pin = {rail: pin for pin, rail in r[f"variants.{'p0' if v == 'none' else v}"].items()}
     return {
         "input": str(gds), "top_cell": cell, "report": str(report), "schematic": str(schematic),
@@ -97,36 +88,38 @@ def rd_vars(cell: str, r: Rules, gds: Path, schematic: Path, report: Path, k: st
 
 
 def parse(text: str, cell: str) -> Result:
-    """Reads the deck's report. Raises DeckError on a line it can't read, a missing or wrong
-    closing line ('end<TAB>N', N the count of violation lines) or anything after it."""
-    vio, info, end = [], [], None
+    """Reads the deck's report, which must close with 'end<TAB>N', N its count of violation lines."""
+    violations, info, end = [], [], None
     for i, line in enumerate(text.splitlines(), 1):
         if end is not None:
             raise DeckError(f"{cell}: deck report line {i} after its closing line: {line!r}")
-        f = line.split("\t")
-        if f[0] == "info" and len(f) == 2:
-            info.append(f[1])
-        elif f[0] == "end" and len(f) == 2 and f[1].isdigit():
-            end = int(f[1])
-        elif f[0] in RULES and len(f) == 4:
+        fields = line.split("\t")
+        if fields[0] == "info" and len(fields) == 2:
+            info.append(fields[1])
+        elif fields[0] == "end" and len(fields) == 2 and fields[1].isdigit():
+            end = int(fields[1])
+        elif fields[0] in RULES and len(fields) == 4:
             try:
-                x, y = float(f[1]), float(f[2])
+                x, y = float(fields[1]), float(fields[2])
             except ValueError:
                 raise DeckError(f"{cell}: deck report line {i} unreadable: {line!r}") from None
-            vio.append(Violation(cell, f[0], x, y, f[3]))
+            violations.append(Violation(cell, fields[0], x, y, fields[3]))
         else:
             raise DeckError(f"{cell}: deck report line {i} unreadable: {line!r}")
     if end is None:
         raise DeckError(f"{cell}: deck report has no closing line (the deck did not finish)")
-    if end != len(vio):
-        raise DeckError(f"{cell}: deck report closes with {end} violations but holds {len(vio)}")
-    return Result(cell, vio, info)
+    if end != len(violations):
+        raise DeckError(f"{cell}: deck report closes with {end} violations but holds {len(violations)}")
+    return Result(cell, violations, info)
 
 
 def run(cell: str, r: Rules | None = None, gds: Path | None = None, schematic: Path | None = None,
         deck: Path = DECK, k: str | None = None) -> Result:
-    """Runs the deck on one cell (default: build/gds/CELL.gds against cells/CELL.spice); k: its
-    kind, default from the rule table (drawn test cases name theirs)."""
+    """Runs the deck on one cell, by default build/gds/CELL.gds against cells/CELL.spice.
+
+    k is the cell's kind, from the rule table unless given (drawn test cases name theirs).
+    """
+    # Inputs
     r = r or load()
     gds = Path(gds) if gds else ROOT / "build" / "gds" / f"{cell}.gds"
     schematic = Path(schematic) if schematic else ROOT / "cells" / f"{cell}.spice"
@@ -136,11 +129,15 @@ def run(cell: str, r: Rules | None = None, gds: Path | None = None, schematic: P
         raise DeckError(f"{cell}: schematic {schematic} missing")
     if not Path(deck).is_file():
         raise DeckError(f"{deck}: rule deck missing")
+
+    # KLayout run
     with tempfile.TemporaryDirectory(prefix="isophase-deck-") as tmp:
         report = Path(tmp) / "report.tsv"
         cmd = ["klayout", "-b", "-r", str(deck)]
         for key, val in rd_vars(cell, r, gds.resolve(), schematic.resolve(), report, k).items():
             cmd += ["-rd", f"{key}={val}"]
+
+        # Give KLayout a HOME where none is set, for its settings
         try:
             p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S,
                                env={**os.environ, "HOME": os.environ.get("HOME") or tmp})
@@ -148,6 +145,8 @@ def run(cell: str, r: Rules | None = None, gds: Path | None = None, schematic: P
             raise DeckError("klayout: not on PATH") from None
         except subprocess.TimeoutExpired:
             raise DeckError(f"{cell}: klayout did not finish within {TIMEOUT_S} s") from None
+
+        # Fail on a non-zero exit or an ERROR line
         if p.returncode != 0 or "ERROR" in p.stderr:
             tail = "\n".join((p.stdout + p.stderr).strip().splitlines()[-6:])
             raise DeckError(f"{cell}: klayout exited {p.returncode}:\n{tail}")
@@ -157,6 +156,7 @@ def run(cell: str, r: Rules | None = None, gds: Path | None = None, schematic: P
 
 
 def main(argv=None) -> int:
+    # Options
     argv = list(sys.argv[1:] if argv is None else argv)
     verbose = "-v" in argv
     argv = [a for a in argv if a != "-v"]
@@ -168,6 +168,8 @@ def main(argv=None) -> int:
             return 1
         table = argv[i + 1]
         del argv[i:i + 2]
+
+    # Rule table and cells
     try:
         r = load(table)
         cells = cell_args(argv, r)
@@ -175,23 +177,25 @@ def main(argv=None) -> int:
         print(f"deck: ERROR: {e}", file=sys.stderr)
         return 1
     if not cells:
-        print("usage: python -m isophase.deck [--rules TABLE] [-v] CELL... | --all", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
+
+    # Each cell, then the summary; exit 1 on any violation and on any cell not judged
     bad = errors = 0
     for c in cells:
         try:
-            res = run(c, r)
+            result = run(c, r)
         except DeckError as e:
             print(f"deck: {c}: ERROR: {e}", file=sys.stderr)
             errors += 1
             continue
         if verbose:
-            for m in res.info:
+            for m in result.info:
                 print(f"deck: {c} info: {m}")
-        for v in res.violations:
+        for v in result.violations:
             print(v)
-        bad += bool(res.violations)
-        print(f"deck: {c}: {'clean' if not res.violations else f'{len(res.violations)} violations'}")
+        bad += bool(result.violations)
+        print(f"deck: {c}: {'clean' if not result.violations else f'{len(result.violations)} violations'}")
     print(f"deck: {len(cells)} cells, {len(cells) - bad - errors} clean, {bad} with violations, {errors} not judged")
     return 1 if bad or errors else 0
 

@@ -1,8 +1,4 @@
-"""Draws cells: `python -m isophase.draw CELL...` writes build/gds/CELL.gds.
-
-Physical cells (isq_tap, isq_fill*) come from the template PCells; logic cells from
-cells/BASE.recipe.py (BASE = the name without _p0/_p1), with the variant passed to the recipe.
-"""
+"""Cell drawing."""
 from __future__ import annotations
 
 import importlib.util
@@ -13,6 +9,7 @@ from isophase import pcells
 from isophase.rules import ROOT, cell_args, load
 
 BUILD = ROOT / "build" / "gds"
+USAGE = "usage: python -m isophase.draw CELL... | --all"
 
 
 class DrawError(Exception):
@@ -20,6 +17,7 @@ class DrawError(Exception):
 
 
 def recipe(base: str):
+    """The module cells/BASE.recipe.py, BASE being the cell name without _p0 or _p1."""
     path = ROOT / "cells" / f"{base}.recipe.py"
     if not path.is_file():
         raise DrawError(f"{path}: no recipe for {base}")
@@ -30,8 +28,11 @@ def recipe(base: str):
 
 
 def draw(cell: str, out_dir: Path = BUILD, rules=None) -> Path:
+    """Draws CELL into out_dir/CELL.gds."""
     r = rules or load()
     cv = pcells.Canvas(cell, r)
+
+    # Physical cells from the template PCells, logic cells from their recipe
     fills = r["cells.fill_sites"]
     if cell in fills:
         pcells.frame(cv, fills[cell] * r.site_width)
@@ -43,6 +44,7 @@ def draw(cell: str, out_dir: Path = BUILD, rules=None) -> Path:
         recipe(base).draw(cv, variant)
     else:
         raise DrawError(f"{cell}: not a cell of the rule table (cells.logic, cells.physical)")
+
     out = Path(out_dir) / f"{cell}.gds"
     pcells.write(cv, out)
     return out
@@ -51,7 +53,7 @@ def draw(cell: str, out_dir: Path = BUILD, rules=None) -> Path:
 def main(argv=None) -> int:
     cells = cell_args(argv if argv is not None else sys.argv[1:])
     if not cells:
-        print("usage: python -m isophase.draw CELL... | --all", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     rc = 0
     for c in cells:

@@ -1,6 +1,4 @@
-"""Reading a cell's GDS (one top cell by name, its prBoundary box) and writing a view or report
-so that a failure leaves the old file. Shared by the LEF writer and the reports; every failure
-raises the caller's error class with the file and cell named."""
+"""GDS reading and atomic writes."""
 from __future__ import annotations
 
 import os
@@ -14,6 +12,7 @@ from isophase.rules import ROOT
 
 
 def rel(p) -> str:
+    """The path relative to the project root where it lies inside, else as given."""
     p = Path(p)
     try:
         return str(p.resolve().relative_to(ROOT))
@@ -22,8 +21,8 @@ def rel(p) -> str:
 
 
 def open_top(cell: str, gds: str | os.PathLike, err: type[Exception]):
-    """(layout, top cell, 'file: cell NAME') of the GDS; err on a missing file, an unreadable file
-    or no top cell of that name."""
+    """(layout, top cell, 'FILE: cell NAME'); raises err, naming both, on a missing or unreadable
+    file or no top cell of that name."""
     gds = Path(gds)
     where = f"{rel(gds)}: cell {cell}"
     if not gds.is_file():
@@ -51,7 +50,7 @@ def boundary(ly, top, where: str, err: type[Exception]) -> db.Box:
 
 
 def write_atomic(path, text: str) -> Path:
-    """Writes text to path through a temporary file in the same folder and a rename."""
+    """Writes text to path through a temporary file and a rename, so a failure leaves the old file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)

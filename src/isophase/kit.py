@@ -1,9 +1,4 @@
-"""The kit's side: SG13G2 layer numbers, the few layout-rule values the generators draw to, and the
-loader of the kit's SG13_dev PCell library (sg13g2_pycell_lib under $PDK_ROOT).
-
-Rule values are the kit's (SG13G2 Layout Rules, names as there); the project's own numbers are in
-rules/isophase.toml and are read through isophase.rules.
-"""
+"""Kit layers, layout rules and PCells."""
 from __future__ import annotations
 
 import os
@@ -12,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-# (layer, datatype) of the kit's layer map
+# Kit layer map, (layer, datatype)
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -30,7 +25,7 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
-# SG13G2 layout-rule values used when drawing (um)
+# Layout rules drawn to (um), values and names of the SG13G2 Layout Rules
 DR = {
     "Act.a": 0.15,     # Activ width
     "Act.b": 0.21,     # Activ space
@@ -59,9 +54,9 @@ DR = {
     "pSD.c1": 0.03,    # pSD enclosure of substrate tie P+Activ
 }
 
-# The kit's SG13_dev nmos/pmos PCells: w is the total width of ng equal fingers. A finger narrower
-# than fine_below that is no multiple of fine_grid comes out broken (no contacts), and the PCell
-# does not refuse it (signoff help drawn, Traps). Finger widths below Act.a are no device.
+# Finger limits of the kit's nmos/pmos PCells, whose w is the total of ng equal fingers. A finger
+# under fine_below that is no multiple of fine_grid comes out without contacts, and the PCell does
+# not refuse it (signoff help drawn, Traps). A finger under Act.a is no device.
 PCELL_FINGER = {
     "fine_below": 0.30,
     "fine_grid": 0.01,
@@ -73,6 +68,7 @@ class KitError(Exception):
 
 
 def pdk_root() -> Path:
+    """The kit folder, $PDK_ROOT/ihp-sg13g2."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set: the kit ihp-sg13g2 is needed under $PDK_ROOT")
@@ -86,20 +82,22 @@ _loaded = False
 
 
 def load_pcells():
-    """Registers the kit's SG13_dev PCell library in klayout.db and returns it."""
+    """Registers the kit's SG13_dev library (sg13g2_pycell_lib) in klayout.db and returns it."""
     global _loaded
     import klayout.db as db
     if not _loaded:
+        # Kit PCell folders on sys.path
         base = pdk_root() / "libs.tech" / "klayout" / "python"
         for sub in (base, base / "pycell4klayout-api" / "source" / "python"):
             if not sub.is_dir():
                 raise KitError(f"{sub}: kit PCell folder missing")
             if str(sub) not in sys.path:
                 sys.path.insert(0, str(sub))
-        # The kit's loader writes each preprocessed PCell module to tempfile.gettempdir() under a
-        # fixed name and deletes it after import, so two processes loading at once race on the
-        # same file (seen: a fault build of signoff failing on ptap1_code_pre.py, missing from the
-        # temp folder while another build drew). Each process loads through a folder of its own.
+
+        # Import through a temp folder of this process's own. The kit's loader writes each
+        # preprocessed PCell module to tempfile.gettempdir() under a fixed name and deletes it after
+        # import, so two processes drawing at once race on one file (ptap1_code_pre.py went missing
+        # in a parallel signoff build).
         old = tempfile.tempdir
         tempfile.tempdir = tempfile.mkdtemp(prefix="isophase-pcells-")
         try:

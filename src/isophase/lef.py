@@ -1,18 +1,4 @@
-"""LEF writer: build/gds/CELL.gds -> build/lef/CELL.lef, plus build/lef/isq_site.lef.
-
-Usage: python -m isophase.lef CELL...
-
-GDS conventions (kit layer numbers, in LAYERS below):
-- the prBoundary box in the top cell CELL is the cell outline, (0,0)-(W,H); H = template.height,
-  W a multiple of template.site_width;
-- each text on Metal1 text / Metal2 text in the top cell names a pin; the pin is the merged
-  Metal1 / Metal2 polygon(s) of the flattened layout that contain or touch the text point; several
-  texts of one name: union;
-- Metal1 and Metal2 in no pin: OBS. Via1 is not written: every Via1 lies under Metal1 and Metal2,
-  which are pin or OBS already.
-DIRECTION and USE of a pin come from pins.use of the rule table; every other project number from
-isophase.rules. A LEF is written to a temporary file and renamed, so an error leaves the old LEF.
-"""
+"""LEF writer."""
 from __future__ import annotations
 
 import os
@@ -21,35 +7,38 @@ from pathlib import Path
 
 import klayout.db as db
 
+from isophase import gds as gdsio
 from isophase import rules as rules_mod
+from isophase.kit import LAYERS
 from isophase.rules import ROOT, RuleError
 
-from isophase import gds as gdsio
-from isophase.kit import LAYERS  # the kit's GDS layer numbers (one table for the project)
-
+USAGE = "usage: python -m isophase.lef CELL..."
 METALS = ("Metal1", "Metal2")
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT", "FEEDTHRU", "OUTPUT TRISTATE"}
 USES = {"SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK"}
-LEF_DBU = 1000  # UNITS DATABASE MICRONS: coordinates written in um with 3 decimals
+LEF_DBU = 1000  # DATABASE MICRONS, so coordinates carry 3 decimals
 
 HEADER = ('VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
           f"UNITS\n  DATABASE MICRONS {LEF_DBU} ;\nEND UNITS\n\n")
 
 
 class LefError(Exception):
-    """A GDS that can't be turned into a LEF: the message names the file and the cell."""
+    """A GDS that can't be turned into a LEF, the message naming the file and the cell."""
 
 
 def _um(v: float) -> str:
+    """A coordinate in um, as LEF writes it."""
     return f"{v:.3f}"
 
 
 def _multiple(x: float, step: float, tol: float) -> bool:
+    """x is a whole number of steps, one or more."""
     n = round(x / step)
     return n >= 1 and abs(n * step - x) < tol
 
 
 def _pin_use(r, where: str, name: str) -> tuple[str, str]:
+    """(DIRECTION, USE) of a pin, from pins.use of the rule table."""
     use = r["pins.use"]
     if name not in use:
         raise LefError(f"{where}: pin {name} is not in pins.use of {r.path}")
@@ -60,7 +49,7 @@ def _pin_use(r, where: str, name: str) -> tuple[str, str]:
 
 
 def _boxes(polys, where: str, layer: str, nm) -> list[tuple[int, int, int, int]]:
-    """Manhattan polygons -> sorted boxes in nm."""
+    """Manhattan polygons as boxes in nm, sorted by bottom, left, top and right."""
     out = []
     for p in polys:
         if not p.is_box() and not all(e.dx() == 0 or e.dy() == 0 for e in p.each_edge()):
@@ -74,6 +63,7 @@ def _boxes(polys, where: str, layer: str, nm) -> list[tuple[int, int, int, int]]
 
 
 def _rects(boxes, indent: str) -> str:
+    """RECT lines of boxes in nm."""
     return "".join(f"{indent}RECT {_um(a / LEF_DBU)} {_um(b / LEF_DBU)} {_um(c / LEF_DBU)} "
                    f"{_um(d / LEF_DBU)} ;\n" for a, b, c, d in boxes)
 
@@ -97,6 +87,7 @@ def macro(cell: str, gds: str | os.PathLike, r=None, ports: list[str] | None = N
     dbu = ly.dbu
 
     def nm(v: int) -> int:
+        """Database units to whole LEF units (nm), refusing a point off the LEF grid."""
         x = v * dbu * LEF_DBU
         n = round(x)
         if abs(x - n) > 1e-6:
@@ -105,19 +96,22 @@ def macro(cell: str, gds: str | os.PathLike, r=None, ports: list[str] | None = N
 
     li = {k: ly.layer(*v) for k, v in LAYERS.items()}
 
-    # outline
+    # Outline, the top cell's prBoundary from (0,0)
     box = gdsio.boundary(ly, top, where, LefError)
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{where}: prBoundary {box.to_dtype(dbu)} does not start at (0,0)")
     w_um, h_um = nm(box.right) / LEF_DBU, nm(box.top) / LEF_DBU
-    sw, h = r["template.site_width"], r["template.height"]
-    tol = 0.5 / LEF_DBU
-    if abs(h_um - h) >= tol:
-        raise LefError(f"{where}: height {h_um} um is not template.height {h} um")
-    if not _multiple(w_um, sw, tol):
-        raise LefError(f"{where}: width {w_um} um is not a multiple of template.site_width {sw} um")
+    site_width, height = r["template.site_width"], r["template.height"]
+    tolerance = 0.5 / LEF_DBU
+    if abs(h_um - height) >= tolerance:
+        raise LefError(f"{where}: height {h_um} um is not template.height {height} um")
+    if not _multiple(w_um, site_width, tolerance):
+        raise LefError(f"{where}: width {w_um} um is not a multiple of template.site_width "
+                       f"{site_width} um")
 
-    # metal of the flattened layout, merged; pins by text
+    # Pins by label
+    # A text on Metal1.text or Metal2.text of the top cell names the merged metal of the flattened
+    # layout that holds its point, edge included. Texts of one name add up to one pin.
     polys = {m: list(db.Region(top.begin_shapes_rec(li[m])).merged().each()) for m in METALS}
     owner: dict[tuple[str, int], str] = {}
     pins: dict[str, dict[str, set[int]]] = {}
@@ -139,25 +133,31 @@ def macro(cell: str, gds: str | os.PathLike, r=None, ports: list[str] | None = N
                     raise LefError(f"{where}: labels {other} and {name} on one {m} shape")
             pins.setdefault(name, {}).setdefault(m, set()).update(hit)
 
-    cls = ("CORE WELLTAP" if cell.startswith("isq_tap") else
-           "CORE SPACER" if cell.startswith("isq_fill") else "CORE")
+    # Macro header
+    macro_class = ("CORE WELLTAP" if cell.startswith("isq_tap") else
+                   "CORE SPACER" if cell.startswith("isq_fill") else "CORE")
     out = [f"# Generated by `python -m isophase.lef {cell}` from {gdsio.rel(gds)}; do not edit.\n",
            HEADER,
-           f"MACRO {cell}\n  CLASS {cls} ;\n  ORIGIN 0 0 ;\n  FOREIGN {cell} 0 0 ;\n"
+           f"MACRO {cell}\n  CLASS {macro_class} ;\n  ORIGIN 0 0 ;\n  FOREIGN {cell} 0 0 ;\n"
            f"  SIZE {_um(w_um)} BY {_um(h_um)} ;\n  SYMMETRY X Y ;\n  SITE {r['template.site']} ;\n"]
+
+    # Pins in schematic port order, then in pins.use order
     order = [n for n in (ports or []) if n in pins]
     order += [n for n in r["pins.use"] if n in pins and n not in order]
     for name in order:
-        d, u = _pin_use(r, where, name)
-        out.append(f"  PIN {name}\n    DIRECTION {d} ;\n    USE {u} ;\n")
-        if u in ("POWER", "GROUND"):
+        direction, use = _pin_use(r, where, name)
+        out.append(f"  PIN {name}\n    DIRECTION {direction} ;\n    USE {use} ;\n")
+        if use in ("POWER", "GROUND"):
             out.append("    SHAPE ABUTMENT ;\n")
         out.append("    PORT\n")
         for m in METALS:
             if m in pins[name]:
-                bx = _boxes([polys[m][i] for i in sorted(pins[name][m])], where, m, nm)
-                out.append(f"      LAYER {m} ;\n" + _rects(bx, "        "))
+                boxes = _boxes([polys[m][i] for i in sorted(pins[name][m])], where, m, nm)
+                out.append(f"      LAYER {m} ;\n" + _rects(boxes, "        "))
         out.append(f"    END\n  END {name}\n")
+
+    # Obstructions, the metal of no pin
+    # Leave Via1 out, since every Via1 lies under Metal1 and Metal2 that are written already.
     obs = []
     for m in METALS:
         rest = [p for i, p in enumerate(polys[m]) if (m, i) not in owner]
@@ -181,7 +181,8 @@ def site(r=None) -> str:
 
 def write(cell: str, gds: str | os.PathLike | None = None, out_dir: str | os.PathLike | None = None,
           r=None) -> Path:
-    """Writes out_dir/CELL.lef (default build/lef) from gds (default build/gds/CELL.gds)."""
+    """Writes out_dir/CELL.lef (default build/lef) from gds (default build/gds/CELL.gds); an error
+    leaves the old LEF."""
     gds = Path(gds) if gds else ROOT / "build" / "gds" / f"{cell}.gds"
     out_dir = Path(out_dir) if out_dir else ROOT / "build" / "lef"
     text = macro(cell, gds, r, schematic_ports(cell))  # raises before anything is written
@@ -189,6 +190,7 @@ def write(cell: str, gds: str | os.PathLike | None = None, out_dir: str | os.Pat
 
 
 def write_site(out_dir: str | os.PathLike | None = None, r=None) -> Path:
+    """Writes out_dir/SITE.lef (default build/lef)."""
     r = r if r is not None else rules_mod.load()
     out_dir = Path(out_dir) if out_dir else ROOT / "build" / "lef"
     return gdsio.write_atomic(out_dir / f"{r['template.site']}.lef", site(r))
@@ -198,15 +200,19 @@ def main(argv=None, gds_dir: str | os.PathLike | None = None,
          out_dir: str | os.PathLike | None = None) -> int:
     cells = rules_mod.cell_args(list(argv if argv is not None else sys.argv[1:]))
     if not cells:
-        print("usage: python -m isophase.lef CELL...", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     gds_dir = Path(gds_dir) if gds_dir else ROOT / "build" / "gds"
+
+    # Site
     try:
         r = rules_mod.load()
         write_site(out_dir, r)
     except (RuleError, OSError) as e:
         print(f"isophase.lef: {e}", file=sys.stderr)
         return 1
+
+    # Macros
     rc = 0
     for cell in cells:
         try:

@@ -1,15 +1,4 @@
-"""Liberty view: the data the characteriser (python -m isophase.charz) hands over, the writer, a
-small reader of its own, and the read-back check that refuses a bad file by name.
-
-Units: time ns, capacitance pF, energy pJ (capacitive_load_unit x voltage^2), leakage pW, area um2.
-Tables are NLDM: index_1 = related-pin (input) transition, index_2 = output load; values[i1][i2].
-A 1-D table (index_2 None) is an input pin's energy. Constraints are scalars.
-
-write(lib) -> text; read(text, path) -> tree (Group); check(tree, path, ...) raises LibertyError;
-write_checked(lib, path, ...) writes only a text that reads back and passes check.
-The syntax follows the kit's Liberty (sg13g2_stdcell, cell sg13g2_dlhq_1 for a latch) plus
-pg_pin groups and voltage_map; no kit figure is used.
-"""
+"""Liberty view."""
 from __future__ import annotations
 
 import bisect
@@ -39,11 +28,14 @@ class LibertyError(Exception):
     """A Liberty text that can't be used: the message names the file, the line and the item."""
 
 
-# ---------------------------------------------------------------------------------------------
-# data handed over by the characteriser
+# Data from the characteriser, in ns, pF, pJ, pW and um2
 
 @dataclass
 class Table:
+    """NLDM table: values[i1][i2], index_1 the related pin's transition, index_2 the output load.
+
+    A 1-D table (index_2 None) is an input pin's energy. A scalar constraint is
+    Table([], None, [value])."""
     index_1: list[float]
     index_2: list[float] | None
     values: list[list[float]] | list[float]
@@ -114,15 +106,16 @@ class Library:
         return f"{self.process}_{self.voltage:.2f}".replace(".", "p") + f"V_{t}C"
 
 
-# ---------------------------------------------------------------------------------------------
-# writer
+# Liberty writer
 
 def num(x: float) -> str:
+    """A number in the file's fixed format, %.6g without a negative zero."""
     s = "%.6g" % x
     return "0" if s == "-0" else s
 
 
-def _q(s: str) -> str:
+def _quote(s: str) -> str:
+    """s in double quotes, with each backslash, double quote and newline replaced by /, ' and a space."""
     return '"' + s.replace("\\", "/").replace('"', "'").replace("\n", " ") + '"'
 
 
@@ -153,21 +146,21 @@ class _Templates:
             out.append(f"    variable_1 : {v1};")
             if i2 is not None:
                 out.append("    variable_2 : total_output_net_capacitance;")
-            out.append(f"    index_1 ({_q(', '.join(map(num, i1)))});")
+            out.append(f"    index_1 ({_quote(', '.join(map(num, i1)))});")
             if i2 is not None:
-                out.append(f"    index_2 ({_q(', '.join(map(num, i2)))});")
+                out.append(f"    index_2 ({_quote(', '.join(map(num, i2)))});")
             out.append("  }")
         return out
 
 
 def _table(out: list, ind: str, group: str, kind: str, t: Table, tpl: _Templates):
     out.append(f"{ind}{group} ({tpl.name(kind, t)}) {{")
-    out.append(f"{ind}  index_1 ({_q(', '.join(map(num, t.index_1)))});")
+    out.append(f"{ind}  index_1 ({_quote(', '.join(map(num, t.index_1)))});")
     if t.index_2 is None:
-        out.append(f"{ind}  values ({_q(', '.join(map(num, t.values)))});")
+        out.append(f"{ind}  values ({_quote(', '.join(map(num, t.values)))});")
     else:
-        out.append(f"{ind}  index_2 ({_q(', '.join(map(num, t.index_2)))});")
-        rows = [f"{ind}    {_q(', '.join(map(num, row)))}" for row in t.values]
+        out.append(f"{ind}  index_2 ({_quote(', '.join(map(num, t.index_2)))});")
+        rows = [f"{ind}    {_quote(', '.join(map(num, row)))}" for row in t.values]
         out.append(f"{ind}  values ( \\")
         out.append(", \\\n".join(rows) + " \\")
         out.append(f"{ind}  );")
@@ -175,6 +168,7 @@ def _table(out: list, ind: str, group: str, kind: str, t: Table, tpl: _Templates
 
 
 def _pin(out: list, p: Pin, tpl: _Templates):
+    # Pin attributes
     i = "    "
     out.append(f"{i}pin ({p.name}) {{")
     out.append(f"{i}  direction : {p.direction};")
@@ -188,7 +182,9 @@ def _pin(out: list, p: Pin, tpl: _Templates):
         if v is not None:
             out.append(f"{i}  {key} : {num(v)};")
     if p.function is not None:
-        out.append(f"{i}  function : {_q(p.function)};")
+        out.append(f"{i}  function : {_quote(p.function)};")
+
+    # Timing arcs
     for a in p.arcs:
         if a.timing_type not in TIMING_TYPES:
             raise LibertyError(f"pin {p.name} arc from {a.related_pin}: timing_type {a.timing_type!r} "
@@ -197,12 +193,12 @@ def _pin(out: list, p: Pin, tpl: _Templates):
             raise LibertyError(f"pin {p.name} arc from {a.related_pin}: timing_sense "
                                f"{a.timing_sense!r} not one of {', '.join(SENSES)}")
         out.append(f"{i}  timing () {{")
-        out.append(f"{i}    related_pin : {_q(a.related_pin)};")
+        out.append(f"{i}    related_pin : {_quote(a.related_pin)};")
         if a.timing_sense is not None:
             out.append(f"{i}    timing_sense : {a.timing_sense};")
         out.append(f"{i}    timing_type : {a.timing_type};")
         if a.when is not None:
-            out.append(f"{i}    when : {_q(a.when)};")
+            out.append(f"{i}    when : {_quote(a.when)};")
         for g in DELAY_TABLES:
             t = getattr(a, g)
             if t is not None:
@@ -211,15 +207,17 @@ def _pin(out: list, p: Pin, tpl: _Templates):
             v = getattr(a, g)
             if v is not None:
                 out.append(f"{i}    {g} (scalar) {{")
-                out.append(f"{i}      values ({_q(num(v))});")
+                out.append(f"{i}      values ({_quote(num(v))});")
                 out.append(f"{i}    }}")
         out.append(f"{i}  }}")
+
+    # Internal power
     for pw in p.power:
         out.append(f"{i}  internal_power () {{")
         if pw.related_pin is not None:
-            out.append(f"{i}    related_pin : {_q(pw.related_pin)};")
+            out.append(f"{i}    related_pin : {_quote(pw.related_pin)};")
         if pw.when is not None:
-            out.append(f"{i}    when : {_q(pw.when)};")
+            out.append(f"{i}    when : {_quote(pw.when)};")
         for g in POWER_TABLES:
             t = getattr(pw, g)
             if t is not None:
@@ -231,42 +229,56 @@ def _pin(out: list, p: Pin, tpl: _Templates):
 def _cell(out: list, c: Cell, tpl: _Templates):
     out.append(f"  cell ({c.name}) {{")
     out.append(f"    area : {num(c.area)};")
+
+    # Supplies and leakage
     if c.cell_leakage_power is not None:
         out.append(f"    cell_leakage_power : {num(c.cell_leakage_power)};")
     out += ["    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";',
             "    }", "    pg_pin (VSS) {", "      pg_type : primary_ground;",
             '      voltage_name : "VSS";', "    }"]
     for when, value in c.leakage:
-        out += ["    leakage_power () {", f"      when : {_q(when)};",
+        out += ["    leakage_power () {", f"      when : {_quote(when)};",
                 f"      value : {num(value)};", "    }"]
+
+    # State
     if c.latch is not None and c.ff is not None:
         raise LibertyError(f"cell {c.name}: both latch and ff")
     if c.latch is not None:
-        out += ["    latch (IQ, IQN) {", f"      enable : {_q(c.latch[0])};",
-                f"      data_in : {_q(c.latch[1])};", "    }"]
+        out += ["    latch (IQ, IQN) {", f"      enable : {_quote(c.latch[0])};",
+                f"      data_in : {_quote(c.latch[1])};", "    }"]
     if c.ff is not None:
-        out += ["    ff (IQ, IQN) {", f"      clocked_on : {_q(c.ff[0])};",
-                f"      next_state : {_q(c.ff[1])};", "    }"]
+        out += ["    ff (IQ, IQN) {", f"      clocked_on : {_quote(c.ff[0])};",
+                f"      next_state : {_quote(c.ff[1])};", "    }"]
+
     for p in c.pins:
         _pin(out, p, tpl)
     out.append("  }")
 
 
 def write(lib: Library) -> str:
-    """The library as Liberty text: fixed number format (%.6g), the order of the data."""
+    """The library as Liberty text, in the order of the data.
+
+    The syntax follows the kit's Liberty (sg13g2_stdcell, and its sg13g2_dlhq_1 for a latch) with
+    pg_pin groups and voltage_map added. No figure of the kit is used."""
+    # Thresholds
     th = dict(THRESHOLDS)
     for k, v in (lib.thresholds or {}).items():
         if k not in THRESHOLDS:
             raise LibertyError(f"library {lib.name}: unknown threshold {k!r}")
         th[k] = v
+
+    # Cells, before the templates they name
     tpl = _Templates()
     body: list[str] = []
     for c in lib.cells:
         _cell(body, c, tpl)
+
+    # Header, units and operating conditions
+    # Liberty has no energy unit, so energy is in pJ, the capacitive_load_unit (pF) times V squared
     corner = lib.corner
     out = [GENERATED, f"library ({lib.name}) {{"]
     if lib.comment:
-        out.append(f"  comment : {_q(lib.comment)};")
+        out.append(f"  comment : {_quote(lib.comment)};")
     out += ["  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";',
             '  current_unit : "1uA";', '  pulling_resistance_unit : "1kohm";',
             '  leakage_power_unit : "1pW";', "  capacitive_load_unit (1, pf);",
@@ -282,8 +294,7 @@ def write(lib: Library) -> str:
     return "\n".join(out) + "\n"
 
 
-# ---------------------------------------------------------------------------------------------
-# reader
+# Liberty reader
 
 @dataclass
 class Attr:
@@ -397,8 +408,7 @@ def read(text: str, path: str = "<text>") -> Group:
     return Group("<root>", [], 1, p.items("eof"))
 
 
-# ---------------------------------------------------------------------------------------------
-# read-back check and accessors
+# Read-back check and accessors
 
 def _num(s: str, where: str) -> float:
     s = s.strip()
@@ -500,13 +510,14 @@ def _pins_of(expr: str) -> list[str]:
 
 def check(tree: Group, path: str = "<text>", required_arcs: dict | None = None,
           required_constraints: dict | None = None) -> None:
-    """Refuses, by a named LibertyError: garbled tables (values count against the index), a
-    non-number, an index that does not increase, an input pin without capacitance, a cell without
-    area, an output pin with no timing arc, an arc related to no pin of the cell, a cell_rise
-    without rise_transition (or the other way; OpenSTA warns), a latch or ff without
-    setup and hold of each data pin against its enable / clocked_on edge, an arc required by
-    required_arcs {cell: [(pin, related_pin)]} that is missing. required_constraints
-    {cell: [data pin]} adds data pins to those of data_in / next_state."""
+    """Raise a LibertyError naming file, line and item for anything a reader could misuse.
+
+    Refused are garbled tables, non-numbers, an index that does not increase, an input pin without
+    capacitance, a cell without area, an output pin with no timing arc, an arc related to no pin
+    of the cell, a delay table without its transition table, a latch or ff without setup and hold
+    of each data pin, and a missing arc of required_arcs {cell: [(pin, related_pin)]}.
+    required_constraints {cell: [data pin]} adds data pins to those of data_in or next_state."""
+    # Library attributes and required cells
     lib = _library(tree, path)
     templates = _templates(lib, path)
     for key in ("nom_voltage", "nom_temperature", "nom_process"):
@@ -520,12 +531,15 @@ def check(tree: Group, path: str = "<text>", required_arcs: dict | None = None,
     for name in (required_constraints or {}):
         if name not in names:
             raise LibertyError(f"{path}: cell {name} not in the library (required)")
+
+    # Check each cell
     for c in lib.groups("cell"):
         _check_cell(c, path, templates, arcs(tree, c.name, path),
                     (required_arcs or {}).get(c.name, []), (required_constraints or {}).get(c.name, []))
 
 
 def _check_cell(c: Group, path: str, templates: dict, cell_arcs: list[dict], req_arcs, req_data):
+    # Area and leakage
     here = f"{path}:{c.line}: cell {c.name}"
     if c.attr("area") is None:
         raise LibertyError(f"{here}: no area")
@@ -534,6 +548,8 @@ def _check_cell(c: Group, path: str, templates: dict, cell_arcs: list[dict], req
         _num(c.attr("cell_leakage_power"), f"{here} cell_leakage_power")
     for g in c.groups("leakage_power"):
         _num(g.attr("value") or "", f"{path}:{g.line}: cell {c.name} leakage_power")
+
+    # Pins and their arcs
     pins = {p.name: p for p in c.groups("pin")}
     if not pins:
         raise LibertyError(f"{here}: no pins")
@@ -558,6 +574,7 @@ def _check_cell(c: Group, path: str, templates: dict, cell_arcs: list[dict], req
             if tt not in TIMING_TYPES:
                 raise LibertyError(f"{path}:{t.line}: cell {c.name} pin {p.name} timing {rel}: "
                                    f"timing_type {tt!r}")
+            # Refuse a delay table without its transition table or the other way, as OpenSTA warns
             for d, s in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
                 if bool(t.groups(d)) != bool(t.groups(s)):
                     have, lack = (d, s) if t.groups(d) else (s, d)
@@ -568,9 +585,13 @@ def _check_cell(c: Group, path: str, templates: dict, cell_arcs: list[dict], req
             for g in w.groups("rise_power") + w.groups("fall_power"):
                 _read_table(g, templates, f"{path}:{w.line}: cell {c.name} pin {p.name} "
                                                  f"internal_power {rel}".rstrip())
+
+    # Required arcs
     for (pin, rel) in req_arcs:
         if not any(a["pin"] == pin and a["related_pin"] == rel for a in cell_arcs):
             raise LibertyError(f"{here}: no timing arc on pin {pin} from {rel} (required)")
+
+    # Setup and hold of each data pin of a latch or ff
     for kind, clk_key, data_key in (("latch", "enable", "data_in"), ("ff", "clocked_on", "next_state")):
         for g in c.groups(kind):
             clk_expr, data_expr = g.attr(clk_key), g.attr(data_key)
@@ -582,7 +603,8 @@ def _check_cell(c: Group, path: str, templates: dict, cell_arcs: list[dict], req
                                    f"is not one pin of the cell")
             clk = clks[0]
             inverted = clk_expr.replace(" ", "").startswith("!")
-            # a latch closes when its enable falls; an ff samples when clocked_on rises
+            # Check against the storing edge. A latch closes when its enable falls, an ff samples when
+            # clocked_on rises, and an inverted expression turns either edge.
             edge = ("falling" if not inverted else "rising") if kind == "latch" \
                 else ("rising" if not inverted else "falling")
             data = list(dict.fromkeys(_pins_of(data_expr) + list(req_data)))
@@ -600,15 +622,15 @@ def _check_cell(c: Group, path: str, templates: dict, cell_arcs: list[dict], req
 
 def write_checked(lib: Library, path, required_arcs: dict | None = None,
                   required_constraints: dict | None = None) -> Path:
-    """write(), then read() and check() the text; only a text that passes is written (atomically).
+    """write(), then read() and check() the text, and write it atomically only if it passes.
+
     On a LibertyError nothing is written and an existing file stays."""
     text = write(lib)
     check(read(text, str(path)), str(path), required_arcs, required_constraints)
     return write_atomic(path, text)
 
 
-# ---------------------------------------------------------------------------------------------
-# table helpers
+# Table helpers
 
 def _segment(ix: list[float], x: float) -> tuple[int, float]:
     """Index k and fraction f with x = ix[k] + f (ix[k+1] - ix[k]); linear extrapolation."""

@@ -1,12 +1,4 @@
-"""Reports from built views: `python -m isophase.report area` writes reports/area.md;
-`python -m isophase.report delay` writes reports/delay.md from the committed Liberty (lib/).
-
-area: width, height (um) and area (um2) of each cell of the rule table (cells.logic, then
-cells.physical), from the prBoundary (189/4) of build/gds/CELL.gds, beside the kit cells of KIT_CELLS
-from the kit's LEF (MACRO ... SIZE W BY H), and the ratio of REF's area to each kit cell's. A
-missing GDS, a GDS without its top cell or a single prBoundary box, or a kit cell not in the LEF is
-an error naming the file: non-zero exit and no report written.
-"""
+"""Area and delay reports."""
 from __future__ import annotations
 
 import os
@@ -21,38 +13,40 @@ from isophase import rules as rules_mod
 from isophase.liberty import LibertyError
 from isophase.rules import ROOT, RuleError
 
-KIT_LEF = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"   # under the kit
+KIT_LEF = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"   # under the kit's folder
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbp_1")
-REF = "isq_buf_p0"
+REF = "isq_buf_p0"                  # the own cell set beside each kit cell
 COMMAND = "python -m isophase.report area"
+USAGE = f"usage: {COMMAND} | python -m isophase.report delay"
 
 
 class ReportError(Exception):
-    """A report that can't be made: the message names the file."""
+    """A report that can't be made: the message names the file, and no report is written."""
 
 
 def lef_size(text: str, macro: str, where: str = "LEF") -> tuple[float, float]:
-    """(W, H) in um of `SIZE W BY H ;` of MACRO macro in LEF text. Raises ReportError if the
-    macro is missing, has no SIZE or more than one, or appears twice."""
+    """(W, H) in um of `SIZE W BY H ;` of MACRO macro, which must appear once with one SIZE."""
     found: list[tuple[float, float]] = []
     inside, seen = False, 0
-    for ln in text.splitlines():
-        t = ln.split("#", 1)[0].split()
-        if not t:
+    for line in text.splitlines():
+        words = line.split("#", 1)[0].split()
+        if not words:
             continue
         if not inside:
-            if t == ["MACRO", macro]:
+            if words == ["MACRO", macro]:
                 inside, seen = True, seen + 1
             continue
-        if t == ["END", macro]:
+        if words == ["END", macro]:
             inside = False
-        elif t[0] == "SIZE":
-            if len(t) != 5 or t[2] != "BY" or t[4] != ";":
-                raise ReportError(f"{where}: MACRO {macro}: SIZE line {ln.strip()!r} is not 'SIZE W BY H ;'")
+        elif words[0] == "SIZE":
+            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                raise ReportError(f"{where}: MACRO {macro}: SIZE line {line.strip()!r} is not 'SIZE W BY H ;'")
             try:
-                found.append((float(t[1]), float(t[3])))
+                found.append((float(words[1]), float(words[3])))
             except ValueError:
-                raise ReportError(f"{where}: MACRO {macro}: SIZE line {ln.strip()!r} is not numeric") from None
+                raise ReportError(f"{where}: MACRO {macro}: SIZE line {line.strip()!r} is not numeric") from None
+
+    # One macro, closed, with one positive SIZE
     if seen == 0:
         raise ReportError(f"{where}: no MACRO {macro}")
     if seen > 1:
@@ -75,8 +69,7 @@ def gds_size(cell: str, gds: str | os.PathLike) -> tuple[float, float]:
 
 
 def run_id() -> str:
-    """'YYYY-MM-DD HH:MM:SS UTC, commit <short>[+dirty]' of this run; +dirty when `git status
-    --porcelain` lists anything (changed, staged or untracked files)."""
+    """'YYYY-MM-DD HH:MM:SS UTC, commit <short>[+dirty]'; untracked files make it dirty too."""
     def git(*args):
         try:
             p = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True)
@@ -94,11 +87,15 @@ def area_rows(r=None, gds_dir: str | os.PathLike | None = None,
               lef_path: str | os.PathLike | None = None) -> tuple[list, list]:
     """([(cell, W, H, A)] of the rule table's cells, [(cell, W, H, A)] of KIT_CELLS)."""
     r = r if r is not None else rules_mod.load()
+
+    # Own cells, logic then physical
     gds_dir = Path(gds_dir) if gds_dir else ROOT / "build" / "gds"
     own = []
     for cell in list(r["cells.logic"]) + list(r["cells.physical"]):
         w, h = gds_size(cell, gds_dir / f"{cell}.gds")
         own.append((cell, w, h, w * h))
+
+    # Kit cells from the kit's LEF
     if lef_path is None:
         lef_path, where = kit.pdk_root() / KIT_LEF, f"$PDK_ROOT/{r['kit.name']}/{KIT_LEF.as_posix()}"
     else:
@@ -117,8 +114,8 @@ def area_rows(r=None, gds_dir: str | os.PathLike | None = None,
 
 def area_md(own: list, ref: list, run: str, r=None) -> str:
     r = r if r is not None else rules_mod.load()
-    by = {c: a for c, _, _, a in own}
-    if REF not in by:
+    area_of = {c: a for c, _, _, a in own}
+    if REF not in area_of:
         raise ReportError(f"{gdsio.rel(r.path)}: {REF} is not a cell of the rule table")
     lines = [f"Generated by `{COMMAND}`; do not edit.",
              f"Run: {run}.",
@@ -130,13 +127,17 @@ def area_md(own: list, ref: list, run: str, r=None) -> str:
              "",
              "| cell | source | width (um) | height (um) | area (um2) |",
              "|---|---|---:|---:|---:|"]
+
+    # Sizes, own cells then kit cells
     for cell, w, h, a in own:
         lines.append(f"| {cell} | build/gds/{cell}.gds | {w:.3f} | {h:.3f} | {a:.4f} |")
     for cell, w, h, a in ref:
         lines.append(f"| {cell} | kit LEF | {w:.3f} | {h:.3f} | {a:.4f} |")
+
+    # Area ratios
     lines += ["", f"| kit cell | {REF} area / kit cell area |", "|---|---:|"]
     for cell, _, _, a in ref:
-        lines.append(f"| {cell} | {by[REF] / a:.2f} |")
+        lines.append(f"| {cell} | {area_of[REF] / a:.2f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -147,9 +148,7 @@ def area(out: str | os.PathLike | None = None, gds_dir=None, lef_path=None, r=No
     return gdsio.write_atomic(Path(out) if out else ROOT / "reports" / "area.md", text)
 
 
-# ---------------------------------------------------------------------------------------------
-# delay: the buffer beside sg13g2_buf_1 at each signed corner
-
+# Delay report
 KIT_LIB = Path("libs.ref") / "sg13g2_stdcell" / "lib"
 KIT_BUF = ("sg13g2_buf_1", "A", "X")
 KIT_SLEW_NS = 0.0966          # the kit table's second slew point: an input driven by a small kit cell
@@ -157,42 +156,50 @@ LOAD_PF = 0.010               # the shmoo chain's load (rule table shmoo.load_ff
 
 
 def _arc(lib_text: str, where: str, cell: str, pin: str, related: str):
-    from isophase import liberty as L
-    tree = L.read(lib_text, where)
-    for a in L.arcs(tree, cell, where):
-        if a["pin"] == pin and a["related_pin"] == related and "cell_rise" in a["tables"]:
-            return a
+    from isophase import liberty
+    tree = liberty.read(lib_text, where)
+    for arc in liberty.arcs(tree, cell, where):
+        if arc["pin"] == pin and arc["related_pin"] == related and "cell_rise" in arc["tables"]:
+            return arc
     raise ReportError(f"{where}: cell {cell} has no arc {related} -> {pin} with delay tables")
 
 
 def delay_rows(r=None, lib_dir=None) -> list[dict]:
-    """At each signed corner: isq_buf_p0 PHI -> Q and A -> Q at the top slew of its index (the
-    half-cosine edge over half a period at f_op) and 10 fF, from lib/isophase_CORNER.lib; the kit's
-    sg13g2_buf_1 A -> X at KIT_SLEW_NS and 10 fF from the kit's Liberty of the same corner name."""
-    from isophase import liberty as L
+    """Delays of REF and of the kit's buffer at each signed corner, both at LOAD_PF.
+
+    REF is read at the top slew of its index, the half-cosine edge over half a period at f_op, from
+    lib/isophase_CORNER.lib. The kit's buffer is read at KIT_SLEW_NS from its Liberty of the same
+    corner name.
+    """
+    from isophase import liberty
     r = r if r is not None else rules_mod.load()
     lib_dir = Path(lib_dir) if lib_dir else ROOT / "lib"
     rows = []
     for c in r["corners.signed"]:
         own = lib_dir / f"isophase_{c}.lib"
-        kitp = kit.pdk_root() / KIT_LIB / f"sg13g2_stdcell_{c}.lib"
-        for p in (own, kitp):
+        kit_lib = kit.pdk_root() / KIT_LIB / f"sg13g2_stdcell_{c}.lib"
+        for p in (own, kit_lib):
             if not p.is_file():
                 raise ReportError(f"{p}: missing")
+
+        # Own cell, PHI -> Q and A -> Q
         text = own.read_text()
-        for rel in ("PHI", "A"):
-            a = _arc(text, gdsio.rel(own), REF, "Q", rel)
-            s = max(a["tables"]["cell_rise"].index_1)
-            rows.append({"corner": c, "cell": REF, "arc": f"{rel} -> Q", "slew_ns": s,
-                         "rise_ns": L.table_at(a["tables"]["cell_rise"], s, LOAD_PF),
-                         "fall_ns": L.table_at(a["tables"]["cell_fall"], s, LOAD_PF),
+        for related in ("PHI", "A"):
+            arc = _arc(text, gdsio.rel(own), REF, "Q", related)
+            slew = max(arc["tables"]["cell_rise"].index_1)
+            rows.append({"corner": c, "cell": REF, "arc": f"{related} -> Q", "slew_ns": slew,
+                         "rise_ns": liberty.table_at(arc["tables"]["cell_rise"], slew, LOAD_PF),
+                         "fall_ns": liberty.table_at(arc["tables"]["cell_fall"], slew, LOAD_PF),
                          "source": f"lib/isophase_{c}.lib"})
+
+        # Kit buffer
         cell, pin_in, pin_out = KIT_BUF
-        a = _arc(kitp.read_text(), f"$PDK_ROOT/{r['kit.name']}/{(KIT_LIB / kitp.name).as_posix()}", cell, pin_out, pin_in)
+        where = f"$PDK_ROOT/{r['kit.name']}/{(KIT_LIB / kit_lib.name).as_posix()}"
+        arc = _arc(kit_lib.read_text(), where, cell, pin_out, pin_in)
         rows.append({"corner": c, "cell": cell, "arc": f"{pin_in} -> {pin_out}", "slew_ns": KIT_SLEW_NS,
-                     "rise_ns": L.table_at(a["tables"]["cell_rise"], KIT_SLEW_NS, LOAD_PF),
-                     "fall_ns": L.table_at(a["tables"]["cell_fall"], KIT_SLEW_NS, LOAD_PF),
-                     "source": f"kit Liberty {kitp.name}"})
+                     "rise_ns": liberty.table_at(arc["tables"]["cell_rise"], KIT_SLEW_NS, LOAD_PF),
+                     "fall_ns": liberty.table_at(arc["tables"]["cell_fall"], KIT_SLEW_NS, LOAD_PF),
+                     "source": f"kit Liberty {kit_lib.name}"})
     return rows
 
 
@@ -207,14 +214,18 @@ def delay_md(rows: list[dict], run: str, r=None) -> str:
              f"{LOAD_PF * 1e3:g} fF; bilinear interpolation in both.", "",
              "| corner | cell | arc | slew (ns) | rise (ns) | fall (ns) | source |",
              "|---|---|---|---:|---:|---:|---|"]
-    for x in rows:
-        lines.append(f"| {x['corner']} | {x['cell']} | {x['arc']} | {x['slew_ns']:.4g} | {x['rise_ns']:.4g} | "
-                     f"{x['fall_ns']:.4g} | {x['source']} |")
+
+    # Delays
+    for row in rows:
+        lines.append(f"| {row['corner']} | {row['cell']} | {row['arc']} | {row['slew_ns']:.4g} | "
+                     f"{row['rise_ns']:.4g} | {row['fall_ns']:.4g} | {row['source']} |")
+
+    # Note on the delay, then the ratios
     lines += ["", "The Liberty delay is that of signoff's walk: PHI and PHIB parked for a whole step before the edge, "
               "the inputs exactly at the levels. In the running half-cosine chain the same stage is faster: at tt "
               "and f_op, PHI -> Q rise of the shmoo chain's last stage 200 ns against 625 ns from the characteriser's "
               "bench, both on the schematic netlist at the top slew and 10 fF (tests/test_charz.py::"
-              "test_phi_to_q_delay_against_the_shmoo_chain, issue 4 run; signoff/pending check:test:delay_vs_chain).",
+              "test_phi_to_q_delay_against_the_shmoo_chain, a listed miss; signoff/pending check:test:delay_vs_chain).",
               "", "| corner | isq_buf_p0 PHI -> Q (worse edge) / sg13g2_buf_1 A -> X (worse edge) |", "|---|---:|"]
     for c in r["corners.signed"]:
         own = next(x for x in rows if x["corner"] == c and x["arc"] == "PHI -> Q")
@@ -226,7 +237,7 @@ def delay_md(rows: list[dict], run: str, r=None) -> str:
 def main(argv=None) -> int:
     args = list(argv if argv is not None else sys.argv[1:])
     if args not in (["area"], ["delay"]):
-        print(f"usage: {COMMAND} | python -m isophase.report delay", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         if args == ["delay"]:

@@ -1,17 +1,4 @@
-"""Writes the specify block of verilog/CELL.v from the cell's Liberty (typical corner).
-
-Usage: python -m isophase.specify [--lib lib/isophase_typ_1p20V_25C.lib] CELL... | --all
-
-The block sits between two marker lines just before `endmodule` and replaces an earlier block;
-the hand-written behaviour above it is never changed. Entries, in the Liberty file's order:
-- each timing arc with cell_rise / cell_fall: `(RELATED => PIN) = (rise, fall);` (a `when` as
-  `if (...)`), each value the table entry at the middle grid point (index (n - 1) // 2 of index_1
-  and of index_2), ns under `timescale 1ns/1ps;
-- setup_E / hold_E of PIN against CLK: `$setuphold(Eedge CLK, PIN, setup, hold);` with the larger of
-  rise_constraint and fall_constraint (at the middle grid point for a table); negative allowed;
-- min_pulse_width_high / _low of a pin, if positive: `$width(posedge / negedge PIN, w);`.
-Every value lies within its tables' range (checked). Numbers as in Liberty (%.6g).
-"""
+"""Verilog specify blocks from Liberty."""
 from __future__ import annotations
 
 import re
@@ -22,8 +9,10 @@ from isophase import liberty
 from isophase.liberty import LibertyError, Table, num, table_range
 from isophase.rules import ROOT, load
 
+USAGE = "Usage: python -m isophase.specify [--lib lib/isophase_typ_1p20V_25C.lib] CELL... | --all"
 LIB = ROOT / "lib" / "isophase_typ_1p20V_25C.lib"
 VERILOG = ROOT / "verilog"
+# Marker lines around the generated block, just before endmodule
 BEGIN = "// BEGIN GENERATED specify"
 END = "// END GENERATED specify"
 TIMESCALE = re.compile(r"^\s*`timescale\s+(\S+?)\s*/\s*(\S+)\s*$", re.M)
@@ -44,7 +33,7 @@ def label(path) -> str:
 
 
 def mid(t: Table) -> float:
-    """The table's entry at the middle grid point; a scalar's value."""
+    """The table's entry at the middle grid point, index (n - 1) // 2 of each index, or a scalar's value."""
     if not t.index_1:
         return float(t.values[0])
     i = (len(t.index_1) - 1) // 2
@@ -54,6 +43,7 @@ def mid(t: Table) -> float:
 
 
 def _within(v: float, tables: list[Table], what: str):
+    """Refuse a value outside the range of its tables."""
     lo = min(table_range(t)[0] for t in tables)
     hi = max(table_range(t)[1] for t in tables)
     if not lo <= v <= hi:
@@ -67,7 +57,11 @@ def _cond(when: str) -> str:
 
 
 def block(tree: liberty.Group, cell: str, lib_label: str, path: str = "<tree>") -> str:
-    """The marked specify block of a cell, ending in a newline."""
+    """The marked specify block of a cell, ending in a newline.
+
+    Entries follow the Liberty file's order, in ns under `timescale 1ns/1ps, with numbers as
+    Liberty writes them (%.6g). Each value is taken at the middle grid point of its table."""
+    # Timing arcs and constraints
     c = liberty.cell(tree, cell, path)
     lines, seen, checks = [], set(), {}
     for a in liberty.arcs(tree, cell, path):
@@ -75,6 +69,7 @@ def block(tree: liberty.Group, cell: str, lib_label: str, path: str = "<tree>") 
         what = f"{path}:{a['line']}: cell {cell} pin {a['pin']} timing {a['related_pin']}"
         kind = tt.split("_")[0]
         if kind in ("setup", "hold"):
+            # Take the larger of rise_constraint and fall_constraint, which may be negative
             cons = [t[k] for k in liberty.CONSTRAINTS if k in t]
             if not cons:
                 raise SpecifyError(f"{what}: {tt} without rise_constraint or fall_constraint")
@@ -85,6 +80,7 @@ def block(tree: liberty.Group, cell: str, lib_label: str, path: str = "<tree>") 
                 raise SpecifyError(f"{what}: two {tt} arcs")
             checks[key][kind] = v
             continue
+        # Delay arcs, a when as if (...)
         delays = [t.get("cell_rise"), t.get("cell_fall")]
         if delays == [None, None]:
             continue
@@ -101,6 +97,8 @@ def block(tree: liberty.Group, cell: str, lib_label: str, path: str = "<tree>") 
         cond = f"if ({_cond(a['when'])}) " if a["when"] else ""
         lines.append(f"    {cond}({a['related_pin']} => {a['pin']}) = "
                      + (f"({vals[0]}, {vals[1]});" if len(vals) == 2 else f"{vals[0]};"))
+
+    # Setup and hold checks
     for (pin, clk, edge), v in checks.items():
         e = EDGE[edge]
         if "setup" in v and "hold" in v:
@@ -109,11 +107,14 @@ def block(tree: liberty.Group, cell: str, lib_label: str, path: str = "<tree>") 
             lines.append(f"    $setup({pin}, {e} {clk}, {num(v['setup'])});")
         else:
             lines.append(f"    $hold({e} {clk}, {pin}, {num(v['hold'])});")
+
+    # Pulse widths where positive
     for p in c.groups("pin"):
         for key, e in (("min_pulse_width_high", "posedge"), ("min_pulse_width_low", "negedge")):
             w = p.attr(key)
             if w is not None and liberty._num(w, f"{path}:{p.line}: cell {cell} pin {p.name} {key}") > 0:
                 lines.append(f"    $width({e} {p.name}, {num(float(w))});")
+
     if not lines:
         raise SpecifyError(f"{path}: cell {cell} has no delay arc and no constraint")
     head = f"{BEGIN}: python -m isophase.specify from {lib_label}, cell {cell}; do not edit"
@@ -145,6 +146,7 @@ def existing(text: str, path: str = "<text>") -> str | None:
 
 
 def module_name(text: str, path: str) -> str:
+    """The name of the one module in a Verilog text."""
     names = re.findall(r"^\s*module\s+(\w+)", text, re.M)
     if len(names) != 1:
         raise SpecifyError(f"{path}: expected one module, found {len(names)}")
@@ -152,7 +154,9 @@ def module_name(text: str, path: str) -> str:
 
 
 def insert(text: str, blk: str, cell: str, path: str = "<text>") -> str:
-    """text with blk as its specify block, just before endmodule (an old block is replaced)."""
+    """text with blk as its specify block, just before endmodule.
+
+    An old block is replaced, and the behavioural model above it is left as it is."""
     if module_name(text, path) != cell:
         raise SpecifyError(f"{path}: module {module_name(text, path)}, not {cell}")
     m = TIMESCALE.findall(text)
@@ -166,7 +170,8 @@ def insert(text: str, blk: str, cell: str, path: str = "<text>") -> str:
 
 
 def run(cell_names: list[str], lib_path=LIB, vdir=VERILOG) -> list[Path]:
-    """Writes the block of each cell into vdir/CELL.v; returns the files changed."""
+    """Write the block of each cell into vdir/CELL.v; returns the files changed."""
+    # Read and check the Liberty
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         raise SpecifyError(f"{label(lib_path)}: Liberty file missing")
@@ -175,6 +180,8 @@ def run(cell_names: list[str], lib_path=LIB, vdir=VERILOG) -> list[Path]:
         liberty.check(tree, label(lib_path))
     except LibertyError as e:
         raise SpecifyError(str(e)) from None
+
+    # New texts of every cell
     outs = {}
     for name in cell_names:
         vpath = Path(vdir) / f"{name}.v"
@@ -186,8 +193,10 @@ def run(cell_names: list[str], lib_path=LIB, vdir=VERILOG) -> list[Path]:
             raise SpecifyError(str(e)) from None
         text = vpath.read_text()
         outs[vpath] = (text, insert(text, blk, name, label(vpath)))
+
+    # Write only once every cell passed
     changed = []
-    for vpath, (old, new) in outs.items():      # write only once every cell passed
+    for vpath, (old, new) in outs.items():
         if new != old:
             vpath.write_text(new)
             changed.append(vpath)
@@ -205,7 +214,7 @@ def main(argv=None) -> int:
     if args == ["--all"]:
         args = list(load()["cells.logic"])
     if not args or "--all" in args:
-        print(__doc__.splitlines()[2], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 1
     try:
         changed = run(args, lib_path)

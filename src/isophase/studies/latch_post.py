@@ -1,6 +1,4 @@
-"""Post-script of signoff's latch_p0 and latch_p1 benches (signoff/isophase.toml): judges the run
-that signoff made in $SIGNOFF_DIR with isophase.studies.latch.judge and prints its figures as
-'name = value'. A missing or garbled output is an error (exit 1), never a pass."""
+"""Latch bench post-script."""
 from __future__ import annotations
 
 import sys
@@ -11,6 +9,7 @@ from isophase.studies.spice import SimError
 
 
 def main() -> int:
+    """Post-script of signoff's latch_p0 and latch_p1 benches."""
     return run_post("latch_post", post, (LatchError, SimError))
 
 

@@ -1,27 +1,4 @@
-"""Shmoo and sizing study of the single self-bias QSECRL buffer (plan, section 9.1; issue 3).
-
-    python -m isophase.studies.shmoo grid      [--reduced]   the Vpc x f x corner grid on build/extracted
-    python -m isophase.studies.shmoo search                  sizing search (schematic), f_max per corner
-    python -m isophase.studies.shmoo confirm                 f_max, f_op, levels and R_CH on build/extracted
-    python -m isophase.studies.shmoo check                   reduced grid against reports/shmoo.csv (CI)
-
-The bench is benches/shmoo_chain.sp: a chain of `shmoo.stages` buffers, _p0 and _p1 alternating,
-`shmoo.load_ff` on every rail, a full-swing dual-rail input toggling every cycle, the two-phase
-half-cosine power clock. Its judge (judge()) is the study's pass mark:
-
-- Stage k evaluates while its PHI rises; in cycle c (0-based) its evaluate window ends at
-  t_e = (c + 1/2) T + (k - 1) T / 2 and its hold window is [t_e, t_e + T/2], in which it must hold
-  the bit that stage 1 took in cycle c (a buffer: Q = A, so every stage carries the input).
-- The sampling point is the end of the hold window: the end of the next stage's evaluate window.
-- A window passes when Q - QB at the sampling point has the bit's sign and at least
-  `shmoo.diff_min` x Vpc, and (levels given) Q and QB stay on their side of the rule table's
-  levels over the whole hold window: a 1 at least high_min, a 0 at most low_max, vdd := Vpc.
-- A run passes when each stage passes its last `shmoo.judged` complete windows. The depth is the
-  number of leading stages that pass.
-
-Every number comes from the rule table (rules/isophase.toml: [shmoo], [study_corners], [levels],
-[sizes.isq_buf]). Runs go to build/studies/shmoo/wN (one folder a worker, one thread a run).
-"""
+"""Shmoo and sizing study of isq_buf."""
 from __future__ import annotations
 
 import argparse
@@ -62,18 +39,17 @@ def tag(sizes: dict) -> str:
 
 
 class StudyError(Exception):
-    pass
+    """A study run that cannot be built, read or judged."""
 
 
-# --------------------------------------------------------------------------------------------
-# judge
+# chain judge
 
 @dataclass
 class Window:
     stage: int
     cycle: int
     bit: int
-    t_end: float
+    t_end: float           # sampling point (s)
     diff: float            # Q - QB at the sampling point (V)
     q_min: float           # over the hold window
     q_max: float
@@ -96,6 +72,7 @@ class Judgement:
 
 
 def _interp(t: list[float], v: list[float], x: float) -> float:
+    """v at time x, linear between samples; a time past the end of the run is an error."""
     import bisect
     i = bisect.bisect_left(t, x)
     if i <= 0:
@@ -109,6 +86,7 @@ def _interp(t: list[float], v: list[float], x: float) -> float:
 
 
 def _span(t: list[float], v: list[float], a: float, b: float) -> tuple[float, float]:
+    """Least and greatest v from a to b, both ends included."""
     import bisect
     i, j = bisect.bisect_left(t, a), bisect.bisect_right(t, b)
     xs = v[i:j] + [_interp(t, v, a), _interp(t, v, b)]
@@ -123,19 +101,26 @@ def bits_for(cycles: int) -> list[int]:
 def judge(cols: dict, f_hz: float, vpc: float, stages: int, bits: list[int], judged: int,
           diff_min: float, levels: tuple[float, float] | None) -> Judgement:
     """Judges a chain run. cols holds 'time' and q1, q1b ... q<stages>, q<stages>b (V)."""
+    # time column
     if "time" not in cols:
         raise StudyError("chain output has no time column")
     t = cols["time"]
     if len(t) < 10 or any(b <= a for a, b in zip(t, t[1:])):
         raise StudyError("chain output: time column short or not increasing")
     T = 1.0 / f_hz
-    wins: list[Window] = []
+
+    # windows of each stage
+    windows: list[Window] = []
     for k in range(1, stages + 1):
         q, qb = cols.get(f"q{k}"), cols.get(f"q{k}b")
         if q is None or qb is None:
             raise StudyError(f"chain output has no q{k}/q{k}b: a stage is missing")
         if len(q) != len(t) or len(qb) != len(t):
             raise StudyError(f"chain output: q{k} and time differ in length")
+
+        # Stage k evaluates while its PHI rises, and in cycle c (0-based) holds from t_e to t_s
+        # the bit that stage 1 took in that cycle, as a buffer carries its input (Q = A). The
+        # sampling point t_s is the end of the next stage's evaluate window.
         done = []
         for c, bit in enumerate(bits):
             t_e = (c + 0.5) * T + (k - 1) * T / 2
@@ -146,6 +131,9 @@ def judge(cols: dict, f_hz: float, vpc: float, stages: int, bits: list[int], jud
             done.append((c, bit, t_e, t_s))
         if len(done) < judged:
             raise StudyError(f"stage {k}: {len(done)} complete hold windows, {judged} to judge")
+
+        # Judge the last complete windows. Q - QB at t_s needs the bit's sign and diff_min x Vpc,
+        # and with levels Q and QB stay on their side of them over the whole hold.
         for c, bit, t_e, t_s in done[-judged:]:
             d = _interp(t, q, t_s) - _interp(t, qb, t_s)
             sgn = d if bit else -d
@@ -157,37 +145,38 @@ def judge(cols: dict, f_hz: float, vpc: float, stages: int, bits: list[int], jud
             else:
                 lo, hi = levels
                 ok_lv = (q_lo >= hi and b_hi <= lo) if bit else (q_hi <= lo and b_lo >= hi)
-            wins.append(Window(k, c, bit, t_s, d, q_lo, q_hi, b_lo, b_hi, ok_sign, ok_lv))
+            windows.append(Window(k, c, bit, t_s, d, q_lo, q_hi, b_lo, b_hi, ok_sign, ok_lv))
+
+    # depth, held envelope, first failure
     depth = 0
     for k in range(1, stages + 1):
-        if all(w.ok_sign and w.ok_levels for w in wins if w.stage == k):
+        if all(w.ok_sign and w.ok_levels for w in windows if w.stage == k):
             depth += 1
         else:
             break
-    held1 = min([w.q_min for w in wins if w.bit] + [w.qb_min for w in wins if not w.bit])
-    held0 = max([w.qb_max for w in wins if w.bit] + [w.q_max for w in wins if not w.bit])
-    dmin = min((w.diff if w.bit else -w.diff) for w in wins)
-    cascade = all(w.ok_sign for w in wins)
-    passed = cascade and all(w.ok_levels for w in wins)
+    held1 = min([w.q_min for w in windows if w.bit] + [w.qb_min for w in windows if not w.bit])
+    held0 = max([w.qb_max for w in windows if w.bit] + [w.q_max for w in windows if not w.bit])
+    dmin = min((w.diff if w.bit else -w.diff) for w in windows)
+    cascade = all(w.ok_sign for w in windows)
+    passed = cascade and all(w.ok_levels for w in windows)
     why = ""
     if not passed:
-        w = next(w for w in wins if not (w.ok_sign and w.ok_levels))
+        w = next(w for w in windows if not (w.ok_sign and w.ok_levels))
         why = (f"stage {w.stage}, cycle {w.cycle}, bit {w.bit}: Q - QB = {w.diff:.3f} V at "
                f"{w.t_end * 1e9:.1f} ns" + ("" if w.ok_levels else
                                              f"; Q {w.q_min:.3f}-{w.q_max:.3f} V, QB {w.qb_min:.3f}-{w.qb_max:.3f} V over the hold window"))
-    return Judgement(passed, cascade, depth, held1, held0, dmin, wins, why)
+    return Judgement(passed, cascade, depth, held1, held0, dmin, windows, why)
 
 
-# --------------------------------------------------------------------------------------------
 # netlists
 
 def read_sizes(rules) -> dict:
+    """The rule table's sizing of isq_buf (um)."""
     return {k: float(rules[f"sizes.isq_buf.{k}"]) for k in KEYS}
 
 
 def sized_schematic(text: str, sizes: dict, fingers: dict | None = None) -> str:
-    """cells/isq_buf_p0.spice with each device's w (and ng, where fingers names it) set from sizes
-    by its role (ROLE). Every device of ROLE must be there exactly once."""
+    """cells/isq_buf_p0.spice with each device's w, l (and ng where fingers is given) set by its ROLE."""
     seen = set()
     out = []
     for line in text.splitlines(keepends=True):
@@ -216,6 +205,7 @@ def sized_schematic(text: str, sizes: dict, fingers: dict | None = None) -> str:
 
 
 def _strip_comments(text: str) -> str:
+    """Netlist text without its '*' comment lines."""
     return "".join(l for l in text.splitlines(keepends=True) if not l.lstrip().startswith("*"))
 
 
@@ -260,6 +250,7 @@ _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def _num(s: str) -> float:
+    """A SPICE number with its scale suffix."""
     m = re.match(r"^([0-9.eE+-]+)([fpnumk]?)", s.lower())
     if not m:
         raise StudyError(f"not a number: {s!r}")
@@ -275,6 +266,7 @@ class Cells:
 
 
 def extracted_cells() -> Cells:
+    """The two variants as build/extracted holds them."""
     txt = []
     for v in ("p0", "p1"):
         p = EXTRACTED / f"isq_buf_{v}.spice"
@@ -285,14 +277,14 @@ def extracted_cells() -> Cells:
 
 
 def schematic_cells(sizes: dict, fingers: dict | None = None) -> Cells:
+    """The two variants as schematics at `sizes`, comment lines stripped."""
     from isophase.variants import make_p1
     p0 = sized_schematic(SCHEMATIC.read_text(), sizes, fingers)
     p1 = make_p1(p0, "isq_buf_p0")
     return Cells(_strip_comments(p0), _strip_comments(p1), f"schematic {tag(sizes)}")
 
 
-# --------------------------------------------------------------------------------------------
-# deck
+# chain bench
 
 @dataclass
 class Point:
@@ -307,13 +299,15 @@ class Point:
         return max(self.corner.vdd, self.vpc)
 
 
+# PHI = Vpc/2 (1 - cos 2 pi f t) and PHIB = Vpc - PHI
 HALF_COSINE = ("sin({vpc/2} {-vpc/2} {f} 0 0 90)", "sin({vpc/2} {vpc/2} {f} 0 0 90)")
 
 
 def trapezoid(T: float, cycles: int, edge: float, vpc: float, inverted: bool) -> str:
-    """PHI (or PHIB, inverted) as a square clock with linear edges of `edge` s, centred where the
-    half-cosine crosses Vpc/2: PHI is 0 at c T and Vpc at (c + 1/2) T, so its edges are centred
-    at (c + 1/4) T (rising) and (c + 3/4) T (falling)."""
+    """PHI (or PHIB, inverted) as a square clock with linear edges of `edge` s.
+
+    The edges are centred where the half-cosine crosses Vpc/2: PHI is 0 at c T and Vpc at
+    (c + 1/2) T, so it rises at (c + 1/4) T and falls at (c + 3/4) T."""
     lo, hi = (vpc, 0.0) if inverted else (0.0, vpc)
     pts = [(0.0, lo)]
     for c in range(cycles + 1):
@@ -386,12 +380,15 @@ def probe_subckt(cells: Cells) -> str:
 
 
 def deck(rules, cells: Cells, pt: Point, probes: bool = True) -> tuple[str, list[str]]:
+    """The chain bench at a point, and the names of the columns it writes."""
     n = rules["shmoo.stages"]
     cyc = rules["shmoo.cycles"]
     T = 1e-6 / pt.f_mhz
     lo, hi = pt.vin if pt.vin is not None else (0.0, pt.vpc)
     bits = bits_for(cyc)
     at, width = rules["shmoo.edge_at"], rules["shmoo.edge_width"]
+
+    # stages, _p0 and _p1 alternating, a load on every rail
     stages = []
     for k in range(1, n + 1):
         a, ab = ("a0", "a0b") if k == 1 else (f"q{k - 1}", f"q{k - 1}b")
@@ -400,6 +397,8 @@ def deck(rules, cells: Cells, pt: Point, probes: bool = True) -> tuple[str, list
             cell = "isq_buf_probe"
         stages.append(f"x{k} {a} {ab} q{k} q{k}b phi phib vdd vss {cell}")
         stages.append(f"cl{k} q{k} 0 {{cl}}\ncl{k}b q{k}b 0 {{cl}}")
+
+    # vectors written, and the probe stage's nodes and currents
     vecs = ["v(phi)", "v(phib)", "v(a0)", "v(a0b)"] + [f"v(q{k})" for k in range(1, n + 1)] + \
            [f"v(q{k}b)" for k in range(1, n + 1)]
     names = ["time", "v(phi)", "v(phib)"] + [f"v(q{k})" for k in range(1, n + 1)] + \
@@ -421,6 +420,8 @@ def deck(rules, cells: Cells, pt: Point, probes: bool = True) -> tuple[str, list
                 [f"i_{k}" for k in ("mp_q", "mp_qb", "mn_q", "mn_qb")]
         vecs += extra
         names += extra
+
+    # bench fields
     fill = {
         "HEADER": spice.header(pt.corner),
         "CELLS": cells.p0 + "\n" + cells.p1 + ("\n" + probe_subckt(cells) if probes else ""),
@@ -437,6 +438,8 @@ def deck(rules, cells: Cells, pt: Point, probes: bool = True) -> tuple[str, list
         "LETS": "\n".join(lets),
         "VECTORS": " ".join(vecs),
     }
+
+    # fill the template
     text = BENCH.read_text()
     for k, v in fill.items():
         text = text.replace(f"@{k}@", v)
@@ -447,10 +450,9 @@ def deck(rules, cells: Cells, pt: Point, probes: bool = True) -> tuple[str, list
 
 
 def signoff_deck(rules, name: str) -> str:
-    """The chain bench as signoff runs it ([[bench]] NAME in signoff/isophase.toml): no models and
-    no cells (signoff supplies the corner and the extracted netlists), Vpc = VDD = the corner's
-    vdd, full-swing input, no probes; f = f_op (shmoo_fop) or margin x f_op (shmoo_fop15).
-    benches/NAME.sp is written by `python -m isophase.config` and kept current by a test."""
+    """The chain bench NAME as signoff runs it, written to benches/NAME.sp by isophase.config."""
+    # Leave out models and cells, which signoff supplies with the corner. Vpc = VDD = the corner's
+    # vdd, full-swing input, no probes; f_op for shmoo_fop, margin x f_op for shmoo_fop15.
     f_op = rules["operating.f_op"]
     f_mhz = f_op if name == "shmoo_fop" else round(rules["shmoo.margin"] * f_op, 6)
     n, cyc = rules["shmoo.stages"], rules["shmoo.cycles"]
@@ -463,6 +465,8 @@ def signoff_deck(rules, name: str) -> str:
         stages.append(f"cl{k} q{k} 0 {{cl}}\ncl{k}b q{k}b 0 {{cl}}")
     vecs = ["v(phi)", "v(phib)"] + [f"v(q{k})" for k in range(1, n + 1)] + [f"v(q{k}b)" for k in range(1, n + 1)]
     at, width = rules["shmoo.edge_at"], rules["shmoo.edge_width"]
+
+    # bench fields
     fill = {"HEADER": f"* GENERATED by `python -m isophase.config` (isophase.studies.shmoo.signoff_deck); do not edit.\n"
                       f"* {name}: f = {f_mhz:g} MHz; judged by `python -m isophase.studies.shmoo_post` (bench post)",
             "CELLS": "", "VPC": "{vdd}", "F": f"{f_mhz * 1e6:g}", "VDD": "{vdd}",
@@ -472,7 +476,12 @@ def signoff_deck(rules, name: str) -> str:
             "PWL_AB": _pwl(bits, T, at, width, "0", "{vpc}", True),
             "STAGES": "\n".join(stages), "SAVE": " ".join(vecs),
             "TSTEP": f"{T / rules['shmoo.steps_per_period']:.6e}", "TSTOP": f"{cyc * T:.6e}",
-            "LETS": f"echo f_mhz = {f_mhz:g}", "VECTORS": " ".join(vecs)}
+            # Echo the frequency into the log. post() reads it there, as signoff gives it only the
+            # run folder and vdd.
+            "LETS": f"echo f_mhz = {f_mhz:g}",
+            "VECTORS": " ".join(vecs)}
+
+    # fill the template
     text = BENCH.read_text()
     for k, v in fill.items():
         text = text.replace(f"@{k}@", v)
@@ -481,6 +490,7 @@ def signoff_deck(rules, name: str) -> str:
 
 def post(folder: Path, rules, vpc: float) -> dict:
     """Figures of a signoff run of the chain bench: pass, depth, least held 1, greatest held 0."""
+    # frequency that the deck echoed
     deck_f = None
     for line in (folder / "run.log").read_text(errors="replace").splitlines() if (folder / "run.log").is_file() else []:
         m = re.match(r"^\s*f_mhz\s*=\s*([0-9.eE+-]+)\s*$", line)
@@ -488,6 +498,8 @@ def post(folder: Path, rules, vpc: float) -> dict:
             deck_f = float(m.group(1))
     if deck_f is None:
         raise StudyError(f"{folder}/run.log: no 'f_mhz = ' line from the deck")
+
+    # judge at the levels at vdd := Vpc
     n = rules["shmoo.stages"]
     names = ["time", "v(phi)", "v(phib)"] + [f"v(q{k})" for k in range(1, n + 1)] + [f"v(q{k}b)" for k in range(1, n + 1)]
     cols = _cols(spice.read_wrdata(folder / "chain.txt", names), n)
@@ -498,6 +510,7 @@ def post(folder: Path, rules, vpc: float) -> dict:
 
 
 def _cols(raw: dict, n: int) -> dict:
+    """Columns by node: time, phi, phib, q1, q1b ..., the probe stage's nodes and i_ currents."""
     c = {"time": raw["time"], "phi": raw["v(phi)"], "phib": raw["v(phib)"]}
     for k in range(1, n + 1):
         c[f"q{k}"] = raw[f"v(q{k})"]
@@ -511,7 +524,6 @@ def _cols(raw: dict, n: int) -> dict:
     return c
 
 
-# --------------------------------------------------------------------------------------------
 # R_CH at the evaluate crossing
 
 @dataclass
@@ -546,10 +558,13 @@ def crossings(cols: dict, f_hz: float, stage: int, judged_from: float) -> list[t
 
 
 def rch(cols: dict, f_hz: float, cells: Cells, load_f: float, judged_from: float) -> Rch:
+    """R_CH figures of the probe stage at its last evaluate crossing after judged_from."""
     s = PROBE_STAGE
     xs = crossings(cols, f_hz, s, judged_from)
     if not xs:
         raise StudyError(f"stage {s}: no output crossing inside an evaluate window")
+
+    # currents at the crossing
     x, up = xs[-1]
     dn = "qb" if up == "q" else "q"
     t = cols["time"]
@@ -560,6 +575,8 @@ def rch(cols: dict, f_hz: float, cells: Cells, load_f: float, judged_from: float
     if not (i_mp > 0 and i_mn > 0):
         raise StudyError(f"stage {s} crossing at {x:.4g} s: pair or network current not positive "
                          f"(MP {i_mp:.3g} A, MN {i_mn:.3g} A)")
+
+    # node voltages and the load
     p_up, n_dn = ("pq" if up == "q" else "pqb"), ("nq" if dn == "q" else "nqb")
     vphi, vphib = V("phi"), V("phib")       # stage 3 is a _p0 stage: PHI on phi
     vin = V(f"q{s - 1}b") if dn == "q" else V(f"q{s - 1}")   # gate of MN_Q is AB, of MN_QB is A
@@ -569,13 +586,13 @@ def rch(cols: dict, f_hz: float, cells: Cells, load_f: float, judged_from: float
                vin - V(n_dn), vq[dn] - V(n_dn), V(n_dn), vin, c_l)
 
 
-# --------------------------------------------------------------------------------------------
 # runs
 
-_folder: Path | None = None
+_folder: Path | None = None        # this worker's run folder: one folder a worker, one ngspice thread a run
 
 
 def _init(base: str):
+    """Pool initializer: the worker's run folder, base/wN."""
     global _folder
     ident = mp.current_process()._identity
     _folder = Path(base) / f"w{ident[0] if ident else 0}"
@@ -585,21 +602,24 @@ def run_point(rules, cells: Cells, pt: Point, levels: tuple[float, float] | None
               probes: bool = True, folder: Path | None = None) -> dict:
     """One chain run, judged. Returns a row; a failed simulation raises SimError."""
     folder = folder or _folder or (RUNS / "w0")
+
+    # run and judge
     text, names = deck(rules, cells, pt, probes)
     t0 = time.time()
     raw = spice.run(text, folder, "chain.txt", names)
     n = rules["shmoo.stages"]
     cols = _cols(raw, n)
     f = pt.f_mhz * 1e6
-    lv = None if levels is None else levels
     j = judge(cols, f, pt.vpc, n, bits_for(rules["shmoo.cycles"]), rules["shmoo.judged"],
-              rules["shmoo.diff_min"], lv)
+              rules["shmoo.diff_min"], levels)
     row = {"corner": pt.corner.name, "process": pt.corner.process, "temp_c": pt.corner.temp,
            "clock": "half-cosine" if pt.edge_ns is None else f"trapezoid {pt.edge_ns:g} ns",
            "vpc_v": pt.vpc, "vdd_v": pt.vdd, "f_mhz": pt.f_mhz, "cells": cells.source,
            "pass": int(j.passed), "cascade": int(j.cascade), "depth": j.depth,
            "held1_min_v": round(j.held1_min, 4), "held0_max_v": round(j.held0_max, 4),
            "diff_min_v": round(j.diff_min, 4), "why": j.why, "sim_s": round(time.time() - t0, 1)}
+
+    # R_CH over the judged cycles; a run without a crossing keeps its row, with a note
     if probes:
         try:
             T = 1.0 / f
@@ -618,6 +638,7 @@ def run_point(rules, cells: Cells, pt: Point, levels: tuple[float, float] | None
 
 
 def _task(args):
+    """run_point in a pool; a failed run becomes a row with its error."""
     rules, cells, pt, levels, probes = args
     try:
         return run_point(rules, cells, pt, levels, probes)
@@ -626,6 +647,7 @@ def _task(args):
 
 
 def pool_map(tasks: list, workers: int | None = None, sub: str = "pool") -> list[dict]:
+    """Rows of run_point tasks, run by workers with their folders under RUNS/sub."""
     workers = workers or os.cpu_count() or 1
     if len(tasks) == 1 or workers == 1:
         _init(str(RUNS / sub))
@@ -635,10 +657,10 @@ def pool_map(tasks: list, workers: int | None = None, sub: str = "pool") -> list
 
 
 def levels_at(rules, vdd: float) -> tuple[float, float]:
+    """The rule table's levels (V) at vdd."""
     return level(rules["levels.low_max"], vdd), level(rules["levels.high_min"], vdd)
 
 
-# --------------------------------------------------------------------------------------------
 # f_max search and f_op
 
 def fmax_on_ladder(passes, ladder: list[float], steps: int) -> tuple[float, int]:
@@ -699,6 +721,7 @@ def run_tag() -> str:
 
 
 def write_csv(rows: list[dict], path: Path, header_lines: list[str]):
+    """Rows as CSV, after the header lines as '#' comments and the run line last."""
     from isophase.gds import write_atomic
     header_lines = list(header_lines) + [f"run: {run_tag()}"]
     keys: list[str] = []
@@ -718,6 +741,7 @@ def write_csv(rows: list[dict], path: Path, header_lines: list[str]):
 
 
 def read_csv(path: Path) -> list[dict]:
+    """Rows of a CSV from write_csv, its comment lines skipped; a short row is an error."""
     if not path.is_file():
         raise StudyError(f"{path}: missing")
     lines = [l for l in path.read_text().splitlines() if not l.startswith("#")]
@@ -730,18 +754,19 @@ def read_csv(path: Path) -> list[dict]:
     return rows
 
 
-# --------------------------------------------------------------------------------------------
-# sizing search (schematic level; the chosen sizing is redrawn, extracted and confirmed)
+# sizing search, each sizing drawn and extracted
 
 SIGNED = tuple(load()["corners.signed"])     # the signed corners, from the rule table
 
 
 def closure_probe(rules, cells: Cells, corner: Corner, f_mhz: float, log: list | None = None) -> bool:
-    """Level closure at one corner (Vpc = vdd) and frequency, the two runs of architecture section
-    3: the chain (full-swing input) cascades, its held envelope (greatest held 0, least held 1)
-    separates, and a chain whose first stage is driven exactly at that envelope (the worse
-    polarity each way, flipping every cycle) still resolves: every stage cascades. True when a
-    level pair exists that the chain keeps and that a stage resolves from (design review, L1)."""
+    """Level closure at one corner (Vpc = vdd) and frequency.
+
+    True when a level pair exists that the chain keeps and that a stage resolves from: the chain
+    (full-swing input) cascades, its held envelope (greatest held 0, least held 1) separates, and
+    a chain whose first stage is driven exactly at that envelope (the worse polarity each way,
+    flipping every cycle) still cascades."""
+    # chain, full swing
     a = run_point(rules, cells, Point(corner, corner.vdd, f_mhz), None, probes=False)
     a["bench"] = "chain"
     if log is not None:
@@ -751,6 +776,8 @@ def closure_probe(rules, cells: Cells, corner: Corner, f_mhz: float, log: list |
     lv = (a["held0_max_v"], a["held1_min_v"])
     if not lv[0] < lv[1]:
         return False
+
+    # level bench, driven at the envelope
     b = run_point(rules, cells, Point(corner, corner.vdd, f_mhz, lv), lv, probes=False)
     b["bench"] = "levels"
     if log is not None:
@@ -759,6 +786,7 @@ def closure_probe(rules, cells: Cells, corner: Corner, f_mhz: float, log: list |
 
 
 def fmax_closure(rules, cells: Cells, corner: Corner) -> tuple[float, int, list]:
+    """f_max by level closure on the ladder: (f_max, runs, the rows of the runs)."""
     log: list = []
     fm, runs = fmax_on_ladder(lambda f: closure_probe(rules, cells, corner, f, log), ladder(rules),
                               rules["shmoo.search_steps"])
@@ -766,23 +794,27 @@ def fmax_closure(rules, cells: Cells, corner: Corner) -> tuple[float, int, list]
 
 
 def extract_sizing(rules, sizes: dict, work: Path) -> Cells:
-    """Draws isq_buf_p0/p1 at `sizes` (the recipe, as `make cells` would) into a scratch project
-    in `work`, writes the matching schematics, and extracts them with `signoff extract` there:
-    the netlists that the search simulates are signoff's own extraction of the drawn cells."""
+    """Draws isq_buf_p0/p1 at `sizes` in a scratch project in `work` and extracts them there."""
     import shutil
     import subprocess
     from isophase.draw import draw
     from isophase.variants import make_p1
     work = Path(work)
+
+    # scratch project
     for sub in ("signoff", "verilog", "benches", "cells"):
         if not (work / sub).is_dir():
             shutil.copytree(ROOT / sub, work / sub)
-    r2 = with_sizes(rules, sizes)
+
+    # draw as `make cells` would, with matching schematics
+    sized_rules = with_sizes(rules, sizes)
     for cell in ("isq_buf_p0", "isq_buf_p1"):
-        draw(cell, work / "build" / "gds", rules=r2)
+        draw(cell, work / "build" / "gds", rules=sized_rules)
     p0 = sized_schematic(SCHEMATIC.read_text(), sizes, fingers_of(rules, sizes))
     (work / "cells" / "isq_buf_p0.spice").write_text(p0)
     (work / "cells" / "isq_buf_p1.spice").write_text(make_p1(p0, "isq_buf_p0"))
+
+    # extract with signoff, so that the search simulates signoff's own extraction of the drawn cells
     out = work / "build" / "extracted"
     for v in ("p0", "p1"):
         (out / f"isq_buf_{v}.spice").unlink(missing_ok=True)
@@ -800,26 +832,28 @@ def extract_sizing(rules, sizes: dict, work: Path) -> Cells:
 
 
 def _sizing_task(args):
-    """One sizing on its own extraction: the latch bench (isophase.studies.latch, p0 and p1, each
-    signed corner, at the rule table's levels), then, only where every latch run passes, f_max
-    (level closure) at each signed corner."""
+    """One sizing on its own extraction: the latch bench, then f_max where every latch run passes."""
     from isophase.studies import latch
     rules, sizes = args
     row = dict(sizes)
     try:
         cells = extract_sizing(rules, sizes, (_folder or RUNS / "w0") / "x")
-        C = spice.corners(rules)
+        corners = spice.corners(rules)
+
+        # latch bench, each variant and signed corner, at the rule table's levels
         margins = []
         for c in SIGNED:
             for v, text in (("p0", cells.p0), ("p1", cells.p1)):
-                r = latch.run(rules, C[c], text, (_folder or RUNS / "w0") / "latch", f"isq_buf_{v}")
+                r = latch.run(rules, corners[c], text, (_folder or RUNS / "w0") / "latch", f"isq_buf_{v}")
                 margins.append(r.margin_v)
         row["latch_margin_mv"] = round(min(margins) * 1e3, 1)
         row["latch_pass"] = int(min(margins) * 1e3 >= rules["latch.margin_min_mv"])
+
+        # f_max by level closure
         runs = 0
         for c in SIGNED:
             if row["latch_pass"]:
-                fm, n, _ = fmax_closure(rules, cells, C[c])
+                fm, n, _ = fmax_closure(rules, cells, corners[c])
             else:
                 fm, n = 0.0, 0
             row[f"fmax_{c}"] = fm
@@ -843,6 +877,7 @@ def fmax_many(rules, sizings: list[dict], workers=None) -> list[dict]:
 
 
 def _recipe():
+    """The isq_buf recipe module."""
     from isophase.draw import recipe
     return recipe("isq_buf")
 
@@ -850,18 +885,17 @@ def _recipe():
 def with_sizes(rules, sizes: dict):
     """A copy of the rule table with sizes.isq_buf replaced."""
     import copy
-    r2 = copy.deepcopy(rules)
+    sized_rules = copy.deepcopy(rules)
     for k, v in sizes.items():
         if k in KEYS:
-            r2.t["sizes"]["isq_buf"][k] = float(v)
-    return r2
+            sized_rules.t["sizes"]["isq_buf"][k] = float(v)
+    return sized_rules
 
 
 def fingers_of(rules, sizes: dict) -> dict:
-    """Finger counts of a sizing as the recipe draws them (recipe finger_plan), so that the
-    schematic runs of the search simulate the devices that would be drawn."""
-    fp = _recipe().finger_plan(with_sizes(rules, sizes))
-    return {k: ng for k, (ng, _) in fp.items()}
+    """Finger counts of a sizing as the recipe draws them, so that a schematic has the drawn devices."""
+    drawn = _recipe().finger_plan(with_sizes(rules, sizes))
+    return {k: ng for k, (ng, _) in drawn.items()}
 
 
 def area_of(rules, sizes: dict) -> float:
@@ -870,6 +904,7 @@ def area_of(rules, sizes: dict) -> float:
 
 
 def _key(s: dict) -> tuple:
+    """A sizing as rounded numbers, to find it again and to order equals."""
     return tuple(round(float(s[k]), 4) for k in KEYS)
 
 
@@ -884,15 +919,15 @@ def rank(r: dict) -> tuple:
 
 
 def search(rules, workers=None, log=print, resume: list[dict] | None = None) -> list[dict]:
-    """Sizing search on extracted cells (extract_sizing) at the signed corners, each at Vpc = its
-    vdd: the latch bench (design review R1) at the rule table's levels, and f_max by level closure
-    (closure_probe) where it passes: the coarse grid of [shmoo.search] (widths and gate lengths),
-    then rounds that move each size up and down by refine_factor around the best sizing within
-    area_max_um2, until the best sizing (rank()) stays. Returns every evaluated sizing. `resume`:
-    rows of an earlier search of the same rule table (its CSV), not evaluated again; their latch
-    pass is judged again against latch.margin_min_mv."""
-    g = rules["shmoo.search"]
-    amax = rules["shmoo.area_max_um2"]
+    """Sizing search on extracted cells at the signed corners, Vpc = vdd; returns every sizing evaluated.
+
+    Each sizing runs the latch bench at the rule table's levels, and where it passes f_max by level
+    closure. `resume` holds the rows of an earlier search of the same rule table, which are not
+    evaluated again; their latch pass is judged again against latch.margin_min_mv."""
+    space = rules["shmoo.search"]
+    area_max = rules["shmoo.area_max_um2"]
+
+    # rows of an earlier search
     seen: dict[tuple, dict] = {}
     for r in resume or []:
         row = dict(r)
@@ -912,6 +947,7 @@ def search(rules, workers=None, log=print, resume: list[dict] | None = None) -> 
         seen[_key(row)] = row
 
     def evaluate(sizings):
+        """Evaluates the sizings not seen yet; one over the area bound is listed, never simulated."""
         new = [s for s in sizings if _key(s) not in seen]
         rows = []
         for s in new:
@@ -921,8 +957,8 @@ def search(rules, workers=None, log=print, resume: list[dict] | None = None) -> 
                 seen[_key(s)] = dict(s, area_um2="", fmax_least="", note=f"not drawable: {e}")
                 continue
             s_row = dict(s, area_um2=round(a, 2))
-            if a > amax:
-                s_row.update({"fmax_least": "", "note": f"area {a:.1f} um2 over {amax:g}"})
+            if a > area_max:
+                s_row.update({"fmax_least": "", "note": f"area {a:.1f} um2 over {area_max:g}"})
                 seen[_key(s)] = s_row
             else:
                 rows.append(s)
@@ -933,60 +969,64 @@ def search(rules, workers=None, log=print, resume: list[dict] | None = None) -> 
         log(f"search: {len(rows)} sizings in {time.time() - t0:.0f} s ({len(new) - len(rows)} over the area bound or not drawable)")
 
     def best():
+        """The best sizing with an f_max by rank()."""
         ok = [r for r in seen.values() if isinstance(r.get("fmax_least"), float) and "error" not in r]
         if not ok:
             raise StudyError("search: no sizing gave an f_max")
         return max(ok, key=rank)
 
+    # coarse grid of widths and gate lengths
     import itertools
-    evaluate([dict(zip(KEYS, v)) for v in itertools.product(*(g[k] for k in KEYS))])
-    fac = g["refine_factor"]
-    for rnd in range(g["refine_rounds"]):
+    evaluate([dict(zip(KEYS, v)) for v in itertools.product(*(space[k] for k in KEYS))])
+
+    # Refine: move each size up and down by refine_factor around the best sizing, until the best stays.
+    factor = space["refine_factor"]
+    for rnd in range(space["refine_rounds"]):
         b = best()
         log(f"search: round {rnd + 1}, best {tag(b)} latch margin {b.get('latch_margin_mv')} mV, "
             f"f_max {b['fmax_least']} MHz, {b['area_um2']} um2")
-        nb = []
+        neighbours = []
         for k in KEYS:
-            for m in (fac, 1 / fac):
+            for m in (factor, 1 / factor):
                 s = {x: float(b[x]) for x in KEYS}
                 if k in WIDTHS:
-                    step, floor = g["size_step"], g["size_min"]
+                    step, floor = space["size_step"], space["size_min"]
                 else:
-                    step, floor = g["length_step"], rules["devices.l"]
+                    step, floor = space["length_step"], rules["devices.l"]
                 s[k] = max(floor, round(s[k] * m / step) * step)
                 s[k] = float(f"{s[k]:.4g}")
-                nb.append(s)
+                neighbours.append(s)
         before = _key(b)
-        evaluate(nb)
+        evaluate(neighbours)
         if _key(best()) == before:
             break
     return list(seen.values())
 
 
-# --------------------------------------------------------------------------------------------
 # grid, confirmation, CI check
 
 def grid_points(rules, reduced: bool = False) -> list[Point]:
     """The study's points. Full: shmoo.vpc x shmoo.f_mhz x shmoo.corners, plus f_op and
     margin x f_op at each signed corner's own vdd. Reduced (CI): the typical corner at its vdd,
     at f_op and margin x f_op."""
-    C = spice.corners(rules)
+    corners = spice.corners(rules)
     f_op, m = rules["operating.f_op"], rules["shmoo.margin"]
     extra = [f_op, round(m * f_op, 6)]
     if reduced:
-        c = C[SIGNED[0]]
+        c = corners[SIGNED[0]]
         return [Point(c, c.vdd, f) for f in extra]
-    pts = [Point(C[c], v, f) for c in rules["shmoo.corners"] for v in rules["shmoo.vpc"]
+    pts = [Point(corners[c], v, f) for c in rules["shmoo.corners"] for v in rules["shmoo.vpc"]
            for f in rules["shmoo.f_mhz"]]
     have = {(p.corner.name, p.vpc, p.f_mhz) for p in pts}
     for c in SIGNED:
         for f in extra:
-            if (c, C[c].vdd, f) not in have:
-                pts.append(Point(C[c], C[c].vdd, f))
+            if (c, corners[c].vdd, f) not in have:
+                pts.append(Point(corners[c], corners[c].vdd, f))
     return pts
 
 
 def grid(rules, points: list[Point], cells: Cells, workers=None) -> list[dict]:
+    """Runs of the points with probes, judged at the levels at vdd := Vpc."""
     tasks = [(rules, cells, p, levels_at(rules, p.vpc), True) for p in points]
     t0 = time.time()
     rows = pool_map(tasks, workers, "grid")
@@ -994,8 +1034,9 @@ def grid(rules, points: list[Point], cells: Cells, workers=None) -> list[dict]:
     return rows
 
 
+# CI check: fields equal, and voltages within TOL_V
 COMPARE = ("pass", "cascade", "depth")
-COMPARE_V = ("held1_min_v", "held0_max_v", "diff_min_v")
+COMPARE_VOLTAGES = ("held1_min_v", "held0_max_v", "diff_min_v")
 TOL_V = load()["shmoo.check_tol_v"]     # rule table: held levels of a rerun against the committed CSV
 
 
@@ -1018,7 +1059,7 @@ def compare(new: list[dict], ref: list[dict]) -> list[str]:
         for c in COMPARE:
             if str(r[c]) != str(old.get(c)):
                 out.append(f"{k(r)}: {c} {r[c]} here, {old.get(c)} in the CSV")
-        for c in COMPARE_V:
+        for c in COMPARE_VOLTAGES:
             try:
                 a, b = float(r[c]), float(old[c])
             except (KeyError, TypeError, ValueError):
@@ -1030,6 +1071,7 @@ def compare(new: list[dict], ref: list[dict]) -> list[str]:
 
 
 def _fmax_extracted(args):
+    """fmax_closure in a pool; a failed search becomes a row with its error."""
     rules, cells, corner = args
     try:
         fm, runs, log = fmax_closure(rules, cells, corner)
@@ -1063,18 +1105,17 @@ def held_envelope(rows: list[dict]) -> tuple[float, float]:
 
 
 def confirm(rules, workers=None) -> dict:
-    """On build/extracted: f_max by level closure at each signed corner (Vpc = vdd), f_op; the
-    chain at f_op and margin x f_op at each signed corner, whose held envelope over both corners
-    gives the level pair (shares of vdd, rounded outward to shmoo.level_step); the level bench,
-    stage 1 driven exactly at that pair, at f_op and margin x f_op at each signed corner; the latch
-    bench (isophase.studies.latch; design review R1) at that pair on each variant at each signed
-    corner. ok when every chain run cascades, every level run resolves (cascades) and every latch
-    run passes."""
+    """f_max, f_op and the level pair on build/extracted, with the runs behind them.
+
+    The result is ok when every chain run cascades, every level run cascades and every latch run
+    passes."""
     cells = extracted_cells()
-    C = spice.corners(rules)
+    corners = spice.corners(rules)
+
+    # f_max by level closure at each signed corner (Vpc = vdd), and f_op
     t0 = time.time()
     with mp.get_context("fork").Pool(len(SIGNED), initializer=_init, initargs=(str(RUNS / "confirm"),)) as p:
-        res = p.map(_fmax_extracted, [(rules, cells, C[c]) for c in SIGNED], chunksize=1)
+        res = p.map(_fmax_extracted, [(rules, cells, corners[c]) for c in SIGNED], chunksize=1)
     for r in res:
         if "error" in r:
             raise StudyError(f"f_max at {r['corner']}: {r['error']}")
@@ -1083,27 +1124,29 @@ def confirm(rules, workers=None) -> dict:
     print(f"confirm: f_max {fmax} MHz -> f_op {f_op:g} MHz ({time.time() - t0:.0f} s)")
     if not f_op > 0:
         raise StudyError("confirm: no f_op: a signed corner has no f_max on the ladder")
+
+    # level pair from the chain's held envelope at f_op and margin x f_op, rounded outward
     fs = [f_op, round(rules["shmoo.margin"] * f_op, 6)]
-    runs = pool_map([(rules, cells, Point(C[c], C[c].vdd, f), None, True) for c in SIGNED for f in fs],
+    runs = pool_map([(rules, cells, Point(corners[c], corners[c].vdd, f), None, True) for c in SIGNED for f in fs],
                     workers, "confirm")
     for r in runs:
         r["bench"] = "chain"
     h0, h1 = held_envelope(runs)
     lo, hi = common_levels(h0, h1, rules["shmoo.level_step"])
     print(f"confirm: held envelope 0 <= {h0:.4f} vdd, 1 >= {h1:.4f} vdd -> levels {lo:g}/{hi:g} x vdd")
-    # level closure with the latch bench (design review R1): driven at the pair, the latch's own
-    # held values, latch.margin_min_mv further out, widen it where they lie outside, until the pair
-    # holds them (latch.closure_rounds)
+
+    # Widen the pair until the latch bench, driven at it, holds its values latch.margin_min_mv
+    # inside it, for at most latch.closure_rounds rounds.
     from isophase.studies import latch
     for rnd in range(rules["latch.closure_rounds"] + 1):
         l0, l1 = float("-inf"), float("inf")
         for c in SIGNED:
             for v, text in (("p0", cells.p0), ("p1", cells.p1)):
-                lr = latch.run(rules, C[c], text, RUNS / "confirm" / "latch", f"isq_buf_{v}",
-                               (lo * C[c].vdd, hi * C[c].vdd))
+                lr = latch.run(rules, corners[c], text, RUNS / "confirm" / "latch", f"isq_buf_{v}",
+                               (lo * corners[c].vdd, hi * corners[c].vdd))
                 m = rules["latch.margin_min_mv"] * 1e-3
-                l0 = max(l0, (lr.held0_max + m) / C[c].vdd)
-                l1 = min(l1, (lr.held1_min - m) / C[c].vdd)
+                l0 = max(l0, (lr.held0_max + m) / corners[c].vdd)
+                l1 = min(l1, (lr.held1_min - m) / corners[c].vdd)
         n0, n1 = common_levels(max(h0, l0), min(h1, l1), rules["shmoo.level_step"])
         print(f"confirm: latch bench at {lo:g}/{hi:g} x vdd holds 0 <= {l0:.4f} vdd, 1 >= {l1:.4f} vdd "
               f"(latch.margin_min_mv added)")
@@ -1114,41 +1157,45 @@ def confirm(rules, workers=None) -> dict:
                              f"(last {lo:g}/{hi:g}, asked {n0:g}/{n1:g} x vdd)")
         lo, hi = n0, n1
         print(f"confirm: levels widened to {lo:g}/{hi:g} x vdd")
-    lvl = pool_map([(rules, cells, Point(C[c], C[c].vdd, f, (lo * C[c].vdd, hi * C[c].vdd)),
-                     (lo * C[c].vdd, hi * C[c].vdd), True) for c in SIGNED for f in fs], workers, "confirm")
-    for r in lvl:
+
+    # level bench, stage 1 driven at the pair
+    level_rows = pool_map([(rules, cells, Point(corners[c], corners[c].vdd, f, (lo * corners[c].vdd, hi * corners[c].vdd)),
+                            (lo * corners[c].vdd, hi * corners[c].vdd), True) for c in SIGNED for f in fs],
+                          workers, "confirm")
+    for r in level_rows:
         r["bench"] = "levels"
-    # the level bench again with a square clock of signoff logic's edge (shmoo.square_edge_ns):
-    # compared only, it decides nothing
-    sq = pool_map([(rules, cells, Point(C[c], C[c].vdd, f_op, (lo * C[c].vdd, hi * C[c].vdd),
+
+    # Run the level bench again with a square clock of signoff logic's edge (shmoo.square_edge_ns).
+    # It is compared only and decides nothing.
+    sq = pool_map([(rules, cells, Point(corners[c], corners[c].vdd, f_op, (lo * corners[c].vdd, hi * corners[c].vdd),
                                         rules["shmoo.square_edge_ns"]), None, False) for c in SIGNED],
                   workers, "confirm")
     for r in sq:
         r["bench"] = "levels_square_clock"
-    # the latch bench (design review R1) at the confirmed levels: each variant, each signed corner
-    from isophase.studies import latch
+
+    # latch bench at the pair, each variant and signed corner
     latch_rows = []
     for c in SIGNED:
         for v, text in (("p0", cells.p0), ("p1", cells.p1)):
             row = {"bench": "latch", "corner": c, "cells": f"isq_buf_{v}"}
             try:
-                lr = latch.run(rules, C[c], text, RUNS / "confirm" / "latch", f"isq_buf_{v}",
-                               (lo * C[c].vdd, hi * C[c].vdd))
+                lr = latch.run(rules, corners[c], text, RUNS / "confirm" / "latch", f"isq_buf_{v}",
+                               (lo * corners[c].vdd, hi * corners[c].vdd))
                 row.update({"pass": int(lr.passed), "cascade": int(lr.passed),
                             "latch_margin_mv": round(lr.margin_v * 1e3, 1), "why": lr.worst})
             except (SimError, latch.LatchError) as e:
                 row.update({"pass": 0, "cascade": 0, "error": str(e)})
             latch_rows.append(row)
-    ok = all(str(r.get("cascade")) == "1" for r in runs + lvl + latch_rows)
-    # what differs between schematic and extracted: f_max (level closure and cascade alone) of
-    # the same sizing on the schematic netlist and on build/extracted
+    ok = all(str(r.get("cascade")) == "1" for r in runs + level_rows + latch_rows)
+
+    # schematic against extracted: f_max by level closure and by the cascade alone, same sizing
     sch = schematic_cells(read_sizes(rules), fingers_of(rules, read_sizes(rules)))
-    tasks = [(rules, cl, C[c], kind) for cl in (sch, cells) for c in SIGNED for kind in ("closure", "cascade")]
+    tasks = [(rules, cl, corners[c], kind) for cl in (sch, cells) for c in SIGNED for kind in ("closure", "cascade")]
     with mp.get_context("fork").Pool(min(len(tasks), workers or os.cpu_count() or 1), initializer=_init,
                                      initargs=(str(RUNS / "confirm"),)) as p:
         cmp_rows = p.map(_fmax_kind, tasks, chunksize=1)
     return {"fmax": fmax, "f_op": f_op, "levels": (lo, hi), "envelope": (h0, h1), "runs": runs,
-            "level_runs": lvl, "ok": ok, "fmax_log": {r["corner"]: r["log"] for r in res},
+            "level_runs": level_rows, "ok": ok, "fmax_log": {r["corner"]: r["log"] for r in res},
             "compare": cmp_rows, "square": sq, "latch": latch_rows}
 
 
@@ -1169,14 +1216,14 @@ def _fmax_kind(args):
 
 
 def write_operating(path: Path, f_op: float, lo: float, hi: float) -> str:
-    """Sets [operating] f_op and provisional, and [levels] low_max and high_min, in the rule table
-    text at path (each line replaced whole, comment included); returns the new text. Each of the
-    four keys must appear exactly once."""
+    """Rule table text at path with f_op, provisional, low_max and high_min replaced.
+
+    Each key must appear exactly once, and its line is replaced whole, comment included."""
     text = path.read_text()
     repl = {
         "f_op": f"f_op = {f_op:g}" + " " * max(1, 39 - len(f"f_op = {f_op:g}")) +
                 "# from `python -m isophase.studies.shmoo confirm`: least f_max of the signed corners / shmoo.margin (reports/shmoo.md)",
-        "provisional": "provisional = false                    # f_op and levels come from the shmoo study (issue 3)",
+        "provisional": "provisional = false                    # f_op and levels come from the shmoo study (reports/shmoo.md)",
         "low_max": f'low_max = "{lo:g} * vdd"' + " " * max(1, 39 - len(f'low_max = "{lo:g} * vdd"')) +
                    "# highest 0: `shmoo confirm`, greatest held 0 of the chain at f_op and margin x f_op, signed corners, rounded up to shmoo.level_step; the level bench resolves from it (reports/shmoo.md)",
         "high_min": f'high_min = "{hi:g} * vdd"' + " " * max(1, 39 - len(f'high_min = "{hi:g} * vdd"')) +
@@ -1197,19 +1244,21 @@ def write_operating(path: Path, f_op: float, lo: float, hi: float) -> str:
 
 
 REPORT_CONFIRM = ROOT / "reports" / "shmoo_confirm.csv"
+# confirm run's first line: f_op, levels and sizes
 _HEAD = re.compile(r"f_op ([0-9.eE+-]+) MHz, levels ([0-9.]+)/([0-9.]+) x vdd, sizes ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+)"
                    r" L ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+) um")
 
 
-SIGNOFF_SPEC = ROOT / "build" / "signoff" / "isophase" / "spec"
+SIGNOFF_SPEC = ROOT / "build" / "signoff" / "isophase" / "spec"      # signoff's runs of the spec benches
 
 
 def check_signoff(rules, ref: list[dict], spec: Path = SIGNOFF_SPEC) -> list[str]:
-    """A second simulation of the committed figures: signoff's own runs of the chain benches
-    (shmoo_fop, shmoo_fop15; their post-script's figures in post.log) against reports/shmoo.csv at
-    the same corner and frequency: pass and depth equal, held levels within TOL_V. A missing or
-    unreadable post.log is a difference (signoff must have run first: `make signoff`)."""
-    C = spice.corners(rules)
+    """Signoff's runs of shmoo_fop and shmoo_fop15 against reports/shmoo.csv at the same points.
+
+    Their post.log figures are a second simulation of the committed rows: pass and depth must be
+    equal, held levels within TOL_V. A missing post.log is a difference, as signoff must have run
+    first (`make signoff`)."""
+    corners = spice.corners(rules)
     f_op = rules["operating.f_op"]
     out = []
     for bench, f in (("shmoo_fop", f_op), ("shmoo_fop15", round(rules["shmoo.margin"] * f_op, 6))):
@@ -1218,18 +1267,22 @@ def check_signoff(rules, ref: list[dict], spec: Path = SIGNOFF_SPEC) -> list[str
             if not p.is_file():
                 out.append(f"{p}: missing (run signoff first)")
                 continue
-            figs = {}
+
+            # figures of the post-script
+            figures = {}
             for line in p.read_text(errors="replace").splitlines():
                 m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
                 if m:
-                    figs[m.group(1)] = m.group(2)
-            row = [r for r in ref if r["corner"] == c and abs(float(r["vpc_v"]) - C[c].vdd) < 1e-9
+                    figures[m.group(1)] = m.group(2)
+
+            # Compare with the committed row, cascade taken from it as the post-script has none.
+            row = [r for r in ref if r["corner"] == c and abs(float(r["vpc_v"]) - corners[c].vdd) < 1e-9
                    and abs(float(r["f_mhz"]) - f) < 1e-9]
             if len(row) != 1:
                 out.append(f"{bench} {c}: {len(row)} rows in the committed CSV at {f:g} MHz")
                 continue
             out += [f"{bench} {c}: {d}" for d in compare(
-                [dict(figs, corner=c, vpc_v=C[c].vdd, f_mhz=f, cascade=row[0]["cascade"])], row)
+                [dict(figures, corner=c, vpc_v=corners[c].vdd, f_mhz=f, cascade=row[0]["cascade"])], row)
                 if "cascade" not in d]
     return out
 
@@ -1260,82 +1313,8 @@ def check_operating(rules, path: Path = REPORT_CONFIRM) -> list[str]:
     return out
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m isophase.studies.shmoo")
-    ap.add_argument("what", choices=["grid", "search", "confirm", "check"])
-    ap.add_argument("--reduced", action="store_true")
-    ap.add_argument("--workers", type=int, default=None)
-    ap.add_argument("--out", default=None)
-    ap.add_argument("--resume", default=None, help="search: an earlier search CSV, not evaluated again")
-    a = ap.parse_args(argv)
-    rules = load()
-    try:
-        if a.what == "grid":
-            rows = grid(rules, grid_points(rules, a.reduced), extracted_cells(), a.workers)
-            out = Path(a.out) if a.out else (RUNS / "grid.csv")
-            write_csv(rows, out, [f"shmoo grid, {len(rows)} runs on build/extracted (python -m isophase.studies.shmoo grid)"])
-            print(f"shmoo: wrote {out}")
-            bad = [r for r in rows if "error" in r]
-            for r in bad:
-                print(f"shmoo: ERROR {r['corner']} {r['vpc_v']} V {r['f_mhz']} MHz: {r['error']}")
-            return 1 if bad else 0
-        if a.what == "search":
-            rows = search(rules, a.workers, resume=read_csv(Path(a.resume)) if a.resume else None)
-            out = Path(a.out) if a.out else (RUNS / "search.csv")
-            write_csv(rows, out, ["shmoo sizing search (python -m isophase.studies.shmoo search)"])
-            print(f"shmoo: wrote {out}")
-            return 0
-        if a.what == "confirm":
-            res = confirm(rules, a.workers)
-            rows = [dict(r, fmax_probe=1) for c in res["fmax_log"].values() for r in c]
-            for r in rows:
-                r["bench"] = "probe_" + r["bench"]
-            rows += res["runs"] + res["level_runs"] + res["latch"] + res["square"] + res["compare"]
-            out = Path(a.out) if a.out else (RUNS / "confirm.csv")
-            lo, hi = res["levels"]
-            sz = read_sizes(rules)
-            write_csv(rows, out, [f"shmoo confirm on build/extracted: f_max {res['fmax']} MHz, "
-                                  f"f_op {res['f_op']:g} MHz, levels {lo:g}/{hi:g} x vdd, sizes "
-                                  + tag(sz) + " um, "
-                                  f"held envelope {res['envelope'][0]:.4f}/{res['envelope'][1]:.4f} x vdd"])
-            print(f"shmoo: wrote {out}")
-            bad = [r for r in res["runs"] + res["level_runs"] + res["latch"] if str(r.get("cascade")) != "1"]
-            for r in bad:
-                print(f"shmoo: {r['bench']} run FAILS at {r['corner']} {r.get('f_mhz')} MHz: {r.get('why') or r.get('error')}")
-            if bad:
-                print("shmoo: f_op and levels are not written into the rule table")
-                return 1
-            from isophase.gds import write_atomic
-            from isophase.rules import DEFAULT
-            write_atomic(DEFAULT, write_operating(DEFAULT, res["f_op"], lo, hi))
-            load()                  # the written table must still load
-            print(f"shmoo: wrote f_op and levels into {DEFAULT.relative_to(ROOT)}; run python -m isophase.config")
-            return 0
-        if a.what == "check":
-            rows = grid(rules, grid_points(rules, True), extracted_cells(), a.workers)
-            ref = read_csv(REPORT_CSV)
-            diffs = compare(rows, ref) + check_operating(rules) + check_signoff(rules, ref)
-            for r in rows:
-                print(f"shmoo check: {r.get('corner')} Vpc {r.get('vpc_v')} V f {r.get('f_mhz')} MHz: "
-                      f"pass {r.get('pass')}, depth {r.get('depth')}, held 1 >= {r.get('held1_min_v')} V, "
-                      f"held 0 <= {r.get('held0_max_v')} V" + (f", ERROR {r['error']}" if 'error' in r else ""))
-            for d in diffs:
-                print(f"shmoo check: DIFFERS {d}")
-            print("shmoo check: " + ("FAIL: reports/shmoo.csv is stale, the cell changed, or signoff's runs differ" if diffs
-                                     else "equal to reports/shmoo.csv at the reduced points, and signoff's chain runs equal to it"))
-            return 1 if diffs else 0
-    except (StudyError, SimError) as e:
-        print(f"shmoo: ERROR: {e}", file=sys.stderr)
-        return 1
-    return 2
-
-
-if __name__ == "__main__":
-    sys.exit(main())
-
-
-# --------------------------------------------------------------------------------------------
-# the thesis's R_CH formula (thesis, section 3.1.3, equation 3.4): R_CH = 1 / (K ((V_GS - V_th) - V_DS))
+# R_CH = 1 / (K ((V_GS - V_th) - V_DS)) of the thesis "Methods for Designing Digital Circuits with
+# Low-Power, High-Speed Structures", section 3.1.3, equation 3.4
 
 def k_vth(rules, corner: Corner, kind: str, w_um: float, ng: int, vs: float, vds: float = 0.01,
           folder: Path | None = None) -> tuple[float, float]:
@@ -1364,7 +1343,97 @@ def k_vth(rules, corner: Corner, kind: str, w_um: float, ng: int, vs: float, vds
 
 
 def r_formula(K: float, vth: float, vgs: float, vds: float) -> float:
+    """R_CH (ohm) by the thesis's formula; refuses a device out of triode."""
     ov = (vgs - vth) - vds
     if not ov > 0:
         raise StudyError(f"R_CH formula: (V_GS - V_th) - V_DS = {ov:.3f} V, not in triode")
     return 1.0 / (K * ov)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(
+        prog="python -m isophase.studies.shmoo", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="Shmoo and sizing study of the single self-bias QSECRL buffer.",
+        epilog="grid      the Vpc x f x corner grid on build/extracted\n"
+               "search    sizing search, each sizing drawn and extracted; f_max per signed corner\n"
+               "confirm   f_max, f_op, levels and R_CH on build/extracted; f_op and levels into the rule table when all pass\n"
+               "check     the reduced grid against reports/shmoo.csv and signoff's chain runs (CI)")
+    ap.add_argument("what", choices=["grid", "search", "confirm", "check"], help="the study step, below")
+    ap.add_argument("--reduced", action="store_true", help="grid: the reduced points of the CI check")
+    ap.add_argument("--workers", type=int, default=None, help="worker processes (default: the cores)")
+    ap.add_argument("--out", default=None, help="grid, search, confirm: the CSV to write (default: under build/studies/shmoo)")
+    ap.add_argument("--resume", default=None, help="search: an earlier search CSV, not evaluated again")
+    args = ap.parse_args(argv)
+    rules = load()
+    try:
+        # grid
+        if args.what == "grid":
+            rows = grid(rules, grid_points(rules, args.reduced), extracted_cells(), args.workers)
+            out = Path(args.out) if args.out else (RUNS / "grid.csv")
+            write_csv(rows, out, [f"shmoo grid, {len(rows)} runs on build/extracted (python -m isophase.studies.shmoo grid)"])
+            print(f"shmoo: wrote {out}")
+            bad = [r for r in rows if "error" in r]
+            for r in bad:
+                print(f"shmoo: ERROR {r['corner']} {r['vpc_v']} V {r['f_mhz']} MHz: {r['error']}")
+            return 1 if bad else 0
+
+        # sizing search
+        if args.what == "search":
+            rows = search(rules, args.workers, resume=read_csv(Path(args.resume)) if args.resume else None)
+            out = Path(args.out) if args.out else (RUNS / "search.csv")
+            write_csv(rows, out, ["shmoo sizing search (python -m isophase.studies.shmoo search)"])
+            print(f"shmoo: wrote {out}")
+            return 0
+
+        # confirm
+        if args.what == "confirm":
+            res = confirm(rules, args.workers)
+            rows = [dict(r, fmax_probe=1) for c in res["fmax_log"].values() for r in c]
+            for r in rows:
+                r["bench"] = "probe_" + r["bench"]
+            rows += res["runs"] + res["level_runs"] + res["latch"] + res["square"] + res["compare"]
+            out = Path(args.out) if args.out else (RUNS / "confirm.csv")
+            lo, hi = res["levels"]
+            sz = read_sizes(rules)
+            write_csv(rows, out, [f"shmoo confirm on build/extracted: f_max {res['fmax']} MHz, "
+                                  f"f_op {res['f_op']:g} MHz, levels {lo:g}/{hi:g} x vdd, sizes "
+                                  + tag(sz) + " um, "
+                                  f"held envelope {res['envelope'][0]:.4f}/{res['envelope'][1]:.4f} x vdd"])
+            print(f"shmoo: wrote {out}")
+            bad = [r for r in res["runs"] + res["level_runs"] + res["latch"] if str(r.get("cascade")) != "1"]
+            for r in bad:
+                print(f"shmoo: {r['bench']} run FAILS at {r['corner']} {r.get('f_mhz')} MHz: {r.get('why') or r.get('error')}")
+            if bad:
+                print("shmoo: f_op and levels are not written into the rule table")
+                return 1
+
+            # operating point into the rule table
+            from isophase.gds import write_atomic
+            from isophase.rules import DEFAULT
+            write_atomic(DEFAULT, write_operating(DEFAULT, res["f_op"], lo, hi))
+            load()                  # check that the written table still loads
+            print(f"shmoo: wrote f_op and levels into {DEFAULT.relative_to(ROOT)}; run python -m isophase.config")
+            return 0
+
+        # CI check
+        if args.what == "check":
+            rows = grid(rules, grid_points(rules, True), extracted_cells(), args.workers)
+            ref = read_csv(REPORT_CSV)
+            diffs = compare(rows, ref) + check_operating(rules) + check_signoff(rules, ref)
+            for r in rows:
+                print(f"shmoo check: {r.get('corner')} Vpc {r.get('vpc_v')} V f {r.get('f_mhz')} MHz: "
+                      f"pass {r.get('pass')}, depth {r.get('depth')}, held 1 >= {r.get('held1_min_v')} V, "
+                      f"held 0 <= {r.get('held0_max_v')} V" + (f", ERROR {r['error']}" if 'error' in r else ""))
+            for d in diffs:
+                print(f"shmoo check: DIFFERS {d}")
+            print("shmoo check: " + ("FAIL: reports/shmoo.csv is stale, the cell changed, or signoff's runs differ" if diffs
+                                     else "equal to reports/shmoo.csv at the reduced points, and signoff's chain runs equal to it"))
+            return 1 if diffs else 0
+    except (StudyError, SimError) as e:
+        print(f"shmoo: ERROR: {e}", file=sys.stderr)
+        return 1
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

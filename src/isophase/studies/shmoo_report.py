@@ -1,24 +1,21 @@
-"""reports/shmoo.md, .csv and .png from the study's runs: `python -m isophase.studies.shmoo_report`.
-
-Reads build/studies/shmoo/{grid,confirm,search}.csv (written by `python -m isophase.studies.shmoo
-grid | confirm | search`), copies them to reports/shmoo.csv, reports/shmoo_confirm.csv and
-reports/shmoo_search.csv, draws reports/shmoo.png and writes reports/shmoo.md. A missing or
-garbled input, or a grid row with an error, stops it with the file named; nothing is written then.
-"""
+"""Shmoo report writer."""
 from __future__ import annotations
 
 import os
+import re
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
 from isophase.gds import write_atomic
 from isophase.rules import ROOT, load
-from isophase.studies.shmoo import RUNS, SIGNED, StudyError, read_csv, read_sizes
+from isophase.studies.shmoo import RUNS, SIGNED, StudyError, rank, read_csv, read_sizes
+from isophase.studies.shmoo import tag as size_tag
 
 OUT = ROOT / "reports"
 
-PRESTUDY_SIZES = {"wn": 4.0, "wp": 0.5, "wd_top": 4.0, "wd_bot": 8.0}   # architecture, section 2
+# pre-study at schematic level, before any layout: its sizing and its results
+PRESTUDY_SIZES = {"wn": 4.0, "wp": 0.5, "wd_top": 4.0, "wd_bot": 8.0}
 PRESTUDY = """\
 | Vpc (Vpp) | f | corner | chain cascades (5 stages) |
 |---|---|---|---|
@@ -32,6 +29,7 @@ PRESTUDY = """\
 
 
 def _run_of(path: Path) -> str:
+    """The '# run:' line of a run file, from its leading comments."""
     for line in path.read_text().splitlines():
         if line.startswith("# run: "):
             return line[len("# run: "):]
@@ -41,6 +39,7 @@ def _run_of(path: Path) -> str:
 
 
 def _mark(r: dict) -> str:
+    """A grid row's mark: P passes, c cascades outside the levels, else the stages that pass."""
     if "error" in r and r["error"]:
         raise StudyError(f"grid row {r.get('corner')} {r.get('vpc_v')} V {r.get('f_mhz')} MHz has an error: {r['error']}")
     if r["pass"] == "1":
@@ -51,6 +50,7 @@ def _mark(r: dict) -> str:
 
 
 def shmoo_table(rows: list[dict], rules) -> list[str]:
+    """A row for each corner and Vpc, a column for each frequency; each point exactly once."""
     out = []
     fs = [float(f) for f in rules["shmoo.f_mhz"]]
     head = "| corner | Vpc (V) | VDD (V) | " + " | ".join(f"{f:g} MHz" for f in fs) + " |"
@@ -69,6 +69,7 @@ def shmoo_table(rows: list[dict], rules) -> list[str]:
 
 
 def plot(rows: list[dict], rules, path: Path):
+    """The shmoo as a PNG, a panel for each corner."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -90,6 +91,8 @@ def plot(rows: list[dict], rules, path: Path):
         ax.set_yticks(range(len(vs)), [f"{v:g}" for v in vs])
         ax.set_xlabel("f (MHz)")
         ax.set_title(c, fontsize=9)
+
+    # labels and an atomic write
     axes[0].set_ylabel("Vpc (V)")
     fig.suptitle("isq_buf chain, extracted: P pass (levels), c cascades outside levels, n stages that pass", fontsize=9)
     fig.tight_layout()
@@ -99,7 +102,8 @@ def plot(rows: list[dict], rules, path: Path):
     os.replace(tmp, path)
 
 
-def _f(x, fmt="{:g}"):
+def _figure(x, fmt="{:g}"):
+    """x as a number in fmt; text as it is, and '-' for nothing."""
     try:
         return fmt.format(float(x))
     except (TypeError, ValueError):
@@ -107,17 +111,18 @@ def _f(x, fmt="{:g}"):
 
 
 def rch_rows(rows: list[dict], rules) -> list[str]:
-    """R_CH C_L / (T/2) at 40 MHz, 100 MHz and f_op at the typical corner's vdd and at the
-    grid's highest Vpc, with the function status of the same run."""
+    """R_CH C_L / (T/2) rows of the signed corners at 40 MHz, 100 MHz and f_op, with the chain's status."""
     f_op = float(rules["operating.f_op"])
     vmax = max(float(v) for v in rules["shmoo.vpc"])
     out = ["| corner | Vpc (V) | f (MHz) | chain | R_CH up (kohm) | R_CH down (kohm) | R_MP (kohm) | R_MN (kohm) | C_L (fF) | R_CH C_L / (T/2) |",
            "|---|---:|---:|---|---:|---:|---:|---:|---:|---:|"]
     for c in SIGNED:
-        vdd = float(rules[f"study_corners.{c}.vdd"]) if False else None
         for r in rows:
             if r["corner"] != c:
                 continue
+
+            # take Vpc = VDD at 1.2 or 1.08 V, and the highest Vpc; these two numbers are the signed
+            # corners' vdd written out, so they do not follow the rule table
             v, f = float(r["vpc_v"]), float(r["f_mhz"])
             if not ((v == float(r["vdd_v"]) and v in (1.2, 1.08) or v == vmax) and f in (40.0, 100.0, f_op)):
                 continue
@@ -125,29 +130,33 @@ def rch_rows(rows: list[dict], rules) -> list[str]:
             if r.get("rch_cl_t2", "") == "":
                 out.append(f"| {c} | {v:g} | {f:g} | {st} | no crossing in stage 3: not measured | | | | | |")
             else:
-                out.append(f"| {c} | {v:g} | {f:g} | {st} | {_f(r['rch_up_kohm'])} | {_f(r['rch_dn_kohm'])} | "
-                           f"{_f(r['rch_mp_kohm'])} | {_f(r['rch_mn_kohm'])} | {_f(r['cl_ff'])} | {_f(r['rch_cl_t2'], '{:.3f}')} |")
+                out.append(f"| {c} | {v:g} | {f:g} | {st} | {_figure(r['rch_up_kohm'])} | {_figure(r['rch_dn_kohm'])} | "
+                           f"{_figure(r['rch_mp_kohm'])} | {_figure(r['rch_mn_kohm'])} | {_figure(r['cl_ff'])} | "
+                           f"{_figure(r['rch_cl_t2'], '{:.3f}')} |")
     return out
 
 
 def summary(grid: list[dict], rules, pre: list[dict], chosen: list[dict]) -> list[str]:
-    """Computed sentences: each names the rows it comes from."""
+    """Computed sentences, each naming the rows it comes from."""
     out = ["| question | answer (from the rows of this report) |", "|---|---|"]
-    C = {c: float(rules[f"study_corners.{c}.vdd"]) for c in rules["shmoo.corners"]}
+    vdd_of = {c: float(rules[f"study_corners.{c}.vdd"]) for c in rules["shmoo.corners"]}
 
     def at(c, v, f):
         m = [r for r in grid if r["corner"] == c and float(r["vpc_v"]) == v and float(r["f_mhz"]) == f]
         return _mark(m[0]) if m else "-"
 
+    # 40 and 100 MHz, at each corner's vdd and at the highest Vpc
     word = {"P": "passes", "c": "cascades outside the levels"}
     for f in (40.0, 100.0):
         parts = []
         for c in rules["shmoo.corners"]:
-            k = at(c, C[c], f)
-            parts.append(f"{c} at {C[c]:g} Vpp: {word.get(k, f'fails ({k} of 5 stages)')}")
+            k = at(c, vdd_of[c], f)
+            parts.append(f"{c} at {vdd_of[c]:g} Vpp: {word.get(k, f'fails ({k} of 5 stages)')}")
         vmax = max(float(v) for v in rules["shmoo.vpc"])
-        k18 = [f"{c}: {word.get(at(c, vmax, f), 'fails')}" for c in rules["shmoo.corners"]]
-        out.append(f"| {f:g} MHz | {'; '.join(parts)}. At {vmax:g} Vpp: {'; '.join(k18)} |")
+        at_vmax = [f"{c}: {word.get(at(c, vmax, f), 'fails')}" for c in rules["shmoo.corners"]]
+        out.append(f"| {f:g} MHz | {'; '.join(parts)}. At {vmax:g} Vpp: {'; '.join(at_vmax)} |")
+
+    # cold slow corner
     c = "slow_1p08V_m40C"
     if c in rules["shmoo.corners"]:
         ok = [(float(r["vpc_v"]), float(r["f_mhz"]), _mark(r)) for r in grid if r["corner"] == c and _mark(r) in ("P", "c")]
@@ -155,12 +164,16 @@ def summary(grid: list[dict], rules, pre: list[dict], chosen: list[dict]) -> lis
                "cascades only at " + ", ".join(f"{v:g} Vpp {f:g} MHz" for v, f, k in sorted(ok)) +
                ("; none passes with the levels" if all(k == "c" for _, _, k in ok) else ""))
         out.append(f"| {c} (not signed off) | {txt} |")
+
+    # thesis's R_CH rule at f_op
     f_op = float(rules["operating.f_op"])
-    rr = [r for r in grid if float(r["f_mhz"]) == f_op and r.get("rch_cl_t2", "") not in ("",)]
-    if rr:
+    ratio_rows = [r for r in grid if float(r["f_mhz"]) == f_op and r.get("rch_cl_t2", "") not in ("",)]
+    if ratio_rows:
         out.append("| thesis's R_CH C_L < 0.1 T/2 at f_op | " + "; ".join(
-            f"{r['corner']}: {float(r['rch_cl_t2']):.2f}" for r in rr) +
+            f"{r['corner']}: {float(r['rch_cl_t2']):.2f}" for r in ratio_rows) +
             f" while the chain passes: the rule is not met where the cell works, so it is no sizing target here |")
+
+    # chosen sizing against the pre-study's
     if pre and chosen:
         p, q = pre[0], chosen[0]
         out.append(f"| resized against the pre-study's 4/0.5/4/8 um | least f_max {p['fmax_least']} -> {q['fmax_least']} MHz, "
@@ -169,8 +182,9 @@ def summary(grid: list[dict], rules, pre: list[dict], chosen: list[dict]) -> lis
 
 
 def _envelope() -> str:
+    """The held envelope that the confirm run's first line names, as shares of vdd."""
     first = (RUNS / "confirm.csv").read_text().splitlines()[0]
-    m = __import__("re").search(r"held envelope ([0-9.]+)/([0-9.]+) x vdd", first)
+    m = re.search(r"held envelope ([0-9.]+)/([0-9.]+) x vdd", first)
     if not m:
         raise StudyError(f"{RUNS / 'confirm.csv'}: no held envelope in its first line")
     return f"0 at most {m.group(1)} vdd, 1 at least {m.group(2)} vdd"
@@ -178,10 +192,12 @@ def _envelope() -> str:
 
 def main(argv=None) -> int:
     rules = load()
+
+    # read the runs; a missing or garbled one stops the report before anything is written
     try:
         grid = read_csv(RUNS / "grid.csv")
-        conf = read_csv(RUNS / "confirm.csv")
-        srch = read_csv(RUNS / "search.csv")
+        confirm_rows = read_csv(RUNS / "confirm.csv")
+        search_rows = read_csv(RUNS / "search.csv")
         for r in grid:
             _mark(r)
         table = shmoo_table(grid, rules)
@@ -190,27 +206,29 @@ def main(argv=None) -> int:
     except StudyError as e:
         print(f"shmoo_report: ERROR: {e}", file=sys.stderr)
         return 1
+
+    # rows by kind
     sizes = read_sizes(rules)
-    from isophase.studies.shmoo import tag as _tag
-    tag = _tag(sizes)
+    tag = size_tag(sizes)
     lo, hi = rules["levels.low_max"], rules["levels.high_min"]
     f_op = float(rules["operating.f_op"])
-    ok = [r for r in srch if r.get("fmax_least", "") not in ("",) and not r.get("error")]
-    from isophase.studies.shmoo import rank
+    ok = [r for r in search_rows if r.get("fmax_least", "") not in ("",) and not r.get("error")]
     ok.sort(key=rank, reverse=True)
-    chosen = [r for r in srch if all(abs(float(r[k]) - sizes[k]) < 1e-6 for k in sizes)]
-    pre = [r for r in srch if all(abs(float(r[k]) - v) < 1e-6 for k, v in PRESTUDY_SIZES.items())]
-    probes = [r for r in conf if r.get("fmax_probe") == "1"]
-    chain = [r for r in conf if r.get("bench") == "chain"]
-    lvl = [r for r in conf if r.get("bench") == "levels"]
-    cmp_rows = [r for r in conf if r.get("bench", "").startswith("fmax_")]
+    chosen = [r for r in search_rows if all(abs(float(r[k]) - sizes[k]) < 1e-6 for k in sizes)]
+    pre = [r for r in search_rows if all(abs(float(r[k]) - v) < 1e-6 for k, v in PRESTUDY_SIZES.items())]
+    probes = [r for r in confirm_rows if r.get("fmax_probe") == "1"]
+    chain = [r for r in confirm_rows if r.get("bench") == "chain"]
+    level_rows = [r for r in confirm_rows if r.get("bench") == "levels"]
+    compare_rows = [r for r in confirm_rows if r.get("bench", "").startswith("fmax_")]
     head = (RUNS / "confirm.csv").read_text().splitlines()[0]
-    L = [
+
+    # bench and pass mark
+    lines = [
         "Generated by `python -m isophase.studies.shmoo_report` from the runs of `make studies`; do not edit.",
         f"Runs (`make studies`): {run}.",
         f"Confirm: {head.lstrip('# ')}.",
         "",
-        "# Shmoo and sizing of isq_buf (plan, section 9.1)",
+        "# Shmoo and sizing of isq_buf",
         "",
         "Bench: benches/shmoo_chain.sp, a chain of five isq_buf stages (_p0, _p1 alternating), "
         f"{rules['shmoo.load_ff']:g} fF on every rail, dual-rail input toggling every cycle (full swing 0/Vpc unless "
@@ -220,8 +238,8 @@ def main(argv=None) -> int:
         f"sign and at least {rules['shmoo.diff_min']:g} Vpc; it *passes* when besides Q and QB stay inside the rule "
         f"table's levels (`{lo}`, `{hi}`, vdd := Vpc) over the whole hold window.",
         "",
-        "*Level closure* at a corner and frequency (isophase.studies.shmoo.closure_probe; architecture, section 3; "
-        "design review, L1): the chain cascades; its held envelope (greatest held 0, least held 1 over all judged "
+        "*Level closure* at a corner and frequency (isophase.studies.shmoo.closure_probe): "
+        "the chain cascades; its held envelope (greatest held 0, least held 1 over all judged "
         "windows) separates; and the *level bench*, the same chain with stage 1 driven exactly at that envelope "
         "(the worse polarity each way, the state flipping every cycle), still cascades. f_max is the highest rung "
         f"of a 2^(1/{rules['shmoo.ladder_per_octave']}) ladder from {rules['shmoo.ladder_lo_mhz']:g} MHz with closure, "
@@ -233,86 +251,103 @@ def main(argv=None) -> int:
         "|---|---|---|",
         f"| sizes wn/wp/wd_top/wd_bot L ln/lp/ld_top/ld_bot | {tag} um (area {chosen[0]['area_um2'] if chosen else '-'} um2) | sizing search on extracted cells, then `shmoo confirm` (below) |",
     ]
+
+    # operating point
     for c in SIGNED:
         fm = [r for r in probes if r["corner"] == c and r.get("bench") == "probe_levels" and r["cascade"] == "1"]
         best = max((float(r["f_mhz"]) for r in fm), default=0.0)
         n = len({r["f_mhz"] for r in probes if r["corner"] == c})
-        L.append(f"| f_max {c} (level closure) | {best:g} MHz | `shmoo confirm` on build/extracted, {n} rungs tried |")
-    L += [f"| f_op | {f_op:g} MHz | least f_max / {rules['shmoo.margin']:g}, two digits down |",
-          f"| levels | highest 0 `{lo}`, lowest 1 `{hi}` | `shmoo confirm`: {_envelope()} over the chain at f_op and "
-          f"{rules['shmoo.margin']:g} f_op at both signed corners, rounded outward to {rules['shmoo.level_step']:g} vdd; "
-          f"then widened until the latch bench's held values lie {rules['latch.margin_min_mv']:g} mV inside them (its lines in the confirm run) |"]
-    L += ["", "The runs behind the levels: the chain (full-swing input) and the level bench (stage 1 driven exactly "
-          "at the levels). *cascade* is the level bench's mark; *pass* adds the levels to every stage's output.", "",
-          "| bench | corner | Vpc (V) | f (MHz) | cascade | pass | stages | least held 1 (V) | greatest held 0 (V) | least Q - QB (V) |",
-          "|---|---|---:|---:|---|---|---:|---:|---:|---:|"]
-    for r in chain + lvl:
-        L.append(f"| {r['bench']} | {r['corner']} | {_f(r['vpc_v'])} | {_f(r['f_mhz'])} | {r['cascade']} | {r['pass']} | {r['depth']} | "
-                 f"{_f(r['held1_min_v'], '{:.3f}')} | {_f(r['held0_max_v'], '{:.3f}')} | {_f(r['diff_min_v'], '{:.3f}')} |")
-    lat = [r for r in conf if r.get("bench") == "latch"]
-    L += ["", "The latch bench at the written levels (isophase.studies.latch; design review R1): PHI and PHIB held "
-          "a step each, A/AB at the levels, `latch.sequence` once with steps of half a period at f_op and once "
-          "with the corner's `latch.long_step_ns`; Q and QB judged against the latch model at 0.9 of every step "
-          "and at its end. Margin: the least distance of a judged value inside its level.", "",
-          "| cell | corner | pass | margin (mV) | least at |", "|---|---|---|---:|---|"]
-    for r in lat:
-        L.append(f"| {r['cells']} | {r['corner']} | {r['pass']} | {r.get('latch_margin_mv', '')} | {r.get('why') or r.get('error', '')} |")
-    L += ["", "## Results in short", ""] + summary(grid, rules, pre, chosen) + [""]
-    L += ["", "## Shmoo on the extracted cells", "",
-          "P: passes with the levels; c: cascades through all five stages with the right sign, but a held "
-          "value leaves the levels; a number: the stages that pass from the input on (0: stage 1 fails). "
-          "Every point is a run; none is skipped. Plot: reports/shmoo.png; data: reports/shmoo.csv.", ""]
-    L += table
-    L += ["", "## R_CH C_L / (T/2) (thesis, section 3.3: below 0.1)", "",
-          "R_CH measured in the run at stage 3's evaluate crossing (Q = QB), V over I through 0 V probes in series "
-          "with the pair device MP of the rising output and the network device MN of the falling output: "
-          "up = (V(PHI) - V(rising)) / I(MP), down = (V(falling) - V(PHIB)) / I(MN), the whole conducting path "
-          "with its diode device; R_MP and R_MN the single devices. C_L = extracted capacitance on the rising "
-          "output (build/extracted) + the load; device capacitances not included. The ratio takes the larger path.", ""]
-    L += rch_rows(grid, rules)
-    L += ["", "## Sizing search (extracted cells, Vpc = corner vdd)", "",
-          "Each sizing drawn by the recipe and extracted by `signoff extract` in a scratch project "
-          "(isophase.studies.shmoo.extract_sizing); f_max by level closure. "
-          f"Coarse grid of [shmoo.search], then refinement by x or / {rules['shmoo.search.refine_factor']:g} around the best; "
-          f"area bound {rules['shmoo.area_max_um2']:g} um2 (recipe width x height). Gate lengths are a dimension "
-          "of the search since issue 4. A sizing first runs the latch bench (both variants, both signed corners, "
-          "at the rule table's levels of the time of the run); only one whose least margin is at least "
-          f"{rules['latch.margin_min_mv']:g} mV gets an f_max. Rank: passes the latch bench, then least f_max of the two "
-          f"signed corners, then the greater, then the smaller area, then the smaller sizes. {len(srch)} sizings: "
-          f"{len(ok)} with an f_max, {sum(1 for r in srch if str(r.get('note', '')).startswith('area'))} over the area bound, "
-          f"{sum(1 for r in srch if str(r.get('note', '')).startswith('not drawable'))} not drawable, "
-          f"{sum(1 for r in srch if r.get('error'))} whose runs failed (listed with the error); "
-          "reports/shmoo_search.csv has every one, with those over the bound or not drawable. Best ten, and the pre-study's:", "",
-          "| wn | wp | wd_top | wd_bot | ln | lp | ld_top | ld_bot | area (um2) | latch margin (mV) | f_max tt (MHz) | f_max ss 125 C (MHz) | least |",
-          "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+        lines.append(f"| f_max {c} (level closure) | {best:g} MHz | `shmoo confirm` on build/extracted, {n} rungs tried |")
+    lines += [f"| f_op | {f_op:g} MHz | least f_max / {rules['shmoo.margin']:g}, two digits down |",
+              f"| levels | highest 0 `{lo}`, lowest 1 `{hi}` | `shmoo confirm`: {_envelope()} over the chain at f_op and "
+              f"{rules['shmoo.margin']:g} f_op at both signed corners, rounded outward to {rules['shmoo.level_step']:g} vdd; "
+              f"then widened until the latch bench's held values lie {rules['latch.margin_min_mv']:g} mV inside them (its lines in the confirm run) |"]
+
+    # runs behind the levels
+    lines += ["", "The runs behind the levels: the chain (full-swing input) and the level bench (stage 1 driven exactly "
+              "at the levels). *cascade* is the level bench's mark; *pass* adds the levels to every stage's output.", "",
+              "| bench | corner | Vpc (V) | f (MHz) | cascade | pass | stages | least held 1 (V) | greatest held 0 (V) | least Q - QB (V) |",
+              "|---|---|---:|---:|---|---|---:|---:|---:|---:|"]
+    for r in chain + level_rows:
+        lines.append(f"| {r['bench']} | {r['corner']} | {_figure(r['vpc_v'])} | {_figure(r['f_mhz'])} | {r['cascade']} | {r['pass']} | {r['depth']} | "
+                     f"{_figure(r['held1_min_v'], '{:.3f}')} | {_figure(r['held0_max_v'], '{:.3f}')} | {_figure(r['diff_min_v'], '{:.3f}')} |")
+
+    # latch bench
+    latch_rows = [r for r in confirm_rows if r.get("bench") == "latch"]
+    lines += ["", "The latch bench at the written levels (isophase.studies.latch): PHI and PHIB held "
+              "a step each, A/AB at the levels, `latch.sequence` once with steps of half a period at f_op and once "
+              "with the corner's `latch.long_step_ns`; Q and QB judged against the latch model at 0.9 of every step "
+              "and at its end. Margin: the least distance of a judged value inside its level.", "",
+              "| cell | corner | pass | margin (mV) | least at |", "|---|---|---|---:|---|"]
+    for r in latch_rows:
+        lines.append(f"| {r['cells']} | {r['corner']} | {r['pass']} | {r.get('latch_margin_mv', '')} | {r.get('why') or r.get('error', '')} |")
+
+    # summary and shmoo
+    lines += ["", "## Results in short", ""] + summary(grid, rules, pre, chosen) + [""]
+    lines += ["", "## Shmoo on the extracted cells", "",
+              "P: passes with the levels; c: cascades through all five stages with the right sign, but a held "
+              "value leaves the levels; a number: the stages that pass from the input on (0: stage 1 fails). "
+              "Every point is a run; none is skipped. Plot: reports/shmoo.png; data: reports/shmoo.csv.", ""]
+    lines += table
+
+    # R_CH
+    lines += ["", "## R_CH C_L / (T/2) (thesis, section 3.3: below 0.1)", "",
+              "R_CH measured in the run at stage 3's evaluate crossing (Q = QB), V over I through 0 V probes in series "
+              "with the pair device MP of the rising output and the network device MN of the falling output: "
+              "up = (V(PHI) - V(rising)) / I(MP), down = (V(falling) - V(PHIB)) / I(MN), the whole conducting path "
+              "with its diode device; R_MP and R_MN the single devices. C_L = extracted capacitance on the rising "
+              "output (build/extracted) + the load; device capacitances not included. The ratio takes the larger path.", ""]
+    lines += rch_rows(grid, rules)
+
+    # sizing search
+    lines += ["", "## Sizing search (extracted cells, Vpc = corner vdd)", "",
+              "Each sizing drawn by the recipe and extracted by `signoff extract` in a scratch project "
+              "(isophase.studies.shmoo.extract_sizing); f_max by level closure. "
+              f"Coarse grid of [shmoo.search], then refinement by x or / {rules['shmoo.search.refine_factor']:g} around the best; "
+              f"area bound {rules['shmoo.area_max_um2']:g} um2 (recipe width x height). Gate lengths are a dimension "
+              "of the search. A sizing first runs the latch bench (both variants, both signed corners, "
+              "at the rule table's levels of the time of the run); only one whose least margin is at least "
+              f"{rules['latch.margin_min_mv']:g} mV gets an f_max. Rank: passes the latch bench, then least f_max of the two "
+              f"signed corners, then the greater, then the smaller area, then the smaller sizes. {len(search_rows)} sizings: "
+              f"{len(ok)} with an f_max, {sum(1 for r in search_rows if str(r.get('note', '')).startswith('area'))} over the area bound, "
+              f"{sum(1 for r in search_rows if str(r.get('note', '')).startswith('not drawable'))} not drawable, "
+              f"{sum(1 for r in search_rows if r.get('error'))} whose runs failed (listed with the error); "
+              "reports/shmoo_search.csv has every one, with those over the bound or not drawable. Best ten, and the pre-study's:", "",
+              "| wn | wp | wd_top | wd_bot | ln | lp | ld_top | ld_bot | area (um2) | latch margin (mV) | f_max tt (MHz) | f_max ss 125 C (MHz) | least |",
+              "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for r in ok[:10] + [dict(x, wn=f"{x['wn']} (pre-study)") for x in pre]:
-        L.append(f"| {r['wn']} | {r['wp']} | {r['wd_top']} | {r['wd_bot']} | {r.get('ln', '')} | {r.get('lp', '')} | "
-                 f"{r.get('ld_top', '')} | {r.get('ld_bot', '')} | {r['area_um2']} | {r.get('latch_margin_mv', '')} | "
-                 f"{r.get('fmax_typ_1p20V_25C', '')} | {r.get('fmax_slow_1p08V_125C', '')} | {r['fmax_least']} |")
-    L += ["", "The chosen sizing is not the search's last best. The search judged the latch bench at the "
-          "levels that the rule table held then (0.38/0.605 vdd, f_op 1.3 MHz, long step 1 us at both corners), "
-          "not at each sizing's own level pair. Its refinement moved wd_top from 1.0 to 0.85 um at equal f_max "
-          "(the tie goes to the smaller size). `shmoo confirm` on 4/0.3/0.85/4.75 L 0.13/0.6/0.13/0.2 um "
-          "(issue 4 session, not kept) found the chain's least held 1 at f_op 1.1 MHz at 0.583 vdd (levels "
-          "0.27/0.58 vdd), and driven at those levels the latch bench stays in its old state (held 0 up to "
-          "0.61 vdd, held 1 down to 0 V: confirm stopped with 'highest 0 0.61 vdd is not below lowest 1'): "
-          "its levels do not close. The round-1 best, wd_top 1.0 um (same f_max), confirms: the run above. A search that "
-          "judges each sizing at its own level pair (confirm in the loop) is not built (signoff/pending "
-          "plan:study:search_own_levels)."]
-    L += ["", "## Schematic against extracted (chosen sizing)", "",
-          "The same sizing as the schematic netlist (cells/isq_buf_p0.spice with the recipe's finger counts; "
-          "the kit model's own diffusion estimate, no wiring) and as build/extracted:", "",
-          "| corner | f_max closure, schematic | f_max closure, extracted | f_max cascade only, schematic | f_max cascade only, extracted |",
-          "|---|---:|---:|---:|---:|"]
+        lines.append(f"| {r['wn']} | {r['wp']} | {r['wd_top']} | {r['wd_bot']} | {r.get('ln', '')} | {r.get('lp', '')} | "
+                     f"{r.get('ld_top', '')} | {r.get('ld_bot', '')} | {r['area_um2']} | {r.get('latch_margin_mv', '')} | "
+                     f"{r.get('fmax_typ_1p20V_25C', '')} | {r.get('fmax_slow_1p08V_125C', '')} | {r['fmax_least']} |")
+
+    # why the chosen sizing is not the search's last best; its figures come from runs not kept
+    lines += ["", "The chosen sizing is not the search's last best. The search judged the latch bench at the "
+              "levels that the rule table held then (0.38/0.605 vdd, f_op 1.3 MHz, long step 1 us at both corners), "
+              "not at each sizing's own level pair. Its refinement moved wd_top from 1.0 to 0.85 um at equal f_max "
+              "(the tie goes to the smaller size). `shmoo confirm` on 4/0.3/0.85/4.75 L 0.13/0.6/0.13/0.2 um "
+              "(an earlier run, not kept) found the chain's least held 1 at f_op 1.1 MHz at 0.583 vdd (levels "
+              "0.27/0.58 vdd), and driven at those levels the latch bench stays in its old state (held 0 up to "
+              "0.61 vdd, held 1 down to 0 V: confirm stopped with 'highest 0 0.61 vdd is not below lowest 1'): "
+              "its levels do not close. The round-1 best, wd_top 1.0 um (same f_max), confirms: the run above. A search that "
+              "judges each sizing at its own level pair (confirm in the loop) is not built (signoff/pending "
+              "plan:study:search_own_levels)."]
+
+    # schematic against extracted
+    lines += ["", "## Schematic against extracted (chosen sizing)", "",
+              "The same sizing as the schematic netlist (cells/isq_buf_p0.spice with the recipe's finger counts; "
+              "the kit model's own diffusion estimate, no wiring) and as build/extracted:", "",
+              "| corner | f_max closure, schematic | f_max closure, extracted | f_max cascade only, schematic | f_max cascade only, extracted |",
+              "|---|---:|---:|---:|---:|"]
     for c in SIGNED:
-        def g(cells, kind):
-            m = [r for r in cmp_rows if r["corner"] == c and r["cells"] == cells and r["bench"] == "fmax_" + kind]
+        def fmax_of(cells, kind):
+            m = [r for r in compare_rows if r["corner"] == c and r["cells"] == cells and r["bench"] == "fmax_" + kind]
             return (m[0].get("fmax_mhz") or m[0].get("error", "-")) if m else "-"
-        L.append(f"| {c} | {g('schematic', 'closure')} | {g('extracted', 'closure')} | "
-                 f"{g('schematic', 'cascade')} | {g('extracted', 'cascade')} |")
-    L += ["", "## Pre-study (architecture, section 2; schematic level, before any layout)", "", PRESTUDY, ""]
-    text = "\n".join(L) + "\n"
-    import shutil
+        lines.append(f"| {c} | {fmax_of('schematic', 'closure')} | {fmax_of('extracted', 'closure')} | "
+                     f"{fmax_of('schematic', 'cascade')} | {fmax_of('extracted', 'cascade')} |")
+    lines += ["", "## Pre-study (schematic level, before any layout)", "", PRESTUDY, ""]
+    text = "\n".join(lines) + "\n"
+
+    # write the plot, the copies of the runs and the report
     try:
         plot(grid, rules, OUT / "shmoo.png")
     except StudyError as e:

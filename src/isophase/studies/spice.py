@@ -1,9 +1,4 @@
-"""ngspice runs of the studies: one run folder a worker, one ngspice thread a run.
-
-A run is the deck text, a folder and the vectors to read back. Every way a run can go wrong (no
-ngspice, a non-zero exit, an 'Error' in its log, a missing, short or garbled output file) raises
-SimError naming the folder; nothing is ever read as a zero.
-"""
+"""ngspice runs of the studies."""
 from __future__ import annotations
 
 import math
@@ -15,11 +10,11 @@ from pathlib import Path
 
 from isophase.kit import pdk_root
 
-OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi")      # kit device models, loaded by .spiceinit
 
 
 class SimError(Exception):
-    """A simulation that did not give a usable result."""
+    """A simulation that did not give a usable result; never read as a zero."""
 
 
 @dataclass
@@ -31,12 +26,14 @@ class Corner:
 
 
 def corners(rules) -> dict[str, Corner]:
+    """The rule table's study corners by name."""
     return {n: Corner(n, c["process"], float(c["temp"]), float(c["vdd"]))
             for n, c in rules["study_corners"].items()}
 
 
 def header(corner: Corner) -> str:
-    """Model and temperature lines for a corner (the sg13_lv devices only: the cells use no other)."""
+    """Model and temperature lines of a corner."""
+    # load the sg13_lv models only, since the cells use no other device
     lib = pdk_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     if not lib.is_file():
         raise SimError(f"{lib}: kit model file missing")
@@ -45,6 +42,7 @@ def header(corner: Corner) -> str:
 
 def spiceinit() -> str:
     osdi = pdk_root() / "libs.tech" / "ngspice" / "osdi"
+    # one ngspice thread a run, as the runs are spread over worker processes
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     for f in OSDI:
         p = osdi / f
@@ -55,17 +53,20 @@ def spiceinit() -> str:
 
 
 def read_wrdata(path: Path, names: list[str]) -> dict[str, list[float]]:
-    """Columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames: a header
-    line of names, then rows of numbers. Each asked name must be there; every row must be whole."""
+    """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames."""
     if not path.is_file():
         raise SimError(f"{path}: no output written")
     lines = path.read_text(errors="replace").splitlines()
     if len(lines) < 3:
         raise SimError(f"{path}: output has {len(lines)} lines")
+
+    # header of vector names
     head = lines[0].split()
     missing = [n for n in names if n not in head]
     if missing:
         raise SimError(f"{path}: output lacks {', '.join(missing)}")
+
+    # rows, each whole and finite
     cols: dict[str, list[float]] = {h: [] for h in head}
     for i, line in enumerate(lines[1:], start=2):
         parts = line.split()
@@ -83,24 +84,28 @@ def read_wrdata(path: Path, names: list[str]) -> dict[str, list[float]]:
 
 
 def run(deck: str, folder: Path, out: str, names: list[str], timeout_s: float = 1800) -> dict:
-    """Writes deck.sp and .spiceinit into folder, runs ngspice in batch mode there and returns the
-    columns of `out` (a wrdata file the deck writes). The time-out only stops a hung process; it
-    fails the run, never passes it."""
+    """Runs deck in folder with ngspice in batch mode and returns the columns of its wrdata file `out`."""
     exe = shutil.which("ngspice")
     if exe is None:
         raise SimError("ngspice: not on PATH")
+
+    # fresh run folder
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for f in (out, "run.log"):
         (folder / f).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck)
+
+    # run; the time-out only stops a hung process and fails the run
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         p = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                            timeout=timeout_s, env=env)
     except subprocess.TimeoutExpired:
         raise SimError(f"{folder}: ngspice did not finish within {timeout_s:g} s") from None
+
+    # judge the log
     log = p.stdout + p.stderr
     (folder / "run.log").write_text(log)
     if p.returncode != 0:
@@ -112,6 +117,7 @@ def run(deck: str, folder: Path, out: str, names: list[str], timeout_s: float = 
 
 
 def _first_error(log: str) -> str:
+    """First log line that says the run failed, whatever the exit code."""
     for line in log.splitlines():
         s = line.strip()
         low = s.lower()
