@@ -1,10 +1,12 @@
-// isq_buf_p0: single self-bias QSECRL buffer/inverter, one stage on PHI (architecture, section 3):
-// a latch enabled by PHI, transparent while PHI is high; Q = A, QB = !A. Dual-rail input (A, AB)
-// and power clock (PHI, PHIB) are legal only as complementary pairs. The behaviour is the source (_p1 is generated from _p0); a specify block from Liberty follows (plan:view:verilog_specify).
+// isq_buf_p0: behavioural model
 `timescale 1ns/1ps
 module isq_buf_p0 (A, AB, Q, QB, PHI, PHIB);
+  // Dual-rail input and power clock are legal only as complementary pairs (A/AB, PHI/PHIB).
+  // The model reads A and PHI only.
   input A, AB, PHI, PHIB;
   output reg Q, QB;
+
+  // latch, transparent while PHI is high
   always @(*)
     if (PHI) begin
       Q = A;
