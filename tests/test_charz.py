@@ -1,5 +1,4 @@
-"""The characteriser (isophase.charz): measurement functions against hand values, the bisection's
-count limit, the input edge, and the projected characterisation time against CI's share."""
+"""Characteriser tests."""
 import math
 
 import pytest
@@ -7,7 +6,7 @@ import pytest
 from isophase import charz, charz_time
 from isophase.rules import load
 
-R = load()
+rules = load()
 
 
 def ramp_wave(t0, t1, v1=1.2, n=201, t_end=40e-9):
@@ -23,10 +22,10 @@ def rc_wave(t0, tau, v1=1.2, n=4001, t_end=100e-9):
 
 
 def test_delay_on_a_ramp_is_the_hand_value():
-    # a 0 -> 1.2 V ramp from 10 to 20 ns crosses 0.6 V at 15 ns; event at 5 ns: 10 ns
+    # The 0 to 1.2 V ramp from 10 to 20 ns crosses 0.6 V at 15 ns, 10 ns after the event at 5 ns.
     t, v = ramp_wave(10e-9, 20e-9)
     assert charz.delay(t, v, 5e-9, 0.6, True) == pytest.approx(10e-9, rel=1e-6)
-    # 20-80%: 0.24 V at 12 ns, 0.96 V at 18 ns
+    # 20-80% from 0.24 V at 12 ns to 0.96 V at 18 ns
     assert charz.transition(t, v, 0.24, 0.96, True) == pytest.approx(6e-9, rel=1e-6)
 
 
@@ -42,7 +41,7 @@ def test_a_rising_edge_is_never_read_as_a_falling_one():
     with pytest.raises(charz.CharzError, match="falling"):
         charz.delay(t, v, 0.0, 0.6, False)
     assert charz.crossings(t, v, 0.6, False) == []
-    # and a falling edge is not read as rising
+    # falling edge likewise
     fall = [1.2 - x for x in v]
     with pytest.raises(charz.CharzError, match="rising"):
         charz.delay(t, fall, 0.0, 0.6, True)
@@ -63,7 +62,7 @@ def test_delay_counts_only_crossings_after_the_event():
 
 
 def test_charge_less_standing_current():
-    # 2 uA for 10 ns on top of a 1 uA standing current: 20 fC
+    # 2 uA for 10 ns over a 1 uA standing current is 20 fC
     t = [0, 1e-9, 1.001e-9, 11e-9, 11.001e-9, 30e-9]
     i = [1e-6, 1e-6, 3e-6, 3e-6, 1e-6, 1e-6]
     assert charz.charge(t, i, 0.0, 30e-9) == pytest.approx(20e-15, rel=1e-3)
@@ -87,7 +86,7 @@ def test_bisection_finds_the_boundary_on_the_working_side():
 
 
 def test_bisection_just_inside_and_just_past_its_count():
-    # [0, 1] to 1/1024: exactly 10 probes after the two ends
+    # Narrowing [0, 1] to 1/1024 takes exactly 10 probes after the two ends.
     works, _ = boundary(0.61)
     x, _ = charz.bisect(works, 0.0, 1.0, 10, 1 / 1024)
     assert 0.61 <= x <= 0.61 + 1 / 1024
@@ -115,15 +114,17 @@ def test_input_edge_has_the_slew_and_its_middle_at_zero():
 
 def test_slew_index_tops_at_the_half_cosine_over_half_a_period():
     # The [models] waveform is the half-cosine (1 - cos(pi t)) / 2 sampled at t = i/8 and joined by
-    # straight lines: 0.2 lies between the samples i = 2 and 3, 0.8 between i = 5 and 6, so its
-    # 20-80% time is (t80 - t20) of the edge; the top slew is that share of half a period at f_op.
+    # straight lines. Its 20% point lies between the samples 2 and 3, its 80% point between 5 and 6,
+    # and the top slew is t80 - t20 of half a period at f_op.
     s = [(1 - math.cos(math.pi * i / 8)) / 2 for i in range(9)]
     t20 = (2 + (0.2 - s[2]) / (s[3] - s[2])) / 8
     t80 = (5 + (0.8 - s[5]) / (s[6] - s[5])) / 8
-    slews, loads = charz.index(R)
-    half = 0.5e-6 / R["operating.f_op"]
-    assert slews[-1] == pytest.approx((t80 - t20) * half, rel=2e-3)       # 4 digits in the index
-    # the exact half-cosine's 0.4097 of the edge is 1.9% under it; a factor of 2 is far outside
+    slews, loads = charz.index(rules)
+    half = 0.5e-6 / rules["operating.f_op"]
+    assert slews[-1] == pytest.approx((t80 - t20) * half, rel=2e-3)       # the index keeps 4 digits
+
+    # The exact half-cosine gives 0.4097 of the edge, 1.9% under the sampled one. A factor of 2
+    # is far outside.
     assert not slews[-1] == pytest.approx((math.acos(-0.6) - math.acos(0.6)) / math.pi * half, rel=0.01)
     assert len(slews) <= 5 and len(loads) <= 5
     assert slews == sorted(slews) and loads == sorted(loads)
@@ -138,30 +139,29 @@ def test_waveform_missing_or_garbled_fails(tmp_path):
         charz.waveform(p)
 
 
-# --------------------------------------------------------------------------------------------
-# projected characterisation time (design review R10; architecture, section 11)
+# Projected characterisation time
 
 @pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending check:test:charz_share): reports/charz_time.csv "
-                   "of the issue 5 run projects 26.5 min on 2 cores against the 20 min share (18.3 min in the issue 4 run, "
+                   "projects 26.5 min on 2 cores against the 20 min share (18.3 min in an earlier run, "
                    "same characteriser, another machine of the kind)")
 def test_projected_time_of_the_planned_library_fits_its_share():
     head, rows = charz_time.read()
-    p = charz_time.projection(R, rows, R["ci.cores"])
-    assert p["minutes"] <= R["ci.share_charz_min"], (
+    p = charz_time.projection(rules, rows, rules["ci.cores"])
+    assert p["minutes"] <= rules["ci.share_charz_min"], (
         f"planned library: {p['cells']} cells x {p['corners']} corners x {p['per_cell_corner_s']:.1f} s "
-        f"= {p['minutes']:.1f} min on {R['ci.cores']} cores, over the characteriser's share of "
-        f"{R['ci.share_charz_min']:g} min")
+        f"= {p['minutes']:.1f} min on {rules['ci.cores']} cores, over the characteriser's share of "
+        f"{rules['ci.share_charz_min']:g} min")
 
 
 def test_projection_just_past_the_share_fails():
     rows = [{"cell": "x", "corner": "c", "seconds": "10", "runs": "5", "workers": "2"}]
-    p = charz_time.projection(R, rows, 2)
+    p = charz_time.projection(rules, rows, 2)
     n = p["cells"] * p["corners"]
-    share = R["ci.share_charz_min"] * 60
+    share = rules["ci.share_charz_min"] * 60
     inside = [{"cell": "x", "corner": "c", "seconds": f"{share / n * 0.999:.6f}", "runs": "5", "workers": "2"}]
     past = [{"cell": "x", "corner": "c", "seconds": f"{share / n * 1.001:.6f}", "runs": "5", "workers": "2"}]
-    assert charz_time.projection(R, inside, 2)["minutes"] <= R["ci.share_charz_min"]
-    assert charz_time.projection(R, past, 2)["minutes"] > R["ci.share_charz_min"]
+    assert charz_time.projection(rules, inside, 2)["minutes"] <= rules["ci.share_charz_min"]
+    assert charz_time.projection(rules, past, 2)["minutes"] > rules["ci.share_charz_min"]
 
 
 def test_time_report_garbled_or_from_other_cores_fails(tmp_path):
@@ -173,25 +173,26 @@ def test_time_report_garbled_or_from_other_cores_fails(tmp_path):
         charz_time.read(p)
     rows = [{"cell": "x", "corner": "c", "seconds": "10", "runs": "5", "workers": "8"}]
     with pytest.raises(charz_time.TimeError, match="other than 2 workers"):
-        charz_time.projection(R, rows, 2)
+        charz_time.projection(rules, rows, 2)
 
 
-# --------------------------------------------------------------------------------------------
-# a second simulation of one delay (the figure is also re-simulated by signoff's arcs check on
-# the extracted netlist; this one holds the characteriser's own bench to a different bench)
+# Second simulation of one delay
+# Signoff's arcs check simulates the figure again on the extracted netlist. This one holds the
+# characteriser's own bench to a different bench.
 
 def _chain_rise_delays(cells, corner, tmp_path):
-    """PHI -> Q rising delays (50% of 0..vdd each) of the last stage of the shmoo chain (isq_buf_p0,
-    `shmoo.load_ff` and no fan-out) over the judged cycles, half-cosine clock at f_op."""
+    """PHI -> Q rising delays at 50% of vdd of the shmoo chain's last stage over the judged cycles.
+
+    The stage is an isq_buf_p0 with shmoo.load_ff and no fan-out, on the half-cosine clock at f_op."""
     from isophase.studies import shmoo, spice
-    pt = shmoo.Point(corner, corner.vdd, R["operating.f_op"])
-    text, names = shmoo.deck(R, cells, pt, probes=False)
+    pt = shmoo.Point(corner, corner.vdd, rules["operating.f_op"])
+    text, names = shmoo.deck(rules, cells, pt, probes=False)
     cols = spice.run(text, tmp_path / "chain", "chain.txt", names)
-    n = R["shmoo.stages"]
+    n = rules["shmoo.stages"]
     assert n % 2 == 1, "the last stage must be a _p0 stage on phi"
     t, phi, q = cols["time"], cols["v(phi)"], cols[f"v(q{n})"]
-    T = 1e-6 / R["operating.f_op"]
-    t_from = (R["shmoo.cycles"] - R["shmoo.judged"]) * T
+    T = 1e-6 / rules["operating.f_op"]
+    t_from = (rules["shmoo.cycles"] - rules["shmoo.judged"]) * T
     half = corner.vdd / 2
     out = []
     for tp in charz.crossings(t, phi, half, True):
@@ -208,23 +209,23 @@ def _chain_rise_delays(cells, corner, tmp_path):
                    "200 ns (the level bench's first stage, inputs exactly at the levels: 215 ns): under signoff's "
                    "walk PHI and PHIB are parked a whole step before the edge, and the flip waits 600 ns")
 def test_phi_to_q_delay_against_the_shmoo_chain(tmp_path):
-    """The characteriser's PHI -> Q rising delay at the top slew (the half-cosine edge over half a
-    period at f_op) and the chain's load, against the last stage of the shmoo chain at f_op: a
-    different bench (a real driving stage, the half-cosine clock, a hold of half a period), on the
-    schematic netlist of the rule table's sizes, at tt. Within 30%: a factor of 2 fails it, and so
-    does the falling edge, whose delay differs from the rising one by more than 2x (printed)."""
+    """PHI -> Q rise at the top slew and the chain's load against the shmoo chain's last stage, tt.
+
+    The chain is a different bench (a real driving stage, the half-cosine clock at f_op, a hold of
+    half a period) on the schematic netlist of the rule table's sizes. Within 30%, a factor of 2
+    fails, and so does the falling delay, which differs from the rising one by more than 2x."""
     from isophase.studies import shmoo, spice
-    C = spice.corners(R)
-    corner = C[R["corners.signed"][0]]
-    sizes = shmoo.read_sizes(R)
-    cells = shmoo.schematic_cells(sizes, shmoo.fingers_of(R, sizes))
+    C = spice.corners(rules)
+    corner = C[rules["corners.signed"][0]]
+    sizes = shmoo.read_sizes(rules)
+    cells = shmoo.schematic_cells(sizes, shmoo.fingers_of(rules, sizes))
     chain = _chain_rise_delays(cells, corner, tmp_path)
     assert len(chain) >= 2, "the chain's last stage rose in fewer than two judged cycles"
-    slews, _ = charz.index(R)
-    b = charz.bench(R, "isq_buf_p0", corner, 0.5e-6 / R["operating.f_op"], netlist=cells.p0)
+    slews, _ = charz.index(rules)
+    b = charz.bench(rules, "isq_buf_p0", corner, 0.5e-6 / rules["operating.f_op"], netlist=cells.p0)
     charz._init(str(tmp_path / "charz"))
-    rise = charz._delay_task((b, "PHI", 1, slews[-1], R["shmoo.load_ff"] * 1e-15))
-    fall = charz._delay_task((b, "PHI", 0, slews[-1], R["shmoo.load_ff"] * 1e-15))
+    rise = charz._delay_task((b, "PHI", 1, slews[-1], rules["shmoo.load_ff"] * 1e-15))
+    fall = charz._delay_task((b, "PHI", 0, slews[-1], rules["shmoo.load_ff"] * 1e-15))
     assert rise["ok"] and fall["ok"], (rise.get("error"), fall.get("error"))
     c = sum(chain) / len(chain)
     print(f"PHI -> Q rise: chain {c * 1e9:.1f} ns ({len(chain)} cycles), characteriser "
@@ -234,8 +235,9 @@ def test_phi_to_q_delay_against_the_shmoo_chain(tmp_path):
 
 
 def test_physical_pin_capacitance_against_the_hand_sum(tmp_path, monkeypatch):
-    """charge over swing of PHI and PHIB of a capacitor-only cell (tests/cases/charz_caps.spice)
-    against the hand sum of the capacitors on each pin, the other pins held: 0.17 fF and 0.09 fF.
+    """Charge over swing of PHI and PHIB of tests/cases/charz_caps.spice against the hand sums.
+
+    The hand sums of the capacitors on each pin, the other pins held, are 0.17 fF and 0.09 fF.
     A factor of 2 or the two pins swapped fails."""
     from pathlib import Path
     from isophase.studies import spice
@@ -244,25 +246,27 @@ def test_physical_pin_capacitance_against_the_hand_sum(tmp_path, monkeypatch):
     (tmp_path / "charz_caps.spice").write_text(case.read_text())
     monkeypatch.setattr(charz, "EXTRACTED", tmp_path)
     charz._init(str(tmp_path / "runs"))
-    corner = spice.corners(R)[R["corners.signed"][0]]
-    r = charz._phys_cap_task((R, "charz_caps", corner))
-    assert r["ok"], r.get("error")
-    assert r["cap"]["PHI"] == pytest.approx(0.17e-15, rel=0.02)
-    assert r["cap"]["PHIB"] == pytest.approx(0.09e-15, rel=0.02)
+    corner = spice.corners(rules)[rules["corners.signed"][0]]
+    result = charz._phys_cap_task((rules, "charz_caps", corner))
+    assert result["ok"], result.get("error")
+    assert result["cap"]["PHI"] == pytest.approx(0.17e-15, rel=0.02)
+    assert result["cap"]["PHIB"] == pytest.approx(0.09e-15, rel=0.02)
 
 
 def test_physical_pin_capacitance_without_a_netlist_fails(tmp_path, monkeypatch):
     from isophase.studies import spice
     monkeypatch.setattr(charz, "EXTRACTED", tmp_path)
     charz._init(str(tmp_path / "runs"))
-    r = charz._phys_cap_task((R, "isq_fill1", spice.corners(R)[R["corners.signed"][0]]))
+    r = charz._phys_cap_task((rules, "isq_fill1", spice.corners(rules)[rules["corners.signed"][0]]))
     assert not r["ok"] and "missing" in r["error"]
 
 
 def test_works_holds_the_levels_and_the_glitch_limit():
-    """signoff's sense of a stored value: the last value within 30% of the level swing of its
-    level, and (standing) no excursion of half the swing; just inside and just past each."""
-    b = charz.Bench("x", None, "", [], 0.4, 0.8, None, 1e-6, 1e-9, R["latch.load_ff"] * 1e-15)
+    """Signoff's sense of a stored value, just inside and just past each limit.
+
+    The value ends within 30% of the level swing of its level and, where it stands, never moves
+    half the swing away."""
+    b = charz.Bench("x", None, "", [], 0.4, 0.8, None, 1e-6, 1e-9, rules["latch.load_ff"] * 1e-15)
     sw = 0.4
 
     def cols(q, qb):
@@ -275,11 +279,11 @@ def test_works_holds_the_levels_and_the_glitch_limit():
 
 def test_committed_steps_fall_back_without_a_matching_liberty(tmp_path, monkeypatch):
     from isophase.studies import spice
-    corner = spice.corners(R)[R["corners.signed"][0]]
-    slews, loads = charz.index(R)
-    base = 0.5e-6 / R["operating.f_op"]
+    corner = spice.corners(rules)[rules["corners.signed"][0]]
+    slews, loads = charz.index(rules)
+    base = 0.5e-6 / rules["operating.f_op"]
     monkeypatch.setattr(charz, "ROOT", tmp_path)                     # no lib/ there
-    assert charz.committed_steps(R, "isq_buf_p0", corner, loads, base) == ([base] * len(loads), base / 200)
+    assert charz.committed_steps(rules, "isq_buf_p0", corner, loads, base) == ([base] * len(loads), base / 200)
     (tmp_path / "lib").mkdir()
     (tmp_path / "lib" / f"isophase_{corner.name}.lib").write_text("library (x) { garbled")
-    assert charz.committed_steps(R, "isq_buf_p0", corner, loads, base)[0] == [base] * len(loads)
+    assert charz.committed_steps(rules, "isq_buf_p0", corner, loads, base)[0] == [base] * len(loads)

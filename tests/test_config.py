@@ -1,5 +1,4 @@
-"""signoff/isophase.toml is generated from the rule table: the committed file must be current,
-and the generated power-clock edge must be the half-cosine of the plan (section 3)."""
+"""Sign-off configuration tests."""
 import math
 
 from isophase import config
@@ -13,7 +12,7 @@ def test_committed_config_is_current():
 
 def test_half_cosine_edge_against_hand_values():
     w = config.half_cosine(5)
-    # t = 0, 1/4, 1/2, 3/4, 1: (1 - cos(pi t)) / 2 = 0, 0.1464, 0.5, 0.8536, 1
+    # (1 - cos(pi t)) / 2 at t = 0, 1/4, 1/2, 3/4 and 1 is 0, 0.1464, 0.5, 0.8536 and 1
     assert [p[1] for p in w] == [0.0, 0.1464, 0.5, 0.8536, 1.0]
     assert [p[0] for p in w] == [0.0, 0.25, 0.5, 0.75, 1.0]
 
@@ -22,7 +21,7 @@ def test_step_is_half_the_power_clock_period():
     r = load()
     txt = config.text(r)
     step = [l for l in txt.splitlines() if l.startswith("step_ns")][0]
-    # half the period to the ps (the generator writes step_ns to 3 decimals)
+    # Compare to the ps, since the generator writes step_ns to 3 decimals.
     assert abs(float(step.split("=")[1].split("#")[0]) - 1e3 / (2 * r["operating.f_op"])) <= 0.0005
 
 

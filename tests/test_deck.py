@@ -1,8 +1,4 @@
-"""The own rule deck (rules/isophase.lydrc, isophase.deck) on drawn cases (tests/cases/deck_cases.py):
-for each rule a case at its limit (passes) and one 5 nm past it (fails); the separation rule with
-two distances of one pair in both orders; the contact-gap rule with two gaps in both orders; a
-missing layout, schematic or closing line, a garbled rule table or report, and a crashing deck
-each fail. Every limit is the rule table's. The drawn cells themselves are run by `make deck`."""
+"""Own rule deck tests."""
 from __future__ import annotations
 
 import concurrent.futures as cf
@@ -18,56 +14,57 @@ from isophase.rules import ROOT, load
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import deck_cases as dc  # noqa: E402
 
-R = load()
-S_QQ = R["harden.s_qq"]
-GAP = R["ring.contact_gap_max"]
-CMIN = R["ring.contacts_min"]
-KO = R["rails.clock.keepout"]
-G = R["kit.mfg_grid"]          # 5 nm: one grid step past each limit
+rules = load()
+separation = rules["harden.s_qq"]
+contact_gap = rules["ring.contact_gap_max"]
+contacts_min = rules["ring.contacts_min"]
+keepout = rules["rails.clock.keepout"]
+grid = rules["kit.mfg_grid"]          # 5 nm, the step past each limit
 
-# name: (case, kind)
+# case name -> (drawn case, cell kind)
 CASES = {
     "clean_p1": (dc.Mini(), "logic"),
     "clean_p0": (dc.Mini(name="mini_p0", variant="p0"), "logic"),
-    "sqq_at": (dc.Mini(gap_n=S_QQ), "logic"),
-    "sqq_past": (dc.Mini(gap_n=S_QQ - G), "logic"),
-    "sqq_unlabelled_past": (dc.Mini(gap_n=S_QQ - G, labels=False), "logic"),
-    "sqq_nearer_n": (dc.Mini(join=True, gap_n=S_QQ - 0.10, gap_p=S_QQ - 0.05), "logic"),
-    "sqq_nearer_p": (dc.Mini(join=True, gap_n=S_QQ - 0.05, gap_p=S_QQ - 0.10), "logic"),
-    "gap_at": (dc.Mini(p_gaps=[(1.0, GAP)]), "logic"),
-    "gap_past": (dc.Mini(p_gaps=[(1.0, GAP + G)]), "logic"),
-    "gap_two_a": (dc.Mini(p_gaps=[(0.5, GAP + 0.05), (3.0, GAP + 0.10)]), "logic"),
-    "gap_two_b": (dc.Mini(p_gaps=[(0.5, GAP + 0.10), (3.0, GAP + 0.05)]), "logic"),
-    "count_at": (dc.Mini(p_contacts=[1.0 + 0.5 * i for i in range(CMIN)]), "logic"),
-    "count_past": (dc.Mini(p_contacts=[1.0 + 0.5 * i for i in range(CMIN - 1)]), "logic"),
-    "p_ring_cut": (dc.Mini(p_cut=G), "logic"),
-    "n_ring_cut": (dc.Mini(n_cut=G), "logic"),
+    "sqq_at": (dc.Mini(gap_n=separation), "logic"),
+    "sqq_past": (dc.Mini(gap_n=separation - grid), "logic"),
+    "sqq_unlabelled_past": (dc.Mini(gap_n=separation - grid, labels=False), "logic"),
+    "sqq_nearer_n": (dc.Mini(join=True, gap_n=separation - 0.10, gap_p=separation - 0.05), "logic"),
+    "sqq_nearer_p": (dc.Mini(join=True, gap_n=separation - 0.05, gap_p=separation - 0.10), "logic"),
+    "gap_at": (dc.Mini(p_gaps=[(1.0, contact_gap)]), "logic"),
+    "gap_past": (dc.Mini(p_gaps=[(1.0, contact_gap + grid)]), "logic"),
+    "gap_two_a": (dc.Mini(p_gaps=[(0.5, contact_gap + 0.05), (3.0, contact_gap + 0.10)]), "logic"),
+    "gap_two_b": (dc.Mini(p_gaps=[(0.5, contact_gap + 0.10), (3.0, contact_gap + 0.05)]), "logic"),
+    "count_at": (dc.Mini(p_contacts=[1.0 + 0.5 * i for i in range(contacts_min)]), "logic"),
+    "count_past": (dc.Mini(p_contacts=[1.0 + 0.5 * i for i in range(contacts_min - 1)]), "logic"),
+    "p_ring_cut": (dc.Mini(p_cut=grid), "logic"),
+    "n_ring_cut": (dc.Mini(n_cut=grid), "logic"),
     "labels_swapped": (dc.Mini(swap_labels=True), "logic"),
     "source_on_vss": (dc.Mini(x_source="VSS"), "logic"),
     "source_on_vss_interface": (dc.Mini(x_source="VSS"), "interface"),
-    "taller": (dc.Mini(height_extra=G), "logic"),
-    "wider": (dc.Mini(width_extra=G), "logic"),
-    "vdd_rail_narrow": (dc.Mini(vdd_rail_narrow=G), "logic"),
-    "clock_rail_narrow": (dc.Mini(clock_rail_narrow=G), "logic"),
+    "taller": (dc.Mini(height_extra=grid), "logic"),
+    "wider": (dc.Mini(width_extra=grid), "logic"),
+    "vdd_rail_narrow": (dc.Mini(vdd_rail_narrow=grid), "logic"),
+    "clock_rail_narrow": (dc.Mini(clock_rail_narrow=grid), "logic"),
     "unmatched_pair": (dc.Mini(sch_extra=["XMNY Y Y PHIB VSS {nmos} w=1u l=0.13u ng=1",
                                           "XMNYB YB YB PHIB VSS {nmos} w=1u l=0.13u ng=1"]), "logic"),
-    "m2_at_keepout": (dc.Mini(m2_below_a=KO), "logic"),
-    "m2_past_keepout": (dc.Mini(m2_below_a=KO - G), "logic"),
+    "m2_at_keepout": (dc.Mini(m2_below_a=keepout), "logic"),
+    "m2_past_keepout": (dc.Mini(m2_below_a=keepout - grid), "logic"),
 }
 
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    """Every case drawn into its own folder and run through the deck, on the cores this process
-    may use (one KLayout a case)."""
+    """Deck results of every case, one KLayout a case on each core this process may use."""
     base = tmp_path_factory.mktemp("deck")
 
     def one(name):
         m, k = CASES[name]
         out = base / name
         out.mkdir()
-        gds, sp = dc.draw(m, R, out)
-        return name, deck.run(m.name, R, gds, sp, k=k)
+        gds, sp = dc.draw(m, rules, out)
+        result = deck.run(m.name, rules, gds, sp, k=k)
+        print(f"deck case {name}: {len(result.violations)} violations")
+        return name, result
 
     workers = max(1, len(os.sched_getaffinity(0)))
     with cf.ThreadPoolExecutor(workers) as ex:
@@ -90,40 +87,40 @@ def test_cases_at_the_limit_are_clean(results, name):
 def test_separation_past_the_limit(results):
     v = of(results["sqq_past"], "harden.s_qq")
     assert len(v) == 1 and "pair X/XB" in v[0].message
-    assert f"{S_QQ - G:.3f} um apart" in v[0].message
+    assert f"{separation - grid:.3f} um apart" in v[0].message
     assert rules_of(results["sqq_past"]) == ["harden.s_qq"]
 
 
 def test_separation_finds_unlabelled_pairs_through_the_netlist(results):
     v = of(results["sqq_unlabelled_past"], "harden.s_qq")
-    assert len(v) == 1 and f"{S_QQ - G:.3f} um apart" in v[0].message
+    assert len(v) == 1 and f"{separation - grid:.3f} um apart" in v[0].message
 
 
-@pytest.mark.parametrize("name,row_y", [("sqq_nearer_n", dc.Y_N + dc.WF / 2),
-                                        ("sqq_nearer_p", dc.Y_P + dc.WF / 2)])
+@pytest.mark.parametrize("name,row_y", [("sqq_nearer_n", dc.Y_NMOS + dc.FINGER_WIDTH / 2),
+                                        ("sqq_nearer_p", dc.Y_PMOS + dc.FINGER_WIDTH / 2)])
 def test_separation_reports_the_nearer_of_two_distances(results, name, row_y):
     v = of(results[name], "harden.s_qq")
     assert len(v) == 1
-    assert f"{S_QQ - 0.10:.3f} um apart" in v[0].message
+    assert f"{separation - 0.10:.3f} um apart" in v[0].message
     assert v[0].y == pytest.approx(row_y, abs=0.01)
 
 
 def test_contact_gap_past_the_limit(results):
     v = of(results["gap_past"], "ring.contact_gap_max")
-    assert len(v) == 1 and f"{GAP + G:.3f} um between" in v[0].message
+    assert len(v) == 1 and f"{contact_gap + grid:.3f} um between" in v[0].message
     assert "p+ ring" in v[0].message
 
 
 @pytest.mark.parametrize("name", ["gap_two_a", "gap_two_b"])
 def test_contact_gap_reports_the_larger_of_two(results, name):
     v = of(results[name], "ring.contact_gap_max")
-    assert len(v) == 1 and f"{GAP + 0.10:.3f} um between" in v[0].message
+    assert len(v) == 1 and f"{contact_gap + 0.10:.3f} um between" in v[0].message
 
 
 def test_contact_count(results):
     assert of(results["count_at"], "ring.contacts_min") == []
     v = of(results["count_past"], "ring.contacts_min")
-    assert len(v) == 1 and f"holds {CMIN - 1} contacts" in v[0].message
+    assert len(v) == 1 and f"holds {contacts_min - 1} contacts" in v[0].message
 
 
 def test_ring_without_contacts_is_not_tied(results):
@@ -169,20 +166,20 @@ def test_a_pair_the_layout_lacks_fails(results):
 
 def test_keepout_reports_the_distance(results):
     v = of(results["m2_past_keepout"], "rails.clock.keepout")
-    assert f"{KO - G:.3f} um from a power-clock rail" in v[0].message
+    assert f"{keepout - grid:.3f} um from a power-clock rail" in v[0].message
 
 
-# ---- inputs that can't be judged fail ----------------------------------------------------------
+# Inputs that cannot be judged
 
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(deck.DeckError, match="layout .* missing"):
-        deck.run("isq_buf_p0", R, tmp_path / "none.gds", ROOT / "cells" / "isq_buf_p0.spice")
+        deck.run("isq_buf_p0", rules, tmp_path / "none.gds", ROOT / "cells" / "isq_buf_p0.spice")
 
 
 def test_missing_schematic_fails(tmp_path):
-    gds, _ = dc.draw(dc.Mini(), R, tmp_path)
+    gds, _ = dc.draw(dc.Mini(), rules, tmp_path)
     with pytest.raises(deck.DeckError, match="schematic .* missing"):
-        deck.run("mini_p1", R, gds, tmp_path / "none.spice", k="logic")
+        deck.run("mini_p1", rules, gds, tmp_path / "none.spice", k="logic")
 
 
 def test_garbled_rule_table_fails(tmp_path):
@@ -193,23 +190,23 @@ def test_garbled_rule_table_fails(tmp_path):
 
 def test_cell_in_no_list_fails():
     with pytest.raises(deck.DeckError, match="in no cell list"):
-        deck.kind("nokit_cell_p0", R)
+        deck.kind("nokit_cell_p0", rules)
 
 
 def test_crashing_deck_fails(tmp_path):
-    gds, sp = dc.draw(dc.Mini(), R, tmp_path)
+    gds, sp = dc.draw(dc.Mini(), rules, tmp_path)
     broken = tmp_path / "broken.lydrc"
     text = deck.DECK.read_text()
     broken.write_text(text.replace("nl = netlist", "raise 'deliberate test bug: the deck stops here'"))
     with pytest.raises(deck.DeckError):
-        deck.run("mini_p1", R, gds, sp, deck=broken, k="logic")
+        deck.run("mini_p1", rules, gds, sp, deck=broken, k="logic")
 
 
 def test_garbled_schematic_fails(tmp_path):
-    gds, sp = dc.draw(dc.Mini(), R, tmp_path)
+    gds, sp = dc.draw(dc.Mini(), rules, tmp_path)
     sp.write_text(sp.read_text().replace("w=1u", "w=1q", 1))
     with pytest.raises(deck.DeckError):
-        deck.run("mini_p1", R, gds, sp, k="logic")
+        deck.run("mini_p1", rules, gds, sp, k="logic")
 
 
 @pytest.mark.parametrize("text,why", [
@@ -235,7 +232,8 @@ def test_report_reader_reads():
 
 
 def test_every_deck_number_comes_from_the_rule_table(tmp_path):
-    v = deck.rd_vars("isq_buf_p1", R, Path("a.gds"), Path("a.spice"), Path("r.tsv"))
-    assert v["s_qq"] == S_QQ and v["contact_gap_max"] == GAP and v["contacts_min"] == CMIN
-    assert v["keepout"] == KO and v["height"] == R.height and v["y_a"] == R.y_a
+    v = deck.rd_vars("isq_buf_p1", rules, Path("a.gds"), Path("a.spice"), Path("r.tsv"))
+    assert v["s_qq"] == separation and v["contact_gap_max"] == contact_gap
+    assert v["contacts_min"] == contacts_min
+    assert v["keepout"] == keepout and v["height"] == rules.height and v["y_a"] == rules.y_a
     assert (v["rail_a_pin"], v["rail_b_pin"]) == ("PHIB", "PHI")        # p1 (variants.p1)

@@ -1,5 +1,4 @@
-"""Planted faults of signoff/isophase.toml: each patch applies to the committed tree, starts by
-saying it is a deliberate test bug, and (R6) is the one its generator writes."""
+"""Planted-fault tests."""
 import subprocess
 import sys
 

@@ -1,7 +1,4 @@
-"""isq_buf sizes: the schematic's w/ng against the rule table (sizes.isq_buf) and the recipe's
-finger counts; the recipe's finger-count function at a row's largest finger and on widths it
-cannot draw; width() against drawn cells over sizings across the sizing study's range. Cells are
-drawn in memory; no file is written."""
+"""isq_buf size tests."""
 import copy
 import math
 import re
@@ -13,28 +10,29 @@ from isophase import draw, rules
 from isophase.pcells import Canvas
 from isophase.rules import ROOT
 
-R = rules.load()
+table = rules.load()
 RECIPE = draw.recipe("isq_buf")
-GRID = R["kit.mfg_grid"]
+GRID = table["kit.mfg_grid"]
 SCHEMATIC = ROOT / "cells" / "isq_buf_p0.spice"
 KEYS = ("wn", "wp", "wd_top", "wd_bot")
 # device name prefix in the schematic -> size key of sizes.isq_buf (longest prefix first)
 DEVICE_KEY = (("XMPD", "wd_top"), ("XMND", "wd_bot"), ("XMP", "wp"), ("XMN", "wn"))
-# sizings (wn, wp, wd_top, wd_bot in um) across the study's range: wn 0.5-8, wp 0.3-4,
-# wd_top 0.5-16, wd_bot 0.5-16
+# sizings (wn, wp, wd_top, wd_bot in um) across the sizing study's range of wn 0.5-8, wp 0.3-4,
+# wd_top 0.5-16 and wd_bot 0.5-16
 SIZINGS = [(4, 0.5, 4, 8), (2, 0.5, 2, 2), (1, 0.3, 1, 1), (8, 1, 8, 16), (3, 1.5, 6, 4),
            (0.5, 4, 16, 0.5), (6, 3, 2, 6), (0.9, 0.75, 2.45, 1.55), (8, 4, 16, 16)]
 
 
 def sized(sz) -> rules.Rules:
-    t = copy.deepcopy(R.t)
-    t["sizes"]["isq_buf"] = dict(R.t["sizes"]["isq_buf"], **dict(zip(KEYS, sz)))   # lengths kept
-    return rules.Rules(R.path, t)
+    """Rule table with the widths of sizes.isq_buf set to sz, in the order of KEYS."""
+    t = copy.deepcopy(table.t)
+    t["sizes"]["isq_buf"] = dict(table.t["sizes"]["isq_buf"], **dict(zip(KEYS, sz)))   # lengths kept
+    return rules.Rules(table.path, t)
 
 
 def schematic_mismatches(r: rules.Rules, text: str) -> list[str]:
-    """Where the schematic's devices (w, ng) and its Sizes/Fingers comment differ from the rule
-    table's sizes and the recipe's finger counts."""
+    """Where the schematic's devices and its Sizes, Lengths and Fingers comments differ from the
+    rule table's sizes and the recipe's finger counts."""
     want = r["sizes.isq_buf"]
     fp = RECIPE.finger_plan(r)
     bad, seen = [], set()
@@ -69,10 +67,10 @@ def schematic_mismatches(r: rules.Rules, text: str) -> list[str]:
     return bad
 
 
-# --- schematic against rule table and recipe ------------------------------------------------
+# Schematic against rule table and recipe
 
 def test_schematic_agrees_with_rule_table_and_recipe():
-    assert schematic_mismatches(R, SCHEMATIC.read_text()) == []
+    assert schematic_mismatches(table, SCHEMATIC.read_text()) == []
 
 
 def test_p1_schematic_has_the_same_devices():
@@ -86,18 +84,18 @@ def test_p1_schematic_has_the_same_devices():
 def test_resize_without_schematic_fails(key):
     """A rule table resized past a row's largest finger, with the schematic left as it is."""
     row = "n" if key in ("wn", "wd_bot") else "p"
-    y0, y1 = RECIPE.rows(R)[row]
-    sz = [R["sizes.isq_buf"][k] for k in KEYS]
+    y0, y1 = RECIPE.rows(table)[row]
+    sz = [table["sizes.isq_buf"][k] for k in KEYS]
     sz[KEYS.index(key)] = round(2 * (math.floor((y1 - y0) / 2 / GRID + 1e-6) + 1) * GRID, 4)
     bad = schematic_mismatches(sized(sz), SCHEMATIC.read_text())
     assert any(f"rule table {key} =" in b for b in bad), bad
 
 
-# --- finger counts ----------------------------------------------------------------------------
+# Finger counts
 
 @pytest.mark.parametrize("row", ["n", "p"])
 def test_row_largest_finger_and_one_past(row):
-    y0, y1 = RECIPE.rows(R)[row]
+    y0, y1 = RECIPE.rows(table)[row]
     w_max = round(math.floor((y1 - y0) / GRID + 1e-6) * GRID, 4)
     assert RECIPE.fingers(w_max, y1 - y0, GRID) == (1, pytest.approx(w_max))
     past = round(2 * (math.floor(w_max / 2 / GRID + 1e-6) + 1) * GRID, 4)     # just past, two on-grid halves
@@ -108,11 +106,11 @@ def test_row_largest_finger_and_one_past(row):
 
 
 def test_rows_hold_the_committed_fingers():
-    fp = RECIPE.finger_plan(R)
-    rw = RECIPE.rows(R)
+    fp = RECIPE.finger_plan(table)
+    rw = RECIPE.rows(table)
     for k, row in (("wn", "n"), ("wd_bot", "n"), ("wp", "p"), ("wd_top", "p")):
         ng, wf = fp[k]
-        assert ng * wf == pytest.approx(R["sizes.isq_buf"][k])
+        assert ng * wf == pytest.approx(table["sizes.isq_buf"][k])
         assert wf <= rw[row][1] - rw[row][0] + 1e-9
 
 
@@ -127,13 +125,14 @@ def test_undrawable_width_raises(w, why):
 
 
 def test_undrawable_size_names_the_key():
-    sz = [R["sizes.isq_buf"][k] for k in KEYS]
-    sz[KEYS.index("wd_top")] = 9.93                 # 2 x 3 x 331 x 5 nm: no split under the row
+    sz = [table["sizes.isq_buf"][k] for k in KEYS]
+    sz[KEYS.index("wd_top")] = 9.93                 # 2 x 3 x 331 x 5 nm, no split fits the row
     with pytest.raises(RECIPE.FingerError, match=r"sizes\.isq_buf\.wd_top: .*nearest drawable"):
         RECIPE.width(sized(sz))
 
 
-# --- width() against the drawn cells -------------------------------------------------------------
+# width() against the drawn cells
+# The cells are drawn in memory and no file is written.
 
 @pytest.mark.parametrize("sz", SIZINGS, ids=lambda s: "/".join(f"{x:g}" for x in s))
 def test_width_is_drawn_width_and_halves_keep_s_qq(sz):
@@ -156,4 +155,4 @@ def test_width_is_drawn_width_and_halves_keep_s_qq(sz):
 
 
 def test_width_grows_with_size():
-    assert RECIPE.width(sized((8, 4, 16, 16))) > RECIPE.width(R) > RECIPE.width(sized((1, 0.3, 1, 1)))
+    assert RECIPE.width(sized((8, 4, 16, 16))) > RECIPE.width(table) > RECIPE.width(sized((1, 0.3, 1, 1)))

@@ -1,10 +1,10 @@
-"""The latch bench (design review R1): the model, the judge on synthetic waveforms, bad input."""
+"""Latch bench tests."""
 import pytest
 
 from isophase import rules
 from isophase.studies import latch
 
-R = rules.load()
+table = rules.load()
 
 
 def test_model_follows_a_while_phi_is_high_and_holds_otherwise():
@@ -13,21 +13,21 @@ def test_model_follows_a_while_phi_is_high_and_holds_otherwise():
 
 
 def test_sequence_runs_once_at_each_step_length():
-    st = latch.steps(R)
-    assert st[0] == pytest.approx(0.5e-6 / R["operating.f_op"])
+    st = latch.steps(table)
+    assert st[0] == pytest.approx(0.5e-6 / table["operating.f_op"])
     assert all(b > a for a, b in zip(st, st[1:]))
-    n = len(R["latch.sequence"])
-    assert len(latch.sequence(R)) == n * len(st)
-    at = latch.starts(R)
+    n = len(table["latch.sequence"])
+    assert len(latch.sequence(table)) == n * len(st)
+    at = latch.starts(table)
     assert at[n] == pytest.approx(n * st[0]) and at[-1] == pytest.approx(sum(n * x for x in st))
 
 
 def synthetic(lo, hi, fail_at=None, value=None, short=False):
-    """Columns of a run whose Q/QB sit exactly where the model says (0.1 V and vdd - 0.3 V), with
-    one judged instant moved to `value` where asked."""
-    seq = latch.sequence(R)
+    """Columns of a run whose Q and QB sit exactly where the model says (0.1 V and 0.9 V), with
+    one judged instant moved to value where asked."""
+    seq = latch.sequence(table)
     exp = latch.expected(seq)
-    at = latch.starts(R)
+    at = latch.starts(table)
     t, q, qb = [], [], []
     for i, e in enumerate(exp):
         for frac in (1e-9, 0.5, 0.9, 1.0):
@@ -47,49 +47,49 @@ def synthetic(lo, hi, fail_at=None, value=None, short=False):
 
 
 def test_judge_passes_a_run_that_follows_the_model():
-    r = latch.judge(synthetic(0.4, 0.7), R, 0.4, 0.7)
+    r = latch.judge(synthetic(0.4, 0.7), table, 0.4, 0.7)
     assert r.passed and r.fails == 0
     assert r.margin_v == pytest.approx(0.2, abs=1e-9)
     assert r.held0_max == pytest.approx(0.1) and r.held1_min == pytest.approx(0.9)
 
 
 def test_judge_just_inside_and_just_past_a_level():
-    exp = latch.expected(latch.sequence(R))
+    exp = latch.expected(latch.sequence(table))
     i = next(k for k, e in enumerate(exp) if e == 0)        # a step whose Q is 0
-    inside = latch.judge(synthetic(0.4, 0.7, i, 0.399), R, 0.4, 0.7)
-    past = latch.judge(synthetic(0.4, 0.7, i, 0.401), R, 0.4, 0.7)
+    inside = latch.judge(synthetic(0.4, 0.7, i, 0.399), table, 0.4, 0.7)
+    past = latch.judge(synthetic(0.4, 0.7, i, 0.401), table, 0.4, 0.7)
     assert inside.passed and inside.margin_v == pytest.approx(0.001, abs=1e-9)
     assert not past.passed and past.margin_v == pytest.approx(-0.001, abs=1e-9)
     assert f"step {i}" in past.worst
     j = next(k for k, e in enumerate(exp) if e == 1)        # a 1 just under the lowest 1
-    low1 = latch.judge(synthetic(0.4, 0.7, j, 0.699), R, 0.4, 0.7)
+    low1 = latch.judge(synthetic(0.4, 0.7, j, 0.699), table, 0.4, 0.7)
     assert not low1.passed and low1.held1_min == pytest.approx(0.699)
 
 
 def test_judge_keeps_the_greater_held_0_in_both_orders():
-    exp = latch.expected(latch.sequence(R))
+    exp = latch.expected(latch.sequence(table))
     zeros = [k for k, e in enumerate(exp) if e == 0]
-    a = latch.judge(synthetic(0.4, 0.7, zeros[0], 0.3), R, 0.4, 0.7)
-    b = latch.judge(synthetic(0.4, 0.7, zeros[-1], 0.3), R, 0.4, 0.7)
+    a = latch.judge(synthetic(0.4, 0.7, zeros[0], 0.3), table, 0.4, 0.7)
+    b = latch.judge(synthetic(0.4, 0.7, zeros[-1], 0.3), table, 0.4, 0.7)
     assert a.held0_max == b.held0_max == pytest.approx(0.3)
 
 
 def test_a_flipped_output_fails():
-    exp = latch.expected(latch.sequence(R))
+    exp = latch.expected(latch.sequence(table))
     j = next(k for k, e in enumerate(exp) if e == 1)
-    r = latch.judge(synthetic(0.4, 0.7, j, 0.1), R, 0.4, 0.7)
+    r = latch.judge(synthetic(0.4, 0.7, j, 0.1), table, 0.4, 0.7)
     assert not r.passed and r.margin_v == pytest.approx(-0.6, abs=1e-9)
 
 
 def test_a_short_or_missing_run_fails(tmp_path):
     with pytest.raises(latch.LatchError, match="before the last judged instant"):
-        latch.judge(synthetic(0.4, 0.7, short=True), R, 0.4, 0.7)
+        latch.judge(synthetic(0.4, 0.7, short=True), table, 0.4, 0.7)
     with pytest.raises(latch.SimError, match="no output"):
-        latch.post(tmp_path, R, 1.2)
+        latch.post(tmp_path, table, 1.2)
 
 
 def test_rule_table_refuses_a_race_and_a_sequence_without_phi_high(tmp_path):
-    text = R.path.read_text()
+    text = table.path.read_text()
     old = text[text.index("sequence = [[0, 1]"):text.index("]]", text.index("sequence = [[0, 1]")) + 2]
     for seq, msg in (("[[0, 0], [1, 1]]", "moves PHI and A together"), ("[[0, 0], [0, 1]]", "never high")):
         p = tmp_path / "isophase.toml"
@@ -108,11 +108,12 @@ def test_p1_instance_puts_phi_on_phi():
 
 
 def test_long_steps_cover_the_step_that_signoff_takes_from_the_liberty():
-    """signoff's logic and arcs checks hold each vector for the longer of step_ns and 4 delays + 5
-    transitions at the least slew (its rig's rule, at its 2 fF load); the latch bench's long step at
-    each corner must be at least that, from the committed Liberty (lib/isophase_CORNER.lib)."""
+    """The long step at each corner is at least signoff's step from the committed Liberty.
+
+    Signoff's logic and arcs checks hold each vector for the longer of step_ns and 4 delays + 5
+    transitions at the least slew, its rig's rule at its 2 fF load."""
     from isophase import liberty as L
-    for c in R["corners.signed"]:
+    for c in table["corners.signed"]:
         p = rules.ROOT / "lib" / f"isophase_{c}.lib"
         tree = L.read(p.read_text(), str(p))
         need = 0.0
@@ -124,6 +125,6 @@ def test_long_steps_cover_the_step_that_signoff_takes_from_the_liberty():
                         s0 = t[d].index_1[0]
                         need = max(need, 4 * L.table_at(t[d], s0, 0.002) + 5 * L.table_at(t[s], s0, 0.002))
         assert need > 0, f"{p}: no delay table"
-        assert need <= R["latch.long_step_ns"][c], (
+        assert need <= table["latch.long_step_ns"][c], (
             f"{c}: signoff's step from {p.name} is {need:.0f} ns, the latch bench's long step "
-            f"{R['latch.long_step_ns'][c]:g} ns")
+            f"{table['latch.long_step_ns'][c]:g} ns")

@@ -1,6 +1,4 @@
-"""isophase.liberty on a small library built here (one latch cell, 5x5 tables, made-up figures):
-writer -> reader round trip, the read-back's refusals by name, write_checked leaving a good file,
-table_at, and OpenSTA reading the written text with no warning."""
+"""Liberty writer and reader tests."""
 import math
 import re
 import shutil
@@ -8,29 +6,34 @@ import subprocess
 
 import pytest
 
-from isophase import liberty as L
+from isophase import liberty
 from isophase.liberty import Arc, Cell, Library, LibertyError, Pin, Power, Table
 
-I1 = [0.05, 0.1, 0.2, 0.5, 1.0]           # ns
-I2 = [0.001, 0.003, 0.01, 0.03, 0.1]      # pF
+# Index values of the made-up 5x5 tables
+slews = [0.05, 0.1, 0.2, 0.5, 1.0]           # ns
+loads = [0.001, 0.003, 0.01, 0.03, 0.1]      # pF
 
 
-def t(d0, ks, kc):
-    return Table(I1, I2, [[d0 + ks * s + kc * c + 1e-4 * i * j for j, c in enumerate(I2)]
-                          for i, s in enumerate(I1)])
+def linear_table(base, per_ns, per_pf):
+    """Table linear in slew and load plus a small cross term."""
+    return Table(slews, loads, [[base + per_ns * s + per_pf * c + 1e-4 * i * j for j, c in enumerate(loads)]
+                                for i, s in enumerate(slews)])
 
 
 def make_lib(**cell_kw):
+    """Library of the one latch cell isq_buf_p0; cell_kw replaces the cell's fields."""
     q = Pin("Q", "output", function="IQ", max_capacitance=0.1, arcs=[
-        Arc("A", "combinational", "positive_unate", cell_rise=t(1.2, 0.3, 20), cell_fall=t(0.9, 0.25, 15),
-            rise_transition=t(0.8, 0.1, 30), fall_transition=t(0.6, 0.1, 25)),
-        Arc("PHI", "rising_edge", "non_unate", cell_rise=t(1.5, 0.4, 20), cell_fall=t(1.1, 0.35, 15),
-            rise_transition=t(0.8, 0.1, 30), fall_transition=t(0.6, 0.1, 25))],
-        power=[Power("PHI", None, t(0.004, 0, 0.01), t(0.003, 0, 0.01))])
+        Arc("A", "combinational", "positive_unate",
+            cell_rise=linear_table(1.2, 0.3, 20), cell_fall=linear_table(0.9, 0.25, 15),
+            rise_transition=linear_table(0.8, 0.1, 30), fall_transition=linear_table(0.6, 0.1, 25)),
+        Arc("PHI", "rising_edge", "non_unate",
+            cell_rise=linear_table(1.5, 0.4, 20), cell_fall=linear_table(1.1, 0.35, 15),
+            rise_transition=linear_table(0.8, 0.1, 30), fall_transition=linear_table(0.6, 0.1, 25))],
+        power=[Power("PHI", None, linear_table(0.004, 0, 0.01), linear_table(0.003, 0, 0.01))])
     a = Pin("A", "input", capacitance=0.0021, max_transition=1.0, arcs=[
         Arc("PHI", "setup_falling", rise_constraint=0.62, fall_constraint=0.71),
         Arc("PHI", "hold_falling", rise_constraint=-0.18, fall_constraint=-0.24)],
-        power=[Power(None, None, Table(I1, None, [8e-4, 9e-4, 1e-3, 1.1e-3, 1.2e-3]), None)])
+        power=[Power(None, None, Table(slews, None, [8e-4, 9e-4, 1e-3, 1.1e-3, 1.2e-3]), None)])
     phi = Pin("PHI", "input", capacitance=0.0065, clock=True, min_pulse_width_high=2.5)
     kw = dict(pins=[a, phi, q], leakage=[("A", 41.0), ("!A", 43.5)], cell_leakage_power=42.25,
               latch=("PHI", "A"))
@@ -40,17 +43,18 @@ def make_lib(**cell_kw):
 
 
 def text():
-    return L.write(make_lib())
+    return liberty.write(make_lib())
 
 
 def refused(txt, pattern, **kw):
+    """Reading and checking txt raises a LibertyError that matches pattern."""
     with pytest.raises(LibertyError, match=pattern):
-        L.check(L.read(txt, "t.lib"), "t.lib", **kw)
+        liberty.check(liberty.read(txt, "t.lib"), "t.lib", **kw)
 
 
 def test_header_and_determinism():
     txt = text()
-    assert txt.splitlines()[0] == L.GENERATED and "python -m isophase.charz" in txt.splitlines()[0]
+    assert txt.splitlines()[0] == liberty.GENERATED and "python -m isophase.charz" in txt.splitlines()[0]
     assert txt == text()
     for line in ("default_operating_conditions : typ_1p20V_25C;", "voltage_map (VDD, 1.2);",
                  "voltage_map (VSS, 0);", "slew_lower_threshold_pct_rise : 20;",
@@ -59,22 +63,22 @@ def test_header_and_determinism():
         assert line in txt, line
     lib = make_lib()
     lib.thresholds = {"slew_lower_threshold_pct_rise": 10}
-    assert "slew_lower_threshold_pct_rise : 10;" in L.write(lib)
+    assert "slew_lower_threshold_pct_rise : 10;" in liberty.write(lib)
     assert Library("x", "fast", 1.32, -40).corner == "fast_1p32V_m40C"
 
 
 def test_round_trip():
     lib = make_lib()
-    tree = L.read(L.write(lib), "t.lib")
-    L.check(tree, "t.lib", required_arcs={"isq_buf_p0": [("Q", "PHI"), ("Q", "A")]})
-    assert L.cells(tree) == ["isq_buf_p0"]
-    got = {(a["pin"], a["related_pin"], a["timing_type"]): a for a in L.arcs(tree, "isq_buf_p0")}
+    tree = liberty.read(liberty.write(lib), "t.lib")
+    liberty.check(tree, "t.lib", required_arcs={"isq_buf_p0": [("Q", "PHI"), ("Q", "A")]})
+    assert liberty.cells(tree) == ["isq_buf_p0"]
+    got = {(a["pin"], a["related_pin"], a["timing_type"]): a for a in liberty.arcs(tree, "isq_buf_p0")}
     n = 0
     for p in lib.cells[0].pins:
         for arc in p.arcs:
             a = got[(p.name, arc.related_pin, arc.timing_type)]
             assert a["timing_sense"] == arc.timing_sense
-            for g in L.TABLE_GROUPS:
+            for g in liberty.TABLE_GROUPS:
                 want = getattr(arc, g, None)
                 if want is None:
                     assert g not in a["tables"]
@@ -89,7 +93,7 @@ def test_round_trip():
                         assert r1 == pytest.approx(r2, rel=1e-6)
                 n += 1
     assert n == 12
-    c = L.cell(tree, "isq_buf_p0")
+    c = liberty.cell(tree, "isq_buf_p0")
     assert float(c.attr("area")) == pytest.approx(105.235, rel=1e-6)
     assert [float(g.attr("value")) for g in c.groups("leakage_power")] == [41.0, 43.5]
 
@@ -97,7 +101,7 @@ def test_round_trip():
 def test_garbled_table():
     lines = text().splitlines(keepends=True)
     i = next(k for k, ln in enumerate(lines) if "timing_type : rising_edge" in ln)
-    i = next(k for k in range(i, len(lines)) if "values (" in lines[k]) + 2     # 2nd row of PHI cell_rise
+    i = next(k for k in range(i, len(lines)) if "values (" in lines[k]) + 2     # second row of PHI cell_rise
     lines[i] = re.sub(r'"[^,]*, ', '"', lines[i], count=1)
     refused("".join(lines), r"t.lib:\d+: cell isq_buf_p0 pin Q timing PHI cell_rise: 24 values, index 5x5")
 
@@ -107,7 +111,7 @@ def test_missing_arc():
     start = txt.index("timing_type : rising_edge")
     a, b = txt.rindex("timing () {", 0, start), txt.index("internal_power", start)
     cut = txt[:a] + txt[b:]
-    L.check(L.read(cut, "t.lib"), "t.lib")               # not required: still a good file
+    liberty.check(liberty.read(cut, "t.lib"), "t.lib")               # not required: still a good file
     refused(cut, "cell isq_buf_p0: no timing arc on pin Q from PHI \\(required\\)",
             required_arcs={"isq_buf_p0": [("Q", "PHI")]})
 
@@ -131,9 +135,9 @@ def test_missing_capacitance_area_output_arc():
     refused(text().replace("area : 105.235;", ""), "cell isq_buf_p0: no area")
     lib = make_lib()
     lib.cells[0].pins[2].arcs = []
-    refused(L.write(lib), "cell isq_buf_p0 pin Q: output pin has no timing arc")
-    lib.cells[0].pins[2].arcs = [Arc("A", "combinational", "positive_unate", cell_rise=t(1.2, 0.3, 20))]
-    refused(L.write(lib), "cell isq_buf_p0 pin Q timing A: cell_rise without rise_transition")
+    refused(liberty.write(lib), "cell isq_buf_p0 pin Q: output pin has no timing arc")
+    lib.cells[0].pins[2].arcs = [Arc("A", "combinational", "positive_unate", cell_rise=linear_table(1.2, 0.3, 20))]
+    refused(liberty.write(lib), "cell isq_buf_p0 pin Q timing A: cell_rise without rise_transition")
 
 
 @pytest.mark.parametrize("bad, msg", [
@@ -144,11 +148,11 @@ def test_missing_capacitance_area_output_arc():
     ('library (x) {\n  a : "open;\n}\n', r"t.lib:2: unterminated string")])
 def test_syntax_errors_name_the_line(bad, msg):
     with pytest.raises(LibertyError, match=msg):
-        L.read(bad, "t.lib")
+        liberty.read(bad, "t.lib")
 
 
 def test_reader_syntax():
-    tree = L.read('/* c\n */ library (x) { a : "q \\\n r"; c (1, "2") ; g (n) { v ("1, 2", \\\n "3"); } }', "t")
+    tree = liberty.read('/* c\n */ library (x) { a : "q \\\n r"; c (1, "2") ; g (n) { v ("1, 2", \\\n "3"); } }', "t")
     lib = tree.groups("library")[0]
     assert lib.attr("a") == "q  r" and lib.complex("c").args == ["1", "2"]
     assert lib.groups("g")[0].complex("v").args == ["1, 2", "3"] and lib.groups("g")[0].line == 3
@@ -156,45 +160,49 @@ def test_reader_syntax():
 
 def test_write_checked_keeps_good_file(tmp_path):
     out = tmp_path / "lib" / "x.lib"
-    L.write_checked(make_lib(), out, required_arcs={"isq_buf_p0": [("Q", "PHI")]})
+    liberty.write_checked(make_lib(), out, required_arcs={"isq_buf_p0": [("Q", "PHI")]})
     good = out.read_text()
     assert good == text()
     bad = make_lib()
     bad.cells[0].pins[0].capacitance = None
     with pytest.raises(LibertyError, match="input pin has no capacitance"):
-        L.write_checked(bad, out)
+        liberty.write_checked(bad, out)
     with pytest.raises(LibertyError, match="not a finite number"):
-        L.write_checked(make_lib(cell_leakage_power=float("nan")), out)
+        liberty.write_checked(make_lib(cell_leakage_power=float("nan")), out)
     with pytest.raises(LibertyError, match="cell isq_buf_p0: no timing arc on pin Q from B"):
-        L.write_checked(make_lib(), out, required_arcs={"isq_buf_p0": [("Q", "B")]})
+        liberty.write_checked(make_lib(), out, required_arcs={"isq_buf_p0": [("Q", "B")]})
     assert out.read_text() == good and sorted(p.name for p in out.parent.iterdir()) == ["x.lib"]
     fresh = tmp_path / "new.lib"
     with pytest.raises(LibertyError):
-        L.write_checked(bad, fresh)
+        liberty.write_checked(bad, fresh)
     assert not fresh.exists()
 
 
 def test_table_at():
     tab = Table([0.1, 0.3], [0.01, 0.03], [[1.0, 2.0], [3.0, 5.0]])
-    assert L.table_at(tab, 0.3, 0.01) == 3.0 and L.table_at(tab, 0.1, 0.03) == 2.0
-    # halfway in both: (1 + 2 + 3 + 5) / 4 = 2.75
-    assert L.table_at(tab, 0.2, 0.02) == pytest.approx(2.75)
-    # a quarter along index_1 at index_2 = 0.01: 1 + 0.25 * (3 - 1) = 1.5
-    assert L.table_at(tab, 0.15, 0.01) == pytest.approx(1.5)
-    for vals in ([[4.0, 1.0], [2.0, 0.5]], [[0.5, 2.0], [1.0, 4.0]]):       # falling and rising
+    assert liberty.table_at(tab, 0.3, 0.01) == 3.0 and liberty.table_at(tab, 0.1, 0.03) == 2.0
+
+    # Halfway in both: (1 + 2 + 3 + 5) / 4 = 2.75
+    assert liberty.table_at(tab, 0.2, 0.02) == pytest.approx(2.75)
+
+    # A quarter along index_1 at index_2 = 0.01: 1 + 0.25 * (3 - 1) = 1.5
+    assert liberty.table_at(tab, 0.15, 0.01) == pytest.approx(1.5)
+
+    # Falling and rising tables
+    for vals in ([[4.0, 1.0], [2.0, 0.5]], [[0.5, 2.0], [1.0, 4.0]]):
         t2 = Table([0.1, 0.3], [0.01, 0.03], vals)
-        v = L.table_at(t2, 0.17, 0.022)
+        v = liberty.table_at(t2, 0.17, 0.022)
         assert min(map(min, vals)) < v < max(map(max, vals))
-        assert L.table_at(t2, 0.17, 0.01) == pytest.approx(vals[0][0] + 0.35 * (vals[1][0] - vals[0][0]))
-    assert L.table_at(Table([0.1, 0.3], None, [1.0, 0.0]), 0.2) == pytest.approx(0.5)
-    assert L.table_at(Table([], None, [0.7]), 5.0) == 0.7
+        assert liberty.table_at(t2, 0.17, 0.01) == pytest.approx(vals[0][0] + 0.35 * (vals[1][0] - vals[0][0]))
+    assert liberty.table_at(Table([0.1, 0.3], None, [1.0, 0.0]), 0.2) == pytest.approx(0.5)
+    assert liberty.table_at(Table([], None, [0.7]), 5.0) == 0.7
 
 
 def test_opensta_reads_without_warning(tmp_path):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) not on PATH"
     lib = tmp_path / "t.lib"
-    L.write_checked(make_lib(), lib)
+    liberty.write_checked(make_lib(), lib)
     (tmp_path / "r.tcl").write_text(f"read_liberty {lib}\nreport_lib_cell isophase_t_typ_1p20V_25C/isq_buf_p0\n")
     r = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tmp_path / "r.tcl")],
                        capture_output=True, text=True, timeout=60)
@@ -207,7 +215,7 @@ def test_yosys_reads(tmp_path):
     yosys = shutil.which("yosys")
     assert yosys, "yosys not on PATH"
     lib = tmp_path / "t.lib"
-    L.write_checked(make_lib(), lib)
+    liberty.write_checked(make_lib(), lib)
     r = subprocess.run([yosys, "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True, timeout=60)
     out = r.stdout + r.stderr
     assert r.returncode == 0 and "Imported 1 cell types" in out, out

@@ -1,6 +1,4 @@
-"""Template PCells and the draw command: guard rings on a bare Canvas with a frame, check of ring
-contact gaps on synthetic lists, the drawn isq_buf_p0/_p1 (Q/QB halves, harden.s_qq, PHI/PHIB
-rails, outline) and the physical cells. Everything is drawn into tmp_path; build/ is not read."""
+"""Template PCell and draw tests."""
 import copy
 import math
 
@@ -12,32 +10,34 @@ from isophase.kit import DR, LAYERS
 from isophase.pcells import (Canvas, LayoutError, check_ring_contacts, frame, guard_ring, n, psd_band_top,
                              ring_contacts, template_rows)
 
-R = rules.load()
-M = R["template.edge_margin"]
-RW = R["ring.width"]
-GAP = R["ring.contact_gap_max"]
-W = R.site_width * math.ceil((2 * GAP + 8 * RW) / R.site_width)   # test canvas: whole sites, room for a d_gc stretch
-GRID = R["kit.mfg_grid"]
-ROWS = template_rows(R)
+table = rules.load()
+margin = table["template.edge_margin"]
+ring_width = table["ring.width"]
+gap_max = table["ring.contact_gap_max"]
+grid = table["kit.mfg_grid"]
+rows = template_rows(table)
+
+# Test canvas: whole sites, with room for a stretch of d_gc
+W = table.site_width * math.ceil((2 * gap_max + 8 * ring_width) / table.site_width)
 
 
 def canvas():
-    cv = Canvas("isq_t", R)
+    cv = Canvas("isq_t", table)
     frame(cv, W)
     return cv
 
 
 def centre(x0, y0, x1, y1):
     """Centre-line rectangle of a ring with outer box (x0, y0)-(x1, y1)."""
-    return (x0 + RW / 2, y0 + RW / 2, x1 - RW / 2, y1 - RW / 2)
+    return (x0 + ring_width / 2, y0 + ring_width / 2, x1 - ring_width / 2, y1 - ring_width / 2)
 
 
 def ring_box(kind):
-    y0, y1 = ROWS[kind]
-    return (M, y0, W - M, y1)
+    y0, y1 = rows[kind]
+    return (margin, y0, W - margin, y1)
 
 
-# --- guard_ring() ------------------------------------------------------------------------------
+# Guard rings on a bare canvas
 
 @pytest.mark.parametrize("kind", ["p", "n"])
 def test_free_ring_closed_and_contacted(kind):
@@ -48,38 +48,43 @@ def test_free_ring_closed_and_contacted(kind):
     polys = list(act.each())
     assert len(polys) == 1 and polys[0].holes() == 1, "ring Activ is not one closed loop"
     outer = db.Region(db.Box(*(n(v) for v in box)))
-    inner = db.Region(db.Box(n(box[0] + RW), n(box[1] + RW), n(box[2] - RW), n(box[3] - RW)))
+    inner = db.Region(db.Box(n(box[0] + ring_width), n(box[1] + ring_width),
+                             n(box[2] - ring_width), n(box[3] - ring_width)))
     assert (act ^ (outer - inner)).is_empty()
-    assert len(conts) >= R["ring.contacts_min"]
+    assert len(conts) >= table["ring.contacts_min"]
     cont = cv.region("Cont")
     assert cont.count() == len(conts)
     assert (cont - act).is_empty(), "Cont off the ring Activ"
     assert (cont - cv.region("Metal1")).is_empty(), "Cont without Metal1"
-    assert check_ring_contacts(R, conts, centre(*box)) <= GAP
+    assert check_ring_contacts(table, conts, centre(*box)) <= gap_max
 
 
 def test_ring_metal_keeps_space_to_crossing_metal1():
     cv = canvas()
     box = ring_box("p")
     x = W / 2
-    cv.m1v(x, box[3] - 2 * RW, box[3] + 2 * RW)           # a foreign strip across the top segment
+
+    # Foreign strip across the top segment
+    cv.m1v(x, box[3] - 2 * ring_width, box[3] + 2 * ring_width)
     cv.label("Metal1.text", "Q", x, box[3])
     before = cv.region("Metal1").merged()
-    strip = db.Region(db.Box(n(x - DR["M1.a"] / 2), n(box[3] - 2 * RW), n(x + DR["M1.a"] / 2),
-                             n(box[3] + 2 * RW)))
+    strip = db.Region(db.Box(n(x - DR["M1.a"] / 2), n(box[3] - 2 * ring_width), n(x + DR["M1.a"] / 2),
+                             n(box[3] + 2 * ring_width)))
     conts = guard_ring(cv, "p", *box)
     ring_m1 = cv.region("Metal1").merged() - before
     assert not ring_m1.is_empty()
     assert (ring_m1 & strip.sized(n(DR["M1.b"]) - 1)).is_empty(), "ring Metal1 within M1.b of the strip"
-    assert check_ring_contacts(R, conts, centre(*box)) <= GAP
+    assert check_ring_contacts(table, conts, centre(*box)) <= gap_max
 
 
 def test_blocked_ring_raises_contact_count():
     cv = canvas()
     x0, y0, x1, y1 = box = ring_box("p")
-    g = DR["M1.b"] + RW                                        # band plus margin
+
+    # Cover the ring with Metal1 of net Q, not the ring's net
+    g = DR["M1.b"] + ring_width
     cv.box("Metal1", x0 - g, y0 - g, x1 + g, y1 + g)
-    cv.label("Metal1.text", "Q", (x0 + x1) / 2, (y0 + y1) / 2)  # not the ring's net
+    cv.label("Metal1.text", "Q", (x0 + x1) / 2, (y0 + y1) / 2)
     with pytest.raises(LayoutError, match="fewer than") as e:
         guard_ring(cv, "p", *box)
     assert "holds 0 contacts" in str(e.value)
@@ -88,28 +93,32 @@ def test_blocked_ring_raises_contact_count():
 def test_long_blocked_stretch_raises_gap():
     cv = canvas()
     x0, y0, x1, y1 = box = ring_box("p")
-    xa = x0 + 4 * RW
-    cv.box("Metal1", xa, y1 - RW, xa + GAP, y1)               # top segment blocked over d_gc
+
+    # Block the top segment over d_gc
+    xa = x0 + 4 * ring_width
+    cv.box("Metal1", xa, y1 - ring_width, xa + gap_max, y1)
     with pytest.raises(LayoutError, match="between contacts"):
         guard_ring(cv, "p", *box)
 
 
 def test_p_ring_takes_no_contact_under_vdd_rail():
     cv = canvas()
-    H = R.height
-    hw = R["rails.supply.width"] / 2
+    H = table.height
+    hw = table["rails.supply.width"] / 2
     vdd = db.Region(db.Box(0, n(H - hw), n(W), n(H + hw))).sized(n(DR["M1.b"]) - 1)
+
+    # VSS ring in the row under VDD; a refusal is also correct
     try:
-        guard_ring(cv, "p", *ring_box("n"))                  # VSS ring in the row under VDD
+        guard_ring(cv, "p", *ring_box("n"))
     except LayoutError:
-        return                                               # refusing is also correct
+        return
     assert cv.region("Cont").interacting(vdd).is_empty(), "p ring Cont on or near the VDD rail"
 
 
-# --- check_ring_contacts() ---------------------------------------------------------------------
+# Contact gaps on synthetic lists
 
 def points(rect, positions):
-    """Points on the centre line of rect at distances along it, counter-clockwise from (x0, y0)."""
+    """Points on the centre line of rect at the given distances, counter-clockwise from (x0, y0)."""
     x0, y0, x1, y1 = rect
     a, b = x1 - x0, y1 - y0
     out = []
@@ -131,28 +140,30 @@ def even(gap):
     return rect, points(rect, [i * gap for i in range(10)])
 
 
-@pytest.mark.parametrize("gap", [GAP - GRID, GAP])
+@pytest.mark.parametrize("gap", [gap_max - grid, gap_max])
 def test_gap_inside_passes(gap):
     rect, pts = even(gap)
-    assert check_ring_contacts(R, pts, rect) == pytest.approx(gap)
+    assert check_ring_contacts(table, pts, rect) == pytest.approx(gap)
 
 
 def test_gap_just_past_fails():
-    rect, pts = even(GAP + GRID)
-    with pytest.raises(LayoutError, match=f"{GAP + GRID:.3f} um between contacts"):
-        check_ring_contacts(R, pts, rect)
+    rect, pts = even(gap_max + grid)
+    with pytest.raises(LayoutError, match=f"{gap_max + grid:.3f} um between contacts"):
+        check_ring_contacts(table, pts, rect)
 
 
 def test_no_contacts_fails():
     with pytest.raises(LayoutError, match="holds 0 contacts, fewer than"):
-        check_ring_contacts(R, [], even(GAP)[0])
+        check_ring_contacts(table, [], even(gap_max)[0])
 
 
 def unequal(big, small, where):
-    """Contacts on a 3 x 2 GAP rectangle with two gaps big > small next to each other, in the order
-    where = 'big first' / 'small first' / 'big wraps' (the big gap across the start point)."""
-    rect = (0.0, 0.0, 3 * GAP, 2 * GAP)
-    per = 10 * GAP
+    """Contacts on a 3 x 2 gap_max rectangle with gaps big > small next to each other.
+
+    where is 'big first', 'small first' or 'big wraps' (the big gap across the start point).
+    """
+    rect = (0.0, 0.0, 3 * gap_max, 2 * gap_max)
+    per = 10 * gap_max
     rest = [(per - big - small) / 9] * 9
     gaps = {"big first": [big, small] + rest, "small first": [small, big] + rest,
             "big wraps": [small] + rest + [big]}[where]
@@ -167,16 +178,16 @@ def unequal(big, small, where):
 @pytest.mark.parametrize("where", ["big first", "small first", "big wraps"])
 @pytest.mark.parametrize("reverse", [False, True])
 def test_unequal_gaps_report_larger(where, reverse):
-    big, small = GAP + 4 * GRID, GAP + 2 * GRID
+    big, small = gap_max + 4 * grid, gap_max + 2 * grid
     rect, pts = unequal(big, small, where)
     with pytest.raises(LayoutError, match=f"{big:.3f} um between contacts"):
-        check_ring_contacts(R, pts[::-1] if reverse else pts, rect)
-    big, small = GAP - 2 * GRID, GAP - 4 * GRID
+        check_ring_contacts(table, pts[::-1] if reverse else pts, rect)
+    big, small = gap_max - 2 * grid, gap_max - 4 * grid
     rect, pts = unequal(big, small, where)
-    assert check_ring_contacts(R, pts[::-1] if reverse else pts, rect) == pytest.approx(big)
+    assert check_ring_contacts(table, pts[::-1] if reverse else pts, rect) == pytest.approx(big)
 
 
-# --- draw() ------------------------------------------------------------------------------------
+# Drawn cells
 
 def read(path, cell):
     ly = db.Layout()
@@ -198,9 +209,9 @@ def outline(path, cell):
 
 def check_outline(path, cell, sites=None):
     w, h = outline(path, cell)
-    assert h == pytest.approx(R.height)
-    k = round(w / R.site_width)
-    assert k >= 1 and w == pytest.approx(k * R.site_width), f"{cell}: width {w} um"
+    assert h == pytest.approx(table.height)
+    k = round(w / table.site_width)
+    assert k >= 1 and w == pytest.approx(k * table.site_width), f"{cell}: width {w} um"
     if sites is not None:
         assert k == sites
     return w
@@ -208,8 +219,9 @@ def check_outline(path, cell, sites=None):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
+    """Logic cells drawn into a temporary folder; build/ is not read."""
     d = tmp_path_factory.mktemp("gds")
-    return {c: draw.draw(c, out_dir=d) for c in R["cells.logic"]}
+    return {c: draw.draw(c, out_dir=d) for c in table["cells.logic"]}
 
 
 def texts(top, li, layer):
@@ -247,7 +259,7 @@ def test_q_qb_halves_and_s_qq(drawn, cell):
         assert not touched.is_empty(), f"{cell}: {net} Metal1 touches no Activ"
         assert (touched - half).is_empty(), f"{cell}: Activ of {net} outside the {name} half"
     assert not left.is_empty() and not right.is_empty()
-    close = left.separation_check(right, round(R["harden.s_qq"] / dbu))
+    close = left.separation_check(right, round(table["harden.s_qq"] / dbu))
     assert close.is_empty(), f"{cell}: Activ of the halves closer than harden.s_qq: {list(close.each())[:3]}"
 
 
@@ -258,8 +270,8 @@ def test_phi_rails(drawn, cell):
     lab = texts(top, li, "Metal2.text")
     m2 = db.Region(top.begin_shapes_rec(li["Metal2"])).merged()
     W_cell = outline(drawn[cell], cell)[0]
-    want = {"p0": {"PHI": R.y_a, "PHIB": R.y_b}, "p1": {"PHI": R.y_b, "PHIB": R.y_a}}[variant]
-    assert R.rail_y(R.variant_rail(variant, "PHI")) == pytest.approx(want["PHI"])
+    want = {"p0": {"PHI": table.y_a, "PHIB": table.y_b}, "p1": {"PHI": table.y_b, "PHIB": table.y_a}}[variant]
+    assert table.rail_y(table.variant_rail(variant, "PHI")) == pytest.approx(want["PHI"])
     for pin, y in want.items():
         assert len(lab.get(pin, [])) == 1, f"{cell}: {pin} label count"
         pt = lab[pin][0]
@@ -269,11 +281,11 @@ def test_phi_rails(drawn, cell):
             f"{cell}: {pin} not on a Metal2 rail across the cell"
 
 
-@pytest.mark.parametrize("cell", R["cells.physical"])
+@pytest.mark.parametrize("cell", table["cells.physical"])
 def test_physical_cells_draw(tmp_path, cell):
     p = draw.draw(cell, out_dir=tmp_path)
     assert p == tmp_path / f"{cell}.gds" and p.is_file()
-    sites = R["cells.tap_sites"] if cell == "isq_tap" else R["cells.fill_sites"][cell]
+    sites = table["cells.tap_sites"] if cell == "isq_tap" else table["cells.fill_sites"][cell]
     check_outline(p, cell, sites)
 
 
@@ -284,9 +296,9 @@ def test_unknown_cell_raises(tmp_path):
 
 
 def test_missing_recipe_raises(tmp_path):
-    t = copy.deepcopy(R.t)
+    t = copy.deepcopy(table.t)
     t["cells"]["logic"] = list(t["cells"]["logic"]) + ["isq_nope_p0"]
-    r2 = rules.Rules(R.path, t)
+    r2 = rules.Rules(table.path, t)
     with pytest.raises(draw.DrawError, match="no recipe for isq_nope"):
         draw.draw("isq_nope_p0", out_dir=tmp_path, rules=r2)
     with pytest.raises(draw.DrawError, match="no recipe"):
@@ -297,11 +309,11 @@ def test_missing_recipe_raises(tmp_path):
 def metal2_in_keepout(top, li, dbu, width):
     """Metal2 other than the two power-clock rails that lies within rails.clock.keepout of them."""
     m2 = db.Region(top.begin_shapes_rec(li["Metal2"])).merged()
-    hw, ko = R["rails.clock.width"] / 2, R["rails.clock.keepout"]
+    hw, keepout = table["rails.clock.width"] / 2, table["rails.clock.keepout"]
     rails = db.Region()
-    for y in (R.y_a, R.y_b):
+    for y in (table.y_a, table.y_b):
         rails.insert(db.Box(0, n(y - hw), n(width), n(y + hw)))
-    band = rails.sized(0, n(ko), 2)
+    band = rails.sized(0, n(keepout), 2)
     return (m2 - rails) & band
 
 
@@ -316,50 +328,54 @@ def test_no_metal2_in_rail_keepout(drawn, cell):
 def test_keepout_check_catches_metal2_just_inside(tmp_path):
     """A Metal2 wire 5 nm inside the keep-out band above rail B is found; one 5 nm outside is not."""
     for inside, found in ((True, True), (False, False)):
-        cv = Canvas("isq_fill4", R)
-        w = 4 * R.site_width
+        cv = Canvas("isq_fill4", table)
+        w = 4 * table.site_width
         frame(cv, w)
-        y0 = R.y_b + R["rails.clock.width"] / 2 + R["rails.clock.keepout"] + (-0.005 if inside else 0.005)
+        edge = table.y_b + table["rails.clock.width"] / 2 + table["rails.clock.keepout"]
+        y0 = edge + (-0.005 if inside else 0.005)
         cv.box("Metal2", 0.5, y0, 1.5, y0 + DR["M2.a"])
         li = cv.li
         bad = metal2_in_keepout(cv.top, li, cv.ly.dbu, w)
         assert (not bad.is_empty()) == found
 
 
-# --- pSD band and ring contact stretches ---------------------------------------------------------
+# pSD band and ring contact stretches
 
-@pytest.mark.parametrize("cell", R["cells.physical"] + R["cells.logic"])
+@pytest.mark.parametrize("cell", table["cells.physical"] + table["cells.logic"])
 def test_every_cell_holds_the_psd_band(tmp_path, cell):
-    """pSD along the whole bottom edge up to psd_band_top in every cell, so that a row's pSD never
-    meets the flipped row's pSD at a corner only (abutment pSD.a, pSD.b)."""
+    """pSD up to psd_band_top along the bottom edge, so abutted rows never meet at a pSD corner only.
+
+    A corner-only meeting with the flipped row's pSD would break pSD.a and pSD.b.
+    """
     p = draw.draw(cell, out_dir=tmp_path)
     w, _ = outline(p, cell)
     ly, top, li = read(p, cell)
     psd = db.Region(top.begin_shapes_rec(li["pSD"])).merged()
-    band = db.Region(db.Box(0, 0, n(w), n(psd_band_top(R))))
+    band = db.Region(db.Box(0, 0, n(w), n(psd_band_top(table))))
     assert (band - psd).is_empty(), f"{cell}: pSD band broken at {(band - psd).bbox()}"
 
 
 def test_ring_stretch_of_island_length_holds_a_contact():
-    isl = R["ring.m1_island_min"]
-    assert len(ring_contacts(R, 1.0, 1.0 + isl)) == 1
-    assert ring_contacts(R, 1.0, 1.0 + isl - GRID) == []
-    t = ring_contacts(R, 0.3, 0.3 + 3 * isl)
-    assert all(abs(b - a - R["ring.cont_step"]) < 1e-9 for a, b in zip(t, t[1:]))
-
+    isl = table["ring.m1_island_min"]
+    assert len(ring_contacts(table, 1.0, 1.0 + isl)) == 1
+    assert ring_contacts(table, 1.0, 1.0 + isl - grid) == []
+    t = ring_contacts(table, 0.3, 0.3 + 3 * isl)
+    assert all(abs(b - a - table["ring.cont_step"]) < 1e-9 for a, b in zip(t, t[1:]))
 
 
 def test_kit_pcells_load_through_a_folder_of_their_own(tmp_path):
-    """The kit's PCell loader writes its preprocessed modules under fixed names in the temp
-    folder and deletes them; isophase.kit.load_pcells points it at a fresh folder for each
-    process, so processes that load at once (signoff's fault builds, parallel draws) do not race
-    on one file. Checked in a child process: every temp folder the loader asked for is such a
-    folder, gone afterwards, and the temp folder is the caller's again; and 6 children loading
-    at once all succeed."""
+    """The kit's loader writes fixed names in the temp folder, so each process needs a folder of its own.
+
+    Processes that load at once (signoff's fault builds, parallel draws) would race on one file.
+    Each child records the temp folders the loader asked for: all must be its own folder, gone
+    afterwards, with the caller's temp folder restored.
+    """
     import os
     import subprocess
     import sys
     env = dict(os.environ, TMPDIR=str(tmp_path))
+
+    # Record the temp folders the loader asks for
     code = ("import os, tempfile\n"
             "from isophase import kit\n"
             "seen = []\n"
@@ -370,6 +386,8 @@ def test_kit_pcells_load_through_a_folder_of_their_own(tmp_path):
             "own = [d for d in seen if os.path.basename(d).startswith('isophase-pcells-')]\n"
             "print('seen', len(seen), 'own', len(own), 'left', sum(os.path.exists(d) for d in own),\n"
             "      'restored', tempfile.gettempdir() == os.environ['TMPDIR'])\n")
+
+    # Load in 6 children at once
     procs = [subprocess.Popen([sys.executable, "-c", code], env=env, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True) for _ in range(6)]
     outs = [p.communicate(timeout=300)[0] for p in procs]
@@ -377,7 +395,6 @@ def test_kit_pcells_load_through_a_folder_of_their_own(tmp_path):
     for o in outs:
         line = next(x for x in o.splitlines() if x.startswith("seen "))
         f = line.split()
-        # every temp path the kit's loader took was the process's own folder; the one other call
-        # is mkdtemp's, which makes that folder
+        # Allow one call besides the loader's own: mkdtemp's, which makes the folder
         assert int(f[3]) > 0 and int(f[1]) - int(f[3]) <= 1, line
         assert f[5] == "0" and f[7] == "True", line

@@ -1,4 +1,4 @@
-"""Rule-table loader: each check of isophase.rules on a modified copy of rules/isophase.toml."""
+"""Rule-table loader tests."""
 import json
 import math
 import tomllib
@@ -8,12 +8,14 @@ import pytest
 from isophase import rules
 from isophase.rules import RuleError
 
+# Each check runs on a modified copy of the committed table
 BASE = tomllib.loads(rules.DEFAULT.read_text(encoding="utf-8"))
-DROP = object()
-RANGED = [(k, s) for k, s in rules.SCHEMA.items() if len(s) == 3]
+DROP = object()                                                     # marker: delete the key
+RANGED = [(k, s) for k, s in rules.SCHEMA.items() if len(s) == 3]   # (type, low, high)
 
 
-def _val(v) -> str:
+def _value(v) -> str:
+    """TOML text of one value."""
     if isinstance(v, bool):
         return "true" if v else "false"
     if isinstance(v, (int, float)):
@@ -21,12 +23,13 @@ def _val(v) -> str:
     if isinstance(v, str):
         return json.dumps(v)
     if isinstance(v, list):
-        return "[" + ", ".join(_val(x) for x in v) + "]"
+        return "[" + ", ".join(_value(x) for x in v) + "]"
     raise TypeError(v)
 
 
 def _dump(t: dict, prefix=()) -> list[str]:
-    out = [f"{json.dumps(k)} = {_val(v)}" for k, v in t.items() if not isinstance(v, dict)]
+    """TOML lines of a table, plain keys before subtables."""
+    out = [f"{json.dumps(k)} = {_value(v)}" for k, v in t.items() if not isinstance(v, dict)]
     for k, v in t.items():
         if isinstance(v, dict):
             out.append("[" + ".".join(json.dumps(x) for x in prefix + (k,)) + "]")
@@ -63,11 +66,14 @@ def fails(path, *words):
 
 def test_table_and_copy_load(tmp_path):
     assert rules.load().path == rules.DEFAULT
-    r = rules.load(table(tmp_path))          # control: the writer alone changes nothing
+
+    # Control: the writer alone changes nothing
+    r = rules.load(table(tmp_path))
     assert r.t == BASE
 
 
 def _past(spec, side):
+    """The nearest value of the key's type past its low or high bound."""
     typ, lo, hi = spec
     b = lo if side == "lo" else hi
     if typ is int:

@@ -1,6 +1,4 @@
-"""Shmoo and sizing study (isophase.studies.shmoo, isophase.studies.spice): the cascade judge, the
-f_max bisection, the f_op choice, the output reader, the bench filler, the CI comparison, and one
-R_CH figure against the thesis's formula (section 3.1.3, equation 3.4)."""
+"""Shmoo and sizing study tests."""
 import math
 import tomllib
 
@@ -11,19 +9,21 @@ from isophase.studies import shmoo, spice
 from isophase.studies.shmoo import StudyError
 from isophase.studies.spice import SimError
 
-R = load()
+rules = load()
 F = 1e6
-N = 5
-CYC = 12
+stages = 5
+cycles = 12
 
 
-def chain(bits=None, f=F, n=N, hi=0.95, lo=0.2, stuck=None, swapped=None, late=None, samples=40):
-    """Ideal chain waveforms: stage k takes its bit at the middle of its evaluate window and keeps
-    it to the middle of the next. stuck: a stage held at 1; swapped: a stage with Q and QB
-    exchanged; late: (stage, V) a held 1 that sags to V at the end of every hold window."""
-    bits = bits if bits is not None else shmoo.bits_for(CYC)
+def chain(bits=None, f=F, n=stages, hi=0.95, lo=0.2, stuck=None, swapped=None, late=None, samples=40):
+    """Ideal chain waveforms: stage k takes its bit mid evaluate window and keeps it to the next middle.
+
+    stuck is a stage held at 1, swapped a stage with Q and QB exchanged, and late is (stage, V),
+    a held 1 that sags to V at the end of every hold window.
+    """
+    bits = bits if bits is not None else shmoo.bits_for(cycles)
     T = 1 / f
-    t = [i * T / samples for i in range(CYC * samples + 1)]
+    t = [i * T / samples for i in range(cycles * samples + 1)]
     cols = {"time": t}
     for k in range(1, n + 1):
         q, qb = [], []
@@ -46,71 +46,73 @@ def chain(bits=None, f=F, n=N, hi=0.95, lo=0.2, stuck=None, swapped=None, late=N
     return cols
 
 
-def J(cols, levels=None, n=N):
-    return shmoo.judge(cols, F, 1.2, n, shmoo.bits_for(CYC), 5, 0.1, levels)
+def judge(cols, levels=None, n=stages):
+    """Judge at F and Vpc 1.2 V over the last 5 hold windows, with a least Q - QB of 0.1 x Vpc."""
+    return shmoo.judge(cols, F, 1.2, n, shmoo.bits_for(cycles), 5, 0.1, levels)
 
 
-# --- the cascade judge
+# Cascade judge
 
 def test_working_chain_passes():
-    j = J(chain(), levels=(0.3, 0.8))
-    assert j.passed and j.cascade and j.depth == N
+    j = judge(chain(), levels=(0.3, 0.8))
+    assert j.passed and j.cascade and j.depth == stages
     assert j.held1_min == pytest.approx(0.95) and j.held0_max == pytest.approx(0.2)
-    assert len(j.windows) == N * 5
+    assert len(j.windows) == stages * 5
 
 
 def test_stuck_stage_fails():
-    j = J(chain(stuck=3))
+    j = judge(chain(stuck=3))
     assert not j.passed and not j.cascade and j.depth == 2
     assert "stage 3" in j.why
 
 
 def test_swapped_sense_fails():
-    j = J(chain(swapped=4))
+    j = judge(chain(swapped=4))
     assert not j.passed and j.depth == 3 and j.diff_min < 0
 
 
 def test_chain_one_stage_short_fails():
     with pytest.raises(StudyError, match="q5"):
-        J(chain(n=N - 1))
+        judge(chain(n=stages - 1))
 
 
 def test_levels_just_inside_and_just_past():
-    # a held 1 that sags to 0.80 V at the end of the hold: passes a lowest 1 of 0.80, fails 0.801
+    # Held 1 sagging to 0.80 V: passes a lowest 1 of 0.80, fails 0.801
     cols = chain(late=(2, 0.80))
-    assert J(cols, levels=(0.3, 0.80)).passed
-    j = J(cols, levels=(0.3, 0.801))
+    assert judge(cols, levels=(0.3, 0.80)).passed
+    j = judge(cols, levels=(0.3, 0.801))
     assert not j.passed and j.cascade and j.depth == 1
-    # held 0 of 0.2 V against a highest 0 of 0.2 (passes) and 0.199 (fails)
-    assert J(chain(), levels=(0.2, 0.8)).passed
-    assert not J(chain(), levels=(0.199, 0.8)).passed
+
+    # Held 0 of 0.2 V: passes a highest 0 of 0.2, fails 0.199
+    assert judge(chain(), levels=(0.2, 0.8)).passed
+    assert not judge(chain(), levels=(0.199, 0.8)).passed
 
 
 def test_diff_min_just_inside_and_just_past():
-    # Q - QB = 0.12 V: diff_min 0.1 x 1.2 V = 0.12 V passes, 0.121 fails
+    # Q - QB of 0.12 V: diff_min 0.1 x 1.2 V = 0.12 V passes, 0.121 fails
     cols = chain(hi=0.62, lo=0.5)
-    assert shmoo.judge(cols, F, 1.2, N, shmoo.bits_for(CYC), 5, 0.1 - 1e-9, None).cascade
-    assert not shmoo.judge(cols, F, 1.2, N, shmoo.bits_for(CYC), 5, 0.121 / 1.2, None).cascade
+    assert shmoo.judge(cols, F, 1.2, stages, shmoo.bits_for(cycles), 5, 0.1 - 1e-9, None).cascade
+    assert not shmoo.judge(cols, F, 1.2, stages, shmoo.bits_for(cycles), 5, 0.121 / 1.2, None).cascade
 
 
 def test_judge_refuses_short_or_garbled_output():
     cols = chain()
     short = {k: v[: len(v) // 3] for k, v in cols.items()}
     with pytest.raises(StudyError, match="hold windows"):
-        J(short)
+        judge(short)
     bad = dict(cols)
     bad["q2"] = cols["q2"][:-1]
     with pytest.raises(StudyError, match="length"):
-        J(bad)
+        judge(bad)
     with pytest.raises(StudyError, match="time"):
-        J({k: v for k, v in cols.items() if k != "time"})
+        judge({k: v for k, v in cols.items() if k != "time"})
     back = dict(cols)
     back["time"] = list(reversed(cols["time"]))
     with pytest.raises(StudyError, match="increasing"):
-        J(back)
+        judge(back)
 
 
-# --- the output reader and the ngspice run
+# Output reader and ngspice run
 
 def test_read_wrdata(tmp_path):
     p = tmp_path / "o.txt"
@@ -143,23 +145,24 @@ def test_run_fails_without_ngspice(tmp_path, monkeypatch):
         spice.run("* x\n.end\n", tmp_path, "o.txt", ["v(a)"])
 
 
-# --- f_max bisection and f_op
+# f_max bisection and f_op
 
-LAD = [0.5, 1, 2, 4, 8, 16, 32]
+ladder = [0.5, 1, 2, 4, 8, 16, 32]
 
 
 def test_fmax_bisection_boundaries():
-    for edge in LAD:
-        fm, runs = shmoo.fmax_on_ladder(lambda f: f <= edge, LAD, 3)
+    for edge in ladder:
+        fm, runs = shmoo.fmax_on_ladder(lambda f: f <= edge, ladder, 3)
         assert fm == edge and runs <= 4
-    assert shmoo.fmax_on_ladder(lambda f: False, LAD, 3) == (0.0, 1)
-    # just below a rung: the rung under it
-    assert shmoo.fmax_on_ladder(lambda f: f < 4, LAD, 3)[0] == 2
+    assert shmoo.fmax_on_ladder(lambda f: False, ladder, 3) == (0.0, 1)
+
+    # Edge just below a rung: the rung under it
+    assert shmoo.fmax_on_ladder(lambda f: f < 4, ladder, 3)[0] == 2
 
 
 def test_fmax_undecided_fails():
     with pytest.raises(StudyError, match="undecided"):
-        shmoo.fmax_on_ladder(lambda f: f <= 8, LAD, 1)
+        shmoo.fmax_on_ladder(lambda f: f <= 8, ladder, 1)
 
 
 def test_choose_f_op_least_in_both_orders():
@@ -167,7 +170,8 @@ def test_choose_f_op_least_in_both_orders():
     b = shmoo.choose_f_op({"typ_1p20V_25C": 2.38, "slow_1p08V_125C": 1.41}, 1.5)
     assert a == b == pytest.approx(0.94)
     assert shmoo.choose_f_op({"a": 3.0, "b": 0.0}, 1.5) == 0.0
-    # just at a two-digit value it is kept, just under it rounds down
+
+    # Keep a two-digit value, round just under it down
     assert shmoo.choose_f_op({"a": 1.5}, 1.5) == pytest.approx(1.0)
     assert shmoo.choose_f_op({"a": 1.4999}, 1.5) == pytest.approx(0.99)
     with pytest.raises(StudyError):
@@ -175,13 +179,14 @@ def test_choose_f_op_least_in_both_orders():
 
 
 def test_ladder_from_rule_table():
-    lad = shmoo.ladder(R)
-    assert lad[0] == R["shmoo.ladder_lo_mhz"] and len(lad) == R["shmoo.ladder_per_octave"] * R["shmoo.ladder_octaves"] + 1
+    lad = shmoo.ladder(rules)
+    assert lad[0] == rules["shmoo.ladder_lo_mhz"]
+    assert len(lad) == rules["shmoo.ladder_per_octave"] * rules["shmoo.ladder_octaves"] + 1
     assert all(b > a for a, b in zip(lad, lad[1:]))
-    assert 2 ** R["shmoo.search_steps"] > len(lad)
+    assert 2 ** rules["shmoo.search_steps"] > len(lad)
 
 
-# --- netlists, bench and CI comparison
+# Netlists, bench and CI comparison
 
 def test_sized_schematic_sets_every_role():
     s = {"wn": 3.0, "wp": 0.7, "wd_top": 5.0, "wd_bot": 6.0, "ln": 0.14, "lp": 0.6, "ld_top": 0.3, "ld_bot": 0.2}
@@ -196,17 +201,17 @@ def test_sized_schematic_sets_every_role():
 
 
 def test_deck_fills_every_field_and_stage_parity():
-    C = spice.corners(R)
-    cells = shmoo.schematic_cells(shmoo.read_sizes(R))
-    text, names = shmoo.deck(R, cells, shmoo.Point(C["slow_1p08V_125C"], 1.5, 2.0))
+    C = spice.corners(rules)
+    cells = shmoo.schematic_cells(shmoo.read_sizes(rules))
+    text, names = shmoo.deck(rules, cells, shmoo.Point(C["slow_1p08V_125C"], 1.5, 2.0))
     import re
     assert not re.findall(r"@[A-Z_]+@", text)
-    assert ".param vpc=1.5 f=2e+06 vddw=1.5" in text           # VDD = max(corner vdd, Vpc)
+    assert ".param vpc=1.5 f=2e+06 vddw=1.5" in text           # VDD is max(corner vdd, Vpc)
     assert "mos_ss" in text and ".temp 125" in text
-    for k in range(1, N + 1):
+    for k in range(1, stages + 1):
         cell = "isq_buf_probe" if k == shmoo.PROBE_STAGE else ("isq_buf_p0" if k % 2 else "isq_buf_p1")
         assert f"q{k} q{k}b phi phib vdd vss {cell}" in text
-    text2, _ = shmoo.deck(R, cells, shmoo.Point(C["typ_1p20V_25C"], 1.08, 2.0))
+    text2, _ = shmoo.deck(rules, cells, shmoo.Point(C["typ_1p20V_25C"], 1.08, 2.0))
     assert "vddw=1.2" in text2
 
 
@@ -225,8 +230,8 @@ def test_compare_finds_stale_rows():
     new = dict(ref[0], vpc_v=1.2, f_mhz=1.0, pass_=None)
     new.pop("pass_")
     assert shmoo.compare([new], ref) == []
-    assert shmoo.compare([dict(new, held1_min_v=0.769)], ref)        # 11 mV: past TOL_V
-    assert shmoo.compare([dict(new, held1_min_v=0.771)], ref) == []  # 9 mV: inside
+    assert shmoo.compare([dict(new, held1_min_v=0.769)], ref)        # 11 mV, past TOL_V
+    assert shmoo.compare([dict(new, held1_min_v=0.771)], ref) == []  # 9 mV, inside
     assert shmoo.compare([dict(new, **{"pass": 0})], ref)
     assert shmoo.compare([dict(new, f_mhz=1.5)], ref)
     assert shmoo.compare([{"corner": "x", "vpc_v": 1, "f_mhz": 1, "error": "boom"}], ref)
@@ -243,32 +248,36 @@ def test_read_csv_garbled(tmp_path):
 
 def test_signed_study_corners_equal_the_locked_limits():
     lim = tomllib.loads((ROOT / "signoff" / "isophase.limits.toml").read_text())
-    C = spice.corners(R)
+    C = spice.corners(rules)
     for c in lim["corner"]:
         s = C[c["name"]]
         assert (s.process, s.temp, s.vdd) == (c["process"], c["temp"], c["vdd"])
     assert set(shmoo.SIGNED) == {c["name"] for c in lim["corner"]}
 
 
-# --- R_CH at one point against the thesis's formula (a simulation: ~10 s)
+# R_CH against the thesis's formula (a simulation of about 10 s)
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending check:test:rch_formula): with the issue 4 "
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending check:test:rch_formula): with the committed "
                    "sizing (L 0.6 um cross-coupled pair, 0.2 um recovering diodes) the run gives 0.66 of the "
-                   "thesis formula's R_CH, under this test's 0.7 bound (0.75 with issue 3's cell)")
+                   "thesis formula's R_CH, under this test's 0.7 bound (0.75 with the earlier cell)")
 def test_rch_against_thesis_formula(tmp_path):
-    """Schematic chain at 1.8 Vpp, 40 MHz, tt: the network device MN of the falling output at the
-    evaluate crossing; V_DS / I from the run against 1 / (K ((V_GS - V_th) - V_DS)) with K and V_th
-    from a DC run of the same device at the same source voltage. A factor of 2 either way fails."""
-    C = spice.corners(R)
+    """V_DS / I of MN in a chain run against the triode formula, with K and V_th from a second, DC run.
+
+    The schematic chain runs at 1.8 Vpp, 40 MHz, tt; MN is the network device of the falling output
+    at the evaluate crossing. The formula is 1 / (K ((V_GS - V_th) - V_DS)) of "Methods for Designing
+    Digital Circuits with Low-Power, High-Speed Structures", section 3.1.3, equation 3.4; the DC run
+    is of the same device at the same source voltage. A factor of 2 either way fails.
+    """
+    C = spice.corners(rules)
     c = C["typ_1p20V_25C"]
-    sizes = shmoo.read_sizes(R)
+    sizes = shmoo.read_sizes(rules)
     cells = shmoo.schematic_cells(sizes)
     f = 40e6
-    text, names = shmoo.deck(R, cells, shmoo.Point(c, 1.8, 40.0))
-    cols = shmoo._cols(spice.run(text, tmp_path / "chain", "chain.txt", names), N)
-    x = shmoo.rch(cols, f, cells, R["shmoo.load_ff"] * 1e-15, 7 / f)
+    text, names = shmoo.deck(rules, cells, shmoo.Point(c, 1.8, 40.0))
+    cols = shmoo._cols(spice.run(text, tmp_path / "chain", "chain.txt", names), stages)
+    x = shmoo.rch(cols, f, cells, rules["shmoo.load_ff"] * 1e-15, 7 / f)
     ng = int([l for l in shmoo.SCHEMATIC.read_text().splitlines() if l.startswith("XMNQ ")][0].split("ng=")[1].split()[0])
-    K, vth = shmoo.k_vth(R, c, "nmos", sizes["wn"], ng, x.vs_mn, folder=tmp_path / "dc")
+    K, vth = shmoo.k_vth(rules, c, "nmos", sizes["wn"], ng, x.vs_mn, folder=tmp_path / "dc")
     r_hand = shmoo.r_formula(K, vth, x.vgs_mn, x.vds_mn)
     ratio = x.r_dn_dev / r_hand
     print(f"R_CH test: V_GS {x.vgs_mn:.3f} V, V_DS {x.vds_mn:.4f} V, V_S {x.vs_mn:.3f} V, K {K * 1e3:.3f} mA/V2, "
@@ -276,7 +285,7 @@ def test_rch_against_thesis_formula(tmp_path):
     assert 0.7 < ratio < 1.4, (x, K, vth, r_hand)
 
 
-# --- levels proposal, signoff bench post-script
+# Levels proposal and signoff bench post-script
 
 def _row(corner, f, h0, h1, vdd=1.2, cascade="1"):
     return {"corner": corner, "f_mhz": f, "held0_max_v": h0, "held1_min_v": h1, "vdd_v": vdd, "cascade": cascade}
@@ -288,13 +297,15 @@ def test_held_envelope_takes_the_worst_run_in_both_orders():
     for rows in ([a, b], [b, a]):
         h0, h1 = shmoo.held_envelope(rows)
         assert h0 == pytest.approx(0.35 / 1.08) and h1 == pytest.approx(0.80 / 1.08)
-    c = _row("typ_1p20V_25C", 2, 0.40, 0.95)                 # the greater 0 from one run, the lesser 1 from another
+
+    # Greater 0 from one run, lesser 1 from another
+    c = _row("typ_1p20V_25C", 2, 0.40, 0.95)
     assert shmoo.held_envelope([a, b, c]) == (pytest.approx(0.40 / 1.2), pytest.approx(0.80 / 1.08))
 
 
 def test_common_levels_round_outward():
     assert shmoo.common_levels(0.3901, 0.6349, 0.005) == (0.395, 0.63)
-    assert shmoo.common_levels(0.395, 0.63, 0.005) == (0.395, 0.63)        # on a step: kept
+    assert shmoo.common_levels(0.395, 0.63, 0.005) == (0.395, 0.63)        # kept on a step
     with pytest.raises(StudyError, match="not below"):
         shmoo.common_levels(0.5001, 0.5049, 0.005)
 
@@ -308,21 +319,21 @@ def test_held_envelope_refuses_no_runs_or_a_failed_run():
 
 def test_post_judges_a_signoff_run(tmp_path):
     cols = chain()
-    names = ["time", "v(phi)", "v(phib)"] + [f"v(q{k})" for k in range(1, N + 1)] + [f"v(q{k}b)" for k in range(1, N + 1)]
+    names = ["time", "v(phi)", "v(phib)"] + [f"v(q{k})" for k in range(1, stages + 1)] + [f"v(q{k}b)" for k in range(1, stages + 1)]
     lines = [" ".join(names)]
     for i, t in enumerate(cols["time"]):
-        vals = [t, 0, 0] + [cols[f"q{k}"][i] for k in range(1, N + 1)] + [cols[f"q{k}b"][i] for k in range(1, N + 1)]
+        vals = [t, 0, 0] + [cols[f"q{k}"][i] for k in range(1, stages + 1)] + [cols[f"q{k}b"][i] for k in range(1, stages + 1)]
         lines.append(" ".join(f"{v:.9e}" for v in vals))
     (tmp_path / "chain.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(StudyError, match="f_mhz"):
-        shmoo.post(tmp_path, R, 1.2)
+        shmoo.post(tmp_path, rules, 1.2)
     (tmp_path / "run.log").write_text("stuff\nf_mhz = 1\n")
-    figs = shmoo.post(tmp_path, R, 1.2)
-    lo, hi = shmoo.levels_at(R, 1.2)
-    assert figs["depth"] == N and figs["pass"] == int(0.2 <= lo and 0.95 >= hi)
+    figs = shmoo.post(tmp_path, rules, 1.2)
+    lo, hi = shmoo.levels_at(rules, 1.2)
+    assert figs["depth"] == stages and figs["pass"] == int(0.2 <= lo and 0.95 >= hi)
     (tmp_path / "chain.txt").write_text("\n".join(lines[:-3] + ["garbled"]) + "\n")
     with pytest.raises(SimError):
-        shmoo.post(tmp_path, R, 1.2)
+        shmoo.post(tmp_path, rules, 1.2)
 
 
 def test_node_caps_hand_sum():
@@ -332,27 +343,28 @@ def test_node_caps_hand_sum():
 
 def test_check_operating_finds_a_stale_rule_table(tmp_path):
     p = tmp_path / "c.csv"
-    sz = shmoo.read_sizes(R)
+    sz = shmoo.read_sizes(rules)
     tag = shmoo.tag(sz)
-    lo = float(R["levels.low_max"].split("*")[0])
-    hi = float(R["levels.high_min"].split("*")[0])
-    good = f"# shmoo confirm ...: f_max {{}} MHz, f_op {R['operating.f_op']:g} MHz, levels {lo:g}/{hi:g} x vdd, sizes {tag} um\n"
+    lo = float(rules["levels.low_max"].split("*")[0])
+    hi = float(rules["levels.high_min"].split("*")[0])
+    good = f"# shmoo confirm ...: f_max {{}} MHz, f_op {rules['operating.f_op']:g} MHz, levels {lo:g}/{hi:g} x vdd, sizes {tag} um\n"
     p.write_text(good)
-    base = [d for d in shmoo.check_operating(R, p) if "provisional" not in d]
+    base = [d for d in shmoo.check_operating(rules, p) if "provisional" not in d]
     assert base == []
-    p.write_text(good.replace(f"f_op {R['operating.f_op']:g} MHz", "f_op 9.9 MHz"))
-    assert any("f_op" in d for d in shmoo.check_operating(R, p))
+    p.write_text(good.replace(f"f_op {rules['operating.f_op']:g} MHz", "f_op 9.9 MHz"))
+    assert any("f_op" in d for d in shmoo.check_operating(rules, p))
     p.write_text(good.replace(f"levels {lo:g}", f"levels {lo + 0.01:g}"))
-    assert any("low_max" in d for d in shmoo.check_operating(R, p))
+    assert any("low_max" in d for d in shmoo.check_operating(rules, p))
     p.write_text(good.replace(f"sizes {tag}", "sizes 9/9/9/9 L 9/9/9/9"))
-    assert any("sizes" in d for d in shmoo.check_operating(R, p))
-    # a gate length alone differs
-    L = "/".join(f"{sz[shmoo.LENGTH[k]]:g}" for k in shmoo.WIDTHS)
-    p.write_text(good.replace(f"L {L} um", "L 0.5/0.5/0.5/0.5 um"))
-    assert any("sizes.isq_buf.l" in d for d in shmoo.check_operating(R, p))
+    assert any("sizes" in d for d in shmoo.check_operating(rules, p))
+
+    # Gate length alone differs
+    lengths = "/".join(f"{sz[shmoo.LENGTH[k]]:g}" for k in shmoo.WIDTHS)
+    p.write_text(good.replace(f"L {lengths} um", "L 0.5/0.5/0.5/0.5 um"))
+    assert any("sizes.isq_buf.l" in d for d in shmoo.check_operating(rules, p))
     p.write_text("# nothing\n")
-    assert shmoo.check_operating(R, p)
-    assert shmoo.check_operating(R, tmp_path / "none.csv")
+    assert shmoo.check_operating(rules, p)
+    assert shmoo.check_operating(rules, tmp_path / "none.csv")
 
 
 def test_write_operating_replaces_the_four_keys(tmp_path):
@@ -373,11 +385,19 @@ def test_search_rank_least_then_greatest_then_area_in_both_orders():
         return {"fmax_typ_1p20V_25C": t, "fmax_slow_1p08V_125C": s, "area_um2": a,
                 "wn": wn, "wp": 0.3, "wd_top": 1.0, "wd_bot": 16.0, "ln": 0.13, "lp": 0.13, "ld_top": 0.13,
                 "ld_bot": 0.13, "latch_pass": latch, "latch_margin_mv": margin}
-    a, b = row(4.76, 3.36, 98), row(4.0, 3.36, 98)          # equal least: the greater other wins
-    c, d = row(3.36, 4.5, 98), row(2.83, 9.0, 50)           # the other order of corners; a lower least loses
-    e = row(4.76, 3.36, 105)                                # equal f_max: the smaller area wins
-    f = row(0.0, 0.0, 40, latch=0, margin=-5.0)             # fails the latch bench: below every passing one
-    g = row(0.0, 0.0, 40, latch=0, margin=-50.0)            # ... and below a failing one of greater margin
+
+    # Equal least: the greater other wins
+    a, b = row(4.76, 3.36, 98), row(4.0, 3.36, 98)
+
+    # Other order of corners; a lower least loses
+    c, d = row(3.36, 4.5, 98), row(2.83, 9.0, 50)
+
+    # Equal f_max: the smaller area wins
+    e = row(4.76, 3.36, 105)
+
+    # Latch bench failures rank below every pass, and below a failure of greater margin
+    f = row(0.0, 0.0, 40, latch=0, margin=-5.0)
+    g = row(0.0, 0.0, 40, latch=0, margin=-50.0)
     for xs in ([a, b, c, d, e, f, g], [g, f, e, d, c, b, a]):
         assert max(xs, key=shmoo.rank) is a
     assert shmoo.rank(c) > shmoo.rank(b) > shmoo.rank(d) and shmoo.rank(a) > shmoo.rank(e)
@@ -395,42 +415,44 @@ def test_trapezoid_clock_edges_where_the_half_cosine_crosses_half():
     assert xy[3] == (pytest.approx(3 * T / 4 - e / 2), 1.2) and xy[4] == (pytest.approx(3 * T / 4 + e / 2), 0.0)
     inv = shmoo.trapezoid(T, 2, e, 1.2, True)
     assert inv.startswith("pwl(0.000000e+00 1.2")
-    C = spice.corners(R)
-    text, _ = shmoo.deck(R, shmoo.schematic_cells(shmoo.read_sizes(R)), shmoo.Point(C["typ_1p20V_25C"], 1.2, 1.0, None, 4.6))
+    C = spice.corners(rules)
+    text, _ = shmoo.deck(rules, shmoo.schematic_cells(shmoo.read_sizes(rules)), shmoo.Point(C["typ_1p20V_25C"], 1.2, 1.0, None, 4.6))
     assert "vphi phi 0 pwl(" in text and "vphib phib 0 pwl(" in text
-    text, _ = shmoo.deck(R, shmoo.schematic_cells(shmoo.read_sizes(R)), shmoo.Point(C["typ_1p20V_25C"], 1.2, 1.0))
+    text, _ = shmoo.deck(rules, shmoo.schematic_cells(shmoo.read_sizes(rules)), shmoo.Point(C["typ_1p20V_25C"], 1.2, 1.0))
     assert "vphi phi 0 sin({vpc/2} {-vpc/2} {f} 0 0 90)" in text
 
 
 def test_check_signoff_against_the_committed_csv(tmp_path):
-    f_op = R["operating.f_op"]
-    C = spice.corners(R)
+    f_op = rules["operating.f_op"]
+    C = spice.corners(rules)
     ref = []
     for c in shmoo.SIGNED:
-        for f in (f_op, round(R["shmoo.margin"] * f_op, 6)):
+        for f in (f_op, round(rules["shmoo.margin"] * f_op, 6)):
             ref.append({"corner": c, "vpc_v": str(C[c].vdd), "f_mhz": str(f), "pass": "1", "cascade": "1", "depth": "5",
                         "held1_min_v": "0.700", "held0_max_v": "0.400", "diff_min_v": "0.300"})
-    # no signoff run: every bench and corner is a difference
-    assert len(shmoo.check_signoff(R, ref, tmp_path)) == 4
+
+    # No signoff run: every bench and corner differs
+    assert len(shmoo.check_signoff(rules, ref, tmp_path)) == 4
     for b in ("shmoo_fop", "shmoo_fop15"):
         for c in shmoo.SIGNED:
             d = tmp_path / b / c
             d.mkdir(parents=True)
             (d / "post.log").write_text("pass = 1\ndepth = 5\nheld1_min_v = 0.705\nheld0_max_v = 0.395\ndiff_min_v = 0.309\n")
-    assert shmoo.check_signoff(R, ref, tmp_path) == []
+    assert shmoo.check_signoff(rules, ref, tmp_path) == []
     (tmp_path / "shmoo_fop15" / shmoo.SIGNED[1] / "post.log").write_text("pass = 0\ndepth = 3\nheld1_min_v = 0.6\nheld0_max_v = 0.4\ndiff_min_v = 0.3\n")
-    bad = shmoo.check_signoff(R, ref, tmp_path)
+    bad = shmoo.check_signoff(rules, ref, tmp_path)
     assert any("pass" in d for d in bad) and any("depth" in d for d in bad) and any("held1_min_v" in d for d in bad)
 
 
 def test_fmax_of_the_confirm_run_against_the_grid():
-    """f_max (bisection, reports/shmoo_confirm.csv) against the grid's fixed frequencies
-    (reports/shmoo.csv), a second set of runs: at Vpc = vdd every grid frequency at or below
-    f_max cascades, and none above the next ladder rung passes."""
+    """f_max of reports/shmoo_confirm.csv against the second set of runs in reports/shmoo.csv.
+
+    At Vpc = vdd every grid frequency at or below f_max cascades, and none above the next rung passes.
+    """
     grid = shmoo.read_csv(ROOT / "reports" / "shmoo.csv")
     conf = shmoo.read_csv(ROOT / "reports" / "shmoo_confirm.csv")
-    lad = shmoo.ladder(R)
-    C = spice.corners(R)
+    lad = shmoo.ladder(rules)
+    C = spice.corners(rules)
     for c in shmoo.SIGNED:
         ok = [float(r["f_mhz"]) for r in conf if r.get("bench") == "probe_levels" and r["corner"] == c and r["cascade"] == "1"]
         fmax = max(ok)
@@ -444,27 +466,33 @@ def test_fmax_of_the_confirm_run_against_the_grid():
                     assert r["pass"] == "0", (c, f)
 
 
-# --- the sizing search's plumbing (no transient runs)
+# Sizing search plumbing, no transient runs
 
 def test_extract_sizing_is_signoffs_extraction_of_the_drawn_cell(tmp_path):
-    """A sizing drawn and extracted in a scratch project: both variants, every finger of the
-    recipe's plan as a device, the schematic's ports in rail order."""
-    sz = shmoo.read_sizes(R)
-    cells = shmoo.extract_sizing(R, sz, tmp_path / "x")
-    fp = shmoo.fingers_of(R, sz)
+    """A sizing drawn and extracted in a scratch project.
+
+    Both variants hold every finger from fingers_of as a device, with the schematic's ports in rail order.
+    """
+    print("drawing and extracting two sizings")
+    sz = shmoo.read_sizes(rules)
+    cells = shmoo.extract_sizing(rules, sz, tmp_path / "x")
+    fp = shmoo.fingers_of(rules, sz)
     for txt in (cells.p0, cells.p1):
         devs = shmoo.devices(txt)
         assert len(devs) == 2 * sum(fp.values())
     assert ".subckt isq_buf_p0 A AB Q QB PHI PHIB VDD VSS" in cells.p0
     assert ".subckt isq_buf_p1 A AB Q QB PHIB PHI VDD VSS" in cells.p1
-    # a sizing with other fingers gives other devices
-    other = shmoo.extract_sizing(R, dict(sz, wd_bot=4.0), tmp_path / "y")
-    assert len(shmoo.devices(other.p0)) == 2 * sum(shmoo.fingers_of(R, dict(sz, wd_bot=4.0)).values())
+
+    # Other fingers give other devices
+    other = shmoo.extract_sizing(rules, dict(sz, wd_bot=4.0), tmp_path / "y")
+    assert len(shmoo.devices(other.p0)) == 2 * sum(shmoo.fingers_of(rules, dict(sz, wd_bot=4.0)).values())
 
 
 def test_search_bounds_area_ranks_and_refines(monkeypatch):
-    """search() with f_max from a stand-in (no simulation): sizings over the area bound are listed
-    and never evaluated; refinement moves around the best on the size step, never below size_min."""
+    """Sizings over the area bound are listed, not evaluated; refinement never goes below size_min.
+
+    f_max comes from a stand-in, so nothing is simulated.
+    """
     calls = []
 
     def fake_many(rules, sizings, workers=None):
@@ -475,22 +503,21 @@ def test_search_bounds_area_ranks_and_refines(monkeypatch):
 
     monkeypatch.setattr(shmoo, "fmax_many", fake_many)
     monkeypatch.setattr(shmoo, "area_of", lambda rules, s: 10 * s["wn"] + s["wd_top"] + s["wd_bot"])
-    rows = shmoo.search(R, log=lambda *_: None)
-    amax = R["shmoo.area_max_um2"]
+    rows = shmoo.search(rules, log=lambda *_: None)
+    amax = rules["shmoo.area_max_um2"]
     over = [r for r in rows if r.get("note", "").startswith("area")]
     assert over and all(10 * r["wn"] + r["wd_top"] + r["wd_bot"] > amax for r in over)
     assert all(10 * s["wn"] + s["wd_top"] + s["wd_bot"] <= amax for s in calls)
-    assert all(s[k] >= R["shmoo.search.size_min"] for s in calls for k in shmoo.WIDTHS)
-    assert all(s[k] >= R["devices.l"] for s in calls for k in shmoo.KEYS if k not in shmoo.WIDTHS)
+    assert all(s[k] >= rules["shmoo.search.size_min"] for s in calls for k in shmoo.WIDTHS)
+    assert all(s[k] >= rules["devices.l"] for s in calls for k in shmoo.KEYS if k not in shmoo.WIDTHS)
     best = max((r for r in rows if r.get("fmax_least") != ""), key=shmoo.rank)
     assert 10 * best["wn"] + best["wd_top"] + best["wd_bot"] <= amax
 
 
 def test_search_resume_judges_latch_margin_again_and_skips_seen(monkeypatch):
-    """Rows of an earlier search are not simulated again; their latch pass is judged again against
-    latch.margin_min_mv: a margin just under it loses its f_max, one just over keeps it."""
-    m = R["latch.margin_min_mv"]
-    base = {k: R[f"sizes.isq_buf.{k}"] for k in shmoo.KEYS}
+    """Resumed rows are not simulated again, and their latch margin is judged again against margin_min_mv."""
+    m = rules["latch.margin_min_mv"]
+    base = {k: rules[f"sizes.isq_buf.{k}"] for k in shmoo.KEYS}
 
     def row(wn, margin, fm):
         r = {k: str(v) for k, v in dict(base, wn=wn).items()}
@@ -508,7 +535,7 @@ def test_search_resume_judges_latch_margin_again_and_skips_seen(monkeypatch):
     monkeypatch.setattr(shmoo, "area_of", lambda rules, s: 50.0)
     for rows in ([under, over], [over, under]):
         calls.clear()
-        out = shmoo.search(R, log=lambda *_: None, resume=rows)
+        out = shmoo.search(rules, log=lambda *_: None, resume=rows)
         keys = {shmoo._key(s) for s in calls}
         assert shmoo._key({k: float(v) for k, v in under.items() if k in shmoo.KEYS}) not in keys
         best = max((r for r in out if isinstance(r.get("fmax_least"), float)), key=shmoo.rank)

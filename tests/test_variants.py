@@ -1,31 +1,31 @@
-"""The _p1 generator isophase.variants.make_p1 on cells/isq_buf_p0.spice, its refusals, and the
-committed cells/isq_buf_p1.spice kept equal to the generated text."""
+"""Variant generator tests."""
 import pytest
 
 from isophase.rules import ROOT
 from isophase import specify, variants
 from isophase.variants import HEADER, VariantError, make_p1
 
-SRC = "isq_buf_p0"
-DST = "isq_buf_p1"
-P0 = ROOT / "cells" / f"{SRC}.spice"
-P1 = ROOT / "cells" / f"{DST}.spice"
+p0_cell = "isq_buf_p0"
+p1_cell = "isq_buf_p1"
+p0_spice = ROOT / "cells" / f"{p0_cell}.spice"
+p1_spice = ROOT / "cells" / f"{p1_cell}.spice"
 
 
 def p0_text():
-    if not P0.is_file():
-        pytest.fail(f"cells/{SRC}.spice missing")
-    return P0.read_text()
+    if not p0_spice.is_file():
+        pytest.fail(f"cells/{p0_cell}.spice missing")
+    return p0_spice.read_text()
 
 
 def first(lines, word):
+    """Indices of the lines whose first word is word."""
     return [i for i, ln in enumerate(lines) if ln.split() and ln.split()[0].lower() == word]
 
 
 def test_only_header_name_and_phi_swap_change():
     src = p0_text()
-    out = make_p1(src, SRC)
-    head = HEADER.format(src=SRC)
+    out = make_p1(src, p0_cell)
+    head = HEADER.format(src=p0_cell)
     assert out.startswith(head)
     assert all(ln.startswith("*") for ln in head.splitlines()), "header is not comment lines"
     a, b = src.splitlines(), out[len(head):].splitlines()
@@ -36,19 +36,19 @@ def test_only_header_name_and_phi_swap_change():
         if i not in (sub, ends):
             assert x == y, f"line {i + 1} changed: {x!r} -> {y!r}"
     ta, tb = a[sub].split(), b[sub].split()
-    assert ta[1] == SRC and tb[1] == DST and ta[0] == tb[0]
+    assert ta[1] == p0_cell and tb[1] == p1_cell and ta[0] == tb[0]
     pa, pb = ta[2:], tb[2:]
     assert len(pa) == len(pb) and pa.count("PHI") == 1 and pa.count("PHIB") == 1
     i, j = pa.index("PHI"), pa.index("PHIB")
     want = list(pa)
     want[i], want[j] = "PHIB", "PHI"
     assert pb == want
-    assert a[ends].split() == [".ends", SRC] and b[ends].split() == [".ends", DST]
+    assert a[ends].split() == [".ends", p0_cell] and b[ends].split() == [".ends", p1_cell]
 
 
 def test_transistor_lines_identical():
     src = p0_text()
-    out = make_p1(src, SRC)
+    out = make_p1(src, p0_cell)
 
     def devices(t):
         return [ln for ln in t.splitlines() if ln[:1].upper() in ("X", "M")]
@@ -57,6 +57,7 @@ def test_transistor_lines_identical():
 
 
 def _edit_ports(text, f):
+    """Text with the .subckt line's ports replaced by f(ports)."""
     out = []
     for ln in text.splitlines(keepends=True):
         t = ln.split()
@@ -70,13 +71,13 @@ def _edit_ports(text, f):
 def test_missing_clock_port_raises(drop):
     text = _edit_ports(p0_text(), lambda ps: [p for p in ps if p != drop])
     with pytest.raises(VariantError, match="lacks PHI or PHIB"):
-        make_p1(text, SRC)
+        make_p1(text, p0_cell)
 
 
 def test_doubled_clock_port_raises():
     text = _edit_ports(p0_text(), lambda ps: ps + ["PHI"])
     with pytest.raises(VariantError, match="lacks PHI or PHIB"):
-        make_p1(text, SRC)
+        make_p1(text, p0_cell)
 
 
 @pytest.mark.parametrize("name", ["isq_buf", "isq_buf_p1", "isq_buf_p0x"])
@@ -86,10 +87,10 @@ def test_non_p0_name_raises(name):
 
 
 def test_subckt_of_another_cell_raises():
-    text = p0_text().replace(f".subckt {SRC} ", ".subckt isq_other_p0 ")
+    text = p0_text().replace(f".subckt {p0_cell} ", ".subckt isq_other_p0 ")
     assert ".subckt isq_other_p0 " in text
     with pytest.raises(VariantError, match="names isq_other_p0"):
-        make_p1(text, SRC)
+        make_p1(text, p0_cell)
 
 
 @pytest.mark.parametrize("case", ["none", "two"])
@@ -99,14 +100,14 @@ def test_subckt_count_raises(case):
             if not (ln.split() and ln.split()[0].lower() in (".subckt", ".ends"))]
     text = "".join(body) if case == "none" else src + src
     with pytest.raises(VariantError, match="expected one .subckt"):
-        make_p1(text, SRC)
+        make_p1(text, p0_cell)
 
 
 def test_committed_p1_is_generated():
-    if not P1.is_file():
-        pytest.fail(f"cells/{DST}.spice missing")
-    assert P1.read_text() == make_p1(p0_text(), SRC), \
-        f"cells/{DST}.spice is stale: run python -m isophase.variants {SRC}"
+    if not p1_spice.is_file():
+        pytest.fail(f"cells/{p1_cell}.spice missing")
+    assert p1_spice.read_text() == make_p1(p0_text(), p0_cell), \
+        f"cells/{p1_cell}.spice is stale: run python -m isophase.variants {p0_cell}"
 
 
 def test_verilog_p1_only_module_name_changes():
@@ -137,7 +138,7 @@ def test_verilog_p1_refuses_other_module():
 
 
 def test_committed_verilog_p1_is_generated():
-    """Equal but for p1's own specify block (tests/test_specify.py checks that against lib/)."""
+    """Equal but for p1's own specify block, which test_specify.py checks against lib/."""
     src = (ROOT / "verilog" / "isq_buf_p0.v").read_text()
     p1 = (ROOT / "verilog" / "isq_buf_p1.v").read_text()
     assert specify.strip(p1) == variants.make_p1_verilog(src, "isq_buf_p0"), \

@@ -1,6 +1,6 @@
-* A made-up physical cell for the characteriser's pin-capacitance measurement (tests/test_charz.py):
-* capacitors only, made-up values. PHI: 0.10 fF to VSS, 0.05 fF to VDD, 0.02 fF to PHIB;
-* PHIB: 0.07 fF to VSS and the 0.02 fF to PHI.
+* charz_caps capacitor-only cell
+* Test cell of the characteriser's pin-capacitance measurement, with made-up values. PHI has
+* 0.10 fF to VSS, 0.05 fF to VDD and 0.02 fF to PHIB. PHIB has 0.07 fF to VSS and the 0.02 fF to PHI.
 .subckt charz_caps PHI PHIB VDD VSS
 C0 PHI VSS 0.10f
 C1 PHI VDD 0.05f

@@ -1,17 +1,4 @@
-"""Drawn cases of the own rule deck (tests/test_deck.py): a small two-pair cell on the template,
-written as GDS and SPICE into a test's folder, with one knob for each rule's limit.
-
-The cell ("mini"): the template frame (pcells.frame: prBoundary, VDD/VSS Metal1 rails, Metal2
-rails A and B with their labels, NWell); a p+ ring (Activ, pSD, Cont with Metal1 islands) round two
-diode-connected NMOS, X and XB, whose sources go to the PHIB rail; an n+ ring in the NWell round two
-diode-connected PMOS, P and PB (or X and XB, joined to the NMOS drains), whose sources go to the
-PHI rail. The devices are plain Activ/GatPoly boxes, not the kit's PCells: the deck's own
-extraction is what is under test, not the kit's DRC. Sizes: 1 um wide fingers of 0.13 um, 0.5 um
-source/drain Activ on each side.
-
-Every number of a limit comes from the rule table (isophase.rules) and the cases step 5 nm, the
-kit's manufacturing grid, to either side of it.
-"""
+"""Drawn cases of the own rule deck."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -23,18 +10,25 @@ from isophase import pcells
 from isophase.kit import DR
 from isophase.rules import Rules
 
-SD = 0.5        # source/drain Activ length on each side of a gate
-L = 0.13        # gate length
-WF = 1.0        # finger width
-ISL = 0.13      # half side of a ring contact's Metal1 island (Cont 0.16 / 2 + M1.c1 0.05)
-WIRE = 0.10     # half width of a Metal1 wire
-Y_N = 1.0       # NMOS Activ bottom
-Y_P = 5.5       # PMOS Activ bottom
-Y_JOIN = 5.0    # height of the jog of an X wire from the NMOS to the PMOS row
+SOURCE_DRAIN = 0.5      # source/drain Activ length on each side of a gate
+L = 0.13                # gate length
+FINGER_WIDTH = 1.0
+ISLAND = 0.13           # half side of a ring contact's Metal1 island (Cont 0.16 / 2 + M1.c1 0.05)
+WIRE = 0.10             # half width of a Metal1 wire
+Y_NMOS = 1.0            # NMOS Activ bottom
+Y_PMOS = 5.5            # PMOS Activ bottom
+Y_JOIN = 5.0            # height of the jog of an X wire from the NMOS to the PMOS row
 
 
 @dataclass
 class Mini:
+    """Small two-pair cell on the template, with one knob for each rule's limit.
+
+    A p+ ring surrounds two diode-connected NMOS, X and XB, whose sources go to the PHIB rail. An n+
+    ring in the NWell surrounds two diode-connected PMOS, P and PB (or X and XB, joined to the NMOS
+    drains), whose sources go to the PHI rail. The limits come from the rule table, and the tests
+    step one manufacturing grid (5 nm) to either side of them.
+    """
     name: str = "mini_p1"
     variant: str = "p1"
     sites: int = 13
@@ -44,10 +38,10 @@ class Mini:
     labels: bool = True                # X/XB (and P/PB) labelled on Metal1
     p_contacts: list | None = None     # arc positions (um) along the p+ ring's centre line, or None
     n_contacts: list | None = None
-    p_gaps: list = field(default_factory=list)    # (a0, g): the default contacts with a gap g from arc a0
-    p_cut: float = 0.0                 # width of a cut through the p+ ring's left side (0: closed)
+    p_gaps: list = field(default_factory=list)    # (a0, g) opens a gap g in the default contacts at arc a0
+    p_cut: float = 0.0                 # width of a cut through the p+ ring's left side, 0 for none
     n_cut: float = 0.0
-    x_source: str = "PHIB"             # net of NMOS X's source: PHIB, or VSS (a static rail)
+    x_source: str = "PHIB"             # net of NMOS X's source, PHIB or VSS (a static rail)
     swap_labels: bool = False          # rail labels as the other variant says, wiring unchanged
     height_extra: float = 0.0          # prBoundary taller by this
     width_extra: float = 0.0           # prBoundary wider by this
@@ -62,10 +56,13 @@ class Mini:
 
 
 def _ring(cv, r, kind, x0, y0, x1, y1, arcs, cut, crossing_x, gaps=()):
-    """A closed ring of Activ (pSD for 'p'), Cont at the arc positions along its centre line
-    (from the lower-left corner, along the bottom first), a Metal1 island over each; arcs None
-    puts them every ring.cont_step, clear of the wires that cross the ring (crossing_x), and then
-    opens each gap (a0, g) of gaps: none strictly between arc a0 and a0 + g, one at each end."""
+    """Closed ring of Activ (and pSD for kind 'p') with a Cont and Metal1 island at each arc position.
+
+    Arc positions run along the centre line from the lower-left corner, the bottom side first.
+    Without arcs the contacts go every ring.cont_step, clear of the wires that cross the ring at
+    crossing_x, and each gap (a0, g) then leaves none strictly between a0 and a0 + g and one at
+    each end.
+    """
     w = r["ring.width"]
     loop = db.Region(db.Box(pcells.n(x0), pcells.n(y0), pcells.n(x1), pcells.n(y1))) - \
         db.Region(db.Box(pcells.n(x0 + w), pcells.n(y0 + w), pcells.n(x1 - w), pcells.n(y1 - w)))
@@ -80,10 +77,10 @@ def _ring(cv, r, kind, x0, y0, x1, y1, arcs, cut, crossing_x, gaps=()):
         cv.top.shapes(cv.li["pSD"]).insert(psd)
     cx0, cy0, cx1, cy1 = x0 + w / 2, y0 + w / 2, x1 - w / 2, y1 - w / 2
     cw, ch = cx1 - cx0, cy1 - cy0
-    per = 2 * (cw + ch)
+    perimeter = 2 * (cw + ch)
 
     def point(a):
-        a %= per
+        a %= perimeter
         if a <= cw:
             return cx0 + a, cy0
         if a <= cw + ch:
@@ -94,8 +91,8 @@ def _ring(cv, r, kind, x0, y0, x1, y1, arcs, cut, crossing_x, gaps=()):
 
     if arcs is None:
         step = r["ring.cont_step"]
-        clear = ISL + WIRE + 0.03
-        arcs = [a for a in (i * step for i in range(int(per / step)))
+        clear = ISLAND + WIRE + 0.03
+        arcs = [a for a in (i * step for i in range(int(perimeter / step)))
                 if not ((point(a)[1] in (cy0, cy1)) and any(abs(point(a)[0] - x) < clear for x in crossing_x))]
         for a0, g in gaps:
             arcs = [a for a in arcs if not a0 < a < a0 + g] + [a0, a0 + g]
@@ -103,24 +100,27 @@ def _ring(cv, r, kind, x0, y0, x1, y1, arcs, cut, crossing_x, gaps=()):
     pts = [point(a) for a in arcs]
     for x, y in pts:
         cv.cont(x, y)
-        cv.box("Metal1", x - ISL, y - ISL, x + ISL, y + ISL)
+        cv.box("Metal1", x - ISLAND, y - ISLAND, x + ISLAND, y + ISLAND)
     return pts
 
 
 def _mos(cv, x0, y0, gate_side, drain_inner_right):
-    """A one-finger MOS, Activ lower-left at (x0, y0), with a GatPoly pad above the Activ
-    (gate_side 'top', the only one drawn) and Cont on both source/drain strips. Returns
-    (x of the source Cont, x of the drain Cont, x of the gate, y of the Cont row, y of the gate
-    Cont). drain_inner_right: the drain is the right strip."""
-    cv.box("Activ", x0, y0, x0 + 2 * SD + L, y0 + WF)
-    g0 = x0 + SD
+    """One-finger MOS with Activ lower-left at (x0, y0) and Cont on both source/drain strips.
+
+    The device is plain Activ and GatPoly boxes rather than the kit's PCell, since the deck's own
+    extraction is under test. The GatPoly pad is above the Activ (gate_side 'top' is the only one
+    drawn), and drain_inner_right makes the right strip the drain. Returns the x of the source
+    Cont, drain Cont and gate, and the y of the Cont row and gate Cont.
+    """
+    cv.box("Activ", x0, y0, x0 + 2 * SOURCE_DRAIN + L, y0 + FINGER_WIDTH)
+    g0 = x0 + SOURCE_DRAIN
     gc = g0 + L / 2
-    cv.box("GatPoly", g0, y0 - 0.2, g0 + L, y0 + WF + 0.45)
-    yg = y0 + WF + 0.3
+    cv.box("GatPoly", g0, y0 - 0.2, g0 + L, y0 + FINGER_WIDTH + 0.45)
+    yg = y0 + FINGER_WIDTH + 0.3
     cv.box("GatPoly", gc - 0.15, yg - 0.15, gc + 0.15, yg + 0.15)
     cv.cont(gc, yg)
-    yc = y0 + WF / 2
-    xl, xr = x0 + SD / 2, x0 + SD + L + SD / 2
+    yc = y0 + FINGER_WIDTH / 2
+    xl, xr = x0 + SOURCE_DRAIN / 2, x0 + SOURCE_DRAIN + L + SOURCE_DRAIN / 2
     cv.cont(xl, yc)
     cv.cont(xr, yc)
     xd, xs = (xr, xl) if drain_inner_right else (xl, xr)
@@ -133,13 +133,13 @@ def _grid(x, r):
 
 
 def _diode_wire(cv, xd, gc, yc, yg):
-    """Drain strip up to the gate Cont row and across to the gate: gate = drain."""
+    """Wire the drain strip up to the gate Cont row and across to the gate."""
     cv.box("Metal1", xd - WIRE, yc - 0.2, xd + WIRE, yg + WIRE)
     cv.box("Metal1", min(xd, gc) - WIRE, yg - WIRE, max(xd, gc) + WIRE, yg + WIRE)
 
 
 def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
-    """Writes OUT/NAME.gds and OUT/NAME.spice; returns their paths."""
+    """Write the case as OUT/NAME.gds and OUT/NAME.spice and return their paths."""
     cv = pcells.Canvas(m.name, r)
     H = r.height
     W = m.sites * r.site_width
@@ -152,12 +152,13 @@ def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
     vss_y = 0.0
     nx, nxb, npn, npb = m.pair_names()
     crossings_p, crossings_n = [], []
+
     # NMOS pair
-    a_l = _grid(cx - m.gap_n / 2 - (2 * SD + L), r)         # whole nm, so that the gap is exact
-    a_r = a_l + (2 * SD + L) + m.gap_n
+    a_l = _grid(cx - m.gap_n / 2 - (2 * SOURCE_DRAIN + L), r)      # on grid, so that the gap is exact
+    a_r = a_l + (2 * SOURCE_DRAIN + L) + m.gap_n
     dn = {}
     for side, x0 in (("L", a_l), ("R", a_r)):
-        xs, xd, gc, yc, yg = _mos(cv, x0, Y_N, "top", side == "L")
+        xs, xd, gc, yc, yg = _mos(cv, x0, Y_NMOS, "top", side == "L")
         _diode_wire(cv, xd, gc, yc, yg)
         dn[side] = xd
         to = vss_y if (side == "L" and m.x_source == "VSS") else phib_y
@@ -170,12 +171,13 @@ def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
                 crossings_p.append(xs)
             if to > rows["n"][0]:
                 crossings_n.append(xs)
+
     # PMOS pair
-    b_l = _grid(cx - m.gap_p / 2 - (2 * SD + L), r)
-    b_r = b_l + (2 * SD + L) + m.gap_p
+    b_l = _grid(cx - m.gap_p / 2 - (2 * SOURCE_DRAIN + L), r)
+    b_r = b_l + (2 * SOURCE_DRAIN + L) + m.gap_p
     for side, x0 in (("L", b_l), ("R", b_r)):
-        xs, xd, gc, yc, yg = _mos(cv, x0, Y_P, "top", side == "L")
-        cv.box("pSD", x0 - 0.2, Y_P - 0.3, x0 + 2 * SD + L + 0.2, yg + 0.3)
+        xs, xd, gc, yc, yg = _mos(cv, x0, Y_PMOS, "top", side == "L")
+        cv.box("pSD", x0 - 0.2, Y_PMOS - 0.3, x0 + 2 * SOURCE_DRAIN + L + 0.2, yg + 0.3)
         _diode_wire(cv, xd, gc, yc, yg)
         cv.box("Metal1", xs - WIRE, min(yc, phi_y), xs + WIRE, max(yc, phi_y))
         cv.via1(xs, phi_y)
@@ -184,20 +186,25 @@ def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
             crossings_p.append(xs)
         if m.join:
             xn = dn[side]
-            cv.box("Metal1", xn - WIRE, Y_N + WF / 2, xn + WIRE, Y_JOIN + WIRE)
+            cv.box("Metal1", xn - WIRE, Y_NMOS + FINGER_WIDTH / 2, xn + WIRE, Y_JOIN + WIRE)
             cv.box("Metal1", min(xn, xd) - WIRE, Y_JOIN - WIRE, max(xn, xd) + WIRE, Y_JOIN + WIRE)
             cv.box("Metal1", xd - WIRE, Y_JOIN, xd + WIRE, yc)
             crossings_p.append(xn)
             crossings_n.append(xn)
+
+    # pair labels
     if m.labels:
-        for name, x, y in ((nx, dn["L"], Y_N + WF / 2), (nxb, dn["R"], Y_N + WF / 2)):
+        row_n, row_p = Y_NMOS + FINGER_WIDTH / 2, Y_PMOS + FINGER_WIDTH / 2
+        for name, x, y in ((nx, dn["L"], row_n), (nxb, dn["R"], row_n)):
             cv.label("Metal1.text", name, x, y)
         if not m.join:
-            cv.label("Metal1.text", npn, b_l + SD + L + SD / 2, Y_P + WF / 2)
-            cv.label("Metal1.text", npb, b_r + SD / 2, Y_P + WF / 2)
+            cv.label("Metal1.text", npn, b_l + SOURCE_DRAIN + L + SOURCE_DRAIN / 2, row_p)
+            cv.label("Metal1.text", npb, b_r + SOURCE_DRAIN / 2, row_p)
+
     # rings last, contacts clear of the wires that cross them
     _ring(cv, r, "p", edge, rows["p"][0], W - edge, rows["p"][1], m.p_contacts, m.p_cut, crossings_p, m.p_gaps)
     _ring(cv, r, "n", edge, rows["n"][0], W - edge, rows["n"][1], m.n_contacts, m.n_cut, crossings_n)
+
     # template knobs
     if m.height_extra or m.width_extra:
         li = cv.li["prBoundary"]
@@ -218,9 +225,13 @@ def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
         cv.box("Metal2", 1.0, ya - 0.3, 2.0, ya)
     for layer, box in m.extra:
         cv.box(layer, *box)
+
+    # layout
     out = Path(out)
     gds = out / f"{m.name}.gds"
     pcells.write(cv, gds)
+
+    # schematic
     src = "VSS" if m.x_source == "VSS" else "PHIB"
     nmos, pmos = r["devices.nmos"], r["devices.pmos"]
     pins = [nx, nxb] + ([] if m.join else [npn, npb]) + ["PHI", "PHIB", "VDD", "VSS"]

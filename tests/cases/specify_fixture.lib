@@ -1,5 +1,6 @@
-/* Test fixture of tests/test_specify.py: made-up figures (no simulation, no kit figure), written
-   once by isophase.liberty.write; the writer's round trip is tested in tests/test_liberty.py. */
+/* Liberty fixture of the specify tests
+   The figures are made up, with no simulation or kit figure behind them, and the file was written
+   once by isophase.liberty.write. */
 library (isophase_fixture_typ_1p20V_25C) {
   comment : "test fixture: made-up figures, not characterised";
   delay_model : table_lookup;
