@@ -1,49 +1,102 @@
 # isophase-sync-cells
 
-Quasi-Static Efficient Charge Recovery Logic (QSECRL) cells for IHP SG13G2: drawn with klayout.db
-on the project's own template around the kit's SG13_dev devices, with LEF and Verilog views,
-characterised with ngspice 45 on extracted netlists, and signed off by `signoff`. The circuit is
-the single self-bias QSECRL stage of "Methods for Designing Digital Circuits with Low-Power,
-High-Speed Structures" (KMITL doctoral thesis, 2008), section 4.1. The library is evaluated
-against sg13g2_stdcell for tracker read-out chips that keep counters and configuration through
-long beam-off periods; its figures, good or bad, are in reports/.
+Quasi-Static Efficient Charge Recovery Logic (QSECRL) cells for IHP SG13G2. You get the cells drawn
+with klayout.db on the project's own template around the kit's SG13_dev devices, their LEF and
+Verilog views, Liberty characterised with ngspice 45 on extracted netlists, and a sign-off by
+`signoff`. The circuit is the single self-bias QSECRL stage of "Methods for Designing Digital
+Circuits with Low-Power, High-Speed Structures" (KMITL doctoral thesis, 2008), section 4.1. The
+library is measured against sg13g2_stdcell for tracker read-out chips that keep counters and
+configuration through long beam-off periods. Its figures, good or bad, are in reports/.
 
 ## The two commands
 
 | command | what it does |
 |---|---|
-| `make` | the main job: set-up (a Python 3.11 venv under build/ with the packages of pyproject.toml), draw every cell into build/gds, run the project's own rule deck on every cell (`python -m isophase.deck --all`: rules/isophase.lydrc), write build/lef, extract (`signoff extract`), characterise (`python -m isophase.charz --all --signed`: build/lib/isophase_CORNER.lib), then `signoff run signoff/isophase.toml` (DRC, LVS, LEF, abutment, logic, liberty, arcs, rebuilt, the shmoo and latch benches, faults, ...), then `shmoo-check`: the reduced shmoo study on `signoff extract`'s netlists against reports/shmoo.csv |
+| `make` | the main job: set-up, then every cell drawn, checked by the own rule deck, written as LEF, extracted and characterised, then `signoff run signoff/isophase.toml` and the reduced shmoo study against reports/shmoo.csv |
 | `make test` | set-up, then pytest on the product code (seconds to minutes) |
 
-Both do all set-up on a fresh machine of the project's kind. `.ci/run` runs `make test`, then
-`make`, prints `signoff/pending` and the wall time of each stage.
+Only a last line of **SIGNOFF PASS** from `signoff run` is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending with its reason, and CI prints that list.
 
-Required on the machine, not installed by the project: `signoff` (the sign-off command), the
-IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic, Netgen, ngspice 45 and KLayout. Only a last
-line of **SIGNOFF PASS** from `signoff run` is signed off; SIGNOFF OPEN means that everything
-that failed is listed in `signoff/pending` with its reason, which CI prints.
+Both commands do all set-up on a fresh machine of the project's kind: a Python 3.11 venv under
+build/ with the packages of pyproject.toml. You need on the machine, not installed by the project:
+`signoff` (the sign-off command), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic, Netgen,
+ngspice 45 and KLayout. `.ci/run` runs `make test`, then `make`, and prints signoff/pending and the
+wall time of each stage.
 
-## Layout of the repository
+## Design
+
+Each logic cell is a dual-rail QSECRL stage powered by a two-phase half-cosine power clock on PHI
+and PHIB. A stage evaluates while its PHI pin rises and holds while it falls, so a single-stage cell
+is a latch enabled by PHI. Every signal is a pair X/XB at reduced levels, which the rule table gives
+as shares of vdd. Each logic cell comes in two variants with identical transistors: `_p0` puts PHI
+on rail A and `_p1` on rail B. doc/spec.md gives the electrical conventions, the rule-table keys
+and the rules still to be built.
+
+| cell | function | views |
+|---|---|---|
+| isq_buf_p0, isq_buf_p1 | Q = A, QB = !A, a latch enabled by PHI | GDS (built), LEF, Liberty at tt and ss, Verilog |
+| isq_tap | NWell and substrate ties | GDS, LEF |
+| isq_fill1, isq_fill2, isq_fill4 | rail continuity | GDS, LEF |
+
+## Normal use
+
+You build everything with `make`. While you work on one part, run its target alone and check it
+with `signoff run signoff/isophase.toml --only drc,lvs` or `signoff sim`. Every build writes only
+under build/. The committed views in lef/ and lib/ change only when you run `make views`, which CI
+never runs; signoff's `rebuilt` check fails when they differ from build/.
+
+| target | what it runs |
+|---|---|
+| `make cells` | `python -m isophase.draw --all`: build/gds/CELL.gds |
+| `make deck` | `python -m isophase.deck --all`: the own rule deck on every drawn cell |
+| `make lefs` | `python -m isophase.lef --all`: build/lef/CELL.lef and isq_site.lef |
+| `make extracted` | `signoff extract signoff/isophase.toml`: build/extracted/CELL.spice |
+| `make lib` | `python -m isophase.charz --all --signed`: build/lib/isophase_CORNER.lib |
+| `make signoff` | `signoff run signoff/isophase.toml`, its output kept in build/signoff.txt |
+| `make shmoo-check` | `python -m isophase.studies.shmoo check`: the reduced shmoo study |
+| `make views` | copies build/lef and build/lib into lef/ and lib/, then writes the Verilog specify blocks |
+| `make schematics` | `python -m isophase.variants --all`: the `_p1` schematics and Verilog models |
+| `make specify` | `python -m isophase.specify --all`: specify blocks from lib/ |
+| `make report` | `python -m isophase.report area`: reports/area.md |
+| `make charz-time` | the characteriser under `taskset -c 0,1`: reports/charz_time.csv |
+| `make studies` | the full shmoo study: search, confirm, configuration, grid and report (21 minutes on 8 cores in the run at commit d51ab46); never in CI |
+
+## Commands
+
+Each command runs from the project's root with `PYTHONPATH=src` (the Makefile sets it) and prints
+its progress. A missing or garbled input stops it with a message naming the file, and nothing is
+written over a good file.
+
+| command | what it writes |
+|---|---|
+| `python -m isophase.draw CELL... \| --all` | build/gds/CELL.gds |
+| `python -m isophase.deck [--rules TABLE] [-v] CELL... \| --all` | a line per violation; exit 1 on any |
+| `python -m isophase.lef CELL... \| --all` | build/lef/CELL.lef and build/lef/isq_site.lef |
+| `python -m isophase.charz CELL... \| --all --corner NAME \| --signed [--workers N] [--out DIR]` | build/lib/isophase_CORNER.lib |
+| `taskset -c 0,1 python -m isophase.charz_time` | reports/charz_time.csv |
+| `python -m isophase.config` | signoff/isophase.toml and the generated benches |
+| `python -m isophase.variants CELL_p0... \| --all` | cells/CELL_p1.spice and verilog/CELL_p1.v |
+| `python -m isophase.specify [--lib LIB] CELL... \| --all` | the specify block of verilog/CELL.v |
+| `python -m isophase.report area \| delay` | reports/area.md or reports/delay.md |
+| `python -m isophase.studies.shmoo grid [--reduced] \| search [--resume CSV] \| confirm \| check` | build/studies/shmoo/; `confirm` writes f_op and the levels into the rule table |
+| `python -m isophase.studies.shmoo_report` | reports/shmoo.md, .csv and .png |
+| `python -m isophase.studies.latch [--corner NAME]... [--cell CELL]` | the latch bench on build/extracted, printed |
+
+## Repository
 
 | path | what |
 |---|---|
 | rules/isophase.toml | the one rule table: template, rails, rings, hardening rules, pin phases, variants, operating point, levels, sizes |
-| rules/isophase.lydrc | the project's own rule deck (KLayout Ruby DRC), run by `python -m isophase.deck` (`make deck`) with every number from the rule table: guard rings closed, tied to their rail and contacted (ring.contacts_min, ring.contact_gap_max); least Activ distance of each X/XB pair of the schematic (harden.s_qq), pairs found by labels and by matching the extracted netlist to the schematic; PHI/PHIB on the rails of the variant and on the diodes of their role; no transistor terminal on VDD/VSS in logic cells; template (boundary, rails, Metal2 keep-out). Its three planted faults are [[fault]] entries (tests/faults/guard_ring_contact.patch, qq_separation.patch, phi_swap.patch) |
-| cells/NAME.spice | schematics, the source of truth (`_p1` generated from `_p0` by `python -m isophase.variants`) |
-| cells/BASE.recipe.py | per-cell placement and wiring on the template |
-| src/isophase/ | rules loader, kit PCell loader, own PCells, draw, the own rule deck's runner (deck), LEF writer, characteriser (charz; its time on 2 cores: charz_time), Liberty writer/reader/check (liberty), specify generator (specify), sign-off configuration generator, reports |
-| lib/ | committed Liberty, isophase_CORNER.lib at each signed corner, copied from build/lib by `make views` (never by CI); signoff's `rebuilt` holds them equal to build/lib |
-| verilog/ | behavioural models (a single-stage cell is a latch enabled by PHI); the specify block before endmodule is generated from lib/ by `python -m isophase.specify` (`make specify`) |
-| lef/ | committed LEF views, copied from build/lef by `make views` (never by CI) |
-| signoff/ | isophase.toml (generated by `python -m isophase.config`), the locked limits file, pending |
-| benches/ | SPICE benches: rails.sp, shmoo_chain.sp and latch.sp (templates of the studies), shmoo_fop.sp, shmoo_fop15.sp, latch_p0.sp and latch_p1.sp (generated by `python -m isophase.config`) |
-| src/isophase/studies/ | the studies: shmoo (judge, runs, search, confirm, grid, CI check), shmoo_report, shmoo_post (signoff's post-script), latch (the latch bench, design review R1) and latch_post, spice (ngspice runs) |
-| doc/ | specification notes (doc/spec.md), the project's review table and the second review's cases (doc/design_review.rst) |
-| reports/ | generated short reports, each naming the run that made it |
-
-Other targets: `make cells`, `make deck`, `make lefs`, `make lib` (the characteriser), `make views` (copies
-build/lef and build/lib into lef/ and lib/, then the Verilog specify blocks from lib/), `make
-charz-time` (the characteriser under `taskset -c 0,1`, reports/charz_time.csv), `make report`, `make extracted`
-(`signoff extract`), `make studies` (the full studies, never in CI: the shmoo study's sizing search,
-confirmation, grid and report: 21 minutes on 8 cores in the issue 3 run); while working,
-`signoff run signoff/isophase.toml --only drc,lvs` and `signoff sim`.
+| rules/isophase.lydrc | the own rule deck (KLayout Ruby DRC) with every number from the rule table: guard rings, X/XB Activ separation, PHI/PHIB per variant and on their diodes, VDD/VSS use, template |
+| cells/NAME.spice | schematics, the source of truth; `_p1` generated from `_p0` |
+| cells/BASE.recipe.py | placement and wiring of a cell on the template |
+| src/isophase/ | rule loader, kit PCell loader, own PCells, draw, rule deck runner, LEF writer, characteriser, Liberty, specify generator, sign-off configuration, reports |
+| src/isophase/studies/ | the shmoo and sizing study, the latch bench, their signoff post-scripts, ngspice runs |
+| lef/, lib/ | committed LEF and Liberty, copied from build/ by `make views` |
+| verilog/ | behavioural models with a specify block generated from lib/ |
+| benches/ | SPICE benches and the templates of the studies; the signoff benches are generated by `python -m isophase.config` |
+| signoff/ | isophase.toml (generated), the locked limits file, pending |
+| doc/ | the specification notes (doc/spec.md) and the review table (doc/design_review.rst) |
+| reports/ | short reports, each naming the run that made it |
+| tests/ | pytest; tests/cases/ holds the project's own inputs, tests/faults/ the planted faults |

@@ -1,13 +1,13 @@
 # isophase-sync-cells: specification notes
 
-Notes that bind the library's parts, built and not yet built. Sources: the plan,
-"isophase-sync-cells: architecture" (cited as architecture, section N); the thesis, "Methods for
-Designing Digital Circuits with Low-Power, High-Speed Structures" (KMITL doctoral thesis, 2008);
-"Design review of the architecture"; the cases of the second review (issue 7). Every number lives
-in rules/isophase.toml and is named here by its key only; the signed-off corners live in the
-locked limits file, signoff/isophase.limits.toml.
+These notes give the conventions that every part of the library follows, built or not yet built.
+You find every number in rules/isophase.toml, named here by its key only. The signed-off corners
+are in the locked limits file, signoff/isophase.limits.toml. The sources are "isophase-sync-cells:
+architecture", the thesis "Methods for Designing Digital Circuits with Low-Power, High-Speed
+Structures" (KMITL doctoral thesis, 2008), "Design review of the architecture" and the cases of a
+second review of the architecture.
 
-## Electrical conventions (architecture, section 3)
+## Electrical conventions
 
 | topic | convention |
 |---|---|
@@ -17,17 +17,17 @@ locked limits file, signoff/isophase.limits.toml.
 | dual rail | every signal is a pair X/XB. The diode devices reduce the swing; the guaranteed levels are `[levels] low_max` (highest 0) and `[levels] high_min` (lowest 1), expressions in vdd valid at every signed-off corner. Every bench drives inputs at them; signoff gets them as `levels` |
 | parity | each logic cell exists as `_p0` and `_p1` with identical transistors; `[variants]` says which rail (A or B) each power-clock pin sits on. Rail A carries `[rails.clock] net_a` and rail B `net_b` in every row, so either variant fits any row |
 | pin phases | `[phases.BASE]` gives each data pin the stage that drives or samples it, PHI or PHIB of that cell; with the variant this names a rail. An edge is legal when the driving rail differs from the sampling rail. The block generator checks pin phases, never suffixes |
-| level pins | static CMOS pins exempt from the pin-phase rule, by name in `[cells] level_pins`. The plan names synchroniser D, output-latch Y, RST_N and RST; the table lists RST_N; D and Y join with their cells; RST has no exemption (case 1 below) and gets a pin phase with isq_rst |
-| timing model | a stage is open while its PHI is high (design review, R1). One-stage cell: Liberty latch, enable PHI, arcs from PHI and from the data pins, setup and hold against PHI falling. Two-stage cell (master on PHI, output on PHIB): `ff` with clocked_on "!PHI", arcs related to PHI falling, no clocked_on_also. Signoff pairs the clocks by `legal = "PHI ^ PHIB"` and each dual-rail input likewise. Verilog: level-sensitive latch or falling-edge flop, specify delays generated from Liberty |
+| level pins | static CMOS pins exempt from the pin-phase rule, by name in `[cells] level_pins`. The table lists RST_N now; synchroniser D and output-latch Y join with their cells. RST has no exemption (case 1 below) and gets a pin phase with isq_rst |
+| timing model | a stage is open while its PHI is high, so it is a latch (the latch bench shows it). One-stage cell: Liberty latch, enable PHI, arcs from PHI and from the data pins, setup and hold against PHI falling. Two-stage cell (master on PHI, output on PHIB): `ff` with clocked_on "!PHI", arcs related to PHI falling, no clocked_on_also. Signoff pairs the clocks by `legal = "PHI ^ PHIB"` and each dual-rail input likewise. Verilog: level-sensitive latch or falling-edge flop, specify delays generated from Liberty |
 | reset | RST is a static full-swing CMOS level from isq_rst, a VDD-sourced interface cell: assertion follows RST_N asynchronously, release is synchronised. Consumers sample RST in their PHI stage like data, so a reset acts at the end of the first complete evaluate window after RST_N falls (with the clock parked: the first after it resumes). RST_N stays low for at least two cycles |
-| power | Liberty internal power and leakage from the VDD/VSS pg_pins; PHI pin capacitance is charge over swing. The energy that the power clock delivers and recovers is measured by the energy study (architecture, section 9.2), not put into Liberty |
+| power | Liberty internal power and leakage from the VDD/VSS pg_pins; PHI pin capacitance is charge over swing. The energy that the power clock delivers and recovers is measured by the energy study, not put into Liberty |
 | corners | signed off: `[corners] signed`; next: `[corners] next`, once those pass. The locked limits file holds the signed-off set |
 
 ## Template keys (rules/isophase.toml)
 
-Loaded by `isophase.rules`, which refuses a missing key, a garbled file or a value out of range,
-naming the file and the key. No number of the table is repeated in code, deck, LEF writer, flow or
-this file.
+The table is loaded by `isophase.rules`, which refuses a missing key, a garbled file or a value
+out of range, naming the file and the key. No number of the table is repeated in code, deck, LEF
+writer, flow or these notes.
 
 | key | meaning |
 |---|---|
@@ -51,7 +51,7 @@ this file.
 | `[phases.BASE]` | pin phases of each logic cell (PHI or PHIB per data pin) |
 | `[variants] p0`, `p1` | rail of PHI and PHIB for each variant |
 | `[operating] vpc`, `f_op`, `provisional` | power-clock amplitude at tt, working frequency; f_op is written by `python -m isophase.studies.shmoo confirm`: the least level-closure f_max of the signed corners over `[shmoo] margin`, two digits down |
-| `[levels] low_max`, `high_min` | guaranteed dual-rail levels, shares of vdd, written by the same run: the chain's held envelope at f_op and margin x f_op over both signed corners, rounded outward to `[shmoo] level_step`, written only when the level bench (stage 1 driven exactly at them) cascades at both corners and both frequencies (design review, L1) |
+| `[levels] low_max`, `high_min` | guaranteed dual-rail levels, shares of vdd, written by the same run: the chain's held envelope at f_op and margin x f_op over both signed corners, rounded outward to `[shmoo] level_step`, written only when the level bench (stage 1 driven exactly at them) cascades at both corners and both frequencies |
 | `[study_corners.NAME]` | process, temperature and vdd of each study corner; the signed ones equal the locked limits file (tests/test_shmoo.py) |
 | `[shmoo]` | grid (vpc, f_mhz, corners), chain (stages, cycles, judged, load_ff, steps_per_period, edge_at, edge_width), judge (diff_min), f_op margin, level_step, the thesis's rch_rule, the f_max ladder and its bisection count, the search's area bound |
 | `[shmoo.search]` | the sizing search's coarse grid, refinement factor and rounds, size floor |
@@ -60,10 +60,10 @@ this file.
 
 Keys still to come with the parts that need them: `[phases.isq_rst]`, `[phases.isq_srff]` and
 `[phases.isq_tff]` with an entry for RST (case 1); the critical-charge pulse's tau_rise and
-tau_fall (architecture, section 9.4) and the bench's charge ceiling (case 2); the hit rate for
-MTBF (case 3); the settling bound of the standby bench (case 4).
+tau_fall and the bench's charge ceiling (case 2); the hit rate for MTBF (case 3); the settling
+bound of the standby bench (case 4).
 
-## The shmoo study's judge (issue 3)
+## The shmoo study's judge
 
 | term | meaning (isophase.studies.shmoo) |
 |---|---|
@@ -74,11 +74,11 @@ MTBF (case 3); the settling bound of the standby bench (case 4).
 | level closure | the chain cascades, its held envelope separates, and the level bench (stage 1 driven exactly at the envelope) cascades |
 | f_max | highest ladder rung with level closure, by bisection, at Vpc = the corner's vdd |
 
-## Rules from the second review (issue 7)
+## Rules from the second review
 
-Each case was judged by reading the plan; nothing was simulated. The reasoning is in
-doc/design_review.rst. Each rule binds a part not built in issue 2 and stands on signoff/pending
-until it is built and shown.
+Each case was judged by reading the plan, and nothing was simulated. The reasoning is in
+doc/design_review.rst. Each rule binds a part that is not built yet, and it stands on
+signoff/pending until that part is built and the rule is shown.
 
 ### Case 1: reset release and phase variants (pending: plan:case2:1)
 
@@ -88,8 +88,8 @@ Binds: rules/isophase.toml, isq_rst, isq_srff, isq_tff, the block generator, hit
   RST input its sampling stage (the PHI stage), in `[phases.BASE]`.
 - The block generator checks every RST edge as a data edge and refuses an illegal one, naming both
   instances.
-- No exemption by name for RST: `[cells] level_pins` lists RST_N only (done in issue 2); RST's
-  pin phases come with isq_rst and the sequential cells (pending: plan:case2:1, plan:cell:isq_rst).
+- No exemption by name for RST: `[cells] level_pins` lists RST_N only. RST's pin phases come
+  with isq_rst and the sequential cells (pending: plan:case2:1, plan:cell:isq_rst).
   RST_N, the asynchronous input of isq_rst, stays a level pin.
 - Where a block resets cells of both variants, the second variant's release is derived from the
   first through one more stage on the other rail; each RST net then has consumers on one rail only.
@@ -99,18 +99,18 @@ Binds: rules/isophase.toml, isq_rst, isq_srff, isq_tff, the block generator, hit
 
 ### Case 2: critical charge (pending: plan:case2:2)
 
-Binds: the critical-charge study (architecture, section 9.4).
+Binds: the critical-charge study.
 
 - For every node that floats during hold, the bench runs both held values, both previous states
   of the receiving stage (equal to and opposite the new value, set by the preceding cycle's data),
   and both pulse polarities (charge removed, charge added), each swept over the hold window.
 - The node's figure is the least charge over all of these, reported with the combination that gave
   it; a combination with no flip up to the bench's ceiling is listed as such, never as a number.
-- The check of injected against asked charge (architecture, section 9.4) stays on every run.
+- The check of injected against asked charge stays on every run.
 
 ### Case 3: synchroniser MTBF (pending: plan:case2:3)
 
-Binds: the synchroniser study (architecture, section 9.5), isq_sync2.
+Binds: the synchroniser study, isq_sync2.
 
 - The sampling point is the start of the evaluate window of the stage that samples isq_sync2's
   output, found from the pin phases.
@@ -124,7 +124,7 @@ Binds: the synchroniser study (architecture, section 9.5), isq_sync2.
 
 ### Case 4: standby current (pending: plan:case2:4)
 
-Binds: the standby and retention study (architecture, section 9.3), isq_olat.
+Binds: the standby and retention study, isq_olat.
 
 - The stored bit's output drives isq_olat as its load, in every park state and corner of the study.
 - Each source's current (VDD, VSS, PHI, PHIB) is logged from parking until every floating node has
