@@ -35,7 +35,7 @@ SCHEMA: dict[str, tuple] = {
     "rails.supply.vdd_net": (str,),
     "rails.supply.vss_net": (str,),
     "rails.clock.layer": (str,),
-    "rails.clock.width": (NUMERIC, 0.48, 3.0),          # a Metal2 track at least
+    "rails.clock.width": (NUMERIC, 0.48, 3.0),          # at least one Metal2 pitch
     "rails.clock.y_a": (NUMERIC, 0.0, 30.0),
     "rails.clock.keepout": (NUMERIC, 0.24, 3.0),        # M2 wide-metal spacing
     "rails.clock.net_a": (str,),

@@ -64,9 +64,7 @@ never runs; signoff's `rebuilt` check fails when they differ from build/.
 
 ## Commands
 
-Each command runs from the project's root with `PYTHONPATH=src` (the Makefile sets it) and prints
-its progress. A missing or garbled input stops it with a message naming the file, and nothing is
-written over a good file.
+Each command runs from the project's root with `PYTHONPATH=src`, which the Makefile sets.
 
 | command | what it writes |
 |---|---|
