@@ -4,8 +4,8 @@ VENV  := build/venv
 PY    := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup cells schematics lefs views signoff test report clean extracted studies shmoo-check specify lib charz-time deck
-all: deck signoff shmoo-check
+.PHONY: all setup cells schematics lefs views signoff test report clean extracted studies shmoo-check seqform-check specify lib charz-time deck
+all: deck signoff shmoo-check seqform-check
 
 # venv and required tools
 $(VENV)/.done: pyproject.toml
@@ -47,17 +47,27 @@ extracted: lefs
 	signoff extract signoff/isophase.toml
 
 # Full studies, never in CI. `shmoo confirm` writes f_op and the levels into the rule table,
-# and the sizes are chosen from reports/shmoo.md.
+# and the buffer's sizes are chosen from reports/shmoo.md. The flip-flops' sizes are copied from
+# the seqform search's best row into the rule table before `seqform forms`, which refuses a
+# stale choice.
 studies: extracted
 	$(PY) -m isophase.studies.shmoo search
 	$(PY) -m isophase.studies.shmoo confirm
 	$(PY) -m isophase.config
 	$(PY) -m isophase.studies.shmoo grid
 	$(PY) -m isophase.studies.shmoo_report
+	$(PY) -m isophase.studies.seqform search
+	$(PY) -m isophase.studies.seqform forms
+	$(PY) -m isophase.studies.seqform map
+	$(PY) -m isophase.studies.seqform_report
 
 # reduced shmoo study against reports/
 shmoo-check: extracted
 	$(PY) -m isophase.studies.shmoo check
+
+# reduced sequential-cell study against reports/ (schematics: no extraction)
+seqform-check: setup
+	$(PY) -m isophase.studies.seqform check
 
 # Liberty at the signed corners
 lib: extracted

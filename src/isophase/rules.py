@@ -132,6 +132,23 @@ SCHEMA: dict[str, tuple] = {
     "shmoo.check_tol_v": (NUMERIC, 0.0, 0.1),
     "shmoo.area_max_um2": (NUMERIC, 1.0, 10000.0),
     "study_corners": (dict,),
+    "seqform.buffer_area_um2": (NUMERIC, 1.0, 10000.0),
+    "seqform.rst_at": (NUMERIC, 0.5, 1.0),              # inside the master's hold (PHI falling)
+    "seqform.latch_close": (NUMERIC, 0.0, 0.5),         # inside the master's evaluate window
+    "seqform.judge_from": (int, 1, 50),                 # cycle 0 starts from the operating point
+    "seqform.area_max_um2": (NUMERIC, 1.0, 10000.0),
+    "seqform.map_f_mhz": (list,),
+    "seqform.map_vpc": (list,),
+    "seqform.sequence_srff": (list,),
+    "seqform.sequence_tff": (list,),
+    "seqform.start": (dict,),
+    "seqform.search.grid": (dict,),
+    "seqform.search.refine_factor": (NUMERIC, 1.01, 4.0),
+    "seqform.search.refine_rounds": (int, 0, 20),
+    "seqform.search.size_min": (NUMERIC, 0.15, 10.0),   # Act.a
+    "seqform.search.size_step": (NUMERIC, 0.005, 1.0),
+    "seqform.search.length_step": (NUMERIC, 0.005, 1.0),
+    "seqform.search.area_step": (NUMERIC, 0.01, 100.0),
 }
 
 
@@ -319,6 +336,19 @@ def load(path: str | os.PathLike | None = None) -> Rules:
         if not xs or not all(isinstance(x, NUMERIC) and not isinstance(x, bool) and x > 0
                              and math.isfinite(x) for x in xs):
             raise RuleError(f"{path}: key {key}: a non-empty list of positive numbers")
+
+    # Sequential-cell study axes and sequences
+    for key in ("seqform.map_f_mhz", "seqform.map_vpc"):
+        xs = r[key]
+        if not xs or not all(isinstance(x, NUMERIC) and not isinstance(x, bool) and x > 0
+                             and math.isfinite(x) for x in xs):
+            raise RuleError(f"{path}: key {key}: a non-empty list of positive numbers")
+    for cell, width in (("srff", 3), ("tff", 2)):
+        seq = r[f"seqform.sequence_{cell}"]
+        if len(seq) <= r["seqform.judge_from"] or not all(
+                isinstance(x, list) and len(x) == width and all(v in (0, 1) for v in x) for x in seq):
+            raise RuleError(f"{path}: key seqform.sequence_{cell}: rows of {width} values of 0/1, "
+                            "more than seqform.judge_from of them")
 
     # Characterisation loads and slews
     loads = r["charz.load_pf"]

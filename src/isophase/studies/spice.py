@@ -60,8 +60,11 @@ def read_wrdata(path: Path, names: list[str]) -> dict[str, list[float]]:
     if len(lines) < 3:
         raise SimError(f"{path}: output has {len(lines)} lines")
 
-    # header of vector names
+    # header of vector names, each once
     head = lines[0].split()
+    twice = sorted({n for n in head if head.count(n) > 1})
+    if twice:
+        raise SimError(f"{path}: output names {', '.join(twice)} more than once")
     missing = [n for n in names if n not in head]
     if missing:
         raise SimError(f"{path}: output lacks {', '.join(missing)}")

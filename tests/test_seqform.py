@@ -1,0 +1,426 @@
+"""Sequential-cell form study tests."""
+import copy
+import re
+import time
+
+import pytest
+
+from isophase import rules
+from isophase.studies import seqform, spice
+from isophase.studies.seqform import StudyError
+from isophase.studies.spice import SimError
+
+table = rules.load()
+F = 1e6
+N = 40                                  # samples a period
+LOW, HIGH = 0.15, 0.95                  # rails of the synthetic runs
+LEVELS = seqform.levels_at(table, 1.2)  # (0.456, 0.732)
+CLOSE = table["seqform.latch_close"]
+FROM = table["seqform.judge_from"]
+CLEAN = min(HIGH - LEVELS[1], LEVELS[0] - LOW)
+
+
+def bits_of(cell, seq=None):
+    return seqform.expected(cell, seq or seqform.sequence(table, cell))
+
+
+def held(k):
+    """The cycle whose Q sample k holds: cycle c's Q from (c + 0.75) T to (c + 1.75) T."""
+    return max(0, (4 * k - 3 * N) // (4 * N))
+
+
+def synthetic(bits):
+    """Columns of a run whose Q/QB and G/GB sit at LOW and HIGH as bits say, the last bit to the end."""
+    T = 1 / F
+    t, q, qb = [], [], []
+    for k in range((len(bits) + 1) * N + 1):
+        b = bits[min(held(k), len(bits) - 1)]
+        t.append(k * T / N)
+        q.append(HIGH if b else LOW)
+        qb.append(LOW if b else HIGH)
+    return {"time": t, "q": q, "qb": qb, "g": list(q), "gb": list(qb)}
+
+
+def window(c):
+    """Samples of cycle c's hold window, one more on each side."""
+    return range(N * (c + 1) - 1, N * (c + 1) + N // 2 + 2)
+
+
+def instant(c):
+    """Sample at cycle c's closing instant (c + 1 + close) T."""
+    assert (CLOSE * N) == int(CLOSE * N)
+    return N * (c + 1) + int(CLOSE * N)
+
+
+def judge(cols, bits):
+    return seqform.judge(cols, F, bits, FROM, CLOSE, LEVELS, ("g", "gb"))
+
+
+def judged_cycle(bits, bit):
+    """First judged cycle whose Q is bit."""
+    return next(c for c in range(FROM, len(bits)) if bits[c] == bit)
+
+
+# Clean run
+
+@pytest.mark.parametrize("cell", seqform.CELLS)
+def test_clean_run_passes_at_the_distance_to_the_levels(cell):
+    print(f"{cell}: clean synthetic run")
+    j = judge(synthetic(bits_of(cell)), bits_of(cell))
+    assert j.passed
+    assert j.margin == pytest.approx(CLEAN, abs=1e-9)
+    assert len(j.cycles) == len(bits_of(cell)) - FROM
+
+
+# Planted faults
+
+@pytest.mark.parametrize("cell", seqform.CELLS)
+def test_stuck_output_fails(cell):
+    bits = bits_of(cell)
+    c = next(c for c in range(FROM + 1, len(bits)) if bits[c] != bits[c - 1])
+    print(f"{cell}: Q/QB frozen from cycle {c}")
+    cols = synthetic(bits)
+    start = N * c + 3 * N // 4
+    for k in range(start, len(cols["time"])):
+        cols["q"][k], cols["qb"][k] = cols["q"][start - 1], cols["qb"][start - 1]
+    j = judge(cols, bits)
+    assert not j.passed and j.margin < 0
+    assert j.margin == pytest.approx(LOW - LEVELS[1], abs=1e-9)
+
+
+@pytest.mark.parametrize("cell", seqform.CELLS)
+def test_swapped_pair_fails(cell):
+    print(f"{cell}: Q and QB exchanged")
+    cols = synthetic(bits_of(cell))
+    cols["q"], cols["qb"] = cols["qb"], cols["q"]
+    j = judge(cols, bits_of(cell))
+    assert not j.passed and j.margin < 0
+
+
+def test_missed_set_fails():
+    seq = seqform.sequence(table, "srff")
+    bits = bits_of("srff", seq)
+    c = next(c for c in range(FROM, len(seq)) if seq[c]["s"] and not seq[c]["rst"] and not bits[c - 1])
+    print(f"srff: set of cycle {c} missed")
+    faulty = copy.deepcopy(seq)
+    faulty[c]["s"] = 0
+    wrong = bits_of("srff", faulty)
+    assert wrong[c] == 0 and bits[c] == 1
+    j = judge(synthetic(wrong), bits)
+    assert not j.passed and j.margin < 0
+    assert j.cycles[c - FROM].margin < 0
+
+
+def test_missed_toggle_fails():
+    seq = seqform.sequence(table, "tff")
+    bits = bits_of("tff", seq)
+    c = next(c for c in range(FROM, len(seq)) if seq[c]["t"] and not seq[c]["rst"])
+    print(f"tff: toggle of cycle {c} missed")
+    faulty = copy.deepcopy(seq)
+    faulty[c]["t"] = 0
+    wrong = bits_of("tff", faulty)
+    assert wrong[c] == bits[c - 1] != bits[c]
+    j = judge(synthetic(wrong), bits)
+    assert not j.passed and j.margin < 0
+    assert j.cycles[c - FROM].margin < 0
+
+
+@pytest.mark.parametrize("cell", seqform.CELLS)
+def test_state_pair_counts_at_the_closing_instant_only(cell):
+    bits = bits_of(cell)
+    c = judged_cycle(bits, 1)
+    k = instant(c)
+
+    # dip beside the instant
+    for near in (k - 1, k + 1):
+        print(f"{cell}: G/GB undecided at sample {near}, beside cycle {c}'s closing instant")
+        cols = synthetic(bits)
+        cols["g"][near] = cols["gb"][near] = 0.6
+        j = judge(cols, bits)
+        assert j.passed and j.margin == pytest.approx(CLEAN, abs=1e-9)
+
+    # dip at the instant
+    print(f"{cell}: G/GB undecided at cycle {c}'s closing instant")
+    cols = synthetic(bits)
+    cols["g"][k] = cols["gb"][k] = 0.6
+    j = judge(cols, bits)
+    assert not j.passed
+    worst = j.cycles[c - FROM]
+    assert worst.q_margin == pytest.approx(CLEAN, abs=1e-9)
+    assert worst.g_margin == pytest.approx(min(0.6 - LEVELS[1], LEVELS[0] - 0.6), abs=1e-9)
+    assert j.margin == pytest.approx(worst.g_margin, abs=1e-9)
+
+
+@pytest.mark.parametrize("cell", seqform.CELLS)
+def test_q_counts_over_the_hold_window_only(cell):
+    bits = bits_of(cell)
+    c = judged_cycle(bits, 1)
+    start, end = N * (c + 1), N * (c + 1) + N // 2
+    for k, inside in ((start - 1, False), (start, True), (end, True), (end + 1, False)):
+        print(f"{cell}: Q flipped at sample {k}, {'inside' if inside else 'outside'} cycle {c}'s hold window")
+        cols = synthetic(bits)
+        cols["q"][k] = LOW
+        j = judge(cols, bits)
+        assert j.passed != inside
+        assert j.margin == pytest.approx(LOW - LEVELS[1] if inside else CLEAN, abs=1e-9)
+
+
+# Unequal margins and limits
+
+@pytest.mark.parametrize("q_value, g_value", [(0.78, 0.80), (0.80, 0.78)])
+def test_run_margin_is_the_lesser_of_the_pairs_in_both_orders(q_value, g_value):
+    bits = bits_of("srff")
+    c = judged_cycle(bits, 1)
+    print(f"srff: cycle {c} with Q at {q_value} V and G at {g_value} V")
+    cols = synthetic(bits)
+    for k in window(c):
+        cols["q"][k] = q_value
+    cols["g"][instant(c)] = g_value
+    j = judge(cols, bits)
+    cycle = j.cycles[c - FROM]
+    assert cycle.q_margin == pytest.approx(q_value - LEVELS[1], abs=1e-9)
+    assert cycle.g_margin == pytest.approx(g_value - LEVELS[1], abs=1e-9)
+    assert j.passed and j.margin == pytest.approx(min(q_value, g_value) - LEVELS[1], abs=1e-9)
+
+
+# Each rail 1 mV either side of its level: (Q bit, rail, level index, offset V, passes)
+LIMITS = [(1, "q", 1, -0.001, False), (1, "q", 1, 0.001, True),
+          (1, "qb", 0, 0.001, False), (1, "qb", 0, -0.001, True),
+          (0, "q", 0, 0.001, False), (0, "q", 0, -0.001, True),
+          (0, "qb", 1, -0.001, False), (0, "qb", 1, 0.001, True)]
+
+
+@pytest.mark.parametrize("bit, rail, index, offset, passes", LIMITS)
+def test_a_rail_just_past_its_level_fails_and_just_inside_passes(bit, rail, index, offset, passes):
+    bits = bits_of("tff")
+    c = judged_cycle(bits, bit)
+    value = LEVELS[index] + offset
+    print(f"tff: cycle {c} (Q = {bit}) with {rail} at {value:.3f} V over its hold window")
+    cols = synthetic(bits)
+    for k in window(c):
+        cols[rail][k] = value
+    j = judge(cols, bits)
+    assert j.passed == passes
+    assert j.margin == pytest.approx(0.001 if passes else -0.001, abs=1e-9)
+
+
+# Unusable runs and files
+
+def test_unusable_run_is_a_study_error():
+    bits = bits_of("srff")
+
+    # missing column
+    print("run without its GB column")
+    cols = synthetic(bits)
+    del cols["gb"]
+    with pytest.raises(StudyError, match="no gb column"):
+        judge(cols, bits)
+
+    # truncated
+    print("run that ends inside the last hold window")
+    cols = synthetic(bits)
+    end = len(bits) * N + N // 4
+    cols = {k: v[:end] for k, v in cols.items()}
+    with pytest.raises(StudyError, match="truncated"):
+        judge(cols, bits)
+
+    # non-increasing time
+    for how in ("steps back", "repeats a sample"):
+        print(f"run whose time column {how}")
+        cols = synthetic(bits)
+        t = cols["time"]
+        t[100], t[101] = (t[101], t[100]) if how == "steps back" else (t[100], t[100])
+        with pytest.raises(StudyError, match="not increasing"):
+            judge(cols, bits)
+
+
+def test_missing_or_short_wrdata_is_a_sim_error(tmp_path):
+    names = ["time", "v(q)", "v(qb)"]
+
+    # missing file
+    print("reading a wrdata file that was never written")
+    with pytest.raises(SimError, match="no output"):
+        spice.read_wrdata(tmp_path / "seqform.txt", names)
+
+    # short row
+    print("reading a wrdata file with a short row")
+    p = tmp_path / "short.txt"
+    p.write_text(" time v(q) v(qb)\n 0 0.1 0.9\n 1e-9 0.1\n 2e-9 0.1 0.9\n")
+    with pytest.raises(SimError, match="2 fields"):
+        spice.read_wrdata(p, names)
+
+    # a vector written twice
+    print("reading a wrdata file with a vector written twice")
+    p = tmp_path / "twice.txt"
+    p.write_text(" time v(q) v(qb) v(q)\n 0 0.1 0.9 0.1\n 1e-9 0.1 0.9 0.1\n 2e-9 0.1 0.9 0.1\n")
+    with pytest.raises(SimError, match="more than once"):
+        spice.read_wrdata(p, names)
+
+
+# Search fold and rank
+
+def test_search_folds_the_least_margin_and_ranks_within_the_area_bound(monkeypatch):
+    start = seqform.start_sizing(table)
+    tt, ss = table["corners.signed"]
+    other = "data_low" if start.order == "data_high" else "data_high"
+    other_order = seqform.Sizing(start.form, other, start.sizes)
+    plain = seqform.Sizing("plain" if start.form == "latch" else "latch", start.order, start.sizes)
+    big = seqform.sizing(start.form, start.order, {**start.as_dict(), "m_area": 400.0})
+    canned = {start: {tt: 30.0, ss: 10.0}, other_order: {tt: 10.0, ss: 30.0}, plain: {tt: 20.0, ss: 20.0},
+              big: {tt: 90.0, ss: 90.0}}
+    run_sizings = []
+
+    # canned runs in place of ngspice
+    def pool_map(tasks, workers=None, sub="pool"):
+        rows = []
+        for _, cell, sz, pt in tasks:
+            run_sizings.append(sz)
+            rows.append({"margin_mv": canned[sz][pt.corner.name], "wrong_cycles": 0})
+        return rows
+
+    monkeypatch.setattr(seqform, "pool_map", pool_map)
+    print("evaluating four sizings on canned runs")
+    rows = seqform.evaluate(table, [start, other_order, plain, big])
+
+    # fold
+    assert big not in run_sizings and len(run_sizings) == 12
+    for row in rows[:2]:
+        print(f"{row['form']} {row['order']}: margin {row['margin_mv']} mV")
+        assert row["margin_mv"] == 10.0 and row["wrong_cycles"] == 0
+    assert rows[0][f"srff_{tt}_mv"] == 30.0 and rows[1][f"srff_{tt}_mv"] == 10.0
+    assert rows[2]["margin_mv"] == 20.0
+
+    # area bound
+    over = rows[3]
+    print(f"over the bound: {over['note']}")
+    assert over["area_um2"] > table["seqform.area_max_um2"] and "margin_mv" not in over
+    assert not seqform.rankable(over)
+    over["margin_mv"], over["wrong_cycles"] = 90.0, 0
+    assert seqform.best(rows) is rows[2]
+    assert seqform.rank(rows[2]) > seqform.rank(rows[0])
+
+    # nothing rankable
+    print("best of rows with none rankable")
+    with pytest.raises(StudyError, match="no sizing"):
+        seqform.best([over, {**rows[0], "error": "srff tt: no output"}])
+
+
+# Sequences and next state
+
+# (RST, S, R) or (RST, T), then Q after the cycle, from Q = 0 after the first
+SRFF_ROWS = [((1, 0, 0), 0), ((0, 1, 0), 1), ((0, 0, 0), 1), ((0, 1, 1), 1), ((0, 0, 1), 0),
+             ((0, 1, 1), 1), ((1, 1, 0), 0), ((1, 1, 1), 0), ((0, 1, 0), 1), ((1, 0, 0), 0)]
+TFF_ROWS = [((1, 1), 0), ((0, 1), 1), ((0, 0), 1), ((0, 1), 0), ((0, 1), 1), ((1, 1), 0),
+            ((1, 0), 0), ((0, 1), 1), ((1, 0), 0)]
+
+
+@pytest.mark.parametrize("cell, written", [("srff", SRFF_ROWS), ("tff", TFF_ROWS)])
+def test_expected_follows_the_written_table(cell, written):
+    print(f"{cell}: {len(written)} written cycles")
+    seq = [dict(zip(seqform.INPUTS[cell], row)) for row, _ in written]
+    assert seqform.expected(cell, seq) == [q for _, q in written]
+
+
+def test_rule_table_sequences_start_reset_and_hold_both_values():
+    for cell in seqform.CELLS:
+        bits = bits_of(cell)
+        print(f"{cell}: {len(bits)} cycles, {sum(bits)} with Q = 1")
+        assert bits[0] == 0 and 0 < sum(bits) < len(bits)
+
+
+@pytest.mark.parametrize("cell, row, msg", [("srff", [0, 2, 0], "cycle 3"), ("tff", [0], "cycle 3"),
+                                            ("srff", None, "must reset")])
+def test_garbled_sequence_is_a_study_error(cell, row, msg):
+    t = copy.deepcopy(table.t)
+    seq = t["seqform"][f"sequence_{cell}"]
+    if row is None:
+        print(f"{cell}: sequence whose first cycle does not reset")
+        seq[0][0] = 0
+    else:
+        print(f"{cell}: cycle 3 garbled to {row}")
+        seq[3] = row
+    with pytest.raises(StudyError, match=msg):
+        seqform.sequence(rules.Rules(table.path, t), cell)
+
+
+# Margin against ngspice
+
+def test_q_margin_equals_the_measured_margin(tmp_path):
+
+    # chosen sizing, else the starting point
+    sizes = table.t.get("sizes", {})
+    sz = seqform.chosen_sizing(table, "srff") if "isq_srff" in sizes else seqform.start_sizing(table)
+    corner = spice.corners(table)[table["corners.signed"][0]]
+    pt = seqform.Point(corner, corner.vdd, table["operating.f_op"])
+    bits = bits_of("srff")
+    c = max(c for c in range(FROM, len(bits)) if bits[c])
+    T = 1e-6 / pt.f_mhz
+    print(f"srff {sz.tag()} at {corner.name}, {pt.f_mhz:g} MHz: measuring cycle {c}'s hold window")
+
+    # deck with measurements
+    # MIN and MAX take the time points inside the window only, so the rails are also found at both
+    # ends of it: Q may still be rising at the window's start, and the judge interpolates there.
+    text, names = seqform.deck(table, "srff", sz, pt)
+    a, z = (c + 1) * T, (c + 1.5) * T
+    meas = (f"meas tran vq_min min v(q) from={a:.6e} to={z:.6e}\n"
+            f"meas tran vqb_max max v(qb) from={a:.6e} to={z:.6e}\n"
+            f"meas tran vq_start find v(q) at={a:.6e}\nmeas tran vq_end find v(q) at={z:.6e}\n"
+            f"meas tran vqb_start find v(qb) at={a:.6e}\nmeas tran vqb_end find v(qb) at={z:.6e}\n")
+    assert text.count("\nquit\n") == 1
+    text = text.replace("\nquit\n", "\n" + meas + "quit\n")
+
+    # run
+    t0 = time.time()
+    raw = spice.run(text, tmp_path, seqform.OUT, names)
+    print(f"ngspice run: {time.time() - t0:.1f} s")
+
+    # measured margin
+    log = (tmp_path / "run.log").read_text()
+    found = {k: float(v) for k, v in re.findall(r"^\s*(vqb?_\w+)\s*=\s*([-+0-9.eE]+)", log, flags=re.M)}
+    assert len(found) == 6, log[-2000:]
+    print("measured: " + ", ".join(f"{k} = {v:.4f} V" for k, v in found.items()))
+    vq_min = min(found["vq_min"], found["vq_start"], found["vq_end"])
+    vqb_max = max(found["vqb_max"], found["vqb_start"], found["vqb_end"])
+    lo, hi = seqform.levels_at(table, pt.vpc)
+    measured = min(vq_min - hi, lo - vqb_max)
+
+    # judged margin
+    state = ("g", "gb") if sz.form == "latch" else ("q", "qb")
+    cols = {"time": raw["time"], "q": raw["v(q)"], "qb": raw["v(qb)"]}
+    if sz.form == "latch":
+        cols["g"], cols["gb"] = raw["v(xff.g)"], raw["v(xff.gb)"]
+    j = seqform.judge(cols, pt.f_mhz * 1e6, bits, FROM, CLOSE, (lo, hi), state)
+    judged = j.cycles[c - FROM].q_margin
+    print(f"cycle {c}: measured {measured * 1e3:.1f} mV, judged {judged * 1e3:.1f} mV")
+    assert judged == pytest.approx(measured, abs=0.002)
+
+
+# Stale choice of sizes
+
+def _search_row(sz, margin):
+    return {"form": sz.form, "order": sz.order, **sz.as_dict(), "area_um2": seqform.area_estimate(table, sz),
+            "margin_mv": margin, "wrong_cycles": 0}
+
+
+def test_a_rule_table_off_the_search_best_is_stale():
+    start = seqform.start_sizing(table)
+    other = seqform.sizing(start.form, start.order, {**start.as_dict(), "net_w": start.get("net_w") * 2})
+    rows = [_search_row(start, 10.0), _search_row(other, 20.0)]
+    t = copy.deepcopy(table.t)
+    sizes = t.setdefault("sizes", {})
+
+    # both cells at the best row
+    for cell in seqform.CELLS:
+        sizes[f"isq_{cell}"] = {"form": other.form, "order": other.order, **other.as_dict()}
+    print("rule table at the search's best")
+    assert seqform.stale_choice(rules.Rules(table.path, t), rows) == ""
+
+    # one cell a size off, then one cell missing
+    sizes["isq_tff"]["net_w"] = start.get("net_w")
+    msg = seqform.stale_choice(rules.Rules(table.path, t), rows)
+    print(f"one size off: {msg}")
+    assert "sizes.isq_tff" in msg and "sizes.isq_srff" not in msg
+    del sizes["isq_srff"]
+    msg = seqform.stale_choice(rules.Rules(table.path, t), rows)
+    print(f"one table missing: {msg}")
+    assert "sizes.isq_srff" in msg

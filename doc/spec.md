@@ -74,6 +74,32 @@ bound of the standby bench (case 4).
 | level closure | the chain cascades, its held envelope separates, and the level bench (stage 1 driven exactly at the envelope) cascades |
 | f_max | highest ladder rung with level closure, by bisection, at Vpc = the corner's vdd |
 
+## Sequential cells and their form study
+
+The SR flip-flop (isq_srff) and the T flip-flop (isq_tff) are two-stage cells. A master stage on
+PHI computes the next state into M/MB, and an output stage on PHIB drives Q/QB. In the
+latch-refreshed form the master's state devices read the gate pair G/GB. Transmission-gate latch
+devices (sg13_lv_nmos gated by PHIB, sg13_lv_pmos gated by PHI) load G/GB from Q/QB around the PHI
+trough, while the output stage drives Q/QB, and isolate them before the master evaluates. In the
+plain form the state devices read Q/QB. RST/RSTB is a static full-swing pair that the master
+samples like data. A node that must hold may carry a junction capacitor whose second terminal is
+its well: the kit's dpantenna, p+ diffusion in the NWell, biased by VDD.
+
+`isophase.studies.seqform` judges a form on the form bench (benches/seqform.sp, with the forms in
+benches/seqform_cells.spice) and picks its sizes. The rule table holds the bench's sequences and
+judged instants in `[seqform]`, the search's start and grid in `[seqform.start]` and
+`[seqform.search]`, and the chosen form and sizes in `[sizes.isq_srff]` and `[sizes.isq_tff]`.
+
+| term | meaning (isophase.studies.seqform) |
+|---|---|
+| cycle c | one power-clock period from the PHI trough at c T; the master evaluates the inputs of cycle c while PHI rises, the output stage drives the result while PHIB rises |
+| Q_c | the next-state function of the inputs of cycle c and Q_(c-1); cycle 0 resets |
+| hold window | Q/QB of cycle c from the PHI trough at (c + 1) T to (c + 3/2) T, the end of the sampling stage's evaluation |
+| latch closing | `latch_close` of a period after the trough at (c + 1) T, when PHI is at Vpc/2 and both latch devices are off |
+| margin | the least distance inside `[levels]` (vdd := Vpc) of Q/QB over every judged hold window and of G/GB at every latch closing (Q/QB in the plain form); negative is a miss |
+| drivers | S, R and T come from isq_buf_p1 stages whose own inputs step full swing late in their hold; a run with `drivers = levels` steps them exactly at the levels |
+| rank | the greater least margin over both cells and both signed corners at f_op; among misses, fewer cycles outside the levels; then the smaller area estimate |
+
 ## Rules from the second review
 
 Each case was judged by reading the plan, and nothing was simulated. The reasoning is in
