@@ -347,9 +347,8 @@ def test_garbled_sequence_is_a_study_error(cell, row, msg):
 
 def test_q_margin_equals_the_measured_margin(tmp_path):
 
-    # chosen sizing, else the starting point
-    sizes = table.t.get("sizes", {})
-    sz = seqform.chosen_sizing(table, "srff") if "isq_srff" in sizes else seqform.start_sizing(table)
+    # chosen sizing
+    sz = seqform.chosen_sizing(table, "srff")
     corner = spice.corners(table)[table["corners.signed"][0]]
     pt = seqform.Point(corner, corner.vdd, table["operating.f_op"])
     bits = bits_of("srff")

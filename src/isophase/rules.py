@@ -77,6 +77,8 @@ SCHEMA: dict[str, tuple] = {
     "sizes.isq_buf.lp": (NUMERIC, 0.13, 10.0),
     "sizes.isq_buf.ld_top": (NUMERIC, 0.13, 10.0),
     "sizes.isq_buf.ld_bot": (NUMERIC, 0.13, 10.0),
+    "sizes.isq_srff": (dict,),
+    "sizes.isq_tff": (dict,),
     "corners.signed": (list,),
     "corners.next": (list,),
     "shmoo.vpc": (list,),
@@ -132,7 +134,6 @@ SCHEMA: dict[str, tuple] = {
     "shmoo.check_tol_v": (NUMERIC, 0.0, 0.1),
     "shmoo.area_max_um2": (NUMERIC, 1.0, 10000.0),
     "study_corners": (dict,),
-    "seqform.buffer_area_um2": (NUMERIC, 1.0, 10000.0),
     "seqform.rst_at": (NUMERIC, 0.5, 1.0),              # inside the master's hold (PHI falling)
     "seqform.latch_close": (NUMERIC, 0.0, 0.5),         # inside the master's evaluate window
     "seqform.judge_from": (int, 1, 50),                 # cycle 0 starts from the operating point

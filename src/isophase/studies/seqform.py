@@ -151,9 +151,20 @@ def area_estimate(rules, sz: Sizing) -> float:
     buf = rules["sizes.isq_buf"]
     buf_devices = [(buf["wd_top"], buf["ld_top"], 2), (buf["wp"], buf["lp"], 2),
                    (buf["wn"], buf["ln"], 2), (buf["wd_bot"], buf["ld_bot"], 2)]
-    per_footprint = rules["seqform.buffer_area_um2"] / _footprint(buf_devices)
+    per_footprint = buffer_area() / _footprint(buf_devices)
     caps = 2 * sz.get("m_area") + (2 * sz.get("g_area") if sz.form == "latch" else 0.0)
     return round(per_footprint * _footprint(_devices(sz)) + CAP_SPREAD * caps, 1)
+
+
+def buffer_area() -> float:
+    """Area of the drawn isq_buf (um2), from the committed LEF's SIZE."""
+    from isophase.report import ReportError, lef_size
+    path = ROOT / "lef" / "isq_buf_p0.lef"
+    try:
+        w, h = lef_size(path.read_text(), "isq_buf_p0", "lef/isq_buf_p0.lef")
+    except (OSError, ReportError) as e:
+        raise StudyError(f"{path}: no isq_buf_p0 SIZE: {e}") from None
+    return w * h
 
 
 def _footprint(devices: list[tuple[float, float, int]]) -> float:

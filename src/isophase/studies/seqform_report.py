@@ -33,6 +33,18 @@ def _rows(path: Path) -> tuple[list[dict], str]:
     return rows, run
 
 
+def kit_area(cell: str) -> float:
+    """Area of a kit cell (um2) from the kit's LEF."""
+    from isophase import kit
+    from isophase.report import KIT_LEF, ReportError as LefError, lef_size
+    path = kit.pdk_root() / KIT_LEF
+    try:
+        w, h = lef_size(path.read_text(), cell, f"$PDK_ROOT/ihp-sg13g2/{KIT_LEF.as_posix()}")
+    except (OSError, LefError) as e:
+        raise ReportError(f"{path}: {e}") from None
+    return w * h
+
+
 def _mv(x) -> str:
     return "" if x in (None, "") else f"{float(x):.0f}"
 
@@ -44,9 +56,10 @@ def _mark(r: dict) -> str:
 
 
 def forms_table(rows: list[dict], rules, label: str, drivers: str = "full") -> list[str]:
-    """Least margin (mV) of every form and cell at both corners, f_op and margin x f_op."""
+    """Least margin (mV) of every form and cell at both corners, f_op and margin x f_op (f_op only
+    for the runs with the drivers at the levels)."""
     f_op = rules["operating.f_op"]
-    fs = [f_op, round(rules["shmoo.margin"] * f_op, 6)]
+    fs = [f_op] if drivers == "levels" else [f_op, round(rules["shmoo.margin"] * f_op, 6)]
     corners = rules["corners.signed"]
     head = ["form", "cell"] + [f"{SHORT.get(c, c)}, {f:g} MHz" for c in corners for f in fs]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
@@ -99,6 +112,19 @@ def _numbers(r: dict) -> dict:
     return out
 
 
+def converged_line(rules, rows: list[dict]) -> str:
+    """Whether every neighbour of the best sizing was run and none ranks above it."""
+    b = seqform.best(rows)
+    seen = {}
+    for r in rows:
+        seen[seqform.row_sizing(r)] = r
+    missing = [n for n in seqform.neighbours(rules, seqform.row_sizing(b)) if n not in seen]
+    if missing:
+        return (f"The search stopped at its round limit: {len(missing)} neighbours of the best sizing "
+                "were not run, so a better sizing may lie next to it.")
+    return "The search converged: every neighbour of the best sizing was run, and none ranks above it."
+
+
 def map_tables(rows: list[dict], rules) -> list[str]:
     """Margin against f at each corner's vdd and against Vpc at f_op, per cell and corner."""
     f_op = rules["operating.f_op"]
@@ -121,6 +147,37 @@ def map_tables(rows: list[dict], rules) -> list[str]:
             out.append(f"| {x:g} | " + " | ".join(cells) + " |")
         out.append("")
     return out
+
+
+def _ranges(points: list[tuple[float, int]]) -> str:
+    """Runs of passing values of a sorted axis as 'a-b' spans, or 'nowhere'."""
+    spans, cur = [], []
+    for x, ok in points:
+        if ok:
+            cur.append(x)
+        elif cur:
+            spans.append(cur)
+            cur = []
+    if cur:
+        spans.append(cur)
+    if not spans:
+        return "nowhere"
+    return ", ".join(f"{c[0]:g}" if len(c) == 1 else f"{c[0]:g}-{c[-1]:g}" for c in spans)
+
+
+def map_summary(rows: list[dict], rules) -> str:
+    """Where each cell passes at each corner: f at the corner's vdd, Vpc at f_op."""
+    f_op = rules["operating.f_op"]
+    vdd = {c: v.vdd for c, v in seqform.spice.corners(rules).items()}
+    out = []
+    for cell in seqform.CELLS:
+        for k in rules["corners.signed"]:
+            mine = [r for r in rows if r["cell"] == cell and r["corner"] == k]
+            fs = sorted((float(r["f_mhz"]), int(r["pass"])) for r in mine if abs(float(r["vpc_v"]) - vdd[k]) < 1e-9)
+            vs = sorted((float(r["vpc_v"]), int(r["pass"])) for r in mine if abs(float(r["f_mhz"]) - f_op) < 1e-9)
+            out.append(f"the {CELL_NAMES[cell]} flip-flop at {SHORT.get(k, k)} at {_ranges(fs)} MHz and at "
+                       f"Vpc {_ranges(vs)} V")
+    return "; ".join(out)
 
 
 def plot(rows: list[dict], rules, path: Path):
@@ -148,6 +205,10 @@ def plot(rows: list[dict], rules, path: Path):
         ax.set_ylabel("least margin to the levels (mV)")
         ax.grid(True, alpha=0.3)
     axes[0].set_xscale("log")
+    ticks = sorted({float(r["f_mhz"]) for r in rows if abs(float(r["vpc_v"]) - vdd[r["corner"]]) < 1e-9})
+    axes[0].set_xticks(ticks[::2])
+    axes[0].set_xticklabels([f"{x:g}" for x in ticks[::2]])
+    axes[0].minorticks_off()
     axes[0].axvline(f_op, color="grey", ls=":")
     axes[1].legend(fontsize=8)
     fig.suptitle("Sequential-cell study: chosen sizing on the form bench (below 0: a miss)")
@@ -241,14 +302,15 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
            "negative margin is a miss.", "",
            "## Results in short", "",
            f"- Chosen sizing (rule table sizes.isq_srff and sizes.isq_tff, the search's best): {_sizes_line(sz)}. "
-           f"Estimated area {area:.0f} um2, against {rules['seqform.buffer_area_um2']:g} um2 for isq_buf and "
-           "52.6 um2 for sg13g2_dfrbp_1.",
+           f"Estimated area {area:.0f} um2, against {seqform.buffer_area():.0f} um2 for the drawn isq_buf and "
+           f"{kit_area('sg13g2_dfrbp_1'):.1f} um2 for sg13g2_dfrbp_1 (the kit's LEF).",
            f"- Least margin of the chosen sizing in its own form at f_op = {f_op:g} MHz: "
            + ", ".join(f"{CELL_NAMES[c]} {least(c, k, f_op)} mV at {SHORT.get(k, k)}" for c in seqform.CELLS
                        for k in rules["corners.signed"])
            + f"; at {f_hi:g} MHz: "
            + ", ".join(f"{CELL_NAMES[c]} {least(c, k, f_hi)} mV at {SHORT.get(k, k)}" for c in seqform.CELLS
                        for k in rules["corners.signed"]) + ".",
+           "- On the map the chosen sizing passes " + map_summary(maps, rules) + ".",
            f"- The search ran {len(search_n)} sizings; {len(passing)} pass both cells at both corners at f_op, "
            f"{len(over)} lie over the area bound of {rules['seqform.area_max_um2']:g} um2 and were not run.",
            f"- {len(miss)} runs of the chosen sizing miss at a signed corner; each stands as a pending row.", ""]
@@ -282,6 +344,11 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
             "point, then moves one size at a time by the search's factor from the best sizing until no neighbour "
             "is better. The area estimate scales the drawn isq_buf's area per device footprint; a sizing over the "
             f"bound ({rules['seqform.area_max_um2']:g} um2) is listed in reports/seqform_search.csv and never run.", "",
+            "The starting point and the grid come from scans at tt around the design review's steering sizes "
+            "and from a first search with a narrower grid and 8 rounds, run on an uncommitted tree and not "
+            "kept. That search ended, still improving, at 69 mV and 413 um2 with the plain form, 1 um "
+            "networks and 54 um2 on M/MB, so the grid spans that point and the rounds were doubled.", "",
+            converged_line(rules, search_n), "",
             "Best rows (margins in mV; widths and lengths in um, capacitor areas in um2):", ""]
     out += search_table(search, 10) + [""]
 

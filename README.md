@@ -39,6 +39,10 @@ and the rules still to be built.
 | isq_tap | NWell and substrate ties | GDS, LEF |
 | isq_fill1, isq_fill2, isq_fill4 | rail continuity | GDS, LEF |
 
+The SR and T flip-flops are not drawn yet. Their form and sizes come from the sequential-cell form
+study, which runs both cells on schematics at both signed corners and writes the chosen sizes into
+the rule table (`[sizes.isq_srff]`, `[sizes.isq_tff]`); reports/seqform.md gives its results.
+
 ## Normal use
 
 You build everything with `make`. While you work on one part, run its target alone and check it
