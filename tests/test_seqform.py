@@ -423,3 +423,28 @@ def test_a_rule_table_off_the_search_best_is_stale():
     msg = seqform.stale_choice(rules.Rules(table.path, t), rows)
     print(f"one table missing: {msg}")
     assert "sizes.isq_srff" in msg
+
+
+# Input levels
+
+def test_input_levels_count_from_the_closing_instant_to_the_end_of_evaluation():
+    seq = seqform.sequence(table, "tff")
+    f_hz = 1e6
+    T = 1.0 / f_hz
+    t = [i * T / 40 for i in range(40 * (len(seq) + 1) + 1)]
+    x = [0.9 if seq[min(int(v / T), len(seq) - 1)]["t"] else 0.1 for v in t]
+    xb = [1.0 - v for v in x]
+
+    # a dip of the true rail before the closing instant, then one inside the window
+    c = next(c for c in range(FROM, len(seq)) if seq[c]["t"])
+    early = t.index(min(t, key=lambda v: abs(v - (c + CLOSE / 2) * T)))
+    late = t.index(min(t, key=lambda v: abs(v - (c + 0.4) * T)))
+    x[early] = 0.2
+    raw = {"time": t, "v(t)": x, "v(tb)": xb}
+    got = seqform.input_levels(raw, "tff", seq, f_hz, FROM, CLOSE)
+    print(f"dip before the closing instant only: {got}")
+    assert got == {"input1_min_v": 0.9, "input0_max_v": 0.1}
+    x[late] = 0.6
+    got = seqform.input_levels(raw, "tff", seq, f_hz, FROM, CLOSE)
+    print(f"and one inside the window: {got}")
+    assert got["input1_min_v"] == 0.6

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from isophase.rules import ROOT, RuleError, level, load
 from isophase.studies import spice
-from isophase.studies.shmoo import StudyError, read_csv, write_csv
+from isophase.studies.shmoo import StudyError, _interp, _span, read_csv, write_csv
 from isophase.studies.spice import Corner, SimError
 
 BENCH = ROOT / "benches" / "seqform.sp"
@@ -296,26 +296,6 @@ def diodes_lib() -> Path:
 
 # judge
 
-def _interp(t: list[float], v: list[float], x: float) -> float:
-    import bisect
-    i = bisect.bisect_left(t, x)
-    if i <= 0:
-        return v[0]
-    if i >= len(t):
-        if x <= t[-1] * (1 + 1e-9):
-            return v[-1]
-        raise StudyError(f"judged instant {x:.4g} s past the end of the run ({t[-1]:.4g} s)")
-    t0, t1 = t[i - 1], t[i]
-    return v[i - 1] + (v[i] - v[i - 1]) * (x - t0) / (t1 - t0) if t1 > t0 else v[i]
-
-
-def _span(t: list[float], v: list[float], a: float, b: float) -> tuple[float, float]:
-    import bisect
-    i, j = bisect.bisect_left(t, a), bisect.bisect_right(t, b)
-    xs = v[i:j] + [_interp(t, v, a), _interp(t, v, b)]
-    return min(xs), max(xs)
-
-
 def inside(bit: int, x_lo: float, x_hi: float, xb_lo: float, xb_hi: float,
            levels: tuple[float, float]) -> float:
     """How far a pair stays inside the levels for a bit (V): the least of the true rail's distance
@@ -421,20 +401,23 @@ def run(rules, cell: str, sz: Sizing, pt: Point, folder: Path | None = None) -> 
            "q_margin_mv": round(min(c.q_margin for c in j.cycles) * 1e3, 1),
            "g_margin_mv": round(min(c.g_margin for c in j.cycles) * 1e3, 1),
            "why": j.why, "sim_s": round(time.time() - t0, 1)}
-    row.update(input_levels(raw, cell, sequence(rules, cell), pt.f_mhz * 1e6, rules["seqform.judge_from"]))
+    row.update(input_levels(raw, cell, sequence(rules, cell), pt.f_mhz * 1e6, rules["seqform.judge_from"],
+                            rules["seqform.latch_close"]))
     return row
 
 
-def input_levels(raw: dict, cell: str, seq: list[dict], f_hz: float, judge_from: int) -> dict:
-    """The least 1 and the greatest 0 on the data inputs over the master's evaluate windows of the
-    judged cycles (V): what the drivers gave the flip-flop."""
+def input_levels(raw: dict, cell: str, seq: list[dict], f_hz: float, judge_from: int, close: float) -> dict:
+    """The least 1 and the greatest 0 on the data inputs of the judged cycles (V), from `close` of a
+    period after the trough (PHI at Vpc/2) to the end of the master's evaluation: what the drivers
+    gave the flip-flop while its networks decide. A driver still flipping at the trough is not
+    counted there."""
     T = 1.0 / f_hz
     t = raw["time"]
     ones, zeros = [], []
     for d in DATA[cell]:
         x, xb = raw[f"v({d})"], raw[f"v({d}b)"]
         for c in range(judge_from, len(seq)):
-            a, z = c * T, (c + 0.5) * T
+            a, z = (c + close) * T, (c + 0.5) * T
             if z > t[-1]:
                 break
             true, false = (x, xb) if seq[c][d] else (xb, x)

@@ -330,7 +330,8 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
     if lv and fl:
         out += [f"A driver whose input sits at the levels gives the flip-flop a least 1 of "
                 f"{min(float(r['input1_min_v']) for r in lv):.3f} V and a greatest 0 of "
-                f"{max(float(r['input0_max_v']) for r in lv):.3f} V over its evaluate windows; from full swing "
+                f"{max(float(r['input0_max_v']) for r in lv):.3f} V while the master decides (from PHI at "
+                f"Vpc/2 to the end of its evaluation); from full swing "
                 f"{min(float(r['input1_min_v']) for r in fl):.3f} V and {max(float(r['input0_max_v']) for r in fl):.3f} V. "
                 "An isq_buf stage driven exactly at the levels does not flip after a held 0 of several cycles at "
                 "tt and f_op; the buffer's level bench toggles every cycle and does not see this. It stands as a "
