@@ -82,13 +82,13 @@ def search_table(rows: list[dict], top: int) -> list[str]:
     ok = sorted((r for r in rows if seqform.rankable(_numbers(r))), key=lambda r: seqform.rank(_numbers(r)),
                 reverse=True)[:top]
     keys = [k for k in rows[0] if k.endswith("_mv") and k != "margin_mv"]
-    head = ["form", "order", "net_w", "pair_w/l", "top_w/l", "bottom_w/l", "latch_w", "m_area",
+    head = ["form", "order", "net_w/l", "pair_w/l", "top_w/l", "bottom_w/l", "latch_w", "m_area",
             "g_area", "out_net_w", "out_pair_w/l", "area um2"] + [k[:-3].replace("_", " ") for k in keys] + ["least mV"]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for r in ok:
         g = lambda k: f"{float(r[k]):g}"
         out.append("| " + " | ".join([
-            r["form"], r["order"], g("net_w"), f"{g('pair_w')}/{g('pair_l')}", f"{g('top_w')}/{g('top_l')}",
+            r["form"], r["order"], f"{g('net_w')}/{g('net_l')}", f"{g('pair_w')}/{g('pair_l')}", f"{g('top_w')}/{g('top_l')}",
             f"{g('bottom_w')}/{g('bottom_l')}", g("latch_w") if r["form"] == "latch" else "",
             g("m_area"), g("g_area") if r["form"] == "latch" else "", g("out_net_w"),
             f"{g('out_pair_w')}/{g('out_pair_l')}", f"{float(r['area_um2']):.0f}"]
@@ -320,8 +320,7 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
             "Least margin in mV of each form with the chosen sizes (the plain form drops the latch and the G/GB "
             "capacitors):", ""]
     out += forms_table(forms, rules, "chosen") + [""]
-    out += ["The same at the search's starting point, the steering sizes of the design review "
-            "(4 um series devices, 27 um2 on M/MB, 13 um2 on G/GB, the buffer's diodes and pairs):", ""]
+    out += [f"The same at the search's starting point (rule table seqform.start: {_sizes_line(seqform.start_sizing(rules))}):", ""]
     out += forms_table(forms, rules, "start") + [""]
     out += ["With the drivers' own inputs exactly at the levels instead of full swing, chosen sizing:", ""]
     out += forms_table(forms, rules, "chosen", "levels") + [""]

@@ -65,7 +65,7 @@ never runs; signoff's `rebuilt` check fails when they differ from build/.
 | `make specify` | `python -m isophase.specify --all`: specify blocks from lib/ |
 | `make report` | `python -m isophase.report area`: reports/area.md |
 | `make charz-time` | the characteriser under `taskset -c 0,1`: reports/charz_time.csv |
-| `make studies` | the full shmoo study (search, confirm, configuration, grid and report: 21 minutes on 8 cores in the run at commit d51ab46), then the full sequential-cell study (search, forms, map and report); never in CI |
+| `make studies` | the full shmoo study (search, confirm, configuration, grid and report: 21 minutes on 8 cores in the run at commit d51ab46), then the full sequential-cell study (search, forms, map and report: 18 minutes on 8 cores in the run at commit 699b4a8); never in CI |
 
 ## Commands
 
