@@ -448,3 +448,35 @@ def test_input_levels_count_from_the_closing_instant_to_the_end_of_evaluation():
     got = seqform.input_levels(raw, "tff", seq, f_hz, FROM, CLOSE)
     print(f"and one inside the window: {got}")
     assert got["input1_min_v"] == 0.6
+
+
+# Schematic and area estimate
+
+def test_output_stage_diodes_are_the_buffers():
+    text = seqform.FORMS_SPICE.read_text()
+    body = text[text.index(".subckt seq_out"):text.index(".ends seq_out")]
+    buf = table["sizes.isq_buf"]
+    print("seq_out diodes against sizes.isq_buf")
+    for name, w, l in (("XMPDQ ", buf["wd_top"], buf["ld_top"]), ("XMNDQ ", buf["wd_bot"], buf["ld_bot"])):
+        line = next(x for x in body.splitlines() if x.startswith(name))
+        assert f"w={w:g}u" in line and f"l={l:g}u" in line, line
+
+
+def test_area_estimate_against_a_hand_sum():
+    sizes = {"net_w": 0.7, "net_l": 0.13, "pair_w": 0.45, "pair_l": 0.6, "top_w": 2.0, "top_l": 0.18,
+             "bottom_w": 4.75, "bottom_l": 0.28, "latch_w": 0.3, "m_area": 54.0, "g_area": 6.0,
+             "out_net_w": 0.7, "out_pair_w": 0.55, "out_pair_l": 1.2}
+    sz = seqform.sizing("plain", "data_low", sizes)
+    got = seqform.area_estimate(table, sz)
+
+    # isq_buf: 2 x 1/0.13, 2 x 0.3/0.6, 2 x 4/0.13, 2 x 4.75/0.2 (w x (l + 0.62)); drawn 12.96 x 7.56 um
+    buf = 2 * 1 * 0.75 + 2 * 0.3 * 1.22 + 2 * 4 * 0.75 + 2 * 4.75 * 0.82
+    scale = 12.96 * 7.56 / buf
+
+    # plain form: master diodes 2/0.18 and 4.75/0.28, pair 0.45/0.6, 10 network devices
+    # 0.7/0.13; output stage diodes 1/0.13 and 4.75/0.2, pair 0.55/1.2, networks 0.7/0.13; 2 x 54 um2
+    ff = (2 * 2 * 0.80 + 2 * 4.75 * 0.90 + 2 * 0.45 * 1.22 + 10 * 0.7 * 0.75
+          + 2 * 1 * 0.75 + 2 * 4.75 * 0.82 + 2 * 0.55 * 1.82 + 2 * 0.7 * 0.75)
+    hand = scale * ff + 2.0 * 2 * 54
+    print(f"area estimate {got} um2, hand sum {hand:.1f} um2")
+    assert got == pytest.approx(hand, abs=0.1)

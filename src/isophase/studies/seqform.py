@@ -39,7 +39,6 @@ SIZE_KEYS = ("net_w", "net_l", "pair_w", "pair_l", "top_w", "top_l", "bottom_w",
 LENGTHS = ("net_l", "pair_l", "top_l", "bottom_l")
 AREAS = ("m_area", "g_area")
 CAP_SPREAD = 2.0           # a junction capacitor's area with its NWell enclosure and spacing, per um2 of diffusion
-OUT_DIODES = (1.0, 0.13, 4.75, 0.2)       # output stage diodes: top w, l, bottom w, l (benches/seqform_cells.spice)
 
 
 # sequences and the next-state functions
@@ -92,10 +91,12 @@ class Sizing:
         return dict(zip(SIZE_KEYS, self.sizes))
 
     def tag(self) -> str:
+        """The sizing on one line: widths and lengths of net/pair/top/bottom, latch width, the
+        capacitor areas on M and G, the output stage's network width and pair w/l."""
         s = self.as_dict()
-        return (f"{self.form} {self.order} wn/wp/wdt/wdb/wl {s['net_w']:g}/{s['pair_w']:g}/{s['top_w']:g}/"
-                f"{s['bottom_w']:g}/{s['latch_w']:g} L {s['net_l']:g}/{s['pair_l']:g}/{s['top_l']:g}/{s['bottom_l']:g} "
-                f"am/ag {s['m_area']:g}/{s['g_area']:g} out {s['out_net_w']:g}/{s['out_pair_w']:g}/{s['out_pair_l']:g}")
+        return (f"{self.form} {self.order}, w {s['net_w']:g}/{s['pair_w']:g}/{s['top_w']:g}/{s['bottom_w']:g} "
+                f"l {s['net_l']:g}/{s['pair_l']:g}/{s['top_l']:g}/{s['bottom_l']:g}, latch {s['latch_w']:g}, "
+                f"area {s['m_area']:g}/{s['g_area']:g}, out {s['out_net_w']:g} {s['out_pair_w']:g}/{s['out_pair_l']:g}")
 
 
 def sizing(form: str, order: str, sizes: dict) -> Sizing:
@@ -117,24 +118,25 @@ def sizing(form: str, order: str, sizes: dict) -> Sizing:
 def start_sizing(rules) -> Sizing:
     """The search's starting point from the rule table (seqform.start)."""
     s = rules["seqform.start"]
-    return sizing(s["form"], s["order"], s)
+    return sizing(s.get("form"), s.get("order"), s)
 
 
 def chosen_sizing(rules, cell: str) -> Sizing:
     """The rule table's chosen sizing of isq_srff or isq_tff."""
     s = rules[f"sizes.isq_{cell}"]
-    return sizing(s["form"], s["order"], s)
+    return sizing(s.get("form"), s.get("order"), s)
 
 
-def _devices(sz: Sizing) -> list[tuple[float, float, int]]:
+def _devices(rules, sz: Sizing) -> list[tuple[float, float, int]]:
     """(width, length, count) of the devices of one cell at a sizing."""
     s = sz.as_dict()
+    buf = rules["sizes.isq_buf"]
     # master: diodes, pair and the networks (8 devices in the SR flip-flop, 10 in the T; the larger
     # is taken, so one area serves both cells); output stage: the buffer's diodes, its own pair and
     # networks
     out = [(s["top_w"], s["top_l"], 2), (s["pair_w"], s["pair_l"], 2), (s["bottom_w"], s["bottom_l"], 2),
            (s["net_w"], s["net_l"], 10),
-           (OUT_DIODES[0], OUT_DIODES[1], 2), (OUT_DIODES[2], OUT_DIODES[3], 2),
+           (buf["wd_top"], buf["ld_top"], 2), (buf["wd_bot"], buf["ld_bot"], 2),
            (s["out_pair_w"], s["out_pair_l"], 2), (s["out_net_w"], 0.13, 2)]
     if sz.form == "latch":
         out.append((s["latch_w"], 0.13, 4))
@@ -153,7 +155,7 @@ def area_estimate(rules, sz: Sizing) -> float:
                    (buf["wn"], buf["ln"], 2), (buf["wd_bot"], buf["ld_bot"], 2)]
     per_footprint = buffer_area() / _footprint(buf_devices)
     caps = 2 * sz.get("m_area") + (2 * sz.get("g_area") if sz.form == "latch" else 0.0)
-    return round(per_footprint * _footprint(_devices(sz)) + CAP_SPREAD * caps, 1)
+    return round(per_footprint * _footprint(_devices(rules, sz)) + CAP_SPREAD * caps, 1)
 
 
 def buffer_area() -> float:
@@ -286,7 +288,7 @@ def deck(rules, cell: str, sz: Sizing, pt: Point) -> tuple[str, list[str]]:
 
 
 def diodes_lib() -> Path:
-    """The kit's diode models (dantenna)."""
+    """The kit's diode models (dpantenna)."""
     from isophase.kit import pdk_root
     p = pdk_root() / "libs.tech" / "ngspice" / "models" / "diodes.lib"
     if not p.is_file():
