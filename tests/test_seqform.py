@@ -480,3 +480,27 @@ def test_area_estimate_against_a_hand_sum():
     hand = scale * ff + 2.0 * 2 * 54
     print(f"area estimate {got} um2, hand sum {hand:.1f} um2")
     assert got == pytest.approx(hand, abs=0.1)
+
+
+# CI comparison
+
+def test_compare_finds_stale_rows():
+    tol = table["shmoo.check_tol_v"] * 1e3
+    ref = {"cell": "srff", "form": "plain", "corner": "typ_1p20V_25C", "vpc_v": "1.2", "f_mhz": "1.1",
+           "sizing": "chosen", "drivers": "full", "pass": "1", "margin_mv": "50.0", "q_margin_mv": "50.0",
+           "g_margin_mv": "60.0"}
+    row = {**ref, "pass": 1, "margin_mv": 50.0 + tol - 0.1, "q_margin_mv": 50.0, "g_margin_mv": 60.0}
+
+    # within the tolerance, then just past it
+    print(f"rerun {tol - 0.1:.1f} mV off the committed margin")
+    assert seqform.compare([row], [ref], tol) == []
+    row["margin_mv"] = 50.0 + tol + 0.1
+    diffs = seqform.compare([row], [ref], tol)
+    print(f"rerun {tol + 0.1:.1f} mV off: {diffs}")
+    assert len(diffs) == 1 and "margin_mv" in diffs[0]
+
+    # another verdict, a point not committed, a failed run, a row of another sizing
+    assert any("pass" in d for d in seqform.compare([{**row, "pass": 0}], [ref], tol))
+    assert "not in the committed CSV" in seqform.compare([{**row, "f_mhz": 1.65}], [ref], tol)[0]
+    assert "run failed" in seqform.compare([{**row, "error": "no output"}], [ref], tol)[0]
+    assert "not in the committed CSV" in seqform.compare([row], [{**ref, "sizing": "start"}], tol)[0]

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from isophase.rules import ROOT, RuleError, level, load
 from isophase.studies import spice
-from isophase.studies.shmoo import StudyError, _interp, _span, read_csv, write_csv
+from isophase.studies.shmoo import StudyError, _interp, _span, compare_rows, read_csv, write_csv
 from isophase.studies.spice import Corner, SimError
 
 BENCH = ROOT / "benches" / "seqform.sp"
@@ -650,26 +650,7 @@ def compare(new: list[dict], ref: list[dict], tol_mv: float) -> list[str]:
     def k(r):
         return (r["cell"], r["form"], r["corner"], float(r["vpc_v"]), float(r["f_mhz"]))
     idx = {k(r): r for r in ref if r.get("sizing") == "chosen" and r.get("drivers") == "full"}
-    out = []
-    for r in new:
-        if "error" in r:
-            out.append(f"{k(r)}: run failed: {r['error']}")
-            continue
-        old = idx.get(k(r))
-        if old is None:
-            out.append(f"{k(r)}: not in the committed CSV")
-            continue
-        if str(r["pass"]) != str(old.get("pass")):
-            out.append(f"{k(r)}: pass {r['pass']} here, {old.get('pass')} in the CSV")
-        for c in COMPARE_MV:
-            try:
-                a, b = float(r[c]), float(old[c])
-            except (KeyError, TypeError, ValueError):
-                out.append(f"{k(r)}: {c} unreadable ({r.get(c)!r} / {old.get(c)!r})")
-                continue
-            if not abs(a - b) <= tol_mv:
-                out.append(f"{k(r)}: {c} {a:.1f} mV here, {b:.1f} mV in the CSV")
-    return out
+    return compare_rows(new, idx, k, ("pass",), COMPARE_MV, tol_mv, 1.0, "mV", 1)
 
 
 def check(rules, ref_path: Path = FORMS_CSV, workers=None) -> list[str]:

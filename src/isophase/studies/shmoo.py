@@ -1046,27 +1046,34 @@ def compare(new: list[dict], ref: list[dict]) -> list[str]:
     missing from the CSV, or a row with an error, is a difference."""
     def k(r):
         return (r["corner"], float(r["vpc_v"]), float(r["f_mhz"]))
-    idx = {k(r): r for r in ref}
+    return compare_rows(new, {k(r): r for r in ref}, k, COMPARE, COMPARE_VOLTAGES, TOL_V, 1.0, "V", 4)
+
+
+def compare_rows(new: list[dict], idx: dict, key, equal: tuple, numbers: tuple, tol: float,
+                 scale: float, unit: str, digits: int) -> list[str]:
+    """Differences of rerun rows from committed rows idx (by key(row)): the `equal` fields equal,
+    the `numbers` within tol. A missing point, a failed run or an unreadable number is a
+    difference. Numbers print times scale in unit with `digits` decimals."""
     out = []
     for r in new:
         if "error" in r:
-            out.append(f"{k(r)}: run failed: {r['error']}")
+            out.append(f"{key(r)}: run failed: {r['error']}")
             continue
-        old = idx.get(k(r))
+        old = idx.get(key(r))
         if old is None:
-            out.append(f"{k(r)}: not in the committed CSV")
+            out.append(f"{key(r)}: not in the committed CSV")
             continue
-        for c in COMPARE:
+        for c in equal:
             if str(r[c]) != str(old.get(c)):
-                out.append(f"{k(r)}: {c} {r[c]} here, {old.get(c)} in the CSV")
-        for c in COMPARE_VOLTAGES:
+                out.append(f"{key(r)}: {c} {r[c]} here, {old.get(c)} in the CSV")
+        for c in numbers:
             try:
                 a, b = float(r[c]), float(old[c])
             except (KeyError, TypeError, ValueError):
-                out.append(f"{k(r)}: {c} unreadable ({r.get(c)!r} / {old.get(c)!r})")
+                out.append(f"{key(r)}: {c} unreadable ({r.get(c)!r} / {old.get(c)!r})")
                 continue
-            if not abs(a - b) <= TOL_V:
-                out.append(f"{k(r)}: {c} {a:.4f} V here, {b:.4f} V in the CSV")
+            if not abs(a - b) <= tol:
+                out.append(f"{key(r)}: {c} {a * scale:.{digits}f} {unit} here, {b * scale:.{digits}f} {unit} in the CSV")
     return out
 
 
