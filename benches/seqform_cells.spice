@@ -25,8 +25,9 @@
 *
 * Stack order. The master's networks come in two orders, and the form names which one it uses:
 *   data_low    the inputs that change during the master's hold (S, R, T from stages on PHIB)
-*               nearest the recovering diode, the state and reset devices nearest M/MB
-*   data_high   the reverse
+*               nearest the recovering diode, the state and reset devices nearest M/MB, except R
+*               in the SR flip-flop's M network, which sits beside GB above SB
+*   data_high   the reverse, with the same exception (R beside GB below SB)
 * The study selects the order by replacing the master's subcircuit name in the form.
 
 * junction capacitor, node to the NWell

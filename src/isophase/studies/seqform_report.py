@@ -284,7 +284,8 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
            "| plain | Q/QB | none |", "",
            "A node that must hold may carry a junction capacitor to its well (the kit's dpantenna, p+ diffusion in "
            "the NWell). The networks come in two stack orders: data low puts S, R and T, which change during the "
-           "master's hold, nearest the recovering diode; data high puts them nearest M/MB.", "",
+           "master's hold, nearest the recovering diode; data high puts them nearest M/MB. R in the SR "
+           "flip-flop's M network sits beside GB in both orders, since it is in parallel with it.", "",
            "## Bench", "",
            f"Each run takes one cell through the rule table's sequence ({len(rules['seqform.sequence_srff'])} cycles "
            "for the SR flip-flop: set, hold, reset, hold, S and R together, reset while set, two-cycle reset, "

@@ -11,7 +11,7 @@ Both cells have a master stage on PHI and an output stage on PHIB that drives Q/
 | latch | G/GB | transmission gates (sg13_lv_nmos gate PHIB, sg13_lv_pmos gate PHI) load G/GB from Q/QB around the PHI trough, while the output stage drives Q/QB, and isolate them before the master evaluates |
 | plain | Q/QB | none |
 
-A node that must hold may carry a junction capacitor to its well (the kit's dpantenna, p+ diffusion in the NWell). The networks come in two stack orders: data low puts S, R and T, which change during the master's hold, nearest the recovering diode; data high puts them nearest M/MB.
+A node that must hold may carry a junction capacitor to its well (the kit's dpantenna, p+ diffusion in the NWell). The networks come in two stack orders: data low puts S, R and T, which change during the master's hold, nearest the recovering diode; data high puts them nearest M/MB. R in the SR flip-flop's M network sits beside GB in both orders, since it is in parallel with it.
 
 ## Bench
 
