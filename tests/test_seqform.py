@@ -504,3 +504,20 @@ def test_compare_finds_stale_rows():
     assert "not in the committed CSV" in seqform.compare([{**row, "f_mhz": 1.65}], [ref], tol)[0]
     assert "run failed" in seqform.compare([{**row, "error": "no output"}], [ref], tol)[0]
     assert "not in the committed CSV" in seqform.compare([row], [{**ref, "sizing": "start"}], tol)[0]
+
+
+# Bench template
+
+def test_a_template_field_left_unfilled_is_refused(tmp_path, monkeypatch):
+    p = tmp_path / "bench.sp"
+    p.write_text("* bench\n@HEADER@\n@NOPE@\n.end\n")
+    text, left = spice.fill(p, {"HEADER": "* header"})
+    print(f"filled: {text!r}, left: {left}")
+    assert "* header" in text and left == ["@NOPE@"]
+
+    # the form bench refuses it
+    monkeypatch.setattr(seqform, "BENCH", p)
+    corner = spice.corners(table)[table["corners.signed"][0]]
+    with pytest.raises(StudyError, match="@NOPE@"):
+        seqform.deck(table, "srff", seqform.chosen_sizing(table, "srff"),
+                     seqform.Point(corner, corner.vdd, table["operating.f_op"]))

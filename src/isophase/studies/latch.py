@@ -128,12 +128,9 @@ def fill(rules, cell: str, vdd: str, header: str, cells: str, lo_expr: str, hi_e
     }
 
     # fill the template
-    text = BENCH.read_text()
-    for k, v in fields.items():
-        text = text.replace(f"@{k}@", v)
-    left = re.findall(r"@[A-Z_]+@", text)
+    text, left = spice.fill(BENCH, fields)
     if left:
-        raise LatchError(f"{BENCH}: fields left unfilled: {', '.join(sorted(set(left)))}")
+        raise LatchError(f"{BENCH}: fields left unfilled: {', '.join(left)}")
     return text
 
 

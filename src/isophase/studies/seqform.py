@@ -278,12 +278,9 @@ def deck(rules, cell: str, sz: Sizing, pt: Point) -> tuple[str, list[str]]:
         "TSTOP": f"{(len(seq) + 1) * T:.6e}",
         "VECTORS": " ".join(vecs),
     }
-    text = BENCH.read_text()
-    for k, v in fill.items():
-        text = text.replace(f"@{k}@", v)
-    left = re.findall(r"@[A-Z_]+@", text)
+    text, left = spice.fill(BENCH, fill)
     if left:
-        raise StudyError(f"{BENCH}: fields left unfilled: {', '.join(sorted(set(left)))}")
+        raise StudyError(f"{BENCH}: fields left unfilled: {', '.join(left)}")
     return text, names
 
 

@@ -440,12 +440,9 @@ def deck(rules, cells: Cells, pt: Point, probes: bool = True) -> tuple[str, list
     }
 
     # fill the template
-    text = BENCH.read_text()
-    for k, v in fill.items():
-        text = text.replace(f"@{k}@", v)
-    left = re.findall(r"@[A-Z_]+@", text)
+    text, left = spice.fill(BENCH, fill)
     if left:
-        raise StudyError(f"{BENCH}: fields left unfilled: {', '.join(sorted(set(left)))}")
+        raise StudyError(f"{BENCH}: fields left unfilled: {', '.join(left)}")
     return text, names
 
 

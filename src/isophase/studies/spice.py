@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -50,6 +51,14 @@ def spiceinit() -> str:
             raise SimError(f"{p}: kit OSDI model missing")
         lines.append(f"osdi {p}")
     return "\n".join(lines) + "\n"
+
+
+def fill(template: Path, fields: dict) -> tuple[str, list[str]]:
+    """A bench template with each @NAME@ replaced by fields[NAME], and the names left unfilled."""
+    text = Path(template).read_text()
+    for k, v in fields.items():
+        text = text.replace(f"@{k}@", v)
+    return text, sorted(set(re.findall(r"@[A-Z_]+@", text)))
 
 
 def read_wrdata(path: Path, names: list[str]) -> dict[str, list[float]]:
