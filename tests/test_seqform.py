@@ -521,3 +521,40 @@ def test_a_template_field_left_unfilled_is_refused(tmp_path, monkeypatch):
     with pytest.raises(StudyError, match="@NOPE@"):
         seqform.deck(table, "srff", seqform.chosen_sizing(table, "srff"),
                      seqform.Point(corner, corner.vdd, table["operating.f_op"]))
+
+
+# Margin against a second simulation
+
+def test_margin_from_a_finer_trapezoidal_run_agrees_with_the_committed_one(tmp_path):
+    from isophase.studies.shmoo import read_csv
+
+    # committed margin of the chosen SR sizing at tt and f_op
+    sz = seqform.chosen_sizing(table, "srff")
+    corner = spice.corners(table)[table["corners.signed"][0]]
+    pt = seqform.Point(corner, corner.vdd, table["operating.f_op"])
+    ref = [r for r in read_csv(seqform.FORMS_CSV) if r["sizing"] == "chosen" and r["drivers"] == "full"
+           and r["cell"] == "srff" and r["form"] == sz.form and r["corner"] == corner.name
+           and abs(float(r["f_mhz"]) - pt.f_mhz) < 1e-9]
+    assert len(ref) == 1
+    committed = float(ref[0]["margin_mv"])
+
+    # the same bench with trapezoidal integration and a quarter of the step ceiling
+    t = copy.deepcopy(table.t)
+    t["shmoo"]["steps_per_period"] *= 4
+    finer = rules.Rules(table.path, t)
+    text, names = seqform.deck(finer, "srff", sz, pt)
+    assert text.count("method=gear") == 1
+    text = text.replace("method=gear", "method=trap")
+    t0 = time.time()
+    raw = spice.run(text, tmp_path, seqform.OUT, names)
+    print(f"trapezoidal run with {t['shmoo']['steps_per_period']} steps a period: {time.time() - t0:.1f} s")
+
+    # judged as the study judges
+    state = ("g", "gb") if sz.form == "latch" else ("q", "qb")
+    cols = {"time": raw["time"], "q": raw["v(q)"], "qb": raw["v(qb)"]}
+    if sz.form == "latch":
+        cols["g"], cols["gb"] = raw["v(xff.g)"], raw["v(xff.gb)"]
+    j = seqform.judge(cols, pt.f_mhz * 1e6, bits_of("srff"), FROM, CLOSE,
+                      seqform.levels_at(table, pt.vpc), state)
+    print(f"margin {j.margin * 1e3:.1f} mV here, {committed:.1f} mV committed")
+    assert j.margin * 1e3 == pytest.approx(committed, abs=5.0)
