@@ -436,12 +436,7 @@ def _task(args):
 
 def pool_map(tasks: list, workers: int | None = None, sub: str = "pool") -> list[dict]:
     """Rows of run tasks, run by workers with their folders under RUNS/sub."""
-    workers = workers or os.cpu_count() or 1
-    if len(tasks) == 1 or workers == 1:
-        _init(str(RUNS / sub))
-        return [_task(t) for t in tasks]
-    with mp.get_context("fork").Pool(workers, initializer=_init, initargs=(str(RUNS / sub),)) as p:
-        return p.map(_task, tasks, chunksize=1)
+    return spice.pool_map(_task, tasks, workers, RUNS / sub, _init)
 
 
 # sizing search

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+import multiprocessing as mp
 import os
 import re
 import shutil
@@ -51,6 +52,17 @@ def spiceinit() -> str:
             raise SimError(f"{p}: kit OSDI model missing")
         lines.append(f"osdi {p}")
     return "\n".join(lines) + "\n"
+
+
+def pool_map(task, tasks: list, workers: int | None, base: Path, init) -> list:
+    """task over tasks in `workers` forked processes, each set up by init(base); in this process
+    for one task or one worker."""
+    workers = workers or os.cpu_count() or 1
+    if len(tasks) == 1 or workers == 1:
+        init(str(base))
+        return [task(t) for t in tasks]
+    with mp.get_context("fork").Pool(workers, initializer=init, initargs=(str(base),)) as p:
+        return p.map(task, tasks, chunksize=1)
 
 
 def fill(template: Path, fields: dict) -> tuple[str, list[str]]:
