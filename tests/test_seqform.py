@@ -461,6 +461,13 @@ def test_output_stage_diodes_are_the_buffers():
         line = next(x for x in body.splitlines() if x.startswith(name))
         assert f"w={w:g}u" in line and f"l={l:g}u" in line, line
 
+    # the output stage's networks and the latch devices at the least gate length
+    length = f"l={table['devices.l']:g}u"
+    for name in ("XMNQ ", "XMNQB "):
+        assert length in next(x for x in body.splitlines() if x.startswith(name))
+    latch = text[text.index(".subckt seq_latch"):text.index(".ends seq_latch")]
+    assert sum(1 for x in latch.splitlines() if x.startswith("XM") and length in x) == 4
+
 
 def test_area_estimate_against_a_hand_sum():
     sizes = {"net_w": 0.7, "net_l": 0.13, "pair_w": 0.45, "pair_l": 0.6, "top_w": 2.0, "top_l": 0.18,

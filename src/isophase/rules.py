@@ -138,6 +138,8 @@ SCHEMA: dict[str, tuple] = {
     "seqform.latch_close": (NUMERIC, 0.0, 0.5),         # inside the master's evaluate window
     "seqform.judge_from": (int, 1, 50),                 # cycle 0 starts from the operating point
     "seqform.area_max_um2": (NUMERIC, 1.0, 10000.0),
+    "seqform.area_diffusion": (NUMERIC, 0.0, 5.0),
+    "seqform.area_cap_spread": (NUMERIC, 1.0, 10.0),
     "seqform.map_f_mhz": (list,),
     "seqform.map_vpc": (list,),
     "seqform.sequence_srff": (list,),

@@ -38,7 +38,6 @@ SIZE_KEYS = ("net_w", "net_l", "pair_w", "pair_l", "top_w", "top_l", "bottom_w",
              "m_area", "g_area", "out_net_w", "out_pair_w", "out_pair_l")
 LENGTHS = ("net_l", "pair_l", "top_l", "bottom_l")
 AREAS = ("m_area", "g_area")
-CAP_SPREAD = 2.0           # a junction capacitor's area with its NWell enclosure and spacing, per um2 of diffusion
 
 
 # sequences and the next-state functions
@@ -137,9 +136,9 @@ def _devices(rules, sz: Sizing) -> list[tuple[float, float, int]]:
     out = [(s["top_w"], s["top_l"], 2), (s["pair_w"], s["pair_l"], 2), (s["bottom_w"], s["bottom_l"], 2),
            (s["net_w"], s["net_l"], 10),
            (buf["wd_top"], buf["ld_top"], 2), (buf["wd_bot"], buf["ld_bot"], 2),
-           (s["out_pair_w"], s["out_pair_l"], 2), (s["out_net_w"], 0.13, 2)]
+           (s["out_pair_w"], s["out_pair_l"], 2), (s["out_net_w"], rules["devices.l"], 2)]
     if sz.form == "latch":
-        out.append((s["latch_w"], 0.13, 4))
+        out.append((s["latch_w"], rules["devices.l"], 4))
     return out
 
 
@@ -147,15 +146,16 @@ def area_estimate(rules, sz: Sizing) -> float:
     """Estimated cell area (um2): the drawn isq_buf's area per device footprint, times the
     footprint of the flip-flop's devices and capacitors.
 
-    A device's footprint is w (l + 0.62 um), its gate and two contacted diffusions; a capacitor takes
-    CAP_SPREAD times its area. The estimate bounds the search; the drawn cell's area is the cell's
-    own figure."""
+    A device's footprint is w (l + seqform.area_diffusion), its gate and two contacted diffusions;
+    a capacitor takes seqform.area_cap_spread times its area. The estimate bounds the search; the
+    drawn cell's area is the cell's own figure."""
     buf = rules["sizes.isq_buf"]
     buf_devices = [(buf["wd_top"], buf["ld_top"], 2), (buf["wp"], buf["lp"], 2),
                    (buf["wn"], buf["ln"], 2), (buf["wd_bot"], buf["ld_bot"], 2)]
-    per_footprint = buffer_area() / _footprint(buf_devices)
+    ext = rules["seqform.area_diffusion"]
+    per_footprint = buffer_area() / _footprint(buf_devices, ext)
     caps = 2 * sz.get("m_area") + (2 * sz.get("g_area") if sz.form == "latch" else 0.0)
-    return round(per_footprint * _footprint(_devices(rules, sz)) + CAP_SPREAD * caps, 1)
+    return round(per_footprint * _footprint(_devices(rules, sz), ext) + rules["seqform.area_cap_spread"] * caps, 1)
 
 
 def buffer_area() -> float:
@@ -169,8 +169,8 @@ def buffer_area() -> float:
     return w * h
 
 
-def _footprint(devices: list[tuple[float, float, int]]) -> float:
-    return sum(w * (l + 0.62) * n for w, l, n in devices)
+def _footprint(devices: list[tuple[float, float, int]], ext: float) -> float:
+    return sum(w * (l + ext) * n for w, l, n in devices)
 
 
 # netlists
@@ -332,7 +332,8 @@ def judge(cols: dict, f_hz: float, bits: list[int], judge_from: int, close: floa
     Q_c (the state after cycle c) is held from (c + 1) T, the PHI trough after the output stage's
     evaluation, to (c + 1.5) T, the end of the sampling stage's evaluation: Q/QB must stay inside
     the levels over that window. The state pair (G/GB, or Q/QB in the plain form) must be inside
-    them at (c + 1 + close) T, when the latch has closed and the master reads it."""
+    them at (c + 1 + close) T, when the latch devices are at or below threshold and the master
+    reads the pair."""
     for k in ("time", "q", "qb") + state:
         if k not in cols:
             raise StudyError(f"form bench output has no {k} column")

@@ -298,7 +298,7 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
            "Every cycle from the second is judged against the next-state function. Q/QB must stay inside the "
            "levels over the hold window (from the PHI trough after the output stage evaluates to the end of the "
            "sampling stage's evaluation), and the state pair (G/GB, or Q/QB in the plain form) must be inside "
-           f"them {rules['seqform.latch_close']:g} of a period after the trough, when the latch has closed. The "
+           f"them {rules['seqform.latch_close']:g} of a period after the trough, when PHI is at Vpc/2 and the latch devices are at or below threshold. The "
            "margin of a run is the least distance inside the levels over all judged cycles and both pairs; a "
            "negative margin is a miss.", "",
            "## Results in short", "",

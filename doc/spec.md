@@ -95,7 +95,7 @@ judged instants in `[seqform]`, the search's start and grid in `[seqform.start]`
 | cycle c | one power-clock period from the PHI trough at c T; the master evaluates the inputs of cycle c while PHI rises, the output stage drives the result while PHIB rises |
 | Q_c | the next-state function of the inputs of cycle c and Q_(c-1); cycle 0 resets |
 | hold window | Q/QB of cycle c from the PHI trough at (c + 1) T to (c + 3/2) T, the end of the sampling stage's evaluation |
-| latch closing | `latch_close` of a period after the trough at (c + 1) T, when PHI is at Vpc/2 and both latch devices are off |
+| latch closing | `latch_close` of a period after the trough at (c + 1) T, when PHI is at Vpc/2 and both latch devices are at or below threshold |
 | margin | the least distance inside `[levels]` (vdd := Vpc) of Q/QB over every judged hold window and of G/GB at every latch closing (Q/QB in the plain form); negative is a miss |
 | drivers | S, R and T come from isq_buf_p1 stages whose own inputs step full swing late in their hold; a run with `drivers = levels` steps them exactly at the levels |
 | rank | the greater least margin over both cells and both signed corners at f_op; among misses, fewer cycles outside the levels; then the smaller area estimate |

@@ -17,7 +17,7 @@ A node that must hold may carry a junction capacitor to its well (the kit's dpan
 
 Each run takes one cell through the rule table's sequence (20 cycles for the SR flip-flop: set, hold, reset, hold, S and R together, reset while set, two-cycle reset, release with S; 20 cycles for the T flip-flop: reset, six cycles of T = 1, holds, reset while set, release). S, R and T come from isq_buf_p1 stages whose own inputs step full swing late in their hold. RST/RSTB is a full-swing pair that steps in the middle of the master's hold. Q/QB carry 10 fF each and an isq_buf_p0 stage with 10 fF on each of its rails. The power clock is the half-cosine at Vpc = the corner's vdd.
 
-Every cycle from the second is judged against the next-state function. Q/QB must stay inside the levels over the hold window (from the PHI trough after the output stage evaluates to the end of the sampling stage's evaluation), and the state pair (G/GB, or Q/QB in the plain form) must be inside them 0.25 of a period after the trough, when the latch has closed. The margin of a run is the least distance inside the levels over all judged cycles and both pairs; a negative margin is a miss.
+Every cycle from the second is judged against the next-state function. Q/QB must stay inside the levels over the hold window (from the PHI trough after the output stage evaluates to the end of the sampling stage's evaluation), and the state pair (G/GB, or Q/QB in the plain form) must be inside them 0.25 of a period after the trough, when PHI is at Vpc/2 and the latch devices are at or below threshold. The margin of a run is the least distance inside the levels over all judged cycles and both pairs; a negative margin is a miss.
 
 ## Results in short
 
