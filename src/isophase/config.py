@@ -73,7 +73,8 @@ def text(r: Rules) -> str:
         use = r["pins.use"]
         pairs = [p for p in pins if p + "B" in pins and use.get(p, [""])[0] == "INPUT"]
         legal = " & ".join(f"({p} ^ {p}B)" for p in ["PHI"] + pairs)
-        levels = ", ".join(f"{p} = [{_quote(low)}, {_quote(high)}]" for p in pins)
+        levels = ", ".join(f"{p} = [{_quote(low)}, {_quote(high)}]" for p in pins
+                           if p not in r["pins.full_swing"])
         for c in (c for c in logic if c.rsplit("_", 1)[0] == base):
             out += ["[[cell]]", f"name = {_quote(c)}", f"legal = {_quote(legal)}",
                     f"levels = {{{levels}}}", ""]

@@ -53,6 +53,7 @@ SCHEMA: dict[str, tuple] = {
     "pins.y_pitch": (NUMERIC, 0.1, 2.0),
     "pins.strip_width": (NUMERIC, 0.16, 1.0),           # M1.a
     "pins.use": (dict,),
+    "pins.full_swing": (list,),
     "devices.nmos": (str,),
     "devices.pmos": (str,),
     "devices.l": (NUMERIC, 0.13, 10.0),                 # Gat.a

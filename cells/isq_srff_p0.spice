@@ -1,0 +1,53 @@
+* isq_srff_p0 schematic
+* Ports: data pairs, then the power-clock pins in rail order (rail A first), then the static rails.
+.subckt isq_srff_p0 S SB R RB RST RSTB Q QB PHI PHIB VDD VSS
+* QSECRL SR flip-flop with reset, Q+ = !RST & (S | (!R & Q)), set wins over reset R, RST wins over both
+* Equation 5.1 of "Methods for Designing Digital Circuits with Low-Power, High-Speed Structures"
+* (KMITL doctoral thesis, 2008), with RST added. This netlist is the source of truth and is never
+* derived from the layout.
+* Form and sizes are the sequential-cell study's choice, rule table sizes.isq_srff (reports/seqform.md):
+* the plain two-stage form, stacks in data_low order. The master stage evaluates on PHI from S, R and
+* RST and from the state Q/QB. The output stage is the buffer's circuit on PHIB and drives Q/QB from
+* M/MB, so Q changes when PHI falls. RST/RSTB is a static full-swing pair, sampled like data.
+*
+* Master stage on PHI
+* charging diodes (top_w 2 um at top_l 0.18 um), PHI to PM/PMB
+XMPDM  PM  PM  PHI VDD sg13_lv_pmos w=2u l=0.18u ng=2
+XMPDMB PMB PMB PHI VDD sg13_lv_pmos w=2u l=0.18u ng=2
+* cross-coupled pair (pair_w 0.45 um at pair_l 0.6 um), PM to M
+XMPM   M   MB  PM  VDD sg13_lv_pmos w=0.45u l=0.6u ng=1
+XMPMB  MB  M   PMB VDD sg13_lv_pmos w=0.45u l=0.6u ng=1
+* MB network (net_w 0.7 um): MB falls on RSTB & (S | (Q & RB)), RSTB and Q nearest MB, S and RB
+* nearest the recovering diode since they change while the master holds
+XMNB1  MB  RSTB XB1 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMNB2  XB1 Q    XB2 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMNB3  XB2 RB   NMB VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMNB4  XB1 S    NMB VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+* M network (net_w 0.7 um): M falls on RST | ((QB | R) & SB)
+XMNA1  M   RST  NM  VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMNA2  M   QB   XA1 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMNA3  M   R    XA1 VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMNA4  XA1 SB   NM  VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+* recovering diodes (bottom_w 4.75 um at bottom_l 0.28 um), NM/NMB to PHIB
+XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w=4.75u l=0.28u ng=5
+XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w=4.75u l=0.28u ng=5
+* junction capacitors on M/MB (m_area 54 um2 each, about 38 fF at tt): p+ diffusion in the NWell,
+* the kit's dpantenna, cathode on the well. They hold M/MB while the output stage evaluates from
+* them. Their leakage bounds parked retention (design review S6).
+XCM    M   VDD dpantenna w=27u l=2u
+XCMB   MB  VDD dpantenna w=27u l=2u
+*
+* Output stage on PHIB, the buffer's circuit with its PHI pin on PHIB
+* charging diodes (1 um at 0.13 um), PHIB to PQ/PQB
+XMPDQ  PQ  PQ  PHIB VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMPDQB PQB PQB PHIB VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* cross-coupled pair (out_pair_w 0.55 um at out_pair_l 1.2 um), PQ to Q
+XMPQ   Q   QB  PQ  VDD sg13_lv_pmos w=0.55u l=1.2u ng=1
+XMPQB  QB  Q   PQB VDD sg13_lv_pmos w=0.55u l=1.2u ng=1
+* networks (out_net_w 0.7 um): Q falls when MB is high, QB when M is high
+XMNQ   Q   MB  NQ  VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMNQB  QB  M   NQB VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+* recovering diodes (4.75 um at 0.2 um), NQ/NQB to PHI
+XMNDQ  NQ  NQ  PHI VSS sg13_lv_nmos w=4.75u l=0.2u ng=5
+XMNDQB NQB NQB PHI VSS sg13_lv_nmos w=4.75u l=0.2u ng=5
+.ends isq_srff_p0
