@@ -18,6 +18,10 @@
 *   out_net_w, out_pair_w, out_pair_l
 *                           the output stage's networks and cross-coupled pair; its diodes are
 *                           the buffer's (1 um at 0.13 um, 4.75 um at 0.2 um)
+*   *_ng                    finger count of each device, the fewest equal fingers that the
+*                           template's rows draw (isophase.studies.seqform.finger_counts). A
+*                           0.95 um finger behaves unlike a 4.75 um one, so the study simulates
+*                           the devices as they are drawn.
 * A junction capacitor is the kit's dpantenna (p+ diffusion in the NWell, cathode VDD), square, about
 * 0.7 fF/um2 at 0.5 V reverse bias at tt. Its area never goes under 0.1 x 0.1 um (0.02 fF), which
 * stands for no capacitor. The kit's dantenna (n+ diffusion in the p-well) is not used: with it the
@@ -37,14 +41,15 @@ XD N VDD dpantenna l={max(sqrt(a), 0.1)*1u} w={max(sqrt(a), 0.1)*1u}
 
 * output stage: the buffer's circuit, PHI pin on the PHIB net
 .subckt seq_out A AB Q QB PHI PHIB VDD VSS out_net_w=4 out_pair_w=0.3 out_pair_l=0.6
-XMPDQ  PQ  PQ  PHI VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMPDQB PQB PQB PHI VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMPQ   Q   QB  PQ  VDD sg13_lv_pmos w={out_pair_w*1u} l={out_pair_l*1u} ng=1
-XMPQB  QB  Q   PQB VDD sg13_lv_pmos w={out_pair_w*1u} l={out_pair_l*1u} ng=1
-XMNQ   Q   AB  NQ  VSS sg13_lv_nmos w={out_net_w*1u} l=0.13u ng=1
-XMNQB  QB  A   NQB VSS sg13_lv_nmos w={out_net_w*1u} l=0.13u ng=1
-XMNDQ  NQ  NQ  PHIB VSS sg13_lv_nmos w=4.75u l=0.2u ng=1
-XMNDQB NQB NQB PHIB VSS sg13_lv_nmos w=4.75u l=0.2u ng=1
++ out_net_ng=1 out_pair_ng=1 out_top_ng=1 out_bottom_ng=1
+XMPDQ  PQ  PQ  PHI VDD sg13_lv_pmos w=1u l=0.13u ng={out_top_ng}
+XMPDQB PQB PQB PHI VDD sg13_lv_pmos w=1u l=0.13u ng={out_top_ng}
+XMPQ   Q   QB  PQ  VDD sg13_lv_pmos w={out_pair_w*1u} l={out_pair_l*1u} ng={out_pair_ng}
+XMPQB  QB  Q   PQB VDD sg13_lv_pmos w={out_pair_w*1u} l={out_pair_l*1u} ng={out_pair_ng}
+XMNQ   Q   AB  NQ  VSS sg13_lv_nmos w={out_net_w*1u} l=0.13u ng={out_net_ng}
+XMNQB  QB  A   NQB VSS sg13_lv_nmos w={out_net_w*1u} l=0.13u ng={out_net_ng}
+XMNDQ  NQ  NQ  PHIB VSS sg13_lv_nmos w=4.75u l=0.2u ng={out_bottom_ng}
+XMNDQB NQB NQB PHIB VSS sg13_lv_nmos w=4.75u l=0.2u ng={out_bottom_ng}
 .ends seq_out
 
 * transmission-gate latch, Q to G and QB to GB while PHI is low and PHIB high
@@ -58,106 +63,113 @@ XMPLGB QB PHI  GB VDD sg13_lv_pmos w={latch_w*1u} l=0.13u ng=1
 * SR master, data_low: MB falls on !RST & (S | (!R & G)), M falls on RST | (!S & (R | !G))
 .subckt srff_master_data_low S SB R RB RST RSTB G GB M MB PHI PHIB VDD VSS
 + net_w=4 net_l=0.13 pair_w=0.3 pair_l=0.6 top_w=1 top_l=0.13 bottom_w=4.75 bottom_l=0.2
++ net_ng=1 pair_ng=1 top_ng=1 bottom_ng=1
 * charging diodes and cross-coupled pair
-XMPDM  PM  PM  PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng=1
-XMPDMB PMB PMB PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng=1
-XMPM   M   MB  PM  VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng=1
-XMPMB  MB  M   PMB VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng=1
+XMPDM  PM  PM  PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng={top_ng}
+XMPDMB PMB PMB PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng={top_ng}
+XMPM   M   MB  PM  VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng={pair_ng}
+XMPMB  MB  M   PMB VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng={pair_ng}
 * MB network: RSTB and G on top, R and S below
-XMNB1  MB  RSTB XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB2  XB1 G    XB2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB3  XB2 RB   NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB4  XB1 S    NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
+XMNB1  MB  RSTB XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB2  XB1 G    XB2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB3  XB2 RB   NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB4  XB1 S    NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
 * M network: RST alone, GB and R on top of SB
-XMNA1  M   RST  NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA2  M   GB   XA1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA3  M   R    XA1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA4  XA1 SB   NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
+XMNA1  M   RST  NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA2  M   GB   XA1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA3  M   R    XA1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA4  XA1 SB   NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
 * recovering diodes
-XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng=1
-XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng=1
+XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng={bottom_ng}
+XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng={bottom_ng}
 .ends srff_master_data_low
 
 * SR master, data_high: the same function, S and R nearest M/MB, G and RSTB below
 .subckt srff_master_data_high S SB R RB RST RSTB G GB M MB PHI PHIB VDD VSS
 + net_w=4 net_l=0.13 pair_w=0.3 pair_l=0.6 top_w=1 top_l=0.13 bottom_w=4.75 bottom_l=0.2
++ net_ng=1 pair_ng=1 top_ng=1 bottom_ng=1
 * charging diodes and cross-coupled pair
-XMPDM  PM  PM  PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng=1
-XMPDMB PMB PMB PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng=1
-XMPM   M   MB  PM  VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng=1
-XMPMB  MB  M   PMB VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng=1
+XMPDM  PM  PM  PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng={top_ng}
+XMPDMB PMB PMB PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng={top_ng}
+XMPM   M   MB  PM  VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng={pair_ng}
+XMPMB  MB  M   PMB VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng={pair_ng}
 * MB network: S and RB on top, G and RSTB below
-XMNB4  MB  S    XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB3  MB  RB   XB2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB2  XB2 G    XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB1  XB1 RSTB NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
+XMNB4  MB  S    XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB3  MB  RB   XB2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB2  XB2 G    XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB1  XB1 RSTB NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
 * M network: RST alone, SB on top of R and GB
-XMNA1  M   RST  NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA4  M   SB   XA1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA3  XA1 R    NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA2  XA1 GB   NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
+XMNA1  M   RST  NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA4  M   SB   XA1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA3  XA1 R    NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA2  XA1 GB   NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
 * recovering diodes
-XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng=1
-XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng=1
+XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng={bottom_ng}
+XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng={bottom_ng}
 .ends srff_master_data_high
 
 * T master, data_low: MB falls on !RST & (T ^ G), M falls on RST | !(T ^ G)
 .subckt tff_master_data_low T TB RST RSTB G GB M MB PHI PHIB VDD VSS
 + net_w=4 net_l=0.13 pair_w=0.3 pair_l=0.6 top_w=1 top_l=0.13 bottom_w=4.75 bottom_l=0.2
++ net_ng=1 pair_ng=1 top_ng=1 bottom_ng=1
 * charging diodes and cross-coupled pair
-XMPDM  PM  PM  PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng=1
-XMPDMB PMB PMB PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng=1
-XMPM   M   MB  PM  VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng=1
-XMPMB  MB  M   PMB VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng=1
+XMPDM  PM  PM  PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng={top_ng}
+XMPDMB PMB PMB PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng={top_ng}
+XMPM   M   MB  PM  VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng={pair_ng}
+XMPMB  MB  M   PMB VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng={pair_ng}
 * MB network: RSTB on top, then GB over T and G over TB
-XMNB1  MB  RSTB XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB2  XB1 GB   XB2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB3  XB2 T    NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB4  XB1 G    XB3 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB5  XB3 TB   NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
+XMNB1  MB  RSTB XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB2  XB1 GB   XB2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB3  XB2 T    NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB4  XB1 G    XB3 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB5  XB3 TB   NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
 * M network: RST alone, G over T and GB over TB
-XMNA1  M   RST  NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA2  M   G    XA1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA3  XA1 T    NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA4  M   GB   XA2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA5  XA2 TB   NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
+XMNA1  M   RST  NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA2  M   G    XA1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA3  XA1 T    NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA4  M   GB   XA2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA5  XA2 TB   NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
 * recovering diodes
-XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng=1
-XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng=1
+XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng={bottom_ng}
+XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng={bottom_ng}
 .ends tff_master_data_low
 
 * T master, data_high: the same function, T and TB nearest M/MB, the state and RSTB below
 .subckt tff_master_data_high T TB RST RSTB G GB M MB PHI PHIB VDD VSS
 + net_w=4 net_l=0.13 pair_w=0.3 pair_l=0.6 top_w=1 top_l=0.13 bottom_w=4.75 bottom_l=0.2
++ net_ng=1 pair_ng=1 top_ng=1 bottom_ng=1
 * charging diodes and cross-coupled pair
-XMPDM  PM  PM  PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng=1
-XMPDMB PMB PMB PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng=1
-XMPM   M   MB  PM  VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng=1
-XMPMB  MB  M   PMB VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng=1
+XMPDM  PM  PM  PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng={top_ng}
+XMPDMB PMB PMB PHI VDD sg13_lv_pmos w={top_w*1u} l={top_l*1u} ng={top_ng}
+XMPM   M   MB  PM  VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng={pair_ng}
+XMPMB  MB  M   PMB VDD sg13_lv_pmos w={pair_w*1u} l={pair_l*1u} ng={pair_ng}
 * MB network: T over GB and TB over G, then RSTB
-XMNB3  MB  T    XB2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB2  XB2 GB   XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB5  MB  TB   XB3 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB4  XB3 G    XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNB1  XB1 RSTB NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
+XMNB3  MB  T    XB2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB2  XB2 GB   XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB5  MB  TB   XB3 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB4  XB3 G    XB1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNB1  XB1 RSTB NMB VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
 * M network: RST alone, T over G and TB over GB
-XMNA1  M   RST  NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA3  M   T    XA1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA2  XA1 G    NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA5  M   TB   XA2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
-XMNA4  XA2 GB   NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng=1
+XMNA1  M   RST  NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA3  M   T    XA1 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA2  XA1 G    NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA5  M   TB   XA2 VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
+XMNA4  XA2 GB   NM  VSS sg13_lv_nmos w={net_w*1u} l={net_l*1u} ng={net_ng}
 * recovering diodes
-XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng=1
-XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng=1
+XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng={bottom_ng}
+XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w={bottom_w*1u} l={bottom_l*1u} ng={bottom_ng}
 .ends tff_master_data_high
 
 * SR flip-flop, latch-refreshed form
 .subckt srff_latch S SB R RB RST RSTB Q QB PHI PHIB VDD VSS
 + net_w=4 net_l=0.13 pair_w=0.3 pair_l=0.6 top_w=1 top_l=0.13 bottom_w=4.75 bottom_l=0.2 latch_w=0.3 m_area=27 g_area=13
 + out_net_w=4 out_pair_w=0.3 out_pair_l=0.6
++ net_ng=1 pair_ng=1 top_ng=1 bottom_ng=1 out_net_ng=1 out_pair_ng=1 out_top_ng=1 out_bottom_ng=1
 XM  S SB R RB RST RSTB G GB M MB PHI PHIB VDD VSS srff_master_data_low
 + net_w={net_w} net_l={net_l} pair_w={pair_w} pair_l={pair_l} top_w={top_w} top_l={top_l} bottom_w={bottom_w} bottom_l={bottom_l}
++ net_ng={net_ng} pair_ng={pair_ng} top_ng={top_ng} bottom_ng={bottom_ng}
 XO  M MB Q QB PHIB PHI VDD VSS seq_out out_net_w={out_net_w} out_pair_w={out_pair_w} out_pair_l={out_pair_l}
++ out_net_ng={out_net_ng} out_pair_ng={out_pair_ng} out_top_ng={out_top_ng} out_bottom_ng={out_bottom_ng}
 XL  Q QB G GB PHI PHIB VDD VSS seq_latch latch_w={latch_w}
 XCM  M  VDD seq_cap a={m_area}
 XCMB MB VDD seq_cap a={m_area}
@@ -169,9 +181,12 @@ XCGB GB VDD seq_cap a={g_area}
 .subckt srff_plain S SB R RB RST RSTB Q QB PHI PHIB VDD VSS
 + net_w=4 net_l=0.13 pair_w=0.3 pair_l=0.6 top_w=1 top_l=0.13 bottom_w=4.75 bottom_l=0.2 latch_w=0.3 m_area=27 g_area=13
 + out_net_w=4 out_pair_w=0.3 out_pair_l=0.6
++ net_ng=1 pair_ng=1 top_ng=1 bottom_ng=1 out_net_ng=1 out_pair_ng=1 out_top_ng=1 out_bottom_ng=1
 XM  S SB R RB RST RSTB Q QB M MB PHI PHIB VDD VSS srff_master_data_low
 + net_w={net_w} net_l={net_l} pair_w={pair_w} pair_l={pair_l} top_w={top_w} top_l={top_l} bottom_w={bottom_w} bottom_l={bottom_l}
++ net_ng={net_ng} pair_ng={pair_ng} top_ng={top_ng} bottom_ng={bottom_ng}
 XO  M MB Q QB PHIB PHI VDD VSS seq_out out_net_w={out_net_w} out_pair_w={out_pair_w} out_pair_l={out_pair_l}
++ out_net_ng={out_net_ng} out_pair_ng={out_pair_ng} out_top_ng={out_top_ng} out_bottom_ng={out_bottom_ng}
 XCM  M  VDD seq_cap a={m_area}
 XCMB MB VDD seq_cap a={m_area}
 .ends srff_plain
@@ -180,9 +195,12 @@ XCMB MB VDD seq_cap a={m_area}
 .subckt tff_latch T TB RST RSTB Q QB PHI PHIB VDD VSS
 + net_w=4 net_l=0.13 pair_w=0.3 pair_l=0.6 top_w=1 top_l=0.13 bottom_w=4.75 bottom_l=0.2 latch_w=0.3 m_area=27 g_area=13
 + out_net_w=4 out_pair_w=0.3 out_pair_l=0.6
++ net_ng=1 pair_ng=1 top_ng=1 bottom_ng=1 out_net_ng=1 out_pair_ng=1 out_top_ng=1 out_bottom_ng=1
 XM  T TB RST RSTB G GB M MB PHI PHIB VDD VSS tff_master_data_low
 + net_w={net_w} net_l={net_l} pair_w={pair_w} pair_l={pair_l} top_w={top_w} top_l={top_l} bottom_w={bottom_w} bottom_l={bottom_l}
++ net_ng={net_ng} pair_ng={pair_ng} top_ng={top_ng} bottom_ng={bottom_ng}
 XO  M MB Q QB PHIB PHI VDD VSS seq_out out_net_w={out_net_w} out_pair_w={out_pair_w} out_pair_l={out_pair_l}
++ out_net_ng={out_net_ng} out_pair_ng={out_pair_ng} out_top_ng={out_top_ng} out_bottom_ng={out_bottom_ng}
 XL  Q QB G GB PHI PHIB VDD VSS seq_latch latch_w={latch_w}
 XCM  M  VDD seq_cap a={m_area}
 XCMB MB VDD seq_cap a={m_area}
@@ -194,9 +212,12 @@ XCGB GB VDD seq_cap a={g_area}
 .subckt tff_plain T TB RST RSTB Q QB PHI PHIB VDD VSS
 + net_w=4 net_l=0.13 pair_w=0.3 pair_l=0.6 top_w=1 top_l=0.13 bottom_w=4.75 bottom_l=0.2 latch_w=0.3 m_area=27 g_area=13
 + out_net_w=4 out_pair_w=0.3 out_pair_l=0.6
++ net_ng=1 pair_ng=1 top_ng=1 bottom_ng=1 out_net_ng=1 out_pair_ng=1 out_top_ng=1 out_bottom_ng=1
 XM  T TB RST RSTB Q QB M MB PHI PHIB VDD VSS tff_master_data_low
 + net_w={net_w} net_l={net_l} pair_w={pair_w} pair_l={pair_l} top_w={top_w} top_l={top_l} bottom_w={bottom_w} bottom_l={bottom_l}
++ net_ng={net_ng} pair_ng={pair_ng} top_ng={top_ng} bottom_ng={bottom_ng}
 XO  M MB Q QB PHIB PHI VDD VSS seq_out out_net_w={out_net_w} out_pair_w={out_pair_w} out_pair_l={out_pair_l}
++ out_net_ng={out_net_ng} out_pair_ng={out_pair_ng} out_top_ng={out_top_ng} out_bottom_ng={out_bottom_ng}
 XCM  M  VDD seq_cap a={m_area}
 XCMB MB VDD seq_cap a={m_area}
 .ends tff_plain

@@ -189,11 +189,36 @@ def cell_netlist(sz: Sizing) -> str:
     return text
 
 
-def instance(cell: str, sz: Sizing) -> str:
-    """The flip-flop instance xff with the sizing's parameters."""
+# finger-count parameter -> (width key, row) of each device; the output stage's diodes are the buffer's
+FINGERED = {"net_ng": ("net_w", "n"), "pair_ng": ("pair_w", "p"), "top_ng": ("top_w", "p"),
+            "bottom_ng": ("bottom_w", "n"), "out_net_ng": ("out_net_w", "n"), "out_pair_ng": ("out_pair_w", "p"),
+            "out_top_ng": ("wd_top", "p"), "out_bottom_ng": ("wd_bot", "n")}
+
+
+def finger_counts(rules, sz: Sizing) -> dict[str, int]:
+    """Finger count of each device as the template draws it: the fewest equal fingers that fit the
+    NMOS or PMOS row of the buffer's recipe. A width that no finger count draws is a StudyError."""
+    from isophase.draw import recipe
+    buf = recipe("isq_buf")
+    rows = buf.rows(rules)
+    s = sz.as_dict()
+    out = {}
+    for key, (w_key, row) in FINGERED.items():
+        w = s[w_key] if w_key in s else rules["sizes.isq_buf"][w_key]
+        y0, y1 = rows[row]
+        try:
+            out[key] = buf.fingers(w, y1 - y0, rules["kit.mfg_grid"])[0]
+        except buf.FingerError as e:
+            raise StudyError(f"{w_key} not drawable: {e}") from None
+    return out
+
+
+def instance(cell: str, sz: Sizing, ng: dict[str, int]) -> str:
+    """The flip-flop instance xff with the sizing's parameters and finger counts."""
     pins = {"srff": "s sb r rb rst rstb", "tff": "t tb rst rstb"}[cell]
     params = " ".join(f"{k}={v:g}" for k, v in sz.as_dict().items())
-    return f"xff {pins} q qb phi phib vdd vss {cell}_{sz.form}\n+ {params}"
+    fingers = " ".join(f"{k}={ng[k]}" for k in FINGERED)
+    return f"xff {pins} q qb phi phib vdd vss {cell}_{sz.form}\n+ {params}\n+ {fingers}"
 
 
 @dataclass
@@ -272,7 +297,7 @@ def deck(rules, cell: str, sz: Sizing, pt: Point) -> tuple[str, list[str]]:
         "CL": f"{rules['shmoo.load_ff'] * 1e-15:g}",
         "SOURCES": "\n".join(src),
         "DRIVERS": "\n".join(drivers),
-        "DUT": instance(cell, sz),
+        "DUT": instance(cell, sz, finger_counts(rules, sz)),
         "SAVE": " ".join(vecs),
         "TSTEP": f"{T / rules['shmoo.steps_per_period']:.6e}",
         "TSTOP": f"{(len(seq) + 1) * T:.6e}",
@@ -460,6 +485,11 @@ def evaluate(rules, sizings: list[Sizing], workers=None, sub: str = "search") ->
         rows.append(row)
         if row["area_um2"] > area_max:
             row["note"] = f"area {row['area_um2']:g} um2 over {area_max:g}"
+            continue
+        try:
+            finger_counts(rules, sz)
+        except StudyError as e:
+            row["note"] = str(e).split(":")[0]
             continue
         for cell in CELLS:
             for pt in signed_points(rules):
