@@ -173,3 +173,32 @@ def test_cell_args_all_expands_from_the_rule_table():
     r = rules.load()
     assert rules.cell_args(["--all"], r) == list(r["cells.logic"]) + list(r["cells.physical"])
     assert rules.cell_args(["isq_tap"], r) == ["isq_tap"]
+
+
+# Pin phases and device roles against the schematics
+
+def test_a_pin_without_a_phase_fails_by_name(tmp_path):
+    for pin in ("RST", "Q", "SB"):
+        print(f"phases.isq_srff without {pin}")
+        fails(table(tmp_path, {f"phases.isq_srff.{pin}": DROP}), "phases.isq_srff", f"pin {pin}", "isq_srff_p0")
+
+
+def test_a_phase_for_a_pin_the_cell_lacks_fails(tmp_path):
+    print("phases.isq_srff.T on a cell without T")
+    fails(table(tmp_path, {"phases.isq_srff.T": "PHI"}), "phases.isq_srff.T", "no pin T")
+
+
+def test_a_cell_without_phases_or_roles_fails(tmp_path):
+    print("no phases.isq_srff, then no roles.isq_srff")
+    fails(table(tmp_path, {"phases.isq_srff": DROP}), "phases.isq_srff", "missing")
+    fails(table(tmp_path, {"roles.isq_srff": DROP}), "roles.isq_srff")
+    fails(table(tmp_path, {"roles.isq_buf.latch": DROP}), "roles.isq_buf")
+
+
+def test_roles_must_match_the_schematic(tmp_path):
+    print("capacitor on the wrong node, a capacitor the cell lacks, latch roles")
+    fails(table(tmp_path, {"roles.isq_srff.capacitors": {"XCM": "MB", "XCMB": "MB"}}), "capacitors.XCM", "joins M")
+    fails(table(tmp_path, {"roles.isq_srff.capacitors": {"XCG": "G"}}), "capacitors.XCG", "no two-terminal")
+    fails(table(tmp_path, {"roles.isq_srff.latch": {"XMNA1": "PHI"}}), "latch.XMNA1", "gate is on RST")
+    fails(table(tmp_path, {"roles.isq_srff.latch": {"XMNA1": "VDD"}}), "latch.XMNA1", "not PHI or PHIB")
+    fails(table(tmp_path, {"roles.isq_srff.latch": {"XCM": "PHI"}}), "latch.XCM", "no MOS")

@@ -321,6 +321,10 @@ def load(path: str | os.PathLike | None = None) -> Rules:
             if ph not in ("PHI", "PHIB"):
                 raise RuleError(f"{path}: key phases.{base}.{pin}: {ph!r} is not PHI or PHIB")
 
+    # Pin phases and device roles of each logic cell, against its schematic
+    for cell in r["cells.logic"]:
+        _check_cell(path, r, cell)
+
     # Study corners
     for name, c in r["study_corners"].items():
         if not isinstance(c, dict) or sorted(c) != ["process", "temp", "vdd"]:
@@ -386,6 +390,76 @@ def load(path: str | os.PathLike | None = None) -> Rules:
     if not math.isfinite(r["operating.f_op"]):
         raise RuleError(f"{path}: key operating.f_op: not finite")
     return r
+
+
+CLOCK_PINS = ("PHI", "PHIB")
+
+
+def schematic(cell: str) -> tuple[list[str], dict[str, list[str]]]:
+    """(ports, {instance: nets and model}) of cells/CELL.spice, continuation lines joined."""
+    path = ROOT / "cells" / f"{cell}.spice"
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise RuleError(f"{path}: can't read the schematic: {e.strerror}") from None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, devices = None, {}
+    for line in lines:
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            ports = [x for x in tok[2:] if "=" not in x]
+        elif tok[0][0] in "xX" and ports is not None:
+            devices[tok[0]] = [x for x in tok[1:] if "=" not in x]
+    if ports is None:
+        raise RuleError(f"{path}: no .subckt {cell}")
+    return ports, devices
+
+
+def _check_cell(path: Path, r: "Rules", cell: str) -> None:
+    """Refuses a logic cell whose data pins lack a phase, or whose roles name devices that its
+    schematic lacks or wires otherwise."""
+    base = cell.rsplit("_", 1)[0]
+    ports, devices = schematic(cell)
+    exempt = set(CLOCK_PINS) | {r["rails.supply.vdd_net"], r["rails.supply.vss_net"]} | set(r["cells.level_pins"])
+    phases = r.t.get("phases", {}).get(base)
+    if phases is None:
+        raise RuleError(f"{path}: key phases.{base}: missing for {cell}")
+    for pin in ports:
+        if pin not in exempt and pin not in phases:
+            raise RuleError(f"{path}: key phases.{base}: pin {pin} of {cell} has no phase")
+    for pin in phases:
+        if pin not in ports:
+            raise RuleError(f"{path}: key phases.{base}.{pin}: {cell} has no pin {pin}")
+
+    # Roles: latch gates on a power-clock pin, capacitors from their node to the well
+    roles = r.t.get("roles", {}).get(base)
+    if not isinstance(roles, dict) or sorted(roles) != ["capacitors", "latch"]:
+        raise RuleError(f"{path}: key roles.{base}: needs the tables latch and capacitors")
+    for kind in ("latch", "capacitors"):
+        if not isinstance(roles[kind], dict):
+            raise RuleError(f"{path}: key roles.{base}.{kind}: not a table")
+    for dev, pin in roles["latch"].items():
+        nets = devices.get(dev)
+        if pin not in CLOCK_PINS:
+            raise RuleError(f"{path}: key roles.{base}.latch.{dev}: {pin!r} is not PHI or PHIB")
+        if nets is None or len(nets) != 5 or nets[4] not in (r["devices.nmos"], r["devices.pmos"]):
+            raise RuleError(f"{path}: key roles.{base}.latch.{dev}: no MOS {dev} in {cell}")
+        if nets[1] != pin:
+            raise RuleError(f"{path}: key roles.{base}.latch.{dev}: its gate is on {nets[1]} in {cell}, not {pin}")
+    for dev, node in roles["capacitors"].items():
+        nets = devices.get(dev)
+        if nets is None or len(nets) != 3:
+            raise RuleError(f"{path}: key roles.{base}.capacitors.{dev}: no two-terminal {dev} in {cell}")
+        if nets[0] != node:
+            raise RuleError(f"{path}: key roles.{base}.capacitors.{dev}: it joins {nets[0]} in {cell}, not {node}")
 
 
 def cell_args(args: list[str], rules: "Rules | None" = None) -> list[str]:
