@@ -130,6 +130,11 @@ def text(r: Rules) -> str:
                 f'build = "{PY} -m isophase.draw {DECK_FAULT_CELL}"',
                 f'command = "{PY} -m isophase.deck {DECK_FAULT_CELL}"', f"says = {_quote(says)}", ""]
 
+    # Model fault: the next-state test of the Verilog models must fail on it
+    out += ["[[fault]]", 'name = "srff_model_set_wins"', 'patch = "tests/faults/srff_model_set_wins.patch"',
+            f'command = "{PY} -m pytest -q tests/test_models.py -k next_state_table"',
+            'says = "after PHI falls Q/QB 1/0, not 0/1"', ""]
+
     # Waveform and rebuilt views
     out += ["[models]",
             "waveform = " + str(half_cosine()).replace("'", '"'),
