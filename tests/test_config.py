@@ -27,9 +27,25 @@ def test_step_is_half_the_power_clock_period():
 
 def test_legal_pairs_inputs_only():
     txt = config.text(load())
+    want = {"isq_buf": "(PHI ^ PHIB) & (A ^ AB)",
+            "isq_srff": "(PHI ^ PHIB) & (S ^ SB) & (R ^ RB) & (RST ^ RSTB)"}
+    cell = None
     for line in txt.splitlines():
+        if line.startswith("name = "):
+            cell = line.split('"')[1]
         if line.startswith("legal"):
-            assert "(PHI ^ PHIB)" in line and "(A ^ AB)" in line and "Q ^" not in line
+            print(cell, line)
+            assert line == f'legal = "{want[cell.rsplit("_", 1)[0]]}"'
+
+
+def test_full_swing_pins_get_no_levels():
+    r = load()
+    for line in config.text(r).splitlines():
+        if line.startswith("levels = "):
+            names = [x.split(" = ")[0].strip("{ ") for x in line[len("levels = "):].split("], ")]
+            print(names)
+            assert not set(names) & set(r["pins.full_swing"])
+            assert "Q" in names and "QB" in names
 
 
 def test_committed_shmoo_benches_are_current():
