@@ -15,6 +15,8 @@ POST = f"{PY} -m isophase.studies.shmoo_post"
 LATCH_POST = f"{PY} -m isophase.studies.latch_post"
 BENCHES = ("shmoo_fop", "shmoo_fop15")
 LATCH = {"latch_p0": "isq_buf_p0", "latch_p1": "isq_buf_p1"}     # latch bench on each variant
+HOLD_POST = f"{PY} -m isophase.studies.hold_post"
+HOLD = {"hold_p0": "isq_srff_p0", "hold_p1": "isq_srff_p1"}      # held-clock bench on each variant
 DECK_FAULT_CELL = "isq_buf_p0"      # the cell that the deck faults' patches draw wrong
 DECK_FAULT_NM = 5                   # qq_separation draws the pair this far under harden.s_qq
 
@@ -102,6 +104,16 @@ def text(r: Rules) -> str:
                 f'about = "latch bench on {cell}: PHI and PHIB held a step each, A/AB at the levels; Q and QB inside the levels as the latch model says at 0.9 of every step and at its end (isophase.studies.latch.judge)"',
                 ""]
 
+    # Held-clock benches of the flip-flop
+    for name in HOLD:
+        out += ["[[bench]]", f"name = {_quote(name)}", f'deck = "benches/{name}.sp"',
+                f"post = {_quote(HOLD_POST)}", ""]
+    for name, cell in HOLD.items():
+        out += ["[[spec]]", f'name = "{name}_pass"', f'figure = "{name}.pass"', "min = 1",
+                f"cell = {_quote(cell)}",
+                f'about = "held-clock bench on {cell}: PHI and PHIB held a step each while S/SB and R/RB step at the levels and RST/RSTB full swing; Q and QB inside the levels as the flip-flop model on PHI falling says at 0.9 of every step and at its end (isophase.studies.hold.judge)"',
+                ""]
+
     # Shmoo chain at f_op and margin x f_op
     f_op, margin = r["operating.f_op"], r["shmoo.margin"]
     for name in ("shmoo_fop", "shmoo_fop15"):
@@ -152,10 +164,11 @@ def text(r: Rules) -> str:
 
 def bench_texts(r: Rules) -> dict:
     """Path and text of each bench that signoff runs from a template."""
-    from isophase.studies import latch
+    from isophase.studies import hold, latch
     from isophase.studies.shmoo import signoff_deck
     out = {ROOT / "benches" / f"{b}.sp": signoff_deck(r, b) for b in BENCHES}
     out.update({ROOT / "benches" / f"{b}.sp": latch.signoff_deck(r, cell) for b, cell in LATCH.items()})
+    out.update({ROOT / "benches" / f"{b}.sp": hold.signoff_deck(r, cell) for b, cell in HOLD.items()})
     return out
 
 
