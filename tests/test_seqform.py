@@ -565,3 +565,40 @@ def test_margin_from_a_finer_trapezoidal_run_agrees_with_the_committed_one(tmp_p
                       seqform.levels_at(table, pt.vpc), state)
     print(f"margin {j.margin * 1e3:.1f} mV here, {committed:.1f} mV committed")
     assert j.margin * 1e3 == pytest.approx(committed, abs=5.0)
+
+
+# Finger counts and the drawn cell
+
+def test_finger_counts_are_the_templates():
+    sz = seqform.chosen_sizing(table, "srff")
+    ng = seqform.finger_counts(table, sz)
+    print(ng)
+    # 4.75 um in the NMOS row draws as 5 fingers of 0.95 um, 0.7 um as one finger
+    assert ng["out_bottom_ng"] == 5 and ng["out_net_ng"] == 1
+    wide = seqform.sizing(sz.form, sz.order, {**sz.as_dict(), "bottom_w": 4.8})
+    assert seqform.finger_counts(table, wide)["bottom_ng"] == 3
+
+
+def test_an_undrawable_width_is_listed_never_run(monkeypatch):
+    sz = seqform.chosen_sizing(table, "srff")
+    odd = seqform.sizing(sz.form, sz.order, {**sz.as_dict(), "bottom_w": 4.752})
+    with pytest.raises(seqform.StudyError, match="bottom_w not drawable"):
+        seqform.finger_counts(table, odd)
+    monkeypatch.setattr(seqform, "pool_map", lambda *a, **k: pytest.fail("ran an undrawable sizing"))
+    row = seqform.evaluate(table, [odd])[0]
+    print(row["note"])
+    assert row["note"] == "bottom_w not drawable" and not seqform.rankable(row)
+
+
+def test_drawn_cell_stands_in_for_the_form():
+    d = seqform.drawn_netlist("isq_srff_p1", "schematic")
+    print(seqform.drawn_instance(d))
+    # the _p1 port list names PHIB first, and its PHI pin still lands on the bench's phi
+    assert seqform.drawn_instance(d) == "xff s sb r rb rst rstb q qb phib phi vdd vss isq_srff_p1"
+    sz = seqform.chosen_sizing(table, "srff")
+    text, _ = seqform.deck(table, "srff", sz, seqform.signed_points(table)[0], d)
+    assert ".subckt isq_srff_p1" in text and "srff_plain\n" not in text
+    with pytest.raises(seqform.StudyError, match="not those of the SR flip-flop"):
+        seqform.drawn_instance(seqform.Drawn("isq_buf_p0", "", "schematic"))
+    with pytest.raises(seqform.StudyError, match="schematic or extracted"):
+        seqform.drawn_netlist("isq_srff_p0", "layout")

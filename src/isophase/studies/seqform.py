@@ -26,6 +26,7 @@ REPORTS = ROOT / "reports"
 FORMS_CSV = REPORTS / "seqform_forms.csv"
 SEARCH_CSV = REPORTS / "seqform_search.csv"
 MAP_CSV = REPORTS / "seqform_map.csv"
+DRAWN_CSV = REPORTS / "seqform_drawn.csv"
 
 CELLS = ("srff", "tff")
 FORMS = ("latch", "plain")
@@ -249,8 +250,40 @@ def _pwl(values: list[float], T: float, at: float, width: float) -> str:
     return "pwl(" + " ".join(f"{x:.6e} {y:.6g}" for x, y in pts) + ")"
 
 
-def deck(rules, cell: str, sz: Sizing, pt: Point) -> tuple[str, list[str]]:
-    """The form bench of a cell at a sizing and point, and the columns it writes."""
+@dataclass(frozen=True)
+class Drawn:
+    """A library cell put in the form bench in place of the study's form: its name and netlist."""
+    name: str                  # isq_srff_p0, isq_srff_p1
+    netlist: str               # the schematic or the extracted subcircuit
+    source: str                # "schematic" or "extracted"
+
+
+def drawn_instance(d: Drawn) -> str:
+    """The instance xff of a library cell, each port of its schematic on the bench node of its name."""
+    from isophase.charz import CharzError, ports_of
+    try:
+        ports = ports_of(d.name)
+    except CharzError as e:
+        raise StudyError(str(e)) from None
+    want = ["S", "SB", "R", "RB", "RST", "RSTB", "Q", "QB", "PHI", "PHIB", "VDD", "VSS"]
+    if sorted(ports) != sorted(want):
+        raise StudyError(f"{d.name}: ports {' '.join(ports)} are not those of the SR flip-flop")
+    return f"xff {' '.join(x.lower() for x in ports)} {d.name}"
+
+
+def drawn_netlist(cell: str, source: str) -> Drawn:
+    """The schematic (cells/) or the extracted netlist (build/extracted/) of a library cell."""
+    path = ROOT / ("cells" if source == "schematic" else "build/extracted") / f"{cell}.spice"
+    if source not in ("schematic", "extracted"):
+        raise StudyError(f"netlist source {source!r} is not schematic or extracted")
+    if not path.is_file():
+        raise StudyError(f"{path}: missing" + ("; run `make extracted`" if source == "extracted" else ""))
+    return Drawn(cell, path.read_text(), source)
+
+
+def deck(rules, cell: str, sz: Sizing, pt: Point, drawn: Drawn | None = None) -> tuple[str, list[str]]:
+    """The form bench of a cell at a sizing and point, and the columns it writes; with `drawn`, the
+    library cell's netlist stands in for the study's form."""
     seq = sequence(rules, cell)
     T = 1e-6 / pt.f_mhz
     lo, hi = levels_at(rules, pt.vpc)
@@ -292,12 +325,12 @@ def deck(rules, cell: str, sz: Sizing, pt: Point) -> tuple[str, list[str]]:
     buf = BUFFER.read_text()
     fill = {
         "HEADER": spice.header(pt.corner) + f".include {diodes_lib()}\n",
-        "CELLS": buf + "\n" + make_p1(buf, "isq_buf_p0") + "\n" + cell_netlist(sz),
+        "CELLS": buf + "\n" + make_p1(buf, "isq_buf_p0") + "\n" + (drawn.netlist if drawn else cell_netlist(sz)),
         "VPC": f"{pt.vpc:g}", "F": f"{pt.f_mhz * 1e6:g}", "VDD": f"{pt.vdd:g}",
         "CL": f"{rules['shmoo.load_ff'] * 1e-15:g}",
         "SOURCES": "\n".join(src),
         "DRIVERS": "\n".join(drivers),
-        "DUT": instance(cell, sz, finger_counts(rules, sz)),
+        "DUT": drawn_instance(drawn) if drawn else instance(cell, sz, finger_counts(rules, sz)),
         "SAVE": " ".join(vecs),
         "TSTEP": f"{T / rules['shmoo.steps_per_period']:.6e}",
         "TSTOP": f"{(len(seq) + 1) * T:.6e}",
@@ -406,10 +439,10 @@ def _init(base: str):
     _folder = Path(base) / f"w{ident[0] if ident else 0}"
 
 
-def run(rules, cell: str, sz: Sizing, pt: Point, folder: Path | None = None) -> dict:
+def run(rules, cell: str, sz: Sizing, pt: Point, folder: Path | None = None, drawn: Drawn | None = None) -> dict:
     """One form-bench run, judged; a row of the study's CSV files."""
     folder = folder or _folder or (RUNS / "w0")
-    text, names = deck(rules, cell, sz, pt)
+    text, names = deck(rules, cell, sz, pt, drawn)
     t0 = time.time()
     raw = spice.run(text, folder, OUT, names)
     state = ("g", "gb") if sz.form == "latch" else ("q", "qb")
@@ -420,6 +453,7 @@ def run(rules, cell: str, sz: Sizing, pt: Point, folder: Path | None = None) -> 
     j = judge(cols, pt.f_mhz * 1e6, bits, rules["seqform.judge_from"], rules["seqform.latch_close"],
               levels_at(rules, pt.vpc), state)
     row = {"cell": cell, "form": sz.form, "order": sz.order, **sz.as_dict(),
+           **({"netlist": f"{drawn.name} {drawn.source}"} if drawn else {}),
            "corner": pt.corner.name, "vpc_v": pt.vpc, "vdd_v": pt.vdd, "f_mhz": pt.f_mhz,
            "drivers": pt.drivers, "pass": int(j.passed), "margin_mv": round(j.margin * 1e3, 1),
            "wrong_cycles": sum(1 for c in j.cycles if c.margin < 0),
@@ -452,11 +486,13 @@ def input_levels(raw: dict, cell: str, seq: list[dict], f_hz: float, judge_from:
 
 
 def _task(args):
-    rules, cell, sz, pt = args
+    rules, cell, sz, pt, *drawn = args
+    d = drawn[0] if drawn else None
     try:
-        return run(rules, cell, sz, pt)
+        return run(rules, cell, sz, pt, drawn=d)
     except (SimError, StudyError) as e:
         return {"cell": cell, "form": sz.form, "order": sz.order, **sz.as_dict(),
+                **({"netlist": f"{d.name} {d.source}"} if d else {}),
                 "corner": pt.corner.name, "vpc_v": pt.vpc, "f_mhz": pt.f_mhz, "error": str(e)}
 
 
@@ -664,6 +700,18 @@ def map_runs(rules, sizings: dict[str, Sizing], workers=None) -> list[dict]:
     return pool_map(tasks, workers, "map")
 
 
+DRAWN = ("isq_srff_p0", "isq_srff_p1")     # library cells of the study's SR flip-flop
+
+
+def drawn_runs(rules, workers=None) -> list[dict]:
+    """The form bench of the drawn SR flip-flop, from its schematic and its extracted netlist, each
+    variant, both signed corners at f_op and at shmoo.margin x f_op, in the chosen sizing's form."""
+    sz = chosen_sizing(rules, "srff")
+    tasks = [(rules, "srff", sz, pt, drawn_netlist(cell, source))
+             for source in ("schematic", "extracted") for cell in DRAWN for pt in form_points(rules)]
+    return pool_map(tasks, workers, "drawn")
+
+
 COMPARE_MV = ("margin_mv", "q_margin_mv", "g_margin_mv")
 
 
@@ -727,7 +775,7 @@ def _refuse_stale(rules):
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m isophase.studies.seqform",
                                  description="Sequential-cell form and sizing study")
-    ap.add_argument("command", choices=("search", "forms", "map", "check"))
+    ap.add_argument("command", choices=("search", "forms", "map", "drawn", "check"))
     ap.add_argument("--workers", type=int, default=None)
     a = ap.parse_args(argv)
     rules = load()
@@ -756,6 +804,16 @@ def main(argv=None) -> int:
             bad = [r for r in rows if "error" in r]
             print(f"seqform map: {len(rows)} runs, {len(bad)} failed to run")
             if bad:
+                return 1
+        elif a.command == "drawn":
+            _refuse_stale(rules)
+            rows = drawn_runs(rules, a.workers)
+            write_csv(rows, DRAWN_CSV, [f"seqform drawn cell, {len(rows)} runs "
+                                        "(python -m isophase.studies.seqform drawn)"])
+            for r in rows:
+                print(f"seqform drawn: {r.get('netlist')} {r['corner']} {r['f_mhz']:g} MHz: "
+                      + (f"margin {r['margin_mv']} mV" if "error" not in r else r["error"]))
+            if any("error" in r for r in rows):
                 return 1
         else:
             _refuse_stale(rules)
