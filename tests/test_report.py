@@ -107,6 +107,14 @@ def test_gds_size_and_area(tmp_path):
     for cell, _, _, a in ref:
         assert f"| {cell} | {a_ref / a:.2f} |" in md
 
+    # Area per stored bit against a hand value: isq_srff_p0 is the third cell, 3 sites wide
+    ff = dict((c, a) for c, _, _, a in own)["isq_srff_p0"]
+    kit_ff = dict((c, a) for c, _, _, a in ref)["sg13g2_dfrbp_1"]
+    print(f"isq_srff_p0 {ff:.4f} um2 a bit, sg13g2_dfrbp_1 {kit_ff:.4f} um2 a bit")
+    assert ff == pytest.approx(3 * site_width * H)
+    assert f"| isq_srff_p0 | 1 | {ff:.4f} | {ff / kit_ff:.2f} |" in md
+    assert f"| sg13g2_dfrbp_1 | 1 | {kit_ff:.4f} | 1.00 |" in md
+
 
 @pytest.mark.parametrize("case", ["no file", "no boundary", "other top cell"])
 def test_gds_fails(tmp_path, case):

@@ -16,6 +16,8 @@ from isophase.rules import ROOT, RuleError
 KIT_LEF = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"   # under the kit's folder
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbp_1")
 REF = "isq_buf_p0"                  # the own cell set beside each kit cell
+BITS = {"isq_srff": 1, "sg13g2_dfrbp_1": 1}     # stored bits of the cells compared per bit
+BIT_REF = "sg13g2_dfrbp_1"
 COMMAND = "python -m isophase.report area"
 USAGE = f"usage: {COMMAND} | python -m isophase.report delay"
 
@@ -138,6 +140,20 @@ def area_md(own: list, ref: list, run: str, r=None) -> str:
     lines += ["", f"| kit cell | {REF} area / kit cell area |", "|---|---:|"]
     for cell, _, _, a in ref:
         lines.append(f"| {cell} | {area_of[REF] / a:.2f} |")
+
+    # Area per stored bit, each variant of a sequential cell beside the kit's flip-flop
+    kit_area = {c: a for c, _, _, a in ref}
+    if BIT_REF not in kit_area:
+        raise ReportError(f"{BIT_REF}: not among the kit cells {', '.join(KIT_CELLS)}")
+    per_bit = kit_area[BIT_REF] / BITS[BIT_REF]
+    stored = [(c, a) for c, _, _, a in own if c.rsplit("_", 1)[0] in BITS]
+    if stored:
+        lines += ["", "## Area per stored bit", "",
+                  f"| cell | stored bits | area per bit (um2) | / {BIT_REF} |", "|---|---:|---:|---:|"]
+        for cell, a in stored:
+            bits = BITS[cell.rsplit("_", 1)[0]]
+            lines.append(f"| {cell} | {bits} | {a / bits:.4f} | {a / bits / per_bit:.2f} |")
+        lines.append(f"| {BIT_REF} | {BITS[BIT_REF]} | {per_bit:.4f} | 1.00 |")
     return "\n".join(lines) + "\n"
 
 
