@@ -2,26 +2,41 @@
 from __future__ import annotations
 
 import concurrent.futures as cf
+import copy
 import os
+import re
 import sys
 from pathlib import Path
 
 import pytest
 
 from isophase import deck
-from isophase.rules import ROOT, load
+from isophase.rules import ROOT, Rules, load
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import deck_cases as dc  # noqa: E402
 
-rules = load()
+
+
+def with_roles(latch=None, capacitors=None, base="mini"):
+    """The rule table with device roles for the drawn cases' cell base."""
+    table = load()
+    t = copy.deepcopy(table.t)
+    t.setdefault("roles", {})[base] = {"latch": latch or {}, "capacitors": capacitors or {}}
+    return Rules(table.path, t)
+
+
+rules = with_roles()
 separation = rules["harden.s_qq"]
 contact_gap = rules["ring.contact_gap_max"]
 contacts_min = rules["ring.contacts_min"]
 keepout = rules["rails.clock.keepout"]
 grid = rules["kit.mfg_grid"]          # 5 nm, the step past each limit
 
-# case name -> (drawn case, cell kind)
+WIDE = dc.EXTRA_SITES
+BOTH_CAPACITORS = {"XCC": "C", "XCD": "D"}
+
+# case name -> (drawn case, cell kind[, roles of the rule table as with_roles() arguments])
 CASES = {
     "clean_p1": (dc.Mini(), "logic"),
     "clean_p0": (dc.Mini(name="mini_p0", variant="p0"), "logic"),
@@ -49,6 +64,20 @@ CASES = {
                                           "XMNYB YB YB PHIB VSS {nmos} w=1u l=0.13u ng=1"]), "logic"),
     "m2_at_keepout": (dc.Mini(m2_below_a=keepout), "logic"),
     "m2_past_keepout": (dc.Mini(m2_below_a=keepout - grid), "logic"),
+    "output_stage": (dc.Mini(stage="output"), "logic"),
+    "output_stage_written_as_master": (dc.Mini(stage="output", sch_stage="master"), "logic"),
+    "latch_right_rail": (dc.Mini(sites=WIDE, latch="PHI"), "logic", {"latch": {"XML": "PHI"}}),
+    "latch_right_rail_p0": (dc.Mini(name="mini_p0", variant="p0", sites=WIDE, latch="PHI"), "logic",
+                            {"latch": {"XML": "PHI"}}),
+    "latch_wrong_rail": (dc.Mini(sites=WIDE, latch="PHIB"), "logic", {"latch": {"XML": "PHI"}}),
+    "latch_on_vdd": (dc.Mini(sites=WIDE, latch="VDD"), "logic", {"latch": {"XML": "PHI"}}),
+    "latch_unlisted": (dc.Mini(sites=WIDE, latch="PHI"), "logic"),
+    "capacitors_clean": (dc.Mini(sites=WIDE, capacitors=2), "logic", {"capacitors": BOTH_CAPACITORS}),
+    "capacitors_joined": (dc.Mini(sites=WIDE, capacitors=2, capacitors_joined=True), "logic",
+                          {"capacitors": BOTH_CAPACITORS}),
+    "capacitor_unlisted": (dc.Mini(sites=WIDE, capacitors=2), "logic", {"capacitors": {"XCC": "C"}}),
+    "capacitor_well_apart": (dc.Mini(sites=WIDE, capacitors=1, capacitor_apart=True), "logic",
+                             {"capacitors": {"XCC": "C"}}),
 }
 
 
@@ -58,11 +87,12 @@ def results(tmp_path_factory):
     base = tmp_path_factory.mktemp("deck")
 
     def one(name):
-        m, k = CASES[name]
+        m, k, *roles = CASES[name]
+        table = with_roles(**roles[0]) if roles else rules
         out = base / name
         out.mkdir()
-        gds, sp = dc.draw(m, rules, out)
-        result = deck.run(m.name, rules, gds, sp, k=k)
+        gds, sp = dc.draw(m, table, out)
+        result = deck.run(m.name, table, gds, sp, k=k)
         print(f"deck case {name}: {len(result.violations)} violations")
         return name, result
 
@@ -79,7 +109,9 @@ def of(res, rule):
     return [v for v in res.violations if v.rule == rule]
 
 
-@pytest.mark.parametrize("name", ["clean_p1", "clean_p0", "sqq_at", "gap_at", "m2_at_keepout"])
+@pytest.mark.parametrize("name", ["clean_p1", "clean_p0", "sqq_at", "gap_at", "m2_at_keepout",
+                                  "output_stage", "latch_right_rail", "latch_right_rail_p0",
+                                  "capacitors_clean"])
 def test_cases_at_the_limit_are_clean(results, name):
     assert results[name].violations == [], [str(v) for v in results[name].violations]
 
@@ -141,7 +173,53 @@ def test_rail_labels_of_the_other_variant(results):
     v = of(results["labels_swapped"], "variants")
     msgs = " | ".join(x.message for x in v)
     assert "rail A of a p1 cell carries PHI, not PHIB" in msgs
-    assert "not charging diodes" in msgs or "not recovering diodes" in msgs
+    assert "rail B of a p1 cell carries PHIB, not PHI" in msgs
+    assert of(results["labels_swapped"], "match")
+
+
+def test_diodes_sit_on_the_rails_that_the_schematic_names(results):
+    v = of(results["output_stage_written_as_master"], "variants")
+    msgs = [x.message for x in v]
+    print(*msgs, sep="\n")
+    assert len(v) == 4
+    assert sum("sg13_lv_nmos diode" in m and "not rail A (PHIB in a p1 cell)" in m for m in msgs) == 2
+    assert sum("sg13_lv_pmos diode" in m and "not rail B (PHI in a p1 cell)" in m for m in msgs) == 2
+
+
+def test_latch_gate_on_the_other_rail(results):
+    v = of(results["latch_wrong_rail"], "roles.latch")
+    assert len(v) == 1
+    assert "latch device XML" in v[0].message
+    assert "gate on rail A (PHIB in p1), not rail B (PHI in a p1 cell)" in v[0].message
+
+
+def test_latch_gate_on_vdd(results):
+    v = of(results["latch_on_vdd"], "roles.latch")
+    assert len(v) == 1 and "gate on VDD, not rail B (PHI in a p1 cell)" in v[0].message
+
+
+def test_power_clock_on_a_gate_that_no_role_lists(results):
+    v = of(results["latch_unlisted"], "roles.latch")
+    assert len(v) == 1 and "tied to no latch device that roles.mini.latch lists" in v[0].message
+    assert rules_of(results["latch_unlisted"]) == ["roles.latch"]
+
+
+def test_capacitor_joining_its_node_to_a_second_net(results):
+    v = of(results["capacitors_joined"], "roles.capacitors")
+    assert len(v) == 1 and "XCC joins C to D" in v[0].message
+
+
+def test_capacitor_that_no_role_lists(results):
+    v = of(results["capacitor_unlisted"], "roles.capacitors")
+    msgs = " | ".join(x.message for x in v)
+    assert "dpantenna XCD of the schematic is in no role of roles.mini.capacitors" in msgs
+    assert "on D is no capacitor of roles.mini.capacitors" in msgs
+    assert rules_of(results["capacitor_unlisted"]) == ["roles.capacitors"]
+
+
+def test_capacitor_in_a_well_not_tied_to_vdd(results):
+    v = of(results["capacitor_well_apart"], "roles.capacitors")
+    assert len(v) == 1 and "cathode is an NWell not tied to VDD" in v[0].message
 
 
 def test_supply_use_in_logic_cells_only(results):
@@ -186,6 +264,12 @@ def test_garbled_rule_table_fails(tmp_path):
     bad = tmp_path / "isophase.toml"
     bad.write_text((ROOT / "rules" / "isophase.toml").read_text().replace("[harden]", "[harden"))
     assert deck.main(["--rules", str(bad), "isq_buf_p0"]) == 1
+
+
+def test_logic_cell_without_roles_fails(tmp_path):
+    table = load()
+    with pytest.raises(deck.DeckError, match="no roles.mini in the rule table"):
+        deck.rd_vars("mini_p1", table, tmp_path / "a.gds", tmp_path / "a.spice", tmp_path / "r.tsv", k="logic")
 
 
 def test_cell_in_no_list_fails():
@@ -237,3 +321,15 @@ def test_every_deck_number_comes_from_the_rule_table(tmp_path):
     assert v["contacts_min"] == contacts_min
     assert v["keepout"] == keepout and v["height"] == rules.height and v["y_a"] == rules.y_a
     assert (v["rail_a_pin"], v["rail_b_pin"]) == ("PHIB", "PHI")        # p1 (variants.p1)
+    v = deck.rd_vars("isq_srff_p0", rules, Path("a.gds"), Path("a.spice"), Path("r.tsv"))
+    assert v["roles"] == "roles.isq_srff" and v["latch"] == "none"
+    assert v["capacitors"] == ",".join(f"{c}:{n}" for c, n in rules["roles.isq_srff.capacitors"].items())
+    assert v["capacitor"] == deck.CAPACITOR
+
+
+def test_deck_reads_exactly_the_variables_it_is_passed():
+    text = deck.DECK.read_text()
+    listed = re.search(r"%w\(([^)]*)\)\.each do \|k\|", text).group(1).split()
+    passed = deck.rd_vars("isq_srff_p0", rules, Path("a.gds"), Path("a.spice"), Path("r.tsv"))
+    print("deck variables:", " ".join(listed))
+    assert sorted(listed) == sorted(passed)

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -15,10 +16,16 @@ DECK = ROOT / "rules" / "isophase.lydrc"
 TIMEOUT_S = 600          # a hung KLayout is a failed run, never a pass
 USAGE = "usage: python -m isophase.deck [--rules TABLE] [-v] CELL... | --all"
 
+# Kit layers and the kit's junction capacitor. isophase.kit lists the layers that the project draws
+# on, and the diode marker that the deck finds a capacitor by comes only from the kit's dpantenna
+# PCell, so it is added here.
+DECK_LAYERS = {**LAYERS, "Recog.diode": (99, 31)}
+CAPACITOR = "dpantenna"
+
 # Rule names that the deck's report may carry
 RULES = ("template.boundary", "rails.supply", "rails.clock", "rails.clock.keepout", "variants",
          "ring.closed", "ring.contacts_min", "ring.contact_gap_max", "harden.s_qq",
-         "cells.supply_use", "match")
+         "cells.supply_use", "match", "roles.latch", "roles.capacitors")
 
 
 class DeckError(Exception):
@@ -65,6 +72,35 @@ def variant(cell: str, k: str) -> str:
     return v
 
 
+def roles(cell: str, r: Rules, k: str) -> tuple[str, dict, dict]:
+    """(table key, latch, capacitors) of the cell's device roles. A logic cell must have them, other
+    cells have none unless listed."""
+    base = cell if k == "physical" else cell.rsplit("_", 1)[0]
+    key = f"roles.{base}"
+    entry = r.t.get("roles", {}).get(base)
+    if entry is None:
+        if k == "logic":
+            raise DeckError(f"{cell}: no {key} in the rule table (a logic cell lists its latch devices and capacitors)")
+        return key, {}, {}
+
+    # Check names, since the deck reads them as NAME:VALUE lists
+    if not isinstance(entry, dict) or not all(isinstance(entry.get(table), dict) for table in ("latch", "capacitors")):
+        raise DeckError(f"{cell}: {key} needs the tables latch and capacitors")
+    word = re.compile(r"^[A-Za-z0-9_]+$")
+    for table in ("latch", "capacitors"):
+        for name, value in entry[table].items():
+            if not (isinstance(value, str) and word.match(name) and word.match(value)):
+                raise DeckError(f"{cell}: {key}.{table}.{name} = {value!r} is not a name")
+    for name, pin in entry["latch"].items():
+        if pin not in ("PHI", "PHIB"):
+            raise DeckError(f"{cell}: {key}.latch.{name} = {pin!r} is not PHI or PHIB")
+    return key, entry["latch"], entry["capacitors"]
+
+
+def _pairs(d: dict) -> str:
+    return ",".join(f"{a}:{b}" for a, b in d.items()) or "none"
+
+
 def rd_vars(cell: str, r: Rules, gds: Path, schematic: Path, report: Path, k: str | None = None) -> dict:
     """The deck's -rd variables, numbers from the rule table and layers from the kit; k defaults to kind()."""
     k = k or kind(cell, r)
@@ -72,10 +108,11 @@ def rd_vars(cell: str, r: Rules, gds: Path, schematic: Path, report: Path, k: st
 
     # Take p0's rail pins for a physical cell: the deck checks no rail label on it
     rail_pin = {rail: pin for pin, rail in r[f"variants.{'p0' if v == 'none' else v}"].items()}
+    key, latch, capacitors = roles(cell, r, k)
     return {
         "input": str(gds), "top_cell": cell, "report": str(report), "schematic": str(schematic),
         "kind": k, "variant": v,
-        "layers": ",".join(f"{name}:{l}/{d}" for name, (l, d) in LAYERS.items()),
+        "layers": ",".join(f"{name}:{l}/{d}" for name, (l, d) in DECK_LAYERS.items()),
         "height": r.height, "site_width": r.site_width,
         "supply_width": r["rails.supply.width"], "clock_width": r["rails.clock.width"],
         "y_a": r.y_a, "keepout": r["rails.clock.keepout"],
@@ -83,7 +120,8 @@ def rd_vars(cell: str, r: Rules, gds: Path, schematic: Path, report: Path, k: st
         "contact_gap_max": r["ring.contact_gap_max"], "s_qq": r["harden.s_qq"],
         "vdd": r["rails.supply.vdd_net"], "vss": r["rails.supply.vss_net"],
         "rail_a_pin": rail_pin["A"], "rail_b_pin": rail_pin["B"], "pin_phi": "PHI", "pin_phib": "PHIB",
-        "nmos": r["devices.nmos"], "pmos": r["devices.pmos"],
+        "nmos": r["devices.nmos"], "pmos": r["devices.pmos"], "capacitor": CAPACITOR,
+        "roles": key, "latch": _pairs(latch), "capacitors": _pairs(capacitors),
     }
 
 

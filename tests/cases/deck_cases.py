@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from isophase import pcells
+from isophase.deck import CAPACITOR, DECK_LAYERS
 from isophase.kit import DR
 from isophase.rules import Rules
 
@@ -18,6 +19,12 @@ WIRE = 0.10             # half width of a Metal1 wire
 Y_NMOS = 1.0            # NMOS Activ bottom
 Y_PMOS = 5.5            # PMOS Activ bottom
 Y_JOIN = 5.0            # height of the jog of an X wire from the NMOS to the PMOS row
+EXTRA_SITES = 21        # cell width with room for the latch device and the capacitors
+X_EXTRA = 7.9           # their left edge, right of the pairs
+CAP_W, CAP_L = 0.6, 1.4                  # capacitor Activ
+CAP_Y = 5.2             # capacitor Activ bottom in the NWell band
+CAP_PITCH = 0.9         # capacitor C to capacitor D
+CAP_OVER = 0.1          # pSD and diode marker beyond the capacitor Activ
 
 
 @dataclass
@@ -27,7 +34,9 @@ class Mini:
     A p+ ring surrounds two diode-connected NMOS, X and XB, whose sources go to the PHIB rail. An n+
     ring in the NWell surrounds two diode-connected PMOS, P and PB (or X and XB, joined to the NMOS
     drains), whose sources go to the PHI rail. The limits come from the rule table, and the tests
-    step one manufacturing grid (5 nm) to either side of them.
+    step one manufacturing grid (5 nm) to either side of them. Drawn as an output stage, the NMOS
+    go to PHI and the PMOS to PHIB. A latch NMOS between nets LD and LS and capacitors on nodes C
+    and D go right of the pairs, in a cell of EXTRA_SITES sites.
     """
     name: str = "mini_p1"
     variant: str = "p1"
@@ -49,6 +58,13 @@ class Mini:
     clock_rail_narrow: float = 0.0     # rail A narrower by this (its top edge moved down)
     m2_below_a: float | None = None    # a foreign Metal2 box this far below rail A
     sch_extra: list = field(default_factory=list)   # schematic lines with no layout
+    stage: str = "master"              # "output": NMOS diodes on PHI, PMOS diodes on PHIB
+    sch_stage: str | None = None       # the schematic's stage, the drawn one unless given
+    latch: str | None = None           # net of the latch NMOS's gate (PHI, PHIB or VDD), None for none
+    latch_pin: str = "PHI"             # the latch gate's pin in the schematic
+    capacitors: int = 0                # dpantenna on C (1) or on C and D (2)
+    capacitors_joined: bool = False    # a Metal1 bridge between the two capacitors' anodes
+    capacitor_apart: bool = False      # capacitor C in an NWell of its own in the NMOS region
     extra: list = field(default_factory=list)
 
     def pair_names(self):
@@ -138,17 +154,60 @@ def _diode_wire(cv, xd, gc, yc, yg):
     cv.box("Metal1", min(xd, gc) - WIRE, yg - WIRE, max(xd, gc) + WIRE, yg + WIRE)
 
 
+def stage_pins(stage: str) -> tuple[str, str]:
+    """Power-clock pins of the NMOS and the PMOS diodes of a stage."""
+    return ("PHI", "PHIB") if stage == "output" else ("PHIB", "PHI")
+
+
+def _latch(cv, r, m, crossings_p, crossings_n):
+    """Latch NMOS right of the pairs, drain LD and source LS labelled, its gate wired up to the
+    rail or supply that m.latch names."""
+    rows = pcells.template_rows(r)
+    xs, xd, gc, yc, yg = _mos(cv, X_EXTRA, Y_NMOS, "top", False)
+    for name, x in (("LD", xd), ("LS", xs)):
+        cv.box("Metal1", x - WIRE, yc - 0.3, x + WIRE, yc + 0.3)
+        cv.label("Metal1.text", name, x, yc)
+    to = r.height if m.latch == r["rails.supply.vdd_net"] else r.rail_y(r.variant_rail(m.variant, m.latch))
+    cv.box("Metal1", gc - WIRE, yg - WIRE, gc + WIRE, to)
+    if m.latch != r["rails.supply.vdd_net"]:
+        cv.via1(gc, to)
+    crossings_p.append(gc)
+    if to > rows["n"][0]:
+        crossings_n.append(gc)
+
+
+def _capacitor(cv, x0, y0, node, own_well=False):
+    """Junction capacitor as the kit draws a dpantenna: p+ Activ under pSD and the diode marker, a
+    column of Cont under a Metal1 strip labelled with its node."""
+    cv.box("Activ", x0, y0, x0 + CAP_W, y0 + CAP_L)
+    for layer in ("pSD", "Recog.diode"):
+        cv.box(layer, x0 - CAP_OVER, y0 - CAP_OVER, x0 + CAP_W + CAP_OVER, y0 + CAP_L + CAP_OVER)
+    if own_well:
+        e = DR["NW.c"]
+        cv.box("NWell", x0 - e, y0 - e, x0 + CAP_W + e, y0 + CAP_L + e)
+    xc = x0 + CAP_W / 2
+    step = DR["Cnt.a"] + DR["Cnt.b"]
+    ys = [y0 + ISLAND + DR["Cnt.c"] + i * step for i in range(int((CAP_L - 2 * (ISLAND + DR["Cnt.c"])) / step) + 1)]
+    for y in ys:
+        cv.cont(xc, y)
+    cv.box("Metal1", xc - ISLAND, ys[0] - ISLAND, xc + ISLAND, ys[-1] + ISLAND)
+    cv.label("Metal1.text", node, xc, y0 + CAP_L / 2)
+    return xc
+
+
 def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
     """Write the case as OUT/NAME.gds and OUT/NAME.spice and return their paths."""
     cv = pcells.Canvas(m.name, r)
+    cv.li["Recog.diode"] = cv.ly.layer(*DECK_LAYERS["Recog.diode"])
     H = r.height
     W = m.sites * r.site_width
     pcells.frame(cv, W, "p0" if (m.variant == "p1") == m.swap_labels else "p1")
     rows = pcells.template_rows(r)
     edge = r["template.edge_margin"]
     cx = W / 2
-    phib_y = r.rail_y(r.variant_rail(m.variant, "PHIB"))
-    phi_y = r.rail_y(r.variant_rail(m.variant, "PHI"))
+    n_pin, p_pin = stage_pins(m.stage)
+    n_rail_y = r.rail_y(r.variant_rail(m.variant, n_pin))
+    p_rail_y = r.rail_y(r.variant_rail(m.variant, p_pin))
     vss_y = 0.0
     nx, nxb, npn, npb = m.pair_names()
     crossings_p, crossings_n = [], []
@@ -161,7 +220,7 @@ def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
         xs, xd, gc, yc, yg = _mos(cv, x0, Y_NMOS, "top", side == "L")
         _diode_wire(cv, xd, gc, yc, yg)
         dn[side] = xd
-        to = vss_y if (side == "L" and m.x_source == "VSS") else phib_y
+        to = vss_y if (side == "L" and m.x_source == "VSS") else n_rail_y
         cv.box("Metal1", xs - WIRE, min(yc, to), xs + WIRE, max(yc, to))
         if to == vss_y:
             crossings_p.append(xs)
@@ -179,10 +238,10 @@ def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
         xs, xd, gc, yc, yg = _mos(cv, x0, Y_PMOS, "top", side == "L")
         cv.box("pSD", x0 - 0.2, Y_PMOS - 0.3, x0 + 2 * SOURCE_DRAIN + L + 0.2, yg + 0.3)
         _diode_wire(cv, xd, gc, yc, yg)
-        cv.box("Metal1", xs - WIRE, min(yc, phi_y), xs + WIRE, max(yc, phi_y))
-        cv.via1(xs, phi_y)
+        cv.box("Metal1", xs - WIRE, min(yc, p_rail_y), xs + WIRE, max(yc, p_rail_y))
+        cv.via1(xs, p_rail_y)
         crossings_n.append(xs)
-        if phi_y < rows["p"][1]:
+        if p_rail_y < rows["p"][1]:
             crossings_p.append(xs)
         if m.join:
             xn = dn[side]
@@ -200,6 +259,17 @@ def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
         if not m.join:
             cv.label("Metal1.text", npn, b_l + SOURCE_DRAIN + L + SOURCE_DRAIN / 2, row_p)
             cv.label("Metal1.text", npb, b_r + SOURCE_DRAIN / 2, row_p)
+
+    # latch device and capacitors
+    if m.latch:
+        _latch(cv, r, m, crossings_p, crossings_n)
+    cap_x = []
+    for i, node in enumerate(("C", "D")[:m.capacitors]):
+        apart = m.capacitor_apart and i == 0
+        cap_x.append(_capacitor(cv, X_EXTRA + i * CAP_PITCH, Y_NMOS if apart else CAP_Y, node, apart))
+    if m.capacitors_joined:
+        yc = CAP_Y + CAP_L / 2
+        cv.box("Metal1", cap_x[0], yc - WIRE, cap_x[1], yc + WIRE)
 
     # rings last, contacts clear of the wires that cross them
     _ring(cv, r, "p", edge, rows["p"][0], W - edge, rows["p"][1], m.p_contacts, m.p_cut, crossings_p, m.p_gaps)
@@ -232,17 +302,22 @@ def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
     pcells.write(cv, gds)
 
     # schematic
-    src = "VSS" if m.x_source == "VSS" else "PHIB"
+    n_pin, p_pin = stage_pins(m.sch_stage or m.stage)
+    src = "VSS" if m.x_source == "VSS" else n_pin
     nmos, pmos = r["devices.nmos"], r["devices.pmos"]
-    pins = [nx, nxb] + ([] if m.join else [npn, npb]) + ["PHI", "PHIB", "VDD", "VSS"]
+    extra_nets = (["LD", "LS"] if m.latch else []) + list(("C", "D")[:m.capacitors])
+    pins = [nx, nxb] + ([] if m.join else [npn, npb]) + extra_nets + ["PHI", "PHIB", "VDD", "VSS"]
+    latch = [f"XML LD {m.latch_pin} LS VSS {nmos} w=1u l=0.13u ng=1"] if m.latch else []
+    caps = [f"XC{node} {node} VDD {CAPACITOR} w={CAP_W}u l={CAP_L}u" for node in ("C", "D")[:m.capacitors]]
     sp = out / f"{m.name}.spice"
     sp.write_text("\n".join([
         f"* {m.name}: drawn case of the own rule deck (tests/cases/deck_cases.py)",
         f".subckt {m.name} {' '.join(pins)}",
         f"XMNX {nx} {nx} {src} VSS {nmos} w=1u l=0.13u ng=1",
-        f"XMNXB {nxb} {nxb} PHIB VSS {nmos} w=1u l=0.13u ng=1",
-        f"XMPX {npn} {npn} PHI VDD {pmos} w=1u l=0.13u ng=1",
-        f"XMPXB {npb} {npb} PHI VDD {pmos} w=1u l=0.13u ng=1",
+        f"XMNXB {nxb} {nxb} {n_pin} VSS {nmos} w=1u l=0.13u ng=1",
+        f"XMPX {npn} {npn} {p_pin} VDD {pmos} w=1u l=0.13u ng=1",
+        f"XMPXB {npb} {npb} {p_pin} VDD {pmos} w=1u l=0.13u ng=1",
+        *latch, *caps,
         *[x.format(nmos=nmos, pmos=pmos) for x in m.sch_extra],
         f".ends {m.name}", ""]))
     return gds, sp
