@@ -324,7 +324,7 @@ def test_every_deck_number_comes_from_the_rule_table(tmp_path):
     v = deck.rd_vars("isq_srff_p0", rules, Path("a.gds"), Path("a.spice"), Path("r.tsv"))
     assert v["roles"] == "roles.isq_srff" and v["latch"] == "none"
     assert v["capacitors"] == ",".join(f"{c}:{n}" for c, n in rules["roles.isq_srff.capacitors"].items())
-    assert v["capacitor"] == deck.CAPACITOR
+    assert v["capacitor"] == rules["devices.capacitor"]
 
 
 def test_deck_reads_exactly_the_variables_it_is_passed():

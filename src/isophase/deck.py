@@ -19,8 +19,6 @@ USAGE = "usage: python -m isophase.deck [--rules TABLE] [-v] CELL... | --all"
 # Kit layers and the kit's junction capacitor. isophase.kit lists the layers that the project draws
 # on, and the diode marker that the deck finds a capacitor by comes only from the kit's dpantenna
 # PCell, so it is added here.
-DECK_LAYERS = {**LAYERS, "Recog.diode": (99, 31)}
-CAPACITOR = "dpantenna"
 
 # Rule names that the deck's report may carry
 RULES = ("template.boundary", "rails.supply", "rails.clock", "rails.clock.keepout", "variants",
@@ -112,7 +110,7 @@ def rd_vars(cell: str, r: Rules, gds: Path, schematic: Path, report: Path, k: st
     return {
         "input": str(gds), "top_cell": cell, "report": str(report), "schematic": str(schematic),
         "kind": k, "variant": v,
-        "layers": ",".join(f"{name}:{l}/{d}" for name, (l, d) in DECK_LAYERS.items()),
+        "layers": ",".join(f"{name}:{l}/{d}" for name, (l, d) in LAYERS.items()),
         "height": r.height, "site_width": r.site_width,
         "supply_width": r["rails.supply.width"], "clock_width": r["rails.clock.width"],
         "y_a": r.y_a, "keepout": r["rails.clock.keepout"],
@@ -120,7 +118,7 @@ def rd_vars(cell: str, r: Rules, gds: Path, schematic: Path, report: Path, k: st
         "contact_gap_max": r["ring.contact_gap_max"], "s_qq": r["harden.s_qq"],
         "vdd": r["rails.supply.vdd_net"], "vss": r["rails.supply.vss_net"],
         "rail_a_pin": rail_pin["A"], "rail_b_pin": rail_pin["B"], "pin_phi": "PHI", "pin_phib": "PHIB",
-        "nmos": r["devices.nmos"], "pmos": r["devices.pmos"], "capacitor": CAPACITOR,
+        "nmos": r["devices.nmos"], "pmos": r["devices.pmos"], "capacitor": r["devices.capacitor"],
         "roles": key, "latch": _pairs(latch), "capacitors": _pairs(capacitors),
     }
 

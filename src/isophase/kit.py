@@ -22,6 +22,7 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
     "NWell": (31, 0),
+    "Recog.diode": (99, 31),
     "prBoundary": (189, 4),
 }
 

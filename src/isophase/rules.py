@@ -56,6 +56,7 @@ SCHEMA: dict[str, tuple] = {
     "pins.full_swing": (list,),
     "devices.nmos": (str,),
     "devices.pmos": (str,),
+    "devices.capacitor": (str,),
     "devices.l": (NUMERIC, 0.13, 10.0),                 # Gat.a
     "cells.interface": (list,),
     "cells.level_pins": (list,),

@@ -7,7 +7,6 @@ from pathlib import Path
 import klayout.db as db
 
 from isophase import pcells
-from isophase.deck import CAPACITOR, DECK_LAYERS
 from isophase.kit import DR
 from isophase.rules import Rules
 
@@ -198,7 +197,6 @@ def _capacitor(cv, x0, y0, node, own_well=False):
 def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
     """Write the case as OUT/NAME.gds and OUT/NAME.spice and return their paths."""
     cv = pcells.Canvas(m.name, r)
-    cv.li["Recog.diode"] = cv.ly.layer(*DECK_LAYERS["Recog.diode"])
     H = r.height
     W = m.sites * r.site_width
     pcells.frame(cv, W, "p0" if (m.variant == "p1") == m.swap_labels else "p1")
@@ -304,11 +302,11 @@ def draw(m: Mini, r: Rules, out: Path) -> tuple[Path, Path]:
     # schematic
     n_pin, p_pin = stage_pins(m.sch_stage or m.stage)
     src = "VSS" if m.x_source == "VSS" else n_pin
-    nmos, pmos = r["devices.nmos"], r["devices.pmos"]
+    nmos, pmos, cap = r["devices.nmos"], r["devices.pmos"], r["devices.capacitor"]
     extra_nets = (["LD", "LS"] if m.latch else []) + list(("C", "D")[:m.capacitors])
     pins = [nx, nxb] + ([] if m.join else [npn, npb]) + extra_nets + ["PHI", "PHIB", "VDD", "VSS"]
     latch = [f"XML LD {m.latch_pin} LS VSS {nmos} w=1u l=0.13u ng=1"] if m.latch else []
-    caps = [f"XC{node} {node} VDD {CAPACITOR} w={CAP_W}u l={CAP_L}u" for node in ("C", "D")[:m.capacitors]]
+    caps = [f"XC{node} {node} VDD {cap} w={CAP_W}u l={CAP_L}u" for node in ("C", "D")[:m.capacitors]]
     sp = out / f"{m.name}.spice"
     sp.write_text("\n".join([
         f"* {m.name}: drawn case of the own rule deck (tests/cases/deck_cases.py)",
