@@ -32,10 +32,11 @@ XMNA4  XA1 SB   NM  VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
 XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w=4.75u l=0.28u ng=5
 XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w=4.75u l=0.28u ng=5
 * junction capacitors on M/MB (m_area 54 um2 each, about 38 fF at tt): p+ diffusion in the NWell,
-* the kit's dpantenna, cathode on the well. They hold M/MB while the output stage evaluates from
-* them. Their leakage bounds parked retention (design review S6).
-XCM    M   VDD dpantenna w=27u l=2u
-XCMB   MB  VDD dpantenna w=27u l=2u
+* the kit's dpantenna, cathode on the well, drawn 2.16 um long to fill the n+ ring's height
+* (cells/isq_srff.recipe.py). They hold M/MB while the output stage evaluates from them. Their
+* leakage bounds parked retention (design review S6).
+XCM    M   VDD dpantenna w=25u l=2.16u
+XCMB   MB  VDD dpantenna w=25u l=2.16u
 *
 * Output stage on PHIB, the buffer's circuit with its PHI pin on PHIB
 * charging diodes (1 um at 0.13 um), PHIB to PQ/PQB

@@ -7,8 +7,8 @@ import pytest
 
 from isophase import draw, rules
 from isophase.kit import DR, LAYERS
-from isophase.pcells import (Canvas, LayoutError, check_ring_contacts, frame, guard_ring, n, psd_band_top,
-                             ring_contacts, template_rows)
+from isophase.pcells import (Canvas, LayoutError, check_ring_contacts, frame, guard_ring, n, network,
+                             psd_band_top, ring_contacts, template_rows, write)
 
 table = rules.load()
 margin = table["template.edge_margin"]
@@ -398,3 +398,84 @@ def test_kit_pcells_load_through_a_folder_of_their_own(tmp_path):
         # Allow one call besides the loader's own: mkdtemp's, which makes the folder
         assert int(f[3]) > 0 and int(f[1]) - int(f[3]) <= 1, line
         assert f[5] == "0" and f[7] == "True", line
+
+
+# Series-parallel networks
+
+def extract(path, cell):
+    """(class, gate net, {source and drain nets}) of each device of a GDS, by KLayout's netlist
+    extraction of the two MOS classes as the own deck does it, nets named by their Metal1 labels."""
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.cell(cell)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    lay = {k: l2n.make_layer(ly.layer(*LAYERS[k]), k)
+           for k in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD", "NWell")}
+    text = l2n.make_text_layer(ly.layer(*LAYERS["Metal1.text"]), "m1_text")
+
+    # Devices
+    activ, poly, nwell, psd = lay["Activ"], lay["GatPoly"], lay["NWell"], lay["pSD"]
+    nact, pact = (activ - psd) - nwell, (activ & psd) & nwell
+    ngate, pgate = nact & poly, pact & poly
+    nsd, psdr = nact - poly, pact - poly
+    pwell = (activ + poly).extents().sized(1000) - nwell
+    for name, reg in (("ngate", ngate), ("pgate", pgate), ("nsd", nsd), ("psdr", psdr), ("pwell", pwell)):
+        l2n.register(reg, name)
+    for cls, sd, gate, bulk in ((table["devices.nmos"], nsd, ngate, pwell),
+                                (table["devices.pmos"], psdr, pgate, nwell)):
+        l2n.extract_devices(db.DeviceExtractorMOS4Transistor(cls),
+                            {"SD": sd, "G": gate, "tS": sd, "tD": sd, "tG": poly, "W": bulk})
+
+    # Connectivity
+    for a, b in ((poly, lay["Cont"]), (nsd, lay["Cont"]), (psdr, lay["Cont"]), (lay["Cont"], lay["Metal1"]),
+                 (lay["Metal1"], lay["Via1"]), (lay["Via1"], lay["Metal2"]), (lay["Metal1"], text)):
+        l2n.connect(a, b)
+    for reg in (poly, nsd, psdr, lay["Metal1"], lay["Metal2"], pwell, nwell):
+        l2n.connect(reg)
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(cell)
+    out = []
+    for dv in circ.each_device():
+        dc = dv.device_class()
+        net = {t: dv.net_for_terminal(dc.terminal_id(t)).name for t in ("S", "G", "D")}
+        out.append((dc.name, net["G"], frozenset((net["S"], net["D"]))))
+    return sorted(out, key=str)
+
+
+NETWORKS = [
+    ("series pair", "A & B", ["N1"], [("A", "X", "N1"), ("B", "N1", "Y")]),
+    ("parallel pair", "A | B", [], [("A", "X", "Y"), ("B", "X", "Y")]),
+    ("series-parallel", "A & (B | C)", ["N1"], [("A", "X", "N1"), ("B", "N1", "Y"), ("C", "N1", "Y")]),
+]
+
+
+@pytest.mark.parametrize("name, expression, inner, want", NETWORKS, ids=[c[0] for c in NETWORKS])
+def test_network_extracts_to_its_expression(tmp_path, name, expression, inner, want):
+    print(f"drawing the {name} {expression!r} alone")
+    cv = Canvas("isq_t", table)
+    nw = network(cv, expression, 1.0, 1.0, 0.7, table["devices.l"], "X", "Y", inner, pins={"A", "B", "C"})
+
+    # Label each net on its strips and each gate on its Cont, from the positions returned
+    for net, strips in nw.strips.items():
+        cv.label("Metal1.text", net, strips[0].xc, (strips[0].y0 + strips[0].y1) / 2)
+    for pin, points in nw.gates.items():
+        for x, y in points:
+            cv.label("Metal1.text", pin, x, y)
+    path = tmp_path / "isq_t.gds"
+    write(cv, path)
+
+    print("extracting the devices back from the GDS")
+    got = extract(path, "isq_t")
+    nmos = table["devices.nmos"]
+    assert got == sorted(((nmos, g, frozenset((a, b))) for g, a, b in want), key=str), got
+    assert [(d.pin, d.top, d.bottom) for d in nw.devices] == want
+    assert nw.top_strips and nw.bottom_strips
+    print(f"{len(got)} {nmos} devices on the expected nets")
+
+
+def test_network_naming_a_missing_pin_fails_by_name():
+    print("drawing 'A & Z' in a cell with the pins A and B")
+    cv = Canvas("isq_t", table)
+    with pytest.raises(LayoutError, match=r"names pin Z, which isq_t lacks"):
+        network(cv, "A & Z", 1.0, 1.0, 0.7, table["devices.l"], "X", "Y", ["N1"], pins={"A", "B"})
+    print("refused, naming Z")

@@ -2,6 +2,8 @@
 from __future__ import annotations
 
 import math
+import re
+from collections import Counter
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -572,3 +574,274 @@ def cross_couple(cv: Canvas, mpL: Mos, qL: list[Strip], mpR: Mos, qR: list[Strip
     half = DR["V1.a"] / 2 + DR["M2.c1"]
     cv.m2h(yqb, gL - half, q.xc + DR["M2.a"] / 2)
     cv.m2v(q.xc, y_v - DR["M2.a"] / 2, yqb + DR["M2.a"] / 2)
+
+
+# Series-parallel NMOS networks
+
+@dataclass
+class NetworkDevice:
+    """One device of a network: its gate pin, its two nets (drain side first) and its instance."""
+    pin: str
+    top: str
+    bottom: str
+    mos: Mos
+    gate: tuple                     # centre of its gate Cont (um)
+
+
+@dataclass
+class Network:
+    """A drawn network, in um. strips maps each net to its source/drain strips, gates each pin to
+    the centres of its gate Conts, tracks each net joined in Metal2 to (y, x0, x1) of its wire."""
+    expression: str
+    top_net: str
+    bottom_net: str
+    devices: list
+    strips: dict
+    gates: dict
+    tracks: dict
+    x0: float                       # Activ extent
+    x1: float
+    y: float
+    top: float
+    metal_bottom: float             # lowest Metal1 of the network
+
+    @property
+    def top_strips(self) -> list:
+        return self.strips[self.top_net]
+
+    @property
+    def bottom_strips(self) -> list:
+        return self.strips[self.bottom_net]
+
+
+def parse_network(expression: str):
+    """The tree of a network expression over pin names, & for series and | for parallel (& binds
+    tighter): ('pin', name), or ('&' or '|', [children])."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", expression)
+    pos = 0
+
+    def peek():
+        return tokens[pos] if pos < len(tokens) else None
+
+    def take(want=None):
+        nonlocal pos
+        t = peek()
+        if t is None or (want is not None and t != want):
+            raise LayoutError(f"network {expression!r}: expected {want or 'a pin'} at token {pos + 1}, "
+                              f"found {t or 'the end'}")
+        pos += 1
+        return t
+
+    def chain(op, sub):
+        parts = [sub()]
+        while peek() == op:
+            take(op)
+            parts.append(sub())
+        flat = []
+        for p in parts:
+            flat += p[1] if p[0] == op else [p]
+        return parts[0] if len(parts) == 1 else (op, flat)
+
+    def atom():
+        t = peek()
+        if t == "(":
+            take("(")
+            node = chain("|", lambda: chain("&", atom))
+            take(")")
+            return node
+        if t is None or not (t[0].isalpha() or t[0] == "_"):
+            raise LayoutError(f"network {expression!r}: expected a pin at token {pos + 1}, "
+                              f"found {t or 'the end'}")
+        return ("pin", take())
+
+    tree = chain("|", lambda: chain("&", atom))
+    if peek() is not None:
+        raise LayoutError(f"network {expression!r}: unexpected {peek()} at token {pos + 1}")
+    return tree
+
+
+def network_devices(expression: str, top: str, bottom: str, inner) -> list[tuple[str, str, str]]:
+    """(pin, top net, bottom net) of each device of a network, in the expression's order.
+
+    A series group names its inner nets before its members do theirs, in the order of `inner`."""
+    tree = parse_network(expression)
+    names = list(inner)
+    used = []
+
+    def walk(node, a, b):
+        if node[0] == "pin":
+            return [(node[1], a, b)]
+        if node[0] == "|":
+            return [d for child in node[1] for d in walk(child, a, b)]
+        k = len(node[1]) - 1
+        if len(used) + k > len(names):
+            raise LayoutError(f"network {expression!r}: more inner nets than the {len(names)} named "
+                              f"({', '.join(names) or 'none'})")
+        junctions = names[len(used):len(used) + k]
+        used.extend(junctions)
+        nets = [a] + junctions + [b]
+        return [d for child, x, y in zip(node[1], nets, nets[1:]) for d in walk(child, x, y)]
+
+    devices = walk(tree, top, bottom)
+    if len(used) != len(names):
+        raise LayoutError(f"network {expression!r}: {len(used)} inner nets, but {len(names)} named "
+                          f"({', '.join(names)})")
+    return devices
+
+
+def network_trails(devices: list[tuple[str, str, str]], start: str) -> list[list[tuple[int, str, str]]]:
+    """The fewest trails that take every device once, each a list of (device index, from net, to
+    net), so that the devices of a trail share their source/drain strips. Trails start at `start`
+    where they can, and take devices in their order."""
+    degree = Counter()
+    for _, a, b in devices:
+        degree[a] += 1
+        degree[b] += 1
+    nets = list(dict.fromkeys([start] + [n for _, a, b in devices for n in (a, b)]))
+    odd = [v for v in nets if degree[v] % 2]
+    need = max(1, len(odd) // 2)
+
+    def search(trails, at, used):
+        if len(used) == len(devices):
+            return trails
+        if at is not None:
+            for i, (_, a, b) in enumerate(devices):
+                if i not in used and at in (a, b):
+                    to = b if at == a else a
+                    found = search(trails[:-1] + [trails[-1] + [(i, at, to)]], to, used | {i})
+                    if found:
+                        return found
+            return search(trails, None, used)
+        if len(trails) >= need:
+            return None
+        for v in dict.fromkeys([start] + odd + nets):
+            if any(i not in used and v in (a, b) for i, (_, a, b) in enumerate(devices)):
+                found = search(trails + [[]], v, used)
+                if found:
+                    return found
+        return None
+
+    return search([], None, frozenset())
+
+
+def network(cv: Canvas, expression: str, x: float, y: float, w, l, top: str, bottom: str,
+            inner=(), pins=None, reach: dict | None = None) -> Network:
+    """Series-parallel network of one-finger kit sg13_lv_nmos devices between the nets top and
+    bottom, its Activ's lower-left corner at (x, y); returns its strips, gate Conts and Metal2 wires.
+
+    expression is written from the top node down, & for series and | for parallel, over pin names
+    that must all be in `pins` when given. inner names the inner nets in the order that
+    network_devices() takes them. w and l are a width and gate length in um, or maps of pin to
+    them. Devices of one trail (network_trails) and one width share their strips. Each gate takes a
+    Cont above the Activ with a Metal1 pad across, for the caller's wire. The strips of a net are
+    joined by Via1 and a Metal2 wire along the Activ, and reach maps a net to an x that its wire
+    runs on to, for the caller's own Via1 there."""
+    devices = network_devices(expression, top, bottom, inner)
+    if pins is not None:
+        for pin, _, _ in devices:
+            if pin not in pins:
+                raise LayoutError(f"{cv.name}: network {expression!r} names pin {pin}, which "
+                                  f"{cv.name} lacks")
+    width = (lambda p: w[p]) if isinstance(w, dict) else (lambda p: w)
+    length = (lambda p: l[p]) if isinstance(l, dict) else (lambda p: l)
+    c, ce, m1 = DR["Cnt.a"] / 2, DR["M1.c1"], DR["M1.a"]
+
+    # Devices along the trails
+    # A device shares its first strip with the one before it in its trail where their widths agree.
+    placed, strips_at, cursor, prev = {}, [], x, None
+    for trail in network_trails(devices, top):
+        for k, (i, a, b) in enumerate(trail):
+            pin = devices[i][0]
+            geo = cv.pcell("nmos", width(pin), 1, length(pin))
+            act = db.Region(geo.begin_shapes_rec(cv.li["Activ"])).bbox()
+            first = min(s.bbox().left for s in geo.each_shape(cv.li["Metal1"]) if s.is_box()) * DBU
+            share = k > 0 and abs(prev.finger_width - act.height() * DBU) < 1e-9
+            if share:
+                at = prev.strips[-1].x0 - first
+            else:
+                at = cursor + (DR["Act.b"] if prev is not None else 0.0)
+            mos = cv.mos("nmos", width(pin), 1, at, y, length(pin))
+            placed[i] = mos
+            if not share:
+                strips_at.append((mos.strips[0], a))
+            strips_at.append((mos.strips[1], b))
+            cursor, prev = mos.x + act.width() * DBU, mos
+
+    # Gate Conts above the Activ, a Metal1 pad across each
+    out_devices, gates = [], {}
+    for i, (pin, t, b) in enumerate(devices):
+        mos = placed[i]
+        xc = sum(mos.gates[0]) / 2
+        yc = gate_bar(cv, mos, "top", [xc])
+        cv.box("Metal1", xc - c - ce, yc - m1 / 2, xc + c + ce, yc + m1 / 2)
+        gates.setdefault(pin, []).append((xc, yc))
+        out_devices.append(NetworkDevice(pin, t, b, mos, (xc, yc)))
+
+    # Strips by net
+    strips: dict = {}
+    for s, net in strips_at:
+        strips.setdefault(net, []).append(s)
+
+    # Metal2 wires, one a net
+    # Tracks go down from the top of the lowest Activ, and the Via1 pads stand along the strips,
+    # inside the Activ where the tracks fit.
+    reach = reach or {}
+    v, v1e, m2, m2s = DR["V1.a"] / 2, DR["V1.c1"], DR["M2.a"], DR["M2.b"]
+    pad_w, pad_l = v + DR["V1.c"], v + v1e
+    y_top = min(d.mos.top for d in out_devices)
+    spans = []
+    for net, ss in strips.items():
+        if len(ss) < 2 and net not in reach:
+            continue
+        xs = [s.xc for s in ss] + ([reach[net]] if net in reach else [])
+        spans.append((min(xs) - v - DR["M2.c1"], max(xs) + v + DR["M2.c1"], net))
+    track_end, tracks, metal_bottom = [], {}, y
+    for lo, hi, net in sorted(spans):
+        k = next((k for k, end in enumerate(track_end) if end + m2s <= lo + 1e-9), len(track_end))
+        if k == len(track_end):
+            track_end.append(hi)
+        track_end[k] = hi
+        yt = round((y_top - pad_l - k * (m2 + m2s)) / DBU) * DBU
+        tracks[net] = (yt, lo, hi)
+        cv.m2h(yt, lo, hi)
+        for s in strips[net]:
+            cv.box("Via1", s.xc - v, yt - v, s.xc + v, yt + v)
+            cv.box("Metal1", s.xc - pad_w, yt - pad_l, s.xc + pad_w, yt + pad_l)
+            if yt - pad_l < s.y0:
+                cv.box("Metal1", s.x0, yt - pad_l, s.x1, s.y0)
+        metal_bottom = min(metal_bottom, yt - pad_l)
+
+    x0 = min(d.mos.x for d in out_devices)
+    x1 = max(d.mos.right for d in out_devices)
+    return Network(expression, top, bottom, out_devices, strips, gates, tracks, x0, x1, y,
+                   max(d.mos.top for d in out_devices), metal_bottom)
+
+
+# Junction capacitors
+
+@dataclass
+class Capacitor:
+    """A placed kit dpantenna, in um: its Activ and its Metal1 plate (x0, y0, x1, y1)."""
+    activ: tuple
+    plate: tuple
+
+
+def junction_capacitor(cv: Canvas, w: float, l: float, x: float, y: float) -> Capacitor:
+    """The kit's dpantenna (p+ diffusion in NWell, cathode the well) w wide along x and l long along
+    y, its Activ's lower-left corner at (x, y).
+
+    The PCell's Metal1 ends at its contacts, so a plate M1.c1 larger is drawn over it."""
+    load_pcells()
+    params = {"w": f"{w:.6g}u", "l": f"{l:.6g}u"}
+    cell = cv.ly.create_cell("dpantenna", "SG13_dev", params)
+    if cell is None:
+        raise LayoutError(f"{cv.name}: kit PCell dpantenna {params} not created")
+    act = db.Region(cell.begin_shapes_rec(cv.li["Activ"])).bbox()
+    if act.left != 0 or act.bottom != 0:
+        raise LayoutError(f"{cv.name}: kit PCell dpantenna Activ not at its origin")
+    cv.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(n(x), n(y))))
+    m = db.Region(cell.begin_shapes_rec(cv.li["Metal1"])).bbox()
+    e = DR["M1.c1"]
+    plate = (x + m.left * DBU - e, y + m.bottom * DBU - e, x + m.right * DBU + e, y + m.top * DBU + e)
+    cv.box("Metal1", *plate)
+    return Capacitor((x, y, x + act.width() * DBU, y + act.height() * DBU), plate)

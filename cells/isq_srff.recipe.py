@@ -1,0 +1,477 @@
+"""isq_srff recipe."""
+
+import math
+from dataclasses import dataclass
+
+from isophase import draw as drawing
+from isophase.kit import DR
+from isophase.lef import schematic_ports
+from isophase.pcells import (Canvas, LayoutError, cross_couple, diode_mos, frame, gate_bar, guard_ring,
+                             junction_capacitor, network, ring_m1_bands, template_rows, via1_pad, via_rise)
+
+EPS = 1e-6
+
+# Pins and gates
+# Each half holds a master node with its NMOS network, written from the node down, the network's
+# bottom and inner nets, and the output of the half's output stage. That stage is gated by the
+# half's node, and the half's network reads that output.
+HALVES = (
+    {"node": "M", "network": "RST | ((QB | R) & SB)", "bottom": "NM", "inner": ("XA1",), "out": "QB"},
+    {"node": "MB", "network": "RSTB & (S | (Q & RB))", "bottom": "NMB", "inner": ("XB1", "XB2"),
+     "out": "Q"},
+)
+
+
+def _up(x: float, g: float) -> float:
+    return math.ceil(x / g - EPS) * g
+
+
+def _down(x: float, g: float) -> float:
+    return math.floor(x / g + EPS) * g
+
+
+def _grid(x: float, g: float) -> float:
+    return round(x / g) * g
+
+
+def sizes(r) -> dict:
+    """Device key -> (kind, total width, gate length) from the rule table."""
+    s, b = r["sizes.isq_srff"], r["sizes.isq_buf"]
+    return {
+        "MPD": ("pmos", s["top_w"], s["top_l"]),              # master charging diode, PHI to PM
+        "MP": ("pmos", s["pair_w"], s["pair_l"]),             # master pair, PM to M
+        "MND": ("nmos", s["bottom_w"], s["bottom_l"]),        # master recovering diode, NM to PHIB
+        "QPD": ("pmos", b["wd_top"], b["ld_top"]),            # output charging diode, PHIB to PQ
+        "QP": ("pmos", s["out_pair_w"], s["out_pair_l"]),     # output pair, PQ to Q
+        "QN": ("nmos", s["out_net_w"], r["devices.l"]),       # output network, Q to NQ
+        "QND": ("nmos", b["wd_bot"], b["ld_bot"]),            # output recovering diode, NQ to PHI
+    }
+
+
+# Kit geometry cache
+_GEOM: dict = {}
+
+
+def _geom(r, kind: str, w: float, ng: int, l: float) -> dict:
+    """Activ width, strips and gates of a kit MOS placed at the origin of a scratch layout."""
+    key = (kind, round(w, 6), ng, round(l, 6))
+    if key not in _GEOM:
+        m = Canvas("isq_srff_plan", r).mos(kind, w, ng, 0.0, 0.0, l)
+        _GEOM[key] = {"width": m.right, "strips": [(s.x0, s.x1) for s in m.strips], "gates": list(m.gates)}
+    return _GEOM[key]
+
+
+def _plate(r, w: float, l: float) -> tuple:
+    """Insets (um) of a capacitor's Metal1 plate from its Activ, at the side and at the bottom."""
+    key = ("dpantenna", round(w, 6), round(l, 6))
+    if key not in _GEOM:
+        cap = junction_capacitor(Canvas("isq_srff_plan", r), w, l, 0.0, 0.0)
+        _GEOM[key] = (cap.activ[2] - cap.plate[2], cap.plate[1] - cap.activ[1])
+    return _GEOM[key]
+
+
+def _network_geom(r, half: dict) -> dict:
+    """Strip and gate offsets (um) of a half's network drawn alone at the origin."""
+    s = r["sizes.isq_srff"]
+    key = ("network", half["network"], half["inner"], s["net_w"], s["net_l"])
+    if key not in _GEOM:
+        nw = network(Canvas("isq_srff_plan", r), half["network"], 0.0, 0.0, s["net_w"], s["net_l"],
+                     half["node"], half["bottom"], half["inner"])
+        _GEOM[key] = {"x1": nw.x1, "gates": {p: [x for x, _ in v] for p, v in nw.gates.items()},
+                      "strips": [(a.x0, a.x1) for v in nw.strips.values() for a in v]}
+    return _GEOM[key]
+
+
+def levels(r) -> dict:
+    """Heights (um) of the NMOS row, its Metal2 tracks, the capacitors and the master's PMOS row."""
+    g = r["kit.mfg_grid"]
+    t = template_rows(r)
+    bands = ring_m1_bands(r)
+    w = r["ring.width"]
+    c, m1, sp = DR["Cnt.a"], DR["M1.a"], DR["M1.b"]
+    m2, m2s = DR["M2.a"], DR["M2.b"]
+    gap = max(DR["Cnt.e"], DR["M1.b"])                 # gate Cont clear of Activ and strip ends
+    pad_l = DR["V1.a"] / 2 + DR["V1.c1"]                # Via1 pad along a strip
+    keepout = r["rails.clock.width"] / 2 + r["rails.clock.keepout"]
+
+    # NMOS row: the diodes' gate bar and bus below, as in isq_buf, and their bus above
+    a0 = _up(max(bands["p"][0][1] + bands["p"][0][2] + gap + c,
+                  t["p"][0] + w + DR["Gat.d"] + gap + c + DR["Cnt.d"]), g)
+    n_top = _down(bands["p"][1][0] - bands["p"][1][2] - sp - m1, g)
+
+    # Metal2 tracks: the networks' own two, then two more above, all under the rails' keep-out band
+    net_w = r["sizes.isq_srff"]["net_w"]
+    tracks = [a0 + pad_l + k * (m2 + m2s) for k in range(4)]
+    if tracks[-1] + m2 / 2 > r.y_a - keepout + EPS:
+        raise LayoutError(f"isq_srff: Metal2 track {tracks[-1]:.3f} um runs into the rails' keep-out band")
+    if tracks[1] + pad_l > a0 + net_w + EPS:
+        raise LayoutError(f"isq_srff: networks of {net_w} um hold fewer than two Metal2 tracks")
+
+    # Capacitors: the longest l that fills the n+ ring with w = m_area / l on the grid
+    inner0, inner1 = t["n"][0] + w, t["n"][1] - w
+    area = r["sizes.isq_srff"]["m_area"]
+    k_max = int((inner1 - inner0 - 2 * DR["Act.b"]) / g + EPS)
+    k = next((k for k in range(k_max, 0, -1) if abs(area / (k * g * g) - round(area / (k * g * g))) < 1e-6),
+             None)
+    if k is None:
+        raise LayoutError(f"isq_srff: no dpantenna of m_area {area} um2 fits the n+ ring on the grid")
+    l_cap = k * g
+    y_cap = _grid((inner0 + inner1 - l_cap) / 2, g)
+
+    # Master's PMOS row: its pair's gate Cont below the Activ clear of the n+ ring's Metal1
+    p_m = _up(bands["n"][0][1] + sp + gap + c, g)
+    return {"a0": a0, "n_top": n_top, "tracks": tracks, "l_cap": l_cap, "w_cap": _grid(area / l_cap, g),
+            "y_cap": y_cap, "p_m": p_m, "p_m1_top": bands["n"][1][0] - bands["n"][1][2],
+            "m2_bottom_p": r.y_b + keepout}
+
+
+def finger_plan(r) -> dict:
+    """Device key -> (ng, finger width): the fewest equal fingers that fit each device's row."""
+    buf = drawing.recipe("isq_buf")
+    lv = levels(r)
+    gap = max(DR["Cnt.e"], DR["M1.b"])
+    rows = {"nmos": lv["n_top"] - lv["a0"],
+            "pmos": lv["p_m1_top"] - gap - DR["Cnt.a"] / 2 - DR["M1.a"] / 2 - lv["p_m"]}  # diode bus above
+    out = {}
+    for key, (kind, w, _) in sizes(r).items():
+        try:
+            out[key] = buf.fingers(w, rows[kind], r["kit.mfg_grid"])
+        except buf.FingerError as e:
+            raise buf.FingerError(f"isq_srff {key}: {e}") from None
+    return out
+
+
+def _pin_tracks(r, gates: dict, x: float, out: str) -> dict | None:
+    """Pin -> x track of each network gate but the output's for the network at x, or None where a
+    gate lies farther than half a pin strip from its nearest track or two pins share one."""
+    xp = r["pins.x_pitch"]
+    tracks = {}
+    for pin, xs in gates.items():
+        if pin != out:
+            t = round((x + xs[0]) / xp) * xp
+            if abs(x + xs[0] - t) > r["pins.strip_width"] / 2 + EPS:
+                return None
+            tracks[pin] = t
+    return tracks if len({round(t, 6) for t in tracks.values()}) == len(tracks) else None
+
+
+def _half_network(r, half: dict, x_col: float, outward: int, fp: dict) -> dict:
+    """Network, recovering diode and output jog of a half beside its node column at x_col.
+
+    The network stands on the column's outer side (outward -1 for the left half, +1 for the right),
+    as near as the column's Via1 pad and the output's Metal2 jog allow, with its pins on tracks. The
+    diode stands Act.b beyond it."""
+    g = r["kit.mfg_grid"]
+    geo = _network_geom(r, half)
+    first, last = min(a for a, _ in geo["strips"]), max(b for _, b in geo["strips"])
+    strip_w = geo["strips"][0][1] - geo["strips"][0][0]
+    reach = via1_pad(r)[0] + DR["M1.b"] + DR["V1.a"] / 2 + DR["V1.c"] - strip_w / 2
+    x_jog = x_col + outward * (DR["V1.a"] / 2 + DR["M2.c1"] + DR["M2.b"] + DR["M2.a"] / 2)
+    kind, w, l = sizes(r)["MND"]
+    diode = _geom(r, kind, w, fp["MND"][0], l)["width"]
+    x_out = geo["gates"][half["out"]][0]
+    for k in range(int(round(r["pins.x_pitch"] / g)) + 1):
+        if outward < 0:
+            x = _down(x_col - reach - last, g) - k * g
+            ok = x + x_out < x_jog - EPS
+            x_diode = x - DR["Act.b"] - diode
+        else:
+            x = _up(x_col + reach - first, g) + k * g
+            ok = x + x_out > x_jog + EPS
+            x_diode = x + geo["x1"] + DR["Act.b"]
+        pins = _pin_tracks(r, geo["gates"], x, half["out"]) if ok else None
+        if pins is not None:
+            return {"x": x, "pins": pins, "x_diode": x_diode, "x_col": x_col, "x_jog": x_jog}
+    raise LayoutError(f"isq_srff: network {half['network']!r}: no place beside its column puts its pins "
+                      f"on tracks")
+
+
+@dataclass
+class Plan:
+    W: float
+    sites: int
+    fingers: dict
+    levels: dict
+    x: dict          # left half: device key -> Activ left edge, and the columns
+    y: dict          # PMOS rows and node tracks
+    halves: list     # each half's network, pin tracks, diode, node column and jog
+
+
+def plan(r) -> Plan:
+    """Finger counts, device positions and the cell width, without drawing."""
+    g = r["kit.mfg_grid"]
+    lv = levels(r)
+    fp = finger_plan(r)
+    s = sizes(r)
+    geo = {k: _geom(r, kind, w, fp[k][0], l) for k, (kind, w, l) in s.items()}
+    xp, s_qq = r["pins.x_pitch"], r["harden.s_qq"]
+    gap, c = max(DR["Cnt.e"], DR["M1.b"]), DR["Cnt.a"] / 2
+    m2, m2s = DR["M2.a"], DR["M2.b"]
+    inset, inset_bottom = _plate(r, lv["w_cap"], lv["l_cap"])
+    x = {}
+
+    # Finger counts that the drawing takes: one finger, and one PHI strip on the master diode
+    for key, most in (("MP", 1), ("QPD", 1), ("QP", 1), ("QN", 1), ("MPD", 2)):
+        if fp[key][0] > most:
+            raise LayoutError(f"isq_srff {key}: {s[key][1]} um takes {fp[key][0]} fingers in its row, "
+                              f"over the {most} that the recipe draws")
+
+    # PMOS row from the cell's side: capacitor, master pair and diode, output diode and pair
+    x["cap"] = r["template.edge_margin"] + r["ring.width"] + DR["Act.b"]
+    x["MP"] = x["cap"] + lv["w_cap"] + DR["Act.b"]
+    x["MPD"] = x["MP"] + geo["MP"]["width"] + DR["Act.b"]
+
+    # Output diode with its PHIB diffusion inwards, harden.s_qq from the master diode's PHI diffusion
+    x["QPD"] = _up(max(x["MPD"] + geo["MPD"]["width"] + DR["Act.b"],
+                       x["MPD"] + geo["MPD"]["gates"][-1][0] + s_qq - geo["QPD"]["gates"][-1][1]), g)
+
+    # Output pair, its inner strip within half a pin strip of a track for the pin, and the output
+    # network under it
+    sq = geo["QP"]["strips"][-1]
+    x["QP"] = x["QPD"] + geo["QPD"]["width"] + DR["Act.b"]
+    while abs(x["QP"] + (sq[0] + sq[1]) / 2 - _grid(x["QP"] + (sq[0] + sq[1]) / 2, xp)) > \
+            (r["pins.strip_width"] - DR["M1.a"]) / 2 + EPS:
+        x["QP"] = round(x["QP"] + g, 6)
+    x["q"] = x["QP"] + (sq[0] + sq[1]) / 2
+    sn, so = geo["QN"]["strips"][-1], geo["QN"]["strips"][0]
+    x["QN"] = x["q"] - (sn[0] + sn[1]) / 2
+    x["QN_gate"] = x["QN"] + (so[0] + so[1]) / 2                   # its gate Cont over the NQ strip
+
+    # Output recovering diode beside it, its last strip M1.b from that gate's Metal1 pad
+    pad = DR["Cnt.a"] / 2 + DR["M1.c1"]
+    x["QND"] = _down(min(x["QN"] - DR["Act.b"] - geo["QND"]["width"],
+                         x["QN_gate"] - pad - DR["M1.b"] - geo["QND"]["strips"][-1][1]), g)
+
+    # Cell width: half of harden.s_qq past the output devices
+    edge = max(x["QP"] + geo["QP"]["width"], x["QN"] + geo["QN"]["width"])
+    sites = math.ceil(2 * (edge + s_qq / 2) / r.site_width - EPS)
+    W = round(sites * r.site_width, 6)
+
+    # Node column under the plate's inner end, the master's NMOS beside it
+    x["col"] = _grid(x["cap"] + lv["w_cap"] - inset - DR["M1.a"] / 2, g)
+    halves = [_half_network(r, HALVES[0], x["col"], -1, fp),
+              _half_network(r, HALVES[1], W - x["col"], 1, fp)]
+
+    # Node tracks and the output pair's row
+    # The left node M crosses to the right pair's gate on a track under the output pair's strap, the
+    # right node MB to the left pair's gate on one over the cross-coupling's Metal2.
+    y = {}
+    fw = s["QP"][1] / fp["QP"][0]
+    y["low"] = _up(max(lv["y_cap"] + inset_bottom + DR["V1.a"] / 2 + DR["V1.c1"],
+                       lv["m2_bottom_p"] + m2 / 2), g)
+    y["p_q"] = _up(max(lv["p_m"], y["low"] + m2 + m2s - fw / 2), g)
+    y["high"] = _up(y["p_q"] + fw + gap + c + via_rise() + m2 + m2s, g)
+    plate_top = lv["y_cap"] + lv["l_cap"] - inset_bottom
+    if y["high"] + DR["V1.a"] / 2 + DR["V1.c1"] > plate_top + EPS:
+        raise LayoutError(f"isq_srff: node track {y['high']:.3f} um over the capacitor plate's top")
+    return Plan(W=W, sites=sites, fingers=fp, levels=lv, x=x, y=y, halves=halves)
+
+
+def width(r) -> float:
+    """Cell width (um), a whole number of isq_site sites, without drawing or writing a file."""
+    return plan(r).W
+
+
+# Left half (M and QB) mirrored on the right (MB and Q), the output stages at the centre
+#   PMOS row, n+ ring to VDD:  [dpantenna on M][MP][MPD][QPD][QP] | output column
+#   NMOS row, p+ ring to VSS:     [MND][M network] column  [QND][QN] | output pin
+# Each half's network is drawn as it stands, beside the mirrored node column.
+def draw(cv: Canvas, variant: str):
+    """Draws isq_srff in variant 'p0' or 'p1' on cv and returns its width."""
+    r = cv.r
+    pl = plan(r)
+    lv = pl.levels
+    W, H = pl.W, r.height
+    g = r["kit.mfg_grid"]
+    s = sizes(r)
+    net = r["sizes.isq_srff"]
+    c, m1, sp, ce = DR["Cnt.a"] / 2, DR["M1.a"], DR["M1.b"], DR["M1.c1"]
+    m2_end = DR["V1.a"] / 2 + DR["M2.c1"]
+    pin_w, yp = r["pins.strip_width"], r["pins.y_pitch"]
+    ng = {k: v[0] for k, v in pl.fingers.items()}
+    a0, p_m, p_q = lv["a0"], lv["p_m"], pl.y["p_q"]
+    l3, l4 = lv["tracks"][2:]
+    riser = 2 * via1_pad(r)[0]        # a short riser as wide as its Via1 pad leaves no Metal1 notch
+    ports = set(schematic_ports(cv.name) or ())
+    frame(cv, W, variant)
+
+    # Take the rails from the variant. p0 and p1 differ only in the rail that each power-clock drop
+    # lands on (rule table variants.*).
+    rail_phi = r.rail_y(r.variant_rail(variant, "PHI"))
+    rail_phib = r.rail_y(r.variant_rail(variant, "PHIB"))
+
+    def X(x, right):
+        return W - x if right else x
+
+    def place(key, x, y, right):
+        kind, w, l = s[key]
+        w_act = cv.mos_width(kind, w, ng[key], l)
+        return cv.mos(kind, w, ng[key], X(x + w_act, right) if right else x, y, l)
+
+    def strips(d, right):              # from the cell's side inwards
+        return d.strips[::-1] if right else d.strips
+
+    def hbar(y, a, b):                 # Metal1 across from strip a to strip b
+        cv.box("Metal1", min(a.x0, b.x0), y - m1 / 2, max(a.x1, b.x1), y + m1 / 2)
+
+    def bus(y, conts, others=()):      # Metal1 along a Cont row, over strips that reach it
+        xs = [st.xc - c - ce for st in conts] + [st.xc + c + ce for st in conts] + \
+             [st.x0 for st in others] + [st.x1 for st in others]
+        cv.box("Metal1", min(xs), y - m1 / 2, max(xs), y + m1 / 2)
+
+    def drop(x, y_from, rail):         # Metal1 to a Via1 on a power-clock rail
+        end = rail - via1_pad(r)[1] if rail < y_from else rail + via1_pad(r)[1]
+        cv.m1v(x, y_from, end)
+        cv.via1(x, rail)
+
+    gates, plates, outs = {}, {}, {}
+    for right in (False, True):
+        half = HALVES[right]
+        hp = pl.halves[right]
+        own, other = (pl.y["low"], pl.y["high"]) if not right else (pl.y["high"], pl.y["low"])
+
+        # Capacitor, the node track's Via1 inside its plate
+        x_cap = X(pl.x["cap"] + (lv["w_cap"] if right else 0), right)
+        plate = junction_capacitor(cv, lv["w_cap"], lv["l_cap"], x_cap, lv["y_cap"]).plate
+        x_in = plate[0] if right else plate[2]
+        x_via = X(X(x_in, right) - via1_pad(r)[1] - DR["V1.c"], right)
+        cv.via1(x_via, own, m1_vertical=False, m2_vertical=False)
+        plates[right] = (x_via, own)
+
+        # Master pair bridged to the plate
+        mp = place("MP", pl.x["MP"], p_m, right)
+        mp_node, mp_p = strips(mp, right)
+        y_bar = _grid(p_m + mp.finger_width / 2, g)
+        cv.box("Metal1", x_in, y_bar - m1 / 2, mp_node.x0 if right else mp_node.x1, y_bar + m1 / 2)
+
+        # Its gate from the other half's node track
+        gx = sum(mp.gates[0]) / 2
+        yg = gate_bar(cv, mp, "top" if other > p_m else "bottom", [gx])
+        cv.box("Metal1", gx - c - ce, yg - m1 / 2, gx + c + ce, yg + m1 / 2)
+        cv.m1v(gx, yg, other)
+        cv.via1(gx, other, m1_vertical=False, m2_vertical=False)
+        gates[right] = (gx, other)
+
+        # Master charging diode, its gate bar above with the PM bus, its PHI strip in the middle
+        mpd = place("MPD", pl.x["MPD"], p_m, right)
+        pm = strips(mpd, right)[0::2]
+        x_phi = strips(mpd, right)[1].xc
+        bus(diode_mos(cv, mpd, "top", pm, endcap=False), pm)
+        hbar(y_bar, mp_p, pm[0])
+
+        # Output charging diode and pair, the PQ bus along the diode's Cont row over the diode's
+        # inner PHIB strip, which drops to its rail
+        qpd = place("QPD", pl.x["QPD"], p_q, right)
+        qpd_pq, qpd_phib = strips(qpd, right)
+        qp = place("QP", pl.x["QP"], p_q, right)
+        qp_pq, qp_q = strips(qp, right)
+        yc = diode_mos(cv, qpd, "top", [qpd_pq], endcap=False)
+        cv.box("Metal1", qp_pq.x0, qp.top, qp_pq.x1, yc)
+        bus(yc, [qpd_pq], [qp_pq])
+        drop(qpd_phib.xc, p_q, rail_phib)
+        outs[right] = (qp, [qp_q])
+
+        # pSD over the row's devices, since their own leaves gaps under pSD.b between them
+        boxes = [_psd_box(cv, key, d) for key, d in (("MP", mp), ("MPD", mpd), ("QPD", qpd), ("QP", qp))]
+        cv.box("pSD", min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
+               max(b[3] for b in boxes))
+
+        # Output recovering diode: gate bar below with the NQ bus to the output network, PHI bus
+        # above, which takes the PHI column from the master diode and the rail's Via1
+        qnd = place("QND", pl.x["QND"], a0, right)
+        qn = place("QN", pl.x["QN"], a0, right)
+        qnd_strips = strips(qnd, right)
+        nq, phi = qnd_strips[1::2], qnd_strips[0::2]
+        qn_nq, qn_q = strips(qn, right)
+        yb = diode_mos(cv, qnd, "bottom", nq, endcap=False)
+        cv.box("Metal1", qn_nq.x0, yb, qn_nq.x1, a0)
+        bus(yb, nq, [qn_nq])
+        y_bus = qnd.top + sp + m1 / 2
+        for st in phi:
+            cv.box("Metal1", st.x0, qnd.top, st.x1, y_bus + m1 / 2)
+        xs = [st.x0 for st in phi] + [st.x1 for st in phi] + [x_phi - m1 / 2, x_phi + m1 / 2]
+        cv.box("Metal1", min(xs), y_bus - m1 / 2, max(xs), y_bus + m1 / 2)
+        cv.m1v(x_phi, y_bus, p_m)
+        cv.via1(x_phi, rail_phi)
+
+        # Output network's gate: a Cont over its NQ strip, to the node on the top Metal2 track
+        x_g = qn_nq.xc
+        yg = gate_bar(cv, qn, "top", [x_g])
+        cv.box("Metal1", x_g - c - ce, yg - m1 / 2, x_g + c + ce, yg + m1 / 2)
+        cv.m1v(x_g, yg - m1 / 2, l4, w=riser)
+        cv.via1(x_g, l4, m2_vertical=False)
+
+        # Output column from the network's Q strip to the pair's, the pin on it
+        x_q = qn_q.xc
+        cv.m1v(x_q, qn.top, qp.y)
+        y_pin, x_pin = _up(qn.top + sp + yp, yp), _grid(x_q, r["pins.x_pitch"])
+        cv.box("Metal1", x_pin - pin_w / 2, y_pin - yp / 2, x_pin + pin_w / 2, y_pin + yp / 2)
+        cv.label("Metal1.text", half["out"], x_pin, y_pin)
+        cv.via1(x_q, l3, m2_vertical=False)
+
+        # Master network beside the node column, its node's Metal2 taken on to the column
+        x_col = hp["x_col"]
+        nw = network(cv, half["network"], hp["x"], a0, net["net_w"], net["net_l"], half["node"],
+                     half["bottom"], half["inner"], pins=ports or None, reach={half["node"]: x_col})
+
+        # Node column from that Metal2 up to the plate, its Via1 on the top track to the output gate
+        y_node = nw.tracks[half["node"]][0]
+        cv.via1(x_col, y_node, m2_vertical=False)
+        cv.m1v(x_col, y_node, plate[1] + m1)
+        cv.via1(x_col, l4, m2_vertical=False)
+        cv.m2h(l4, min(x_col, x_g), max(x_col, x_g))
+
+        # Output to the network: the gate's riser to the top track, a jog down to the one below
+        # beside the column, on to the output column
+        (xo, yo), = nw.gates[half["out"]]
+        cv.m1v(xo, yo - m1 / 2, l4, w=riser)
+        cv.via1(xo, l4, m2_vertical=False)
+        x_jog = hp["x_jog"]
+        cv.m2h(l4, min(xo, x_jog) - DR["M2.a"] / 2, max(xo, x_jog) + DR["M2.a"] / 2)
+        cv.m2v(x_jog, l3, l4)
+        cv.m2h(l3, min(x_jog, x_q) - DR["M2.a"] / 2, max(x_jog, x_q) + DR["M2.a"] / 2)
+
+        # Pin strips from the network's gates across a y track
+        for pin, xt in hp["pins"].items():
+            (_, yg), = nw.gates[pin]
+            y_lab = _up(yg + sp + yp, yp)
+            cv.box("Metal1", xt - pin_w / 2, yg - m1 / 2, xt + pin_w / 2, y_lab + yp / 2)
+            cv.label("Metal1.text", pin, xt, y_lab)
+
+        # Master recovering diode: gate bar below with the NM bus to the network's bottom strips,
+        # PHIB bus above, dropping to its rail from the outer strip
+        kind, w, l = s["MND"]
+        mnd = cv.mos(kind, w, ng["MND"], hp["x_diode"], a0, l)
+        outward = mnd.strips if right else mnd.strips[::-1]        # from the network outwards
+        nm, phib = outward[0::2], outward[1::2]
+        yb = diode_mos(cv, mnd, "bottom", nm, endcap=False)
+        for st in nw.bottom_strips:
+            cv.box("Metal1", st.x0, yb, st.x1, a0)
+        bus(yb, nm, nw.bottom_strips)
+        y_bus = mnd.top + sp + m1 / 2
+        for st in phib:
+            cv.box("Metal1", st.x0, mnd.top, st.x1, y_bus + m1 / 2)
+        bus(y_bus, [], phib)
+        drop(phib[-1].xc, y_bus, rail_phib)
+
+    # Node tracks across the cell, each from its plate to the other half's pair
+    for right in (False, True):
+        (x_via, y), (gx, _) = plates[right], gates[not right]
+        cv.m2h(y, min(x_via, gx) - m2_end, max(x_via, gx) + m2_end)
+
+    # Output pair cross-coupling
+    cross_couple(cv, outs[False][0], outs[False][1], outs[True][0], outs[True][1], via_rise(), g)
+
+    # Draw the guard rings last, since they take Metal1 and Cont only where nothing else runs.
+    rows = template_rows(r)
+    m = r["template.edge_margin"]
+    guard_ring(cv, "p", m, rows["p"][0], W - m, rows["p"][1], pSD_to_edges=(0, 0, W, H))
+    guard_ring(cv, "n", m, rows["n"][0], W - m, rows["n"][1])
+    return W
+
+
+def _psd_box(cv: Canvas, key: str, d) -> tuple:
+    """pSD extent (um) of the kit PCell of device key placed as d."""
+    kind, w, l = sizes(cv.r)[key]
+    b = cv.pcell(kind, w, d.ng, l).dbbox_per_layer(cv.li["pSD"])
+    return (d.x + b.left, d.y + b.bottom, d.x + b.right, d.y + b.top)
