@@ -578,16 +578,21 @@ def test_finger_counts_are_the_templates():
     wide = seqform.sizing(sz.form, sz.order, {**sz.as_dict(), "bottom_w": 4.8})
     assert seqform.finger_counts(table, wide)["bottom_ng"] == 3
 
+    # a network device taller than the recipe's NMOS row is not drawn
+    tall = seqform.sizing(sz.form, sz.order, {**sz.as_dict(), "net_w": 4.0})
+    with pytest.raises(seqform.StudyError, match="taller than the NMOS row"):
+        seqform.finger_counts(table, tall)
+
 
 def test_an_undrawable_width_is_listed_never_run(monkeypatch):
     sz = seqform.chosen_sizing(table, "srff")
     odd = seqform.sizing(sz.form, sz.order, {**sz.as_dict(), "bottom_w": 4.752})
-    with pytest.raises(seqform.StudyError, match="bottom_w not drawable"):
+    with pytest.raises(seqform.StudyError, match="not drawable"):
         seqform.finger_counts(table, odd)
     monkeypatch.setattr(seqform, "pool_map", lambda *a, **k: pytest.fail("ran an undrawable sizing"))
     row = seqform.evaluate(table, [odd])[0]
     print(row["note"])
-    assert row["note"] == "bottom_w not drawable" and not seqform.rankable(row)
+    assert row["note"].startswith("not drawable") and not seqform.rankable(row)
 
 
 def test_drawn_cell_stands_in_for_the_form():

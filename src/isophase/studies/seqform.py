@@ -190,28 +190,36 @@ def cell_netlist(sz: Sizing) -> str:
     return text
 
 
-# finger-count parameter -> (width key, row) of each device; the output stage's diodes are the buffer's
-FINGERED = {"net_ng": ("net_w", "n"), "pair_ng": ("pair_w", "p"), "top_ng": ("top_w", "p"),
-            "bottom_ng": ("bottom_w", "n"), "out_net_ng": ("out_net_w", "n"), "out_pair_ng": ("out_pair_w", "p"),
-            "out_top_ng": ("wd_top", "p"), "out_bottom_ng": ("wd_bot", "n")}
+# finger-count parameter -> device key of the isq_srff recipe's plan; the network PCell draws one
+# finger a device
+FINGERED = {"net_ng": None, "pair_ng": "MP", "top_ng": "MPD", "bottom_ng": "MND", "out_net_ng": "QN",
+            "out_pair_ng": "QP", "out_top_ng": "QPD", "out_bottom_ng": "QND"}
 
 
 def finger_counts(rules, sz: Sizing) -> dict[str, int]:
-    """Finger count of each device as the template draws it: the fewest equal fingers that fit the
-    NMOS or PMOS row of the buffer's recipe. A width that no finger count draws is a StudyError."""
+    """Finger count of each device as the isq_srff recipe draws it at this sizing: its plan on a
+    copy of the rule table that holds the sizing. The T flip-flop is taken on the same template
+    rows. A sizing that the recipe cannot draw is a StudyError."""
+    import copy
     from isophase.draw import recipe
-    buf = recipe("isq_buf")
-    rows = buf.rows(rules)
-    s = sz.as_dict()
-    out = {}
-    for key, (w_key, row) in FINGERED.items():
-        w = s[w_key] if w_key in s else rules["sizes.isq_buf"][w_key]
-        y0, y1 = rows[row]
-        try:
-            out[key] = buf.fingers(w, y1 - y0, rules["kit.mfg_grid"])[0]
-        except buf.FingerError as e:
-            raise StudyError(f"{w_key} not drawable: {e}") from None
-    return out
+    from isophase.pcells import LayoutError
+    from isophase.rules import Rules
+    srff = recipe("isq_srff")
+    t = copy.deepcopy(rules.t)
+    t["sizes"]["isq_srff"] = {"form": sz.form, "order": sz.order, **sz.as_dict()}
+    try:
+        r = Rules(rules.path, t)
+        fingers = srff.plan(r).fingers
+        lv = srff.levels(r)
+    except (LayoutError, ValueError) as e:
+        raise StudyError(f"not drawable: {e}") from None
+    if sz.get("net_w") > lv["n_top"] - lv["a0"] + 1e-9:
+        raise StudyError(f"not drawable: net_w {sz.get('net_w')} um is one finger taller than the "
+                         f"NMOS row ({lv['n_top'] - lv['a0']:.3f} um)")
+    missing = [k for k in FINGERED.values() if k and k not in fingers]
+    if missing:
+        raise StudyError(f"the isq_srff recipe's plan lacks {', '.join(missing)}")
+    return {k: fingers[dev][0] if dev else 1 for k, dev in FINGERED.items()}
 
 
 def instance(cell: str, sz: Sizing, ng: dict[str, int]) -> str:
@@ -525,7 +533,7 @@ def evaluate(rules, sizings: list[Sizing], workers=None, sub: str = "search") ->
         try:
             finger_counts(rules, sz)
         except StudyError as e:
-            row["note"] = str(e).split(":")[0]
+            row["note"] = str(e)
             continue
         for cell in CELLS:
             for pt in signed_points(rules):
