@@ -69,6 +69,11 @@ shmoo-check: extracted
 seqform-check: setup
 	$(PY) -m isophase.studies.seqform check
 
+# One cell redrawn and extracted alone, as the S/R swap fault's build does
+redraw-%: setup
+	$(PY) -m isophase.draw $*
+	signoff extract signoff/isophase.toml $*
+
 # Liberty at the signed corners
 lib: extracted
 	$(PY) -m isophase.charz --all --signed
