@@ -11,12 +11,12 @@
 * M/MB, so Q changes when PHI falls. RST/RSTB is a static full-swing pair, sampled like data.
 *
 * Master stage on PHI
-* charging diodes (top_w 2.8 um at top_l 0.25 um), PHI to PM/PMB
-XMPDM  PM  PM  PHI VDD sg13_lv_pmos w=2.8u l=0.25u ng=4
-XMPDMB PMB PMB PHI VDD sg13_lv_pmos w=2.8u l=0.25u ng=4
-* cross-coupled pair (pair_w 0.6 um at pair_l 0.85 um), PM to M
-XMPM   M   MB  PM  VDD sg13_lv_pmos w=0.6u l=0.85u ng=1
-XMPMB  MB  M   PMB VDD sg13_lv_pmos w=0.6u l=0.85u ng=1
+* charging diodes (top_w 2 um at top_l 0.13 um), PHI to PM/PMB
+XMPDM  PM  PM  PHI VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XMPDMB PMB PMB PHI VDD sg13_lv_pmos w=2u l=0.13u ng=2
+* cross-coupled pair (pair_w 0.6 um at pair_l 0.6 um), PM to M
+XMPM   M   MB  PM  VDD sg13_lv_pmos w=0.6u l=0.6u ng=1
+XMPMB  MB  M   PMB VDD sg13_lv_pmos w=0.6u l=0.6u ng=1
 * MB network (net_w 1 um): MB falls on RSTB & (S | (Q & RB)), RSTB and Q nearest MB, S and RB
 * nearest the recovering diode since they change while the master holds
 XMNB1  MB  RSTB XB1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -31,23 +31,23 @@ XMNA4  XA1 SB   NM  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * recovering diodes (bottom_w 4.75 um at bottom_l 0.28 um), NM/NMB to PHIB
 XMNDM  NM  NM  PHIB VSS sg13_lv_nmos w=4.75u l=0.28u ng=5
 XMNDMB NMB NMB PHIB VSS sg13_lv_nmos w=4.75u l=0.28u ng=5
-* junction capacitors on M/MB (m_area 54 um2 each, about 38 fF at tt): p+ diffusion in the NWell,
+* junction capacitors on M/MB (m_area 27 um2 each, about 20 fF at tt): p+ diffusion in the NWell,
 * the kit's dpantenna, cathode on the well, drawn 2.16 um long to fill the n+ ring's height
 * (cells/isq_srff.recipe.py). They hold M/MB while the output stage evaluates from them. Their
 * leakage bounds parked retention (design review S6).
-XCM    M   VDD dpantenna w=25u l=2.16u
-XCMB   MB  VDD dpantenna w=25u l=2.16u
+XCM    M   VDD dpantenna w=12.5u l=2.16u
+XCMB   MB  VDD dpantenna w=12.5u l=2.16u
 *
 * Output stage on PHIB, the buffer's circuit with its PHI pin on PHIB
 * charging diodes (1 um at 0.13 um), PHIB to PQ/PQB
 XMPDQ  PQ  PQ  PHIB VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMPDQB PQB PQB PHIB VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* cross-coupled pair (out_pair_w 0.4 um at out_pair_l 1.2 um), PQ to Q
-XMPQ   Q   QB  PQ  VDD sg13_lv_pmos w=0.4u l=1.2u ng=1
-XMPQB  QB  Q   PQB VDD sg13_lv_pmos w=0.4u l=1.2u ng=1
-* networks (out_net_w 0.7 um): Q falls when MB is high, QB when M is high
-XMNQ   Q   MB  NQ  VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
-XMNQB  QB  M   NQB VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+* cross-coupled pair (out_pair_w 0.3 um at out_pair_l 1.2 um), PQ to Q
+XMPQ   Q   QB  PQ  VDD sg13_lv_pmos w=0.3u l=1.2u ng=1
+XMPQB  QB  Q   PQB VDD sg13_lv_pmos w=0.3u l=1.2u ng=1
+* networks (out_net_w 1 um): Q falls when MB is high, QB when M is high
+XMNQ   Q   MB  NQ  VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMNQB  QB  M   NQB VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * recovering diodes (4.75 um at 0.2 um), NQ/NQB to PHI
 XMNDQ  NQ  NQ  PHI VSS sg13_lv_nmos w=4.75u l=0.2u ng=5
 XMNDQB NQB NQB PHI VSS sg13_lv_nmos w=4.75u l=0.2u ng=5
