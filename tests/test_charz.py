@@ -1,10 +1,12 @@
 """Characteriser tests."""
+import dataclasses
 import math
+import re
 
 import pytest
 
 from isophase import charz, charz_time
-from isophase.rules import load
+from isophase.rules import ROOT, load
 
 rules = load()
 
@@ -287,3 +289,247 @@ def test_committed_steps_fall_back_without_a_matching_liberty(tmp_path, monkeypa
     (tmp_path / "lib").mkdir()
     (tmp_path / "lib" / f"isophase_{corner.name}.lib").write_text("library (x) { garbled")
     assert charz.committed_steps(rules, "isq_buf_p0", corner, loads, base)[0] == [base] * len(loads)
+
+
+# Cell descriptions
+
+def test_descriptions_from_the_rule_table():
+    """Kind, data pairs and swings of the logic cells, and the buffer's walks as it always took them."""
+    for cell, kind, data in (("isq_buf_p0", "latch", ("A",)), ("isq_buf_p1", "latch", ("A",)),
+                             ("isq_srff_p0", "ff", ("S", "R", "RST")), ("isq_srff_p1", "ff", ("S", "R", "RST"))):
+        d = charz.describe(rules, cell, charz.ports_of(cell))
+        print(f"{cell}: {d.kind}, data {' '.join(d.data)}, full swing {' '.join(sorted(d.full_swing & set(d.data)))}")
+        assert (d.kind, d.data) == (kind, data)
+    d = charz.describe(rules, "isq_srff_p0", charz.ports_of("isq_srff_p0"))
+    assert d.pair == {"PHI": "PHIB", "S": "SB", "R": "RB", "RST": "RSTB"} and {"RST", "RSTB"} <= d.full_swing
+
+    # Buffer, (A, PHI) a step: Q held 0 and A = 1 before PHI rises, open before A moves, the leakage states
+    buf = charz.describe(rules, "isq_buf_p0", charz.ports_of("isq_buf_p0"))
+    assert charz.arc_trial(buf, "PHI", 1, charz.sides(buf, "PHI", 1)[0], 1e-9, 1e-15).path == [(0, 1), (0, 0), (1, 0)]
+    assert charz.arc_trial(buf, "PHI", 0, charz.sides(buf, "PHI", 0)[0], 1e-9, 1e-15).path == [(1, 1), (1, 0), (0, 0)]
+    assert charz.arc_trial(buf, "A", 1, charz.sides(buf, "A", 1)[0], 1e-9, 1e-15).path == [(0, 1)]
+    assert charz.leak_states(buf) == [("PHI & A", [(1, 1)]), ("PHI & !A", [(0, 1)]), ("!PHI & A", [(1, 1), (1, 0)])]
+
+    # Flip-flop, (S, R, RST, PHI) a step: reset, PHI falls, the inputs move, the master evaluates, PHI falls
+    assert charz.arc_trial(d, "PHI", 1, ((1, 0, 0), (1, 0, 0)), 1e-9, 1e-15).path == \
+        [(1, 0, 1, 1), (1, 0, 1, 0), (1, 0, 0, 0), (1, 0, 0, 1)]
+    assert [len(charz.sides(d, "PHI", q)) for q in (1, 0)] == [2, 5]
+    assert charz.constraint_state(d, "S", 1) == (0, (0, 0, 0), (1, 0, 0))       # Q = 0 stands unless S is stored
+    assert charz.constraint_state(d, "R", 0) == (1, (0, 1, 0), (0, 0, 0))       # R falling keeps a stored 1
+
+
+@pytest.mark.parametrize("ports, msg", [
+    ("S SB R RB RST RSTB X Q QB PHI PHIB VDD VSS", "isq_srff_p0: port X: not an input signal"),
+    ("S R RB RST RSTB Q QB PHI PHIB VDD VSS", "isq_srff_p0: port S: no complement SB"),
+    ("S SB R RB RST RSTB Q PHI PHIB VDD VSS", "isq_srff_p0: ports .*: no QB"),
+    ("A AB Q QB PHI PHIB VDD VSS", r"isq_srff_p0: port A: phases none/none in \[phases.isq_srff\]")])
+def test_a_cell_whose_ports_cannot_be_placed_fails_by_name(monkeypatch, ports, msg):
+    monkeypatch.setattr(charz, "ports_of", lambda cell: ports.split())
+    corner = charz.spice.corners(rules)[rules["corners.signed"][0]]
+    with pytest.raises(charz.CharzError, match=msg) as e:
+        charz.bench(rules, "isq_srff_p0", corner, 1e-6, netlist="")
+    print(e.value)
+
+
+def test_a_cell_without_a_function_fails_by_name(monkeypatch):
+    monkeypatch.setattr(charz, "ports_of", lambda cell: "A AB B BB Q QB PHI PHIB VDD VSS".split())
+    with pytest.raises(charz.CharzError, match="isq_nand2_p0: no function of isq_nand2") as e:
+        charz.describe(rules, "isq_nand2_p0", charz.ports_of("isq_nand2_p0"))
+    print(e.value)
+
+
+# Failed runs
+
+STUCK = """.subckt isq_buf_p0 A AB Q QB PHI PHIB VDD VSS
+rq Q VSS 1meg
+rqb QB VDD 1meg
+.ends isq_buf_p0
+"""
+
+
+def test_an_unparsed_or_failed_run_fails_never_a_zero(tmp_path, monkeypatch):
+    """A run that ngspice refuses, output it can't read, and an output that never moves are errors."""
+    corner = charz.spice.corners(rules)[rules["corners.signed"][0]]
+    slews, loads = charz.index(rules)
+    charz._init(str(tmp_path / "runs"))
+
+    # ngspice refuses an unknown device model
+    b = charz.bench(rules, "isq_buf_p0", corner, 1e-6, netlist=STUCK.replace("rq Q VSS 1meg", "xq Q VSS nokit_res"))
+    r = charz._delay_task((b, "PHI", 1, slews[0], loads[0]))
+    print("refused deck:", r["error"][:160])
+    assert not r["ok"] and "PHI arc, Q -> 1 from A=1" in r["error"]
+
+    # Outputs tied to the rails never cross
+    b = charz.bench(rules, "isq_buf_p0", corner, 1e-6, netlist=STUCK)
+    r = charz._delay_task((b, "PHI", 1, slews[0], loads[0]))
+    print("stuck output:", r["error"])
+    assert not r["ok"] and "Q does not rise" in r["error"]
+    c = charz._constraint_task((b, "setup", "A", 1, 16, 0.2e-9, loads[0]))
+    print("stuck setup:", c["error"])
+    assert not c["ok"] and "fails even at the upper end" in c["error"]
+    with pytest.raises(charz.CharzError, match="Q does not rise"):
+        charz._fail([{"ok": True}, r])
+
+    # Output that can't be read: a row cut short
+    def garbled(deck, folder, out, names, timeout_s=1800):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / out).write_text(" ".join(names) + "\n" + " ".join("0" for _ in names) + "\n1 2\n")
+        return charz.spice.read_wrdata(folder / out, names)
+    monkeypatch.setattr(charz.spice, "run", garbled)
+    r = charz._delay_task((b, "A", 0, slews[0], loads[0]))
+    print("garbled output:", r["error"])
+    assert not r["ok"] and "fields, header has" in r["error"]
+    r = charz._leak_task((b, "PHI & A", [(1, 1)], rules["charz.leakage_gmin"]))
+    assert not r["ok"] and "leakage when PHI & A" in r["error"]
+
+
+# Flip-flop against a plain deck
+# The schematic of isq_srff_p0 at tt. Its data pairs swing full here, as RST does: at the rule
+# table's levels the master of this sizing does not flip from S = high_min after a held state, so
+# Q never rises in a walk.
+
+STEP = 1e-6                      # walk step of these runs (s), over 4 delays + 5 transitions of the cell
+
+
+def srff_bench():
+    corner = charz.spice.corners(rules)["typ_1p20V_25C"]
+    b = charz.bench(rules, "isq_srff_p0", corner, STEP, netlist=(ROOT / "cells" / "isq_srff_p0.spice").read_text())
+    return dataclasses.replace(b, lo=0.0, hi=corner.vdd)
+
+
+def plain_deck(b, path, events, load, stop, measures):
+    """A deck of the cell with hand-built PWL sources: each vector of `path` (S, R, RST, PHI) held
+    STEP, straight edges of b.quick between them, then `events` (pin, 50% time, slew, rising) on the
+    [models] waveform, `load` on Q and QB, and `measures` printed by .meas as 'name = value'."""
+    times, shares = charz.waveform()
+
+    def time_at(share):
+        return next(t0 + (share - s0) / (s1 - s0) * (t1 - t0)
+                    for t0, t1, s0, s1 in zip(times, times[1:], shares, shares[1:]) if s0 <= share <= s1)
+
+    # Sources: path edges as straight ramps, events on the waveform scaled to their 20-80% time
+    vdd = b.corner.vdd
+    lines = ["* plain deck: isq_srff_p0 schematic", charz.header(b), b.netlist.strip(),
+             "xdut s sb r rb rst rstb q qb phi phib vdd vss isq_srff_p0", f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    for k, pin in enumerate(("S", "R", "RST", "PHI")):
+        low, high = (0.0, vdd) if pin in ("RST", "PHI") else (b.lo, b.hi)
+        level = path[0][k]
+        points = [(0.0, level)]
+        for n in range(1, len(path)):
+            if path[n][k] != level:
+                length = b.quick / 0.6
+                points += [(n * STEP - length / 2, level), (n * STEP + length / 2, path[n][k])]
+                level = path[n][k]
+        for name, middle, slew, rising in events:
+            if name == pin:
+                scale = slew / (time_at(0.8) - time_at(0.2))
+                points += [(middle + (t - time_at(0.5)) * scale, s if rising else 1 - s) for t, s in zip(times, shares)]
+        points.append((stop * 1.01, points[-1][1]))
+        for name, inverted in ((pin, False), (pin + "B", True)):
+            pwl = " ".join(f"{t:.12g} {low + (high - low) * ((1 - s) if inverted else s):.6g}" for t, s in points)
+            lines.append(f"v{name.lower()} {name.lower()} 0 pwl({pwl})")
+
+    # Loads, analysis and measurements
+    lines += [f"cq q 0 {load:.6g}", f"cqb qb 0 {load:.6g}",
+              ".option klu method=gear reltol=1e-4 abstol=1e-14",
+              f".tran 0.1n {stop:.12g} 0 1n", *measures, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measured(log, name):
+    m = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    assert m, f"{name} not printed:\n{log[-2000:]}"
+    return float(m.group(1))
+
+
+def test_ff_phi_to_q_delay_against_a_plain_deck(tmp_path):
+    """PHI -> Q rise at the middle grid point (47.44 ns, 5 fF), within 2% of a plain deck's meas."""
+    b = srff_bench()
+    slews, loads = charz.index(rules)
+    slew, load = slews[2], loads[2]
+    assert load == pytest.approx(5e-15)
+    path = [(1, 0, 1, 1), (1, 0, 1, 0), (1, 0, 0, 0), (1, 0, 0, 1)]       # reset, PHI falls, set, PHI rises
+    assert charz.arc_trial(b.description, "PHI", 1, ((1, 0, 0), (1, 0, 0)), slew, load).path == path
+    charz._init(str(tmp_path / "charz"))
+    r = charz._delay_task((b, "PHI", 1, slew, load, ((1, 0, 0), (1, 0, 0))))
+    assert r["ok"], r.get("error")
+
+    # PHI falls at the end of the walk plus the edge's length, as in the characteriser
+    length = charz.ramp(b.wave, slew)
+    middle = len(path) * STEP + length
+    stop = middle + length + STEP
+    half = b.corner.vdd / 2
+    deck = plain_deck(b, path, [("PHI", middle, slew, False)], load, stop,
+                      [f".meas tran d_phi_q trig v(phi) val={half} fall=1 td={middle - length:.12g} "
+                       f"targ v(q) val={half} rise=1 td={middle - length:.12g}"])
+    d = measured(charz._run_text(tmp_path / "plain", deck), "d_phi_q")
+    print(f"PHI -> Q rise at {slew * 1e9:.2f} ns, {load * 1e15:.3g} fF: characteriser {r['dq'] * 1e9:.3f} ns, "
+          f"plain deck d_phi_q = {d * 1e9:.3f} ns")
+    assert r["dq"] == pytest.approx(d, rel=0.02)
+
+
+def test_ff_setup_of_s_against_a_plain_deck(tmp_path):
+    """Setup of S rising: a plain deck stores the 1 with S at the setup before PHI falls and keeps
+    the 0 with S 30% short of it."""
+    b = srff_bench()
+    slews, loads = charz.index(rules)
+    charz._init(str(tmp_path / "charz"))
+    r = charz._constraint_task((b, "setup", "S", 1, rules["charz.bisect_steps"], rules["charz.bisect_tol_ns"] * 1e-9,
+                                loads[0]))
+    assert r["ok"], r.get("error")
+    setup = r["value"]
+    print(f"setup of S rising: {setup * 1e9:.2f} ns ({r['runs']} runs)")
+    assert setup > 0
+
+    # Q = 0 stands with S = 0 after a reset, then S rises and PHI falls `gap` later
+    path = [(0, 0, 1, 1), (0, 0, 1, 0), (0, 0, 0, 0), (0, 0, 0, 1)]
+    length = charz.ramp(b.wave, b.quick)
+    moves = len(path) * STEP + length
+    swing = b.hi - b.lo
+    for gap, stored in ((setup, 1), (0.7 * setup, 0)):
+        stop = moves + gap + length + STEP
+        deck = plain_deck(b, path, [("S", moves, b.quick, True), ("PHI", moves + gap, b.quick, False)], loads[0], stop,
+                          [f".meas tran q_end find v(q) at={stop:.12g}", f".meas tran qb_end find v(qb) at={stop:.12g}"])
+        log = charz._run_text(tmp_path / "plain", deck)
+        q, qb = measured(log, "q_end"), measured(log, "qb_end")
+        print(f"S {gap * 1e9:.2f} ns before PHI falls: q_end = {q:.3f}, qb_end = {qb:.3f}")
+        if stored:
+            assert q > b.hi - 0.3 * swing and qb < b.lo + 0.3 * swing
+        else:
+            assert q < b.lo + 0.3 * swing and qb > b.hi - 0.3 * swing
+
+
+# Flip-flop Liberty
+
+def test_ff_liberty_from_figures(tmp_path, monkeypatch):
+    """library() of made-up figures of isq_srff_p0: an ff on PHI falling with its arcs and constraints,
+    read back and checked against required()."""
+    from isophase import liberty
+    monkeypatch.setattr(charz, "_area", lambda rules, cell: 250.0)
+    slews, loads = charz.index(rules)
+    d = charz.describe(rules, "isq_srff_p0", charz.ports_of("isq_srff_p0"))
+    res = charz.CellResult("isq_srff_p0", d, charz.ports_of("isq_srff_p0"))
+    for q in (1, 0):
+        for i in range(len(slews)):
+            for j in range(len(loads)):
+                res.delay[("PHI", q, i, j)] = {"dq": (50 + i + j) * 1e-9, "sq": 60e-9, "dqb": (40 + i) * 1e-9,
+                                               "sqb": 70e-9, "e": 1e-15}
+    for k, p in enumerate(d.data):
+        for x in (1, 0):
+            res.setup[(p, x)], res.hold[(p, x)] = (70 + k + x) * 1e-9, (-50 - k - x) * 1e-9
+    res.cap = {p: 1e-15 for p in ("S", "SB", "R", "RB", "RST", "RSTB")} | {"PHI": 26e-15, "PHIB": 25e-15}
+    res.leak = [(w, 1.5e-13) for w, _ in charz.leak_states(d)]
+    corner = charz.spice.corners(rules)["typ_1p20V_25C"]
+    out = tmp_path / "t.lib"
+    arcs, cons = charz.required([res])
+    liberty.write_checked(charz.library(rules, corner, [res]), out, required_arcs=arcs, required_constraints=cons)
+    text = out.read_text()
+    print(f"required arcs {arcs['isq_srff_p0']}, constraints {cons['isq_srff_p0']}")
+    assert 'clocked_on : "!PHI";' in text and 'next_state : "!RST & (S | (!R & IQ))";' in text
+    assert "latch (" not in text and "min_pulse_width" not in text and "timing_type : combinational" not in text
+    tree = liberty.read(text, str(out))
+    got = {(a["pin"], a["timing_type"]) for a in liberty.arcs(tree, "isq_srff_p0")}
+    assert got == {("Q", "falling_edge"), ("QB", "falling_edge")} | \
+        {(p, f"{k}_falling") for p in ("S", "R", "RST") for k in ("setup", "hold")}
+    pins = [p.name for p in liberty.cell(tree, "isq_srff_p0").groups("pin")]
+    assert pins == ["S", "SB", "R", "RB", "RST", "RSTB", "PHI", "PHIB", "Q", "QB"]

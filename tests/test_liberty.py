@@ -220,3 +220,87 @@ def test_yosys_reads(tmp_path):
     out = r.stdout + r.stderr
     assert r.returncode == 0 and "Imported 1 cell types" in out, out
     assert not re.search(r"(?i)warning|error", out), out
+
+
+# Flip-flop on PHI falling
+
+NEXT_STATE = "!RST & (S | (!R & IQ))"
+
+
+def make_ff_lib(next_state=NEXT_STATE, data=("S", "R", "RST")):
+    """Library of the one ff cell isq_srff_p0, clocked on PHI falling, with made-up figures."""
+    pins = []
+    for k, name in enumerate(("S", "SB", "R", "RB", "RST", "RSTB")):
+        p = Pin(name, "input", capacitance=0.001 + 1e-4 * k)
+        if name in data:
+            p.arcs = [Arc("PHI", "setup_falling", rise_constraint=74.0 + k, fall_constraint=72.0 + k),
+                      Arc("PHI", "hold_falling", rise_constraint=-54.0 - k, fall_constraint=-52.0 - k)]
+        pins.append(p)
+    pins += [Pin("PHI", "input", capacitance=0.026, clock=True), Pin("PHIB", "input", capacitance=0.025)]
+    for name, fn in (("Q", "IQ"), ("QB", "IQN")):
+        pins.append(Pin(name, "output", function=fn, max_capacitance=0.02, arcs=[
+            Arc("PHI", "falling_edge", "non_unate",
+                cell_rise=linear_table(45, 0.9, 800), cell_fall=linear_table(9, 0.4, 100),
+                rise_transition=linear_table(67, 0.1, 3300), fall_transition=linear_table(40, 0.6, 200))],
+            power=[Power("PHI", None, linear_table(0.004, 0, 0.01), linear_table(0.003, 0, 0.01))]))
+    cell = Cell("isq_srff_p0", 250.0, pins, leakage=[("PHI & S & !R & !RST & Q", 0.15),
+                                                     ("PHI & !S & !R & RST & !Q", 0.16),
+                                                     ("!PHI & S & !R & !RST & Q", 0.2)],
+                cell_leakage_power=0.17, ff=("!PHI", next_state))
+    return Library("isophase_t_typ_1p20V_25C", "typ", 1.2, 25, [cell], comment="test")
+
+
+def test_ff_group_and_arcs_read_back():
+    """The ff group, the falling-edge arcs and the constraints of S, R and RST come back as written."""
+    txt = liberty.write(make_ff_lib())
+    print("writing and reading back isq_srff_p0")
+    assert 'clocked_on : "!PHI";' in txt and f'next_state : "{NEXT_STATE}";' in txt
+    tree = liberty.read(txt, "t.lib")
+    liberty.check(tree, "t.lib", required_arcs={"isq_srff_p0": [("Q", "PHI"), ("QB", "PHI")]},
+                  required_constraints={"isq_srff_p0": ["S", "R", "RST"]})
+    ff = liberty.cell(tree, "isq_srff_p0").groups("ff")[0]
+    assert ff.args == ["IQ", "IQN"] and ff.attr("clocked_on") == "!PHI" and ff.attr("next_state") == NEXT_STATE
+    got = sorted((a["pin"], a["related_pin"], a["timing_type"]) for a in liberty.arcs(tree, "isq_srff_p0"))
+    want = sorted([(p, "PHI", t) for p in ("S", "R", "RST") for t in ("setup_falling", "hold_falling")]
+                  + [(p, "PHI", "falling_edge") for p in ("Q", "QB")])
+    print(f"{len(got)} timing groups: {', '.join(f'{p} {t}' for p, _, t in got)}")
+    assert got == want
+    for a in liberty.arcs(tree, "isq_srff_p0"):
+        if a["timing_type"] == "falling_edge":
+            assert a["tables"]["cell_rise"].values[2][2] == pytest.approx(45 + 0.9 * 0.2 + 800 * 0.01 + 4e-4, rel=1e-6)
+
+
+def test_next_state_parses_as_opensta_reads_it():
+    """Names of the next_state, the state variables IQ and IQN apart, are the ff's data pins."""
+    for expr, names in ((NEXT_STATE, ["RST", "S", "R", "IQ"]), ("!PHI", ["PHI"]), ("A' B + C ^ 1", ["A", "B", "C"]),
+                        ("(A * (B | !C))", ["A", "B", "C"])):
+        print(f"{expr!r}: {liberty.expression(expr, 'e')}")
+        assert liberty.expression(expr, "e") == names
+    for bad, msg in (("!RST & (S | (!R & IQ)", "unbalanced parenthesis"), ("S &", "ends where an operand"),
+                     ("S | | R", "operator '\\|' where an operand"), ("S $ R", "unexpected '\\$'"), ("(S))", "unbalanced")):
+        with pytest.raises(LibertyError, match=msg):
+            liberty.expression(bad, "e")
+
+    # In a file: an unbalanced next_state, a pin the cell lacks, and a data pin without its hold
+    refused(liberty.write(make_ff_lib("!RST & (S | (!R & IQ)")), r"t.lib:\d+: cell isq_srff_p0 ff next_state: .*unbalanced")
+    refused(liberty.write(make_ff_lib("!RST & (S | (!T & IQ))")), "ff: data pin T is no pin of the cell")
+    refused(liberty.write(make_ff_lib(data=("S", "R"))), "ff data pin RST has no setup_falling arc against PHI")
+
+
+def test_ff_opensta_and_yosys_read_without_warning(tmp_path):
+    sta, yosys = shutil.which("sta"), shutil.which("yosys")
+    assert sta and yosys, "OpenSTA (sta) or yosys not on PATH"
+    lib = tmp_path / "t.lib"
+    liberty.write_checked(make_ff_lib(), lib)
+    (tmp_path / "r.tcl").write_text(f"read_liberty {lib}\nreport_lib_cell isophase_t_typ_1p20V_25C/isq_srff_p0\n")
+    r = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tmp_path / "r.tcl")],
+                       capture_output=True, text=True, timeout=60)
+    out = r.stdout + r.stderr
+    print("OpenSTA:", " ".join(line.strip() for line in out.splitlines() if "->" in line or "Reg" in line))
+    assert r.returncode == 0 and "Cell isq_srff_p0" in out and "Reg Clk to Q" in out, out
+    assert not re.search(r"(?i)warning|error", out), out
+    r = subprocess.run([yosys, "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True, timeout=60)
+    out = r.stdout + r.stderr
+    print("yosys:", next((line for line in out.splitlines() if "Imported" in line), ""))
+    assert r.returncode == 0 and "Imported 1 cell types" in out, out
+    assert not re.search(r"(?i)warning|error", out), out

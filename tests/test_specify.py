@@ -9,9 +9,25 @@ import pytest
 from isophase import liberty, specify, variants
 from isophase.rules import ROOT, load
 
-# Fixture Liberty with made-up figures
+# Fixture Liberty files with made-up figures: the buffer's, and the flip-flop's
 fixture_lib = Path(__file__).parent / "cases" / "specify_fixture.lib"
+ff_fixture_lib = Path(__file__).parent / "cases" / "specify_ff_fixture.lib"
 LOGIC = list(load()["cells.logic"])
+FIXTURES = {"isq_buf": fixture_lib, "isq_srff": ff_fixture_lib}
+
+
+def fixture_of(cell):
+    return FIXTURES[cell.rsplit("_", 1)[0]]
+
+
+def run_all(folder):
+    """The files that specify.run changes over every logic cell, each from its fixture."""
+    changed = []
+    for lib in FIXTURES.values():
+        cells = [c for c in LOGIC if fixture_of(c) == lib]
+        print(f"specify from {lib.name}: {', '.join(cells)}")
+        changed += specify.run(cells, lib, folder)
+    return changed
 
 
 @pytest.fixture
@@ -29,12 +45,12 @@ def tree():
 
 def test_block_before_endmodule_behaviour_kept(verilog_dir):
     orig = {c: (verilog_dir / f"{c}.v").read_text() for c in LOGIC}
-    assert specify.run(LOGIC, fixture_lib, verilog_dir) == [verilog_dir / f"{c}.v" for c in LOGIC]
+    assert sorted(run_all(verilog_dir)) == sorted(verilog_dir / f"{c}.v" for c in LOGIC)
     for c in LOGIC:
         out = (verilog_dir / f"{c}.v").read_text()
         lines = out.splitlines()
         b = next(i for i, ln in enumerate(lines) if ln.startswith(specify.BEGIN))
-        assert lines[b] == (f"{specify.BEGIN}: python -m isophase.specify from {specify.label(fixture_lib)}, "
+        assert lines[b] == (f"{specify.BEGIN}: python -m isophase.specify from {specify.label(fixture_of(c))}, "
                             f"cell {c}; do not edit")
         assert lines[b + 1].strip() == "specify" and lines[-3].strip() == "endspecify"
         assert lines[-2] == specify.END and lines[-1] == "endmodule"
@@ -42,7 +58,7 @@ def test_block_before_endmodule_behaviour_kept(verilog_dir):
         assert specify.strip(out) == orig[c]
 
     # Run again: nothing changes
-    assert specify.run(LOGIC, fixture_lib, verilog_dir) == []
+    assert run_all(verilog_dir) == []
 
 
 def test_values_are_middle_grid_point(verilog_dir):
@@ -109,7 +125,7 @@ def test_main_exit_code(capsys):
 def test_iverilog_compiles(verilog_dir):
     iverilog = shutil.which("iverilog")
     assert iverilog, "iverilog not on PATH"
-    specify.run(LOGIC, fixture_lib, verilog_dir)
+    run_all(verilog_dir)
     for c in LOGIC:
         for flags in (["-g2012"], ["-g2012", "-gspecify"]):
             r = subprocess.run([iverilog, *flags, "-o", str(verilog_dir / f"{c}.vvp"),
@@ -119,7 +135,7 @@ def test_iverilog_compiles(verilog_dir):
 
 
 def test_variants_leave_p0_block_out(verilog_dir):
-    specify.run(LOGIC, fixture_lib, verilog_dir)
+    run_all(verilog_dir)
     p0, p1 = (verilog_dir / "isq_buf_p0.v").read_text(), (verilog_dir / "isq_buf_p1.v").read_text()
     out = variants.make_p1_verilog(p0, "isq_buf_p0")
     assert specify.BEGIN not in out and out == variants.make_p1_verilog(specify.strip(p0), "isq_buf_p0")
@@ -128,6 +144,60 @@ def test_variants_leave_p0_block_out(verilog_dir):
     kept = variants.p1_verilog(p0, "isq_buf_p0", p1)
     assert kept == specify.insert(out, specify.existing(p1), "isq_buf_p1")
     assert specify.existing(kept) == specify.existing(p1) != specify.existing(p0).replace("p0", "p1")
+
+
+def test_ff_block_has_edge_paths_and_setuphold(verilog_dir):
+    """The ff's arcs are edge-sensitive paths from PHI falling, its constraints $setuphold of S, R and RST."""
+    specify.run(["isq_srff_p0"], ff_fixture_lib, verilog_dir)
+    lines = (verilog_dir / "isq_srff_p0.v").read_text().splitlines()
+    t = liberty.read(ff_fixture_lib.read_text(), str(ff_fixture_lib))
+    delays = {a["pin"]: a["tables"] for a in liberty.arcs(t, "isq_srff_p0") if a["timing_type"] == "falling_edge"}
+    for out, polarity in (("Q", "+"), ("QB", "-")):
+        rise, fall = (liberty.num(specify.mid(delays[out][k])) for k in ("cell_rise", "cell_fall"))
+        want = f"    (negedge PHI => ({out} {polarity}: !RST & (S | (!R & Q)))) = ({rise}, {fall});"
+        print(want.strip())
+        assert want in lines
+
+    # Setup 70-75.5 ns and hold -50 to -54 ns in the fixture, the greater of rise and fall
+    for pin, setup, hold in (("S", "71.5", "-50"), ("R", "73.5", "-52"), ("RST", "75.5", "-54")):
+        want = f"    $setuphold(negedge PHI, {pin}, {setup}, {hold});"
+        print(want.strip())
+        assert want in lines
+    assert not any("$width" in ln or "(PHI =>" in ln for ln in lines)
+
+
+def test_ff_delay_after_phi_falls_in_iverilog(verilog_dir, tmp_path):
+    """With -gspecify, Q rises the fixture's middle cell_rise after PHI falls, and QB falls its cell_fall after."""
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog or vvp not on PATH"
+    specify.run(["isq_srff_p0"], ff_fixture_lib, verilog_dir)
+    bench = tmp_path / "tb.v"
+    bench.write_text("""`timescale 1ns/1ps
+module tb;
+  reg S = 0, R = 0, RST = 1, PHI = 1;
+  wire Q, QB;
+  isq_srff_p0 dut (S, !S, R, !R, RST, !RST, Q, QB, PHI, !PHI);
+  initial begin
+    #1000 PHI = 0;
+    #1000 PHI = 1; RST = 0; S = 1;
+    #1000 PHI = 0;
+  end
+  always @(Q) $display("Q %b %0t", Q, $time);
+  always @(QB) $display("QB %b %0t", QB, $time);
+  initial #4000 $finish;
+endmodule
+""")
+    exe = tmp_path / "tb.vvp"
+    r = subprocess.run([iverilog, "-g2012", "-gspecify", "-o", str(exe), str(verilog_dir / "isq_srff_p0.v"), str(bench)],
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stdout + r.stderr
+    out = subprocess.run([vvp, str(exe)], capture_output=True, text=True, timeout=60).stdout
+    print(out)
+    events = re.findall(r"^(QB?) (\d) (\d+)$", out, re.M)
+
+    # The fixture's middle points: Q cell_rise 92 ns, QB cell_fall 35 ns, after PHI falls at 3000 ns
+    assert ("Q", "1", str(3000 * 1000 + 92 * 1000)) in events
+    assert ("QB", "0", str(3000 * 1000 + 35 * 1000)) in events
 
 
 # Typical-corner Liberty that the committed specify blocks come from

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import itertools
 import math
 import multiprocessing as mp
 import os
@@ -154,6 +155,226 @@ def slew_of_period(wave, half_period: float) -> float:
     return (_interp(0.8, s, t) - _interp(0.2, s, t)) / (t[-1] - t[0]) * half_period
 
 
+# Cell descriptions
+
+# Liberty function of each base cell over its data pins: data_in of a latch, next_state of an ff,
+# where IQ is the stored state
+FUNCTIONS = {"isq_buf": "A",
+             "isq_srff": "!RST & (S | (!R & IQ))"}
+OUTPUTS = ("Q", "QB")                  # the output pair, functions IQ and IQN
+CLOCKS = ("PHI", "PHIB")               # the power-clock pair, the input stage's first
+SUFFIX = re.compile(r"_p[01]$")
+DPANTENNA = re.compile(r"^[^*\n].*\bdpantenna\b", re.M | re.I)
+
+
+@dataclass(frozen=True)
+class Description:
+    """What the characteriser drives and reads in a cell.
+
+    A latch has one stage, open while PHI is high. An ff has a master stage on PHI and an output
+    stage on PHIB, so it stores as PHI falls. A data vector holds one value for each true data pin,
+    in port order, and a path vector adds PHI."""
+    cell: str
+    kind: str                          # latch or ff
+    function: str                      # Liberty data_in or next_state
+    data: tuple[str, ...]              # true pin of each data pair
+    pair: dict                         # complement of each true input pin
+    full_swing: frozenset              # pins driven 0..vdd, the other data pins at the levels
+    clock: str = CLOCKS[0]
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return self.data + (self.clock,)
+
+
+def describe(rules, cell: str, ports: list[str]) -> Description:
+    """A cell's description from its ports, the rule table and FUNCTIONS.
+
+    The kind comes from [phases.BASE]: outputs on the phase of the inputs make a latch, outputs
+    on the other phase an ff. A port that can't be placed is an error that names it."""
+    base = SUFFIX.sub("", cell)
+    if base not in FUNCTIONS:
+        raise CharzError(f"{cell}: no function of {base} in the characteriser (charz.FUNCTIONS)")
+    use, full = rules["pins.use"], set(rules["pins.full_swing"])
+    phases = rules.t.get("phases", {}).get(base)
+    if not isinstance(phases, dict):
+        raise CharzError(f"{cell}: no [phases.{base}] in the rule table")
+
+    # Fixed pins
+    for pin in OUTPUTS + CLOCKS + ("VDD", "VSS"):
+        if pin not in ports:
+            raise CharzError(f"{cell}: ports {' '.join(ports)}: no {pin}")
+
+    # Data pairs
+    data, pair = [], {CLOCKS[0]: CLOCKS[1]}
+    complements = {p + "B" for p in ports if p + "B" in ports}
+    for p in ports:
+        if p in OUTPUTS + CLOCKS + ("VDD", "VSS") or p in complements:
+            continue
+        if use.get(p) != ["INPUT", "SIGNAL"]:
+            raise CharzError(f"{cell}: port {p}: not an input signal in the rule table's pins.use")
+        if p + "B" not in ports:
+            raise CharzError(f"{cell}: port {p}: no complement {p}B among the ports")
+        if (p in full) != (p + "B" in full):
+            raise CharzError(f"{cell}: port {p}: only one of {p} and {p}B in pins.full_swing")
+        if phases.get(p) != CLOCKS[0] or phases.get(p + "B") != CLOCKS[0]:
+            got = "/".join(str(phases.get(x, "none")) for x in (p, p + "B"))
+            raise CharzError(f"{cell}: port {p}: phases {got} in [phases.{base}], not the input stage's "
+                             f"{CLOCKS[0]}")
+        data.append(p)
+        pair[p] = p + "B"
+    if not data:
+        raise CharzError(f"{cell}: ports {' '.join(ports)}: no data pair")
+
+    # Kind from the output phase
+    out = {phases.get(p) for p in OUTPUTS}
+    if len(out) != 1 or not out <= set(CLOCKS):
+        raise CharzError(f"{cell}: outputs driven by {sorted(map(str, out))} in [phases.{base}]")
+    kind = "latch" if out == {CLOCKS[0]} else "ff"
+
+    # Function over the data pins
+    function = FUNCTIONS[base]
+    names = set(re.findall(r"[A-Za-z_]\w*", function))
+    if not re.fullmatch(r"[\w\s!&|()]*", function) or not names <= set(data) | {"IQ"} \
+            or (kind == "latch" and "IQ" in names):
+        raise CharzError(f"{cell}: function {function!r} is not one of its data pins under ! & | ( )")
+    unused = [p for p in data if p not in names]
+    if unused:
+        raise CharzError(f"{cell}: port {unused[0]}: not in the function {function!r}")
+    return Description(cell, kind, function, tuple(data), pair, frozenset(full))
+
+
+def evaluate(d: Description, values: tuple, iq: int) -> int:
+    """The function at a data vector and stored state."""
+    env = dict(zip(d.data, values), IQ=iq)
+    return eval(d.function.replace("!", "~"), {"__builtins__": {}}, env) & 1
+
+
+def vectors(d: Description) -> list[tuple]:
+    return list(itertools.product((0, 1), repeat=len(d.data)))
+
+
+def setter(d: Description, iq: int, near: tuple) -> tuple:
+    """The data vector nearest `near` that stores iq whatever the state."""
+    found = [v for v in vectors(d) if evaluate(d, v, 0) == evaluate(d, v, 1) == iq]
+    if not found:
+        raise CharzError(f"{d.cell}: no data vector stores {iq} whatever the state")
+    return min(found, key=lambda v: sum(a != b for a, b in zip(v, near)))
+
+
+def walk(d: Description, iq: int, v: tuple, phi: int) -> list[tuple]:
+    """Path vectors to the state with Q = iq, data v and PHI = phi, each held a step.
+
+    It is the shortest walk from the operating point of a vector that stores iq whatever the
+    state, as signoff's checks walk to a state. Walk it, because a held node's history moves the
+    delay. The same change differs by 45% from such an operating point and after a step of PHI
+    high (the buffer's PHI -> Q fall at tt, 47 ns slew, 20 fF, 249 ns and 136 ns in scratch runs
+    of this bench, not kept). An ff's master evaluates the data for a step before PHI falls."""
+    if d.kind == "latch" and phi:
+        if evaluate(d, v, iq) != iq:
+            raise CharzError(f"{d.cell}: an open latch can't hold {iq} at data {v}")
+        return [v + (1,)]
+    s = setter(d, iq, v)
+    path = [s + (1,), s + (0,), v + (0,)] + ([v + (1,)] if phi else [])
+    return [p for k, p in enumerate(path) if k == 0 or p != path[k - 1]]
+
+
+def arc_list(d: Description) -> list[tuple[str, int]]:
+    """(related pin, new Q) of each delay arc: the clock's, and a latch's data pins'."""
+    out = [(d.clock, 1), (d.clock, 0)]
+    if d.kind == "latch":
+        out += [(p, q) for p in d.data for q in (1, 0)]
+    return out
+
+
+def sides(d: Description, related: str, q_new: int) -> list[tuple[tuple, tuple]]:
+    """(data before, data after) of each side state in which an event on `related` moves Q to q_new."""
+    out, iq = [], 1 - q_new
+    for v in vectors(d):
+        if related == d.clock:
+            if evaluate(d, v, iq) == q_new:
+                out.append((v, v))
+            continue
+        k = d.data.index(related)
+        after = v[:k] + (1 - v[k],) + v[k + 1:]
+        if evaluate(d, v, iq) == iq and evaluate(d, after, iq) == q_new:
+            out.append((v, after))
+    if not out:
+        raise CharzError(f"{d.cell}: no side state moves Q to {q_new} from {related}")
+    return out
+
+
+def arc_path(d: Description, related: str, q_new: int, side: tuple) -> list[tuple]:
+    """The walk to the state before an arc's event.
+
+    A latch's clock arc starts with PHI low, where it holds, and an ff's with PHI high, where its
+    master has evaluated the data."""
+    phi = 0 if related == d.clock and d.kind == "latch" else 1
+    return walk(d, 1 - q_new, side[0], phi)
+
+
+def arc_trial(d: Description, related: str, q_new: int, side: tuple, slew: float, load: float) -> "Trial":
+    """The run of one arc: the walk, then `related` moves at `slew`."""
+    return Trial(arc_path(d, related, q_new, side), [(related, 0.0, slew)], load)
+
+
+def constraint_state(d: Description, pin: str, d_new: int) -> tuple[int, tuple, tuple]:
+    """(Q, data before, data after) in which `pin` moving to d_new changes what is stored.
+
+    A state where the old value keeps Q is taken first, so that a hold is judged on a Q that
+    stands; else one where the new value keeps it."""
+    k = d.data.index(pin)
+    found = []
+    for v in vectors(d):
+        if v[k] == d_new:
+            continue
+        after = v[:k] + (d_new,) + v[k + 1:]
+        for iq in ((evaluate(d, v, 0),) if d.kind == "latch" else (0, 1)):
+            if evaluate(d, v, iq) != evaluate(d, after, iq):
+                found.append((evaluate(d, v, iq) != iq, iq, v, after))
+    if not found:
+        raise CharzError(f"{d.cell}: {pin} never changes what is stored")
+    _, iq, before, after = min(found, key=lambda x: x[0])
+    return iq, before, after
+
+
+def cap_events(d: Description) -> list[tuple[str, list[tuple]]]:
+    """(pin, path) of each capacitance run: the pin moves once at the quick slew after the path.
+
+    Each data pin moves both ways with PHI high, and an ff's with PHI low too. PHI takes both of
+    its arcs' edges and the other edge."""
+    out = []
+    for phi in ((1,) if d.kind == "latch" else (1, 0)):
+        for p in d.data:
+            for x in (1, 0):
+                iq, before, _ = constraint_state(d, p, x)
+                out.append((p, walk(d, iq, before, phi)))
+    for q in (1, 0):
+        out.append((d.clock, arc_path(d, d.clock, q, sides(d, d.clock, q)[0])))
+    zero = vectors(d)[0]
+    if d.kind == "latch":
+        out.append((d.clock, walk(d, evaluate(d, zero, 0), zero, 1)))
+    else:
+        out.append((d.clock, walk(d, 0, zero, 0)))
+    return out
+
+
+def leak_states(d: Description) -> list[tuple[str, list[tuple]]]:
+    """(when, path) of the three leakage states: PHI high storing 1 and 0, PHI low storing 1.
+
+    An ff's states name Q too, since its inputs alone don't give the state."""
+    def first(q):
+        return next(v for v in vectors(d) if evaluate(d, v, 0) == evaluate(d, v, 1) == q)
+    out = []
+    for phi, q in ((1, 1), (1, 0), (0, 1)):
+        v = first(q)
+        terms = [("" if phi else "!") + d.clock] + [("" if x else "!") + p for p, x in zip(d.data, v)]
+        if d.kind == "ff":
+            terms.append(("" if q else "!") + OUTPUTS[0])
+        out.append((" & ".join(terms), walk(d, q, v, phi)))
+    return out
+
+
 # Simulation runs
 
 @dataclass
@@ -169,23 +390,23 @@ class Bench:
     step: float                  # s
     quick: float                 # slew of the edges that only lead up to an event (s)
     rig_load: float              # signoff's cell rig load (rule table latch.load_ff): abstol and quick edges
+    description: Description | None = None
 
     def rails(self, pin: str) -> tuple[float, float]:
-        """Swing of a pin: the levels for A and AB, 0..vdd for the power clocks."""
-        return (self.lo, self.hi) if pin in ("A", "AB") else (0.0, self.corner.vdd)
-
-
-PAIR = {"A": "AB", "PHI": "PHIB"}
+        """Swing of a pin: the levels for the data pairs, 0..vdd for full-swing pairs and the power clocks."""
+        if pin in CLOCKS or pin in self.description.full_swing:
+            return 0.0, self.corner.vdd
+        return self.lo, self.hi
 
 
 @dataclass
 class Trial:
-    """Input vectors of (A, PHI), then the events of one run.
+    """Path vectors (data, PHI), then the events of one run.
 
     The run starts from the operating point at the first vector and holds each vector for a step.
     Events (pin, time after the first event's 50% point, slew) start at the end of the last step
     plus a ramp, and the run ends a step after the last event's ramp."""
-    path: list[tuple[int, int]]
+    path: list[tuple[int, ...]]
     events: list[tuple[str, float, float]]
     load: float                          # F, on Q and on QB
     tail: float | None = None            # s after the last event's ramp (default: a step)
@@ -195,9 +416,10 @@ def _sources(b: Bench, tr: Trial) -> tuple[dict, float, float]:
     """{pin: PWL text}, first event time, end time."""
     # Edges of the path, then of the events
     st = b.step
-    edges = {"A": [], "PHI": []}         # (50% time, slew)
+    inputs = b.description.inputs
+    edges = {pin: [] for pin in inputs}  # (50% time, slew)
     for k in range(1, len(tr.path)):
-        for j, pin in enumerate(("A", "PHI")):
+        for j, pin in enumerate(inputs):
             if tr.path[k][j] != tr.path[k - 1][j]:
                 edges[pin].append((k * st, b.quick))
     r = max([ramp(b.wave, s) for _, _, s in tr.events] or [0.0])
@@ -208,9 +430,9 @@ def _sources(b: Bench, tr: Trial) -> tuple[dict, float, float]:
     end = last + r + (b.step if tr.tail is None else tr.tail)
 
     # PWL of each pin and its complement
-    start = {"A": tr.path[0][0], "PHI": tr.path[0][1]}
+    start = dict(zip(inputs, tr.path[0]))
     out = {}
-    for pin in ("A", "PHI"):
+    for pin in inputs:
         shapes = []
         lvl = start[pin]
         for t0, s in sorted(edges[pin]):
@@ -218,7 +440,7 @@ def _sources(b: Bench, tr: Trial) -> tuple[dict, float, float]:
             times, shares = edge(b.wave, s)
             shapes.append(([x + t0 for x in times], shares if rising else [-x for x in shares]))
         pts = sorted({0.0, end * 1.001, *(x for ts, _ in shapes for x in ts)})
-        for name, inv in ((pin, False), (PAIR[pin], True)):
+        for name, inv in ((pin, False), (b.description.pair[pin], True)):
             lo, hi = b.rails(name)
             vals = []
             for x in pts:
@@ -239,7 +461,20 @@ def _shape_at(ts, ss, x):
     return _interp(x, ts, ss)
 
 
-VECTORS = ["v(q)", "v(qb)", "v(a)", "v(phi)", "i(va)", "i(vab)", "i(vphi)", "i(vphib)", "i(vvdd)", "i(vvss)"]
+def vectors_of(d: Description) -> list[str]:
+    """The saved vectors of a run: outputs, true inputs, then every source's current."""
+    names = [f"v({p.lower()})" for p in OUTPUTS + d.inputs]
+    names += [f"i(v{x.lower()})" for p in d.inputs for x in (p, d.pair[p])]
+    return names + ["i(vvdd)", "i(vvss)"]
+
+
+def header(b: Bench) -> str:
+    """Model lines of a run, with the kit's diode models for a cell that holds a dpantenna."""
+    text = spice.header(b.corner).rstrip()
+    if DPANTENNA.search(b.netlist):
+        from isophase.studies.seqform import diodes_lib
+        text += f"\n.include {diodes_lib()}"
+    return text
 
 
 def watch_of(b: Bench, tr: Trial) -> float:
@@ -258,17 +493,18 @@ def deck(b: Bench, tr: Trial) -> tuple[str, float, float]:
     inst = "xdut " + " ".join(p.lower() for p in b.ports) + f" {b.cell}"
 
     # Circuit and sources
-    lines = [f"* charz {b.cell} {b.corner.name}", spice.header(b.corner).rstrip(), b.netlist.strip(), inst,
+    lines = [f"* charz {b.cell} {b.corner.name}", header(b), b.netlist.strip(), inst,
              f"vvdd vdd 0 {b.corner.vdd:g}", "vvss vss 0 0"]
-    for pin in ("A", "AB", "PHI", "PHIB"):
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({src[pin]})")
+    for pin in b.description.inputs:
+        for name in (pin, b.description.pair[pin]):
+            lines.append(f"v{name.lower()} {name.lower()} 0 pwl({src[name]})")
 
     # Loads and analysis
     lines += [f"cq q 0 {tr.load:.6g}", f"cqb qb 0 {tr.load:.6g}",
               f".option noinit {OPTIONS} abstol={amps / 1000:.3g}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {longest / 10:.6g} {end:.12g} {max(0.0, watch - longest):.12g} {longest:.6g}",
-              "wrdata run.txt " + " ".join(VECTORS), "quit", ".endc", ".end"]
+              "wrdata run.txt " + " ".join(vectors_of(b.description)), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", t_ev, end
 
 
@@ -285,7 +521,7 @@ def _init(base: str):
 def simulate(b: Bench, tr: Trial, folder: Path | None = None) -> tuple[dict, float]:
     """One run: (columns, first event time)."""
     text, t_ev, end = deck(b, tr)
-    cols = spice.run(text, folder or _folder or RUNS / "w0", "run.txt", ["time"] + VECTORS)
+    cols = spice.run(text, folder or _folder or RUNS / "w0", "run.txt", ["time"] + vectors_of(b.description))
     if cols["time"][-1] < end * 0.9999:
         raise CharzError(f"{b.cell} {b.corner.name}: run ended at {cols['time'][-1]:.4e} s of {end:.4e} s")
     return cols, t_ev
@@ -348,94 +584,90 @@ def works(b: Bench, cols: dict, q_final: int, stand: bool) -> bool:
 
 # Tasks of a cell and corner
 
-# Paths to the state before each event, (A, PHI) a step, for a latch that is open while PHI is
-# high. Each is the shortest from the operating point of a vector that sets the state, as signoff's
-# checks walk them. Walk them, because a held node's history moves the delay. The same change
-# differs by 45% from such an operating point and after a step of PHI high (PHI -> Q fall at tt,
-# 47 ns slew, 20 fF, 249 ns and 136 ns in scratch runs of this bench, not kept).
-PATH_PHI = {1: [(0, 1), (0, 0), (1, 0)],     # Q held 0, A = 1: PHI rises, Q rises
-            0: [(1, 1), (1, 0), (0, 0)]}     # Q held 1, A = 0: PHI rises, Q falls
-PATH_A = {1: [(0, 1)],                       # open, Q = 0: A rises
-          0: [(1, 1)]}                       # open, Q = 1: A falls
-
-
 def _delay_task(args):
-    """Delays, transitions and supply energy of one event at one slew and load."""
-    b, kind, a_new, slew, load_f = args
+    """Delays, transitions and supply energy of one event at one slew and load.
+
+    args: bench, related pin, new Q, slew, load and optionally the side state (data before,
+    data after), by default the first of sides()."""
+    b, related, q_new, slew, load_f = args[:5]
     t0 = time.time()
+    side = args[5] if len(args) > 5 else None
     try:
-        if kind == "PHI":
-            tr = Trial(PATH_PHI[a_new], [("PHI", 0.0, slew)], load_f)
-        else:
-            tr = Trial(PATH_A[a_new], [("A", 0.0, slew)], load_f)
-        cols, t_ev = simulate(b, tr)
+        side = side or sides(b.description, related, q_new)[0]
+        cols, t_ev = simulate(b, arc_trial(b.description, related, q_new, side, slew, load_f))
 
         # Both outputs, then the energy from the edge's start
-        q_rise = bool(a_new)
+        q_rise = bool(q_new)
         dq, sq = edge_figures(b, cols, t_ev, "q", q_rise)
         dqb, sqb = edge_figures(b, cols, t_ev, "qb", not q_rise)
         r = ramp(b.wave, slew)
         e = supply_energy(b, cols, t_ev - r)
         return {"ok": True, "dq": dq, "sq": sq, "dqb": dqb, "sqb": sqb, "e": e, "s": time.time() - t0}
     except (CharzError, SimError) as err:
-        return {"ok": False, "error": f"{kind} arc, A -> {a_new}, slew {slew * 1e9:.4g} ns, "
+        state = " ".join(f"{p}={x}" for p, x in zip(b.description.data, side[0])) if side else ""
+        return {"ok": False, "error": f"{related} arc, Q -> {q_new} from {state}, slew {slew * 1e9:.4g} ns, "
                                       f"load {load_f * 1e15:.4g} fF: {err}"}
 
 
 def _constraint_task(args):
-    """Setup or hold of A (rising when a_new = 1) against PHI falling, by bisection.
+    """Setup or hold of a data pin (rising when d_new = 1) against PHI falling, by bisection.
 
-    Setup is the least data-to-clock time and hold the least clock-to-data time at which the latch
-    still stores the right value."""
-    b, kind, a_new, steps, tol, load_f = args
+    Setup is the least data-to-clock time and hold the least clock-to-data time at which the cell
+    still stores the right value. The state is constraint_state's, and where the stored value
+    keeps Q, Q must also stand."""
+    b, kind, pin, d_new, steps, tol, load_f = args
     t0 = time.time()
-    a_old = 1 - a_new
-    path = [(a_old, 1)]                  # open, Q = a_old, from its operating point
+    d = b.description
 
     def probe(gap):
-        if kind == "setup":       # A moves, PHI falls `gap` later: the new value must be stored
-            ev = [("A", 0.0, b.quick), ("PHI", gap, b.quick)]
-            return works(b, simulate(b, Trial(path, ev, load_f))[0], a_new, False)
-        # hold: PHI falls, A moves `gap` later: the old value must stand
-        ev = [("PHI", 0.0, b.quick), ("A", gap, b.quick)]
-        return works(b, simulate(b, Trial(path, ev, load_f))[0], a_old, True)
+        if kind == "setup":       # the pin moves, PHI falls `gap` later: the new value must be stored
+            ev = [(pin, 0.0, b.quick), (d.clock, gap, b.quick)]
+            q = q_after
+        else:                     # PHI falls, the pin moves `gap` later: the old value must be stored
+            ev = [(d.clock, 0.0, b.quick), (pin, gap, b.quick)]
+            q = q_before
+        return works(b, simulate(b, Trial(path, ev, load_f))[0], q, q == iq)
 
     try:
+        iq, before, after = constraint_state(d, pin, d_new)
+        path = walk(d, iq, before, 1)
+        q_before, q_after = evaluate(d, before, iq), evaluate(d, after, iq)
         lo, hi = (-b.step / 2, b.step) if kind == "setup" else (-b.step, b.step)
         x, runs = bisect(probe, lo, hi, steps, tol)
         return {"ok": True, "value": x, "runs": runs, "s": time.time() - t0}
     except (CharzError, SimError) as err:
-        return {"ok": False, "error": f"{kind} of A {'rising' if a_new else 'falling'}: {err}"}
+        return {"ok": False, "error": f"{kind} of {pin} {'rising' if d_new else 'falling'}: {err}"}
 
 
 def _pulse_task(args):
-    """Least PHI high pulse after which the latch holds a new value (Q held 0, A = 1)."""
+    """Least PHI high pulse after which a latch holds a new value (Q held 0, data storing 1)."""
     b, steps, tol, load_f = args
     t0 = time.time()
+    d = b.description
 
     def probe(w):
-        ev = [("PHI", 0.0, b.quick), ("PHI", w, b.quick)]
-        return works(b, simulate(b, Trial(PATH_PHI[1], ev, load_f))[0], 1, False)
+        ev = [(d.clock, 0.0, b.quick), (d.clock, w, b.quick)]
+        return works(b, simulate(b, Trial(path, ev, load_f))[0], 1, False)
 
     try:
+        path = walk(d, 0, sides(d, d.clock, 1)[0][0], 0)
         x, runs = bisect(probe, ramp(b.wave, b.quick), b.step, steps, tol)
         return {"ok": True, "value": x, "runs": runs, "s": time.time() - t0}
     except (CharzError, SimError) as err:
-        return {"ok": False, "error": f"PHI pulse width: {err}"}
+        return {"ok": False, "error": f"{d.clock} pulse width: {err}"}
 
 
 def _cap_task(args):
     """Charge over swing of each input's source in one event at the quick slew.
 
-    The pin and its pair move together. The swing is the levels for A and AB, 0..vdd for PHI and
-    PHIB."""
+    The pin and its pair move together, each over its swing (Bench.rails)."""
     b, pin, path, load_f = args
     t0 = time.time()
     try:
         cols, t_ev = simulate(b, Trial(path, [(pin, 0.0, b.quick)], load_f))
         r = ramp(b.wave, b.quick)
         out = {}
-        for p in (pin, PAIR[pin]):
+        for p in (pin, b.description.pair[pin]):
             lo, hi = b.rails(p)
             q = charge(cols["time"], [-x for x in cols[f"i(v{p.lower()})"]], t_ev - r, cols["time"][-1])
             out[p] = abs(q) / (hi - lo)
@@ -456,20 +688,20 @@ def _leak_task(args):
         # Walk to the state, no event
         text, _, end = deck(b, Trial(path, [], b.rig_load, tail=b.step))
         text = text.replace("wrdata run.txt", "wrnodev nodes.txt\nwrdata run.txt")
-        spice.run(text, folder, "run.txt", ["time"] + VECTORS)
+        spice.run(text, folder, "run.txt", ["time"] + vectors_of(b.description))
         nodes = (folder / "nodes.txt").read_text(errors="replace")
         sets = re.findall(r"v\((xdut\.[^)]+|q|qb)\)\s*=\s*(\S+)", nodes)
         if not sets:
             raise CharzError(f"{folder / 'nodes.txt'}: no node voltages")
 
         # Operating point deck
-        a, phi = path[-1]
-        lines = [f"* charz leakage {b.cell} {b.corner.name} {when}", spice.header(b.corner).rstrip(),
+        lines = [f"* charz leakage {b.cell} {b.corner.name} {when}", header(b),
                  b.netlist.strip(), "xdut " + " ".join(p.lower() for p in b.ports) + f" {b.cell}",
                  f"vvdd vdd 0 {b.corner.vdd:g}", "vvss vss 0 0"]
-        for pin, lv in (("A", a), ("AB", 1 - a), ("PHI", phi), ("PHIB", 1 - phi)):
-            lo, hi = b.rails(pin)
-            lines.append(f"v{pin.lower()} {pin.lower()} 0 {hi if lv else lo:.9g}")
+        for pin, x in zip(b.description.inputs, path[-1]):
+            for name, lv in ((pin, x), (b.description.pair[pin], 1 - x)):
+                lo, hi = b.rails(name)
+                lines.append(f"v{name.lower()} {name.lower()} 0 {hi if lv else lo:.9g}")
         lines += [f".nodeset v({n})={v}" for n, v in sets]
         lines += [f".option klu gmin={gmin:g} abstol=1e-15 vntol=1e-7 itl1=1000", ".control", "op",
                   f"let pw = -{b.corner.vdd:g} * i(vvdd)", "print pw", "print v(q) v(qb)",
@@ -582,12 +814,11 @@ def bench(rules, cell: str, corner: Corner, step: float, netlist: str | None = N
     if netlist is None and not p.is_file():
         raise CharzError(f"{p}: missing; run `make extracted`")
     ports = ports_of(cell)
-    if sorted(x.upper() for x in ports) != sorted(["A", "AB", "Q", "QB", "PHI", "PHIB", "VDD", "VSS"]):
-        raise CharzError(f"{cell}: ports {' '.join(ports)}: the characteriser knows the buffer's only")
+    description = describe(rules, cell, ports)
     wave = waveform()
     return Bench(cell, corner, p.read_text() if netlist is None else netlist, ports, level(rules["levels.low_max"], corner.vdd),
                  level(rules["levels.high_min"], corner.vdd), wave, step,
-                 max(50e-12, step / 200), rules["latch.load_ff"] * 1e-15)
+                 max(50e-12, step / 200), rules["latch.load_ff"] * 1e-15, description)
 
 
 def index(rules) -> tuple[list[float], list[float]]:
@@ -605,15 +836,19 @@ def index(rules) -> tuple[list[float], list[float]]:
 @dataclass
 class CellResult:
     cell: str
-    delay: dict = field(default_factory=dict)     # (kind, a_new, i_slew, i_load) -> row
-    setup: dict = field(default_factory=dict)     # a_new -> s
+    description: Description | None = None
+    ports: list = field(default_factory=list)
+    delay: dict = field(default_factory=dict)     # (related pin, new Q, i_slew, i_load) -> row
+    side: dict = field(default_factory=dict)      # (related pin, new Q, q or qb) -> side state of its tables
+    setup: dict = field(default_factory=dict)     # (data pin, new value) -> s
     hold: dict = field(default_factory=dict)
-    pulse: float = 0.0
+    pulse: float | None = None                    # a latch's least PHI high pulse
     cap: dict = field(default_factory=dict)       # pin -> F
     leak: list = field(default_factory=list)      # (when, W)
     seconds: float = 0.0
     runs: int = 0
     step: float = 0.0
+    steps: list = field(default_factory=list)
 
 
 def _steps(results: dict, loads: list[float], base: float, rig_load: float) -> tuple[list[float], float]:
@@ -682,18 +917,45 @@ def characterise(rules, cells: list[str], corner: Corner, workers: int, log=prin
         t0 = time.time()
         res = CellResult(cell)
         b0 = bench(rules, cell, corner, base)
+        d, res.description, res.ports = b0.description, b0.description, b0.ports
         need, quick = committed_steps(rules, cell, corner, loads, base)
+        arcs = arc_list(d)
+        candidates = {a: sides(d, *a) for a in arcs}
+
+        # Side states of the tables
+        # Each output takes the side state of its slowest delay at the least slew and load, the one
+        # that signoff's arcs check holds a table to. The flip-flop's side states of a Q fall differ
+        # by 3% in delay and by 15% in transition (schematic, tt, scratch runs of this bench, not kept).
+        chosen = {(a, output): candidates[a][0] for a in arcs for output in ("q", "qb") if len(candidates[a]) == 1}
+        several = [(a, side) for a in arcs if len(candidates[a]) > 1 for side in candidates[a]]
+        if several:
+            tasks = [("delay", dataclasses.replace(b0, step=need[0], quick=quick), a[0], a[1], slews[0], loads[0], side)
+                     for a, side in several]
+            rows = _pool_map(tasks, workers)
+            _fail(rows)
+            res.runs += len(rows)
+            got = dict(zip(several, rows))
+            for a in arcs:
+                for output in ("q", "qb"):
+                    chosen.setdefault((a, output), max(candidates[a], key=lambda side: got[(a, side)][f"d{output}"]))
+        run_sides = {a: list(dict.fromkeys(chosen[(a, output)] for output in ("q", "qb"))) for a in arcs}
+
+        def table_row(got, a, i, j):
+            """The tables' entries of one grid point: each output from its own side state."""
+            q, qb = got[(a, chosen[(a, "q")], i, j)], got[(a, chosen[(a, "qb")], i, j)]
+            return {"dq": q["dq"], "sq": q["sq"], "dqb": qb["dqb"], "sqb": qb["sqb"], "e": q["e"]}
 
         # Settle the walk's step on the least-slew points, which are all that the step rule reads
         moved = 1.0
         for rnd in range(rules["charz.step_rounds"]):
-            tasks = [("delay", dataclasses.replace(b0, step=need[j], quick=quick), kind, a, slews[0], ld)
-                     for kind in ("PHI", "A") for a in (1, 0) for j, ld in enumerate(loads)]
+            keys = [(a, side, 0, j) for a in arcs for side in run_sides[a] for j in range(len(loads))]
+            tasks = [("delay", dataclasses.replace(b0, step=need[j], quick=quick), a[0], a[1], slews[0], loads[j], side)
+                     for a, side, _, j in keys]
             rows = _pool_map(tasks, workers)
             _fail(rows)
             res.runs += len(rows)
-            first = {(kind, a, j): rows[k] for k, (kind, a, j) in enumerate(
-                (kind, a, j) for kind in ("PHI", "A") for a in (1, 0) for j in range(len(loads)))}
+            got = dict(zip(keys, rows))
+            first = {(a[0], a[1], j): table_row(got, a, 0, j) for a in arcs for j in range(len(loads))}
             new, new_quick = _steps(first, loads, base, b0.rig_load)
             moved = max(abs(x / y - 1) for x, y in zip(new + [new_quick], need + [quick]))
             log(f"charz: {cell} {corner.name}: steps {', '.join(f'{x * 1e9:.0f}' for x in need)} ns used, "
@@ -704,54 +966,51 @@ def characterise(rules, cells: list[str], corner: Corner, workers: int, log=prin
         if moved >= rules["charz.step_tol"]:
             raise CharzError(f"{cell} {corner.name}: the walk's step did not settle in "
                              f"{rules['charz.step_rounds']} rounds ({moved * 100:.1f}% apart)")
+        res.steps, res.side = list(need), {(a[0], a[1], output): side for (a, output), side in chosen.items()}
 
-        # Delay tables
-        tasks = [("delay", dataclasses.replace(b0, step=need[j], quick=quick), kind, a, s, ld)
-                 for kind in ("PHI", "A") for a in (1, 0) for s in slews for j, ld in enumerate(loads)]
-        rows = _pool_map(tasks, workers)
-        _fail(rows)
-        res.runs += len(rows)
-        k = 0
-        for kind in ("PHI", "A"):
-            for a in (1, 0):
-                for i in range(len(slews)):
-                    for j in range(len(loads)):
-                        res.delay[(kind, a, i, j)] = rows[k]
-                        k += 1
-        res.steps = list(need)
-
-        # Constraints, pulse width, capacitance and leakage at the least load's step
+        # Constraints, pulse width, capacitance and leakage, and the rest of the tables
+        # The figures other than the tables take the least load's step. The last round gave the
+        # least-slew rows. Put the long bisections first, so that the pool ends on short runs.
         step = need[0]
         b = dataclasses.replace(b0, step=step, quick=quick)
         res.step = step
         light = loads[0]
         bisect_steps, bisect_tol = rules["charz.bisect_steps"], rules["charz.bisect_tol_ns"] * 1e-9
-        tasks = [("constraint", b, kind, a, bisect_steps, bisect_tol, light)
-                 for kind in ("setup", "hold") for a in (1, 0)]
-        tasks.append(("pulse", b, bisect_steps, bisect_tol, light))
-        tasks += [("cap", b, "A", [(0, 1)], light), ("cap", b, "A", [(1, 1)], light),
-                  ("cap", b, "PHI", PATH_PHI[1], light), ("cap", b, "PHI", PATH_PHI[0], light),
-                  ("cap", b, "PHI", [(0, 1)], light)]
-        # Leakage states, each with the path that walks to it
-        states = {"PHI & A": [(1, 1)], "PHI & !A": [(0, 1)], "!PHI & A": [(1, 1), (1, 0)]}
-        tasks += [("leak", b, w, p, rules["charz.leakage_gmin"]) for w, p in states.items()]
-        rows = _pool_map(tasks, workers)
-        _fail(rows)
+        constraints = [(kind, p, x) for p in d.data for kind in ("setup", "hold") for x in (1, 0)]
+        tasks = [("constraint", b, kind, p, x, bisect_steps, bisect_tol, light) for kind, p, x in constraints]
+        if d.kind == "latch":
+            tasks.append(("pulse", b, bisect_steps, bisect_tol, light))
+        table = [(a, side, i, j) for a in arcs for side in run_sides[a] for i in range(1, len(slews)) for j in range(len(loads))]
+        tasks += [("delay", dataclasses.replace(b0, step=need[j], quick=quick), a[0], a[1], slews[i], loads[j], side)
+                  for a, side, i, j in table]
+        caps = cap_events(d)
+        tasks += [("cap", b, p, path, light) for p, path in caps]
+        states = leak_states(d)
+        tasks += [("leak", b, w, path, rules["charz.leakage_gmin"]) for w, path in states]
+        done = _pool_map(tasks, workers)
+        _fail(done)
+        rows = iter(done)
 
         # Collect the figures
-        for (kind, a), r in zip([(k_, a_) for k_ in ("setup", "hold") for a_ in (1, 0)], rows[:4]):
-            getattr(res, kind)[a] = r["value"]
+        for kind, p, x in constraints:
+            r = next(rows)
+            getattr(res, kind)[(p, x)] = r["value"]
             res.runs += r["runs"]
-        res.pulse = rows[4]["value"]
-        res.runs += rows[4]["runs"]
-        caps = {}
-        for r in rows[5:10]:
-            for p, c in r["cap"].items():
-                caps.setdefault(p, []).append(c)
+        if d.kind == "latch":
+            r = next(rows)
+            res.pulse = r["value"]
+            res.runs += r["runs"]
+        got.update((key, next(rows)) for key in table)
+        res.delay = {(a[0], a[1], i, j): table_row(got, a, i, j)
+                     for a in arcs for i in range(len(slews)) for j in range(len(loads))}
+        by_pin = {}
+        for p, _ in caps:
+            for pin, c in next(rows)["cap"].items():
+                by_pin.setdefault(pin, []).append(c)
         # Take the geometric mean of the least and the greatest charge over swing of the events
-        res.cap = {p: math.sqrt(min(v) * max(v)) for p, v in caps.items()}
-        res.leak = [(r["when"], r["w"]) for r in rows[10:]]
-        res.runs += len(rows) - 5
+        res.cap = {p: math.sqrt(min(v) * max(v)) for p, v in by_pin.items()}
+        res.leak = [(r["when"], r["w"]) for r in rows]
+        res.runs += len(table) + len(caps) + len(states)
         res.seconds = time.time() - t0
         log(f"charz: {cell} {corner.name}: {res.runs} runs in {res.seconds:.1f} s on {workers} workers "
             f"(step {step * 1e9:.1f} ns)")
@@ -777,48 +1036,54 @@ def library(rules, corner: Corner, results: list[CellResult], phys: dict | None 
     i2 = [x * 1e12 for x in loads]
     cells = []
     for res in results:
-        def tab(kind, a, key):
-            return liberty.Table(i1, i2, [[res.delay[(kind, a, i, j)][key] * 1e9 for j in range(len(loads))]
+        d = res.description
+
+        def tab(related, q, key):
+            return liberty.Table(i1, i2, [[res.delay[(related, q, i, j)][key] * 1e9 for j in range(len(loads))]
                                           for i in range(len(slews))])
 
-        def etab(kind, a):
+        def etab(related, q):
             # Give each output half of the supplies' energy, since both switch in each event
-            return liberty.Table(i1, i2, [[res.delay[(kind, a, i, j)]["e"] / 2 * 1e12 for j in range(len(loads))]
+            return liberty.Table(i1, i2, [[res.delay[(related, q, i, j)]["e"] / 2 * 1e12 for j in range(len(loads))]
                                           for i in range(len(slews))])
 
-        # Inputs, with the constraints against PHI falling, when the latch closes
+        # Inputs in port order, with the constraints against PHI falling, when the latch closes or the ff stores
         pins = []
-        for name in ("A", "AB", "PHI", "PHIB"):
-            p = liberty.Pin(name, "input", capacitance=res.cap[name] * 1e12, clock=name == "PHI")
-            if name == "A":
-                p.arcs = [liberty.Arc("PHI", "setup_falling", rise_constraint=res.setup[1] * 1e9,
-                                      fall_constraint=res.setup[0] * 1e9),
-                          liberty.Arc("PHI", "hold_falling", rise_constraint=res.hold[1] * 1e9,
-                                      fall_constraint=res.hold[0] * 1e9)]
-            if name == "PHI":
+        for name in _inputs(res):
+            p = liberty.Pin(name, "input", capacitance=res.cap[name] * 1e12, clock=name == d.clock)
+            if name in d.data:
+                p.arcs = [liberty.Arc(d.clock, "setup_falling", rise_constraint=res.setup[(name, 1)] * 1e9,
+                                      fall_constraint=res.setup[(name, 0)] * 1e9),
+                          liberty.Arc(d.clock, "hold_falling", rise_constraint=res.hold[(name, 1)] * 1e9,
+                                      fall_constraint=res.hold[(name, 0)] * 1e9)]
+            if name == d.clock and res.pulse is not None:
                 p.min_pulse_width_high = res.pulse * 1e9
             pins.append(p)
 
-        # Outputs, with the arcs while the latch is open
-        for out, fn in (("Q", "IQ"), ("QB", "IQN")):
-            d, s = ("dq", "sq") if out == "Q" else ("dqb", "sqb")
-            rise_a, fall_a = (1, 0) if out == "Q" else (0, 1)      # A after the event that makes out rise / fall
-            arcs = [liberty.Arc("PHI", "rising_edge", "non_unate", cell_rise=tab("PHI", rise_a, d),
-                                rise_transition=tab("PHI", rise_a, s), cell_fall=tab("PHI", fall_a, d),
-                                fall_transition=tab("PHI", fall_a, s)),
-                    liberty.Arc("A", "combinational", "positive_unate" if out == "Q" else "negative_unate",
-                                cell_rise=tab("A", rise_a, d), rise_transition=tab("A", rise_a, s),
-                                cell_fall=tab("A", fall_a, d), fall_transition=tab("A", fall_a, s))]
-            power = [liberty.Power("PHI", None, etab("PHI", rise_a), etab("PHI", fall_a)),
-                     liberty.Power("A", None, etab("A", rise_a), etab("A", fall_a))]
+        # Outputs, with the arcs while the latch is open or as the ff stores
+        edge_type = "rising_edge" if d.kind == "latch" else "falling_edge"
+        for out, fn in zip(OUTPUTS, ("IQ", "IQN")):
+            dk, sk = ("dq", "sq") if out == "Q" else ("dqb", "sqb")
+            rise, fall = (1, 0) if out == "Q" else (0, 1)        # new Q of the events that make out rise / fall
+            arcs = [liberty.Arc(d.clock, edge_type, "non_unate", cell_rise=tab(d.clock, rise, dk),
+                                rise_transition=tab(d.clock, rise, sk), cell_fall=tab(d.clock, fall, dk),
+                                fall_transition=tab(d.clock, fall, sk))]
+            power = [liberty.Power(d.clock, None, etab(d.clock, rise), etab(d.clock, fall))]
+            if d.kind == "latch":
+                for pin in d.data:
+                    arcs.append(liberty.Arc(pin, "combinational", _sense(d, pin, out), cell_rise=tab(pin, rise, dk),
+                                            rise_transition=tab(pin, rise, sk), cell_fall=tab(pin, fall, dk),
+                                            fall_transition=tab(pin, fall, sk)))
+                    power.append(liberty.Power(pin, None, etab(pin, rise), etab(pin, fall)))
             pins.append(liberty.Pin(out, "output", function=fn, arcs=arcs, power=power,
                                     max_capacitance=loads[-1] * 1e12))
 
-        # Cell, latch enabled by PHI
+        # Cell, a latch enabled by PHI or an ff clocked on PHI falling
         leak = [(w, x * 1e12) for w, x in res.leak]
         area = _area(rules, res.cell)
+        state = {"latch": (d.clock, d.function)} if d.kind == "latch" else {"ff": ("!" + d.clock, d.function)}
         cells.append(liberty.Cell(res.cell, area, pins, leakage=leak,
-                                  cell_leakage_power=sum(x for _, x in leak) / len(leak), latch=("PHI", "A")))
+                                  cell_leakage_power=sum(x for _, x in leak) / len(leak), **state))
 
     # Physical cells
     for name, caps in (phys or {}).items():
@@ -846,9 +1111,27 @@ def _area(rules, cell: str) -> float:
     return round(w * h, 4)
 
 
-def required(cells: list[str]) -> tuple[dict, dict]:
-    arcs = {c: [(o, r) for o in ("Q", "QB") for r in ("PHI", "A")] for c in cells}
-    return arcs, {c: ["A"] for c in cells}
+def _inputs(res: CellResult) -> list[str]:
+    """Input pins of a cell in port order."""
+    d = res.description
+    inputs = set(d.inputs) | {d.pair[p] for p in d.inputs}
+    return [p for p in res.ports if p in inputs]
+
+
+def _sense(d: Description, pin: str, out: str) -> str:
+    """timing_sense of a latch's data arc: the way the pin moves in every side state that moves Q."""
+    ways = {after[d.data.index(pin)] == q for q in (1, 0) for _, after in sides(d, pin, q)}
+    if len(ways) != 1:
+        return "non_unate"
+    positive = ways.pop() == (out == OUTPUTS[0])
+    return "positive_unate" if positive else "negative_unate"
+
+
+def required(results: list[CellResult]) -> tuple[dict, dict]:
+    """Arcs {cell: [(pin, related pin)]} and constraint pins {cell: [data pin]} that the Liberty must hold."""
+    arcs = {r.cell: [(o, a) for o in OUTPUTS for a in dict.fromkeys(x for x, _ in arc_list(r.description))]
+            for r in results}
+    return arcs, {r.cell: list(r.description.data) for r in results}
 
 
 def main(argv=None) -> int:
@@ -895,7 +1178,7 @@ def main(argv=None) -> int:
             phys = physical(rules, study_corners[c], args.workers) if args.all else {}
             lib = library(rules, study_corners[c], res, phys)
             out = Path(args.out) / f"isophase_{c}.lib"
-            arcs, cons = required(cells)
+            arcs, cons = required(res)
             # Write only a text that reads back and passes the check, so that a bad run leaves a good file
             liberty.write_checked(lib, out, required_arcs=arcs, required_constraints=cons)
         except (CharzError, SimError, liberty.LibertyError) as e:

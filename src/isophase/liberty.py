@@ -504,8 +504,60 @@ def arcs(tree: Group, cell_name: str, path: str = "<tree>") -> list[dict]:
     return out
 
 
-def _pins_of(expr: str) -> list[str]:
-    return re.findall(r"[A-Za-z_][\w\[\]]*", expr)
+_EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|([!'&*|+^()]))")
+
+
+def expression(text: str, where: str) -> list[str]:
+    """The names of a Liberty boolean expression, which must parse as OpenSTA parses one.
+
+    Operators are ! and ' (not), & and * (and, also two operands side by side), | and + (or) and
+    ^ (xor), with ( ) and the constants 0 and 1. A dangling operator or an unbalanced parenthesis
+    is an error."""
+    tokens, k = [], 0
+    while k < len(text):
+        m = _EXPRESSION_TOKEN.match(text, k)
+        if not m or m.end() == k:
+            if text[k:].strip():
+                raise LibertyError(f"{where}: {text!r}: unexpected {text[k:].strip()[0]!r}")
+            break
+        name, constant, operator = m.groups()
+        tokens.append(("name", name) if name else ("constant", constant) if constant else (operator, operator))
+        k = m.end()
+    names, position = [], 0
+
+    def operand():
+        nonlocal position
+        if position >= len(tokens):
+            raise LibertyError(f"{where}: {text!r}: ends where an operand is due")
+        kind, word = tokens[position]
+        position += 1
+        if kind == "!":
+            operand()
+        elif kind == "(":
+            terms()
+            if position >= len(tokens) or tokens[position][0] != ")":
+                raise LibertyError(f"{where}: {text!r}: unbalanced parenthesis")
+            position += 1
+        elif kind in ("name", "constant"):
+            if kind == "name":
+                names.append(word)
+        else:
+            raise LibertyError(f"{where}: {text!r}: operator {word!r} where an operand is due")
+        while position < len(tokens) and tokens[position][0] == "'":
+            position += 1
+
+    def terms():
+        nonlocal position
+        operand()
+        while position < len(tokens) and tokens[position][0] != ")":
+            if tokens[position][0] in ("&", "*", "|", "+", "^"):
+                position += 1
+            operand()
+
+    terms()
+    if position != len(tokens):
+        raise LibertyError(f"{where}: {text!r}: unbalanced parenthesis")
+    return list(dict.fromkeys(names))
 
 
 def check(tree: Group, path: str = "<text>", required_arcs: dict | None = None,
@@ -566,6 +618,12 @@ def _check_cell(c: Group, path: str, templates: dict, cell_arcs: list[dict], req
             raise LibertyError(f"{ph}: input pin has no capacitance")
         if direction == "output" and not any(a["pin"] == p.name for a in cell_arcs):
             raise LibertyError(f"{ph}: output pin has no timing arc")
+        if p.attr("function") is not None:
+            state = {n for g in c.groups("latch") + c.groups("ff") for n in g.args}
+            for n in expression(p.attr("function"), f"{path}:{p.attr_line('function')}: cell {c.name} "
+                                                    f"pin {p.name} function"):
+                if n not in pins and n not in state:
+                    raise LibertyError(f"{ph}: function names {n}, no pin or state of the cell")
         for t in p.groups("timing"):
             rel, tt = t.attr("related_pin"), t.attr("timing_type")
             if rel not in pins:
@@ -597,7 +655,7 @@ def _check_cell(c: Group, path: str, templates: dict, cell_arcs: list[dict], req
             clk_expr, data_expr = g.attr(clk_key), g.attr(data_key)
             if not clk_expr or not data_expr:
                 raise LibertyError(f"{path}:{g.line}: cell {c.name} {kind}: no {clk_key} or {data_key}")
-            clks = _pins_of(clk_expr)
+            clks = expression(clk_expr, f"{path}:{g.attr_line(clk_key)}: cell {c.name} {kind} {clk_key}")
             if len(clks) != 1 or clks[0] not in pins:
                 raise LibertyError(f"{path}:{g.line}: cell {c.name} {kind}: {clk_key} {clk_expr!r} "
                                    f"is not one pin of the cell")
@@ -607,7 +665,9 @@ def _check_cell(c: Group, path: str, templates: dict, cell_arcs: list[dict], req
             # clocked_on rises, and an inverted expression turns either edge.
             edge = ("falling" if not inverted else "rising") if kind == "latch" \
                 else ("rising" if not inverted else "falling")
-            data = list(dict.fromkeys(_pins_of(data_expr) + list(req_data)))
+            # Leave out the state variables (IQ, IQN), which an ff's next_state may name
+            named = expression(data_expr, f"{path}:{g.attr_line(data_key)}: cell {c.name} {kind} {data_key}")
+            data = list(dict.fromkeys([n for n in named if n not in g.args] + list(req_data)))
             for d in data:
                 if d not in pins:
                     raise LibertyError(f"{path}:{g.line}: cell {c.name} {kind}: data pin {d} "

@@ -56,13 +56,36 @@ def _cond(when: str) -> str:
     return e.replace("*", "&").replace("+", "|").replace("&&", "&").replace("||", "|")
 
 
+def _source(c: liberty.Group, pin: str, path: str) -> str:
+    """The data source of an ff output's edge-sensitive path: polarity and next_state.
+
+    next_state is written in Verilog with each state variable as the output whose function it is,
+    and the polarity is + for the output of IQ, - for that of IQN."""
+    g = c.groups("ff")[0]
+    functions = {p.name: (p.attr("function") or "").replace(" ", "") for p in c.groups("pin")}
+    if len(g.args) != 2 or functions.get(pin) not in g.args:
+        raise SpecifyError(f"{path}:{g.line}: cell {c.name} pin {pin}: function {functions.get(pin)!r} "
+                           f"is not a state of ff ({', '.join(g.args)})")
+    outputs = {f: name for name, f in functions.items() if f in g.args}
+    expr = _cond(g.attr("next_state") or "")
+    for n in g.args:
+        if re.search(rf"\b{n}\b", expr):
+            if n not in outputs:
+                raise SpecifyError(f"{path}:{g.line}: cell {c.name}: no output pin has function {n}")
+            expr = re.sub(rf"\b{n}\b", outputs[n], expr)
+    return ("+" if functions[pin] == g.args[0] else "-") + f": {expr}"
+
+
 def block(tree: liberty.Group, cell: str, lib_label: str, path: str = "<tree>") -> str:
     """The marked specify block of a cell, ending in a newline.
 
     Entries follow the Liberty file's order, in ns under `timescale 1ns/1ps, with numbers as
-    Liberty writes them (%.6g). Each value is taken at the middle grid point of its table."""
+    Liberty writes them (%.6g). Each value is taken at the middle grid point of its table. An ff's
+    clock arcs are edge-sensitive paths, (negedge PHI => (Q +: next state)); a latch's are full
+    paths, since its output also follows the data while it is open."""
     # Timing arcs and constraints
     c = liberty.cell(tree, cell, path)
+    ff = bool(c.groups("ff"))
     lines, seen, checks = [], set(), {}
     for a in liberty.arcs(tree, cell, path):
         tt, t = a["timing_type"], a["tables"]
@@ -95,8 +118,11 @@ def block(tree: liberty.Group, cell: str, lib_label: str, path: str = "<tree>") 
                 _within(mid(d), [d], f"{what} {name}")
                 vals.append(num(mid(d)))
         cond = f"if ({_cond(a['when'])}) " if a["when"] else ""
-        lines.append(f"    {cond}({a['related_pin']} => {a['pin']}) = "
-                     + (f"({vals[0]}, {vals[1]});" if len(vals) == 2 else f"{vals[0]};"))
+        if ff and tt in ("rising_edge", "falling_edge"):
+            route = f"{EDGE[tt.split('_')[0]]} {a['related_pin']} => ({a['pin']} {_source(c, a['pin'], path)})"
+        else:
+            route = f"{a['related_pin']} => {a['pin']}"
+        lines.append(f"    {cond}({route}) = " + (f"({vals[0]}, {vals[1]});" if len(vals) == 2 else f"{vals[0]};"))
 
     # Setup and hold checks
     for (pin, clk, edge), v in checks.items():
