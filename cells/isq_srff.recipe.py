@@ -100,12 +100,15 @@ def levels(r) -> dict:
     n_top = _down(bands["p"][1][0] - bands["p"][1][2] - sp - m1, g)
 
     # Metal2 tracks: the networks' own two, then two more above, all under the rails' keep-out band
+    # A network puts its tracks down from its Activ's top, so the two above move up with net_w.
     net_w = r["sizes.isq_srff"]["net_w"]
-    tracks = [a0 + pad_l + k * (m2 + m2s) for k in range(4)]
-    if tracks[-1] + m2 / 2 > r.y_a - keepout + EPS:
-        raise LayoutError(f"isq_srff: Metal2 track {tracks[-1]:.3f} um runs into the rails' keep-out band")
-    if tracks[1] + pad_l > a0 + net_w + EPS:
+    top = _grid(a0 + net_w - pad_l, 0.001)
+    tracks = [round(top + k * (m2 + m2s), 6) for k in range(-1, 3)]
+    if tracks[0] - pad_l < a0 - EPS:
         raise LayoutError(f"isq_srff: networks of {net_w} um hold fewer than two Metal2 tracks")
+    if tracks[-1] + m2 / 2 > r.y_a - keepout + EPS:
+        raise LayoutError(f"isq_srff: networks of {net_w} um put the Metal2 track {tracks[-1]:.3f} um into "
+                          f"the rails' keep-out band")
 
     # Capacitors: the longest l that fills the n+ ring with w = m_area / l on the grid
     inner0, inner1 = t["n"][0] + w, t["n"][1] - w

@@ -493,10 +493,43 @@ def input_levels(raw: dict, cell: str, seq: list[dict], f_hz: float, judge_from:
     return {"input1_min_v": round(min(ones), 4), "input0_max_v": round(max(zeros), 4)}
 
 
+HOLD = "hold"      # the held-clock bench's runs among a sizing's tasks
+
+
+def run_hold(rules, sz: Sizing, pt: Point, folder: Path | None = None) -> dict:
+    """The SR flip-flop of a sizing on the held-clock bench (isophase.studies.hold) with signoff's
+    steps, inputs at the levels; a row with its margin and the judged values on the wrong side."""
+    from isophase.rules import level as level_of
+    from isophase.studies import hold
+    from isophase.studies.latch import LatchError
+    folder = folder or _folder or (RUNS / "w0")
+    t0 = time.time()
+    ng = finger_counts(rules, sz)
+    params = " ".join(f"{k}={v:g}" for k, v in sz.as_dict().items())
+    fingers = " ".join(f"{k}={ng[k]}" for k in FINGERED)
+    wrapper = (cell_netlist(sz) + "\n.subckt isq_srff_p0 S SB R RB RST RSTB Q QB PHI PHIB VDD VSS\n"
+               f"xform S SB R RB RST RSTB Q QB PHI PHIB VDD VSS srff_{sz.form}\n+ {params}\n+ {fingers}\n"
+               ".ends isq_srff_p0\n")
+    head = spice.header(pt.corner) + f".include {diodes_lib()}"
+    try:
+        text = hold.fill(rules, "isq_srff_p0", f"{pt.corner.vdd:g}", head, wrapper,
+                         hold._expr(rules, "low_max"), hold._expr(rules, "high_min"))
+        cols = spice.run(text, folder, hold.OUT, hold.NAMES)
+        res = hold.judge(cols, rules, level_of(rules["levels.low_max"], pt.corner.vdd),
+                         level_of(rules["levels.high_min"], pt.corner.vdd))
+    except LatchError as e:
+        raise StudyError(f"held-clock bench: {e}") from None
+    return {"cell": HOLD, "corner": pt.corner.name, "margin_mv": round(res.margin_v * 1e3, 1),
+            "wrong_cycles": res.fails, "why": "" if res.passed else res.worst,
+            "sim_s": round(time.time() - t0, 1)}
+
+
 def _task(args):
     rules, cell, sz, pt, *drawn = args
     d = drawn[0] if drawn else None
     try:
+        if cell == HOLD:
+            return run_hold(rules, sz, pt)
         return run(rules, cell, sz, pt, drawn=d)
     except (SimError, StudyError) as e:
         return {"cell": cell, "form": sz.form, "order": sz.order, **sz.as_dict(),
@@ -519,9 +552,10 @@ def signed_points(rules, f_mhz: float | None = None) -> list[Point]:
 
 
 def evaluate(rules, sizings: list[Sizing], workers=None, sub: str = "search") -> list[dict]:
-    """Each sizing on the form bench of both cells at both signed corners at f_op: one row a
-    sizing with the least margin over the four runs, the margin of each, and its area estimate.
-    A sizing over the area bound is listed, never run."""
+    """Each sizing on the form bench of both cells at both signed corners at f_op, and the SR
+    flip-flop on the held-clock bench at both signed corners: one row a sizing with the least
+    margin over the six runs, the margin of each, and its area estimate. A sizing over the area
+    bound or one that the isq_srff recipe cannot draw is listed, never run."""
     area_max = rules["seqform.area_max_um2"]
     rows, tasks, run_rows = [], [], []
     for sz in sizings:
@@ -535,7 +569,7 @@ def evaluate(rules, sizings: list[Sizing], workers=None, sub: str = "search") ->
         except StudyError as e:
             row["note"] = str(e)
             continue
-        for cell in CELLS:
+        for cell in CELLS + (HOLD,):
             for pt in signed_points(rules):
                 tasks.append((rules, cell, sz, pt))
     if tasks:
