@@ -268,6 +268,8 @@ def test_search_folds_the_least_margin_and_ranks_within_the_area_bound(monkeypat
     big = seqform.sizing(start.form, start.order, {**start.as_dict(), "m_area": 400.0})
     canned = {start: {tt: 30.0, ss: 10.0}, other_order: {tt: 10.0, ss: 30.0}, plain: {tt: 20.0, ss: 20.0},
               big: {tt: 90.0, ss: 90.0}}
+    # the held-clock bench: the lesser margin of plain, and misses that count as wrong cycles
+    hold = {start: {tt: 40.0, ss: 40.0}, other_order: {tt: 40.0, ss: -2.0}, plain: {tt: 15.0, ss: 40.0}}
     run_sizings = []
 
     # canned runs in place of ngspice
@@ -275,20 +277,25 @@ def test_search_folds_the_least_margin_and_ranks_within_the_area_bound(monkeypat
         rows = []
         for _, cell, sz, pt in tasks:
             run_sizings.append(sz)
-            rows.append({"margin_mv": canned[sz][pt.corner.name], "wrong_cycles": 0})
+            if cell == seqform.HOLD:
+                m = hold[sz][pt.corner.name]
+                rows.append({"margin_mv": m, "wrong_cycles": 3 if m < 0 else 0})
+            else:
+                rows.append({"margin_mv": canned[sz][pt.corner.name], "wrong_cycles": 0})
         return rows
 
     monkeypatch.setattr(seqform, "pool_map", pool_map)
     print("evaluating four sizings on canned runs")
     rows = seqform.evaluate(table, [start, other_order, plain, big])
 
-    # fold
-    assert big not in run_sizings and len(run_sizings) == 12
-    for row in rows[:2]:
-        print(f"{row['form']} {row['order']}: margin {row['margin_mv']} mV")
-        assert row["margin_mv"] == 10.0 and row["wrong_cycles"] == 0
+    # fold: four form runs and two held-clock runs a sizing
+    assert big not in run_sizings and len(run_sizings) == 18
+    for row in rows[:3]:
+        print(f"{row['form']} {row['order']}: margin {row['margin_mv']} mV, {row['wrong_cycles']} wrong")
+    assert rows[0]["margin_mv"] == 10.0 and rows[0]["wrong_cycles"] == 0
+    assert rows[1]["margin_mv"] == -2.0 and rows[1]["wrong_cycles"] == 3 and rows[1][f"hold_{ss}_mv"] == -2.0
     assert rows[0][f"srff_{tt}_mv"] == 30.0 and rows[1][f"srff_{tt}_mv"] == 10.0
-    assert rows[2]["margin_mv"] == 20.0
+    assert rows[2]["margin_mv"] == 15.0 and rows[2][f"hold_{tt}_mv"] == 15.0
 
     # area bound
     over = rows[3]
@@ -607,3 +614,15 @@ def test_drawn_cell_stands_in_for_the_form():
         seqform.drawn_instance(seqform.Drawn("isq_buf_p0", "", "schematic"))
     with pytest.raises(seqform.StudyError, match="schematic or extracted"):
         seqform.drawn_netlist("isq_srff_p0", "layout")
+
+
+def test_held_clock_run_of_the_start_passes_and_a_strong_pair_fails(tmp_path):
+    # the start's claim in the rule table, and the lever it names: a strong master pair holds M/MB
+    # against inputs at the levels
+    pt = seqform.signed_points(table)[0]
+    start = seqform.start_sizing(table)
+    strong = seqform.sizing(start.form, start.order, {**start.as_dict(), "pair_w": 0.6, "pair_l": 0.6})
+    for name, sz, passes in (("start", start, True), ("strong pair", strong, False)):
+        row = seqform.run_hold(table, sz, pt, tmp_path / name.replace(" ", "_"))
+        print(f"{name}: held-clock margin {row['margin_mv']} mV, {row['wrong_cycles']} wrong {row['why']}")
+        assert (row["margin_mv"] > 0) == passes and (row["wrong_cycles"] == 0) == passes
