@@ -4,7 +4,7 @@ import shutil
 from isophase.rules import ROOT
 from isophase.studies import seqform, seqform_report
 
-NAMES = ("seqform_forms.csv", "seqform_search.csv", "seqform_map.csv")
+NAMES = ("seqform_forms.csv", "seqform_search.csv", "seqform_map.csv", "seqform_drawn.csv")
 
 
 def _setup(tmp_path, monkeypatch):
@@ -17,6 +17,7 @@ def _setup(tmp_path, monkeypatch):
     monkeypatch.setattr(seqform, "FORMS_CSV", runs / NAMES[0])
     monkeypatch.setattr(seqform, "SEARCH_CSV", runs / NAMES[1])
     monkeypatch.setattr(seqform, "MAP_CSV", runs / NAMES[2])
+    monkeypatch.setattr(seqform, "DRAWN_CSV", runs / NAMES[3])
     monkeypatch.setattr(seqform_report, "OUT", out)
     return runs, out
 
@@ -28,6 +29,7 @@ def test_report_from_the_committed_runs(tmp_path, monkeypatch):
     md = (out / "seqform.md").read_text()
     assert "## Results in short" in md and "## Forms" in md and "## Map" in md and "## Sizing search" in md
     assert "| latch | T |" in md and "| plain | SR |" in md
+    assert "## The drawn cell" in md and "| isq_srff_p0 extracted |" in md
     assert (out / "seqform_map.png").stat().st_size > 1000
 
 

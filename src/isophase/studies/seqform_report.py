@@ -251,7 +251,24 @@ def _sizes_line(sz: seqform.Sizing) -> str:
             + f"; output stage networks {d['out_net_w']:g} um, pair {d['out_pair_w']:g}/{d['out_pair_l']:g} um (w/l)")
 
 
-def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
+def drawn_table(rows: list[dict], rules) -> list[str]:
+    """Margin (mV) of the drawn SR flip-flop from its schematic and its extracted netlist, each
+    variant, at both signed corners, f_op and margin x f_op."""
+    corners = rules["corners.signed"]
+    fs = sorted({float(r["f_mhz"]) for r in rows})
+    head = "| netlist | " + " | ".join(f"{SHORT.get(c, c)}, {f:g} MHz" for f in fs for c in corners) + " |"
+    out = [head, "|---|" + "---:|" * (len(fs) * len(corners))]
+    for name in sorted({r["netlist"] for r in rows}, key=lambda n: (n.split()[1] != "schematic", n)):
+        cells = []
+        for f in fs:
+            for c in corners:
+                hit = [r for r in rows if r["netlist"] == name and r["corner"] == c and abs(float(r["f_mhz"]) - f) < 1e-9]
+                cells.append(_mark(hit[0]) if hit else "not run")
+        out.append(f"| {name} | " + " | ".join(cells) + " |")
+    return out
+
+
+def document(rules, forms, forms_run, search, search_run, maps, map_run, drawn=None, drawn_run="") -> str:
     """The report's text."""
     f_op = rules["operating.f_op"]
     f_hi = round(rules["shmoo.margin"] * f_op, 6)
@@ -301,6 +318,15 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
            f"them {rules['seqform.latch_close']:g} of a period after the trough, when PHI is at Vpc/2 and the latch devices are at or below threshold. The "
            "margin of a run is the least distance inside the levels over all judged cycles and both pairs; a "
            "negative margin is a miss.", "",
+           "Every device is simulated with the finger count that the isq_srff recipe (cells/isq_srff.recipe.py) "
+           "draws at the sizing, since a 0.95 um finger behaves unlike a 4.75 um device, and a sizing that the "
+           "recipe cannot draw is listed and never run.", "",
+           "The SR flip-flop is also run on the held-clock bench (isophase.studies.hold, the bench of design "
+           "review R1 that signoff runs on the drawn cell): PHI and PHIB held a step each at signoff's step "
+           "lengths while S/SB and R/RB step exactly at the levels and RST/RSTB full swing, Q/QB judged against "
+           "the flip-flop model. The form bench drives the flip-flop from buffers, whose outputs sit well "
+           "outside the levels; this bench shows whether the master still decides from inputs at the levels, "
+           "as signoff's checks drive them.", "",
            "## Results in short", "",
            f"- Chosen sizing (rule table sizes.isq_srff and sizes.isq_tff, the search's best): {_sizes_line(sz)}. "
            f"Estimated area {area:.0f} um2, against {seqform.buffer_area():.0f} um2 for the drawn isq_buf and "
@@ -339,16 +365,21 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
 
     # search
     out += ["## Sizing search", "",
-            "The search runs the form bench of both cells at both signed corners at f_op for each sizing and ranks "
-            "by the least margin of the four runs; among sizings that miss, fewer cycles outside the levels rank "
+            "The search runs the form bench of both cells at both signed corners at f_op and the SR flip-flop's "
+            "held-clock bench at both signed corners for each sizing, and ranks by the least margin of the six "
+            "runs; among sizings that miss, fewer cycles (and held-clock judged values) outside the levels rank "
             "higher. It starts with a coarse grid over the rule table's seqform.search.grid around the starting "
             "point, then moves one size at a time by the search's factor from the best sizing until no neighbour "
             "is better. The area estimate scales the drawn isq_buf's area per device footprint; a sizing over the "
             f"bound ({rules['seqform.area_max_um2']:g} um2) is listed in reports/seqform_search.csv and never run.", "",
-            "The starting point and the grid come from scans at tt around the design review's steering sizes "
-            "and from a first search with a narrower grid and 8 rounds, run on an uncommitted tree and not "
-            "kept. That search ended, still improving, at 69 mV and 413 um2 with the plain form, 1 um "
-            "networks and 54 um2 on M/MB, so the grid spans that point and the rounds were doubled.", "",
+            "The grid comes from a first search with a narrower grid and 8 rounds, run on an uncommitted tree and "
+            "not kept, which ended, still improving, at 69 mV and 413 um2 with the plain form, 1 um networks and "
+            "54 um2 on M/MB; the grid spans that point and the rounds were doubled. Two later searches simulated "
+            "one finger a device (the committed search of 699b4a8: 89 mV) and then the template's finger counts "
+            "(runs at e90e23e and 0d508e6: 64 and 42 mV); each chose a sizing that does not decide from inputs at "
+            "the levels on the held-clock bench, which signoff's logic and arcs checks and the characteriser "
+            "need. The starting point is the first sizing that passed that bench at both corners in scans around "
+            "them (rule table seqform.start).", "",
             converged_line(rules, search_n), "",
             "Best rows (margins in mV; widths and lengths in um, capacitor areas in um2):", ""]
     out += search_table(search, 10) + [""]
@@ -358,6 +389,14 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
             "The chosen sizing of each cell over f at the corner's vdd and over Vpc at f_op (VDD = max(vdd, Vpc), "
             "levels at Vpc). Least margin in mV:", "", "![map](seqform_map.png)", ""]
     out += map_tables(maps, rules)
+
+    # drawn cell
+    if drawn:
+        out += ["## The drawn cell", "",
+                "The form bench again with the library cell isq_srff in place of the study's form: its schematic "
+                "(cells/, written by hand at the chosen sizes) and the netlist that `signoff extract` writes from "
+                "its layout, each variant (`python -m isophase.studies.seqform drawn`). Least margin in mV:", ""]
+        out += drawn_table(drawn, rules) + [""]
 
     # misses
     out += ["## Misses at the signed corners", ""]
@@ -371,8 +410,10 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run) -> str:
     out += ["", "## Runs", "", "| file | run |", "|---|---|",
             f"| reports/seqform_search.csv | {search_run} |",
             f"| reports/seqform_forms.csv | {forms_run} |",
-            f"| reports/seqform_map.csv | {map_run} |", ""]
-    return "\n".join(out)
+            f"| reports/seqform_map.csv | {map_run} |"]
+    if drawn:
+        out.append(f"| reports/seqform_drawn.csv | {drawn_run} |")
+    return "\n".join(out + [""])
 
 
 def main(argv=None) -> int:
@@ -384,10 +425,11 @@ def main(argv=None) -> int:
         forms, forms_run = _rows(seqform.FORMS_CSV)
         search, search_run = _rows(seqform.SEARCH_CSV)
         maps, map_run = _rows(seqform.MAP_CSV)
+        drawn, drawn_run = _rows(seqform.DRAWN_CSV)
         stale = seqform.stale_choice(rules, search)
         if stale:
             raise ReportError(stale)
-        text = document(rules, forms, forms_run, search, search_run, maps, map_run)
+        text = document(rules, forms, forms_run, search, search_run, maps, map_run, drawn, drawn_run)
     except (ReportError, seqform.StudyError) as e:
         print(f"seqform_report: {e}", file=sys.stderr)
         return 1
