@@ -59,6 +59,7 @@ studies: extracted
 	$(PY) -m isophase.studies.seqform search
 	$(PY) -m isophase.studies.seqform forms
 	$(PY) -m isophase.studies.seqform map
+	$(PY) -m isophase.studies.seqform drawn
 	$(PY) -m isophase.studies.seqform_report
 
 # reduced shmoo study against reports/

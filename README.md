@@ -36,12 +36,14 @@ and the rules still to be built.
 | cell | function | views |
 |---|---|---|
 | isq_buf_p0, isq_buf_p1 | Q = A, QB = !A, a latch enabled by PHI | GDS (built), LEF, Liberty at tt and ss, Verilog |
+| isq_srff_p0, isq_srff_p1 | Q+ = !RST & (S \| (!R & Q)), a flip-flop on PHI falling (set wins over R, RST over both) | GDS (built), LEF, Verilog; Liberty as reports/ and signoff/pending say |
 | isq_tap | NWell and substrate ties | GDS, LEF |
 | isq_fill1, isq_fill2, isq_fill4 | rail continuity | GDS, LEF |
 
-The SR and T flip-flops are not drawn yet. Their form and sizes come from the sequential-cell form
-study, which runs both cells on schematics at both signed corners and writes the chosen sizes into
-the rule table (`[sizes.isq_srff]`, `[sizes.isq_tff]`); reports/seqform.md gives its results.
+The SR flip-flop's form and sizes come from the sequential-cell form study, which runs the SR and
+the T flip-flop on schematics at both signed corners and writes the chosen sizes into the rule table
+(`[sizes.isq_srff]`, `[sizes.isq_tff]`); reports/seqform.md gives its results, and doc/spec.md the
+SR flip-flop's pins and benches. The T flip-flop is not drawn yet.
 
 ## Normal use
 
@@ -64,6 +66,7 @@ never runs; signoff's `rebuilt` check fails when they differ from build/.
 | `make schematics` | `python -m isophase.variants --all`: the `_p1` schematics and Verilog models |
 | `make specify` | `python -m isophase.specify --all`: specify blocks from lib/ |
 | `make report` | `python -m isophase.report area`: reports/area.md |
+| `make redraw-CELL` | one cell drawn and extracted alone (the S/R swap fault's build) |
 | `make charz-time` | the characteriser under `taskset -c 0,1`: reports/charz_time.csv |
 | `make studies` | the full shmoo study (search, confirm, configuration, grid and report: 21 minutes on 8 cores in the run at commit d51ab46), then the full sequential-cell study (search, forms, map and report: 18 minutes on 8 cores in the run at commit 699b4a8); never in CI |
 
@@ -85,7 +88,8 @@ Each command runs from the project's root with `PYTHONPATH=src`, which the Makef
 | `python -m isophase.studies.shmoo grid [--reduced] \| search [--resume CSV] \| confirm \| check` | build/studies/shmoo/; `confirm` writes f_op and the levels into the rule table |
 | `python -m isophase.studies.shmoo_report` | reports/shmoo.md, .csv and .png |
 | `python -m isophase.studies.latch [--corner NAME]... [--cell CELL]` | the latch bench on build/extracted, printed |
-| `python -m isophase.studies.seqform search \| forms \| map \| check [--workers N]` | reports/seqform_search.csv, seqform_forms.csv or seqform_map.csv; `check` prints the reduced run's differences from reports/seqform_forms.csv |
+| `python -m isophase.studies.hold [--corner NAME]... [--cell CELL] [--netlist FILE]` | the flip-flop's held-clock bench on build/extracted (or a netlist), printed |
+| `python -m isophase.studies.seqform search \| forms \| map \| drawn \| check [--workers N]` | reports/seqform_search.csv, seqform_forms.csv, seqform_map.csv or seqform_drawn.csv (the drawn isq_srff's schematic and extracted netlists on the form bench); `check` prints the reduced run's differences from reports/seqform_forms.csv |
 | `python -m isophase.studies.seqform_report` | reports/seqform.md and seqform_map.png |
 
 ## Repository

@@ -57,9 +57,13 @@ writer, flow or these notes.
 | `[shmoo.search]` | the sizing search's coarse grid, refinement factor and rounds, size floor |
 | `[sizes.BASE] wn`, `wp`, `wd_top`, `wd_bot` | NMOS network, cross-coupled pair, charging and recovering diode widths; the recipe (cells/BASE.recipe.py) splits each into the fewest equal fingers that fit its row, and the schematic states w and ng (tests/test_isq_buf.py) |
 | `[corners] signed`, `next` | corner names as the kit's Liberty files |
+| `[pins] full_swing` | static CMOS pairs (RST/RSTB) that every bench and signoff drive rail to rail; the other data pins are driven at the levels |
+| `[devices] capacitor` | the junction capacitor's device, the kit's dpantenna |
+| `[roles.BASE] latch`, `capacitors` | device roles by schematic instance name: a latch device and the power-clock pin on its gate, a capacitor and the node it holds. The loader refuses a role that the schematic wires otherwise, and the own deck checks each role in the layout |
+| `[hold] sequence` | the held-clock bench's [PHI, S, R, RST] steps (`isophase.studies.hold`) |
 
-Keys still to come with the parts that need them: `[phases.isq_rst]`, `[phases.isq_srff]` and
-`[phases.isq_tff]` with an entry for RST (case 1); the critical-charge pulse's tau_rise and
+Keys still to come with the parts that need them: `[phases.isq_rst]` and `[phases.isq_tff]` with an
+entry for RST (case 1; `[phases.isq_srff]` has its RST entry); the critical-charge pulse's tau_rise and
 tau_fall and the bench's charge ceiling (case 2); the hit rate for MTBF (case 3); the settling
 bound of the standby bench (case 4).
 
@@ -99,6 +103,34 @@ judged instants in `[seqform]`, the search's start and grid in `[seqform.start]`
 | margin | the least distance inside `[levels]` (vdd := Vpc) of Q/QB over every judged hold window and of G/GB at every latch closing (Q/QB in the plain form); negative is a miss |
 | drivers | S, R and T come from isq_buf_p1 stages whose own inputs step full swing late in their hold; a run with `drivers = levels` steps them exactly at the levels |
 | rank | the greater least margin over both cells and both signed corners at f_op; among misses, fewer cycles outside the levels; then the smaller area estimate |
+
+## The SR flip-flop isq_srff
+
+isq_srff_p0 and isq_srff_p1 are the plain two-stage form that the form study chose, at the sizes of
+`[sizes.isq_srff]`. The master stage on PHI evaluates M/MB from S, R, RST and the state Q/QB. The
+output stage on PHIB (the buffer's circuit with its PHI pin on PHIB) drives Q/QB from M/MB, so Q
+changes once PHI has fallen. A dpantenna on each of M/MB holds the master's result while the
+output stage evaluates from it.
+
+| pin | direction | level | phase | meaning |
+|---|---|---|---|---|
+| S, SB | input | levels | PHI | set pair, sampled by the master |
+| R, RB | input | levels | PHI | reset pair; S wins when both are 1 |
+| RST, RSTB | input | full swing | PHI | synchronous reset pair, wins over S |
+| Q, QB | output | levels | PHIB | state pair |
+| PHI, PHIB | clock | 0 to Vpc | | power clock; `_p0` puts PHI on rail A, `_p1` on rail B |
+| VDD, VSS | supply | | | wells, rings and the capacitors' NWell only |
+
+The next state is Q+ = !RST & (S | (!R & Q)), taken when PHI falls: Liberty `ff` with clocked_on
+"!PHI", arcs from PHI falling, setup and hold of S, R and RST against PHI falling. The Verilog
+model is a flip-flop on the falling edge of PHI with a specify block from the Liberty file.
+
+The held-clock bench (`isophase.studies.hold`, signoff benches hold_p0 and hold_p1) holds PHI high
+and PHIB low, or the reverse, a step each at signoff's step lengths, while S/SB and R/RB step at
+the levels and RST/RSTB full swing. Q and QB must stay inside the levels as the flip-flop model
+says at `[latch] judge_at` of each step and at its end. While PHI is held high the master follows
+its inputs and the output stage holds; while PHI is held low the master holds and the output stage
+follows it, so Q changes only when PHI falls.
 
 ## Rules from the second review
 
