@@ -17,13 +17,15 @@ def test_patch_applies_and_says_what_it_is(patch):
     assert p.returncode == 0, f"{patch.name} does not apply to the committed tree: {p.stdout}{p.stderr}"
 
 
-def test_lib_edit_patch_is_its_generators(tmp_path):
-    gen = ROOT / "tests" / "faults" / "lib_edit_2pct.py"
-    committed = (ROOT / "tests" / "faults" / "lib_edit_2pct.patch").read_text()
+@pytest.mark.parametrize("name", ["lib_edit_2pct", "sr_swap_cell"])
+def test_generated_patch_is_its_generators(tmp_path, name):
+    gen = ROOT / "tests" / "faults" / f"{name}.py"
+    committed = (ROOT / "tests" / "faults" / f"{name}.patch").read_text()
     import importlib.util
     spec = importlib.util.spec_from_file_location("gen", gen)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     mod.OUT = tmp_path / "p.patch"
     mod.main()
-    assert mod.OUT.read_text() == committed, "tests/faults/lib_edit_2pct.patch is stale: run its generator"
+    print(f"{name}: the committed patch against a fresh one")
+    assert mod.OUT.read_text() == committed, f"tests/faults/{name}.patch is stale: run its generator"

@@ -142,6 +142,11 @@ def text(r: Rules) -> str:
                 f'build = "{PY} -m isophase.draw {DECK_FAULT_CELL}"',
                 f'command = "{PY} -m isophase.deck {DECK_FAULT_CELL}"', f"says = {_quote(says)}", ""]
 
+    # S/R swap in isq_srff_p0's schematic and layout together: drawn and extracted alone, it still
+    # matches its schematic, and signoff's logic must fail on it
+    out += ["[[fault]]", 'name = "sr_swap_cell"', 'patch = "tests/faults/sr_swap_cell.patch"',
+            'build = "make redraw-isq_srff_p0"', 'fails = "logic"', ""]
+
     # Model fault: the next-state test of the Verilog models must fail on it
     out += ["[[fault]]", 'name = "srff_model_set_wins"', 'patch = "tests/faults/srff_model_set_wins.patch"',
             f'command = "{PY} -m pytest -q tests/test_models.py -k next_state_table"',
