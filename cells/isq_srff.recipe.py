@@ -10,16 +10,32 @@ from isophase.pcells import (Canvas, LayoutError, cross_couple, diode_mos, frame
                              junction_capacitor, network, ring_m1_bands, template_rows, via1_pad, via_rise)
 
 EPS = 1e-6
+V1_SPACE = 0.22       # V1.b, Via1 space
+M2_AREA = 0.144       # M2.d, Metal2 area (um2)
 
 # Pins and gates
 # Each half holds a master node with its NMOS network, written from the node down, the network's
 # bottom and inner nets, and the output of the half's output stage. That stage is gated by the
-# half's node, and the half's network reads that output.
-HALVES = (
-    {"node": "M", "network": "RST | ((QB | R) & SB)", "bottom": "NM", "inner": ("XA1",), "out": "QB"},
-    {"node": "MB", "network": "RSTB & (S | (Q & RB))", "bottom": "NMB", "inner": ("XB1", "XB2"),
-     "out": "Q"},
-)
+# half's node, and the half's network reads that output. The stack order of sizes.isq_srff picks
+# the networks: data_low puts S and R nearest the recovering diode, data_high nearest M/MB.
+HALVES = {
+    "data_low": (
+        {"node": "M", "network": "RST | ((QB | R) & SB)", "bottom": "NM", "inner": ("XA1",), "out": "QB"},
+        {"node": "MB", "network": "RSTB & (S | (Q & RB))", "bottom": "NMB", "inner": ("XB1", "XB2"),
+         "out": "Q"}),
+    "data_high": (
+        {"node": "M", "network": "RST | (SB & (R | QB))", "bottom": "NM", "inner": ("XA1",), "out": "QB"},
+        {"node": "MB", "network": "(S | (RB & Q)) & RSTB", "bottom": "NMB", "inner": ("XB1", "XB2"),
+         "out": "Q"}),
+}
+
+
+def halves(r) -> tuple:
+    """The two halves of the stack order that sizes.isq_srff names."""
+    order = r["sizes.isq_srff"]["order"]
+    if order not in HALVES:
+        raise LayoutError(f"isq_srff: sizes.isq_srff.order {order!r} is not one of {', '.join(HALVES)}")
+    return HALVES[order]
 
 
 def _up(x: float, g: float) -> float:
@@ -102,7 +118,10 @@ def levels(r) -> dict:
     # Metal2 tracks: the networks' own two, then two more above, all under the rails' keep-out band
     # A network puts its tracks down from its Activ's top, so the two above move up with net_w.
     net_w = r["sizes.isq_srff"]["net_w"]
-    top = _grid(a0 + net_w - pad_l, 0.001)
+    if net_w > n_top - a0 + EPS:
+        raise LayoutError(f"isq_srff: networks of {net_w} um are one finger taller than the NMOS row "
+                          f"({n_top - a0:.3f} um)")
+    top = round(a0 + net_w - pad_l, 6)
     tracks = [round(top + k * (m2 + m2s), 6) for k in range(-1, 3)]
     if tracks[0] - pad_l < a0 - EPS:
         raise LayoutError(f"isq_srff: networks of {net_w} um hold fewer than two Metal2 tracks")
@@ -140,7 +159,7 @@ def finger_plan(r) -> dict:
         try:
             out[key] = buf.fingers(w, rows[kind], r["kit.mfg_grid"])
         except buf.FingerError as e:
-            raise buf.FingerError(f"isq_srff {key}: {e}") from None
+            raise LayoutError(f"isq_srff {key}: {e}") from None
     return out
 
 
@@ -168,7 +187,12 @@ def _half_network(r, half: dict, x_col: float, outward: int, fp: dict) -> dict:
     geo = _network_geom(r, half)
     first, last = min(a for a, _ in geo["strips"]), max(b for _, b in geo["strips"])
     strip_w = geo["strips"][0][1] - geo["strips"][0][0]
-    reach = via1_pad(r)[0] + DR["M1.b"] + DR["V1.a"] / 2 + DR["V1.c"] - strip_w / 2
+
+    # Column's Via1 from the network's nearest strip: Metal1 pads M1.b apart, Via1 V1.b apart, and a
+    # node wire that holds M2.d where the node has that strip alone
+    apart = max(via1_pad(r)[0] + DR["M1.b"] + DR["V1.a"] / 2 + DR["V1.c"], DR["V1.a"] + V1_SPACE,
+                M2_AREA / DR["M2.a"] - DR["V1.a"] - 2 * DR["M2.c1"])
+    reach = apart - strip_w / 2
     x_jog = x_col + outward * (DR["V1.a"] / 2 + DR["M2.c1"] + DR["M2.b"] + DR["M2.a"] / 2)
     kind, w, l = sizes(r)["MND"]
     diode = _geom(r, kind, w, fp["MND"][0], l)["width"]
@@ -185,8 +209,9 @@ def _half_network(r, half: dict, x_col: float, outward: int, fp: dict) -> dict:
         pins = _pin_tracks(r, geo["gates"], x, half["out"]) if ok else None
         if pins is not None:
             return {"x": x, "pins": pins, "x_diode": x_diode, "x_col": x_col, "x_jog": x_jog}
-    raise LayoutError(f"isq_srff: network {half['network']!r}: no place beside its column puts its pins "
-                      f"on tracks")
+    net = r["sizes.isq_srff"]
+    raise LayoutError(f"isq_srff: network {half['network']!r} of {net['net_w']}/{net['net_l']} um: no place "
+                      f"beside its column puts its pins on tracks")
 
 
 @dataclass
@@ -225,8 +250,12 @@ def plan(r) -> Plan:
     x["MPD"] = x["MP"] + geo["MP"]["width"] + DR["Act.b"]
 
     # Output diode with its PHIB diffusion inwards, harden.s_qq from the master diode's PHI diffusion
+    # The PHI diffusion ends at the second gate of a two-finger diode and at the Activ's end of a
+    # one-finger one.
+    mpd_gates = geo["MPD"]["gates"]
+    phi_end = mpd_gates[1][0] if len(mpd_gates) > 1 else geo["MPD"]["width"]
     x["QPD"] = _up(max(x["MPD"] + geo["MPD"]["width"] + DR["Act.b"],
-                       x["MPD"] + geo["MPD"]["gates"][-1][0] + s_qq - geo["QPD"]["gates"][-1][1]), g)
+                       x["MPD"] + phi_end + s_qq - geo["QPD"]["gates"][-1][1]), g)
 
     # Output pair, its inner strip within half a pin strip of a track for the pin, and the output
     # network under it
@@ -252,8 +281,8 @@ def plan(r) -> Plan:
 
     # Node column under the plate's inner end, the master's NMOS beside it
     x["col"] = _grid(x["cap"] + lv["w_cap"] - inset - DR["M1.a"] / 2, g)
-    halves = [_half_network(r, HALVES[0], x["col"], -1, fp),
-              _half_network(r, HALVES[1], W - x["col"], 1, fp)]
+    left, right = halves(r)
+    nets = [_half_network(r, left, x["col"], -1, fp), _half_network(r, right, W - x["col"], 1, fp)]
 
     # Node tracks and the output pair's row
     # The left node M crosses to the right pair's gate on a track under the output pair's strap, the
@@ -266,8 +295,60 @@ def plan(r) -> Plan:
     y["high"] = _up(y["p_q"] + fw + gap + c + via_rise() + m2 + m2s, g)
     plate_top = lv["y_cap"] + lv["l_cap"] - inset_bottom
     if y["high"] + DR["V1.a"] / 2 + DR["V1.c1"] > plate_top + EPS:
-        raise LayoutError(f"isq_srff: node track {y['high']:.3f} um over the capacitor plate's top")
-    return Plan(W=W, sites=sites, fingers=fp, levels=lv, x=x, y=y, halves=halves)
+        raise LayoutError(f"isq_srff: capacitors of {r['sizes.isq_srff']['m_area']} um2 drawn "
+                          f"{lv['l_cap']:.3f} um long and an output pair of {s['QP'][1]} um put the node "
+                          f"track {y['high']:.3f} um over the plate's top")
+    pl = Plan(W=W, sites=sites, fingers=fp, levels=lv, x=x, y=y, halves=nets)
+    _check(r, pl, geo)
+    return pl
+
+
+def _check(r, pl: Plan, geo: dict):
+    """Refuses a plan whose sizes bring the recipe's own wires within a rule of each other."""
+    s, lv, net = sizes(r), pl.levels, r["sizes.isq_srff"]
+    wide, long_ = via1_pad(r)
+    sp = DR["M1.b"]
+
+    # Pair gates' Via1 on the node tracks
+    # Each Metal1 pad lies across its track, so a short pair brings its strips within reach.
+    mp = geo["MP"]
+    gx = sum(mp["gates"][0]) / 2
+    dx = min(gx - long_ - mp["strips"][0][1], mp["strips"][1][0] - gx - long_)
+    fw = s["MP"][1] / pl.fingers["MP"][0]
+    for track in (pl.y["low"], pl.y["high"]):
+        dy = max(lv["p_m"] - track - wide, track - wide - lv["p_m"] - fw)
+        if max(dx, dy) < sp - EPS:
+            raise LayoutError(f"isq_srff MP: a master pair of {s['MP'][1]}/{s['MP'][2]} um puts its strips "
+                              f"{max(dx, dy):.3f} um from the gate's Via1 on the node track {track:.3f} um, "
+                              f"under M1.b")
+
+    # Output pair's cross-coupling beside the PQ strips that rise to their diode's Cont row
+    # One pair's gate takes a Via1 with its pad across, the other's the end of a Metal1 line.
+    qp = geo["QP"]
+    gx = sum(qp["gates"][0]) / 2
+    side = min(gx - qp["strips"][0][1], qp["strips"][1][0] - gx)
+    gap, c, m1 = max(DR["Cnt.e"], sp), DR["Cnt.a"] / 2, DR["M1.a"]
+    y_line = pl.y["p_q"] + s["QP"][1] / pl.fingers["QP"][0] + gap + c
+    y_strip = pl.y["p_q"] + s["QPD"][1] / pl.fingers["QPD"][0] + gap + c + m1 / 2
+    for reach, bottom in ((long_, y_line + via_rise() - wide), (c + DR["M1.c1"], y_line - m1 / 2)):
+        if side - reach < sp - EPS and bottom < y_strip + sp - EPS:
+            raise LayoutError(f"isq_srff QP: an output pair of {s['QP'][1]}/{s['QP'][2]} um puts its PQ strip "
+                              f"{side - reach:.3f} um from the cross-coupling beside it, under M1.b")
+
+    # Output network's gate Via1 on the top track, clear of the NQ strip under it
+    top = lv["a0"] + s["QN"][1] / pl.fingers["QN"][0]
+    if lv["tracks"][3] - long_ < top + sp - EPS:
+        raise LayoutError(f"isq_srff QN: output networks of {s['QN'][1]} um over master networks of "
+                          f"{net['net_w']} um bring the gate's Via1 on the Metal2 track {lv['tracks'][3]:.3f} um "
+                          f"within M1.b of the NQ strip")
+
+    # Master networks and recovering diodes inside the p+ ring
+    inner = r["template.edge_margin"] + r["ring.width"] + DR["Act.b"]
+    kind, w, l = s["MND"]
+    diode = _geom(r, kind, w, pl.fingers["MND"][0], l)["width"]
+    if pl.halves[0]["x_diode"] < inner - EPS or pl.halves[1]["x_diode"] + diode > pl.W - inner + EPS:
+        raise LayoutError(f"isq_srff: capacitors of {net['m_area']} um2 drawn {lv['w_cap']:.3f} um wide leave "
+                          f"no room for the master's network and recovering diode beside the node column")
 
 
 def width(r) -> float:
@@ -329,7 +410,7 @@ def draw(cv: Canvas, variant: str):
 
     gates, plates, outs = {}, {}, {}
     for right in (False, True):
-        half = HALVES[right]
+        half = halves(r)[right]
         hp = pl.halves[right]
         own, other = (pl.y["low"], pl.y["high"]) if not right else (pl.y["high"], pl.y["low"])
 
@@ -408,9 +489,15 @@ def draw(cv: Canvas, variant: str):
         x_q = qn_q.xc
         cv.m1v(x_q, qn.top, qp.y)
         y_pin, x_pin = _up(qn.top + sp + yp, yp), _grid(x_q, r["pins.x_pitch"])
-        cv.box("Metal1", x_pin - pin_w / 2, y_pin - yp / 2, x_pin + pin_w / 2, y_pin + yp / 2)
-        cv.label("Metal1.text", half["out"], x_pin, y_pin)
         cv.via1(x_q, l3, m2_vertical=False)
+
+        # Take the pin strip down over that Via1's pad where the two would leave a notch under M1.b,
+        # since the strip is wider than the column between them.
+        y_strip = y_pin - yp / 2
+        if y_strip < l3 + via1_pad(r)[1] + sp - EPS:
+            y_strip = min(y_strip, l3)
+        cv.box("Metal1", x_pin - pin_w / 2, y_strip, x_pin + pin_w / 2, y_pin + yp / 2)
+        cv.label("Metal1.text", half["out"], x_pin, y_pin)
 
         # Master network beside the node column, its node's Metal2 taken on to the column
         x_col = hp["x_col"]

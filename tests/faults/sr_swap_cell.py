@@ -30,12 +30,12 @@ def swapped_schematic(text: str) -> str:
 
 
 def swapped_recipe(text: str) -> str:
-    """The recipe with S/R and SB/RB exchanged in the network expressions of its HALVES table."""
+    """The recipe with S/R and SB/RB exchanged in every network expression of its HALVES table."""
     def swap(m):
         return '"network": "' + re.sub(r"\b(SB|RB|S|R)\b", lambda x: SWAP[x.group(1)], m.group(1)) + '"'
     new, n = re.subn(r'"network": "([^"]*)"', swap, text)
-    if n != 2:
-        raise SystemExit(f"{FILES[1]}: {n} network expressions, 2 expected")
+    if n != 4:
+        raise SystemExit(f"{FILES[1]}: {n} network expressions, 4 expected (two halves, two stack orders)")
     return new
 
 
