@@ -533,3 +533,21 @@ def test_ff_liberty_from_figures(tmp_path, monkeypatch):
         {(p, f"{k}_falling") for p in ("S", "R", "RST") for k in ("setup", "hold")}
     pins = [p.name for p in liberty.cell(tree, "isq_srff_p0").groups("pin")]
     assert pins == ["S", "SB", "R", "RB", "RST", "RSTB", "PHI", "PHIB", "Q", "QB"]
+
+
+def test_step_rounds_settle_where_a_longer_step_asks_for_a_shorter_one():
+    # the asked step as isq_srff_p0 at ss gave it in a characteriser run: about 1450 ns, falling
+    # by 0.7 ns for each ns of a longer used step
+    def asked(x):
+        return 1450e-9 - 0.7 * (x - 1450e-9)
+
+    for label, update in (("plain", lambda rnd, u, q, a, aq: (list(a), aq)), ("mean", charz.next_steps)):
+        used, quick, moved = [455e-9], 1e-9, None
+        for rnd in range(rules["charz.step_rounds"]):
+            new = [asked(x) for x in used]
+            moved = abs(new[0] / used[0] - 1)
+            if moved < rules["charz.step_tol"]:
+                break
+            used, quick = update(rnd, used, quick, new, quick)
+        print(f"{label}: {rnd + 1} rounds, {moved * 100:.2f}% apart")
+        assert (moved < rules["charz.step_tol"]) == (label == "mean")

@@ -903,6 +903,17 @@ def _interp_loads(loads, ys, x):
     return ys[k] + (ys[k + 1] - ys[k]) * (x - loads[k]) / (loads[k + 1] - loads[k])
 
 
+def next_steps(rnd: int, used: list[float], quick: float, asked: list[float], asked_quick: float):
+    """The walk's steps for the next round: the asked ones after the first round, then the mean of
+    the used and the asked steps.
+
+    At some cells a longer step asks for a shorter one (a held node drifts further and the delays
+    move), and the plain iteration then swings about the step it should settle on."""
+    if rnd == 0:
+        return list(asked), asked_quick
+    return [(a + b) / 2 for a, b in zip(used, asked)], (quick + asked_quick) / 2
+
+
 def characterise(rules, cells: list[str], corner: Corner, workers: int, log=print) -> list[CellResult]:
     """Every figure of each cell at a corner.
 
@@ -962,7 +973,8 @@ def characterise(rules, cells: list[str], corner: Corner, workers: int, log=prin
                 f"the tables ask for {', '.join(f'{x * 1e9:.0f}' for x in new)} ns ({moved * 100:.1f}% apart)")
             if moved < rules["charz.step_tol"]:
                 break
-            need, quick = new, new_quick
+
+            need, quick = next_steps(rnd, need, quick, new, new_quick)
         if moved >= rules["charz.step_tol"]:
             raise CharzError(f"{cell} {corner.name}: the walk's step did not settle in "
                              f"{rules['charz.step_rounds']} rounds ({moved * 100:.1f}% apart)")
