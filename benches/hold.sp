@@ -3,7 +3,7 @@
 * judged as a flip-flop on the falling edge of PHI.
 * PHI and PHIB are held, not swept: PHI at vdd and PHIB at 0 V, or the reverse, a step each, edges
 * of @EDGE_NS@ ns. The sequence runs once with steps of each length (@STEP_NS@ ns: half a period at
-* f_op, then latch.long_step_ns). S/SB and R/RB step between the rule table's levels (highest 0,
+* f_op, then hold.long_step_ns). S/SB and R/RB step between the rule table's levels (highest 0,
 * lowest 1), RST/RSTB between 0 and vdd, with the same edges, following the rule table's
 * hold.sequence of [PHI, S, R, RST] rows, so they also move while PHI is held high. The model says
 * Q takes !RST & (S | (!R & Q)) when PHI falls and holds otherwise. Q and QB are measured at

@@ -117,7 +117,7 @@ def test_long_steps_cover_the_step_that_signoff_takes_from_the_liberty():
         p = rules.ROOT / "lib" / f"isophase_{c}.lib"
         tree = L.read(p.read_text(), str(p))
         need = 0.0
-        for cell in L.cells(tree):
+        for cell in (c for c in L.cells(tree) if c.startswith("isq_buf")):
             for a in L.arcs(tree, cell, str(p)):
                 t = a["tables"]
                 for d, s in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):

@@ -124,6 +124,8 @@ SCHEMA: dict[str, tuple] = {
     "charz.leakage_gmin": (NUMERIC, 1e-18, 1e-9),
     "latch.load_ff": (NUMERIC, 0.0, 1000.0),
     "latch.long_step_ns": (dict,),
+    "hold.long_step_ns": (dict,),
+    "hold.sequence": (list,),
     "latch.closure_rounds": (int, 0, 20),
     "latch.margin_min_mv": (NUMERIC, 0.0, 1000.0),
     "latch.judge_at": (NUMERIC, 0.5, 1.0),
@@ -374,11 +376,12 @@ def load(path: str | os.PathLike | None = None) -> Rules:
         raise RuleError(f"{path}: key latch.sequence: a list of at least two [PHI, A] pairs of 0/1")
     if not any(x[0] == 1 for x in sequence):
         raise RuleError(f"{path}: key latch.sequence: PHI is never high, nothing is judged")
-    for c, v in r["latch.long_step_ns"].items():
-        _check(path, f"latch.long_step_ns.{c}", v, (NUMERIC, 1.0, 1e6))
-    missing = [c for c in r["corners.signed"] if c not in r["latch.long_step_ns"]]
-    if missing:
-        raise RuleError(f"{path}: key latch.long_step_ns: no entry for signed corner {missing[0]}")
+    for key in ("latch.long_step_ns", "hold.long_step_ns"):
+        for c, v in r[key].items():
+            _check(path, f"{key}.{c}", v, (NUMERIC, 1.0, 1e6))
+        missing = [c for c in r["corners.signed"] if c not in r[key]]
+        if missing:
+            raise RuleError(f"{path}: key {key}: no entry for signed corner {missing[0]}")
     race = [i for i in range(1, len(sequence))
             if sequence[i][0] != sequence[i - 1][0] and sequence[i][1] != sequence[i - 1][1]]
     if race:

@@ -42,12 +42,12 @@ def expected(seq: list[dict]) -> list[int | None]:
 
 
 def steps(rules, corner: str | None = None) -> list[float]:
-    """Step lengths (s): half a period at f_op, then the corner's latch.long_step_ns where longer
+    """Step lengths (s): half a period at f_op, then the corner's hold.long_step_ns where longer
     (without a corner the least, as signoff's bench takes)."""
     half = 0.5e-6 / rules["operating.f_op"]
-    table = rules["latch.long_step_ns"]
+    table = rules["hold.long_step_ns"]
     if corner is not None and corner not in table:
-        raise LatchError(f"latch.long_step_ns has no entry for corner {corner}")
+        raise LatchError(f"hold.long_step_ns has no entry for corner {corner}")
     long = (table[corner] if corner is not None else min(table.values())) * 1e-9
     return [half, long] if long > half * 1.001 else [half]
 
