@@ -6,12 +6,13 @@ from dataclasses import dataclass
 from isophase import draw as drawing
 from isophase.kit import DR
 from isophase.lef import schematic_ports
-from isophase.pcells import (Canvas, LayoutError, cross_couple, diode_mos, frame, gate_bar, guard_ring,
-                             junction_capacitor, network, ring_m1_bands, template_rows, via1_pad, via_rise)
+from isophase.pcells import (Canvas, LayoutError, cross_couple_below, diode_mos, frame, gate_bar, guard_ring,
+                             junction_capacitor, network, ring_m1_bands, ring_tie, template_rows, via1_pad)
 
 EPS = 1e-6
 V1_SPACE = 0.22       # V1.b, Via1 space
 M2_AREA = 0.144       # M2.d, Metal2 area (um2)
+NQ_APART = 0.4        # room past M1.b between a node column and the NQ strip beside it, which follows PHI
 
 # Pins and gates
 # Each half holds a master node with its NMOS network, written from the node down, the network's
@@ -140,11 +141,25 @@ def levels(r) -> dict:
     l_cap = k * g
     y_cap = _grid((inner0 + inner1 - l_cap) / 2, g)
 
-    # Master's PMOS row: its pair's gate Cont below the Activ clear of the n+ ring's Metal1
+    # PMOS row: a gate Cont below the Activ clear of the n+ ring's Metal1, where the output pairs
+    # cross
     p_m = _up(bands["n"][0][1] + sp + gap + c, g)
-    return {"a0": a0, "n_top": n_top, "tracks": tracks, "l_cap": l_cap, "w_cap": _grid(area / l_cap, g),
-            "y_cap": y_cap, "p_m": p_m, "p_m1_top": bands["n"][1][0] - bands["n"][1][2],
-            "m2_bottom_p": r.y_b + keepout}
+
+    # Metal2 over the PMOS row: a VDD shield on the rails' keep-out band, M's track one free track
+    # above it and MB's as high as its Via1 pads allow, on the pair's gate and in the plate
+    # The shield takes rail B off M, whose track screens MB's in turn. A second shield between the
+    # tracks would load M and MB more than their coupling costs.
+    p_m1_top = bands["n"][1][0] - bands["n"][1][2]
+    w_cap = _grid(area / l_cap, g)
+    shield = _up(r.y_b + keepout + m2 / 2, g)
+    plate_top = y_cap + l_cap - _plate(r, w_cap, l_cap)[1]
+    node = [round(shield + 2 * (m2 + m2s), 6),
+            _down(min(p_m1_top - via1_pad(r)[1], plate_top - DR["V1.a"] / 2 - DR["V1.c1"]), g)]
+    if node[1] - node[0] < m2 + m2s - EPS:
+        raise LayoutError(f"isq_srff: capacitors of {area} um2 drawn {l_cap:.3f} um long bring MB's Metal2 "
+                          f"track {node[1]:.3f} um within M2.b of M's")
+    return {"a0": a0, "n_top": n_top, "tracks": tracks, "l_cap": l_cap, "w_cap": w_cap, "y_cap": y_cap,
+            "p_m": p_m, "p_m1_top": p_m1_top, "shield": shield, "node": node}
 
 
 def finger_plan(r) -> dict:
@@ -177,11 +192,17 @@ def _pin_tracks(r, gates: dict, x: float, out: str) -> dict | None:
     return tracks if len({round(t, 6) for t in tracks.values()}) == len(tracks) else None
 
 
+def _riser_clear(r) -> float:
+    """Least distance (um) from the node column's centre to the centre of the output gate's riser,
+    both as wide as a Via1 pad where they pass each other."""
+    return 2 * via1_pad(r)[0] + DR["M1.b"]
+
+
 def _half_network(r, half: dict, x_col: float, outward: int, fp: dict) -> dict:
-    """Network, recovering diode and output jog of a half beside its node column at x_col.
+    """Network and recovering diode of a half beside its node column at x_col.
 
     The network stands on the column's outer side (outward -1 for the left half, +1 for the right),
-    as near as the column's Via1 pad and the output's Metal2 jog allow, with its pins on tracks. The
+    as near as the column's Via1 pad and the output gate's riser allow, with its pins on tracks. The
     diode stands Act.b beyond it."""
     g = r["kit.mfg_grid"]
     geo = _network_geom(r, half)
@@ -193,22 +214,20 @@ def _half_network(r, half: dict, x_col: float, outward: int, fp: dict) -> dict:
     apart = max(via1_pad(r)[0] + DR["M1.b"] + DR["V1.a"] / 2 + DR["V1.c"], DR["V1.a"] + V1_SPACE,
                 M2_AREA / DR["M2.a"] - DR["V1.a"] - 2 * DR["M2.c1"])
     reach = apart - strip_w / 2
-    x_jog = x_col + outward * (DR["V1.a"] / 2 + DR["M2.c1"] + DR["M2.b"] + DR["M2.a"] / 2)
     kind, w, l = sizes(r)["MND"]
     diode = _geom(r, kind, w, fp["MND"][0], l)["width"]
     x_out = geo["gates"][half["out"]][0]
     for k in range(int(round(r["pins.x_pitch"] / g)) + 1):
         if outward < 0:
             x = _down(x_col - reach - last, g) - k * g
-            ok = x + x_out < x_jog - EPS
             x_diode = x - DR["Act.b"] - diode
         else:
             x = _up(x_col + reach - first, g) + k * g
-            ok = x + x_out > x_jog + EPS
             x_diode = x + geo["x1"] + DR["Act.b"]
+        ok = outward * (x + x_out - x_col) > _riser_clear(r) - EPS
         pins = _pin_tracks(r, geo["gates"], x, half["out"]) if ok else None
         if pins is not None:
-            return {"x": x, "pins": pins, "x_diode": x_diode, "x_col": x_col, "x_jog": x_jog}
+            return {"x": x, "pins": pins, "x_diode": x_diode, "x_col": x_col}
     net = r["sizes.isq_srff"]
     raise LayoutError(f"isq_srff: network {half['network']!r} of {net['net_w']}/{net['net_l']} um: no place "
                       f"beside its column puts its pins on tracks")
@@ -221,8 +240,8 @@ class Plan:
     fingers: dict
     levels: dict
     x: dict          # left half: device key -> Activ left edge, and the columns
-    y: dict          # PMOS rows and node tracks
-    halves: list     # each half's network, pin tracks, diode, node column and jog
+    y: dict          # output stage's PMOS row
+    halves: list     # each half's network, pin tracks, diode and node column
 
 
 def plan(r) -> Plan:
@@ -233,9 +252,7 @@ def plan(r) -> Plan:
     s = sizes(r)
     geo = {k: _geom(r, kind, w, fp[k][0], l) for k, (kind, w, l) in s.items()}
     xp, s_qq = r["pins.x_pitch"], r["harden.s_qq"]
-    gap, c = max(DR["Cnt.e"], DR["M1.b"]), DR["Cnt.a"] / 2
-    m2, m2s = DR["M2.a"], DR["M2.b"]
-    inset, inset_bottom = _plate(r, lv["w_cap"], lv["l_cap"])
+    inset, _ = _plate(r, lv["w_cap"], lv["l_cap"])
     x = {}
 
     # Finger counts that the drawing takes: one finger, and one PHI strip on the master diode
@@ -257,48 +274,32 @@ def plan(r) -> Plan:
     x["QPD"] = _up(max(x["MPD"] + geo["MPD"]["width"] + DR["Act.b"],
                        x["MPD"] + phi_end + s_qq - geo["QPD"]["gates"][-1][1]), g)
 
-    # Output pair, its inner strip within half a pin strip of a track for the pin, and the output
-    # network under it
+    # Output pair, its inner strip within half a pin strip of a track for the pin
     sq = geo["QP"]["strips"][-1]
     x["QP"] = x["QPD"] + geo["QPD"]["width"] + DR["Act.b"]
     while abs(x["QP"] + (sq[0] + sq[1]) / 2 - _grid(x["QP"] + (sq[0] + sq[1]) / 2, xp)) > \
             (r["pins.strip_width"] - DR["M1.a"]) / 2 + EPS:
         x["QP"] = round(x["QP"] + g, 6)
     x["q"] = x["QP"] + (sq[0] + sq[1]) / 2
-    sn, so = geo["QN"]["strips"][-1], geo["QN"]["strips"][0]
-    x["QN"] = x["q"] - (sn[0] + sn[1]) / 2
-    x["QN_gate"] = x["QN"] + (so[0] + so[1]) / 2                   # its gate Cont over the NQ strip
+    x["pin"] = _grid(x["q"], xp)
 
-    # Output recovering diode beside it, its last strip M1.b from that gate's Metal1 pad
-    pad = DR["Cnt.a"] / 2 + DR["M1.c1"]
-    x["QND"] = _down(min(x["QN"] - DR["Act.b"] - geo["QND"]["width"],
-                         x["QN_gate"] - pad - DR["M1.b"] - geo["QND"]["strips"][-1][1]), g)
+    # Node column under the plate's inner end
+    x["col"] = _grid(x["cap"] + lv["w_cap"] - inset - DR["M1.a"] / 2, g)
 
-    # Cell width: half of harden.s_qq past the output devices
-    edge = max(x["QP"] + geo["QP"]["width"], x["QN"] + geo["QN"]["width"])
+    # Output network beside the column, its NQ strip nearest, and its recovering diode beyond it
+    x["QN"] = _up(x["col"] + via1_pad(r)[0] + DR["M1.b"] + NQ_APART - geo["QN"]["strips"][0][0], g)
+    x["QND"] = _up(x["QN"] + geo["QN"]["width"] + DR["Act.b"], g)
+
+    # Cell width: half of harden.s_qq past the output pair and the output diode
+    edge = max(x["QP"] + geo["QP"]["width"], x["QND"] + geo["QND"]["width"])
     sites = math.ceil(2 * (edge + s_qq / 2) / r.site_width - EPS)
     W = round(sites * r.site_width, 6)
 
-    # Node column under the plate's inner end, the master's NMOS beside it
-    x["col"] = _grid(x["cap"] + lv["w_cap"] - inset - DR["M1.a"] / 2, g)
+    # Master networks beside the mirrored columns, and the PHI column from the master diode
     left, right = halves(r)
     nets = [_half_network(r, left, x["col"], -1, fp), _half_network(r, right, W - x["col"], 1, fp)]
-
-    # Node tracks and the output pair's row
-    # The left node M crosses to the right pair's gate on a track under the output pair's strap, the
-    # right node MB to the left pair's gate on one over the cross-coupling's Metal2.
-    y = {}
-    fw = s["QP"][1] / fp["QP"][0]
-    y["low"] = _up(max(lv["y_cap"] + inset_bottom + DR["V1.a"] / 2 + DR["V1.c1"],
-                       lv["m2_bottom_p"] + m2 / 2), g)
-    y["p_q"] = _up(max(lv["p_m"], y["low"] + m2 + m2s - fw / 2), g)
-    y["high"] = _up(y["p_q"] + fw + gap + c + via_rise() + m2 + m2s, g)
-    plate_top = lv["y_cap"] + lv["l_cap"] - inset_bottom
-    if y["high"] + DR["V1.a"] / 2 + DR["V1.c1"] > plate_top + EPS:
-        raise LayoutError(f"isq_srff: capacitors of {r['sizes.isq_srff']['m_area']} um2 drawn "
-                          f"{lv['l_cap']:.3f} um long and an output pair of {s['QP'][1]} um put the node "
-                          f"track {y['high']:.3f} um over the plate's top")
-    pl = Plan(W=W, sites=sites, fingers=fp, levels=lv, x=x, y=y, halves=nets)
+    x["phi"] = x["MPD"] + sum(geo["MPD"]["strips"][1]) / 2
+    pl = Plan(W=W, sites=sites, fingers=fp, levels=lv, x=x, y={"p_q": lv["p_m"]}, halves=nets)
     _check(r, pl, geo)
     return pl
 
@@ -307,48 +308,105 @@ def _check(r, pl: Plan, geo: dict):
     """Refuses a plan whose sizes bring the recipe's own wires within a rule of each other."""
     s, lv, net = sizes(r), pl.levels, r["sizes.isq_srff"]
     wide, long_ = via1_pad(r)
-    sp = DR["M1.b"]
+    sp, m1, c, ce = DR["M1.b"], DR["M1.a"], DR["Cnt.a"] / 2, DR["M1.c1"]
+    x = pl.x
 
-    # Pair gates' Via1 on the node tracks
-    # Each Metal1 pad lies across its track, so a short pair brings its strips within reach.
+    # Pair gates' Via1 on the node tracks and the shield's tie under the pair
+    # Each Metal1 pad lies along its riser over the pair's gate, so a short pair brings its strips
+    # within reach.
     mp = geo["MP"]
     gx = sum(mp["gates"][0]) / 2
-    dx = min(gx - long_ - mp["strips"][0][1], mp["strips"][1][0] - gx - long_)
+    dx = min(gx - wide - mp["strips"][0][1], mp["strips"][1][0] - gx - wide)
     fw = s["MP"][1] / pl.fingers["MP"][0]
-    for track in (pl.y["low"], pl.y["high"]):
-        dy = max(lv["p_m"] - track - wide, track - wide - lv["p_m"] - fw)
+    for track in lv["node"] + [lv["shield"]]:
+        dy = max(lv["p_m"] - track - long_, track - long_ - lv["p_m"] - fw)
         if max(dx, dy) < sp - EPS:
             raise LayoutError(f"isq_srff MP: a master pair of {s['MP'][1]}/{s['MP'][2]} um puts its strips "
-                              f"{max(dx, dy):.3f} um from the gate's Via1 on the node track {track:.3f} um, "
-                              f"under M1.b")
+                              f"{max(dx, dy):.3f} um from the gate's Via1 on the Metal2 track "
+                              f"{track:.3f} um, under M1.b")
 
-    # Output pair's cross-coupling beside the PQ strips that rise to their diode's Cont row
-    # One pair's gate takes a Via1 with its pad across, the other's the end of a Metal1 line.
+    # Output pair's cross-coupling line beside the PQ strips that rise to their diode's Cont row
     qp = geo["QP"]
-    gx = sum(qp["gates"][0]) / 2
-    side = min(gx - qp["strips"][0][1], qp["strips"][1][0] - gx)
-    gap, c, m1 = max(DR["Cnt.e"], sp), DR["Cnt.a"] / 2, DR["M1.a"]
+    gxq = sum(qp["gates"][0]) / 2
+    side = min(gxq - qp["strips"][0][1], qp["strips"][1][0] - gxq)
+    gap = max(DR["Cnt.e"], sp)
     y_line = pl.y["p_q"] + s["QP"][1] / pl.fingers["QP"][0] + gap + c
     y_strip = pl.y["p_q"] + s["QPD"][1] / pl.fingers["QPD"][0] + gap + c + m1 / 2
-    for reach, bottom in ((long_, y_line + via_rise() - wide), (c + DR["M1.c1"], y_line - m1 / 2)):
-        if side - reach < sp - EPS and bottom < y_strip + sp - EPS:
-            raise LayoutError(f"isq_srff QP: an output pair of {s['QP'][1]}/{s['QP'][2]} um puts its PQ strip "
-                              f"{side - reach:.3f} um from the cross-coupling beside it, under M1.b")
+    if side - c - ce < sp - EPS and y_line - m1 / 2 < y_strip + sp - EPS:
+        raise LayoutError(f"isq_srff QP: an output pair of {s['QP'][1]}/{s['QP'][2]} um puts its PQ strip "
+                          f"{side - c - ce:.3f} um from the cross-coupling beside it, under M1.b")
 
-    # Output network's gate Via1 on the top track, clear of the NQ strip under it
-    top = lv["a0"] + s["QN"][1] / pl.fingers["QN"][0]
-    if lv["tracks"][3] - long_ < top + sp - EPS:
-        raise LayoutError(f"isq_srff QN: output networks of {s['QN'][1]} um over master networks of "
-                          f"{net['net_w']} um bring the gate's Via1 on the Metal2 track {lv['tracks'][3]:.3f} um "
-                          f"within M1.b of the NQ strip")
+    # Node tracks' Via1 inside the plates
+    inset, inset_bottom = _plate(r, lv["w_cap"], lv["l_cap"])
+    plate = (lv["y_cap"] + inset_bottom, lv["y_cap"] + lv["l_cap"] - inset_bottom)
+    reach = DR["V1.a"] / 2 + DR["V1.c1"]
+    if lv["node"][0] - reach < plate[0] - EPS or lv["node"][1] + reach > plate[1] + EPS:
+        raise LayoutError(f"isq_srff: capacitors of {net['m_area']} um2 drawn {lv['l_cap']:.3f} um long "
+                          f"leave the node tracks {lv['node'][0]:.3f} and {lv['node'][1]:.3f} um off their "
+                          f"plates")
+
+    # Output stage's NMOS between the column and the output column
+    # The PHI column meets the output diode's PHI bus beyond the output network, and the bus ends
+    # M1.b short of the output column's Via1 pad.
+    qnd = geo["QND"]
+    bus_end = max(x["QND"] + qnd["strips"][-1][1], x["phi"] + m1 / 2)
+    room = x["q"] - wide - bus_end
+    if x["phi"] < x["QND"] - EPS or room < sp - EPS:
+        raise LayoutError(f"isq_srff QND: an output recovering diode of {s['QND'][1]} um beside output "
+                          f"networks of {s['QN'][1]} um brings its PHI bus {room:.3f} um from the output "
+                          f"column, under M1.b")
+
+    # Master recovering diodes' NM bus under the networks
+    # The bus joins the network's bottom strip nearest the diode and passes under any strip before it,
+    # which must end M1.b above the bus with the Via1 pads of its net's track.
+    for right, half in enumerate(halves(r)):
+        low = _bus_clearance(r, pl, half, pl.halves[right], right)
+        if low < sp - EPS:
+            raise LayoutError(f"isq_srff: network {half['network']!r} of {net['net_w']}/{net['net_l']} um "
+                              f"puts Metal1 {low:.3f} um over its recovering diode's bus, under M1.b")
 
     # Master networks and recovering diodes inside the p+ ring
     inner = r["template.edge_margin"] + r["ring.width"] + DR["Act.b"]
     kind, w, l = s["MND"]
     diode = _geom(r, kind, w, pl.fingers["MND"][0], l)["width"]
     if pl.halves[0]["x_diode"] < inner - EPS or pl.halves[1]["x_diode"] + diode > pl.W - inner + EPS:
-        raise LayoutError(f"isq_srff: capacitors of {net['m_area']} um2 drawn {lv['w_cap']:.3f} um wide leave "
-                          f"no room for the master's network and recovering diode beside the node column")
+        raise LayoutError(f"isq_srff: capacitors of {net['m_area']} um2 drawn {lv['w_cap']:.3f} um wide "
+                          f"leave no room for the master's network and recovering diode beside the node "
+                          f"column")
+
+
+def _nearest_bottom(nw, right: bool):
+    """The network's bottom strip nearest its recovering diode, which stands beyond its outer edge."""
+    edge = nw.x1 if right else nw.x0
+    return min(nw.bottom_strips, key=lambda st: abs(st.xc - edge))
+
+
+def _bus_clearance(r, pl: Plan, half: dict, hp: dict, right: bool) -> float:
+    """Least height (um) over the NM bus's top of the Metal1 of a half's network, strip or Via1
+    pad, where the bus passes under it."""
+    s = r["sizes.isq_srff"]
+    lv = pl.levels
+    x_col = hp["x_col"]
+    cv = Canvas("isq_srff_plan", r)
+    nw = network(cv, half["network"], hp["x"], lv["a0"], s["net_w"], s["net_l"], half["node"], half["bottom"],
+                 half["inner"], reach={half["node"]: x_col}, reach_below=True)
+
+    # Bus from the diode's side of the network to the bottom strip nearest it
+    edge = nw.x1 if right else nw.x0
+    near = _nearest_bottom(nw, right)
+    span = (min(edge, near.x0), max(edge, near.x1))
+
+    # Metal1 of the other strips over that span
+    gap = max(DR["Cnt.e"], DR["M1.b"])
+    top = lv["a0"] - gap - DR["Cnt.a"] / 2 + DR["M1.a"] / 2
+    pad_l = DR["V1.a"] / 2 + DR["V1.c1"]
+    low = math.inf
+    for net, strips in nw.strips.items():
+        y_track = nw.tracks[net][0] - pad_l if net in nw.tracks else math.inf
+        for st in strips:
+            if st is not near and st.x1 > span[0] and st.x0 < span[1]:
+                low = min(low, min(st.y0, y_track) - top)
+    return low
 
 
 def width(r) -> float:
@@ -356,10 +414,18 @@ def width(r) -> float:
     return plan(r).W
 
 
-# Left half (M and QB) mirrored on the right (MB and Q), the output stages at the centre
-#   PMOS row, n+ ring to VDD:  [dpantenna on M][MP][MPD][QPD][QP] | output column
-#   NMOS row, p+ ring to VSS:     [MND][M network] column  [QND][QN] | output pin
+# Left half (M and QB) mirrored on the right (MB and Q), the output pairs at the centre
+#   PMOS row, n+ ring to VDD:  [dpantenna on M][MP][MPD][QPD][QP] |
+#   NMOS row, p+ ring to VSS:     [MND][M network] column [QN][QND]   output column |
 # Each half's network is drawn as it stands, beside the mirrored node column.
+#
+# Wiring, which keeps M off QB, MB off Q and both off the clock rails
+#   M and MB cross the PMOS row in Metal2 over a VDD shield on rail B's keep-out band, M's track a
+#   free track above the shield and MB's at the top of the row.
+#   QB and Q run in the NMOS row's Metal2 from their network gates to their output columns, on the
+#   networks' top track, away from rail A.
+#   Each node meets its output network beside its own column in Metal1, and the output pairs cross
+#   in Metal1 over the pair and in GatPoly under it, so that no Metal2 runs at the centre.
 def draw(cv: Canvas, variant: str):
     """Draws isq_srff in variant 'p0' or 'p1' on cv and returns its width."""
     r = cv.r
@@ -370,12 +436,15 @@ def draw(cv: Canvas, variant: str):
     s = sizes(r)
     net = r["sizes.isq_srff"]
     c, m1, sp, ce = DR["Cnt.a"] / 2, DR["M1.a"], DR["M1.b"], DR["M1.c1"]
+    m2, m2s = DR["M2.a"], DR["M2.b"]
     m2_end = DR["V1.a"] / 2 + DR["M2.c1"]
+    wide, long_ = via1_pad(r)
     pin_w, yp = r["pins.strip_width"], r["pins.y_pitch"]
     ng = {k: v[0] for k, v in pl.fingers.items()}
     a0, p_m, p_q = lv["a0"], lv["p_m"], pl.y["p_q"]
-    l3, l4 = lv["tracks"][2:]
-    riser = 2 * via1_pad(r)[0]        # a short riser as wide as its Via1 pad leaves no Metal1 notch
+    t1, t3 = lv["tracks"][1], lv["tracks"][3]
+    bands = ring_m1_bands(r)
+    riser = 2 * wide                   # a short riser as wide as its Via1 pad leaves no Metal1 notch
     ports = set(schematic_ports(cv.name) or ())
     frame(cv, W, variant)
 
@@ -404,7 +473,7 @@ def draw(cv: Canvas, variant: str):
         cv.box("Metal1", min(xs), y - m1 / 2, max(xs), y + m1 / 2)
 
     def drop(x, y_from, rail):         # Metal1 to a Via1 on a power-clock rail
-        end = rail - via1_pad(r)[1] if rail < y_from else rail + via1_pad(r)[1]
+        end = rail - long_ if rail < y_from else rail + long_
         cv.m1v(x, y_from, end)
         cv.via1(x, rail)
 
@@ -412,13 +481,13 @@ def draw(cv: Canvas, variant: str):
     for right in (False, True):
         half = halves(r)[right]
         hp = pl.halves[right]
-        own, other = (pl.y["low"], pl.y["high"]) if not right else (pl.y["high"], pl.y["low"])
+        own, other = lv["node"][right], lv["node"][not right]
 
         # Capacitor, the node track's Via1 inside its plate
         x_cap = X(pl.x["cap"] + (lv["w_cap"] if right else 0), right)
         plate = junction_capacitor(cv, lv["w_cap"], lv["l_cap"], x_cap, lv["y_cap"]).plate
         x_in = plate[0] if right else plate[2]
-        x_via = X(X(x_in, right) - via1_pad(r)[1] - DR["V1.c"], right)
+        x_via = X(X(x_in, right) - long_ - DR["V1.c"], right)
         cv.via1(x_via, own, m1_vertical=False, m2_vertical=False)
         plates[right] = (x_via, own)
 
@@ -428,13 +497,20 @@ def draw(cv: Canvas, variant: str):
         y_bar = _grid(p_m + mp.finger_width / 2, g)
         cv.box("Metal1", x_in, y_bar - m1 / 2, mp_node.x0 if right else mp_node.x1, y_bar + m1 / 2)
 
-        # Its gate from the other half's node track
+        # Its gate from the other half's node track, taken near the gate's inner end, which shortens
+        # the stretch where M's and MB's tracks run one above the other
         gx = sum(mp.gates[0]) / 2
-        yg = gate_bar(cv, mp, "top" if other > p_m else "bottom", [gx])
-        cv.box("Metal1", gx - c - ce, yg - m1 / 2, gx + c + ce, yg + m1 / 2)
-        cv.m1v(gx, yg, other)
-        cv.via1(gx, other, m1_vertical=False, m2_vertical=False)
-        gates[right] = (gx, other)
+        g_in = X(max(X(gx, right), X(mp_p.x1 if right else mp_p.x0, right) - sp - wide), right)
+        yg = gate_bar(cv, mp, "top", [g_in])
+        cv.box("Metal1", g_in - c - ce, yg - m1 / 2, g_in + c + ce, yg + m1 / 2)
+        cv.m1v(g_in, yg, other, w=riser)
+        cv.via1(g_in, other, m2_vertical=False)
+        gates[right] = (g_in, other)
+
+        # Shield's VDD tie from the n+ ring, under the left pair's gate
+        if not right:
+            cv.via1(gx, lv["shield"], m2_vertical=False)
+            ring_tie(cv, r["rails.supply.vdd_net"], gx, lv["shield"], sum(bands["n"][0][:2]) / 2, riser)
 
         # Master charging diode, its gate bar above with the PM bus, its PHI strip in the middle
         mpd = place("MPD", pl.x["MPD"], p_m, right)
@@ -460,13 +536,35 @@ def draw(cv: Canvas, variant: str):
         cv.box("pSD", min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
                max(b[3] for b in boxes))
 
+        # Master network beside the node column, its node's Metal2 taken on to the column under the
+        # network's other tracks, so that the output's wire over the network does not run beside it
+        x_col = hp["x_col"]
+        nw = network(cv, half["network"], hp["x"], a0, net["net_w"], net["net_l"], half["node"],
+                     half["bottom"], half["inner"], pins=ports or None, reach={half["node"]: x_col},
+                     reach_below=True)
+
+        # Node column from that Metal2 up to the plate
+        y_node = nw.tracks[half["node"]][0]
+        cv.via1(x_col, y_node, m2_vertical=False)
+        cv.m1v(x_col, y_node, plate[1] + m1)
+
+        # Output network beside the column, its gate on the node by Metal1 at the gate's Cont row
+        qn = place("QN", pl.x["QN"], a0, right)
+        qn_nq, qn_q = strips(qn, right)
+        x_g = qn_nq.xc
+        yg = gate_bar(cv, qn, "top", [x_g])
+        cv.box("Metal1", min(x_col - m1 / 2, x_g - c - ce), yg - m1 / 2, max(x_col + m1 / 2, x_g + c + ce),
+               yg + m1 / 2)
+
+        # Widen the column from its Via1 to that Metal1, since a gate row just over the Via1's pad
+        # would leave a notch under M1.b between them.
+        cv.m1v(x_col, y_node, yg, w=riser)
+
         # Output recovering diode: gate bar below with the NQ bus to the output network, PHI bus
         # above, which takes the PHI column from the master diode and the rail's Via1
         qnd = place("QND", pl.x["QND"], a0, right)
-        qn = place("QN", pl.x["QN"], a0, right)
         qnd_strips = strips(qnd, right)
-        nq, phi = qnd_strips[1::2], qnd_strips[0::2]
-        qn_nq, qn_q = strips(qn, right)
+        nq, phi = qnd_strips[0::2], qnd_strips[1::2]
         yb = diode_mos(cv, qnd, "bottom", nq, endcap=False)
         cv.box("Metal1", qn_nq.x0, yb, qn_nq.x1, a0)
         bus(yb, nq, [qn_nq])
@@ -478,48 +576,35 @@ def draw(cv: Canvas, variant: str):
         cv.m1v(x_phi, y_bus, p_m)
         cv.via1(x_phi, rail_phi)
 
-        # Output network's gate: a Cont over its NQ strip, to the node on the top Metal2 track
-        x_g = qn_nq.xc
-        yg = gate_bar(cv, qn, "top", [x_g])
-        cv.box("Metal1", x_g - c - ce, yg - m1 / 2, x_g + c + ce, yg + m1 / 2)
-        cv.m1v(x_g, yg - m1 / 2, l4, w=riser)
-        cv.via1(x_g, l4, m2_vertical=False)
+        # Output wire from the network's gate past the output network's drain to the output column
+        # A Via1 on the gate's pad would come within M1.b of the strips beside the gate, so the gate
+        # rises to a Via1 on the top track, whose Metal2 passes over the network's own wires and
+        # comes down to the networks' top track beyond them.
+        (xo, yo), = nw.gates[half["out"]]
+        y_up = t3 + m2 / 2 - m2_end
+        cv.m1v(xo, yo - m1 / 2, y_up, w=riser)
+        cv.via1(xo, y_up)
+        ends = [e for _, lo, hi in nw.tracks.values() for e in (lo, hi)]
+        x_j = max(ends) + m2s + m2 / 2 if not right else min(ends) - m2s - m2 / 2
+        x_q = X(pl.x["q"], right)
+        cv.m2h(t3, min(xo, x_j) - m2 / 2, max(xo, x_j) + m2 / 2)
+        cv.m2v(x_j, t1, t3)
+        cv.m1v(qn_q.xc, qn.top, t1)
+        cv.via1(qn_q.xc, t1, m2_vertical=False)
+        cv.via1(x_q, t1, m2_vertical=False)
+        cv.m2h(t1, min(x_j, x_q) - m2_end, max(x_j, x_q) + m2_end)
 
-        # Output column from the network's Q strip to the pair's, the pin on it
-        x_q = qn_q.xc
-        cv.m1v(x_q, qn.top, qp.y)
-        y_pin, x_pin = _up(qn.top + sp + yp, yp), _grid(x_q, r["pins.x_pitch"])
-        cv.via1(x_q, l3, m2_vertical=False)
+        # Output column from that Via1 to the pair's strip, the pin on it
+        cv.m1v(x_q, t1, qp.y)
+        y_pin, x_pin = _up(t1 + long_ + sp + yp / 2, yp), X(pl.x["pin"], right)
 
-        # Take the pin strip down over that Via1's pad where the two would leave a notch under M1.b,
+        # Take the pin strip down over the Via1's pad where the two would leave a notch under M1.b,
         # since the strip is wider than the column between them.
         y_strip = y_pin - yp / 2
-        if y_strip < l3 + via1_pad(r)[1] + sp - EPS:
-            y_strip = min(y_strip, l3)
+        if y_strip < t1 + long_ + sp - EPS:
+            y_strip = min(y_strip, t1)
         cv.box("Metal1", x_pin - pin_w / 2, y_strip, x_pin + pin_w / 2, y_pin + yp / 2)
         cv.label("Metal1.text", half["out"], x_pin, y_pin)
-
-        # Master network beside the node column, its node's Metal2 taken on to the column
-        x_col = hp["x_col"]
-        nw = network(cv, half["network"], hp["x"], a0, net["net_w"], net["net_l"], half["node"],
-                     half["bottom"], half["inner"], pins=ports or None, reach={half["node"]: x_col})
-
-        # Node column from that Metal2 up to the plate, its Via1 on the top track to the output gate
-        y_node = nw.tracks[half["node"]][0]
-        cv.via1(x_col, y_node, m2_vertical=False)
-        cv.m1v(x_col, y_node, plate[1] + m1)
-        cv.via1(x_col, l4, m2_vertical=False)
-        cv.m2h(l4, min(x_col, x_g), max(x_col, x_g))
-
-        # Output to the network: the gate's riser to the top track, a jog down to the one below
-        # beside the column, on to the output column
-        (xo, yo), = nw.gates[half["out"]]
-        cv.m1v(xo, yo - m1 / 2, l4, w=riser)
-        cv.via1(xo, l4, m2_vertical=False)
-        x_jog = hp["x_jog"]
-        cv.m2h(l4, min(xo, x_jog) - DR["M2.a"] / 2, max(xo, x_jog) + DR["M2.a"] / 2)
-        cv.m2v(x_jog, l3, l4)
-        cv.m2h(l3, min(x_jog, x_q) - DR["M2.a"] / 2, max(x_jog, x_q) + DR["M2.a"] / 2)
 
         # Pin strips from the network's gates across a y track
         for pin, xt in hp["pins"].items():
@@ -528,16 +613,18 @@ def draw(cv: Canvas, variant: str):
             cv.box("Metal1", xt - pin_w / 2, yg - m1 / 2, xt + pin_w / 2, y_lab + yp / 2)
             cv.label("Metal1.text", pin, xt, y_lab)
 
-        # Master recovering diode: gate bar below with the NM bus to the network's bottom strips,
-        # PHIB bus above, dropping to its rail from the outer strip
+        # Master recovering diode: gate bar below with the NM bus to the network's bottom strip nearest
+        # it, PHIB bus above, dropping to its rail from the outer strip
+        # The network joins its bottom strips in Metal2 already, and a bus on to the farther ones
+        # would pass under the Via1 pads that its lowest track takes below the Activ.
         kind, w, l = s["MND"]
         mnd = cv.mos(kind, w, ng["MND"], hp["x_diode"], a0, l)
         outward = mnd.strips if right else mnd.strips[::-1]        # from the network outwards
         nm, phib = outward[0::2], outward[1::2]
         yb = diode_mos(cv, mnd, "bottom", nm, endcap=False)
-        for st in nw.bottom_strips:
-            cv.box("Metal1", st.x0, yb, st.x1, a0)
-        bus(yb, nm, nw.bottom_strips)
+        near = _nearest_bottom(nw, right)
+        cv.box("Metal1", near.x0, yb, near.x1, a0)
+        bus(yb, nm, [near])
         y_bus = mnd.top + sp + m1 / 2
         for st in phib:
             cv.box("Metal1", st.x0, mnd.top, st.x1, y_bus + m1 / 2)
@@ -549,8 +636,12 @@ def draw(cv: Canvas, variant: str):
         (x_via, y), (gx, _) = plates[right], gates[not right]
         cv.m2h(y, min(x_via, gx) - m2_end, max(x_via, gx) + m2_end)
 
-    # Output pair cross-coupling
-    cross_couple(cv, outs[False][0], outs[False][1], outs[True][0], outs[True][1], via_rise(), g)
+    # VDD shield under the node tracks, from plate to plate
+    x_lo = _down(plates[False][0] - m2_end, g)
+    cv.m2h(lv["shield"], x_lo, W - x_lo)
+
+    # Output pair cross-coupling, QB over the pair in Metal1 and Q under it in GatPoly
+    cross_couple_below(cv, outs[False][0], outs[False][1], outs[True][0], outs[True][1], g)
 
     # Draw the guard rings last, since they take Metal1 and Cont only where nothing else runs.
     rows = template_rows(r)

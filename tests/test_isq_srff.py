@@ -1,6 +1,9 @@
 """isq_srff layout tests."""
 import copy
 import re
+import shutil
+import subprocess
+from collections import defaultdict
 
 import pytest
 
@@ -84,13 +87,15 @@ def test_draws_clean_in_the_own_deck(tmp_path, name, changes):
 
 
 # Sizings that the recipe cannot draw clean, with the size that its refusal names
+PAIR_W, OUT_PAIR_W = table["sizes.isq_srff"]["pair_w"], table["sizes.isq_srff"]["out_pair_w"]
 REFUSED = [
     ({"net_w": 2.0}, "networks of 2.0 um"),
+    ({"net_w": 1.5}, "networks of 1.5 um"),
     ({"net_w": 0.5}, "networks of 0.5 um"),
-    ({"out_net_w": 1.4}, "output networks of 1.4 um"),
-    ({"pair_l": 0.43}, "master pair of 0.6/0.43 um"),
-    ({"out_pair_l": 0.5}, "output pair of 0.3/0.5 um"),
-    ({"m_area": 19.0}, "capacitors of 19.0 um2"),
+    ({"out_net_w": 2.5}, "QN: 2.5 um takes 2 fingers"),
+    ({"pair_l": 0.3}, f"master pair of {PAIR_W}/0.3 um"),
+    ({"out_pair_l": 0.13}, f"output pair of {OUT_PAIR_W}/0.13 um"),
+    ({"m_area": 13.5}, "capacitors of 13.5 um2"),
     ({"m_area": 6.75}, "capacitors of 6.75 um2"),
 ]
 
@@ -101,3 +106,59 @@ def test_refuses_sizes_it_cannot_draw(changes, words):
     with pytest.raises(LayoutError, match=re.escape(words)) as e:
         RECIPE.plan(sized(changes))
     print(f"refused: {e.value}")
+
+
+# Extracted coupling of the master nodes
+# M and MB hold their state on about 20 fF while the output stage switches Q and QB, so that every fF
+# from M to QB or from MB to Q costs tens of mV of the form bench's margin. The output bound is about
+# a tenth of what M's and QB's wires coupled side by side, and the rail bounds keep the clock rails'
+# pull on M and MB small and alike.
+NODE_OUTPUT_MAX_FF = 0.3            # M to QB, MB to Q
+NODE_RAIL_MAX_FF = 0.6              # M or MB to PHI or PHIB
+NODE_RAIL_SPREAD_MAX_FF = 0.1       # M against MB, to one power-clock rail
+PROJECT_FOLDERS = ("signoff", "verilog", "benches", "cells")
+
+
+def couplings(netlist: str) -> dict:
+    """Coupling capacitance (fF) of each pair of nets, lower-case names, in an extracted netlist."""
+    c = defaultdict(float)
+    for line in netlist.splitlines():
+        f = line.split()
+        if len(f) >= 4 and f[0].startswith("C"):
+            c[frozenset((f[1].lower(), f[2].lower()))] += float(f[3]) * 1e15
+    return c
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """isq_srff_p0/p1 drawn and extracted by signoff in a scratch copy of the project."""
+    work = tmp_path_factory.mktemp("project")
+    for sub in PROJECT_FOLDERS:
+        shutil.copytree(ROOT / sub, work / sub)
+    cells = ("isq_srff_p0", "isq_srff_p1")
+    for cell in cells:
+        draw.draw(cell, out_dir=work / "build" / "gds")
+    print(f"drew {', '.join(cells)} in {work.name}, extracting with signoff")
+    p = subprocess.run(["signoff", "extract", "signoff/isophase.toml", *cells], cwd=work, capture_output=True,
+                       text=True, timeout=600)
+    assert p.returncode == 0, f"signoff extract: exit {p.returncode}: {(p.stdout + p.stderr)[-400:]}"
+    return {cell: couplings((work / "build" / "extracted" / f"{cell}.spice").read_text()) for cell in cells}
+
+
+@pytest.mark.parametrize("cell", ["isq_srff_p0", "isq_srff_p1"])
+def test_nodes_keep_off_the_other_outputs(extracted, cell):
+    c = extracted[cell]
+    for node, out in (("m", "qb"), ("mb", "q")):
+        value = c[frozenset((node, out))]
+        print(f"{cell}: {node.upper()} to {out.upper()} = {value:.3f} fF")
+        assert value < NODE_OUTPUT_MAX_FF, f"{cell}: {node.upper()} to {out.upper()} {value:.3f} fF"
+
+
+@pytest.mark.parametrize("cell", ["isq_srff_p0", "isq_srff_p1"])
+def test_nodes_see_the_clock_rails_alike(extracted, cell):
+    c = extracted[cell]
+    for rail in ("phi", "phib"):
+        m, mb = c[frozenset(("m", rail))], c[frozenset(("mb", rail))]
+        print(f"{cell}: M to {rail.upper()} = {m:.3f} fF, MB to {rail.upper()} = {mb:.3f} fF")
+        assert max(m, mb) < NODE_RAIL_MAX_FF, f"{cell}: {rail.upper()} {m:.3f} and {mb:.3f} fF"
+        assert abs(m - mb) < NODE_RAIL_SPREAD_MAX_FF, f"{cell}: {rail.upper()} {m:.3f} against {mb:.3f} fF"

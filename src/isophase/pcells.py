@@ -276,6 +276,15 @@ def ring_m1_bands(r: Rules) -> dict:
     return out
 
 
+def ring_tie(cv: Canvas, net: str, xc: float, y0: float, y1: float, w: float | None = None):
+    """Metal1 of net from y0 to y1 at xc, w wide (default M1.a), one end inside a band of that net's
+    guard ring, which the ring then joins instead of keeping clear of it. Call it before guard_ring."""
+    w = (w or DR["M1.a"]) / 2
+    cv.box("Metal1", xc - w, y0, xc + w, y1)
+    tie = db.Region(db.Box(n(xc - w), n(min(y0, y1)), n(xc + w), n(max(y0, y1))))
+    cv.ring_m1_own[net] = cv.ring_m1_own.get(net, db.Region()) + tie
+
+
 def guard_ring(cv: Canvas, kind: str, x0: float, y0: float, x1: float, y1: float,
                pSD_to_edges: tuple | None = None):
     """Closed guard ring of outer box (x0, y0)-(x1, y1), a p+ ring in pSD to VSS (kind 'p') or an
@@ -576,6 +585,39 @@ def cross_couple(cv: Canvas, mpL: Mos, qL: list[Strip], mpR: Mos, qR: list[Strip
     cv.m2v(q.xc, y_v - DR["M2.a"] / 2, yqb + DR["M2.a"] / 2)
 
 
+def cross_couple_below(cv: Canvas, mpL: Mos, qL: list[Strip], mpR: Mos, qR: list[Strip],
+                       grid: float) -> float:
+    """Cross-coupled one-finger sg13_lv_pmos pair mpL (left, output strip qL of net Q) and mpR
+    (right, output strip qR of net QB) without Metal2; returns the y of the Cont row below mpL.
+
+    Q reaches mpR's gate in Metal1 above the pair, as in cross_couple. QB reaches mpL's gate through
+    a GatPoly bar below mpL, taken on to a Cont midway between the two Activs, and Metal1 from that
+    Cont to qR, which continues down from mpR to meet it."""
+    m1, ce = DR["M1.a"], DR["M1.c1"]
+    c, d = DR["Cnt.a"] / 2, DR["Cnt.d"]
+    if mpL.ng != 1 or mpR.ng != 1:
+        raise LayoutError(f"{cv.name}: cross_couple_below takes one-finger devices, not {mpL.ng} and "
+                          f"{mpR.ng}")
+    q, qb = qL[0], qR[0]
+    gR = (mpR.gates[0][0] + mpR.gates[0][1]) / 2
+
+    # Q to mpR's gate in Metal1
+    yq = gate_bar(cv, mpR, "top", [gR])
+    cv.box("Metal1", q.x0, mpL.top, q.x1, yq + m1 / 2)
+    cv.box("Metal1", q.x0, yq - m1 / 2, gR + c + ce, yq + m1 / 2)
+
+    # QB to mpL's gate through GatPoly below it
+    # The Cont keeps Gat.d of GatPoly from mpR's Activ and M1.b of Metal1 from Q's strip.
+    x_c = round((mpL.right + mpR.x) / 2 / grid) * grid
+    if mpR.x - x_c - c - d < DR["Gat.d"] - 1e-9 or x_c - c - ce - q.x1 < DR["M1.b"] - 1e-9:
+        raise LayoutError(f"{cv.name}: the {mpR.x - mpL.right:.3f} um between the cross-coupled pair's "
+                          f"Activs hold no Cont for the left gate")
+    yc = gate_bar(cv, mpL, "bottom", [x_c])
+    cv.box("Metal1", x_c - c - ce, yc - m1 / 2, qb.x1, yc + m1 / 2)
+    cv.box("Metal1", qb.x0, yc - m1 / 2, qb.x1, mpR.y)
+    return yc
+
+
 # Series-parallel NMOS networks
 
 @dataclass
@@ -725,7 +767,7 @@ def network_trails(devices: list[tuple[str, str, str]], start: str) -> list[list
 
 
 def network(cv: Canvas, expression: str, x: float, y: float, w, l, top: str, bottom: str,
-            inner=(), pins=None, reach: dict | None = None) -> Network:
+            inner=(), pins=None, reach: dict | None = None, reach_below: bool = False) -> Network:
     """Series-parallel network of one-finger kit sg13_lv_nmos devices between the nets top and
     bottom, its Activ's lower-left corner at (x, y); returns its strips, gate Conts and Metal2 wires.
 
@@ -735,7 +777,9 @@ def network(cv: Canvas, expression: str, x: float, y: float, w, l, top: str, bot
     them. Devices of one trail (network_trails) and one width share their strips. Each gate takes a
     Cont above the Activ with a Metal1 pad across, for the caller's wire. The strips of a net are
     joined by Via1 and a Metal2 wire along the Activ, and reach maps a net to an x that its wire
-    runs on to, for the caller's own Via1 there."""
+    runs on to, for the caller's own Via1 there. With reach_below, the nets of reach take their
+    tracks after the others, below them where the wires overlap, so that a wire over the network
+    runs beside the network's own nets rather than a reached one."""
     devices = network_devices(expression, top, bottom, inner)
     if pins is not None:
         for pin, _, _ in devices:
@@ -796,7 +840,7 @@ def network(cv: Canvas, expression: str, x: float, y: float, w, l, top: str, bot
         xs = [s.xc for s in ss] + ([reach[net]] if net in reach else [])
         spans.append((min(xs) - v - DR["M2.c1"], max(xs) + v + DR["M2.c1"], net))
     track_end, tracks, metal_bottom = [], {}, y
-    for lo, hi, net in sorted(spans):
+    for lo, hi, net in sorted(spans, key=lambda span: (reach_below and span[2] in reach, span)):
         k = next((k for k, end in enumerate(track_end) if end + m2s <= lo + 1e-9), len(track_end))
         if k == len(track_end):
             track_end.append(hi)
