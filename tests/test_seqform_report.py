@@ -69,3 +69,21 @@ def test_report_refuses_a_run_file_without_its_run_line(tmp_path, monkeypatch):
     print("report with a search file that lost its run line")
     assert seqform_report.main([]) == 1
     assert not (out / "seqform.md").exists()
+
+
+def test_report_lists_a_search_sizing_whose_run_failed(tmp_path, monkeypatch):
+    runs, out = _setup(tmp_path, monkeypatch)
+    lines = (runs / NAMES[1]).read_text().splitlines()
+    head = [l for l in lines if l.startswith("#")]
+    body = [l for l in lines if not l.startswith("#")]
+    if "error" not in body[0].split(","):
+        body = [body[0] + ",error"] + [l + "," for l in body[1:]]
+    cols = body[0].split(",")
+    last = body[-1].split(",")
+    last[cols.index("error")] = "srff tt: no output"
+    last[cols.index("margin_mv")] = ""
+    (runs / NAMES[1]).write_text("\n".join(head + body[:-1] + [",".join(last)]) + "\n")
+    print("report with a search sizing whose run failed")
+    assert seqform_report.main([]) == 0
+    md = (out / "seqform.md").read_text()
+    assert "could not be judged because an ngspice run of theirs stopped" in md

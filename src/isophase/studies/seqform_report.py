@@ -20,15 +20,16 @@ class ReportError(Exception):
     """A run file that the report cannot use."""
 
 
-def _rows(path: Path) -> tuple[list[dict], str]:
-    """Rows of a study CSV and its run line; a failed run or a missing run line is an error."""
+def _rows(path: Path, failed_ok: bool = False) -> tuple[list[dict], str]:
+    """Rows of a study CSV and its run line; a missing run line is an error, and so is a failed run
+    unless failed_ok (the search, which lists a sizing whose run failed and never ranks it)."""
     try:
         rows = read_csv(path)
         run = _run_of(path)
     except StudyError as e:
         raise ReportError(str(e)) from None
     for r in rows:
-        if r.get("error"):
+        if r.get("error") and not failed_ok:
             raise ReportError(f"{path}: a run failed: {r['error']}")
     return rows, run
 
@@ -122,6 +123,11 @@ def converged_line(rules, rows: list[dict]) -> str:
     if missing:
         return (f"The search stopped at its round limit: {len(missing)} neighbours of the best sizing "
                 "were not run, so a better sizing may lie next to it.")
+    failed = [n for n in seqform.neighbours(rules, seqform.row_sizing(b)) if seen[n].get("error")]
+    if failed:
+        return (f"The search stopped with every neighbour of the best sizing run and none ranked above it, "
+                f"but {len(failed)} of them could not be judged (an ngspice run stopped), so one of those "
+                "may be better.")
     return "The search converged: every neighbour of the best sizing was run, and none ranks above it."
 
 
@@ -277,6 +283,7 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run, drawn=N
     area = seqform.area_estimate(rules, sz)
     search_n = [_numbers(r) for r in search]
     over = [r for r in search_n if r.get("note")]
+    failed = [r for r in search_n if r.get("error")]
     ranked = [r for r in search_n if seqform.rankable(r)]
     passing = [r for r in ranked if r["margin_mv"] >= 0]
     miss = misses(forms, maps, rules)
@@ -338,8 +345,10 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run, drawn=N
            + ", ".join(f"{CELL_NAMES[c]} {least(c, k, f_hi)} mV at {SHORT.get(k, k)}" for c in seqform.CELLS
                        for k in rules["corners.signed"]) + ".",
            "- On the map the chosen sizing passes " + map_summary(maps, rules) + ".",
-           f"- The search ran {len(search_n)} sizings; {len(passing)} pass both cells at both corners at f_op, "
-           f"{len(over)} lie over the area bound of {rules['seqform.area_max_um2']:g} um2 and were not run.",
+           f"- The search listed {len(search_n)} sizings; {len(passing)} pass every run at f_op, {len(over)} "
+           f"were not run (over the area bound of {rules['seqform.area_max_um2']:g} um2, or not drawable by the "
+           f"isq_srff recipe), and {len(failed)} could not be judged because an ngspice run of theirs stopped"
+           + (f" (first: {failed[0]['error'].split(': ', 1)[-1][-80:]})" if failed else "") + ".",
            f"- {len(miss)} runs of the chosen sizing miss at a signed corner; each stands as a pending row.", ""]
 
     # forms
@@ -374,12 +383,15 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run, drawn=N
             f"bound ({rules['seqform.area_max_um2']:g} um2) is listed in reports/seqform_search.csv and never run.", "",
             "The grid comes from a first search with a narrower grid and 8 rounds, run on an uncommitted tree and "
             "not kept, which ended, still improving, at 69 mV and 413 um2 with the plain form, 1 um networks and "
-            "54 um2 on M/MB; the grid spans that point and the rounds were doubled. Two later searches simulated "
-            "one finger a device (the committed search of 699b4a8: 89 mV) and then the template's finger counts "
+            "54 um2 on M/MB; the grid spans that point and the rounds were doubled. Later searches simulated "
+            "one finger a device (the search committed at 699b4a8: 89 mV) and then the template's finger counts "
             "(runs at e90e23e and 0d508e6: 64 and 42 mV); each chose a sizing that does not decide from inputs at "
             "the levels on the held-clock bench, which signoff's logic and arcs checks and the characteriser "
             "need. The starting point is the first sizing that passed that bench at both corners in scans around "
-            "them (rule table seqform.start).", "",
+            "them (rule table seqform.start). A search with the held-clock bench at 78b5e55 chose 1.4 um output "
+            "networks, which the mended isq_srff recipe refuses, so it ran again at 7bd64b5. Its held-clock runs "
+            "held the clock 1000 ns a step at most (the buffer's latch bench steps of the time); the flip-flop's "
+            "own signoff step at ss 125 C is longer (rule table hold.long_step_ns).", "",
             converged_line(rules, search_n), "",
             "Best rows (margins in mV; widths and lengths in um, capacitor areas in um2):", ""]
     out += search_table(search, 10) + [""]
@@ -423,7 +435,7 @@ def main(argv=None) -> int:
     rules = load()
     try:
         forms, forms_run = _rows(seqform.FORMS_CSV)
-        search, search_run = _rows(seqform.SEARCH_CSV)
+        search, search_run = _rows(seqform.SEARCH_CSV, failed_ok=True)
         maps, map_run = _rows(seqform.MAP_CSV)
         drawn, drawn_run = _rows(seqform.DRAWN_CSV)
         stale = seqform.stale_choice(rules, search)

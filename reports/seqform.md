@@ -19,12 +19,16 @@ Each run takes one cell through the rule table's sequence (20 cycles for the SR 
 
 Every cycle from the second is judged against the next-state function. Q/QB must stay inside the levels over the hold window (from the PHI trough after the output stage evaluates to the end of the sampling stage's evaluation), and the state pair (G/GB, or Q/QB in the plain form) must be inside them 0.25 of a period after the trough, when PHI is at Vpc/2 and the latch devices are at or below threshold. The margin of a run is the least distance inside the levels over all judged cycles and both pairs; a negative margin is a miss.
 
+Every device is simulated with the finger count that the isq_srff recipe (cells/isq_srff.recipe.py) draws at the sizing, since a 0.95 um finger behaves unlike a 4.75 um device, and a sizing that the recipe cannot draw is listed and never run.
+
+The SR flip-flop is also run on the held-clock bench (isophase.studies.hold, the bench of design review R1 that signoff runs on the drawn cell): PHI and PHIB held a step each at signoff's step lengths while S/SB and R/RB step exactly at the levels and RST/RSTB full swing, Q/QB judged against the flip-flop model. The form bench drives the flip-flop from buffers, whose outputs sit well outside the levels; this bench shows whether the master still decides from inputs at the levels, as signoff's checks drive them.
+
 ## Results in short
 
-- Chosen sizing (rule table sizes.isq_srff and sizes.isq_tff, the search's best): plain form, data low stacks; master networks 0.7/0.13 um, pair 0.45/0.6 um, charging diodes 2/0.18 um, recovering diodes 4.75/0.28 um; 54 um2 on each of M/MB; output stage networks 0.7 um, pair 0.55/1.2 um (w/l). Estimated area 402 um2, against 98 um2 for the drawn isq_buf and 52.6 um2 for sg13g2_dfrbp_1 (the kit's LEF).
-- Least margin of the chosen sizing in its own form at f_op = 1.1 MHz: SR 89 mV at tt 25 C, SR 89 mV at ss 125 C, T 93 mV at tt 25 C, T 95 mV at ss 125 C; at 1.65 MHz: SR miss -698 mV at tt 25 C, SR miss -152 mV at ss 125 C, T miss -668 mV at tt 25 C, T miss -366 mV at ss 125 C.
-- On the map the chosen sizing passes the SR flip-flop at tt 25 C at 0.25-1.1 MHz and at Vpc 1.2-1.5 V; the SR flip-flop at ss 125 C at 0.25-1.41 MHz and at Vpc 1.08-1.5 V; the T flip-flop at tt 25 C at 0.25-1.1 MHz and at Vpc 1.2-1.5 V; the T flip-flop at ss 125 C at 0.25-1.41 MHz and at Vpc 1.08-1.5 V.
-- The search ran 280 sizings; 162 pass both cells at both corners at f_op, 4 lie over the area bound of 600 um2 and were not run.
+- Chosen sizing (rule table sizes.isq_srff and sizes.isq_tff, the search's best): plain form, data high stacks; master networks 1/0.13 um, pair 0.4/3 um, charging diodes 2/0.13 um, recovering diodes 9.5/0.39 um; 27 um2 on each of M/MB; output stage networks 1 um, pair 0.55/1.2 um (w/l). Estimated area 386 um2, against 98 um2 for the drawn isq_buf and 52.6 um2 for sg13g2_dfrbp_1 (the kit's LEF).
+- Least margin of the chosen sizing in its own form at f_op = 1.1 MHz: SR 73 mV at tt 25 C, SR 55 mV at ss 125 C, T 58 mV at tt 25 C, T 40 mV at ss 125 C; at 1.65 MHz: SR miss -583 mV at tt 25 C, SR miss -509 mV at ss 125 C, T miss -613 mV at tt 25 C, T miss -514 mV at ss 125 C.
+- On the map the chosen sizing passes the SR flip-flop at tt 25 C at 0.25-1.1 MHz and at Vpc 1.2-1.5 V; the SR flip-flop at ss 125 C at 0.354-1.1 MHz and at Vpc 1.08-1.5 V; the T flip-flop at tt 25 C at 0.25-1.1 MHz and at Vpc 1.2-1.5 V; the T flip-flop at ss 125 C at 0.354-1.1 MHz and at Vpc 1.08-1.5 V.
+- The search listed 204 sizings; 44 pass every run at f_op, 112 were not run (over the area bound of 600 um2, or not drawable by the isq_srff recipe), and 1 could not be judged because an ngspice run of theirs stopped (first: build/studies/seqform/search/w23: Error: Transient op failed, timestep too small).
 - 4 runs of the chosen sizing miss at a signed corner; each stands as a pending row.
 
 ## Forms
@@ -33,51 +37,51 @@ Least margin in mV of each form with the chosen sizes (the plain form drops the 
 
 | form | cell | tt 25 C, 1.1 MHz | tt 25 C, 1.65 MHz | ss 125 C, 1.1 MHz | ss 125 C, 1.65 MHz |
 |---|---|---|---|---|---|
-| latch | SR | 80 | miss -670 | 78 | miss -291 |
-| latch | T | 81 | miss -672 | 74 | miss -472 |
-| plain | SR | 89 | miss -698 | 89 | miss -152 |
-| plain | T | 93 | miss -668 | 95 | miss -366 |
+| latch | SR | 20 | miss -528 | miss -54 | miss -508 |
+| latch | T | miss -9 | miss -585 | miss -48 | miss -553 |
+| plain | SR | 73 | miss -583 | 55 | miss -509 |
+| plain | T | 58 | miss -613 | 40 | miss -514 |
 
-The same at the search's starting point (rule table seqform.start: latch form, data high stacks; master networks 4/0.13 um, pair 0.6/0.6 um, charging diodes 2/0.13 um, recovering diodes 4.75/0.2 um, latch devices 0.3 um; 27 um2 on each of M/MB and 13 um2 on each of G/GB; output stage networks 2 um, pair 0.3/1.2 um (w/l)):
+The same at the search's starting point (rule table seqform.start: plain form, data low stacks; master networks 1/0.13 um, pair 0.3/3 um, charging diodes 2/0.13 um, recovering diodes 9.5/0.28 um; 27 um2 on each of M/MB; output stage networks 1 um, pair 0.3/1.2 um (w/l)):
 
 | form | cell | tt 25 C, 1.1 MHz | tt 25 C, 1.65 MHz | ss 125 C, 1.1 MHz | ss 125 C, 1.65 MHz |
 |---|---|---|---|---|---|
-| latch | SR | miss -351 | miss -627 | miss -260 | miss -454 |
-| latch | T | miss -177 | miss -578 | miss -204 | miss -549 |
-| plain | SR | miss -261 | miss -666 | miss -65 | miss -376 |
-| plain | T | miss -7 | miss -581 | miss -38 | miss -560 |
+| latch | SR | miss -57 | miss -660 | miss -150 | miss -568 |
+| latch | T | miss -154 | miss -601 | miss -176 | miss -557 |
+| plain | SR | 48 | miss -681 | 9 | miss -578 |
+| plain | T | miss -36 | miss -616 | miss -13 | miss -560 |
 
 With the drivers' own inputs exactly at the levels instead of full swing, chosen sizing:
 
 | form | cell | tt 25 C, 1.1 MHz | ss 125 C, 1.1 MHz |
 |---|---|---|---|
-| plain | SR | miss -638 | miss -582 |
-| plain | T | miss -648 | miss -582 |
+| plain | SR | miss -629 | 49 |
+| plain | T | miss -610 | 40 |
 
-A driver whose input sits at the levels gives the flip-flop a least 1 of 0.005 V and a greatest 0 of 0.643 V while the master decides (from PHI at Vpc/2 to the end of its evaluation); from full swing 0.725 V and 0.295 V. An isq_buf stage driven exactly at the levels does not flip after a held 0 of several cycles at tt and f_op; the buffer's level bench toggles every cycle and does not see this. It stands as a pending row of the levels.
+A driver whose input sits at the levels gives the flip-flop a least 1 of 0.017 V and a greatest 0 of 0.645 V while the master decides (from PHI at Vpc/2 to the end of its evaluation); from full swing 0.732 V and 0.296 V. An isq_buf stage driven exactly at the levels does not flip after a held 0 of several cycles at tt and f_op; the buffer's level bench toggles every cycle and does not see this. It stands as a pending row of the levels.
 
 ## Sizing search
 
-The search runs the form bench of both cells at both signed corners at f_op for each sizing and ranks by the least margin of the four runs; among sizings that miss, fewer cycles outside the levels rank higher. It starts with a coarse grid over the rule table's seqform.search.grid around the starting point, then moves one size at a time by the search's factor from the best sizing until no neighbour is better. The area estimate scales the drawn isq_buf's area per device footprint; a sizing over the bound (600 um2) is listed in reports/seqform_search.csv and never run.
+The search runs the form bench of both cells at both signed corners at f_op and the SR flip-flop's held-clock bench at both signed corners for each sizing, and ranks by the least margin of the six runs; among sizings that miss, fewer cycles (and held-clock judged values) outside the levels rank higher. It starts with a coarse grid over the rule table's seqform.search.grid around the starting point, then moves one size at a time by the search's factor from the best sizing until no neighbour is better. The area estimate scales the drawn isq_buf's area per device footprint; a sizing over the bound (600 um2) is listed in reports/seqform_search.csv and never run.
 
-The starting point and the grid come from scans at tt around the design review's steering sizes and from a first search with a narrower grid and 8 rounds, run on an uncommitted tree and not kept. That search ended, still improving, at 69 mV and 413 um2 with the plain form, 1 um networks and 54 um2 on M/MB, so the grid spans that point and the rounds were doubled.
+The grid comes from a first search with a narrower grid and 8 rounds, run on an uncommitted tree and not kept, which ended, still improving, at 69 mV and 413 um2 with the plain form, 1 um networks and 54 um2 on M/MB; the grid spans that point and the rounds were doubled. Later searches simulated one finger a device (the search committed at 699b4a8: 89 mV) and then the template's finger counts (runs at e90e23e and 0d508e6: 64 and 42 mV); each chose a sizing that does not decide from inputs at the levels on the held-clock bench, which signoff's logic and arcs checks and the characteriser need. The starting point is the first sizing that passed that bench at both corners in scans around them (rule table seqform.start). A search with the held-clock bench at 78b5e55 chose 1.4 um output networks, which the mended isq_srff recipe refuses, so it ran again at 7bd64b5. Its held-clock runs held the clock 1000 ns a step at most (the buffer's latch bench steps of the time); the flip-flop's own signoff step at ss 125 C is longer (rule table hold.long_step_ns).
 
 The search converged: every neighbour of the best sizing was run, and none ranks above it.
 
 Best rows (margins in mV; widths and lengths in um, capacitor areas in um2):
 
-| form | order | net_w/l | pair_w/l | top_w/l | bottom_w/l | latch_w | m_area | g_area | out_net_w | out_pair_w/l | area um2 | srff typ 1p20V 25C | srff slow 1p08V 125C | tff typ 1p20V 25C | tff slow 1p08V 125C | least mV |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| plain | data_low | 0.7/0.13 | 0.45/0.6 | 2/0.18 | 4.75/0.28 |  | 54 |  | 0.7 | 0.55/1.2 | 402 | 89 | 89 | 93 | 95 | 89 |
-| plain | data_low | 0.7/0.13 | 0.45/0.6 | 2/0.25 | 4.75/0.28 |  | 54 |  | 0.7 | 0.55/1.2 | 404 | 89 | 89 | 93 | 95 | 89 |
-| plain | data_low | 0.7/0.13 | 0.45/0.6 | 2.8/0.18 | 4.75/0.28 |  | 54 |  | 0.7 | 0.55/1.2 | 410 | 89 | 89 | 91 | 96 | 89 |
-| plain | data_low | 0.7/0.13 | 0.45/0.85 | 2/0.18 | 4.75/0.28 |  | 54 |  | 0.7 | 0.55/1.2 | 404 | 89 | 89 | 93 | 94 | 89 |
-| plain | data_low | 0.7/0.13 | 0.45/0.6 | 2/0.13 | 4.75/0.28 |  | 54 |  | 0.7 | 0.55/1.2 | 401 | 89 | 88 | 92 | 95 | 88 |
-| plain | data_low | 0.7/0.13 | 0.45/0.43 | 2/0.18 | 4.75/0.28 |  | 54 |  | 0.7 | 0.55/1.2 | 401 | 88 | 89 | 91 | 95 | 88 |
-| plain | data_low | 0.7/0.13 | 0.3/0.6 | 2/0.18 | 4.75/0.28 |  | 54 |  | 0.7 | 0.55/1.2 | 400 | 89 | 88 | 95 | 95 | 88 |
-| plain | data_low | 0.7/0.13 | 0.45/0.6 | 1.4/0.18 | 4.75/0.28 |  | 54 |  | 0.7 | 0.55/1.2 | 396 | 88 | 88 | 93 | 95 | 88 |
-| plain | data_low | 0.7/0.13 | 0.45/0.6 | 2/0.18 | 4.75/0.28 |  | 54 |  | 0.5 | 0.55/1.2 | 400 | 88 | 91 | 90 | 96 | 88 |
-| plain | data_low | 0.7/0.18 | 0.45/0.6 | 2/0.18 | 4.75/0.28 |  | 54 |  | 0.7 | 0.55/1.2 | 404 | 88 | 87 | 94 | 94 | 87 |
+| form | order | net_w/l | pair_w/l | top_w/l | bottom_w/l | latch_w | m_area | g_area | out_net_w | out_pair_w/l | area um2 | srff typ 1p20V 25C | srff slow 1p08V 125C | tff typ 1p20V 25C | tff slow 1p08V 125C | hold typ 1p20V 25C | hold slow 1p08V 125C | least mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| plain | data_high | 1/0.13 | 0.4/3 | 2/0.13 | 9.5/0.39 |  | 27 |  | 1 | 0.55/1.2 | 386 | 73 | 55 | 58 | 40 | 199 | 38 | 38 |
+| plain | data_high | 1/0.13 | 0.4/3 | 2/0.18 | 9.5/0.39 |  | 27 |  | 1 | 0.55/1.2 | 387 | 73 | 56 | 58 | 40 | 199 | 38 | 38 |
+| plain | data_high | 1/0.13 | 0.4/3 | 2/0.13 | 13.4/0.28 |  | 27 |  | 1 | 0.55/1.2 | 416 | 69 | 53 | 55 | 38 | 203 | 38 | 38 |
+| plain | data_high | 1/0.13 | 0.4/3 | 2/0.13 | 9.5/0.55 |  | 27 |  | 1 | 0.55/1.2 | 404 | 74 | 54 | 61 | 38 | 198 | 38 | 38 |
+| plain | data_high | 1/0.13 | 0.4/3 | 2.8/0.13 | 9.5/0.39 |  | 27 |  | 1 | 0.55/1.2 | 393 | 74 | 56 | 60 | 41 | 197 | 38 | 38 |
+| plain | data_high | 1/0.13 | 0.4/3 | 2/0.13 | 9.5/0.28 |  | 27 |  | 1 | 0.55/1.2 | 373 | 66 | 38 | 41 | 42 | 200 | 39 | 38 |
+| plain | data_high | 1/0.13 | 0.4/3 | 2/0.18 | 9.5/0.28 |  | 27 |  | 1 | 0.55/1.2 | 374 | 63 | 57 | 37 | 45 | 200 | 39 | 37 |
+| plain | data_high | 1/0.13 | 0.3/3 | 2/0.13 | 9.5/0.39 |  | 27 |  | 1 | 0.55/1.2 | 381 | 72 | 48 | 50 | 38 | 198 | 37 | 37 |
+| plain | data_high | 1/0.13 | 0.4/2.13 | 2/0.13 | 9.5/0.39 |  | 27 |  | 1 | 0.55/1.2 | 381 | 74 | 55 | 60 | 40 | 198 | 36 | 36 |
+| plain | data_high | 1/0.13 | 0.4/3 | 2/0.13 | 9.5/0.39 |  | 27 |  | 0.7 | 0.55/1.2 | 383 | 70 | 52 | 40 | 41 | 194 | 34 | 34 |
 
 ## Map
 
@@ -87,42 +91,54 @@ The chosen sizing of each cell over f at the corner's vdd and over Vpc at f_op (
 
 | f (MHz) at the corner's vdd | SR tt 25 C | SR ss 125 C | T tt 25 C | T ss 125 C |
 |---|---|---|---|---|
-| 0.25 | 130 | 87 | 135 | 108 |
-| 0.354 | 122 | 106 | 127 | 120 |
-| 0.5 | 113 | 109 | 119 | 120 |
-| 0.707 | 103 | 104 | 109 | 113 |
-| 1 | 93 | 93 | 98 | 100 |
-| 1.1 | 89 | 89 | 93 | 95 |
-| 1.41 | miss -590 | 57 | miss -182 | 39 |
-| 1.65 | miss -698 | miss -152 | miss -668 | miss -366 |
-| 2 | miss -737 | miss -613 | miss -645 | miss -569 |
-| 2.83 | miss -637 | miss -573 | miss -687 | miss -596 |
-| 4 | miss -626 | miss -567 | miss -667 | miss -604 |
+| 0.25 | 107 | miss -39 | 91 | miss -46 |
+| 0.354 | 100 | 9 | 86 | 4 |
+| 0.5 | 93 | 42 | 82 | 35 |
+| 0.707 | 87 | 58 | 76 | 46 |
+| 1 | 78 | 58 | 64 | 43 |
+| 1.1 | 73 | 55 | 58 | 40 |
+| 1.41 | miss -256 | miss -248 | miss -326 | miss -240 |
+| 1.65 | miss -583 | miss -509 | miss -613 | miss -514 |
+| 2 | miss -723 | miss -626 | miss -696 | miss -623 |
+| 2.83 | miss -731 | miss -625 | miss -657 | miss -584 |
+| 4 | miss -648 | miss -577 | miss -682 | miss -632 |
 
 | Vpc (V) at f_op = 1.1 MHz | SR tt 25 C | SR ss 125 C | T tt 25 C | T ss 125 C |
 |---|---|---|---|---|
-| 1.08 | miss -576 | 89 | miss -642 | 95 |
-| 1.14 | miss -705 | 104 | miss -598 | 111 |
-| 1.2 | 89 | 117 | 93 | 124 |
-| 1.26 | 104 | 129 | 110 | 137 |
-| 1.32 | 117 | 140 | 123 | 148 |
-| 1.38 | 129 | 151 | 135 | 159 |
-| 1.44 | 141 | 162 | 147 | 168 |
-| 1.5 | 152 | 172 | 158 | 176 |
+| 1.08 | miss -646 | 55 | miss -533 | 40 |
+| 1.14 | miss -672 | 71 | miss -609 | 56 |
+| 1.2 | 73 | 83 | 58 | 69 |
+| 1.26 | 88 | 94 | 75 | 81 |
+| 1.32 | 96 | 104 | 84 | 91 |
+| 1.38 | 102 | 112 | 90 | 101 |
+| 1.44 | 108 | 120 | 95 | 107 |
+| 1.5 | 114 | 128 | 100 | 113 |
+
+## The drawn cell
+
+The form bench again with the library cell isq_srff in place of the study's form: its schematic (cells/, written by hand at the chosen sizes) and the netlist that `signoff extract` writes from its layout, each variant (`python -m isophase.studies.seqform drawn`). Least margin in mV:
+
+| netlist | tt 25 C, 1.1 MHz | ss 125 C, 1.1 MHz | tt 25 C, 1.65 MHz | ss 125 C, 1.65 MHz |
+|---|---:|---:|---:|---:|
+| isq_srff_p0 schematic | 73 | 54 | miss -594 | miss -518 |
+| isq_srff_p1 schematic | 73 | 54 | miss -594 | miss -518 |
+| isq_srff_p0 extracted | 91 | 7 | miss -597 | miss -576 |
+| isq_srff_p1 extracted | 63 | 6 | miss -663 | miss -573 |
 
 ## Misses at the signed corners
 
 | cell | corner | f (MHz) | margin (mV) | first miss | nearest working point on the map |
 |---|---|---|---|---|---|
-| SR | typ_1p20V_25C | 1.65 | -698 | cycle 9, Q = 1: Q/QB margin -698 mV, state pair margin -669 mV | 1.1 MHz at Vpc 1.2 V, margin 89 mV |
-| SR | slow_1p08V_125C | 1.65 | -152 | cycle 3, Q = 1: Q/QB margin -152 mV, state pair margin 132 mV | 1.41 MHz at Vpc 1.08 V, margin 57 mV |
-| T | typ_1p20V_25C | 1.65 | -668 | cycle 4, Q = 1: Q/QB margin -668 mV, state pair margin -646 mV | 1.1 MHz at Vpc 1.2 V, margin 93 mV |
-| T | slow_1p08V_125C | 1.65 | -366 | cycle 4, Q = 1: Q/QB margin -366 mV, state pair margin 108 mV | 1.41 MHz at Vpc 1.08 V, margin 39 mV |
+| SR | typ_1p20V_25C | 1.65 | -583 | cycle 3, Q = 1: Q/QB margin -583 mV, state pair margin 76 mV | 1.1 MHz at Vpc 1.2 V, margin 73 mV |
+| SR | slow_1p08V_125C | 1.65 | -509 | cycle 3, Q = 1: Q/QB margin -509 mV, state pair margin 54 mV | 1.1 MHz at Vpc 1.08 V, margin 55 mV |
+| T | typ_1p20V_25C | 1.65 | -613 | cycle 4, Q = 1: Q/QB margin -613 mV, state pair margin 26 mV | 1.1 MHz at Vpc 1.2 V, margin 58 mV |
+| T | slow_1p08V_125C | 1.65 | -514 | cycle 4, Q = 1: Q/QB margin -514 mV, state pair margin 30 mV | 1.1 MHz at Vpc 1.08 V, margin 40 mV |
 
 ## Runs
 
 | file | run |
 |---|---|
-| reports/seqform_search.csv | 2026-12-20 14:59 UTC, commit 699b4a8, 8 cores |
-| reports/seqform_forms.csv | 2026-12-20 15:00 UTC, commit 699b4a8, 8 cores |
-| reports/seqform_map.csv | 2026-12-20 15:01 UTC, commit 699b4a8, 8 cores |
+| reports/seqform_search.csv | 2026-12-20 17:29 UTC, commit 7bd64b5, 8 cores |
+| reports/seqform_forms.csv | 2026-12-20 17:41 UTC, commit 08cd02a, 8 cores |
+| reports/seqform_map.csv | 2026-12-20 17:43 UTC, commit 08cd02a, 8 cores |
+| reports/seqform_drawn.csv | 2026-12-20 18:49 UTC, commit cf4edc7, 8 cores |
