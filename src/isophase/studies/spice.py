@@ -129,15 +129,25 @@ def run(deck: str, folder: Path, out: str, names: list[str], timeout_s: float = 
     except subprocess.TimeoutExpired:
         raise SimError(f"{folder}: ngspice did not finish within {timeout_s:g} s") from None
 
-    # judge the log
+    # judge the log; name the folder from the project's root, since messages land in committed files
     log = p.stdout + p.stderr
     (folder / "run.log").write_text(log)
+    where = _rel(folder)
     if p.returncode != 0:
-        raise SimError(f"{folder}: ngspice exit {p.returncode}: {_first_error(log)}")
+        raise SimError(f"{where}: ngspice exit {p.returncode}: {_first_error(log)}")
     err = _first_error(log)
     if err:
-        raise SimError(f"{folder}: {err}")
+        raise SimError(f"{where}: {err}")
     return read_wrdata(folder / out, names)
+
+
+def _rel(folder: Path) -> str:
+    """The folder relative to the project's root where it lies under it."""
+    from isophase.rules import ROOT
+    try:
+        return str(Path(folder).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(folder)
 
 
 def _first_error(log: str) -> str:
