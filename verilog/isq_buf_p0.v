@@ -14,9 +14,9 @@ module isq_buf_p0 (A, AB, Q, QB, PHI, PHIB);
     end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_buf_p0; do not edit
   specify
-    (PHI => Q) = (310.878, 259.842);
+    (PHI => Q) = (310.878, 259.805);
     (A => Q) = (457.414, 404.115);
-    (PHI => QB) = (314.827, 255.907);
+    (PHI => QB) = (314.781, 255.905);
     (A => QB) = (457.928, 403.909);
     $setuphold(negedge PHI, A, 435.992, -103.125);
     $width(posedge PHI, 296.985);

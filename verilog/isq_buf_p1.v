@@ -17,9 +17,9 @@ module isq_buf_p1 (A, AB, Q, QB, PHI, PHIB);
     end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_buf_p1; do not edit
   specify
-    (PHI => Q) = (309.206, 250.688);
+    (PHI => Q) = (309.173, 250.686);
     (A => Q) = (455.855, 402.508);
-    (PHI => QB) = (305.231, 255.311);
+    (PHI => QB) = (305.225, 255.275);
     (A => QB) = (456.272, 402.422);
     $setuphold(negedge PHI, A, 434.763, -102.75);
     $width(posedge PHI, 294.318);
