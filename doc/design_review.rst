@@ -6,9 +6,10 @@ architecture" (R1-R10, the minor findings, L1-L2 of the review at the first land
 review of the revised sequential cells) and the four cases of the second review. Each row gives the failing case, its severity, the fix in the
 plan ("isophase-sync-cells: architecture", cited by section) and the test or run that shows it, or
 the signoff/pending row that stands for it until that test is built. The table covers the parts
-built so far: the template, the buffer, the shmoo study, the characteriser, the own rule deck and
-the sequential-cell form study. Figures named here come from reports/shmoo.md, reports/delay.md,
-reports/charz_time.csv and reports/seqform.md, which name their runs.
+built so far: the template, the buffer, the shmoo study, the characteriser, the own rule deck, the
+sequential-cell form study and the SR flip-flop. Figures named here come from reports/shmoo.md,
+reports/delay.md, reports/charz_time.csv, reports/seqform.md and reports/area.md, which name their
+runs, and from the signoff run named in the row.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +25,8 @@ reports/charz_time.csv and reports/seqform.md, which name their runs.
      - A QSECRL stage is a latch, not a rising-edge register: with PHI high and PHIB low it is a static DCVSL gate; an ff model is wrong and arcs find no hold time.
      - serious
      - Single-stage cells are Liberty latches (enable PHI, setup/hold against PHI falling); two-stage cells ff on PHI falling (architecture, sections 3, 5).
-     - signoff ``logic`` passes on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model, and ``liberty`` and ``arcs`` with the Liberty ``latch`` (enable PHI, setup/hold of A against PHI falling) in every ``make``. The latch bench (benches/latch_p0.sp, latch_p1.sp, generated from benches/latch.sp; spec rows latch_p0_pass, latch_p1_pass; isophase.studies.latch; tests/test_latch.py) holds PHI at vdd and PHIB at 0 V while it steps A/AB between the levels, and Q and QB follow A; held steps keep Q. The shmoo study's first sizing (4/0.3/1/16 um, L 0.13 um) failed it: a freshly held node did not flip when PHI stepped up, and a held 0 rose out of the levels within two steps. The bench joined the sizing search and the level closure of ``shmoo confirm``; the resized cell (L 0.6 um cross-coupled pair, 0.2 um recovering diodes; reports/shmoo.md) passes with margins of 123-132 mV at tt and 21 mV at ss 125 C. Pending ``plan:review:R1``: ``logic`` on isq_srff.
-     - buffer built; isq_srff not built
+     - signoff ``logic`` passes on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model, and ``liberty`` and ``arcs`` with the Liberty ``latch`` (enable PHI, setup/hold of A against PHI falling) in every ``make``. The latch bench (benches/latch_p0.sp, latch_p1.sp, generated from benches/latch.sp; spec rows latch_p0_pass, latch_p1_pass; isophase.studies.latch; tests/test_latch.py) holds PHI at vdd and PHIB at 0 V while it steps A/AB between the levels, and Q and QB follow A; held steps keep Q. The shmoo study's first sizing (4/0.3/1/16 um, L 0.13 um) failed it: a freshly held node did not flip when PHI stepped up, and a held 0 rose out of the levels within two steps. The bench joined the sizing search and the level closure of ``shmoo confirm``; the resized cell (L 0.6 um cross-coupled pair, 0.2 um recovering diodes; reports/shmoo.md) passes with margins of 123-132 mV at tt and 21 mV at ss 125 C. The flip-flop isq_srff_p0/p1 (``ff`` on PHI falling): signoff ``logic`` passes at typ_1p20V_25C and fails at slow_1p08V_125C, where a held 0 reaches 0.416-0.468 V against 0.41 V and a held 1 0.642 V against 0.659 V after its 620 ns steps with PHI held high (pending ``isophase:logic:isq_srff_*/slow_1p08V_125C/*``; signoff run at commit 8ba0bf4). Its held-clock bench (benches/hold_p0.sp, hold_p1.sp, generated from benches/hold.sp; spec rows hold_p0_pass, hold_p1_pass; isophase.studies.hold; tests/test_hold.py) holds PHI high and PHIB low, and the reverse, while S/SB and R/RB step at the levels and RST/RSTB full swing, and judges Q/QB against the flip-flop model; signoff's runs pass, and on the extracted isq_srff_p0 at the bench's own long steps it passes at tt with 104 mV and misses at ss 125 C by 60 mV with 2 us steps (``python -m isophase.studies.hold``). The first three sizings of the sequential-cell study did not decide from inputs at the levels on this bench at all (Q never set); the study then took the bench into its search (reports/seqform.md).
+     - built; isq_srff misses at ss 125 C (pending rows)
    * - R2
      - Parity by cell suffix is wrong for cells whose output stage is on PHIB.
      - serious
@@ -126,7 +127,7 @@ reports/charz_time.csv and reports/seqform.md, which name their runs.
      - A latch that loads the state gates G/GB from the stage's own output around the PHI trough shares charge with a floating node: at ss a one-cycle set leaves G/GB 28 mV apart.
      - serious
      - The latch loads G/GB from the PHIB stage's Q/QB, which that stage drives around the PHI trough (section 5).
-     - The sequential-cell form study (``python -m isophase.studies.seqform``; benches/seqform.sp, benches/seqform_cells.spice): the form bench judges G/GB inside the levels at the latch's closing after every judged cycle, among them a one-cycle set, a one-cycle reset and the two-cycle reset, for the SR and the T flip-flop at tt 25 C and ss 125 C, f_op and 1.5 f_op, with the plain form run beside it; results in reports/seqform.md (Forms). With the chosen sizes the latch form keeps G/GB and Q/QB inside the levels at f_op at both corners and misses at 1.5 f_op, as the plain form does; the search ranked the plain form first, so the SR flip-flop is drawn without a latch unless a later study changes the choice. The judge: tests/test_seqform.py::test_state_pair_counts_at_the_closing_instant_only.
+     - The sequential-cell form study (``python -m isophase.studies.seqform``; benches/seqform.sp, benches/seqform_cells.spice): the form bench judges G/GB inside the levels at the latch's closing after every judged cycle, among them a one-cycle set, a one-cycle reset and the two-cycle reset, for the SR and the T flip-flop at tt 25 C and ss 125 C, f_op and 1.5 f_op, with the plain form run beside it; results in reports/seqform.md (Forms). The search ranked the plain form first, so isq_srff is drawn without a latch and has no G/GB. Its schematic and its extracted netlist run on the same bench (``python -m isophase.studies.seqform drawn``; reports/seqform.md, The drawn cell): at f_op the extracted cell passes with 91 and 7 mV (isq_srff_p0, tt and ss), against 73 and 54 mV for its schematic, after the layout moved the master nodes off the outputs (the first drawing coupled MB to Q and M to QB by 2.9 and 2.3 fF and missed by 630 mV). The judge: tests/test_seqform.py::test_state_pair_counts_at_the_closing_instant_only.
      - built (study); misses at 1.5 f_op pending ``miss:seqform:*``
    * - S2
      - A latch open around the PHI peak races in the T flip-flop; SR benches alone pass it.
@@ -138,8 +139,8 @@ reports/charz_time.csv and reports/seqform.md, which name their runs.
      - A one-stage cell with latch transistors holds two state variables, which neither a PHI latch nor an ``ff`` describes.
      - serious
      - Q comes from a PHIB stage, so the ``ff`` model on PHI falling fits (section 3).
-     - Pending ``plan:review:S3``: signoff ``logic``, ``liberty`` and ``arcs`` on isq_srff at both corners, with the SR flip-flop cell. The form study's forms all take Q from the PHIB stage.
-     - not built
+     - isq_srff takes Q from its PHIB stage and is a Liberty ``ff`` with clocked_on "!PHI" (src/isophase/charz.py, liberty.py; tests/test_liberty.py::test_ff_group_and_arcs_read_back, ::test_next_state_parses_as_opensta_reads_it). signoff ``liberty`` passes on both variants at both corners; ``arcs`` passes every delay, slew, setup, energy and leakage item of isq_srff and fails the holds of S and RST, which signoff finds about 5% optimistic, and RB's pin capacitance (pending ``isophase:arcs:isq_srff_*``); ``logic`` passes at tt and fails at ss (row R1). The [[fault]] sr_swap_cell is caught by ``logic``.
+     - built; holds and one capacitance pending
    * - S4
      - The critical-charge sweep over the hold window misses G/GB, which float from the latch's closing through the master's evaluation.
      - serious
@@ -501,3 +502,35 @@ The sequential-cell form study, isophase.studies.seqform:
      - tests/test_seqform.py::test_area_estimate_against_a_hand_sum, ::test_output_stage_diodes_are_the_buffers, ::test_input_levels_count_from_the_closing_instant_to_the_end_of_evaluation
    * - the chosen sizing at tt and f_op against reports/seqform_forms.csv
      - ``make`` (``make seqform-check``)
+   * - devices simulated with the finger counts that the isq_srff recipe draws; a sizing it cannot draw listed and never run; the held-clock runs in the search's fold, and the start's held-clock claim
+     - tests/test_seqform.py::test_finger_counts_are_the_templates, ::test_an_undrawable_width_is_listed_never_run, ::test_search_folds_the_least_margin_*, ::test_held_clock_run_of_the_start_passes_and_a_strong_pair_fails
+   * - the drawn cell's schematic and extracted netlist in the form bench in place of the study's form
+     - tests/test_seqform.py::test_drawn_cell_stands_in_for_the_form; reports/seqform.md (The drawn cell)
+
+The SR flip-flop isq_srff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - what
+     - shown by
+   * - drc, lvs, pex, lef, original, abutment with every other cell; the own deck clean (rings, s_qq per pair, diodes of both stages on their rails, capacitor roles)
+     - ``make``: signoff run, ``make deck``
+   * - series-parallel network PCell: a series pair, a parallel pair and a three-device network read back from the GDS with the right devices and nets; a pin the cell lacks fails by name
+     - tests/test_pcells.py
+   * - the recipe at the current and earlier sizes matches a schematic of those sizes in the own deck; sizings it cannot draw clean refused by size; extracted coupling of M to QB and MB to Q under 0.3 fF, M and MB to each clock rail under 0.6 fF and within 0.1 fF of each other
+     - tests/test_isq_srff.py
+   * - every data pin has a phase (RST and RSTB included), roles match the schematic
+     - tests/test_rules.py::test_a_pin_without_a_phase_fails_by_name, ::test_roles_must_match_the_schematic
+   * - Verilog model against the next-state table, 16 state and input combinations a variant, held with PHI high and after PHI falls; a patched model where set wins over RST fails
+     - tests/test_models.py; [[fault]] srff_model_set_wins
+   * - held-clock bench: flip-flop model, judge at and just past each level, the worse of two misses in both orders, a short or garbled run fails, judged values against the deck's own ``meas`` in the same run; its long steps cover the flip-flop's signoff step from lib/
+     - tests/test_hold.py; signoff spec rows hold_p0_pass, hold_p1_pass
+   * - ``ff`` Liberty, specify block with edge-sensitive paths; one PHI -> Q delay and one setup of S against a plain ngspice deck; the step rounds settle where a longer step asks for a shorter one
+     - tests/test_charz.py::test_ff_phi_to_q_delay_against_a_plain_deck, ::test_ff_setup_of_s_against_a_plain_deck, ::test_step_rounds_settle_where_a_longer_step_asks_for_a_shorter_one; tests/test_liberty.py; tests/test_specify.py
+   * - logic, liberty and arcs at tt and ss
+     - ``make``: signoff run (rows R1 and S3)
+   * - S and R swapped in the schematic and the recipe together
+     - [[fault]] sr_swap_cell, caught by ``logic``
+   * - area per stored bit beside sg13g2_dfrbp_1
+     - reports/area.md; tests/test_report.py::test_gds_size_and_area

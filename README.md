@@ -36,7 +36,7 @@ and the rules still to be built.
 | cell | function | views |
 |---|---|---|
 | isq_buf_p0, isq_buf_p1 | Q = A, QB = !A, a latch enabled by PHI | GDS (built), LEF, Liberty at tt and ss, Verilog |
-| isq_srff_p0, isq_srff_p1 | Q+ = !RST & (S \| (!R & Q)), a flip-flop on PHI falling (set wins over R, RST over both) | GDS (built), LEF, Verilog; Liberty as reports/ and signoff/pending say |
+| isq_srff_p0, isq_srff_p1 | Q+ = !RST & (S \| (!R & Q)), a flip-flop on PHI falling (set wins over R, RST over both) | GDS (built), LEF, Liberty at tt and ss, Verilog; signoff/pending lists what it misses |
 | isq_tap | NWell and substrate ties | GDS, LEF |
 | isq_fill1, isq_fill2, isq_fill4 | rail continuity | GDS, LEF |
 

@@ -132,6 +132,13 @@ says at `[latch] judge_at` of each step and at its end. While PHI is held high t
 its inputs and the output stage holds; while PHI is held low the master holds and the output stage
 follows it, so Q changes only when PHI falls.
 
+While PHI is held high, Q/QB float on their own capacitance and drift, faster when hot. At
+slow_1p08V_125C the extracted isq_srff_p0 keeps a held 0 inside the levels over 1 us steps but not
+over 2 us steps, where it rises to 0.470 V against a highest 0 of 0.410 V (`python -m
+isophase.studies.hold` with `[hold] long_step_ns` at 2000 ns at ss, on the layout of commit
+cf4edc7). A clock parked with PHI high for longer than that loses the state pair's levels; the
+standby and retention study measures it for every park state.
+
 ## Rules from the second review
 
 Each case was judged by reading the plan, and nothing was simulated. The reasoning is in
