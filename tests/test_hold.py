@@ -133,19 +133,16 @@ def test_judged_values_against_the_decks_own_measures(tmp_path):
 
 def test_long_steps_cover_the_step_that_signoff_takes_from_the_liberty():
     """hold.long_step_ns at each corner is at least signoff's step for isq_srff from the committed
-    Liberty: 4 delays + 5 transitions at the least slew and its rig's 2 fF load."""
-    from isophase import liberty as L
+    Liberty (isophase.studies.latch.signoff_step_ns)."""
+    from isophase.studies.latch import signoff_step_ns
     for c in table["corners.signed"]:
-        p = rules.ROOT / "lib" / f"isophase_{c}.lib"
-        tree = L.read(p.read_text(), str(p))
-        need = 0.0
-        for cell in (x for x in L.cells(tree) if x.startswith("isq_srff")):
-            for a in L.arcs(tree, cell, str(p)):
-                t = a["tables"]
-                for d, s in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-                    if d in t and s in t:
-                        s0 = t[d].index_1[0]
-                        need = max(need, 4 * L.table_at(t[d], s0, 0.002) + 5 * L.table_at(t[s], s0, 0.002))
+        need = signoff_step_ns(rules.ROOT / "lib" / f"isophase_{c}.lib", "isq_srff")
         print(f"{c}: signoff's step {need:.0f} ns, the bench's long step {table['hold.long_step_ns'][c]:g} ns")
-        assert need > 0, f"{p}: no isq_srff delay table"
         assert need <= table["hold.long_step_ns"][c]
+
+
+def test_signoff_step_of_cells_the_library_lacks_fails():
+    from isophase.studies.latch import signoff_step_ns
+    print("a prefix that names no cell of the committed Liberty")
+    with pytest.raises(LatchError, match="no delay table"):
+        signoff_step_ns(rules.ROOT / "lib" / "isophase_typ_1p20V_25C.lib", "nokit_")

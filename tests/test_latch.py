@@ -112,19 +112,7 @@ def test_long_steps_cover_the_step_that_signoff_takes_from_the_liberty():
 
     Signoff's logic and arcs checks hold each vector for the longer of step_ns and 4 delays + 5
     transitions at the least slew, its rig's rule at its 2 fF load."""
-    from isophase import liberty as L
     for c in table["corners.signed"]:
-        p = rules.ROOT / "lib" / f"isophase_{c}.lib"
-        tree = L.read(p.read_text(), str(p))
-        need = 0.0
-        for cell in (c for c in L.cells(tree) if c.startswith("isq_buf")):
-            for a in L.arcs(tree, cell, str(p)):
-                t = a["tables"]
-                for d, s in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-                    if d in t and s in t:
-                        s0 = t[d].index_1[0]
-                        need = max(need, 4 * L.table_at(t[d], s0, 0.002) + 5 * L.table_at(t[s], s0, 0.002))
-        assert need > 0, f"{p}: no delay table"
-        assert need <= table["latch.long_step_ns"][c], (
-            f"{c}: signoff's step from {p.name} is {need:.0f} ns, the latch bench's long step "
-            f"{table['latch.long_step_ns'][c]:g} ns")
+        need = latch.signoff_step_ns(rules.ROOT / "lib" / f"isophase_{c}.lib", "isq_buf")
+        print(f"{c}: signoff's step {need:.0f} ns, the latch bench's long step {table['latch.long_step_ns'][c]:g} ns")
+        assert need <= table["latch.long_step_ns"][c]

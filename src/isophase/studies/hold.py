@@ -7,7 +7,7 @@ from pathlib import Path
 
 from isophase.rules import ROOT, level, load
 from isophase.studies import spice
-from isophase.studies.latch import LatchError, _at, _expr, _pwl
+from isophase.studies.latch import LatchError, _expr, _pwl, judge_instants
 from isophase.studies.spice import Corner, SimError
 
 BENCH = ROOT / "benches" / "hold.sp"
@@ -71,17 +71,19 @@ def judge_times(rules, at: list[float]) -> list[tuple[int, str, float]]:
             for x in ((i, "m", at[i] + k * (at[i + 1] - at[i])), (i, "e", at[i + 1]))]
 
 
-def instance(cell: str) -> str:
+SRFF_PORTS = ["S", "SB", "R", "RB", "RST", "RSTB", "Q", "QB", "PHI", "PHIB", "VDD", "VSS"]
+
+
+def instance(cell: str, name: str = "xdut") -> str:
     """The instance line, each port of the cell's schematic on the bench node of its name."""
     from isophase.charz import CharzError, ports_of
     try:
         ports = ports_of(cell)
     except CharzError as e:
         raise LatchError(str(e)) from None
-    want = ["S", "SB", "R", "RB", "RST", "RSTB", "Q", "QB", "PHI", "PHIB", "VDD", "VSS"]
-    if sorted(ports) != sorted(want):
+    if sorted(ports) != sorted(SRFF_PORTS):
         raise LatchError(f"{cell}: ports {' '.join(ports)} are not those of the SR flip-flop")
-    return f"xdut {' '.join(x.lower() for x in ports)} {cell}"
+    return f"{name} {' '.join(x.lower() for x in ports)} {cell}"
 
 
 def fill(rules, cell: str, vdd: str, header: str, cells: str, lo_expr: str, hi_expr: str,
@@ -133,39 +135,20 @@ def signoff_deck(rules, cell: str) -> str:
 
 def judge(cols: dict, rules, lo: float, hi: float, corner: str | None = None):
     """Judges a run against the flip-flop model at levels lo/hi (V); a latch.Result."""
-    from isophase.studies.latch import Result
     seq, at = timeline(rules, corner)
     model = expected(seq)
     times = judge_times(rules, at)
-    t, q, qb = cols["time"], cols["v(q)"], cols["v(qb)"]
+    t = cols["time"]
     if not t or t[-1] < times[-1][2] * (1 - 1e-6):
         raise LatchError(f"run ends at {t[-1] if t else 0:.3e} s, before the last judged instant "
                          f"{times[-1][2]:.3e} s")
     if not any(e is not None for e in model):
         raise LatchError("hold.sequence: PHI never falls, nothing is judged")
 
-    # Q and QB at every judged instant: a 1 at least hi, a 0 at most lo
-    worst, where, fails, values = float("inf"), "", 0, {}
-    held0, held1 = float("-inf"), float("inf")
-    for i, tag, x_t in times:
-        if model[i] is None:
-            continue
-        for name, v in (("q", q), ("qb", qb)):
-            x = _at(t, v, x_t)
-            values[f"{name}_{tag}{i:02d}"] = x
-            one = model[i] if name == "q" else 1 - model[i]
-            if one:
-                held1 = min(held1, x)
-            else:
-                held0 = max(held0, x)
-            m = (x - hi) if one else (lo - x)
-            fails += m < 0
-            if m < worst:
-                row = seq[i]
-                worst, where = m, (f"step {i} ({'middle' if tag == 'm' else 'end'}), PHI={row['PHI']} "
-                                   f"S={row['S']} R={row['R']} RST={row['RST']}: {name.upper()} {x:.3f} V, "
-                                   f"model {one} ({'>=' if one else '<='} {hi if one else lo:.3f} V)")
-    return Result(fails == 0, worst, fails, where, values, held0, held1)
+    def inputs(i):
+        return " ".join(f"{p}={seq[i][p]}" for p in PINS)
+
+    return judge_instants(cols, times, model, inputs, lo, hi)
 
 
 def run(rules, corner: Corner, subckt: str, folder: Path, cell: str):

@@ -180,7 +180,13 @@ def judge(cols: dict, rules, lo: float, hi: float, corner: str | None = None) ->
     if not any(e is not None for e in model):
         raise LatchError("latch.sequence: no step with a known Q")
 
-    # Q and QB at every judged instant: a 1 at least hi, a 0 at most lo
+    return judge_instants(cols, times, model, lambda i: f"PHI={seq[i][0]} A={seq[i][1]}", lo, hi)
+
+
+def judge_instants(cols: dict, times: list, model: list, inputs, lo: float, hi: float) -> Result:
+    """Q and QB at every judged instant (step, tag, time) of a step whose model value is known: a 1
+    at least hi, a 0 at most lo. inputs(step) names the step's inputs where the least margin lies."""
+    t, q, qb = cols["time"], cols["v(q)"], cols["v(qb)"]
     worst, where, fails, values = float("inf"), "", 0, {}
     held0, held1 = float("-inf"), float("inf")
     for i, tag, at in times:
@@ -198,10 +204,29 @@ def judge(cols: dict, rules, lo: float, hi: float, corner: str | None = None) ->
             if m < 0:
                 fails += 1
             if m < worst:
-                worst, where = m, (f"step {i} ({'middle' if tag == 'm' else 'end'}), PHI={seq[i][0]} "
-                                   f"A={seq[i][1]}: {name.upper()} {x:.3f} V, model {one} "
+                worst, where = m, (f"step {i} ({'middle' if tag == 'm' else 'end'}), {inputs(i)}: "
+                                   f"{name.upper()} {x:.3f} V, model {one} "
                                    f"({'>=' if one else '<='} {hi if one else lo:.3f} V)")
     return Result(fails == 0, worst, fails, where, values, held0, held1)
+
+
+def signoff_step_ns(lib: Path, prefix: str) -> float:
+    """Signoff's logic and arcs step (ns) from a Liberty file for the cells whose names start with
+    prefix: 4 delays + 5 transitions at the least slew and its rig's 2 fF load, the greatest over
+    their arcs."""
+    from isophase import liberty as L
+    tree = L.read(Path(lib).read_text(), str(lib))
+    need = 0.0
+    for cell in (c for c in L.cells(tree) if c.startswith(prefix)):
+        for a in L.arcs(tree, cell, str(lib)):
+            t = a["tables"]
+            for d, s in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+                if d in t and s in t:
+                    s0 = t[d].index_1[0]
+                    need = max(need, 4 * L.table_at(t[d], s0, 0.002) + 5 * L.table_at(t[s], s0, 0.002))
+    if need <= 0:
+        raise LatchError(f"{lib}: no delay table of a cell {prefix}*")
+    return need
 
 
 def _at(t: list[float], v: list[float], x: float) -> float:

@@ -268,15 +268,12 @@ class Drawn:
 
 def drawn_instance(d: Drawn) -> str:
     """The instance xff of a library cell, each port of its schematic on the bench node of its name."""
-    from isophase.charz import CharzError, ports_of
+    from isophase.studies.hold import instance
+    from isophase.studies.latch import LatchError
     try:
-        ports = ports_of(d.name)
-    except CharzError as e:
+        return instance(d.name, "xff")
+    except LatchError as e:
         raise StudyError(str(e)) from None
-    want = ["S", "SB", "R", "RB", "RST", "RSTB", "Q", "QB", "PHI", "PHIB", "VDD", "VSS"]
-    if sorted(ports) != sorted(want):
-        raise StudyError(f"{d.name}: ports {' '.join(ports)} are not those of the SR flip-flop")
-    return f"xff {' '.join(x.lower() for x in ports)} {d.name}"
 
 
 def drawn_netlist(cell: str, source: str) -> Drawn:

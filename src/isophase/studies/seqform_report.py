@@ -406,7 +406,7 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run, drawn=N
     if drawn:
         out += ["## The drawn cell", "",
                 "The form bench again with the library cell isq_srff in place of the study's form: its schematic "
-                "(cells/, written by hand at the chosen sizes) and the netlist that `signoff extract` writes from "
+                "(cells/isq_srff_p0.spice and its _p1 copy, at the chosen sizes) and the netlist that `signoff extract` writes from "
                 "its layout, each variant (`python -m isophase.studies.seqform drawn`). Least margin in mV:", ""]
         out += drawn_table(drawn, rules) + [""]
 

@@ -116,7 +116,7 @@ The chosen sizing of each cell over f at the corner's vdd and over Vpc at f_op (
 
 ## The drawn cell
 
-The form bench again with the library cell isq_srff in place of the study's form: its schematic (cells/, written by hand at the chosen sizes) and the netlist that `signoff extract` writes from its layout, each variant (`python -m isophase.studies.seqform drawn`). Least margin in mV:
+The form bench again with the library cell isq_srff in place of the study's form: its schematic (cells/isq_srff_p0.spice and its _p1 copy, at the chosen sizes) and the netlist that `signoff extract` writes from its layout, each variant (`python -m isophase.studies.seqform drawn`). Least margin in mV:
 
 | netlist | tt 25 C, 1.1 MHz | ss 125 C, 1.1 MHz | tt 25 C, 1.65 MHz | ss 125 C, 1.65 MHz |
 |---|---:|---:|---:|---:|
