@@ -39,7 +39,7 @@ lefs: cells
 # Copy built views into lef/ and lib/, then the specify blocks. CI never runs this, so that
 # signoff's rebuilt check compares the committed views with fresh ones.
 views: lefs lib
-	mkdir -p lef lib && cp build/lef/*.lef lef/ && cp build/lib/*.lib lib/
+	mkdir -p lef lib && cp build/lef/*.lef lef/ && cp build/lib/*.lib build/lib/*.steps lib/
 	$(PY) -m isophase.specify --all
 
 # signoff's extraction

@@ -551,3 +551,19 @@ def test_step_rounds_settle_where_a_longer_step_asks_for_a_shorter_one():
             used, quick = update(rnd, used, quick, new, quick)
         print(f"{label}: {rnd + 1} rounds, {moved * 100:.2f}% apart")
         assert (moved < rules["charz.step_tol"]) == (label == "mean")
+
+
+def test_recorded_steps_round_trip_and_garbled_line(tmp_path):
+    lib = tmp_path / "isophase_nokit.lib"
+    res = [charz.CellResult("isq_x_p0", steps=[600e-9, 610e-9], quick=3e-9)]
+    charz.write_steps(res, lib)
+    print(charz.steps_path(lib).read_text())
+    got = charz.recorded_steps("isq_x_p0", lib, 2)
+    assert got[0] == pytest.approx([600e-9, 610e-9]) and got[1] == pytest.approx(3e-9)
+
+    # a cell not recorded, or recorded with another load count, starts from the tables
+    assert charz.recorded_steps("isq_y_p0", lib, 2) is None
+    assert charz.recorded_steps("isq_x_p0", lib, 5) is None
+    charz.steps_path(lib).write_text("isq_x_p0 600 six 3\n")
+    with pytest.raises(charz.CharzError, match="unreadable"):
+        charz.recorded_steps("isq_x_p0", lib, 2)

@@ -13,11 +13,11 @@ module isq_srff_p0 (S, SB, R, RB, RST, RSTB, Q, QB, PHI, PHIB);
   end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_srff_p0; do not edit
   specify
-    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (92.0446, 41.4923);
-    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (95.795, 39.3394);
-    $setuphold(negedge PHI, S, 294.362, -168.689);
-    $setuphold(negedge PHI, R, 294.132, -5.98078);
-    $setuphold(negedge PHI, RST, 191.193, -94.9257);
+    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (92.1003, 41.4912);
+    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (95.8755, 39.3539);
+    $setuphold(negedge PHI, S, 294.456, -168.504);
+    $setuphold(negedge PHI, R, 294.108, -6.03457);
+    $setuphold(negedge PHI, RST, 191.172, -94.8511);
   endspecify
 // END GENERATED specify
 endmodule

@@ -16,11 +16,11 @@ module isq_srff_p1 (S, SB, R, RB, RST, RSTB, Q, QB, PHI, PHIB);
   end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_srff_p1; do not edit
   specify
-    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (99.1876, 48.7773);
-    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (110.566, 44.525);
-    $setuphold(negedge PHI, S, 304.926, -171.486);
-    $setuphold(negedge PHI, R, 302.749, -5.97811);
-    $setuphold(negedge PHI, RST, 195.655, -97.187);
+    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (99.2917, 48.7572);
+    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (110.72, 44.5438);
+    $setuphold(negedge PHI, S, 304.897, -171.273);
+    $setuphold(negedge PHI, R, 302.7, -6.03075);
+    $setuphold(negedge PHI, RST, 195.568, -97.1812);
   endspecify
 // END GENERATED specify
 endmodule
