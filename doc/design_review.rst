@@ -139,7 +139,7 @@ runs, and from the signoff run named in the row.
      - A one-stage cell with latch transistors holds two state variables, which neither a PHI latch nor an ``ff`` describes.
      - serious
      - Q comes from a PHIB stage, so the ``ff`` model on PHI falling fits (section 3).
-     - isq_srff takes Q from its PHIB stage and is a Liberty ``ff`` with clocked_on "!PHI" (src/isophase/charz.py, liberty.py; tests/test_liberty.py::test_ff_group_and_arcs_read_back, ::test_next_state_parses_as_opensta_reads_it). signoff ``liberty`` passes on both variants at both corners; ``arcs`` passes every delay, slew, setup, energy and leakage item of isq_srff and fails the holds of S and RST, which signoff finds about 5% optimistic, and RB's pin capacitance (pending ``isophase:arcs:isq_srff_*``); ``logic`` passes at tt and fails at ss (row R1). The [[fault]] sr_swap_cell is caught by ``logic``.
+     - isq_srff takes Q from its PHIB stage and is a Liberty ``ff`` with clocked_on "!PHI" (src/isophase/charz.py, liberty.py; tests/test_liberty.py::test_ff_group_and_arcs_read_back, ::test_next_state_parses_as_opensta_reads_it). signoff ``liberty`` passes on both variants at both corners; ``arcs`` passes every delay, slew, setup and leakage item of isq_srff and fails the holds of S and RST, which signoff finds about 5% optimistic, RB's pin capacitance, and in the CI run at 6bb6a79 one near-zero supply energy (isq_srff_p1, Q, ss) that had passed at 8ba0bf4 (pending ``isophase:arcs:isq_srff_*``); ``logic`` passes at tt and fails at ss (row R1). The [[fault]] sr_swap_cell is caught by ``logic``.
      - built; holds and one capacitance pending
    * - S4
      - The critical-charge sweep over the hold window misses G/GB, which float from the latch's closing through the master's evaluation.
