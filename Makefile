@@ -36,11 +36,13 @@ deck: cells
 lefs: cells
 	$(PY) -m isophase.lef --all
 
-# Copy built views into lef/ and lib/, then the specify blocks. CI never runs this, so that
-# signoff's rebuilt check compares the committed views with fresh ones.
+# Copy built views into lef/ and lib/, then the specify blocks and the signoff benches, whose
+# heavy held-run load comes from lib/. CI never runs this, so that signoff's rebuilt check compares
+# the committed views with fresh ones.
 views: lefs lib
 	mkdir -p lef lib && cp build/lef/*.lef lef/ && cp build/lib/*.lib build/lib/*.steps lib/
 	$(PY) -m isophase.specify --all
+	$(PY) -m isophase.config
 
 # signoff's extraction
 extracted: lefs

@@ -17,6 +17,7 @@ BENCHES = ("shmoo_fop", "shmoo_fop15")
 LATCH = {"latch_p0": "isq_buf_p0", "latch_p1": "isq_buf_p1"}     # latch bench on each variant
 HOLD_POST = f"{PY} -m isophase.studies.hold_post"
 HOLD = {"hold_p0": "isq_srff_p0", "hold_p1": "isq_srff_p1"}      # held-clock bench on each variant
+HELDRUN_POST = f"{PY} -m isophase.studies.heldrun_post"        # its one argument: the bench
 DECK_FAULT_CELL = "isq_buf_p0"      # the cell that the deck faults' patches draw wrong
 DECK_FAULT_NM = 5                   # qq_separation draws the pair this far under harden.s_qq
 
@@ -114,6 +115,30 @@ def text(r: Rules) -> str:
                 f'about = "held-clock bench on {cell}: PHI and PHIB held a step each while S/SB and R/RB step at the levels and RST/RSTB full swing; Q and QB inside the levels as the flip-flop model on PHI falling says at 0.9 of every step and at its end (isophase.studies.hold.judge)"',
                 ""]
 
+    # Held-run benches: chains at the light and the heavy load, and the flip-flop of each variant
+    from isophase.studies import heldrun
+    for name in heldrun.BENCHES:
+        out += ["[[bench]]", f"name = {_quote(name)}", f'deck = "benches/{name}.sp"',
+                f"post = {_quote(f'{HELDRUN_POST} {name}')}", ""]
+    bits, n = r["heldrun.pattern"], r["heldrun.stages"]
+    wire, top = r["heldrun.wire_ff"], r["charz.load_pf"][-1] * 1e3
+    for name in heldrun.BENCHES:
+        cell = heldrun.FLIP_FLOPS.get(name)
+        if cell:
+            what = (f"{cell} driven by isq_buf stages, its Q/QB into an isq_buf and that into the least input pin, "
+                    f"{wire:g} fF of wire on every driven rail, through heldrun.sequence_srff; the flip-flop "
+                    f"and its buffer hold Q+ = !RST & (S | (!R & Q))")
+        else:
+            load = (f"{wire:g} fF of wire besides the follower's pins" if heldrun.CHAIN_LOADS[name] == "light"
+                    else f"{top:g} fF on every driven rail with the follower's pins")
+            what = (f"two chains of {n} isq_buf stages (p0/p1, one from each variant) into the least input pin, "
+                    f"{load}, stage 1 stepping through {bits}; stages 2 to {n} hold each bit")
+        out += ["[[spec]]", f'name = "{name}_pass"', f'figure = "{name}.pass"', "min = 1",
+                *([f"cell = {_quote(cell)}"] if cell else []),
+                f'about = "held-run bench: {what}, Q - QB of the bit\'s sign and at least '
+                f'{r["shmoo.diff_min"]:g} Vpc at every judged instant (isophase.studies.heldrun.judge)"',
+                ""]
+
     # Shmoo chain at f_op and margin x f_op
     f_op, margin = r["operating.f_op"], r["shmoo.margin"]
     for name in ("shmoo_fop", "shmoo_fop15"):
@@ -169,11 +194,12 @@ def text(r: Rules) -> str:
 
 def bench_texts(r: Rules) -> dict:
     """Path and text of each bench that signoff runs from a template."""
-    from isophase.studies import hold, latch
+    from isophase.studies import heldrun, hold, latch
     from isophase.studies.shmoo import signoff_deck
     out = {ROOT / "benches" / f"{b}.sp": signoff_deck(r, b) for b in BENCHES}
     out.update({ROOT / "benches" / f"{b}.sp": latch.signoff_deck(r, cell) for b, cell in LATCH.items()})
     out.update({ROOT / "benches" / f"{b}.sp": hold.signoff_deck(r, cell) for b, cell in HOLD.items()})
+    out.update({ROOT / "benches" / f"{b}.sp": heldrun.signoff_deck(r, b) for b in heldrun.BENCHES})
     return out
 
 

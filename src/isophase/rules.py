@@ -138,6 +138,16 @@ SCHEMA: dict[str, tuple] = {
     "shmoo.check_tol_v": (NUMERIC, 0.0, 0.1),
     "shmoo.area_max_um2": (NUMERIC, 1.0, 10000.0),
     "study_corners": (dict,),
+    "heldrun.pattern": (str,),
+    "heldrun.stages": (int, 2, 20),
+    "heldrun.wire_ff": (NUMERIC, 0.0, 1000.0),
+    "heldrun.clock_ohm": (NUMERIC, 0.001, 1e4),
+    "heldrun.input_ohm": (NUMERIC, 0.001, 1e7),
+    "heldrun.edge_ns": (NUMERIC, 0.01, 1000.0),
+    "heldrun.edge_at": (NUMERIC, 0.5, 1.0),             # inside the driven stage's hold (PHI falling)
+    "heldrun.rst_at": (NUMERIC, 0.5, 1.0),              # from mid-hold to the trough that starts the cycle
+    "heldrun.judge_before": (NUMERIC, 0.0, 0.5),        # inside the valid window
+    "heldrun.sequence_srff": (list,),
     "seqform.rst_at": (NUMERIC, 0.5, 1.0),              # inside the master's hold (PHI falling)
     "seqform.latch_close": (NUMERIC, 0.0, 0.5),         # inside the master's evaluate window
     "seqform.judge_from": (int, 1, 50),                 # cycle 0 starts from the operating point
@@ -360,6 +370,19 @@ def load(path: str | os.PathLike | None = None) -> Rules:
                 isinstance(x, list) and len(x) == width and all(v in (0, 1) for v in x) for x in seq):
             raise RuleError(f"{path}: key seqform.sequence_{cell}: rows of {width} values of 0/1, "
                             "more than seqform.judge_from of them")
+
+    # Held-run bench
+    bits = r["heldrun.pattern"]
+    if len(bits) < 2 or set(bits) - {"0", "1"}:
+        raise RuleError(f"{path}: key heldrun.pattern: a string of at least two bits 0/1")
+    seq = r["heldrun.sequence_srff"]
+    if not seq or not all(isinstance(x, list) and len(x) == 3 and all(v in (0, 1) for v in x) for x in seq):
+        raise RuleError(f"{path}: key heldrun.sequence_srff: rows of three values 0/1 [RST, S, R]")
+    if seq[0][0] != 1:
+        raise RuleError(f"{path}: key heldrun.sequence_srff: the first cycle must reset")
+    half_edge = r["heldrun.edge_ns"] * 1e-3 * r["operating.f_op"] / 2      # share of the period
+    if not (0.5 <= r["heldrun.edge_at"] - half_edge and r["heldrun.edge_at"] + half_edge <= 1.0):
+        raise RuleError(f"{path}: key heldrun.edge_at: the input edge leaves the driven stage's hold")
 
     # Characterisation loads and slews
     loads = r["charz.load_pf"]

@@ -61,6 +61,7 @@ writer, flow or these notes.
 | `[devices] capacitor` | the junction capacitor's device, the kit's dpantenna |
 | `[roles.BASE] latch`, `capacitors` | device roles by schematic instance name: a latch device and the power-clock pin on its gate, a capacitor and the node it holds. The loader refuses a role that the schematic wires otherwise, and the own deck checks each role in the layout |
 | `[hold] sequence` | the held-clock bench's [PHI, S, R, RST] steps (`isophase.studies.hold`) |
+| `[heldrun]` | the held-run bench (`isophase.studies.heldrun`): stage 1's bit pattern, the chain's stage count, the short wire, the clock and input source resistances, the input edge and where it sits, the RST edge, the judged instant and the flip-flop's [RST, S, R] sequence |
 
 Keys still to come with the parts that need them: `[phases.isq_rst]` and `[phases.isq_tff]` with an
 entry for RST (case 1; `[phases.isq_srff]` has its RST entry); the critical-charge pulse's tau_rise and
@@ -138,6 +139,29 @@ over 2 us steps, where it rises to 0.470 V against a highest 0 of 0.410 V (`pyth
 isophase.studies.hold` with `[hold] long_step_ns` at 2000 ns at ss, on the layout of commit
 cf4edc7). A clock parked with PHI high for longer than that loses the state pair's levels; the
 standby and retention study measures it for every park state.
+
+## The held-run bench
+
+A stage that has held one bit for several cycles must still flip when the bit changes, whatever it
+drives. The held-run bench (`isophase.studies.heldrun`, template benches/heldrun.sp, signoff benches
+heldrun_light, heldrun_heavy, heldrun_srff_p0 and heldrun_srff_p1) shows it on extracted cells with
+the half-cosine clock at f_op, each clock rail through `[heldrun] clock_ohm`. Every full-swing data
+source drives its stage through `[heldrun] input_ohm`, with edges of `[heldrun] edge_ns` centred
+`[heldrun] edge_at` of a period after the driven stage's PHI trough, in the middle of its hold.
+
+| bench | circuit |
+|---|---|
+| heldrun_light | two chains of `[heldrun] stages` isq_buf stages, one from each variant, stage 1 stepping through `[heldrun] pattern`; the last stage of each drives the least input pin of the library (isq_srff R/RB of the variant that samples it, S/SB at the levels as a 0, RST/RSTB at 0 and vdd); `[heldrun] wire_ff` on every driven rail besides its follower's pins |
+| heldrun_heavy | the same chains with every driven rail brought to the last `[charz] load_pf` entry (the Liberty max_capacitance): the wire is that load less the follower pin's capacitance in the committed typical Liberty |
+| heldrun_srff_p0, heldrun_srff_p1 | the flip-flop through `[heldrun] sequence_srff`, S/SB and R/RB each from an isq_buf stage of the other rail, RST/RSTB straight from full-swing sources with edges at the flip-flop's PHI trough (`[heldrun] rst_at`); Q/QB into an isq_buf of the flip-flop's own variant, and that into the least input pin; `[heldrun] wire_ff` on every driven rail |
+
+A decision is taken `[heldrun] judge_before` of a period before the end of a stage's valid window.
+It is right when Q - QB has the bit's sign and at least `[shmoo] diff_min` x Vpc. The chains judge
+stages 2 and on at every bit of the pattern. The flip-flop bench judges the flip-flop's Q/QB against
+Q+ = !RST & (S | (!R & Q)) and its buffer's outputs with the same bit half a period later. Each
+bench prints pass, wrong (the number of wrong decisions) and margin_mv (the least signed Q - QB
+less the threshold; negative is a miss), and its post-script names the least margin and the first
+wrong decision in its log.
 
 ## Rules from the second review
 
