@@ -17,15 +17,19 @@
 *   m_area, g_area          junction capacitor area on each of M/MB and on each of G/GB (um2)
 *   out_net_w, out_pair_w, out_pair_l
 *                           the output stage's networks and cross-coupled pair; its diodes are
-*                           the buffer's (1 um at 0.13 um, 4.75 um at 0.2 um)
+*                           the rule table's out_top_w/l and out_bottom_w/l of sizes.isq_srff
+*                           (1 um at 0.13 um, 4.75 um at 0.23 um), and its dpantenna on each of
+*                           Q/QB follows out_q_area (3 um2), 1.39 um wide and 2.16 um long as the
+*                           isq_srff recipe draws it; the study sizes none of them
 *   *_ng                    finger count of each device, the fewest equal fingers that the
 *                           template's rows draw (isophase.studies.seqform.finger_counts). A
 *                           0.95 um finger behaves unlike a 4.75 um one, so the study simulates
 *                           the devices as they are drawn.
-* A junction capacitor is the kit's dpantenna (p+ diffusion in the NWell, cathode VDD), square, about
-* 0.7 fF/um2 at 0.5 V reverse bias at tt. Its area never goes under 0.1 x 0.1 um (0.02 fF), which
-* stands for no capacitor. The kit's dantenna (n+ diffusion in the p-well) is not used: with it the
-* form bench's transient stalled (2.44 us of 21 us in 100 s, against 2.8 s for 4 us with dpantenna).
+* A junction capacitor is the kit's dpantenna (p+ diffusion in the NWell, cathode VDD), square where
+* the study sizes it, about 0.7 fF/um2 at 0.5 V reverse bias at tt. Its area never goes under
+* 0.1 x 0.1 um (0.02 fF), which stands for no capacitor. The kit's dantenna (n+ diffusion in the
+* p-well) is not used: with it the form bench's transient stalled (2.44 us of 21 us in 100 s, against
+* 2.8 s for 4 us with dpantenna).
 *
 * Stack order. The master's networks come in two orders, and the form names which one it uses:
 *   data_low    the inputs that change during the master's hold (S, R, T from stages on PHIB)
@@ -48,8 +52,10 @@ XMPQ   Q   QB  PQ  VDD sg13_lv_pmos w={out_pair_w*1u} l={out_pair_l*1u} ng={out_
 XMPQB  QB  Q   PQB VDD sg13_lv_pmos w={out_pair_w*1u} l={out_pair_l*1u} ng={out_pair_ng}
 XMNQ   Q   AB  NQ  VSS sg13_lv_nmos w={out_net_w*1u} l=0.13u ng={out_net_ng}
 XMNQB  QB  A   NQB VSS sg13_lv_nmos w={out_net_w*1u} l=0.13u ng={out_net_ng}
-XMNDQ  NQ  NQ  PHIB VSS sg13_lv_nmos w=4.75u l=0.2u ng={out_bottom_ng}
-XMNDQB NQB NQB PHIB VSS sg13_lv_nmos w=4.75u l=0.2u ng={out_bottom_ng}
+XMNDQ  NQ  NQ  PHIB VSS sg13_lv_nmos w=4.75u l=0.23u ng={out_bottom_ng}
+XMNDQB NQB NQB PHIB VSS sg13_lv_nmos w=4.75u l=0.23u ng={out_bottom_ng}
+XCQ    Q   VDD dpantenna w=1.39u l=2.16u
+XCQB   QB  VDD dpantenna w=1.39u l=2.16u
 .ends seq_out
 
 * transmission-gate latch, Q to G and QB to GB while PHI is low and PHIB high

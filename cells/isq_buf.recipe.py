@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 from isophase.kit import DR, PCELL_FINGER
 from isophase.pcells import (Canvas, LayoutError, cross_couple, diode_mos, frame, gate_bar, guard_ring,
-                             network_input, ring_contacts, ring_m1_bands, ring_m1_width, strap,
-                             template_rows, via1_pad, via_rise)
+                             junction_capacitor, network_input, ring_contacts, ring_m1_bands, ring_m1_width,
+                             strap, template_rows, via1_pad, via_rise)
 
 PIN_TRACKS = 3      # A/AB pin strips reach this many Metal1 tracks below their gate pads
 EPS = 1e-6
@@ -124,6 +124,49 @@ def finger_plan(r) -> dict:
     return out
 
 
+# kit dpantenna plate insets, by (w, l)
+_PLATE: dict = {}
+
+
+def capacitor(r) -> dict | None:
+    """The dpantenna on each of Q/QB, or None where sizes.isq_buf.q_area is 0: its w and l, its
+    Activ's bottom y, its Metal1 plate's inset from the Activ's sides and the plate's y extent, and
+    the y of the Metal2 bridge of the PQ link over it (um).
+
+    It fills the n+ ring's height less Act.b at each end, as isq_srff's do, and takes w = q_area / l
+    on the grid."""
+    area = float(r["sizes.isq_buf"]["q_area"])
+    if area == 0:
+        return None
+    g = r["kit.mfg_grid"]
+    t = template_rows(r)
+    bands = ring_m1_bands(r)
+    inner0, inner1 = t["n"][0] + r["ring.width"], t["n"][1] - r["ring.width"]
+    l_cap = round(_down(inner1 - inner0 - 2 * DR["Act.b"], g), 6)
+    w_cap = round(round(area / l_cap / g) * g, 6)
+    if w_cap < DR["Act.a"] - EPS:
+        raise LayoutError(f"isq_buf: sizes.isq_buf.q_area {area} um2 drawn {l_cap:.3f} um long is "
+                          f"{w_cap:.3f} um wide, under Act.a")
+
+    # Plate insets from the kit PCell
+    key = (w_cap, l_cap)
+    if key not in _PLATE:
+        cap = junction_capacitor(Canvas("isq_buf_plan", r), w_cap, l_cap, 0.0, 0.0)
+        _PLATE[key] = (cap.plate[0] - cap.activ[0], cap.plate[1] - cap.activ[1])
+    inset, inset_bottom = _PLATE[key]
+    if w_cap - 2 * inset < DR["M1.a"] - EPS:
+        raise LayoutError(f"isq_buf: sizes.isq_buf.q_area {area} um2: a plate {w_cap - 2 * inset:.3f} um "
+                          f"wide takes no Metal1 riser from its output")
+    y_cap = round(round((inner0 + inner1 - l_cap) / 2 / g) * g, 6)
+
+    # Bridge's Via1 pads M1.b over the n+ ring's Metal1, its Metal2 rails.clock.keepout from rail B
+    m2_half = max(DR["M2.a"], DR["V1.a"] + 2 * DR["M2.c"]) / 2
+    y_bridge = _up(max(bands["n"][0][1] + bands["n"][0][2] + via1_pad(r)[1],
+                       r.y_b + r["rails.clock.width"] / 2 + r["rails.clock.keepout"] + m2_half), g)
+    return {"w": w_cap, "l": l_cap, "y": y_cap, "inset": inset,
+            "plate": (y_cap + inset_bottom, y_cap + l_cap - inset_bottom), "y_bridge": round(y_bridge, 6)}
+
+
 def nets(ng: int, inner: str, other: str) -> list[str]:
     """Net of each strip of an ng-finger device from the cell edge inwards, the inner strip
     `inner`, alternating with `other`."""
@@ -141,6 +184,7 @@ class Plan:
     x_pin: float             # the AB pin strip (left half), A at W - x_pin
     x_phi: float             # PHI drop column
     x_drop: float            # PHIB drop column (left half)
+    cap: dict | None = None  # capacitor(r) with its Activ's left edge x and riser column x_col (left half)
 
 
 # kit MOS geometry cache
@@ -162,8 +206,9 @@ SHIFT_STEP = 0.05   # um, MND's inward step where no PHIB drop keeps the rings c
 SHIFT_MAX = 2.0     # um
 
 
-def _place(r, geo, ng, fp, x_phi, x_nd):
-    """Device positions (left half) and cell width for MND at x_nd."""
+def _place(r, geo, ng, fp, x_phi, x_nd, cap=None, x_drop=None):
+    """Device positions (left half) and cell width for MND at x_nd, with the capacitor cap
+    (capacitor(r)) beside the PHIB drop at x_drop."""
     g = r["kit.mfg_grid"]
     m1, sp, ce = DR["M1.a"], DR["M1.b"], DR["M1.c1"]
     c = DR["Cnt.a"] / 2
@@ -188,6 +233,20 @@ def _place(r, geo, ng, fp, x_phi, x_nd):
     xq_n = x_n + (sq[0] + sq[1]) / 2
     sq = geo["wp"]["strips"][-1]
     x_p = max(x_pd + geo["wd_top"]["width"] + DR["Act.b"], xq_n - (sq[0] + sq[1]) / 2)
+
+    # Capacitor Act.b beyond MPD, and MP Act.b beyond it
+    # Its plate takes Q from a riser off the output jog, under MN's output column where the plate
+    # spans it. The riser stays M1.b clear of the PHIB drop's Via1 pad, which the jog passes above.
+    x_cap = x_col = None
+    if cap is not None:
+        pad = via1_pad(r)[0]
+        x_cap = x_pd + geo["wd_top"]["width"] + DR["Act.b"]
+        low = x_drop + pad + sp + m1 / 2
+        x_col = min(max(xq_n, x_cap + cap["inset"] + m1 / 2), x_cap + cap["w"] - cap["inset"] - m1 / 2)
+        if x_col < low - EPS:
+            x_cap = _up(x_cap + low - x_col, g)
+            x_col = min(max(xq_n, x_cap + cap["inset"] + m1 / 2), x_cap + cap["w"] - cap["inset"] - m1 / 2)
+        x_p = max(x_p, x_cap + cap["w"] + DR["Act.b"])
     xq_p = x_p + (sq[0] + sq[1]) / 2
     e_n = x_n + geo["wn"]["width"]
     e_p = x_p + geo["wp"]["width"]
@@ -219,7 +278,8 @@ def _place(r, geo, ng, fp, x_phi, x_nd):
             break
         sites += 1
     return {"shared": shared, "x": {"MND": x_nd, "MN": x_n, "MPD": x_pd, "MP": x_p},
-            "xq_n": xq_n, "xq_p": xq_p, "sites": sites, "W": round(sites * sw, 6), "x_pin": x_pin}
+            "xq_n": xq_n, "xq_p": xq_p, "sites": sites, "W": round(sites * sw, 6), "x_pin": x_pin,
+            "cap": None if cap is None else dict(cap, x=round(x_cap, 6), x_col=round(x_col, 6))}
 
 
 def _drop_candidates(r, geo, ng, x_phi, x_nd):
@@ -308,6 +368,11 @@ def _rings_ok(r, geo, x_phi, pos, x_drop) -> bool:
             (pos["xq_n"], m1 / 2, mn_top, y_jog + m1 / 2),
             (pos["xq_p"], m1 / 2, y_jog - m1 / 2, p0),
         ]
+        cap = pos["cap"]
+        if cap is not None:            # the capacitor's riser and plate
+            plate = (cap["x"] + cap["inset"], cap["x"] + cap["w"] - cap["inset"])
+            shapes += [(cap["x_col"], m1 / 2, y_jog - m1 / 2, cap["plate"][0]),
+                       ((plate[0] + plate[1]) / 2, (plate[1] - plate[0]) / 2, *cap["plate"])]
         for (by0, by1, _), ring, is_top in segs:
             zones = [(x - hw - sp, x + hw + sp) for x, hw, y0, y1 in shapes
                      if y1 + sp > by0 + EPS and y0 - sp < by1 - EPS]
@@ -356,16 +421,24 @@ def plan(r) -> Plan:
     # PHIB drop and MND position
     # Take the first drop where both rings keep their contacts within ring.contact_gap_max in p0
     # and p1, as guard_ring() places them. MND moves inwards by SHIFT_STEP only where no drop does.
+    # The capacitor's place follows the drop, so with a capacitor the drop of the fewest sites wins.
+    cap = capacitor(r)
     for k in range(int(round(SHIFT_MAX / SHIFT_STEP)) + 1):
         x_nd = x_nd0 + k * SHIFT_STEP
-        pos = _place(r, geo, ng, fp, x_phi, x_nd)
+        best = None
         for x_drop in _drop_candidates(r, geo, ng, x_phi, x_nd):
+            pos = _place(r, geo, ng, fp, x_phi, x_nd, cap, x_drop)
             if x_drop + pad + sp > pos["xq_n"] - m1 / 2 + EPS:
                 continue
-            if _rings_ok(r, geo, x_phi, pos, x_drop):
-                return Plan(W=pos["W"], sites=pos["sites"], fingers=fp, shared=pos["shared"],
-                            x=pos["x"], rows=rows(r), x_pin=pos["x_pin"], x_phi=x_phi,
-                            x_drop=x_drop)
+            if _rings_ok(r, geo, x_phi, pos, x_drop) and (best is None or pos["sites"] < best[0]["sites"]):
+                best = (pos, x_drop)
+                if cap is None:
+                    break
+        if best is not None:
+            pos, x_drop = best
+            return Plan(W=pos["W"], sites=pos["sites"], fingers=fp, shared=pos["shared"],
+                        x=pos["x"], rows=rows(r), x_pin=pos["x_pin"], x_phi=x_phi,
+                        x_drop=x_drop, cap=pos["cap"])
     raise LayoutError(f"isq_buf: sizes {dict(sz)}: no placement of the PHIB drop keeps the guard "
                       f"rings' contacts within ring.contact_gap_max")
 
@@ -376,8 +449,8 @@ def width(r) -> float:
 
 
 # Left half, the Q side, mirrored on the right (QB side)
-#   NMOS row, p+ ring to VSS:   [MND wd_bot][MN wn]    | A/AB pins
-#   PMOS row, n+ ring to VDD:   [MPD wd_top]  [MP wp]  | Q line
+#   NMOS row, p+ ring to VSS:   [MND wd_bot][MN wn]                       | A/AB pins
+#   PMOS row, n+ ring to VDD:   [MPD wd_top]  ([dpantenna q_area])  [MP wp]  | Q line
 def draw(cv: Canvas, variant: str):
     """Draws isq_buf in variant 'p0' or 'p1' on cv and returns its width."""
     r = cv.r
@@ -516,17 +589,41 @@ def draw(cv: Canvas, variant: str):
         cv.via1(X(x_phi, right), rail_phi)
 
         # PQ link below MPD and MP
+        # A capacitor between them takes the Metal1 there. Each device's PQ strips then join below
+        # it alone, and Metal2 over the plate joins the two strips nearest the capacitor.
         y_link = p0 - sp - m1 / 2
-        pq = pq_d + of(mp, t_nets, "PQ")
-        for s in pq:
-            cv.box("Metal1", s.x0, y_link - m1 / 2, s.x1, p0)
-        cv.box("Metal1", min(s.x0 for s in pq), y_link - m1 / 2, max(s.x1 for s in pq),
-               y_link + m1 / 2)
+        pq_p = of(mp, t_nets, "PQ")
+        for pq in ([pq_d + pq_p] if pl.cap is None else [pq_d, pq_p]):
+            if pl.cap is not None and len(pq) < 2:
+                continue
+            for s in pq:
+                cv.box("Metal1", s.x0, y_link - m1 / 2, s.x1, p0)
+            cv.box("Metal1", min(s.x0 for s in pq), y_link - m1 / 2, max(s.x1 for s in pq),
+                   y_link + m1 / 2)
+        if pl.cap is not None:
+            y_bridge = pl.cap["y_bridge"]
+            m2_end = DR["V1.a"] / 2 + DR["M2.c1"]
+            ends = (pq_d[-1], pq_p[0])
+            for s in ends:
+                cv.via1(s.xc, y_bridge, m2_vertical=False)
+            cv.m2h(y_bridge, min(s.xc for s in ends) - m2_end, max(s.xc for s in ends) + m2_end)
+
+        # Capacitor on the output, its plate on a riser from the output jog
+        x_col = None
+        if pl.cap is not None:
+            cap = pl.cap
+            x_cap = X(cap["x"] + (cap["w"] if right else 0), right)
+            plate = junction_capacitor(cv, cap["w"], cap["l"], x_cap, cap["y"]).plate
+            x_col = X(cap["x_col"], right)
+            cv.m1v(x_col, y_jog - m1 / 2, plate[1] + m1)
 
         # output: MN's column, the jog track, MP's inner strip
         q = strips(mp)[-1]
         cv.box("Metal1", col_n.x0, mn.top, col_n.x1, y_jog + m1 / 2)
-        cv.box("Metal1", min(col_n.x0, q.x0), y_jog - m1 / 2, max(col_n.x1, q.x1), y_jog + m1 / 2)
+        xs = [col_n.x0, col_n.x1, q.x0, q.x1]
+        if x_col is not None:
+            xs += [x_col - m1 / 2, x_col + m1 / 2]
+        cv.box("Metal1", min(xs), y_jog - m1 / 2, max(xs), y_jog + m1 / 2)
         cv.box("Metal1", q.x0, y_jog - m1 / 2, q.x1, p0)
 
         # Q/QB pin stub, next x track inwards, under the Q line

@@ -13,6 +13,9 @@ EPS = 1e-6
 V1_SPACE = 0.22       # V1.b, Via1 space
 M2_AREA = 0.144       # M2.d, Metal2 area (um2)
 NQ_APART = 0.4        # room past M1.b between a node column and the NQ strip beside it, which follows PHI
+# Activ space each side of an output capacitor, past Act.b: at Act.b its plate coupled 0.17 fF to PM
+# and to PQ beside it, and isq_srff_p1's follower missed a flip at tt (heldrun_srff_p1).
+Q_APART = 0.37
 
 # Pins and gates
 # Each half holds a master node with its NMOS network, written from the node down, the network's
@@ -53,15 +56,15 @@ def _grid(x: float, g: float) -> float:
 
 def sizes(r) -> dict:
     """Device key -> (kind, total width, gate length) from the rule table."""
-    s, b = r["sizes.isq_srff"], r["sizes.isq_buf"]
+    s = r["sizes.isq_srff"]
     return {
         "MPD": ("pmos", s["top_w"], s["top_l"]),              # master charging diode, PHI to PM
         "MP": ("pmos", s["pair_w"], s["pair_l"]),             # master pair, PM to M
         "MND": ("nmos", s["bottom_w"], s["bottom_l"]),        # master recovering diode, NM to PHIB
-        "QPD": ("pmos", b["wd_top"], b["ld_top"]),            # output charging diode, PHIB to PQ
+        "QPD": ("pmos", s["out_top_w"], s["out_top_l"]),      # output charging diode, PHIB to PQ
         "QP": ("pmos", s["out_pair_w"], s["out_pair_l"]),     # output pair, PQ to Q
         "QN": ("nmos", s["out_net_w"], r["devices.l"]),       # output network, Q to NQ
-        "QND": ("nmos", b["wd_bot"], b["ld_bot"]),            # output recovering diode, NQ to PHI
+        "QND": ("nmos", s["out_bottom_w"], s["out_bottom_l"]),  # output recovering diode, NQ to PHI
     }
 
 
@@ -100,7 +103,8 @@ def _network_geom(r, half: dict) -> dict:
 
 
 def levels(r) -> dict:
-    """Heights (um) of the NMOS row, its Metal2 tracks, the capacitors and the master's PMOS row."""
+    """Heights (um) of the NMOS row, its Metal2 tracks, the capacitors and the master's PMOS row, and
+    the capacitors' widths (w_q 0 for no output capacitors)."""
     g = r["kit.mfg_grid"]
     t = template_rows(r)
     bands = ring_m1_bands(r)
@@ -158,8 +162,15 @@ def levels(r) -> dict:
     if node[1] - node[0] < m2 + m2s - EPS:
         raise LayoutError(f"isq_srff: capacitors of {area} um2 drawn {l_cap:.3f} um long bring MB's Metal2 "
                           f"track {node[1]:.3f} um within M2.b of M's")
+
+    # Output capacitors: as long as M's, w = out_q_area / l on the grid, none at 0
+    q_area = r["sizes.isq_srff"]["out_q_area"]
+    w_q = _grid(q_area / l_cap, g) if q_area > 0 else 0.0
+    if q_area > 0 and (w_q < DR["Act.a"] - EPS or w_q - 2 * _plate(r, w_q, l_cap)[0] < DR["M1.a"] - EPS):
+        raise LayoutError(f"isq_srff: output capacitors of {q_area} um2 drawn {l_cap:.3f} um long are "
+                          f"{w_q:.3f} um wide, too narrow a plate for the output's riser")
     return {"a0": a0, "n_top": n_top, "tracks": tracks, "l_cap": l_cap, "w_cap": w_cap, "y_cap": y_cap,
-            "p_m": p_m, "p_m1_top": p_m1_top, "shield": shield, "node": node}
+            "w_q": w_q, "p_m": p_m, "p_m1_top": p_m1_top, "shield": shield, "node": node}
 
 
 def finger_plan(r) -> dict:
@@ -261,7 +272,8 @@ def plan(r) -> Plan:
             raise LayoutError(f"isq_srff {key}: {s[key][1]} um takes {fp[key][0]} fingers in its row, "
                               f"over the {most} that the recipe draws")
 
-    # PMOS row from the cell's side: capacitor, master pair and diode, output diode and pair
+    # PMOS row from the cell's side: capacitor, master pair and diode, output capacitor, output diode
+    # and pair
     x["cap"] = r["template.edge_margin"] + r["ring.width"] + DR["Act.b"]
     x["MP"] = x["cap"] + lv["w_cap"] + DR["Act.b"]
     x["MPD"] = x["MP"] + geo["MP"]["width"] + DR["Act.b"]
@@ -274,6 +286,29 @@ def plan(r) -> Plan:
     x["QPD"] = _up(max(x["MPD"] + geo["MPD"]["width"] + DR["Act.b"],
                        x["MPD"] + phi_end + s_qq - geo["QPD"]["gates"][-1][1]), g)
 
+    # Node column under the plate's inner end
+    x["col"] = _grid(x["cap"] + lv["w_cap"] - inset - DR["M1.a"] / 2, g)
+
+    # Output network beside the column, its NQ strip nearest, and its recovering diode beyond it
+    x["QN"] = _up(x["col"] + via1_pad(r)[0] + DR["M1.b"] + NQ_APART - geo["QN"]["strips"][0][0], g)
+    x["QND"] = _up(x["QN"] + geo["QN"]["width"] + DR["Act.b"], g)
+
+    # PHI column on the master diode's middle strip
+    x["phi"] = x["MPD"] + sum(geo["MPD"]["strips"][1]) / 2
+
+    # Output capacitor between the two diodes, its riser at the middle of its plate
+    # The riser crosses the NMOS row, so it keeps M1.b beyond the output diode's PHI bus and the PHI
+    # column's Via1 pad, and the capacitor moves inwards where they reach under its plate.
+    x["q_cap"] = _up(x["MPD"] + geo["MPD"]["width"] + Q_APART, g)
+    x["riser"] = _grid(x["q_cap"] + lv["w_q"] / 2, g)
+    if lv["w_q"]:
+        wide = via1_pad(r)[0]
+        bus_end = max(x["QND"] + geo["QND"]["strips"][-1][1], x["phi"] + wide)
+        x["riser"] = max(x["riser"], _up(bus_end + DR["M1.b"] + wide, g))
+        q_inset = _plate(r, lv["w_q"], lv["l_cap"])[0]
+        x["q_cap"] = max(x["q_cap"], _up(x["riser"] + DR["M1.a"] / 2 + q_inset - lv["w_q"], g))
+        x["QPD"] = max(x["QPD"], x["q_cap"] + lv["w_q"] + Q_APART)
+
     # Output pair, its inner strip within half a pin strip of a track for the pin
     sq = geo["QP"]["strips"][-1]
     x["QP"] = x["QPD"] + geo["QPD"]["width"] + DR["Act.b"]
@@ -283,22 +318,14 @@ def plan(r) -> Plan:
     x["q"] = x["QP"] + (sq[0] + sq[1]) / 2
     x["pin"] = _grid(x["q"], xp)
 
-    # Node column under the plate's inner end
-    x["col"] = _grid(x["cap"] + lv["w_cap"] - inset - DR["M1.a"] / 2, g)
-
-    # Output network beside the column, its NQ strip nearest, and its recovering diode beyond it
-    x["QN"] = _up(x["col"] + via1_pad(r)[0] + DR["M1.b"] + NQ_APART - geo["QN"]["strips"][0][0], g)
-    x["QND"] = _up(x["QN"] + geo["QN"]["width"] + DR["Act.b"], g)
-
     # Cell width: half of harden.s_qq past the output pair and the output diode
     edge = max(x["QP"] + geo["QP"]["width"], x["QND"] + geo["QND"]["width"])
     sites = math.ceil(2 * (edge + s_qq / 2) / r.site_width - EPS)
     W = round(sites * r.site_width, 6)
 
-    # Master networks beside the mirrored columns, and the PHI column from the master diode
+    # Master networks beside the mirrored columns
     left, right = halves(r)
     nets = [_half_network(r, left, x["col"], -1, fp), _half_network(r, right, W - x["col"], 1, fp)]
-    x["phi"] = x["MPD"] + sum(geo["MPD"]["strips"][1]) / 2
     pl = Plan(W=W, sites=sites, fingers=fp, levels=lv, x=x, y={"p_q": lv["p_m"]}, halves=nets)
     _check(r, pl, geo)
     return pl
@@ -355,6 +382,16 @@ def _check(r, pl: Plan, geo: dict):
         raise LayoutError(f"isq_srff QND: an output recovering diode of {s['QND'][1]} um beside output "
                           f"networks of {s['QN'][1]} um brings its PHI bus {room:.3f} um from the output "
                           f"column, under M1.b")
+
+    # Output capacitors' riser between the PHI column and the output column, and clear of the output
+    # diode's PHIB drop, each with its Via1 pad
+    if lv["w_q"]:
+        x_drop = x["QPD"] + sum(geo["QPD"]["strips"][-1]) / 2
+        room = min(x["riser"] - wide - max(bus_end, x["phi"] + wide), x["q"] - wide - x["riser"] - wide,
+                   x_drop - wide - x["riser"] - wide)
+        if room < sp - EPS:
+            raise LayoutError(f"isq_srff: output capacitors of {net['out_q_area']} um2 drawn {lv['w_q']:.3f} um "
+                              f"wide put their riser {room:.3f} um from the Metal1 beside it, under M1.b")
 
     # Master recovering diodes' NM bus under the networks
     # The bus joins the network's bottom strip nearest the diode and passes under any strip before it,
@@ -415,15 +452,17 @@ def width(r) -> float:
 
 
 # Left half (M and QB) mirrored on the right (MB and Q), the output pairs at the centre
-#   PMOS row, n+ ring to VDD:  [dpantenna on M][MP][MPD][QPD][QP] |
-#   NMOS row, p+ ring to VSS:     [MND][M network] column [QN][QND]   output column |
+#   PMOS row, n+ ring to VDD:  [dpantenna on M][MP][MPD][dpantenna on QB][QPD][QP] |
+#   NMOS row, p+ ring to VSS:     [MND][M network] column [QN][QND]   riser   output column |
 # Each half's network is drawn as it stands, beside the mirrored node column.
 #
 # Wiring, which keeps M off QB, MB off Q and both off the clock rails
 #   M and MB cross the PMOS row in Metal2 over a VDD shield on rail B's keep-out band, M's track a
 #   free track above the shield and MB's at the top of the row.
 #   QB and Q run in the NMOS row's Metal2 from their network gates to their output columns, on the
-#   networks' top track, away from rail A.
+#   networks' top track, away from rail A. Each output capacitor takes its output from that Metal2
+#   on a riser in Metal1. M's and MB's tracks pass over both output capacitors' plates, which costs
+#   M and QB, and MB and Q, about a quarter of their coupling bound (tests/test_isq_srff.py).
 #   Each node meets its output network beside its own column in Metal1, and the output pairs cross
 #   in Metal1 over the pair and in GatPoly under it, so that no Metal2 runs at the centre.
 def draw(cv: Canvas, variant: str):
@@ -593,6 +632,14 @@ def draw(cv: Canvas, variant: str):
         cv.via1(qn_q.xc, t1, m2_vertical=False)
         cv.via1(x_q, t1, m2_vertical=False)
         cv.m2h(t1, min(x_j, x_q) - m2_end, max(x_j, x_q) + m2_end)
+
+        # Output capacitor between the diodes, its plate on a riser from that Metal2
+        if lv["w_q"]:
+            x_qc = X(pl.x["q_cap"] + (lv["w_q"] if right else 0), right)
+            q_plate = junction_capacitor(cv, lv["w_q"], lv["l_cap"], x_qc, lv["y_cap"]).plate
+            x_r = X(pl.x["riser"], right)
+            cv.via1(x_r, t1, m2_vertical=False)
+            cv.m1v(x_r, t1, q_plate[1] + m1)
 
         # Output column from that Via1 to the pair's strip, the pin on it
         cv.m1v(x_q, t1, qp.y)

@@ -8,7 +8,8 @@
 * Form and sizes are the sequential-cell study's choice, rule table sizes.isq_srff (reports/seqform.md):
 * the plain two-stage form, stacks in data_high order. The master stage evaluates on PHI from S, R and
 * RST and from the state Q/QB. The output stage is the buffer's circuit on PHIB and drives Q/QB from
-* M/MB, so Q changes when PHI falls. RST/RSTB is a static full-swing pair, sampled like data.
+* M/MB, so Q changes when PHI falls. Its diodes and capacitors have sizes of their own, the keys
+* out_top_w/l, out_bottom_w/l and out_q_area. RST/RSTB is a static full-swing pair, sampled like data.
 *
 * Master stage on PHI
 * charging diodes (top_w 2 um at top_l 0.13 um), PHI to PM/PMB
@@ -39,7 +40,7 @@ XCM    M   VDD dpantenna w=12.5u l=2.16u
 XCMB   MB  VDD dpantenna w=12.5u l=2.16u
 *
 * Output stage on PHIB, the buffer's circuit with its PHI pin on PHIB
-* charging diodes (1 um at 0.13 um), PHIB to PQ/PQB
+* charging diodes (out_top_w 1 um at out_top_l 0.13 um), PHIB to PQ/PQB
 XMPDQ  PQ  PQ  PHIB VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMPDQB PQB PQB PHIB VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * cross-coupled pair (out_pair_w 0.55 um at out_pair_l 1.2 um), PQ to Q
@@ -48,7 +49,13 @@ XMPQB  QB  Q   PQB VDD sg13_lv_pmos w=0.55u l=1.2u ng=1
 * networks (out_net_w 1 um): Q falls when MB is high, QB when M is high
 XMNQ   Q   MB  NQ  VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMNQB  QB  M   NQB VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* recovering diodes (4.75 um at 0.2 um), NQ/NQB to PHI
-XMNDQ  NQ  NQ  PHI VSS sg13_lv_nmos w=4.75u l=0.2u ng=5
-XMNDQB NQB NQB PHI VSS sg13_lv_nmos w=4.75u l=0.2u ng=5
+* recovering diodes (out_bottom_w 4.75 um at out_bottom_l 0.23 um), NQ/NQB to PHI
+XMNDQ  NQ  NQ  PHI VSS sg13_lv_nmos w=4.75u l=0.23u ng=5
+XMNDQB NQB NQB PHI VSS sg13_lv_nmos w=4.75u l=0.23u ng=5
+* junction capacitors on Q/QB (out_q_area 3 um2 each): dpantenna as on M/MB and as long, drawn
+* between the master's and the output stage's charging diodes (cells/isq_srff.recipe.py). They hold
+* Q/QB while PHI is held high, so that with the 0.23 um recovering diodes a held 0 stays inside the
+* levels at ss (held-clock bench).
+XCQ    Q   VDD dpantenna w=1.39u l=2.16u
+XCQB   QB  VDD dpantenna w=1.39u l=2.16u
 .ends isq_srff_p0

@@ -3,7 +3,7 @@ Design review table
 
 This is the project's one review table. It holds every finding of "Design review of the
 architecture" (R1-R10, the minor findings, L1-L2 of the review at the first landing and S1-S7 of the
-review of the revised sequential cells) and the four cases of the second review. Each row gives the failing case, its severity, the fix in the
+review of the revised sequential cells), H3 of the review of the level contract and the four cases of the second review. Each row gives the failing case, its severity, the fix in the
 plan ("isophase-sync-cells: architecture", cited by section) and the test or run that shows it, or
 the signoff/pending row that stands for it until that test is built. The table covers the parts
 built so far: the template, the buffer, the shmoo study, the characteriser, the own rule deck, the
@@ -25,7 +25,7 @@ runs, and from the signoff run named in the row.
      - A QSECRL stage is a latch, not a rising-edge register: with PHI high and PHIB low it is a static DCVSL gate; an ff model is wrong and arcs find no hold time.
      - serious
      - Single-stage cells are Liberty latches (enable PHI, setup/hold against PHI falling); two-stage cells ff on PHI falling (architecture, sections 3, 5).
-     - signoff ``logic`` passes on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model, and ``liberty`` and ``arcs`` with the Liberty ``latch`` (enable PHI, setup/hold of A against PHI falling) in every ``make``. The latch bench (benches/latch_p0.sp, latch_p1.sp, generated from benches/latch.sp; spec rows latch_p0_pass, latch_p1_pass; isophase.studies.latch; tests/test_latch.py) holds PHI at vdd and PHIB at 0 V while it steps A/AB between the levels, and Q and QB follow A; held steps keep Q. The shmoo study's first sizing (4/0.3/1/16 um, L 0.13 um) failed it: a freshly held node did not flip when PHI stepped up, and a held 0 rose out of the levels within two steps. The bench joined the sizing search and the level closure of ``shmoo confirm``; the resized cell (L 0.6 um cross-coupled pair, 0.2 um recovering diodes; reports/shmoo.md) passes with margins of 123-132 mV at tt and 21 mV at ss 125 C. The flip-flop isq_srff_p0/p1 (``ff`` on PHI falling): signoff ``logic`` passes at typ_1p20V_25C and fails at slow_1p08V_125C, where a held 0 reaches 0.416-0.468 V against 0.41 V and a held 1 0.642 V against 0.659 V after its 620 ns steps with PHI held high (pending ``isophase:logic:isq_srff_*/slow_1p08V_125C/*``; signoff run at commit 8ba0bf4). Its held-clock bench (benches/hold_p0.sp, hold_p1.sp, generated from benches/hold.sp; spec rows hold_p0_pass, hold_p1_pass; isophase.studies.hold; tests/test_hold.py) holds PHI high and PHIB low, and the reverse, while S/SB and R/RB step at the levels and RST/RSTB full swing, and judges Q/QB against the flip-flop model; signoff's runs pass, and on the extracted isq_srff_p0 at the bench's own long steps it passes at tt with 104 mV and misses at ss 125 C by 60 mV with 2 us steps (``python -m isophase.studies.hold``). The first three sizings of the sequential-cell study did not decide from inputs at the levels on this bench at all (Q never set); the study then took the bench into its search (reports/seqform.md).
+     - signoff ``logic`` passes on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model, and ``liberty`` and ``arcs`` with the Liberty ``latch`` (enable PHI, setup/hold of A against PHI falling) in every ``make``. The latch bench (benches/latch_p0.sp, latch_p1.sp, generated from benches/latch.sp; spec rows latch_p0_pass, latch_p1_pass; isophase.studies.latch; tests/test_latch.py) holds PHI at vdd and PHIB at 0 V while it steps A/AB between the levels, and Q and QB follow A; held steps keep Q. The shmoo study's first sizing (4/0.3/1/16 um, L 0.13 um) failed it: a freshly held node did not flip when PHI stepped up, and a held 0 rose out of the levels within two steps. The bench joined the sizing search and the level closure of ``shmoo confirm``; the resized cell (L 0.6 um cross-coupled pair, then 2 um networks, 0.22 um recovering diodes and a capacitor on each output; reports/shmoo.md) passes with margins of 94-150 mV at tt and 22-31 mV at ss 125 C. The flip-flop isq_srff_p0/p1 (``ff`` on PHI falling): signoff ``logic`` passes at typ_1p20V_25C and fails at slow_1p08V_125C, where a held 0 reaches 0.423-0.466 V against 0.41 V and a held 1 0.643 V against 0.67 V after its 586-591 ns steps with PHI held high (pending ``isophase:logic:isq_srff_*/slow_1p08V_125C/*``; signoff run of the held-run resize). Its held-clock bench (benches/hold_p0.sp, hold_p1.sp, generated from benches/hold.sp; spec rows hold_p0_pass, hold_p1_pass; isophase.studies.hold; tests/test_hold.py) holds PHI high and PHIB low, and the reverse, while S/SB and R/RB step at the levels and RST/RSTB full swing, and judges Q/QB against the flip-flop model; signoff's runs pass, and on the extracted isq_srff_p0 at the bench's own long steps it passes at tt with 144 mV and misses at ss 125 C by 70 mV with 2 us steps (``python -m isophase.studies.hold``). The first three sizings of the sequential-cell study did not decide from inputs at the levels on this bench at all (Q never set); the study then took the bench into its search (reports/seqform.md).
      - built; isq_srff misses at ss 125 C (pending rows)
    * - R2
      - Parity by cell suffix is wrong for cells whose output stage is on PHIB.
@@ -189,6 +189,12 @@ runs, and from the signoff run named in the row.
      - Each source logged from parking until the nodes settle, isq_olat as load.
      - Pending ``plan:case2:4``; below, case 4.
      - not built
+   * - H3
+     - A lightly loaded stage does not flip after a run of equal bits.
+     - serious
+     - Light and heavy loads as rail totals; a junction capacitor on outputs (sections 3, 5).
+     - Spec rows heldrun_light_pass, heldrun_heavy_pass, heldrun_srff_p0_pass, heldrun_srff_p1_pass; the sizing search gates on them.
+     - built
 
 Design review: cases of the second review
 ==========================================

@@ -207,9 +207,9 @@ def _chain_rise_delays(cells, corner, tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending check:test:delay_vs_chain): the "
-                   "characteriser's PHI -> Q rise at the top slew and 10 fF, tt, is 625 ns, the chain's last stage "
-                   "200 ns (the level bench's first stage, inputs exactly at the levels: 215 ns): under signoff's "
-                   "walk PHI and PHIB are parked a whole step before the edge, and the flip waits 600 ns")
+                   "characteriser's PHI -> Q rise at the top slew and 10 fF, tt, is 607 ns, the chain's last stage "
+                   "193 ns: under signoff's walk PHI and PHIB are parked a whole step before the edge, and the "
+                   "flip waits about 600 ns")
 def test_phi_to_q_delay_against_the_shmoo_chain(tmp_path):
     """PHI -> Q rise at the top slew and the chain's load against the shmoo chain's last stage, tt.
 

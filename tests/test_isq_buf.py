@@ -7,7 +7,8 @@ import klayout.db as db
 import pytest
 
 from isophase import draw, rules
-from isophase.pcells import Canvas
+from isophase.kit import DR
+from isophase.pcells import Canvas, template_rows
 from isophase.rules import ROOT
 
 table = rules.load()
@@ -17,17 +18,50 @@ SCHEMATIC = ROOT / "cells" / "isq_buf_p0.spice"
 KEYS = ("wn", "wp", "wd_top", "wd_bot")
 # device name prefix in the schematic -> size key of sizes.isq_buf (longest prefix first)
 DEVICE_KEY = (("XMPD", "wd_top"), ("XMND", "wd_bot"), ("XMP", "wp"), ("XMN", "wn"))
+CAPACITORS = {"XCQ": "Q", "XCQB": "QB"}     # instance -> output, as roles.isq_buf.capacitors lists them
 # sizings (wn, wp, wd_top, wd_bot in um) across the sizing study's range of wn 0.5-8, wp 0.3-4,
 # wd_top 0.5-16 and wd_bot 0.5-16
 SIZINGS = [(4, 0.5, 4, 8), (2, 0.5, 2, 2), (1, 0.3, 1, 1), (8, 1, 8, 16), (3, 1.5, 6, 4),
            (0.5, 4, 16, 0.5), (6, 3, 2, 6), (0.9, 0.75, 2.45, 1.55), (8, 4, 16, 16)]
+# corners (q_area in um2, wn, wp and lp in um) of the held-run resize's range of q_area 0 and 3-12,
+# wn 1.5-4, wp 0.3-0.5 and lp 0.6-1.5
+CAP_SIZINGS = [(0, 1.5, 0.3, 0.6), (0, 4, 0.5, 1.5), (3, 1.5, 0.3, 0.6), (3, 4, 0.5, 1.5),
+               (3, 1.5, 0.5, 1.5), (12, 1.5, 0.3, 0.6), (12, 4, 0.5, 1.5), (12, 4, 0.3, 0.6)]
 
 
-def sized(sz) -> rules.Rules:
-    """Rule table with the widths of sizes.isq_buf set to sz, in the order of KEYS."""
+def sized(sz, **more) -> rules.Rules:
+    """Rule table with the widths of sizes.isq_buf set to sz, in the order of KEYS, and the other
+    keys of sizes.isq_buf in more."""
     t = copy.deepcopy(table.t)
-    t["sizes"]["isq_buf"] = dict(table.t["sizes"]["isq_buf"], **dict(zip(KEYS, sz)))   # lengths kept
+    t["sizes"]["isq_buf"] = dict(table.t["sizes"]["isq_buf"], **dict(zip(KEYS, sz)), **more)   # lengths kept
     return rules.Rules(table.path, t)
+
+
+def capacitor_mismatches(r: rules.Rules, text: str) -> list[str]:
+    """Where the schematic's capacitors differ from sizes.isq_buf.q_area and the recipe's drawing."""
+    area = r["sizes.isq_buf"]["q_area"]
+    cap = RECIPE.capacitor(r)
+    bad, seen = [], set()
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or not tok[0].upper().startswith("XC"):
+            continue
+        seen.add(tok[0])
+        kv = dict(t.split("=", 1) for t in tok if "=" in t)
+        w, l = float(kv["w"].rstrip("u")), float(kv["l"].rstrip("u"))
+        if tok[1:4] != [CAPACITORS.get(tok[0]), r["rails.supply.vdd_net"], r["devices.capacitor"]]:
+            bad.append(f"{tok[0]}: {' '.join(tok[1:4])}, not {CAPACITORS.get(tok[0])} to the well")
+        if abs(w * l - area) > l * GRID / 2 + 1e-9:
+            bad.append(f"{tok[0]}: w x l = {w * l:.4f} um2, rule table q_area = {area} um2")
+        if cap is None or abs(l - cap["l"]) > 1e-9 or abs(w - cap["w"]) > 1e-9:
+            bad.append(f"{tok[0]}: w = {w} um, l = {l} um, recipe {cap and (cap['w'], cap['l'])}")
+    want = set(CAPACITORS) if area > 0 else set()
+    if seen != want:
+        bad.append(f"capacitors {sorted(seen)}, {sorted(want)} for q_area = {area} um2")
+    m = re.search(r"q_area ([0-9.]+) um2", text)
+    if area > 0 and (not m or float(m.group(1)) != area):
+        bad.append("Sizes comment's q_area differs from the rule table")
+    return bad
 
 
 def schematic_mismatches(r: rules.Rules, text: str) -> list[str]:
@@ -73,10 +107,20 @@ def test_schematic_agrees_with_rule_table_and_recipe():
     assert schematic_mismatches(table, SCHEMATIC.read_text()) == []
 
 
+def test_schematic_capacitors_agree_with_rule_table_and_recipe():
+    print("q_area", table["sizes.isq_buf"]["q_area"], "um2, recipe", RECIPE.capacitor(table))
+    assert capacitor_mismatches(table, SCHEMATIC.read_text()) == []
+
+
+def test_capacitor_roles_follow_q_area():
+    want = CAPACITORS if table["sizes.isq_buf"]["q_area"] > 0 else {}
+    assert table["roles.isq_buf.capacitors"] == want
+
+
 def test_p1_schematic_has_the_same_devices():
-    p0 = [ln for ln in SCHEMATIC.read_text().splitlines() if ln[:2].upper() == "XM"]
+    p0 = [ln for ln in SCHEMATIC.read_text().splitlines() if ln[:2].upper() in ("XM", "XC")]
     p1 = [ln for ln in (ROOT / "cells" / "isq_buf_p1.spice").read_text().splitlines()
-          if ln[:2].upper() == "XM"]
+          if ln[:2].upper() in ("XM", "XC")]
     assert p0 and p1 == p0
 
 
@@ -89,6 +133,31 @@ def test_resize_without_schematic_fails(key):
     sz[KEYS.index(key)] = round(2 * (math.floor((y1 - y0) / 2 / GRID + 1e-6) + 1) * GRID, 4)
     bad = schematic_mismatches(sized(sz), SCHEMATIC.read_text())
     assert any(f"rule table {key} =" in b for b in bad), bad
+
+
+def test_capacitor_resize_without_schematic_fails():
+    for area in [a for a in (0.0, 3.0, 12.0) if a != table["sizes.isq_buf"]["q_area"]]:
+        bad = capacitor_mismatches(sized((), q_area=area), SCHEMATIC.read_text())
+        print(f"q_area {area} um2:", *bad, sep="\n  ")
+        assert bad
+
+
+# Capacitor size
+
+@pytest.mark.parametrize("area", [3.0, 8.0, 12.0, 7.3])
+def test_capacitor_fills_the_n_ring_and_keeps_its_area(area):
+    r = sized((), q_area=area)
+    cap = RECIPE.capacitor(r)
+    t = template_rows(r)
+    inner = t["n"][1] - t["n"][0] - 2 * r["ring.width"]
+    assert inner - 2 * DR["Act.b"] - GRID < cap["l"] <= inner - 2 * DR["Act.b"] + 1e-9
+    assert abs(cap["w"] / GRID - round(cap["w"] / GRID)) < 1e-6
+    assert abs(cap["w"] * cap["l"] - area) <= cap["l"] * GRID / 2 + 1e-9
+
+
+def test_no_capacitor_at_q_area_zero():
+    assert RECIPE.capacitor(sized((), q_area=0.0)) is None
+    assert RECIPE.plan(sized((), q_area=0.0)).cap is None
 
 
 # Finger counts
@@ -155,4 +224,42 @@ def test_width_is_drawn_width_and_halves_keep_s_qq(sz):
 
 
 def test_width_grows_with_size():
-    assert RECIPE.width(sized((8, 4, 16, 16))) > RECIPE.width(table) > RECIPE.width(sized((1, 0.3, 1, 1)))
+    # Compare without capacitors, which set the width of the smaller sizings alone
+    none = {"q_area": 0.0}
+    assert RECIPE.width(sized((8, 4, 16, 16), **none)) > RECIPE.width(sized((), **none)) > \
+        RECIPE.width(sized((1, 0.3, 1, 1), **none))
+
+
+def test_width_grows_with_the_capacitor():
+    widths = [RECIPE.width(sized((), q_area=a)) for a in (0.0, 3.0, 8.0, 12.0)]
+    print("widths at q_area 0, 3, 8 and 12 um2:", widths)
+    assert widths == sorted(widths) and widths[-1] > widths[0]
+
+
+# Capacitors in the drawn cells
+
+@pytest.mark.parametrize("case", CAP_SIZINGS, ids=lambda c: "q{:g}-{:g}/{:g}/{:g}".format(*c))
+def test_capacitors_sit_on_their_outputs_half(case):
+    area, wn, wp, lp = case
+    r = sized((wn, wp), q_area=float(area), lp=lp)
+    W = RECIPE.width(r)
+    for variant in ("p0", "p1"):
+        cv = Canvas(f"isq_buf_{variant}", r)
+        assert RECIPE.draw(cv, variant) == pytest.approx(W)
+        dbu = cv.ly.dbu
+        diodes = [p.bbox() for p in cv.region("Recog.diode").merged().each()]
+        assert len(diodes) == (2 if area else 0)
+        mid = round(W / 2 / dbu)
+        assert sum(b.right <= mid for b in diodes) == sum(b.left >= mid for b in diodes)
+
+        # Each capacitor inside the n+ ring, its plate joined in Metal1 to its half's output pin
+        ring = template_rows(r)["n"]
+        m1 = cv.region("Metal1").merged()
+        pins = {s.text.string: s.text.position() for s in cv.top.shapes(cv.li["Metal1.text"]).each()
+                if s.is_text()}
+        for b in diodes:
+            assert ring[0] < b.bottom * dbu and b.top * dbu < ring[1]
+            net = m1.interacting(db.Region(b.enlarged(-round(0.2 / dbu))))
+            out = "Q" if b.right <= mid else "QB"
+            assert net.count() == 1
+            assert net.interacting(db.Region(db.Box(pins[out], pins[out]).enlarged(1))).count() == 1, out

@@ -6,6 +6,7 @@ import time
 import pytest
 
 from isophase import rules
+from isophase.draw import recipe
 from isophase.studies import seqform, spice
 from isophase.studies.seqform import StudyError
 from isophase.studies.spice import SimError
@@ -459,14 +460,27 @@ def test_input_levels_count_from_the_closing_instant_to_the_end_of_evaluation():
 
 # Schematic and area estimate
 
-def test_output_stage_diodes_are_the_buffers():
+def test_output_stage_diodes_are_the_flip_flops():
     text = seqform.FORMS_SPICE.read_text()
     body = text[text.index(".subckt seq_out"):text.index(".ends seq_out")]
-    buf = table["sizes.isq_buf"]
-    print("seq_out diodes against sizes.isq_buf")
-    for name, w, l in (("XMPDQ ", buf["wd_top"], buf["ld_top"]), ("XMNDQ ", buf["wd_bot"], buf["ld_bot"])):
+    for cell in ("isq_srff", "isq_tff"):
+        s = table[f"sizes.{cell}"]
+        print(f"seq_out diodes against sizes.{cell}")
+        for name, w, l in (("XMPDQ ", s["out_top_w"], s["out_top_l"]), ("XMNDQ ", s["out_bottom_w"], s["out_bottom_l"])):
+            line = next(x for x in body.splitlines() if x.startswith(name))
+            assert f"w={w:g}u" in line and f"l={l:g}u" in line, line
+
+    # the capacitor on each of Q/QB as the isq_srff recipe draws out_q_area
+    lv = recipe("isq_srff").levels(table)
+    grid = table["kit.mfg_grid"]
+    print(f"seq_out capacitors against out_q_area: recipe w {lv['w_q']:g} um, l {lv['l_cap']:g} um")
+    for name, node in (("XCQ ", "Q"), ("XCQB ", "QB")):
         line = next(x for x in body.splitlines() if x.startswith(name))
-        assert f"w={w:g}u" in line and f"l={l:g}u" in line, line
+        assert line.split()[1:4] == [node, "VDD", table["devices.capacitor"]], line
+        assert f"w={lv['w_q']:g}u" in line and f"l={lv['l_cap']:g}u" in line, line
+        for cell in ("isq_srff", "isq_tff"):
+            area = table[f"sizes.{cell}"]["out_q_area"]
+            assert abs(lv["w_q"] * lv["l_cap"] - area) <= lv["l_cap"] * grid / 2 + 1e-9, (cell, area)
 
     # the output stage's networks and the latch devices at the least gate length
     length = f"l={table['devices.l']:g}u"
@@ -483,15 +497,17 @@ def test_area_estimate_against_a_hand_sum():
     sz = seqform.sizing("plain", "data_low", sizes)
     got = seqform.area_estimate(table, sz)
 
-    # isq_buf: 2 x 1/0.13, 2 x 0.3/0.6, 2 x 4/0.13, 2 x 4.75/0.2 (w x (l + 0.62)); drawn 12.96 x 7.56 um
-    buf = 2 * 1 * 0.75 + 2 * 0.3 * 1.22 + 2 * 4 * 0.75 + 2 * 4.75 * 0.82
-    scale = 12.96 * 7.56 / buf
+    # isq_buf: 2 x 1/0.13, 2 x 0.3/0.6, 2 x 2/0.13, 2 x 4.75/0.22 (w x (l + 0.62)); drawn 13.44 x 7.56 um
+    # with 2 x 6 um2 on Q/QB, which count 2.0 times their area as the flip-flop's capacitors do
+    buf = 2 * 1 * 0.75 + 2 * 0.3 * 1.22 + 2 * 2 * 0.75 + 2 * 4.75 * 0.84
+    scale = (13.44 * 7.56 - 2.0 * 2 * 6) / buf
 
     # plain form: master diodes 2/0.18 and 4.75/0.28, pair 0.45/0.6, 10 network devices
-    # 0.7/0.13; output stage diodes 1/0.13 and 4.75/0.2, pair 0.55/1.2, networks 0.7/0.13; 2 x 54 um2
+    # 0.7/0.13; output stage diodes 1/0.13 and 4.75/0.23, pair 0.55/1.2, networks 0.7/0.13;
+    # 2 x 54 um2 on M/MB and 2 x 3 um2 on Q/QB
     ff = (2 * 2 * 0.80 + 2 * 4.75 * 0.90 + 2 * 0.45 * 1.22 + 10 * 0.7 * 0.75
-          + 2 * 1 * 0.75 + 2 * 4.75 * 0.82 + 2 * 0.55 * 1.82 + 2 * 0.7 * 0.75)
-    hand = scale * ff + 2.0 * 2 * 54
+          + 2 * 1 * 0.75 + 2 * 4.75 * 0.85 + 2 * 0.55 * 1.82 + 2 * 0.7 * 0.75)
+    hand = scale * ff + 2.0 * (2 * 54 + 2 * 3)
     print(f"area estimate {got} um2, hand sum {hand:.1f} um2")
     assert got == pytest.approx(hand, abs=0.1)
 

@@ -1,10 +1,11 @@
 """Shmoo and sizing study tests."""
+import copy
 import math
 import tomllib
 
 import pytest
 
-from isophase.rules import ROOT, load
+from isophase.rules import ROOT, Rules, load
 from isophase.studies import shmoo, spice
 from isophase.studies.shmoo import StudyError
 from isophase.studies.spice import SimError
@@ -200,6 +201,28 @@ def test_sized_schematic_sets_every_role():
         shmoo.sized_schematic(shmoo.SCHEMATIC.read_text().replace("XMNDQB", "* gone"), s)
 
 
+def test_sized_schematic_draws_the_capacitors_asked_or_none():
+    s = shmoo.read_sizes(rules)
+    for cap in ((3.67, 2.18), (1.5, 2.0)):
+        txt = shmoo.sized_schematic(shmoo.SCHEMATIC.read_text(), s, None, cap)
+        caps = [l for l in txt.splitlines() if l.split()[:1] and l.split()[0] in shmoo.CAPACITORS]
+        print("capacitors drawn at", cap, ":", caps)
+        assert len(caps) == 2 and all(f"w={cap[0]:g}u l={cap[1]:g}u" in l for l in caps)
+        assert [l.split()[1] for l in caps] == ["Q", "QB"]
+        assert txt.index(caps[-1]) < txt.index(".ends")
+    txt = shmoo.sized_schematic(shmoo.SCHEMATIC.read_text(), s, None, None)
+    assert "dpantenna" not in "\n".join(l for l in txt.splitlines() if not l.startswith("*"))
+
+
+def test_models_include_the_diode_models_only_with_a_dpantenna():
+    c = spice.corners(rules)["typ_1p20V_25C"]
+    bare = spice.models(c, "XM1 d g s b sg13_lv_nmos w=1u l=0.13u\n* dpantenna in a comment\n")
+    with_cap = spice.models(c, "XC1 q vdd dpantenna w=1u l=1u\n")
+    print(bare, with_cap, sep="\n")
+    assert "diodes.lib" not in bare and bare == spice.header(c)
+    assert with_cap.startswith(spice.header(c)) and str(spice.diodes_lib()) in with_cap
+
+
 def test_deck_fills_every_field_and_stage_parity():
     C = spice.corners(rules)
     cells = shmoo.schematic_cells(shmoo.read_sizes(rules))
@@ -257,9 +280,6 @@ def test_signed_study_corners_equal_the_locked_limits():
 
 # R_CH against the thesis's formula (a simulation of about 10 s)
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending check:test:rch_formula): with the committed "
-                   "sizing (L 0.6 um cross-coupled pair, 0.2 um recovering diodes) the run gives 0.66 of the "
-                   "thesis formula's R_CH, under this test's 0.7 bound (0.75 with the earlier cell)")
 def test_rch_against_thesis_formula(tmp_path):
     """V_DS / I of MN in a chain run against the triode formula, with K and V_th from a second, DC run.
 
@@ -355,13 +375,17 @@ def test_check_operating_finds_a_stale_rule_table(tmp_path):
     assert any("f_op" in d for d in shmoo.check_operating(rules, p))
     p.write_text(good.replace(f"levels {lo:g}", f"levels {lo + 0.01:g}"))
     assert any("low_max" in d for d in shmoo.check_operating(rules, p))
-    p.write_text(good.replace(f"sizes {tag}", "sizes 9/9/9/9 L 9/9/9/9"))
+    p.write_text(good.replace(f"sizes {tag}", "sizes 9/9/9/9 L 9/9/9/9 C 9"))
     assert any("sizes" in d for d in shmoo.check_operating(rules, p))
 
     # Gate length alone differs
     lengths = "/".join(f"{sz[shmoo.LENGTH[k]]:g}" for k in shmoo.WIDTHS)
-    p.write_text(good.replace(f"L {lengths} um", "L 0.5/0.5/0.5/0.5 um"))
+    p.write_text(good.replace(f"L {lengths} C", "L 0.5/0.5/0.5/0.5 C"))
     assert any("sizes.isq_buf.l" in d for d in shmoo.check_operating(rules, p))
+
+    # Capacitor area alone differs
+    p.write_text(good.replace(f"C {sz['q_area']:g} um", f"C {sz['q_area'] + 1:g} um"))
+    assert any("sizes.isq_buf.q_area" in d for d in shmoo.check_operating(rules, p))
     p.write_text("# nothing\n")
     assert shmoo.check_operating(rules, p)
     assert shmoo.check_operating(rules, tmp_path / "none.csv")
@@ -381,10 +405,11 @@ def test_write_operating_replaces_the_four_keys(tmp_path):
 
 
 def test_search_rank_least_then_greatest_then_area_in_both_orders():
-    def row(t, s, a, wn=1.0, latch=1, margin=10.0):
+    def row(t, s, a, wn=1.0, latch=1, margin=10.0, held=1, held_margin=50.0):
         return {"fmax_typ_1p20V_25C": t, "fmax_slow_1p08V_125C": s, "area_um2": a,
                 "wn": wn, "wp": 0.3, "wd_top": 1.0, "wd_bot": 16.0, "ln": 0.13, "lp": 0.13, "ld_top": 0.13,
-                "ld_bot": 0.13, "latch_pass": latch, "latch_margin_mv": margin}
+                "ld_bot": 0.13, "q_area": 0.0, "latch_pass": latch, "latch_margin_mv": margin,
+                "heldrun_pass": held, "heldrun_margin_mv": held_margin}
 
     # Equal least: the greater other wins
     a, b = row(4.76, 3.36, 98), row(4.0, 3.36, 98)
@@ -404,6 +429,16 @@ def test_search_rank_least_then_greatest_then_area_in_both_orders():
     assert shmoo.rank(d) > shmoo.rank(f) > shmoo.rank(g)
     for xs in ([f, g], [g, f]):
         assert max(xs, key=shmoo.rank) is f
+
+    # A held-run miss ranks below every pass whatever its f_max, above every latch bench failure,
+    # and below a held-run miss of greater margin
+    h = row(9.0, 9.0, 40, held=0, held_margin=-5.0)
+    k = row(9.0, 9.0, 40, held=0, held_margin=-500.0)
+    for xs in ([a, d, h, k, f], [f, k, h, d, a]):
+        assert max(xs, key=shmoo.rank) is a
+    assert shmoo.rank(d) > shmoo.rank(h) > shmoo.rank(k) > shmoo.rank(f)
+    for xs in ([h, k], [k, h]):
+        assert max(xs, key=shmoo.rank) is h
 
 
 def test_trapezoid_clock_edges_where_the_half_cosine_crosses_half():
@@ -499,17 +534,24 @@ def test_search_bounds_area_ranks_and_refines(monkeypatch):
         calls.extend(sizings)
         return [dict(s, **{f"fmax_{c}": 1.0 + s["wn"] / 10 - abs(s["wd_bot"] - 8) / 100 for c in shmoo.SIGNED},
                      fmax_least=1.0 + s["wn"] / 10 - abs(s["wd_bot"] - 8) / 100, runs=2, latch_pass=1,
-                     latch_margin_mv=5.0) for s in sizings]
+                     latch_margin_mv=5.0, heldrun_pass=1, heldrun_margin_mv=100.0) for s in sizings]
+
+    # A grid of its own, part of it over the area bound, with refinement rounds
+    t = copy.deepcopy(rules.t)
+    t["shmoo"]["search"].update({"wn": [4.0, 8.0, 12.0], "wd_bot": [4.0, 8.0, 16.0], "lp": [0.13, 0.6],
+                                 "q_area": [0.0, 4.0], "refine_rounds": 3})
+    grid_rules = Rules(rules.path, t)
 
     monkeypatch.setattr(shmoo, "fmax_many", fake_many)
     monkeypatch.setattr(shmoo, "area_of", lambda rules, s: 10 * s["wn"] + s["wd_top"] + s["wd_bot"])
-    rows = shmoo.search(rules, log=lambda *_: None)
+    rows = shmoo.search(grid_rules, log=lambda *_: None)
     amax = rules["shmoo.area_max_um2"]
     over = [r for r in rows if r.get("note", "").startswith("area")]
     assert over and all(10 * r["wn"] + r["wd_top"] + r["wd_bot"] > amax for r in over)
     assert all(10 * s["wn"] + s["wd_top"] + s["wd_bot"] <= amax for s in calls)
     assert all(s[k] >= rules["shmoo.search.size_min"] for s in calls for k in shmoo.WIDTHS)
-    assert all(s[k] >= rules["devices.l"] for s in calls for k in shmoo.KEYS if k not in shmoo.WIDTHS)
+    assert all(s[k] >= rules["devices.l"] for s in calls for k in shmoo.KEYS if k not in shmoo.WIDTHS + shmoo.AREAS)
+    assert all(s[k] >= 0 for s in calls for k in shmoo.AREAS)
     best = max((r for r in rows if r.get("fmax_least") != ""), key=shmoo.rank)
     assert 10 * best["wn"] + best["wd_top"] + best["wd_bot"] <= amax
 
@@ -521,7 +563,8 @@ def test_search_resume_judges_latch_margin_again_and_skips_seen(monkeypatch):
 
     def row(wn, margin, fm):
         r = {k: str(v) for k, v in dict(base, wn=wn).items()}
-        r.update({"area_um2": "50", "latch_margin_mv": str(margin), "latch_pass": "1", "fmax_least": str(fm)})
+        r.update({"area_um2": "50", "latch_margin_mv": str(margin), "latch_pass": "1", "fmax_least": str(fm),
+                  "heldrun_pass": "1", "heldrun_margin_mv": "100"})
         r.update({f"fmax_{c}": str(fm) for c in shmoo.SIGNED})
         return r
     under, over = row(4.0, m - 0.1, 9.0), row(8.0, m + 0.1, 1.0)

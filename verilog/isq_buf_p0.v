@@ -14,12 +14,12 @@ module isq_buf_p0 (A, AB, Q, QB, PHI, PHIB);
     end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_buf_p0; do not edit
   specify
-    (PHI => Q) = (310.878, 259.805);
-    (A => Q) = (457.414, 404.115);
-    (PHI => QB) = (314.781, 255.905);
-    (A => QB) = (457.928, 403.909);
-    $setuphold(negedge PHI, A, 435.992, -103.125);
-    $width(posedge PHI, 296.985);
+    (PHI => Q) = (283.822, 220.865);
+    (A => Q) = (450.781, 389.778);
+    (PHI => QB) = (285.91, 218.799);
+    (A => QB) = (451.768, 389.078);
+    $setuphold(negedge PHI, A, 409.484, -102.258);
+    $width(posedge PHI, 262.042);
   endspecify
 // END GENERATED specify
 endmodule

@@ -17,12 +17,12 @@ module isq_buf_p1 (A, AB, Q, QB, PHI, PHIB);
     end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_buf_p1; do not edit
   specify
-    (PHI => Q) = (309.173, 250.686);
-    (A => Q) = (455.855, 402.508);
-    (PHI => QB) = (305.225, 255.275);
-    (A => QB) = (456.272, 402.422);
-    $setuphold(negedge PHI, A, 434.763, -102.75);
-    $width(posedge PHI, 294.318);
+    (PHI => Q) = (259.601, 195.848);
+    (A => Q) = (450.925, 389.982);
+    (PHI => QB) = (257.363, 198.493);
+    (A => QB) = (452.069, 389.225);
+    $setuphold(negedge PHI, A, 413.043, -25.4784);
+    $width(posedge PHI, 237.339);
   endspecify
 // END GENERATED specify
 endmodule

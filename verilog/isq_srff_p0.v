@@ -13,11 +13,11 @@ module isq_srff_p0 (S, SB, R, RB, RST, RSTB, Q, QB, PHI, PHIB);
   end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_srff_p0; do not edit
   specify
-    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (92.1003, 41.4912);
-    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (95.8755, 39.3539);
-    $setuphold(negedge PHI, S, 294.456, -168.504);
-    $setuphold(negedge PHI, R, 294.108, -6.03457);
-    $setuphold(negedge PHI, RST, 191.172, -94.8511);
+    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (87.8645, 40.6264);
+    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (89.0819, 38.7685);
+    $setuphold(negedge PHI, S, 213.946, -152.036);
+    $setuphold(negedge PHI, R, 213.106, -6.39479);
+    $setuphold(negedge PHI, RST, 167.663, -94.1633);
   endspecify
 // END GENERATED specify
 endmodule

@@ -139,6 +139,15 @@ def text(r: Rules) -> str:
                 f'{r["shmoo.diff_min"]:g} Vpc at every judged instant (isophase.studies.heldrun.judge)"',
                 ""]
 
+    # The light chains and the flip-flops again under the kit's mismatch, every sample to hold
+    samples = r["heldrun.samples"]
+    for name in heldrun.MISMATCH:
+        cell = heldrun.FLIP_FLOPS.get(name)
+        out += ["[[spec]]", f'name = "{name}_mismatch_pass"', f'figure = "{name}.pass"', "min = 1",
+                f"samples = {samples}", *([f"cell = {_quote(cell)}"] if cell else []),
+                f'about = "held-run bench {name} in {samples} mismatch samples of the kit\'s models at the typical '
+                f'corner (fixed seeds): every sample decides every judged instant right"', ""]
+
     # Shmoo chain at f_op and margin x f_op
     f_op, margin = r["operating.f_op"], r["shmoo.margin"]
     for name in ("shmoo_fop", "shmoo_fop15"):

@@ -239,7 +239,7 @@ def delay_md(rows: list[dict], run: str, r=None) -> str:
     # Note on the delay, then the ratios
     lines += ["", "The Liberty delay is that of signoff's walk: PHI and PHIB parked for a whole step before the edge, "
               "the inputs exactly at the levels. In the running half-cosine chain the same stage is faster: at tt "
-              "and f_op, PHI -> Q rise of the shmoo chain's last stage 200 ns against 625 ns from the characteriser's "
+              "and f_op, PHI -> Q rise of the shmoo chain's last stage 193 ns against 607 ns from the characteriser's "
               "bench, both on the schematic netlist at the top slew and 10 fF (tests/test_charz.py::"
               "test_phi_to_q_delay_against_the_shmoo_chain, a listed miss; signoff/pending check:test:delay_vs_chain).",
               "", "| corner | isq_buf_p0 PHI -> Q (worse edge) / sg13g2_buf_1 A -> X (worse edge) |", "|---|---:|"]

@@ -79,8 +79,19 @@ SCHEMA: dict[str, tuple] = {
     "sizes.isq_buf.lp": (NUMERIC, 0.13, 10.0),
     "sizes.isq_buf.ld_top": (NUMERIC, 0.13, 10.0),
     "sizes.isq_buf.ld_bot": (NUMERIC, 0.13, 10.0),
+    "sizes.isq_buf.q_area": (NUMERIC, 0.0, 100.0),      # dpantenna on each of Q/QB (um2), 0 for none
     "sizes.isq_srff": (dict,),
     "sizes.isq_tff": (dict,),
+    "sizes.isq_srff.out_top_w": (NUMERIC, 0.15, 100.0),  # Act.a
+    "sizes.isq_srff.out_top_l": (NUMERIC, 0.13, 10.0),  # Gat.a
+    "sizes.isq_srff.out_bottom_w": (NUMERIC, 0.15, 100.0),
+    "sizes.isq_srff.out_bottom_l": (NUMERIC, 0.13, 10.0),
+    "sizes.isq_srff.out_q_area": (NUMERIC, 0.0, 100.0),  # dpantenna on each of Q/QB (um2), 0 for none
+    "sizes.isq_tff.out_top_w": (NUMERIC, 0.15, 100.0),  # Act.a
+    "sizes.isq_tff.out_top_l": (NUMERIC, 0.13, 10.0),   # Gat.a
+    "sizes.isq_tff.out_bottom_w": (NUMERIC, 0.15, 100.0),
+    "sizes.isq_tff.out_bottom_l": (NUMERIC, 0.13, 10.0),
+    "sizes.isq_tff.out_q_area": (NUMERIC, 0.0, 100.0),  # dpantenna on each of Q/QB (um2), 0 for none
     "corners.signed": (list,),
     "corners.next": (list,),
     "shmoo.vpc": (list,),
@@ -110,6 +121,8 @@ SCHEMA: dict[str, tuple] = {
     "shmoo.search.lp": (list,),
     "shmoo.search.ld_top": (list,),
     "shmoo.search.ld_bot": (list,),
+    "shmoo.search.q_area": (list,),
+    "shmoo.search.area_step": (NUMERIC, 0.01, 10.0),
     "charz.slew_octaves": (int, 1, 8),
     "ci.budget_min": (NUMERIC, 1.0, 1000.0),
     "ci.cores": (int, 1, 64),
@@ -147,6 +160,7 @@ SCHEMA: dict[str, tuple] = {
     "heldrun.edge_at": (NUMERIC, 0.5, 1.0),             # inside the driven stage's hold (PHI falling)
     "heldrun.rst_at": (NUMERIC, 0.5, 1.0),              # from mid-hold to the trough that starts the cycle
     "heldrun.judge_before": (NUMERIC, 0.0, 0.5),        # inside the valid window
+    "heldrun.samples": (int, 1, 1000),
     "heldrun.sequence_srff": (list,),
     "seqform.rst_at": (NUMERIC, 0.5, 1.0),              # inside the master's hold (PHI falling)
     "seqform.latch_close": (NUMERIC, 0.0, 0.5),         # inside the master's evaluate window
@@ -357,6 +371,10 @@ def load(path: str | os.PathLike | None = None) -> Rules:
         if not xs or not all(isinstance(x, NUMERIC) and not isinstance(x, bool) and x > 0
                              and math.isfinite(x) for x in xs):
             raise RuleError(f"{path}: key {key}: a non-empty list of positive numbers")
+    xs = r["shmoo.search.q_area"]
+    if not xs or not all(isinstance(x, NUMERIC) and not isinstance(x, bool) and x >= 0
+                         and math.isfinite(x) for x in xs):
+        raise RuleError(f"{path}: key shmoo.search.q_area: a non-empty list of numbers, 0 or more")
 
     # Sequential-cell study axes and sequences
     for key in ("seqform.map_f_mhz", "seqform.map_vpc"):

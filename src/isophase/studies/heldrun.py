@@ -21,6 +21,7 @@ OUT = "heldrun.txt"
 BENCHES = ("heldrun_light", "heldrun_heavy", "heldrun_srff_p0", "heldrun_srff_p1")
 CHAIN_LOADS = {"heldrun_light": "light", "heldrun_heavy": "heavy"}
 FLIP_FLOPS = {"heldrun_srff_p0": "isq_srff_p0", "heldrun_srff_p1": "isq_srff_p1"}
+MISMATCH = ("heldrun_light", "heldrun_srff_p0", "heldrun_srff_p1")   # benches signoff also runs in mismatch samples
 BUFFER = "isq_buf"
 PINS = ("RST", "S", "R")            # columns of heldrun.sequence_srff
 TROUGH = {"A": 0.0, "B": 0.5}       # the bench puts PHI on rail A: each rail's trough, share of the period

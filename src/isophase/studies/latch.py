@@ -145,7 +145,7 @@ def deck(rules, corner: Corner, subckt: str, cell: str = "isq_buf_p0",
          levels: tuple[float, float] | None = None) -> str:
     """The bench for a study run at a corner, inputs at `levels` (V) or else at the rule table's."""
     lo, hi = (f"{levels[0]:.6g}", f"{levels[1]:.6g}") if levels else (_expr(rules, "low_max"), _expr(rules, "high_min"))
-    return fill(rules, cell, f"{corner.vdd:g}", spice.header(corner), subckt, lo, hi, corner.name)
+    return fill(rules, cell, f"{corner.vdd:g}", spice.models(corner, subckt), subckt, lo, hi, corner.name)
 
 
 def signoff_deck(rules, cell: str = "isq_buf_p0") -> str:

@@ -130,13 +130,13 @@ def chosen_sizing(rules, cell: str) -> Sizing:
 def _devices(rules, sz: Sizing) -> list[tuple[float, float, int]]:
     """(width, length, count) of the devices of one cell at a sizing."""
     s = sz.as_dict()
-    buf = rules["sizes.isq_buf"]
+    out_stage = rules["sizes.isq_srff"]
     # master: diodes, pair and the networks (8 devices in the SR flip-flop, 10 in the T; the larger
-    # is taken, so one area serves both cells); output stage: the buffer's diodes, its own pair and
-    # networks
+    # is taken, so one area serves both cells); output stage: the flip-flop's output diodes, its pair
+    # and networks
     out = [(s["top_w"], s["top_l"], 2), (s["pair_w"], s["pair_l"], 2), (s["bottom_w"], s["bottom_l"], 2),
            (s["net_w"], s["net_l"], 10),
-           (buf["wd_top"], buf["ld_top"], 2), (buf["wd_bot"], buf["ld_bot"], 2),
+           (out_stage["out_top_w"], out_stage["out_top_l"], 2), (out_stage["out_bottom_w"], out_stage["out_bottom_l"], 2),
            (s["out_pair_w"], s["out_pair_l"], 2), (s["out_net_w"], rules["devices.l"], 2)]
     if sz.form == "latch":
         out.append((s["latch_w"], rules["devices.l"], 4))
@@ -144,19 +144,24 @@ def _devices(rules, sz: Sizing) -> list[tuple[float, float, int]]:
 
 
 def area_estimate(rules, sz: Sizing) -> float:
-    """Estimated cell area (um2): the drawn isq_buf's area per device footprint, times the
-    footprint of the flip-flop's devices and capacitors.
+    """Estimated cell area (um2): the drawn isq_buf's area less its capacitors per device footprint,
+    times the footprint of the flip-flop's devices, and its capacitors.
 
     A device's footprint is w (l + seqform.area_diffusion), its gate and two contacted diffusions;
-    a capacitor takes seqform.area_cap_spread times its area. The estimate bounds the search; the
-    drawn cell's area is the cell's own figure."""
+    a capacitor takes seqform.area_cap_spread times its area. The capacitors are those on M/MB, on
+    G/GB in the latch form, and the output stage's on Q/QB (sizes.isq_srff.out_q_area), which the
+    study does not size. The estimate bounds the search; the drawn cell's area is the cell's own
+    figure."""
     buf = rules["sizes.isq_buf"]
     buf_devices = [(buf["wd_top"], buf["ld_top"], 2), (buf["wp"], buf["lp"], 2),
                    (buf["wn"], buf["ln"], 2), (buf["wd_bot"], buf["ld_bot"], 2)]
     ext = rules["seqform.area_diffusion"]
-    per_footprint = buffer_area() / _footprint(buf_devices, ext)
-    caps = 2 * sz.get("m_area") + (2 * sz.get("g_area") if sz.form == "latch" else 0.0)
-    return round(per_footprint * _footprint(_devices(rules, sz), ext) + rules["seqform.area_cap_spread"] * caps, 1)
+    # the buffer's own capacitors counted as the flip-flop's are, the rest of its area per footprint
+    spread = rules["seqform.area_cap_spread"]
+    per_footprint = (buffer_area() - spread * 2 * buf["q_area"]) / _footprint(buf_devices, ext)
+    caps = 2 * sz.get("m_area") + (2 * sz.get("g_area") if sz.form == "latch" else 0.0) \
+        + 2 * rules["sizes.isq_srff"]["out_q_area"]
+    return round(per_footprint * _footprint(_devices(rules, sz), ext) + spread * caps, 1)
 
 
 def buffer_area() -> float:
@@ -206,7 +211,8 @@ def finger_counts(rules, sz: Sizing) -> dict[str, int]:
     from isophase.rules import Rules
     srff = recipe("isq_srff")
     t = copy.deepcopy(rules.t)
-    t["sizes"]["isq_srff"] = {"form": sz.form, "order": sz.order, **sz.as_dict()}
+    # keep the output stage's diodes and capacitors, which the study does not size
+    t["sizes"]["isq_srff"] = {**rules.t["sizes"]["isq_srff"], "form": sz.form, "order": sz.order, **sz.as_dict()}
     try:
         r = Rules(rules.path, t)
         fingers = srff.plan(r).fingers
@@ -349,11 +355,7 @@ def deck(rules, cell: str, sz: Sizing, pt: Point, drawn: Drawn | None = None) ->
 
 def diodes_lib() -> Path:
     """The kit's diode models (dpantenna)."""
-    from isophase.kit import pdk_root
-    p = pdk_root() / "libs.tech" / "ngspice" / "models" / "diodes.lib"
-    if not p.is_file():
-        raise SimError(f"{p}: kit diode models missing")
-    return p
+    return spice.diodes_lib()
 
 
 # judge

@@ -391,7 +391,11 @@ def document(rules, forms, forms_run, search, search_run, maps, map_run, drawn=N
             "them (rule table seqform.start). A search with the held-clock bench at 78b5e55 chose 1.4 um output "
             "networks, which the mended isq_srff recipe refuses, so it ran again at 7bd64b5. Its held-clock runs "
             "held the clock 1000 ns a step at most (the buffer's latch bench steps of the time); the flip-flop's "
-            "own signoff step at ss 125 C is longer (rule table hold.long_step_ns).", "",
+            "own signoff step at ss 125 C is longer (rule table hold.long_step_ns). The search ran with the "
+            "output stage and the isq_buf drivers of its time: 0.2 um recovering diodes in the output stage, no "
+            "capacitor on Q/QB, and the buffer of 4 um networks without capacitors. The forms, the map and the "
+            "drawn cell's runs below use the present ones (the out_* keys of the rule table's sizes.isq_srff and "
+            "sizes.isq_buf).", "",
             converged_line(rules, search_n), "",
             "Best rows (margins in mV; widths and lengths in um, capacitor areas in um2):", ""]
     out += search_table(search, 10) + [""]

@@ -29,13 +29,16 @@ ROLE = {"XMPDQ": "wd_top", "XMPDQB": "wd_top", "XMPQ": "wp", "XMPQB": "wp",
 # width key -> gate length key (cells/isq_buf.recipe.py LENGTH)
 LENGTH = {"wn": "ln", "wp": "lp", "wd_top": "ld_top", "wd_bot": "ld_bot"}
 WIDTHS = ("wn", "wp", "wd_top", "wd_bot")
-KEYS = WIDTHS + tuple(LENGTH[k] for k in WIDTHS)      # a sizing: widths and gate lengths (um)
+AREAS = ("q_area",)                                   # dpantenna on each of Q/QB (um2), 0 for none
+KEYS = WIDTHS + tuple(LENGTH[k] for k in WIDTHS) + AREAS   # a sizing: widths, gate lengths (um), capacitor area (um2)
+CAPACITORS = ("XCQ", "XCQB")                          # schematic capacitors of Q and QB (roles.isq_buf)
 
 
 def tag(sizes: dict) -> str:
-    """A sizing as 'wn/wp/wd_top/wd_bot' um, then ' L ln/lp/ld_top/ld_bot' um."""
+    """A sizing as 'wn/wp/wd_top/wd_bot' um, ' L ln/lp/ld_top/ld_bot' um, then ' C q_area' um2."""
     return ("/".join(f"{float(sizes[k]):g}" for k in WIDTHS) + " L "
-            + "/".join(f"{float(sizes[LENGTH[k]]):g}" for k in WIDTHS))
+            + "/".join(f"{float(sizes[LENGTH[k]]):g}" for k in WIDTHS)
+            + f" C {float(sizes.get('q_area', 0)):g}")
 
 
 class StudyError(Exception):
@@ -175,12 +178,20 @@ def read_sizes(rules) -> dict:
     return {k: float(rules[f"sizes.isq_buf.{k}"]) for k in KEYS}
 
 
-def sized_schematic(text: str, sizes: dict, fingers: dict | None = None) -> str:
-    """cells/isq_buf_p0.spice with each device's w, l (and ng where fingers is given) set by its ROLE."""
+def sized_schematic(text: str, sizes: dict, fingers: dict | None = None,
+                    capacitor: tuple[float, float] | None = None) -> str:
+    """cells/isq_buf_p0.spice with each device's w, l (and ng where fingers is given) set by its ROLE,
+    and the capacitors on Q/QB drawn w x l um as `capacitor` gives, or left out where it is None."""
     seen = set()
     out = []
     for line in text.splitlines(keepends=True):
         toks = line.split()
+        if toks and toks[0].upper() in CAPACITORS:
+            continue
+        if toks and toks[0].lower() == ".ends" and capacitor is not None:
+            w, l = capacitor
+            out.append(f"XCQ    Q   VDD dpantenna w={w:.6g}u l={l:.6g}u\n"
+                       f"XCQB   QB  VDD dpantenna w={w:.6g}u l={l:.6g}u\n")
         if toks and toks[0].upper() in ROLE:
             name = toks[0].upper()
             key = ROLE[name]
@@ -277,9 +288,10 @@ def extracted_cells() -> Cells:
 
 
 def schematic_cells(sizes: dict, fingers: dict | None = None) -> Cells:
-    """The two variants as schematics at `sizes`, comment lines stripped."""
+    """The two variants as schematics at `sizes`, with the capacitors the recipe draws for them,
+    comment lines stripped."""
     from isophase.variants import make_p1
-    p0 = sized_schematic(SCHEMATIC.read_text(), sizes, fingers)
+    p0 = sized_schematic(SCHEMATIC.read_text(), sizes, fingers, capacitor_of(load(), sizes))
     p1 = make_p1(p0, "isq_buf_p0")
     return Cells(_strip_comments(p0), _strip_comments(p1), f"schematic {tag(sizes)}")
 
@@ -423,7 +435,7 @@ def deck(rules, cells: Cells, pt: Point, probes: bool = True) -> tuple[str, list
 
     # bench fields
     fill = {
-        "HEADER": spice.header(pt.corner),
+        "HEADER": spice.models(pt.corner, cells.p0 + cells.p1),
         "CELLS": cells.p0 + "\n" + cells.p1 + ("\n" + probe_subckt(cells) if probes else ""),
         "VPC": f"{pt.vpc:g}", "F": f"{pt.f_mhz * 1e6:g}", "VDD": f"{pt.vdd:g}",
         "PHI": HALF_COSINE[0] if pt.edge_ns is None else trapezoid(T, cyc, pt.edge_ns * 1e-9, pt.vpc, False),
@@ -802,7 +814,7 @@ def extract_sizing(rules, sizes: dict, work: Path) -> Cells:
     sized_rules = with_sizes(rules, sizes)
     for cell in ("isq_buf_p0", "isq_buf_p1"):
         draw(cell, work / "build" / "gds", rules=sized_rules)
-    p0 = sized_schematic(SCHEMATIC.read_text(), sizes, fingers_of(rules, sizes))
+    p0 = sized_schematic(SCHEMATIC.read_text(), sizes, fingers_of(rules, sizes), capacitor_of(rules, sizes))
     (work / "cells" / "isq_buf_p0.spice").write_text(p0)
     (work / "cells" / "isq_buf_p1.spice").write_text(make_p1(p0, "isq_buf_p0"))
 
@@ -824,8 +836,9 @@ def extract_sizing(rules, sizes: dict, work: Path) -> Cells:
 
 
 def _sizing_task(args):
-    """One sizing on its own extraction: the latch bench, then f_max where every latch run passes."""
-    from isophase.studies import latch
+    """One sizing on its own extraction: the latch bench, the held-run chains where every latch run
+    passes, then f_max where the held-run chains pass as well."""
+    from isophase.studies import heldrun, latch
     rules, sizes = args
     row = dict(sizes)
     try:
@@ -841,10 +854,16 @@ def _sizing_task(args):
         row["latch_margin_mv"] = round(min(margins) * 1e3, 1)
         row["latch_pass"] = int(min(margins) * 1e3 >= rules["latch.margin_min_mv"])
 
+        # held-run chains, light and heavy, each signed corner
+        if row["latch_pass"]:
+            row.update(held_runs(rules, cells, corners, (_folder or RUNS / "w0") / "heldrun"))
+        else:
+            row.update({"heldrun_pass": 0, "heldrun_wrong": "", "heldrun_margin_mv": ""})
+
         # f_max by level closure
         runs = 0
         for c in SIGNED:
-            if row["latch_pass"]:
+            if row["latch_pass"] and row["heldrun_pass"]:
                 fm, n, _ = fmax_closure(rules, cells, corners[c])
             else:
                 fm, n = 0.0, 0
@@ -852,10 +871,37 @@ def _sizing_task(args):
             runs += n
         row["runs"] = runs
         row["fmax_least"] = min(row[f"fmax_{c}"] for c in SIGNED)
-    except (SimError, StudyError, latch.LatchError) as e:
+    except (SimError, StudyError, latch.LatchError, heldrun.HeldRunError) as e:
         row["error"] = str(e)
         row["fmax_least"] = ""
     return row
+
+
+def held_runs(rules, cells: Cells, corners: dict, folder: Path) -> dict:
+    """The held-run chains (isophase.studies.heldrun, light and heavy) on a sizing's buffers at each
+    signed corner: heldrun_pass, the wrong decisions over all runs and the least margin (mV).
+
+    The chains' followers are the flip-flops of build/extracted, and the heavy wires come from the
+    committed Liberty's pin capacitances, as the signoff benches take them."""
+    from isophase.studies import heldrun
+    folder = Path(folder)
+    nets = folder / "netlists"
+    nets.mkdir(parents=True, exist_ok=True)
+    (nets / "isq_buf_p0.spice").write_text(cells.p0)
+    (nets / "isq_buf_p1.spice").write_text(cells.p1)
+    for ff in ("isq_srff_p0", "isq_srff_p1"):
+        src = EXTRACTED / f"{ff}.spice"
+        if not src.is_file():
+            raise StudyError(f"{src}: missing; the held-run chains take it as their follower")
+        (nets / f"{ff}.spice").write_text(src.read_text())
+    wrong, margin = 0, float("inf")
+    for name in ("heldrun_light", "heldrun_heavy"):
+        for c in SIGNED:
+            cols = spice.run(heldrun.deck(rules, name, corners[c], nets), folder / "run", heldrun.OUT, ["time"])
+            j = heldrun.judge(cols, heldrun.points(rules, name), heldrun.threshold(rules, corners[c].vdd))
+            wrong += j.wrong
+            margin = min(margin, j.margin)
+    return {"heldrun_pass": int(wrong == 0), "heldrun_wrong": wrong, "heldrun_margin_mv": round(margin * 1e3, 1)}
 
 
 def fmax_many(rules, sizings: list[dict], workers=None) -> list[dict]:
@@ -890,24 +936,36 @@ def fingers_of(rules, sizes: dict) -> dict:
     return {k: ng for k, (ng, _) in drawn.items()}
 
 
+def capacitor_of(rules, sizes: dict) -> tuple[float, float] | None:
+    """(w, l) um of the dpantenna on each of Q/QB as the recipe draws a sizing, None without one."""
+    cap = _recipe().capacitor(with_sizes(rules, sizes))
+    return None if cap is None else (cap["w"], cap["l"])
+
+
 def area_of(rules, sizes: dict) -> float:
     """Cell area (um2) of a sizing as the recipe would draw it (recipe width x rule table height)."""
     return _recipe().width(with_sizes(rules, sizes)) * rules.height
 
 
 def _key(s: dict) -> tuple:
-    """A sizing as rounded numbers, to find it again and to order equals."""
-    return tuple(round(float(s[k]), 4) for k in KEYS)
+    """A sizing as rounded numbers, to find it again and to order equals; a row of a search before
+    the capacitor was a dimension has none."""
+    return tuple(round(float(s[k] if k not in AREAS else s.get(k, 0.0)), 4) for k in KEYS)
 
 
 def rank(r: dict) -> tuple:
-    """Order of the search: a sizing that passes the latch bench first; among those the least f_max
-    of the signed corners, then the greatest; among those that fail it the greater latch margin;
-    then the smaller area, then the smaller sizes (a fixed order among equals)."""
+    """Order of the search: a sizing that passes the latch bench and the held-run chains first;
+    among those the least f_max of the signed corners, then the greatest; among those that fail
+    the greater latch margin, then the greater held-run margin; then the smaller area, then the
+    smaller sizes (a fixed order among equals)."""
     fm = [float(r[f"fmax_{c}"]) for c in SIGNED]
-    ok = int(r.get("latch_pass", 0))
-    return (ok, min(fm) if ok else float(r.get("latch_margin_mv", float("-inf"))),
-            max(fm) if ok else 0.0, -float(r["area_um2"]), tuple(-x for x in _key(r)))
+    ok = int(r.get("latch_pass", 0)) and int(r.get("heldrun_pass", 0))
+    held = r.get("heldrun_margin_mv")
+    held = float(held) if held not in (None, "") else float("-inf")
+    if ok:
+        return (1, min(fm), max(fm), -float(r["area_um2"]), tuple(-x for x in _key(r)))
+    return (0, float(r.get("latch_margin_mv", float("-inf"))) if not int(r.get("latch_pass", 0)) else float("inf"),
+            held, -float(r["area_um2"]), tuple(-x for x in _key(r)))
 
 
 def search(rules, workers=None, log=print, resume: list[dict] | None = None) -> list[dict]:
@@ -983,6 +1041,8 @@ def search(rules, workers=None, log=print, resume: list[dict] | None = None) -> 
                 s = {x: float(b[x]) for x in KEYS}
                 if k in WIDTHS:
                     step, floor = space["size_step"], space["size_min"]
+                elif k in AREAS:
+                    step, floor = space["area_step"], 0.0
                 else:
                     step, floor = space["length_step"], rules["devices.l"]
                 s[k] = max(floor, round(s[k] * m / step) * step)
@@ -1245,7 +1305,7 @@ def write_operating(path: Path, f_op: float, lo: float, hi: float) -> str:
 REPORT_CONFIRM = ROOT / "reports" / "shmoo_confirm.csv"
 # confirm run's first line: f_op, levels and sizes
 _HEAD = re.compile(r"f_op ([0-9.eE+-]+) MHz, levels ([0-9.]+)/([0-9.]+) x vdd, sizes ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+)"
-                   r" L ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+) um")
+                   r" L ([0-9.]+)/([0-9.]+)/([0-9.]+)/([0-9.]+) C ([0-9.]+) um")
 
 
 SIGNOFF_SPEC = ROOT / "build" / "signoff" / "isophase" / "spec"      # signoff's runs of the spec benches

@@ -1,6 +1,7 @@
 """Shmoo report writer."""
 from __future__ import annotations
 
+import itertools
 import os
 import re
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 
 from isophase.gds import write_atomic
 from isophase.rules import ROOT, load
-from isophase.studies.shmoo import RUNS, SIGNED, StudyError, rank, read_csv, read_sizes
+from isophase.studies.shmoo import KEYS, RUNS, SIGNED, StudyError, _key, choose_f_op, rank, read_csv, read_sizes
 from isophase.studies.shmoo import tag as size_tag
 
 OUT = ROOT / "reports"
@@ -181,6 +182,31 @@ def summary(grid: list[dict], rules, pre: list[dict], chosen: list[dict]) -> lis
     return out
 
 
+def chosen_note(ok: list[dict], chosen: list[dict], rules) -> list[str]:
+    """Where the rule table's sizing stands in the search's rank order, and what each sizing ranked
+    above it would make of f_op."""
+    if not chosen:
+        return ["The rule table's sizing is not among the search's sizings."]
+    key = _key(chosen[0])
+    at = next((i for i, r in enumerate(ok) if _key(r) == key), None)
+    if at is None:
+        return ["The rule table's sizing has no f_max in the search."]
+    if at == 0:
+        return ["The rule table's sizing is the search's best."]
+    above, faster = [], True
+    f_op = float(rules["operating.f_op"])
+    for r in ok[:at]:
+        f = choose_f_op({c: float(r[f"fmax_{c}"]) for c in SIGNED}, rules["shmoo.margin"])
+        faster &= int(r.get("latch_pass", 0)) == 1 and str(r.get("heldrun_pass")) == "1" and f > f_op
+        above.append(f"{size_tag(r)} (least f_max {r['fmax_least']} MHz, f_op {f:g} MHz)")
+    if not faster:
+        return [f"The rule table's sizing is the search's number {at + 1}; ranked above it: {'; '.join(above)}."]
+    return [f"The rule table's sizing is the search's number {at + 1}. Each sizing ranked above it passes the same "
+            f"benches with a greater f_max, which would raise f_op from {f_op:g} MHz: {'; '.join(above)}. At such an "
+            "f_op isq_srff no longer passes its form bench (reports/seqform.md, the map), so the sizing with "
+            f"the best rank at f_op {f_op:g} MHz is kept."]
+
+
 def _envelope() -> str:
     """The held envelope that the confirm run's first line names, as shares of vdd."""
     first = (RUNS / "confirm.csv").read_text().splitlines()[0]
@@ -249,7 +275,7 @@ def main(argv=None) -> int:
         "",
         "| figure | value | run |",
         "|---|---|---|",
-        f"| sizes wn/wp/wd_top/wd_bot L ln/lp/ld_top/ld_bot | {tag} um (area {chosen[0]['area_um2'] if chosen else '-'} um2) | sizing search on extracted cells, then `shmoo confirm` (below) |",
+        f"| sizes wn/wp/wd_top/wd_bot L ln/lp/ld_top/ld_bot (um) C q_area (um2) | {tag} (area {chosen[0]['area_um2'] if chosen else '-'} um2) | sizing search on extracted cells, then `shmoo confirm` (below) |",
     ]
 
     # operating point
@@ -300,37 +326,39 @@ def main(argv=None) -> int:
     lines += rch_rows(grid, rules)
 
     # sizing search
+    held = [r for r in search_rows if str(r.get("heldrun_pass", "")) in ("0", "1")]
+    space = rules["shmoo.search"]
+    grid_keys = {_key(dict(zip(KEYS, v))) for v in itertools.product(*(space[k] for k in KEYS))}
+    off_grid = sum(1 for r in search_rows if _key(r) not in grid_keys)
     lines += ["", "## Sizing search (extracted cells, Vpc = corner vdd)", "",
               "Each sizing drawn by the recipe and extracted by `signoff extract` in a scratch project "
               "(isophase.studies.shmoo.extract_sizing); f_max by level closure. "
-              f"Coarse grid of [shmoo.search], then refinement by x or / {rules['shmoo.search.refine_factor']:g} around the best; "
-              f"area bound {rules['shmoo.area_max_um2']:g} um2 (recipe width x height). Gate lengths are a dimension "
-              "of the search. A sizing first runs the latch bench (both variants, both signed corners, "
-              "at the rule table's levels of the time of the run); only one whose least margin is at least "
-              f"{rules['latch.margin_min_mv']:g} mV gets an f_max. Rank: passes the latch bench, then least f_max of the two "
+              f"Grid of [shmoo.search], then {rules['shmoo.search.refine_rounds']} rounds of refinement by x or / "
+              f"{rules['shmoo.search.refine_factor']:g} around the best"
+              + (f", and {off_grid} rows off that grid, resumed (--resume) from an earlier run of the search "
+                 "(the rule table's comment on [shmoo.search] names its grid); " if off_grid else "; ") +
+              f"area bound {rules['shmoo.area_max_um2']:g} um2 (recipe width x height). Gate lengths and the dpantenna "
+              "on each output (q_area) are dimensions of the search. A sizing first runs the latch bench (both "
+              "variants, both signed corners, at the rule table's levels of the time of the run); one whose least "
+              f"margin is at least {rules['latch.margin_min_mv']:g} mV then runs the held-run chains (benches heldrun_light "
+              "and heldrun_heavy, both signed corners, isophase.studies.shmoo.held_runs; the followers are the "
+              "flip-flops of build/extracted and the heavy wires come from the committed Liberty's pin capacitances), "
+              "and only one without a wrong decision gets an f_max. Rank: passes both, then least f_max of the two "
               f"signed corners, then the greater, then the smaller area, then the smaller sizes. {len(search_rows)} sizings: "
-              f"{len(ok)} with an f_max, {sum(1 for r in search_rows if str(r.get('note', '')).startswith('area'))} over the area bound, "
+              f"{len(ok)} with an f_max, {len(held)} through the held-run chains, "
+              f"{sum(1 for r in search_rows if str(r.get('note', '')).startswith('area'))} over the area bound, "
               f"{sum(1 for r in search_rows if str(r.get('note', '')).startswith('not drawable'))} not drawable, "
               f"{sum(1 for r in search_rows if r.get('error'))} whose runs failed (listed with the error); "
-              "reports/shmoo_search.csv has every one, with those over the bound or not drawable. Best ten, and the pre-study's:", "",
-              "| wn | wp | wd_top | wd_bot | ln | lp | ld_top | ld_bot | area (um2) | latch margin (mV) | f_max tt (MHz) | f_max ss 125 C (MHz) | least |",
-              "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
-    for r in ok[:10] + [dict(x, wn=f"{x['wn']} (pre-study)") for x in pre]:
+              "reports/shmoo_search.csv has every one. In rank order:", "",
+              "| wn | wp | wd_top | wd_bot | ln | lp | ld_top | ld_bot | q_area (um2) | area (um2) | latch margin (mV) | "
+              "held-run wrong | held-run margin (mV) | f_max tt (MHz) | f_max ss 125 C (MHz) | least |",
+              "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for r in ok[:16]:
         lines.append(f"| {r['wn']} | {r['wp']} | {r['wd_top']} | {r['wd_bot']} | {r.get('ln', '')} | {r.get('lp', '')} | "
-                     f"{r.get('ld_top', '')} | {r.get('ld_bot', '')} | {r['area_um2']} | {r.get('latch_margin_mv', '')} | "
+                     f"{r.get('ld_top', '')} | {r.get('ld_bot', '')} | {r.get('q_area', '')} | {r['area_um2']} | "
+                     f"{r.get('latch_margin_mv', '')} | {r.get('heldrun_wrong', '')} | {r.get('heldrun_margin_mv', '')} | "
                      f"{r.get('fmax_typ_1p20V_25C', '')} | {r.get('fmax_slow_1p08V_125C', '')} | {r['fmax_least']} |")
-
-    # why the chosen sizing is not the search's last best; its figures come from runs not kept
-    lines += ["", "The chosen sizing is not the search's last best. The search judged the latch bench at the "
-              "levels that the rule table held then (0.38/0.605 vdd, f_op 1.3 MHz, long step 1 us at both corners), "
-              "not at each sizing's own level pair. Its refinement moved wd_top from 1.0 to 0.85 um at equal f_max "
-              "(the tie goes to the smaller size). `shmoo confirm` on 4/0.3/0.85/4.75 L 0.13/0.6/0.13/0.2 um "
-              "(an earlier run, not kept) found the chain's least held 1 at f_op 1.1 MHz at 0.583 vdd (levels "
-              "0.27/0.58 vdd), and driven at those levels the latch bench stays in its old state (held 0 up to "
-              "0.61 vdd, held 1 down to 0 V: confirm stopped with 'highest 0 0.61 vdd is not below lowest 1'): "
-              "its levels do not close. The round-1 best, wd_top 1.0 um (same f_max), confirms: the run above. A search that "
-              "judges each sizing at its own level pair (confirm in the loop) is not built (signoff/pending "
-              "plan:study:search_own_levels)."]
+    lines += [""] + chosen_note(ok, chosen, rules)
 
     # schematic against extracted
     lines += ["", "## Schematic against extracted (chosen sizing)", "",

@@ -42,6 +42,22 @@ def header(corner: Corner) -> str:
     return f".lib {lib} mos_{corner.process}\n.temp {corner.temp:g}\n"
 
 
+def diodes_lib() -> Path:
+    """The kit's diode models (dpantenna)."""
+    p = pdk_root() / "libs.tech" / "ngspice" / "models" / "diodes.lib"
+    if not p.is_file():
+        raise SimError(f"{p}: kit diode models missing")
+    return p
+
+
+def models(corner: Corner, netlist: str) -> str:
+    """header(corner), with the kit's diode models where the netlist holds a dpantenna."""
+    text = header(corner)
+    if re.search(r"^[^*\n].*\bdpantenna\b", netlist, re.M | re.I):
+        text += f".include {diodes_lib()}\n"
+    return text
+
+
 def spiceinit() -> str:
     osdi = pdk_root() / "libs.tech" / "ngspice" / "osdi"
     # one ngspice thread a run, as the runs are spread over worker processes

@@ -30,8 +30,10 @@ Each logic cell is a dual-rail QSECRL stage powered by a two-phase half-cosine p
 and PHIB. A stage evaluates while its PHI pin rises and holds while it falls, so a single-stage cell
 is a latch enabled by PHI. Every signal is a pair X/XB at reduced levels, which the rule table gives
 as shares of vdd. Each logic cell comes in two variants with identical transistors: `_p0` puts PHI
-on rail A and `_p1` on rail B. doc/spec.md gives the electrical conventions, the rule-table keys
-and the rules still to be built.
+on rail A and `_p1` on rail B. Every output that drives other cells (isq_buf's Q/QB and isq_srff's)
+carries a junction capacitor of its own, the kit's dpantenna to its NWell, so that a lightly loaded
+stage still flips after a run of equal bits (the held-run bench). doc/spec.md gives the electrical
+conventions, the rule-table keys and the rules still to be built.
 
 | cell | function | views |
 |---|---|---|

@@ -54,14 +54,16 @@ writer, flow or these notes.
 | `[levels] low_max`, `high_min` | guaranteed dual-rail levels, shares of vdd, written by the same run: the chain's held envelope at f_op and margin x f_op over both signed corners, rounded outward to `[shmoo] level_step`, written only when the level bench (stage 1 driven exactly at them) cascades at both corners and both frequencies |
 | `[study_corners.NAME]` | process, temperature and vdd of each study corner; the signed ones equal the locked limits file (tests/test_shmoo.py) |
 | `[shmoo]` | grid (vpc, f_mhz, corners), chain (stages, cycles, judged, load_ff, steps_per_period, edge_at, edge_width), judge (diff_min), f_op margin, level_step, the thesis's rch_rule, the f_max ladder and its bisection count, the search's area bound |
-| `[shmoo.search]` | the sizing search's coarse grid, refinement factor and rounds, size floor |
+| `[shmoo.search]` | the sizing search's grid (widths, gate lengths and the capacitor area `q_area`), refinement factor and rounds, size floor and steps. A sizing passes the latch bench and the held-run chains before it gets an f_max |
 | `[sizes.BASE] wn`, `wp`, `wd_top`, `wd_bot` | NMOS network, cross-coupled pair, charging and recovering diode widths; the recipe (cells/BASE.recipe.py) splits each into the fewest equal fingers that fit its row, and the schematic states w and ng (tests/test_isq_buf.py) |
+| `[sizes.isq_buf] q_area` | the dpantenna on each of Q and QB in um2, 0 for none. The recipe draws it between the charging diode and the pair, l as long as the n+ ring's height allows and w = q_area / l on the grid, and the schematic states w and l (tests/test_isq_buf.py). `[roles.isq_buf] capacitors` lists both where q_area is above 0 and is empty at 0 |
+| `[sizes.isq_srff] out_top_w`, `out_top_l`, `out_bottom_w`, `out_bottom_l`, `out_q_area` | the flip-flop's output stage: its charging and recovering diodes and the dpantenna on each of Q/QB. The form study does not size them; its flip-flops (benches/seqform_cells.spice) hold the same values (tests/test_seqform.py) |
 | `[corners] signed`, `next` | corner names as the kit's Liberty files |
 | `[pins] full_swing` | static CMOS pairs (RST/RSTB) that every bench and signoff drive rail to rail; the other data pins are driven at the levels |
 | `[devices] capacitor` | the junction capacitor's device, the kit's dpantenna |
 | `[roles.BASE] latch`, `capacitors` | device roles by schematic instance name: a latch device and the power-clock pin on its gate, a capacitor and the node it holds. The loader refuses a role that the schematic wires otherwise, and the own deck checks each role in the layout |
 | `[hold] sequence` | the held-clock bench's [PHI, S, R, RST] steps (`isophase.studies.hold`) |
-| `[heldrun]` | the held-run bench (`isophase.studies.heldrun`): stage 1's bit pattern, the chain's stage count, the short wire, the clock and input source resistances, the input edge and where it sits, the RST edge, the judged instant and the flip-flop's [RST, S, R] sequence |
+| `[heldrun]` | the held-run bench (`isophase.studies.heldrun`): stage 1's bit pattern, the chain's stage count, the short wire, the clock and input source resistances, the input edge and where it sits, the RST edge, the judged instant, the flip-flop's [RST, S, R] sequence and the number of mismatch samples in which signoff runs the light chains and the flip-flop benches again |
 
 Keys still to come with the parts that need them: `[phases.isq_rst]` and `[phases.isq_tff]` with an
 entry for RST (case 1; `[phases.isq_srff]` has its RST entry); the critical-charge pulse's tau_rise and
@@ -109,9 +111,10 @@ judged instants in `[seqform]`, the search's start and grid in `[seqform.start]`
 
 isq_srff_p0 and isq_srff_p1 are the plain two-stage form that the form study chose, at the sizes of
 `[sizes.isq_srff]`. The master stage on PHI evaluates M/MB from S, R, RST and the state Q/QB. The
-output stage on PHIB (the buffer's circuit with its PHI pin on PHIB) drives Q/QB from M/MB, so Q
-changes once PHI has fallen. A dpantenna on each of M/MB holds the master's result while the
-output stage evaluates from it.
+output stage on PHIB (the buffer's circuit with its PHI pin on PHIB, at the `out_*` sizes of
+`[sizes.isq_srff]`) drives Q/QB from M/MB, so Q changes once PHI has fallen. A dpantenna on each of
+M/MB holds the master's result while the output stage evaluates from it, and one on each of Q/QB
+(`out_q_area`) lets the output stage flip after a run of equal bits into a lightly loaded pin.
 
 | pin | direction | level | phase | meaning |
 |---|---|---|---|---|
@@ -135,9 +138,9 @@ follows it, so Q changes only when PHI falls.
 
 While PHI is held high, Q/QB float on their own capacitance and drift, faster when hot. At
 slow_1p08V_125C the extracted isq_srff_p0 keeps a held 0 inside the levels over 1 us steps but not
-over 2 us steps, where it rises to 0.470 V against a highest 0 of 0.410 V (`python -m
-isophase.studies.hold` with `[hold] long_step_ns` at 2000 ns at ss, on the layout of commit
-cf4edc7). A clock parked with PHI high for longer than that loses the state pair's levels; the
+over 2 us steps, where it rises to 0.481 V against a highest 0 of 0.410 V (`python -m
+isophase.studies.hold` with `[hold] long_step_ns` at 2000 ns at ss, on the layout of the held-run
+resize). A clock parked with PHI high for longer than that loses the state pair's levels; the
 standby and retention study measures it for every park state.
 
 ## The held-run bench
@@ -162,6 +165,11 @@ Q+ = !RST & (S | (!R & Q)) and its buffer's outputs with the same bit half a per
 bench prints pass, wrong (the number of wrong decisions) and margin_mv (the least signed Q - QB
 less the threshold; negative is a miss), and its post-script names the least margin and the first
 wrong decision in its log.
+
+Signoff runs every bench at both signed corners (spec rows `BENCH_pass`), and the light chains and
+the flip-flop benches again in `[heldrun] samples` mismatch samples at the typical corner (spec rows
+`BENCH_mismatch_pass`), where every sample must pass. The sizing search of isq_buf runs the light and
+the heavy chains on each sizing (reports/shmoo.md).
 
 ## Rules from the second review
 

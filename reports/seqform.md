@@ -25,8 +25,8 @@ The SR flip-flop is also run on the held-clock bench (isophase.studies.hold, the
 
 ## Results in short
 
-- Chosen sizing (rule table sizes.isq_srff and sizes.isq_tff, the search's best): plain form, data high stacks; master networks 1/0.13 um, pair 0.4/3 um, charging diodes 2/0.13 um, recovering diodes 9.5/0.39 um; 27 um2 on each of M/MB; output stage networks 1 um, pair 0.55/1.2 um (w/l). Estimated area 386 um2, against 98 um2 for the drawn isq_buf and 52.6 um2 for sg13g2_dfrbp_1 (the kit's LEF).
-- Least margin of the chosen sizing in its own form at f_op = 1.1 MHz: SR 73 mV at tt 25 C, SR 55 mV at ss 125 C, T 58 mV at tt 25 C, T 40 mV at ss 125 C; at 1.65 MHz: SR miss -583 mV at tt 25 C, SR miss -509 mV at ss 125 C, T miss -613 mV at tt 25 C, T miss -514 mV at ss 125 C.
+- Chosen sizing (rule table sizes.isq_srff and sizes.isq_tff, the search's best): plain form, data high stacks; master networks 1/0.13 um, pair 0.4/3 um, charging diodes 2/0.13 um, recovering diodes 9.5/0.39 um; 27 um2 on each of M/MB; output stage networks 1 um, pair 0.55/1.2 um (w/l). Estimated area 388 um2, against 102 um2 for the drawn isq_buf and 52.6 um2 for sg13g2_dfrbp_1 (the kit's LEF).
+- Least margin of the chosen sizing in its own form at f_op = 1.1 MHz: SR 92 mV at tt 25 C, SR 72 mV at ss 125 C, T 79 mV at tt 25 C, T 65 mV at ss 125 C; at 1.65 MHz: SR miss -509 mV at tt 25 C, SR miss -421 mV at ss 125 C, T miss -533 mV at tt 25 C, T miss -410 mV at ss 125 C.
 - On the map the chosen sizing passes the SR flip-flop at tt 25 C at 0.25-1.1 MHz and at Vpc 1.2-1.5 V; the SR flip-flop at ss 125 C at 0.354-1.1 MHz and at Vpc 1.08-1.5 V; the T flip-flop at tt 25 C at 0.25-1.1 MHz and at Vpc 1.2-1.5 V; the T flip-flop at ss 125 C at 0.354-1.1 MHz and at Vpc 1.08-1.5 V.
 - The search listed 204 sizings; 44 pass every run at f_op, 112 were not run (over the area bound of 600 um2, or not drawable by the isq_srff recipe), and 1 could not be judged because an ngspice run of theirs stopped (first: build/studies/seqform/search/w23: Error: Transient op failed, timestep too small).
 - 4 runs of the chosen sizing miss at a signed corner; each stands as a pending row.
@@ -37,34 +37,34 @@ Least margin in mV of each form with the chosen sizes (the plain form drops the 
 
 | form | cell | tt 25 C, 1.1 MHz | tt 25 C, 1.65 MHz | ss 125 C, 1.1 MHz | ss 125 C, 1.65 MHz |
 |---|---|---|---|---|---|
-| latch | SR | 20 | miss -528 | miss -54 | miss -508 |
-| latch | T | miss -9 | miss -585 | miss -48 | miss -553 |
-| plain | SR | 73 | miss -583 | 55 | miss -509 |
-| plain | T | 58 | miss -613 | 40 | miss -514 |
+| latch | SR | 39 | miss -473 | miss -10 | miss -454 |
+| latch | T | 28 | miss -521 | miss -1 | miss -457 |
+| plain | SR | 92 | miss -509 | 72 | miss -421 |
+| plain | T | 79 | miss -533 | 65 | miss -410 |
 
 The same at the search's starting point (rule table seqform.start: plain form, data low stacks; master networks 1/0.13 um, pair 0.3/3 um, charging diodes 2/0.13 um, recovering diodes 9.5/0.28 um; 27 um2 on each of M/MB; output stage networks 1 um, pair 0.3/1.2 um (w/l)):
 
 | form | cell | tt 25 C, 1.1 MHz | tt 25 C, 1.65 MHz | ss 125 C, 1.1 MHz | ss 125 C, 1.65 MHz |
 |---|---|---|---|---|---|
-| latch | SR | miss -57 | miss -660 | miss -150 | miss -568 |
-| latch | T | miss -154 | miss -601 | miss -176 | miss -557 |
-| plain | SR | 48 | miss -681 | 9 | miss -578 |
-| plain | T | miss -36 | miss -616 | miss -13 | miss -560 |
+| latch | SR | miss -27 | miss -640 | miss -97 | miss -569 |
+| latch | T | miss -93 | miss -593 | miss -126 | miss -571 |
+| plain | SR | 74 | miss -661 | 40 | miss -568 |
+| plain | T | 20 | miss -586 | 21 | miss -575 |
 
 With the drivers' own inputs exactly at the levels instead of full swing, chosen sizing:
 
 | form | cell | tt 25 C, 1.1 MHz | ss 125 C, 1.1 MHz |
 |---|---|---|---|
-| plain | SR | miss -629 | 49 |
-| plain | T | miss -610 | 40 |
+| plain | SR | miss -648 | 76 |
+| plain | T | miss -633 | 66 |
 
-A driver whose input sits at the levels gives the flip-flop a least 1 of 0.017 V and a greatest 0 of 0.645 V while the master decides (from PHI at Vpc/2 to the end of its evaluation); from full swing 0.732 V and 0.296 V. An isq_buf stage driven exactly at the levels does not flip after a held 0 of several cycles at tt and f_op; the buffer's level bench toggles every cycle and does not see this. It stands as a pending row of the levels.
+A driver whose input sits at the levels gives the flip-flop a least 1 of 0.034 V and a greatest 0 of 0.654 V while the master decides (from PHI at Vpc/2 to the end of its evaluation); from full swing 0.742 V and 0.266 V. An isq_buf stage driven exactly at the levels does not flip after a held 0 of several cycles at tt and f_op; the buffer's level bench toggles every cycle and does not see this. It stands as a pending row of the levels.
 
 ## Sizing search
 
 The search runs the form bench of both cells at both signed corners at f_op and the SR flip-flop's held-clock bench at both signed corners for each sizing, and ranks by the least margin of the six runs; among sizings that miss, fewer cycles (and held-clock judged values) outside the levels rank higher. It starts with a coarse grid over the rule table's seqform.search.grid around the starting point, then moves one size at a time by the search's factor from the best sizing until no neighbour is better. The area estimate scales the drawn isq_buf's area per device footprint; a sizing over the bound (600 um2) is listed in reports/seqform_search.csv and never run.
 
-The grid comes from a first search with a narrower grid and 8 rounds, run on an uncommitted tree and not kept, which ended, still improving, at 69 mV and 413 um2 with the plain form, 1 um networks and 54 um2 on M/MB; the grid spans that point and the rounds were doubled. Later searches simulated one finger a device (the search committed at 699b4a8: 89 mV) and then the template's finger counts (runs at e90e23e and 0d508e6: 64 and 42 mV); each chose a sizing that does not decide from inputs at the levels on the held-clock bench, which signoff's logic and arcs checks and the characteriser need. The starting point is the first sizing that passed that bench at both corners in scans around them (rule table seqform.start). A search with the held-clock bench at 78b5e55 chose 1.4 um output networks, which the mended isq_srff recipe refuses, so it ran again at 7bd64b5. Its held-clock runs held the clock 1000 ns a step at most (the buffer's latch bench steps of the time); the flip-flop's own signoff step at ss 125 C is longer (rule table hold.long_step_ns).
+The grid comes from a first search with a narrower grid and 8 rounds, run on an uncommitted tree and not kept, which ended, still improving, at 69 mV and 413 um2 with the plain form, 1 um networks and 54 um2 on M/MB; the grid spans that point and the rounds were doubled. Later searches simulated one finger a device (the search committed at 699b4a8: 89 mV) and then the template's finger counts (runs at e90e23e and 0d508e6: 64 and 42 mV); each chose a sizing that does not decide from inputs at the levels on the held-clock bench, which signoff's logic and arcs checks and the characteriser need. The starting point is the first sizing that passed that bench at both corners in scans around them (rule table seqform.start). A search with the held-clock bench at 78b5e55 chose 1.4 um output networks, which the mended isq_srff recipe refuses, so it ran again at 7bd64b5. Its held-clock runs held the clock 1000 ns a step at most (the buffer's latch bench steps of the time); the flip-flop's own signoff step at ss 125 C is longer (rule table hold.long_step_ns). The search ran with the output stage and the isq_buf drivers of its time: 0.2 um recovering diodes in the output stage, no capacitor on Q/QB, and the buffer of 4 um networks without capacitors. The forms, the map and the drawn cell's runs below use the present ones (the out_* keys of the rule table's sizes.isq_srff and sizes.isq_buf).
 
 The search converged: every neighbour of the best sizing was run, and none ranks above it.
 
@@ -91,28 +91,28 @@ The chosen sizing of each cell over f at the corner's vdd and over Vpc at f_op (
 
 | f (MHz) at the corner's vdd | SR tt 25 C | SR ss 125 C | T tt 25 C | T ss 125 C |
 |---|---|---|---|---|
-| 0.25 | 107 | miss -39 | 91 | miss -46 |
-| 0.354 | 100 | 9 | 86 | 4 |
-| 0.5 | 93 | 42 | 82 | 35 |
-| 0.707 | 87 | 58 | 76 | 46 |
-| 1 | 78 | 58 | 64 | 43 |
-| 1.1 | 73 | 55 | 58 | 40 |
-| 1.41 | miss -256 | miss -248 | miss -326 | miss -240 |
-| 1.65 | miss -583 | miss -509 | miss -613 | miss -514 |
-| 2 | miss -723 | miss -626 | miss -696 | miss -623 |
-| 2.83 | miss -731 | miss -625 | miss -657 | miss -584 |
-| 4 | miss -648 | miss -577 | miss -682 | miss -632 |
+| 0.25 | 136 | miss -5 | 117 | miss -13 |
+| 0.354 | 127 | 41 | 110 | 34 |
+| 0.5 | 118 | 71 | 103 | 64 |
+| 0.707 | 111 | 86 | 97 | 74 |
+| 1 | 102 | 84 | 86 | 69 |
+| 1.1 | 92 | 72 | 79 | 65 |
+| 1.41 | miss -177 | miss -146 | miss -197 | miss -127 |
+| 1.65 | miss -509 | miss -421 | miss -533 | miss -410 |
+| 2 | miss -723 | miss -618 | miss -706 | miss -619 |
+| 2.83 | miss -738 | miss -621 | miss -677 | miss -603 |
+| 4 | miss -683 | miss -594 | miss -642 | miss -614 |
 
 | Vpc (V) at f_op = 1.1 MHz | SR tt 25 C | SR ss 125 C | T tt 25 C | T ss 125 C |
 |---|---|---|---|---|
-| 1.08 | miss -646 | 55 | miss -533 | 40 |
-| 1.14 | miss -672 | 71 | miss -609 | 56 |
-| 1.2 | 73 | 83 | 58 | 69 |
-| 1.26 | 88 | 94 | 75 | 81 |
-| 1.32 | 96 | 104 | 84 | 91 |
-| 1.38 | 102 | 112 | 90 | 101 |
-| 1.44 | 108 | 120 | 95 | 107 |
-| 1.5 | 114 | 128 | 100 | 113 |
+| 1.08 | miss -674 | 72 | miss -632 | 65 |
+| 1.14 | miss -585 | 98 | miss -558 | 84 |
+| 1.2 | 92 | 114 | 79 | 100 |
+| 1.26 | 113 | 128 | 98 | 115 |
+| 1.32 | 123 | 140 | 108 | 129 |
+| 1.38 | 133 | 152 | 116 | 139 |
+| 1.44 | 142 | 163 | 123 | 148 |
+| 1.5 | 152 | 174 | 131 | 156 |
 
 ## The drawn cell
 
@@ -120,25 +120,25 @@ The form bench again with the library cell isq_srff in place of the study's form
 
 | netlist | tt 25 C, 1.1 MHz | ss 125 C, 1.1 MHz | tt 25 C, 1.65 MHz | ss 125 C, 1.65 MHz |
 |---|---:|---:|---:|---:|
-| isq_srff_p0 schematic | 73 | 54 | miss -594 | miss -518 |
-| isq_srff_p1 schematic | 73 | 54 | miss -594 | miss -518 |
-| isq_srff_p0 extracted | 91 | 7 | miss -597 | miss -576 |
-| isq_srff_p1 extracted | 63 | 6 | miss -663 | miss -573 |
+| isq_srff_p0 schematic | 91 | 71 | miss -523 | miss -432 |
+| isq_srff_p1 schematic | 91 | 71 | miss -523 | miss -432 |
+| isq_srff_p0 extracted | 79 | 13 | miss -584 | miss -580 |
+| isq_srff_p1 extracted | 60 | 19 | miss -636 | miss -573 |
 
 ## Misses at the signed corners
 
 | cell | corner | f (MHz) | margin (mV) | first miss | nearest working point on the map |
 |---|---|---|---|---|---|
-| SR | typ_1p20V_25C | 1.65 | -583 | cycle 3, Q = 1: Q/QB margin -583 mV, state pair margin 76 mV | 1.1 MHz at Vpc 1.2 V, margin 73 mV |
-| SR | slow_1p08V_125C | 1.65 | -509 | cycle 3, Q = 1: Q/QB margin -509 mV, state pair margin 54 mV | 1.1 MHz at Vpc 1.08 V, margin 55 mV |
-| T | typ_1p20V_25C | 1.65 | -613 | cycle 4, Q = 1: Q/QB margin -613 mV, state pair margin 26 mV | 1.1 MHz at Vpc 1.2 V, margin 58 mV |
-| T | slow_1p08V_125C | 1.65 | -514 | cycle 4, Q = 1: Q/QB margin -514 mV, state pair margin 30 mV | 1.1 MHz at Vpc 1.08 V, margin 40 mV |
+| SR | typ_1p20V_25C | 1.65 | -509 | cycle 3, Q = 1: Q/QB margin -509 mV, state pair margin 94 mV | 1.1 MHz at Vpc 1.2 V, margin 92 mV |
+| SR | slow_1p08V_125C | 1.65 | -421 | cycle 3, Q = 1: Q/QB margin -421 mV, state pair margin 78 mV | 1.1 MHz at Vpc 1.08 V, margin 72 mV |
+| T | typ_1p20V_25C | 1.65 | -533 | cycle 4, Q = 1: Q/QB margin -533 mV, state pair margin 81 mV | 1.1 MHz at Vpc 1.2 V, margin 79 mV |
+| T | slow_1p08V_125C | 1.65 | -410 | cycle 4, Q = 1: Q/QB margin -410 mV, state pair margin 71 mV | 1.1 MHz at Vpc 1.08 V, margin 65 mV |
 
 ## Runs
 
 | file | run |
 |---|---|
 | reports/seqform_search.csv | 2026-12-20 17:29 UTC, commit 7bd64b5, 8 cores |
-| reports/seqform_forms.csv | 2026-12-20 17:41 UTC, commit 08cd02a, 8 cores |
-| reports/seqform_map.csv | 2026-12-20 17:43 UTC, commit 08cd02a, 8 cores |
-| reports/seqform_drawn.csv | 2026-12-20 18:49 UTC, commit cf4edc7, 8 cores |
+| reports/seqform_forms.csv | 2026-12-21 07:23 UTC, commit 62be22b with uncommitted changes in src/cells/rules/benches, 8 cores |
+| reports/seqform_map.csv | 2026-12-21 07:24 UTC, commit 62be22b with uncommitted changes in src/cells/rules/benches, 8 cores |
+| reports/seqform_drawn.csv | 2026-12-21 07:24 UTC, commit 62be22b with uncommitted changes in src/cells/rules/benches, 8 cores |
