@@ -25,7 +25,7 @@ runs, and from the signoff run named in the row.
      - A QSECRL stage is a latch, not a rising-edge register: with PHI high and PHIB low it is a static DCVSL gate; an ff model is wrong and arcs find no hold time.
      - serious
      - Single-stage cells are Liberty latches (enable PHI, setup/hold against PHI falling); two-stage cells ff on PHI falling (architecture, sections 3, 5).
-     - signoff ``logic`` passes on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model, and ``liberty`` and ``arcs`` with the Liberty ``latch`` (enable PHI, setup/hold of A against PHI falling) in every ``make``. The latch bench (benches/latch_p0.sp, latch_p1.sp, generated from benches/latch.sp; spec rows latch_p0_pass, latch_p1_pass; isophase.studies.latch; tests/test_latch.py) holds PHI at vdd and PHIB at 0 V while it steps A/AB between the levels, and Q and QB follow A; held steps keep Q. The shmoo study's first sizing (4/0.3/1/16 um, L 0.13 um) failed it: a freshly held node did not flip when PHI stepped up, and a held 0 rose out of the levels within two steps. The bench joined the sizing search and the level closure of ``shmoo confirm``; the resized cell (L 0.6 um cross-coupled pair, then 2 um networks, 0.22 um recovering diodes and a capacitor on each output; reports/shmoo.md) passes with margins of 94-150 mV at tt and 22-31 mV at ss 125 C. The flip-flop isq_srff_p0/p1 (``ff`` on PHI falling): signoff ``logic`` passes at typ_1p20V_25C and fails at slow_1p08V_125C, where a held 0 reaches 0.423-0.466 V against 0.41 V and a held 1 0.643 V against 0.67 V after its 586-591 ns steps with PHI held high (pending ``isophase:logic:isq_srff_*/slow_1p08V_125C/*``; signoff run of the held-run resize). Its held-clock bench (benches/hold_p0.sp, hold_p1.sp, generated from benches/hold.sp; spec rows hold_p0_pass, hold_p1_pass; isophase.studies.hold; tests/test_hold.py) holds PHI high and PHIB low, and the reverse, while S/SB and R/RB step at the levels and RST/RSTB full swing, and judges Q/QB against the flip-flop model; signoff's runs pass, and on the extracted isq_srff_p0 at the bench's own long steps it passes at tt with 144 mV and misses at ss 125 C by 70 mV with 2 us steps (``python -m isophase.studies.hold``). The first three sizings of the sequential-cell study did not decide from inputs at the levels on this bench at all (Q never set); the study then took the bench into its search (reports/seqform.md).
+     - signoff ``logic`` passes on isq_buf_p0/p1 at typ_1p20V_25C and slow_1p08V_125C with the latch model, and ``liberty`` and ``arcs`` with the Liberty ``latch`` (enable PHI, setup/hold of A against PHI falling) in every ``make``. The latch bench (benches/latch_p0.sp, latch_p1.sp, generated from benches/latch.sp; spec rows latch_p0_pass, latch_p1_pass; isophase.studies.latch; tests/test_latch.py) holds PHI at vdd and PHIB at 0 V while it steps A/AB between the levels, and Q and QB follow A; held steps keep Q. The shmoo study's first sizing (4/0.3/1/16 um, L 0.13 um) failed it: a freshly held node did not flip when PHI stepped up, and a held 0 rose out of the levels within two steps. The bench joined the sizing search and the level closure of ``shmoo confirm``; the resized cell (L 0.6 um cross-coupled pair, then 2 um networks, 0.22 um recovering diodes and a capacitor on each output; reports/shmoo.md) passes with margins of 94-150 mV at tt and 22-31 mV at ss 125 C. The flip-flop isq_srff_p0/p1 (``ff`` on PHI falling): signoff ``logic`` passes at typ_1p20V_25C and fails at slow_1p08V_125C, where a held 0 reaches 0.423-0.466 V against 0.41 V and a held 1 0.643 V against 0.67 V after its 586-591 ns steps with PHI held high (pending ``isophase:logic:isq_srff_*/slow_1p08V_125C/*``; CI run at 3584554). Its held-clock bench (benches/hold_p0.sp, hold_p1.sp, generated from benches/hold.sp; spec rows hold_p0_pass, hold_p1_pass; isophase.studies.hold; tests/test_hold.py) holds PHI high and PHIB low, and the reverse, while S/SB and R/RB step at the levels and RST/RSTB full swing, and judges Q/QB against the flip-flop model; signoff's runs pass, and on the extracted isq_srff_p0 at the bench's own long steps it passes at tt with 144 mV and misses at ss 125 C by 70 mV with 2 us steps (``python -m isophase.studies.hold``). The first three sizings of the sequential-cell study did not decide from inputs at the levels on this bench at all (Q never set); the study then took the bench into its search (reports/seqform.md).
      - built; isq_srff misses at ss 125 C (pending rows)
    * - R2
      - Parity by cell suffix is wrong for cells whose output stage is on PHIB.

@@ -206,7 +206,7 @@ def test_clock_and_input_edges_at_the_rule_tables_times():
                 for x in ((c - 1 + shift + table["heldrun.edge_at"]) * T - edge / 2,
                           (c - 1 + shift + table["heldrun.edge_at"]) * T + edge / 2)]
         assert got == pytest.approx(want, abs=1e-12)
-    # by hand at 1.1 MHz: bit 1 of the pattern, its edge from 671.8 to 691.8 ns
+    # the values at 1.1 MHz: bit 1 of the pattern, its edge from 671.8 to 691.8 ns
     assert pwl(deck, "vc1q0")[1:3] == [(pytest.approx(671.818e-9, abs=1e-12), "0"),
                                        (pytest.approx(691.818e-9, abs=1e-12), "{vpc}")]
 
@@ -221,7 +221,7 @@ def test_judged_instants_at_the_rule_tables_times():
     n, bits = table["heldrun.stages"], heldrun.pattern(table)
     assert len(pts) == 2 * (n - 1) * len(bits)
     p = next(p for p in pts if p.stage == "chain isq_buf_p0 stage 2" and p.cycle == 10)
-    # by hand at f_op = 1.1 MHz: stage 1 takes cycle 10's bit from 10 T, stage 2 from 10.5 T and
+    # the value at f_op = 1.1 MHz: stage 1 takes cycle 10's bit from 10 T, stage 2 from 10.5 T and
     # holds it until 11.5 T; judged 0.025 T before, at 11.475 x 909.09 ns
     assert table["operating.f_op"] == 1.1 and table["heldrun.judge_before"] == 0.025
     print(p)

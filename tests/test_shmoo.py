@@ -586,3 +586,13 @@ def test_search_resume_judges_latch_margin_again_and_skips_seen(monkeypatch):
         lost = next(r for r in out if r["wn"] == 4.0 and shmoo._key(r) == shmoo._key(
             {k: float(v) for k, v in under.items() if k in shmoo.KEYS}))
         assert lost["latch_pass"] == 0 and lost["fmax_least"] == 0.0
+
+
+def test_held_runs_refuse_a_missing_follower(tmp_path, monkeypatch):
+    """The search's held-run gate fails by name when a flip-flop follower's netlist is missing."""
+    monkeypatch.setattr(shmoo, "EXTRACTED", tmp_path / "none")
+    cells = shmoo.Cells("* p0\n", "* p1\n", "test")
+    corners = spice.corners(rules)
+    with pytest.raises(StudyError, match="isq_srff_p0.spice: missing"):
+        shmoo.held_runs(rules, cells, corners, tmp_path / "run")
+    print("held-run gate refuses a missing follower")

@@ -17,9 +17,9 @@ module isq_buf_p1 (A, AB, Q, QB, PHI, PHIB);
     end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_buf_p1; do not edit
   specify
-    (PHI => Q) = (259.601, 195.848);
+    (PHI => Q) = (259.601, 195.849);
     (A => Q) = (450.925, 389.982);
-    (PHI => QB) = (257.363, 198.493);
+    (PHI => QB) = (257.362, 198.493);
     (A => QB) = (452.069, 389.225);
     $setuphold(negedge PHI, A, 413.043, -25.4784);
     $width(posedge PHI, 237.339);

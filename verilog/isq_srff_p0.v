@@ -13,8 +13,8 @@ module isq_srff_p0 (S, SB, R, RB, RST, RSTB, Q, QB, PHI, PHIB);
   end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_srff_p0; do not edit
   specify
-    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (87.8645, 40.6264);
-    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (89.0819, 38.7685);
+    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (87.8628, 40.6281);
+    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (89.0803, 38.7687);
     $setuphold(negedge PHI, S, 213.946, -152.036);
     $setuphold(negedge PHI, R, 213.106, -6.39479);
     $setuphold(negedge PHI, RST, 167.663, -94.1633);

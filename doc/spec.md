@@ -139,8 +139,8 @@ follows it, so Q changes only when PHI falls.
 While PHI is held high, Q/QB float on their own capacitance and drift, faster when hot. At
 slow_1p08V_125C the extracted isq_srff_p0 keeps a held 0 inside the levels over 1 us steps but not
 over 2 us steps, where it rises to 0.481 V against a highest 0 of 0.410 V (`python -m
-isophase.studies.hold` with `[hold] long_step_ns` at 2000 ns at ss, on the layout of the held-run
-resize). A clock parked with PHI high for longer than that loses the state pair's levels; the
+isophase.studies.hold` with `[hold] long_step_ns` at 2000 ns at ss, on the layout of commit
+96179a1). A clock parked with PHI high for longer than that loses the state pair's levels; the
 standby and retention study measures it for every park state.
 
 ## The held-run bench
