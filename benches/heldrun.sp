@@ -4,8 +4,9 @@
 * Power clock PHI = Vpc/2 (1 - cos 2 pi f t) on net @NET_A@ (rail A) and PHIB = Vpc - PHI on net
 * @NET_B@ (rail B), each through @CLOCK_OHM@ ohm. Each cell's PHI and PHIB pins sit on the rails
 * that its variant names. Data sources step full swing (0 and vdd) through @INPUT_OHM@ ohm, with
-* edges of @EDGE_NS@ ns in the middle of the driven stage's hold; RST/RSTB steps full swing at the
-* flip-flop's PHI trough. Every output pair carries its follower's pins and a wire on each rail.
+* edges of @EDGE_NS@ ns in the middle of the driven stage's hold; RST/RSTB steps full swing from
+* ideal sources, at the flip-flop's PHI trough unless the bench names other times. Every output pair
+* carries its follower's pins and a wire on each rail.
 * The study's judge (isophase.studies.heldrun.judge) takes the sign of Q - QB of each judged
 * stage shortly before the end of its valid window.
 @ABOUT@

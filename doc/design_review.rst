@@ -3,7 +3,7 @@ Design review table
 
 This is the project's one review table. It holds every finding of "Design review of the
 architecture" (R1-R10, the minor findings, L1-L2 of the review at the first landing and S1-S7 of the
-review of the revised sequential cells), H3 of the review of the level contract and the four cases of the second review. Each row gives the failing case, its severity, the fix in the
+review of the revised sequential cells), H3 and H5 of the review of the level contract and the four cases of the second review. Each row gives the failing case, its severity, the fix in the
 plan ("isophase-sync-cells: architecture", cited by section) and the test or run that shows it, or
 the signoff/pending row that stands for it until that test is built. The table covers the parts
 built so far: the template, the buffer, the shmoo study, the characteriser, the own rule deck, the
@@ -194,6 +194,12 @@ runs, and from the signoff run named in the row.
      - serious
      - Light and heavy loads as rail totals; a junction capacitor on outputs (sections 3, 5).
      - Spec rows heldrun_light_pass, heldrun_heavy_pass, heldrun_srff_p0_pass, heldrun_srff_p1_pass; the sizing search gates on them.
+     - built
+   * - H5
+     - An RST edge in the master's hold shares charge into M/MB while the output stage flips.
+     - serious
+     - The cell tolerates an RST edge anywhere in the master's hold (section 3).
+     - Spec rows heldrun_rst_p0_pass, heldrun_rst_p1_pass, pending while the cell misses.
      - built
 
 Design review: cases of the second review

@@ -248,6 +248,78 @@ def test_flip_flop_bench_times():
     assert [p.stage for p in pts] == ["isq_srff_p1", "isq_buf_p1 after isq_srff_p1"]
 
 
+def test_rst_bench_puts_each_flip_flops_rst_edges_at_its_share():
+    deck = heldrun.signoff_deck(table, "heldrun_rst_p0")
+    shares, edge = table["heldrun.rst_sweep"], table["heldrun.rst_edge_ns"] * 1e-9
+    seq = heldrun.sequence(table, "sequence_rst")
+    # isq_srff_p0 samples on rail A, trough at 0: the edge to cycle c's RST at (c - 1 + share) T
+    changes = [c for c in range(1, len(seq)) if seq[c]["RST"] != seq[c - 1]["RST"]]
+    assert changes[0] == 2
+    for k, share in enumerate(shares, start=1):
+        got = [t for t, _ in pwl(deck, f"vrst{k}")][1:]
+        want = [x for c in changes for x in ((c - 1 + share) * T - edge / 2, (c - 1 + share) * T + edge / 2)]
+        print(f"flip-flop {k}: RST edges at {share} T, first release centred at {(got[0] + got[1]) / 2 * 1e9:.1f} ns")
+        assert got == pytest.approx(want, abs=1e-12)
+    # the value at 1.1 MHz: flip-flop 3's release into cycle 2 at PHI's 50 % fall of cycle 1,
+    # 1.75 x 909.09 ns
+    assert shares[2] == 0.75
+    t = pwl(deck, "vrst3")[1:3]
+    assert (t[0][0] + t[1][0]) / 2 == pytest.approx(1590.909e-9, abs=1e-12)
+    assert [v for _, v in t] == ["{vpc}", "0"] and [v for _, v in pwl(deck, "vrst3b")[1:3]] == ["0", "{vpc}"]
+    # every flip-flop its own drivers, buffer and follower, on clock rails of its own
+    from isophase.charz import ports_of
+    nets = {"A": table["rails.clock.net_a"], "B": table["rails.clock.net_b"]}
+    for k in range(1, len(shares) + 1):
+        for inst in (f"xff{k} ", f"xbuf{k} ", f"xdrive_s{k} ", f"xdrive_r{k} ", f"xf{k} "):
+            lines = [l for l in deck.splitlines() if l.startswith(inst)]
+            assert len(lines) == 1, inst
+            words = lines[0].split()
+            ports = dict(zip(ports_of(words[-1]), words[1:-1]))
+            for pin in ("PHI", "PHIB"):
+                assert ports[pin] == nets[table.variant_rail(words[-1].rsplit("_", 1)[1], pin)] + str(k), lines[0]
+        assert f"r{nets['A']}{k} clk_a {nets['A']}{k} {{rclk}}" in deck
+        assert f"r{nets['B']}{k} clk_b {nets['B']}{k} {{rclk}}" in deck
+    assert f"xff{len(shares) + 1} " not in deck
+
+
+def test_rst_bench_judges_each_flip_flop_and_its_buffer():
+    seq = heldrun.sequence(table, "sequence_rst")
+    want = heldrun.expected(seq)
+    pts = heldrun.points(table, "heldrun_rst_p1")
+    shares = table["heldrun.rst_sweep"]
+    assert len(pts) == 2 * len(shares) * sum(q is not None for q in want)
+    # flip-flop 2's Q after cycle 6, the set right before the two-cycle reset: isq_srff_p1 on rail B
+    # (trough at 0.5 T), judged at (6 + 0.5 + 1.5 - 0.025) T
+    p = next(p for p in pts if p.q == "v(q2)" and p.cycle == 6)
+    print(p)
+    assert p.bit == 1 and p.qb == "v(q2b)" and p.time == pytest.approx(7.975 * T)
+    assert p.stage == f"isq_srff_p1 with RST edges at {shares[1]:g} T"
+
+
+def test_next_state_of_the_rst_sequence():
+    got = heldrun.expected(heldrun.sequence(table, "sequence_rst"))
+    # two resets, four held 0s, a set, the two-cycle reset with S held, four held 0s, a set, four
+    # held 1s, a one-cycle reset, a set, four held 1s, a one-cycle reset with S, S again, three held
+    # 1s, R, four held 0s, a set, a one-cycle reset, a held 0, a set, a held 1
+    want = ([0, 0] + [0] * 4 + [1, 0, 0] + [0] * 4 + [1] + [1] * 4 + [0, 1] + [1] * 4 + [0, 1] + [1] * 3
+            + [0] + [0] * 4 + [1, 0, 0, 1, 1])
+    print(got)
+    assert got == want
+
+
+def test_rst_shares_out_of_the_hold_or_twice_raise():
+    import copy
+    for bad in ([0.45, 0.75], [0.75, 1.05], [0.75, 0.75], [], ["0.75"]):
+        r = copy.deepcopy(table)
+        r.t["heldrun"]["rst_sweep"] = bad
+        print(bad)
+        with pytest.raises(HeldRunError, match="heldrun.rst_sweep"):
+            heldrun.points(r, "heldrun_rst_p0")
+    r = copy.deepcopy(table)
+    r.t["heldrun"]["rst_sweep"] = [0.5, 1.0]
+    assert len(heldrun.points(r, "heldrun_rst_p0")) == 2 * 2 * len(table["heldrun.sequence_rst"])
+
+
 # Rule table
 
 def test_rule_table_refuses_a_garbled_pattern_or_sequence(tmp_path):
@@ -256,7 +328,11 @@ def test_rule_table_refuses_a_garbled_pattern_or_sequence(tmp_path):
                           ("sequence_srff = [[1, 0, 0], [1, 0, 0]", "sequence_srff = [[0, 0, 0], [1, 0, 0]",
                            "first cycle must reset"),
                           ("sequence_srff = [[1, 0, 0], [1, 0, 0]", "sequence_srff = [[1, 0], [1, 0, 0]",
-                           "rows of three")):
+                           "rows of three"),
+                          ("sequence_rst = [[1, 0, 0], [1, 0, 0]", "sequence_rst = [[0, 0, 0], [1, 0, 0]",
+                           "sequence_rst: the first cycle must reset"),
+                          ("rst_sweep = [0.5, 0.625", "rst_sweep = [0.49, 0.625", "heldrun.rst_sweep"),
+                          ("rst_sweep = [0.5, 0.625", "rst_sweep = [0.625, 0.625", "heldrun.rst_sweep")):
         assert old in text
         p = tmp_path / "isophase.toml"
         p.write_text(text.replace(old, new, 1))

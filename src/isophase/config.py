@@ -123,8 +123,14 @@ def text(r: Rules) -> str:
     bits, n = r["heldrun.pattern"], r["heldrun.stages"]
     wire, top = r["heldrun.wire_ff"], r["charz.load_pf"][-1] * 1e3
     for name in heldrun.BENCHES:
-        cell = heldrun.FLIP_FLOPS.get(name)
-        if cell:
+        cell = heldrun.FLIP_FLOPS.get(name) or heldrun.RST_EDGES.get(name)
+        if name in heldrun.RST_EDGES:
+            shares = ", ".join(f"{x:g}" for x in r["heldrun.rst_sweep"])
+            what = (f"{cell} once for each RST/RSTB edge time of {shares} of the period after its PHI trough "
+                    f"({r['heldrun.rst_edge_ns']:g} ns edges, full swing), each driven by isq_buf stages, its Q/QB "
+                    f"into an isq_buf and that into the least input pin, {wire:g} fF of wire on every driven rail, "
+                    f"through heldrun.sequence_rst; each flip-flop and its buffer hold Q+ = !RST & (S | (!R & Q))")
+        elif cell:
             what = (f"{cell} driven by isq_buf stages, its Q/QB into an isq_buf and that into the least input pin, "
                     f"{wire:g} fF of wire on every driven rail, through heldrun.sequence_srff; the flip-flop "
                     f"and its buffer hold Q+ = !RST & (S | (!R & Q))")

@@ -162,6 +162,9 @@ SCHEMA: dict[str, tuple] = {
     "heldrun.judge_before": (NUMERIC, 0.0, 0.5),        # inside the valid window
     "heldrun.samples": (int, 1, 1000),
     "heldrun.sequence_srff": (list,),
+    "heldrun.sequence_rst": (list,),
+    "heldrun.rst_sweep": (list,),
+    "heldrun.rst_edge_ns": (NUMERIC, 0.001, 1000.0),
     "seqform.rst_at": (NUMERIC, 0.5, 1.0),              # inside the master's hold (PHI falling)
     "seqform.latch_close": (NUMERIC, 0.0, 0.5),         # inside the master's evaluate window
     "seqform.judge_from": (int, 1, 50),                 # cycle 0 starts from the operating point
@@ -393,11 +396,16 @@ def load(path: str | os.PathLike | None = None) -> Rules:
     bits = r["heldrun.pattern"]
     if len(bits) < 2 or set(bits) - {"0", "1"}:
         raise RuleError(f"{path}: key heldrun.pattern: a string of at least two bits 0/1")
-    seq = r["heldrun.sequence_srff"]
-    if not seq or not all(isinstance(x, list) and len(x) == 3 and all(v in (0, 1) for v in x) for x in seq):
-        raise RuleError(f"{path}: key heldrun.sequence_srff: rows of three values 0/1 [RST, S, R]")
-    if seq[0][0] != 1:
-        raise RuleError(f"{path}: key heldrun.sequence_srff: the first cycle must reset")
+    for key in ("heldrun.sequence_srff", "heldrun.sequence_rst"):
+        seq = r[key]
+        if not seq or not all(isinstance(x, list) and len(x) == 3 and all(v in (0, 1) for v in x) for x in seq):
+            raise RuleError(f"{path}: key {key}: rows of three values 0/1 [RST, S, R]")
+        if seq[0][0] != 1:
+            raise RuleError(f"{path}: key {key}: the first cycle must reset")
+    shares = r["heldrun.rst_sweep"]
+    if (not shares or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and 0.5 <= x <= 1.0
+                              for x in shares) or len(set(shares)) != len(shares)):
+        raise RuleError(f"{path}: key heldrun.rst_sweep: distinct shares of the period from 0.5 to 1 (the master's hold)")
     half_edge = r["heldrun.edge_ns"] * 1e-3 * r["operating.f_op"] / 2      # share of the period
     if not (0.5 <= r["heldrun.edge_at"] - half_edge and r["heldrun.edge_at"] + half_edge <= 1.0):
         raise RuleError(f"{path}: key heldrun.edge_at: the input edge leaves the driven stage's hold")

@@ -18,9 +18,11 @@ BENCH = ROOT / "benches" / "heldrun.sp"
 RUNS = ROOT / "build" / "studies" / "heldrun"
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = "heldrun.txt"
-BENCHES = ("heldrun_light", "heldrun_heavy", "heldrun_srff_p0", "heldrun_srff_p1")
+BENCHES = ("heldrun_light", "heldrun_heavy", "heldrun_srff_p0", "heldrun_srff_p1", "heldrun_rst_p0",
+           "heldrun_rst_p1")
 CHAIN_LOADS = {"heldrun_light": "light", "heldrun_heavy": "heavy"}
 FLIP_FLOPS = {"heldrun_srff_p0": "isq_srff_p0", "heldrun_srff_p1": "isq_srff_p1"}
+RST_EDGES = {"heldrun_rst_p0": "isq_srff_p0", "heldrun_rst_p1": "isq_srff_p1"}   # one flip-flop an RST edge time
 MISMATCH = ("heldrun_light", "heldrun_srff_p0", "heldrun_srff_p1")   # benches signoff also runs in mismatch samples
 BUFFER = "isq_buf"
 PINS = ("RST", "S", "R")            # columns of heldrun.sequence_srff
@@ -107,12 +109,12 @@ def pattern(rules) -> list[int]:
     return [int(b) for b in rules["heldrun.pattern"]]
 
 
-def sequence(rules) -> list[dict]:
-    """heldrun.sequence_srff as rows {RST, S, R}."""
+def sequence(rules, key: str = "sequence_srff") -> list[dict]:
+    """heldrun.sequence_srff, or another sequence of the section, as rows {RST, S, R}."""
     out = []
-    for i, row in enumerate(rules["heldrun.sequence_srff"]):
+    for i, row in enumerate(rules[f"heldrun.{key}"]):
         if len(row) != len(PINS) or any(v not in (0, 1) for v in row):
-            raise HeldRunError(f"heldrun.sequence_srff row {i}: {row} is not three values 0/1 [RST, S, R]")
+            raise HeldRunError(f"heldrun.{key} row {i}: {row} is not three values 0/1 [RST, S, R]")
         out.append(dict(zip(PINS, (int(v) for v in row))))
     return out
 
@@ -167,6 +169,34 @@ def _node(chain: int, stage: int) -> str:
     return f"c{chain}q{stage}"
 
 
+def rst_shares(rules) -> list[float]:
+    """RST/RSTB edge times of the RST-edge benches, shares of the period after the flip-flop's PHI
+    trough: from the PHI peak that starts the master's hold to the trough that ends it."""
+    shares = list(rules["heldrun.rst_sweep"])
+    if not shares or any(not isinstance(x, (int, float)) or not 0.5 <= x <= 1.0 for x in shares):
+        raise HeldRunError(f"heldrun.rst_sweep: {shares} is not a list of shares from 0.5 to 1")
+    if len(set(shares)) != len(shares):
+        raise HeldRunError(f"heldrun.rst_sweep: {shares} names a share twice")
+    return shares
+
+
+def flip_flop_points(rules, ff: str, seq: list[dict], stage: str, suffix: str) -> list[Point]:
+    """The judged decisions of one flip-flop and the buffer that samples it, on nodes q, qb, y and yb
+    with suffix after q and y."""
+    T, before = period(rules), rules["heldrun.judge_before"]
+    buf = other_rail(rules, BUFFER, "A", rail(rules, ff, "Q"))
+    o = TROUGH[rail(rules, ff, "S")]
+    out = []
+    for c, q in enumerate(expected(seq)):
+        if q is None:
+            continue
+        # the output stage evaluates half a period after the master, the buffer another half
+        out.append(Point(stage, c, q, f"v(q{suffix})", f"v(q{suffix}b)", (c + o + 1.5 - before) * T))
+        out.append(Point(f"{buf} after {stage}", c, q, f"v(y{suffix})", f"v(y{suffix}b)",
+                         (c + o + 2 - before) * T))
+    return out
+
+
 def points(rules, name: str) -> list[Point]:
     """Every judged decision of a bench, the end of the stage's valid window less heldrun.judge_before.
 
@@ -186,15 +216,11 @@ def points(rules, name: str) -> list[Point]:
                     out.append(Point(f"chain {cells[0]} stage {k}", c, b, f"v({q})", f"v({q}b)", at))
         return out
     if name in FLIP_FLOPS:
-        ff = FLIP_FLOPS[name]
-        buf = other_rail(rules, BUFFER, "A", rail(rules, ff, "Q"))
-        o = TROUGH[rail(rules, ff, "S")]
-        for c, q in enumerate(expected(sequence(rules))):
-            if q is None:
-                continue
-            # the output stage evaluates half a period after the master, the buffer another half
-            out.append(Point(ff, c, q, "v(q)", "v(qb)", (c + o + 1.5 - before) * T))
-            out.append(Point(f"{buf} after {ff}", c, q, "v(y)", "v(yb)", (c + o + 2 - before) * T))
+        return flip_flop_points(rules, FLIP_FLOPS[name], sequence(rules), FLIP_FLOPS[name], "")
+    if name in RST_EDGES:
+        ff, seq = RST_EDGES[name], sequence(rules, "sequence_rst")
+        for k, share in enumerate(rst_shares(rules), start=1):
+            out += flip_flop_points(rules, ff, seq, f"{ff} with RST edges at {share:g} T", str(k))
         return out
     raise HeldRunError(f"unknown bench {name!r}; the benches are {', '.join(BENCHES)}")
 
@@ -218,10 +244,11 @@ def edges(rules, n: int, trough: float, share: float) -> list[float]:
     return [(c - 1 + trough + share) * T for c in range(n)]
 
 
-def full_swing(rules, name: str, bits: list[int], trough: float, share: float, resistor: bool) -> list[str]:
-    """A source pair name/nameb stepping full swing through bits, through the input resistance to
-    name_in/nameb_in where asked."""
-    at, edge = edges(rules, len(bits), trough, share), rules["heldrun.edge_ns"] * 1e-9
+def full_swing(rules, name: str, bits: list[int], trough: float, edge: float, share: float,
+               resistor: bool) -> list[str]:
+    """A source pair name/nameb stepping full swing through bits with edges of `edge` s, through the
+    input resistance to name_in/nameb_in where asked."""
+    at = edges(rules, len(bits), trough, share)
     out = []
     for node, inverted in ((name, False), (name + "b", True)):
         vals = ["{vpc}" if b != inverted else "0" for b in bits]
@@ -233,9 +260,9 @@ def full_swing(rules, name: str, bits: list[int], trough: float, share: float, r
     return out
 
 
-def instance(rules, name: str, cell: str, nodes: dict) -> str:
+def instance(rules, name: str, cell: str, nodes: dict, clock: str = "") -> str:
     """The instance line: each port of the cell's schematic on nodes[port], PHI and PHIB on the
-    nets of their rails, VDD and VSS on vdd and vss."""
+    nets of their rails with `clock` after the net's name, VDD and VSS on vdd and vss."""
     from isophase.charz import CharzError, ports_of
     try:
         ports = ports_of(cell)
@@ -245,7 +272,7 @@ def instance(rules, name: str, cell: str, nodes: dict) -> str:
     nets = []
     for p in ports:
         if p in ("PHI", "PHIB"):
-            nets.append(rules[f"rails.clock.net_{rules.variant_rail(variant, p).lower()}"])
+            nets.append(rules[f"rails.clock.net_{rules.variant_rail(variant, p).lower()}"] + clock)
         elif p == rules["rails.supply.vdd_net"]:
             nets.append("vdd")
         elif p == rules["rails.supply.vss_net"]:
@@ -257,7 +284,7 @@ def instance(rules, name: str, cell: str, nodes: dict) -> str:
     return f"x{name} {' '.join(nets)} {cell}"
 
 
-def follower(rules, name: str, cell: str, pin: str, node: str) -> str:
+def follower(rules, name: str, cell: str, pin: str, node: str, clock: str = "") -> str:
     """A follower that loads node/nodeb with pin/pinB of cell: its other inputs held as a 0 (pairs
     at the levels, full-swing pairs at 0 and vdd), its outputs open."""
     full = set(rules["pins.full_swing"])
@@ -273,7 +300,7 @@ def follower(rules, name: str, cell: str, pin: str, node: str) -> str:
             nodes[p] = "vdd" if p in full else "hi"
         else:
             nodes[p] = "vss" if p in full else "lo"
-    return instance(rules, name, cell, nodes)
+    return instance(rules, name, cell, nodes, clock)
 
 
 def wires(node: str, farad: tuple[float, float]) -> list[str]:
@@ -299,7 +326,8 @@ def chain_circuit(rules, load: str, caps: dict) -> Circuit:
     for i, chain in enumerate(chains(rules), start=1):
         # stage 1 driven full swing through the input resistance, edges mid-hold
         trough = TROUGH[rail(rules, chain[0], "A")]
-        sources += full_swing(rules, _node(i, 0), bits, trough, rules["heldrun.edge_at"], True)
+        sources += full_swing(rules, _node(i, 0), bits, trough, rules["heldrun.edge_ns"] * 1e-9,
+                              rules["heldrun.edge_at"], True)
         for k, cell in enumerate(chain, start=1):
             a = _node(i, k - 1)
             a, ab = (f"{a}_in", f"{a}b_in") if k == 1 else (a, f"{a}b")
@@ -328,41 +356,85 @@ def chain_circuit(rules, load: str, caps: dict) -> Circuit:
     return Circuit(about, sources, stages, sorted(cells), vectors)
 
 
-def flip_flop_circuit(rules, ff: str, caps: dict) -> Circuit:
-    """The flip-flop at the light load: driven by buffers, sampled by a buffer into a least-pin follower."""
-    seq = sequence(rules)
+def flip_flop_stages(rules, ff: str, seq: list[dict], rst_at: float, rst_edge: float, suffix: str,
+                     caps: dict) -> tuple[list[str], list[str], list[str]]:
+    """Sources, stages and cells of one flip-flop at the light load, its nodes named with suffix:
+    S and R from buffers, RST/RSTB straight from sources with edges of rst_edge (s) at rst_at of the
+    period, Q/QB into a buffer and that into a least-pin follower. With a suffix the circuit has
+    clock rails of its own, each through its own resistance from the clock sources, so that one
+    circuit's edges do not reach another's through the rails."""
     light = (rules["heldrun.wire_ff"] * 1e-15,) * 2
     base, pin = least_pin(rules, caps)
     o = TROUGH[rail(rules, ff, "S")]
     sources, stages = [], []
+    clock = suffix
+    for r, src in (("a", "clk_a"), ("b", "clk_b")) if suffix else ():
+        net = rules[f"rails.clock.net_{r}"]
+        sources.append(f"r{net}{suffix} {src} {net}{suffix} {{rclk}}")
 
     # S and R each from a buffer on the other rail, its input mid-hold
     nodes = {}
     for p in ("S", "R"):
         drv = other_rail(rules, BUFFER, "Q", rail(rules, ff, p))
-        n = p.lower()
-        sources += full_swing(rules, n, [row[p] for row in seq], o - 0.5, rules["heldrun.edge_at"], True)
-        stages.append(instance(rules, f"drive_{n}", drv, {"A": f"{n}_in", "AB": f"{n}b_in", "Q": n, "QB": f"{n}b"}))
+        n = f"{p.lower()}{suffix}"
+        sources += full_swing(rules, n, [row[p] for row in seq], o - 0.5, rules["heldrun.edge_ns"] * 1e-9,
+                              rules["heldrun.edge_at"], True)
+        stages.append(instance(rules, f"drive_{n}", drv, {"A": f"{n}_in", "AB": f"{n}b_in", "Q": n, "QB": f"{n}b"},
+                               clock))
         stages += wires(n, light)
         nodes.update({p: n, p + "B": f"{n}b"})
 
-    # RST at the trough that starts the cycle, straight from its sources
-    sources += full_swing(rules, "rst", [row["RST"] for row in seq], o, rules["heldrun.rst_at"], False)
-    nodes.update({"RST": "rst", "RSTB": "rstb", "Q": "q", "QB": "qb"})
-    stages.append(instance(rules, "ff", ff, nodes))
-    stages += wires("q", light)
+    # RST/RSTB straight from their sources
+    rst, q, y = f"rst{suffix}", f"q{suffix}", f"y{suffix}"
+    sources += full_swing(rules, rst, [row["RST"] for row in seq], o, rst_edge, rst_at, False)
+    nodes.update({"RST": rst, "RSTB": f"{rst}b", "Q": q, "QB": f"{q}b"})
+    stages.append(instance(rules, f"ff{suffix}", ff, nodes, clock))
+    stages += wires(q, light)
 
     # the buffer that samples Q, into the least-pin follower that samples it
     buf = other_rail(rules, BUFFER, "A", rail(rules, ff, "Q"))
     last = other_rail(rules, base, pin, rail(rules, buf, "Q"))
-    stages.append(instance(rules, "buf", buf, {"A": "q", "AB": "qb", "Q": "y", "QB": "yb"}))
-    stages += wires("y", light)
-    stages.append(follower(rules, "f", last, pin, "y"))
+    stages.append(instance(rules, f"buf{suffix}", buf, {"A": q, "AB": f"{q}b", "Q": y, "QB": f"{y}b"}, clock))
+    stages += wires(y, light)
+    stages.append(follower(rules, f"f{suffix}", last, pin, y, clock))
     drv = sorted({other_rail(rules, BUFFER, "Q", rail(rules, ff, p)) for p in ("S", "R")})
-    about = [f"* flip-flop {ff}: S/SB and R/RB from {' and '.join(drv)}, Q/QB into {buf}, its outputs into "
-             f"pin {pin} of {last}; the short wire on every driven rail"]
+    return sources, stages, sorted(set(drv) | {ff, buf, last})
+
+
+def _about_flip_flop(rules, ff: str, caps: dict) -> str:
+    base, pin = least_pin(rules, caps)
+    buf = other_rail(rules, BUFFER, "A", rail(rules, ff, "Q"))
+    last = other_rail(rules, base, pin, rail(rules, buf, "Q"))
+    drv = sorted({other_rail(rules, BUFFER, "Q", rail(rules, ff, p)) for p in ("S", "R")})
+    return (f"S/SB and R/RB from {' and '.join(drv)}, Q/QB into {buf}, its outputs into pin {pin} of {last}; "
+            f"the short wire on every driven rail")
+
+
+def flip_flop_circuit(rules, ff: str, caps: dict) -> Circuit:
+    """The flip-flop at the light load: driven by buffers, sampled by a buffer into a least-pin
+    follower, RST at the trough that starts the cycle."""
+    sources, stages, cells = flip_flop_stages(rules, ff, sequence(rules), rules["heldrun.rst_at"],
+                                              rules["heldrun.edge_ns"] * 1e-9, "", caps)
+    about = [f"* flip-flop {ff}: {_about_flip_flop(rules, ff, caps)}"]
     vectors = ["v(phi)", "v(phib)", "v(s)", "v(sb)", "v(r)", "v(rb)", "v(rst)", "v(q)", "v(qb)", "v(y)", "v(yb)"]
-    return Circuit(about, sources, stages, sorted(set(drv) | {ff, buf, last}), vectors)
+    return Circuit(about, sources, stages, cells, vectors)
+
+
+def rst_circuit(rules, ff: str, caps: dict) -> Circuit:
+    """One flip-flop circuit for each RST edge time of heldrun.rst_sweep, through heldrun.sequence_rst."""
+    seq, edge = sequence(rules, "sequence_rst"), rules["heldrun.rst_edge_ns"] * 1e-9
+    sources, stages, cells, vectors = [], [], set(), ["v(phi)", "v(phib)"]
+    shares = rst_shares(rules)
+    for k, share in enumerate(shares, start=1):
+        src, stg, used = flip_flop_stages(rules, ff, seq, share, edge, str(k), caps)
+        sources += src
+        stages += stg
+        cells |= set(used)
+        vectors += [f"v(rst{k})", f"v(q{k})", f"v(q{k}b)", f"v(y{k})", f"v(y{k}b)"]
+    about = [f"* flip-flop {ff} {len(shares)} times, RST/RSTB edges of {rules['heldrun.rst_edge_ns']:g} ns at "
+             f"{', '.join(f'{x:g}' for x in shares)} of the period after its PHI trough, each circuit on clock "
+             f"rails of its own: {_about_flip_flop(rules, ff, caps)}"]
+    return Circuit(about, sources, stages, sorted(cells), vectors)
 
 
 def circuit(rules, name: str, caps: dict) -> Circuit:
@@ -371,6 +443,8 @@ def circuit(rules, name: str, caps: dict) -> Circuit:
         return chain_circuit(rules, CHAIN_LOADS[name], caps)
     if name in FLIP_FLOPS:
         return flip_flop_circuit(rules, FLIP_FLOPS[name], caps)
+    if name in RST_EDGES:
+        return rst_circuit(rules, RST_EDGES[name], caps)
     raise HeldRunError(f"unknown bench {name!r}; the benches are {', '.join(BENCHES)}")
 
 
