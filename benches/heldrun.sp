@@ -35,6 +35,8 @@ vhi hi 0 {hi}
 .control
 save @VECTORS@
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+* Print times to 12 digits, since the steps at a 0.1 ns RST edge lie closer than the default 9 resolve.
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata heldrun.txt @VECTORS@

@@ -196,10 +196,10 @@ runs, and from the signoff run named in the row.
      - Spec rows heldrun_light_pass, heldrun_heavy_pass, heldrun_srff_p0_pass, heldrun_srff_p1_pass; the sizing search gates on them.
      - built
    * - H5
-     - An RST edge in the master's hold shares charge into M/MB while the output stage flips.
+     - An RST edge in the master's hold loses a flipping output.
      - serious
-     - The cell tolerates an RST edge anywhere in the master's hold (section 3).
-     - Spec rows heldrun_rst_p0_pass, heldrun_rst_p1_pass, pending while the cell misses.
+     - Not met: RST edges only inside the RST window after the PHI trough (doc/spec.md).
+     - heldrun_rst_p0/p1 pending; heldrun_rstwin_p0/p1 pass.
      - built
 
 Design review: cases of the second review

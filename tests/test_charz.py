@@ -567,3 +567,51 @@ def test_recorded_steps_round_trip_and_garbled_line(tmp_path):
     charz.steps_path(lib).write_text("isq_x_p0 600 six 3\n")
     with pytest.raises(charz.CharzError, match="unreadable"):
         charz.recorded_steps("isq_x_p0", lib, 2)
+
+
+# RST window
+
+def test_window_constraints_are_the_hand_values():
+    # window [1.05, 1.25] at 1.1 MHz: the last edge 0.5 T before PHI's half fall at 0.75 T, the
+    # next first edge 0.05 T after the following trough, 0.3 T after it
+    assert rules["heldrun.rst_window"] == [1.05, 1.25] and rules["operating.f_op"] == 1.1
+    setup, hold = charz.window_constraints(rules)
+    print(f"setup {setup * 1e9:.3f} ns, hold {hold * 1e9:.3f} ns")
+    assert setup == pytest.approx(454.545e-9, abs=1e-12)
+    assert hold == pytest.approx(272.727e-9, abs=1e-12)
+
+
+def test_widen_keeps_the_larger_value_in_either_order():
+    setup, hold = charz.widen({1: 500e-9, 0: 100e-9}, {1: -90e-9, 0: 300e-9}, 454e-9, 227e-9)
+    print(setup, hold)
+    assert setup == {1: 500e-9, 0: 454e-9}
+    assert hold == {1: 227e-9, 0: 300e-9}
+
+
+def test_a_garbled_window_fails():
+    import copy
+    for bad in ([1.25, 1.0], [0.9, 1.2], [1.0], [1.0, 1.6]):
+        r = copy.deepcopy(rules)
+        r.t["heldrun"]["rst_window"] = bad
+        print(bad)
+        with pytest.raises(charz.CharzError, match="heldrun.rst_window"):
+            charz.window_constraints(r)
+
+
+def test_committed_liberty_gives_rst_the_window():
+    from isophase import liberty as L
+    setup, hold = charz.window_constraints(rules)
+    for corner in rules["corners.signed"]:
+        path = ROOT / "lib" / f"isophase_{corner}.lib"
+        text = path.read_text()
+        tree = L.read(text, str(path))
+        for cell in ("isq_srff_p0", "isq_srff_p1"):
+            pin = next(p for p in L.cell(tree, cell, str(path)).groups("pin") if p.name == "RST")
+            body = text[text.index(f"cell ({cell})"):]
+            body = body[body.index("pin (RST)"):body.index("pin (RSTB)")]
+            values = {kind: [float(v) for v in re.findall(r"values \(\s*\"([-0-9.eE+]+)\"\s*\)",
+                                                          body[body.index(f"timing_type : {kind}"):])[:2]]
+                      for kind in ("setup_falling", "hold_falling")}
+            print(corner, cell, pin.name, values)
+            assert min(values["setup_falling"]) >= setup * 1e9 - 1e-3
+            assert min(values["hold_falling"]) >= hold * 1e9 - 1e-3

@@ -282,6 +282,18 @@ def test_rst_bench_puts_each_flip_flops_rst_edges_at_its_share():
     assert f"xff{len(shares) + 1} " not in deck
 
 
+def test_window_bench_puts_rst_edges_at_the_windows_ends_and_middle():
+    assert heldrun.rst_shares(table, "window") == [1.05, 1.15, 1.25]
+    deck = heldrun.signoff_deck(table, "heldrun_rstwin_p1")
+    edge = table["heldrun.rst_edge_ns"] * 1e-9
+    # isq_srff_p1 on rail B, trough at 0.5 T: the release into cycle 2 at (2 - 1 + 0.5 + 1.25) T,
+    # 0.25 T after the trough that starts cycle 2
+    t = pwl(deck, "vrst3")[1:3]
+    print(t)
+    assert [x for x, _ in t] == pytest.approx([2.75 * T - edge / 2, 2.75 * T + edge / 2], abs=1e-12)
+    assert "xff4 " not in deck and "xff3 " in deck
+
+
 def test_rst_bench_judges_each_flip_flop_and_its_buffer():
     seq = heldrun.sequence(table, "sequence_rst")
     want = heldrun.expected(seq)
@@ -332,7 +344,9 @@ def test_rule_table_refuses_a_garbled_pattern_or_sequence(tmp_path):
                           ("sequence_rst = [[1, 0, 0], [1, 0, 0]", "sequence_rst = [[0, 0, 0], [1, 0, 0]",
                            "sequence_rst: the first cycle must reset"),
                           ("rst_sweep = [0.5, 0.625", "rst_sweep = [0.49, 0.625", "heldrun.rst_sweep"),
-                          ("rst_sweep = [0.5, 0.625", "rst_sweep = [0.625, 0.625", "heldrun.rst_sweep")):
+                          ("rst_sweep = [0.5, 0.625", "rst_sweep = [0.625, 0.625", "heldrun.rst_sweep"),
+                          ("rst_window = [1.05, 1.25]", "rst_window = [1.25, 1.05]", "heldrun.rst_window"),
+                          ("rst_window = [1.05, 1.25]", "rst_window = [0.95, 1.25]", "heldrun.rst_window")):
         assert old in text
         p = tmp_path / "isophase.toml"
         p.write_text(text.replace(old, new, 1))

@@ -17,7 +17,7 @@ module isq_srff_p0 (S, SB, R, RB, RST, RSTB, Q, QB, PHI, PHIB);
     (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (89.0803, 38.7687);
     $setuphold(negedge PHI, S, 213.946, -152.036);
     $setuphold(negedge PHI, R, 213.106, -6.39479);
-    $setuphold(negedge PHI, RST, 167.663, -94.1633);
+    $setuphold(negedge PHI, RST, 454.545, 272.727);
   endspecify
 // END GENERATED specify
 endmodule

@@ -20,7 +20,7 @@ module isq_srff_p1 (S, SB, R, RB, RST, RSTB, Q, QB, PHI, PHIB);
     (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (93.8194, 41.6747);
     $setuphold(negedge PHI, S, 220.445, -155.676);
     $setuphold(negedge PHI, R, 218.607, -6.20742);
-    $setuphold(negedge PHI, RST, 171.317, -96.3784);
+    $setuphold(negedge PHI, RST, 454.545, 272.727);
   endspecify
 // END GENERATED specify
 endmodule

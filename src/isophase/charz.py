@@ -1078,6 +1078,26 @@ def physical(rules, corner: Corner, workers: int) -> dict:
     return {c: r["cap"] for c, r in zip(cells, rows)}
 
 
+def widen(setup: dict, hold: dict, window_setup: float, window_hold: float) -> tuple[dict, dict]:
+    """Each setup and hold (s, by new value) at least the window's."""
+    return ({x: max(v, window_setup) for x, v in setup.items()},
+            {x: max(v, window_hold) for x, v in hold.items()})
+
+
+def window_constraints(rules) -> tuple[float, float]:
+    """(setup, hold) in s against PHI falling of a full-swing pin of an ff, from the RST window of a
+    running clock (heldrun.rst_window): the edge to cycle c's value may come from (c - 1 + first) T
+    to (c - 1 + last) T after the PHI troughs, and the ff stores cycle c as PHI falls through its
+    half at (c + 0.75) T."""
+    from isophase.studies.heldrun import HeldRunError, rst_window
+    try:
+        first, last = rst_window(rules)
+    except HeldRunError as e:
+        raise CharzError(str(e)) from None
+    T = 1e-6 / rules["operating.f_op"]
+    return (1.75 - last) * T, (first - 0.75) * T
+
+
 def library(rules, corner: Corner, results: list[CellResult], phys: dict | None = None):
     """The Liberty library of a corner, in its units (ns, pF, pJ, pW)."""
     from isophase import liberty
@@ -1102,10 +1122,18 @@ def library(rules, corner: Corner, results: list[CellResult], phys: dict | None 
         for name in _inputs(res):
             p = liberty.Pin(name, "input", capacitance=res.cap[name] * 1e12, clock=name == d.clock)
             if name in d.data:
-                p.arcs = [liberty.Arc(d.clock, "setup_falling", rise_constraint=res.setup[(name, 1)] * 1e9,
-                                      fall_constraint=res.setup[(name, 0)] * 1e9),
-                          liberty.Arc(d.clock, "hold_falling", rise_constraint=res.hold[(name, 1)] * 1e9,
-                                      fall_constraint=res.hold[(name, 0)] * 1e9)]
+                setup = {x: res.setup[(name, x)] for x in (1, 0)}
+                hold = {x: res.hold[(name, x)] for x in (1, 0)}
+
+                # Widen a full-swing pin's constraints of an ff to the RST window. The parked-clock
+                # bisection allows RST edges in the master's hold, which lose the output of a cycle
+                # in which it flips (RST-edge benches).
+                if d.kind == "ff" and name in d.full_swing:
+                    setup, hold = widen(setup, hold, *window_constraints(rules))
+                p.arcs = [liberty.Arc(d.clock, "setup_falling", rise_constraint=setup[1] * 1e9,
+                                      fall_constraint=setup[0] * 1e9),
+                          liberty.Arc(d.clock, "hold_falling", rise_constraint=hold[1] * 1e9,
+                                      fall_constraint=hold[0] * 1e9)]
             if name == d.clock and res.pulse is not None:
                 p.min_pulse_width_high = res.pulse * 1e9
             pins.append(p)

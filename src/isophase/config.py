@@ -123,10 +123,10 @@ def text(r: Rules) -> str:
     bits, n = r["heldrun.pattern"], r["heldrun.stages"]
     wire, top = r["heldrun.wire_ff"], r["charz.load_pf"][-1] * 1e3
     for name in heldrun.BENCHES:
-        cell = heldrun.FLIP_FLOPS.get(name) or heldrun.RST_EDGES.get(name)
+        cell = heldrun.FLIP_FLOPS.get(name) or heldrun.RST_EDGES.get(name, (None,))[0]
         if name in heldrun.RST_EDGES:
-            shares = ", ".join(f"{x:g}" for x in r["heldrun.rst_sweep"])
-            what = (f"{cell} once for each RST/RSTB edge time of {shares} of the period after its PHI trough "
+            shares = ", ".join(f"{x:g}" for x in heldrun.rst_shares(r, heldrun.RST_EDGES[name][1]))
+            what = (f"{cell} once for each RST/RSTB edge time of {shares} of the period after the PHI trough that starts the cycle before the one that takes the new value "
                     f"({r['heldrun.rst_edge_ns']:g} ns edges, full swing), each driven by isq_buf stages, its Q/QB "
                     f"into an isq_buf and that into the least input pin, {wire:g} fF of wire on every driven rail, "
                     f"through heldrun.sequence_rst; each flip-flop and its buffer hold Q+ = !RST & (S | (!R & Q))")

@@ -164,6 +164,7 @@ SCHEMA: dict[str, tuple] = {
     "heldrun.sequence_srff": (list,),
     "heldrun.sequence_rst": (list,),
     "heldrun.rst_sweep": (list,),
+    "heldrun.rst_window": (list,),
     "heldrun.rst_edge_ns": (NUMERIC, 0.001, 1000.0),
     "seqform.rst_at": (NUMERIC, 0.5, 1.0),              # inside the master's hold (PHI falling)
     "seqform.latch_close": (NUMERIC, 0.0, 0.5),         # inside the master's evaluate window
@@ -406,6 +407,11 @@ def load(path: str | os.PathLike | None = None) -> Rules:
     if (not shares or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and 0.5 <= x <= 1.0
                               for x in shares) or len(set(shares)) != len(shares)):
         raise RuleError(f"{path}: key heldrun.rst_sweep: distinct shares of the period from 0.5 to 1 (the master's hold)")
+    w = r["heldrun.rst_window"]
+    if (len(w) != 2 or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in w)
+            or not 1.0 <= w[0] < w[1] <= 1.5):
+        raise RuleError(f"{path}: key heldrun.rst_window: a first and a last share from 1 to 1.5 (the master's "
+                        f"evaluate window), in order")
     half_edge = r["heldrun.edge_ns"] * 1e-3 * r["operating.f_op"] / 2      # share of the period
     if not (0.5 <= r["heldrun.edge_at"] - half_edge and r["heldrun.edge_at"] + half_edge <= 1.0):
         raise RuleError(f"{path}: key heldrun.edge_at: the input edge leaves the driven stage's hold")

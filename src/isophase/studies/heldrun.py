@@ -19,10 +19,12 @@ RUNS = ROOT / "build" / "studies" / "heldrun"
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = "heldrun.txt"
 BENCHES = ("heldrun_light", "heldrun_heavy", "heldrun_srff_p0", "heldrun_srff_p1", "heldrun_rst_p0",
-           "heldrun_rst_p1")
+           "heldrun_rst_p1", "heldrun_rstwin_p0", "heldrun_rstwin_p1")
 CHAIN_LOADS = {"heldrun_light": "light", "heldrun_heavy": "heavy"}
 FLIP_FLOPS = {"heldrun_srff_p0": "isq_srff_p0", "heldrun_srff_p1": "isq_srff_p1"}
-RST_EDGES = {"heldrun_rst_p0": "isq_srff_p0", "heldrun_rst_p1": "isq_srff_p1"}   # one flip-flop an RST edge time
+# RST-edge benches, one flip-flop an RST edge time: over the master's hold, and inside the RST window
+RST_EDGES = {"heldrun_rst_p0": ("isq_srff_p0", "hold"), "heldrun_rst_p1": ("isq_srff_p1", "hold"),
+             "heldrun_rstwin_p0": ("isq_srff_p0", "window"), "heldrun_rstwin_p1": ("isq_srff_p1", "window")}
 MISMATCH = ("heldrun_light", "heldrun_srff_p0", "heldrun_srff_p1")   # benches signoff also runs in mismatch samples
 BUFFER = "isq_buf"
 PINS = ("RST", "S", "R")            # columns of heldrun.sequence_srff
@@ -169,9 +171,23 @@ def _node(chain: int, stage: int) -> str:
     return f"c{chain}q{stage}"
 
 
-def rst_shares(rules) -> list[float]:
-    """RST/RSTB edge times of the RST-edge benches, shares of the period after the flip-flop's PHI
-    trough: from the PHI peak that starts the master's hold to the trough that ends it."""
+def rst_window(rules) -> tuple[float, float]:
+    """The first and the last RST/RSTB edge time that the flip-flops take, heldrun.rst_window, on
+    the measure of rst_shares()."""
+    w = rules["heldrun.rst_window"]
+    if (not isinstance(w, list) or len(w) != 2 or not all(isinstance(x, (int, float)) for x in w)
+            or not 1.0 <= w[0] < w[1] <= 1.5):
+        raise HeldRunError(f"heldrun.rst_window: {w} is not a first and a last share from 1 to 1.5, in order")
+    return float(w[0]), float(w[1])
+
+
+def rst_shares(rules, which: str = "hold") -> list[float]:
+    """RST/RSTB edge times of the RST-edge benches, shares of the period after the PHI trough of the
+    flip-flop's cycle before: heldrun.rst_sweep from the PHI peak that starts the master's hold to
+    the trough that ends it ("hold"), or the ends and the middle of heldrun.rst_window ("window")."""
+    if which == "window":
+        lo, hi = rst_window(rules)
+        return [lo, round((lo + hi) / 2, 6), hi]
     shares = list(rules["heldrun.rst_sweep"])
     if not shares or any(not isinstance(x, (int, float)) or not 0.5 <= x <= 1.0 for x in shares):
         raise HeldRunError(f"heldrun.rst_sweep: {shares} is not a list of shares from 0.5 to 1")
@@ -218,8 +234,8 @@ def points(rules, name: str) -> list[Point]:
     if name in FLIP_FLOPS:
         return flip_flop_points(rules, FLIP_FLOPS[name], sequence(rules), FLIP_FLOPS[name], "")
     if name in RST_EDGES:
-        ff, seq = RST_EDGES[name], sequence(rules, "sequence_rst")
-        for k, share in enumerate(rst_shares(rules), start=1):
+        (ff, which), seq = RST_EDGES[name], sequence(rules, "sequence_rst")
+        for k, share in enumerate(rst_shares(rules, which), start=1):
             out += flip_flop_points(rules, ff, seq, f"{ff} with RST edges at {share:g} T", str(k))
         return out
     raise HeldRunError(f"unknown bench {name!r}; the benches are {', '.join(BENCHES)}")
@@ -420,11 +436,11 @@ def flip_flop_circuit(rules, ff: str, caps: dict) -> Circuit:
     return Circuit(about, sources, stages, cells, vectors)
 
 
-def rst_circuit(rules, ff: str, caps: dict) -> Circuit:
-    """One flip-flop circuit for each RST edge time of heldrun.rst_sweep, through heldrun.sequence_rst."""
+def rst_circuit(rules, ff: str, which: str, caps: dict) -> Circuit:
+    """One flip-flop circuit for each RST edge time of rst_shares(which), through heldrun.sequence_rst."""
     seq, edge = sequence(rules, "sequence_rst"), rules["heldrun.rst_edge_ns"] * 1e-9
     sources, stages, cells, vectors = [], [], set(), ["v(phi)", "v(phib)"]
-    shares = rst_shares(rules)
+    shares = rst_shares(rules, which)
     for k, share in enumerate(shares, start=1):
         src, stg, used = flip_flop_stages(rules, ff, seq, share, edge, str(k), caps)
         sources += src
@@ -432,8 +448,9 @@ def rst_circuit(rules, ff: str, caps: dict) -> Circuit:
         cells |= set(used)
         vectors += [f"v(rst{k})", f"v(q{k})", f"v(q{k}b)", f"v(y{k})", f"v(y{k}b)"]
     about = [f"* flip-flop {ff} {len(shares)} times, RST/RSTB edges of {rules['heldrun.rst_edge_ns']:g} ns at "
-             f"{', '.join(f'{x:g}' for x in shares)} of the period after its PHI trough, each circuit on clock "
-             f"rails of its own: {_about_flip_flop(rules, ff, caps)}"]
+             f"{', '.join(f'{x:g}' for x in shares)} of the period after the PHI trough that starts the cycle "
+             f"before the one that takes the new value, each circuit on clock rails of its own: "
+             f"{_about_flip_flop(rules, ff, caps)}"]
     return Circuit(about, sources, stages, sorted(cells), vectors)
 
 
@@ -444,7 +461,7 @@ def circuit(rules, name: str, caps: dict) -> Circuit:
     if name in FLIP_FLOPS:
         return flip_flop_circuit(rules, FLIP_FLOPS[name], caps)
     if name in RST_EDGES:
-        return rst_circuit(rules, RST_EDGES[name], caps)
+        return rst_circuit(rules, *RST_EDGES[name], caps)
     raise HeldRunError(f"unknown bench {name!r}; the benches are {', '.join(BENCHES)}")
 
 

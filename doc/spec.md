@@ -19,7 +19,7 @@ second review of the architecture.
 | pin phases | `[phases.BASE]` gives each data pin the stage that drives or samples it, PHI or PHIB of that cell; with the variant this names a rail. An edge is legal when the driving rail differs from the sampling rail. The block generator checks pin phases, never suffixes |
 | level pins | static CMOS pins exempt from the pin-phase rule, by name in `[cells] level_pins`. The table lists RST_N now; synchroniser D and output-latch Y join with their cells. RST has no exemption (case 1 below) and gets a pin phase with isq_rst |
 | timing model | a stage is open while its PHI is high, so it is a latch (the latch bench shows it). One-stage cell: Liberty latch, enable PHI, arcs from PHI and from the data pins, setup and hold against PHI falling. Two-stage cell (master on PHI, output on PHIB): `ff` with clocked_on "!PHI", arcs related to PHI falling, no clocked_on_also. Signoff pairs the clocks by `legal = "PHI ^ PHIB"` and each dual-rail input likewise. Verilog: level-sensitive latch or falling-edge flop, specify delays generated from Liberty |
-| reset | RST is a static full-swing CMOS level from isq_rst, a VDD-sourced interface cell: assertion follows RST_N asynchronously, release is synchronised. Consumers sample RST in their PHI stage like data, so a reset acts at the end of the first complete evaluate window after RST_N falls (with the clock parked: the first after it resumes). RST_N stays low for at least two cycles |
+| reset | RST is a static full-swing CMOS level from isq_rst, a VDD-sourced interface cell: assertion follows RST_N asynchronously, release is synchronised. Consumers sample RST in their PHI stage like data, so a reset acts at the end of the first complete evaluate window after RST_N falls (with the clock parked: the first after it resumes). RST_N stays low for at least two cycles. RST/RSTB edges are taken safely only inside the RST window of the consumers' rail, `[heldrun] rst_window`, early in the master's evaluate window (isq_srff below) |
 | power | Liberty internal power and leakage from the VDD/VSS pg_pins; PHI pin capacitance is charge over swing. The energy that the power clock delivers and recovers is measured by the energy study, not put into Liberty |
 | corners | signed off: `[corners] signed`; next: `[corners] next`, once those pass. The locked limits file holds the signed-off set |
 
@@ -63,7 +63,7 @@ writer, flow or these notes.
 | `[devices] capacitor` | the junction capacitor's device, the kit's dpantenna |
 | `[roles.BASE] latch`, `capacitors` | device roles by schematic instance name: a latch device and the power-clock pin on its gate, a capacitor and the node it holds. The loader refuses a role that the schematic wires otherwise, and the own deck checks each role in the layout |
 | `[hold] sequence` | the held-clock bench's [PHI, S, R, RST] steps (`isophase.studies.hold`) |
-| `[heldrun]` | the held-run bench (`isophase.studies.heldrun`): stage 1's bit pattern, the chain's stage count, the short wire, the clock and input source resistances, the input edge and where it sits, the RST edge, the judged instant, the flip-flop's [RST, S, R] sequence and the number of mismatch samples in which signoff runs the light chains and the flip-flop benches again |
+| `[heldrun]` | the held-run bench (`isophase.studies.heldrun`): stage 1's bit pattern, the chain's stage count, the short wire, the clock and input source resistances, the input edge and where it sits, the RST edge, the judged instant, the flip-flop's [RST, S, R] sequence, the RST-edge benches' edge times, RST window, edge and sequence, and the number of mismatch samples in which signoff runs the light chains and the flip-flop benches again |
 
 Keys still to come with the parts that need them: `[phases.isq_rst]` and `[phases.isq_tff]` with an
 entry for RST (case 1; `[phases.isq_srff]` has its RST entry); the critical-charge pulse's tau_rise and
@@ -129,6 +129,19 @@ The next state is Q+ = !RST & (S | (!R & Q)), taken when PHI falls: Liberty `ff`
 "!PHI", arcs from PHI falling, setup and hold of S, R and RST against PHI falling. The Verilog
 model is a flip-flop on the falling edge of PHI with a specify block from the Liberty file.
 
+RST and RSTB may change only inside the RST window, `[heldrun] rst_window`. The edge that gives
+cycle c its RST value must lie from (c + 0.05) T to (c + 0.25) T, where the master evaluates
+cycle c from its PHI trough at c T; that cycle takes the new value, and a pulse of one
+cycle resets. An RST or RSTB edge in the master's hold, from the PHI peak to just before the next
+trough, joins M or MB to the inner nodes of its stack while the output stage decides from them,
+and the output of that cycle may be wrong when it flips: a set right before an assertion, or a
+one-cycle reset from a held 1. The cycles after it are right. The RST-edge benches below show both.
+Liberty gives RST the window as its setup and hold against PHI falling, (1.75 - last) T and
+(first - 0.75) T with the window's ends on the same measure, 454.5 ns and 272.7 ns at f_op, both
+wider than the characteriser's bisection with the clock parked finds (isophase.charz). S and R keep
+the bisection's setup and hold; they come from stages of the other phase, whose edges fall in the
+master's hold by the pin-phase rule, as the held-run and RST-edge benches drive them.
+
 The held-clock bench (`isophase.studies.hold`, signoff benches hold_p0 and hold_p1) holds PHI high
 and PHIB low, or the reverse, a step each at signoff's step lengths, while S/SB and R/RB step at
 the levels and RST/RSTB full swing. Q and QB must stay inside the levels as the flip-flop model
@@ -147,7 +160,7 @@ standby and retention study measures it for every park state.
 
 A stage that has held one bit for several cycles must still flip when the bit changes, whatever it
 drives. The held-run bench (`isophase.studies.heldrun`, template benches/heldrun.sp, signoff benches
-heldrun_light, heldrun_heavy, heldrun_srff_p0 and heldrun_srff_p1) shows it on extracted cells with
+heldrun_light, heldrun_heavy, heldrun_srff_p0, heldrun_srff_p1, heldrun_rst_p0, heldrun_rst_p1, heldrun_rstwin_p0 and heldrun_rstwin_p1) shows it on extracted cells with
 the half-cosine clock at f_op, each clock rail through `[heldrun] clock_ohm`. Every full-swing data
 source drives its stage through `[heldrun] input_ohm`, with edges of `[heldrun] edge_ns` centred
 `[heldrun] edge_at` of a period after the driven stage's PHI trough, in the middle of its hold.
@@ -157,6 +170,8 @@ source drives its stage through `[heldrun] input_ohm`, with edges of `[heldrun] 
 | heldrun_light | two chains of `[heldrun] stages` isq_buf stages, one from each variant, stage 1 stepping through `[heldrun] pattern`; the last stage of each drives the least input pin of the library (isq_srff R/RB of the variant that samples it, S/SB at the levels as a 0, RST/RSTB at 0 and vdd); `[heldrun] wire_ff` on every driven rail besides its follower's pins |
 | heldrun_heavy | the same chains with every driven rail brought to the last `[charz] load_pf` entry (the Liberty max_capacitance): the wire is that load less the follower pin's capacitance in the committed typical Liberty |
 | heldrun_srff_p0, heldrun_srff_p1 | the flip-flop through `[heldrun] sequence_srff`, S/SB and R/RB each from an isq_buf stage of the other rail, RST/RSTB straight from full-swing sources with edges at the flip-flop's PHI trough (`[heldrun] rst_at`); Q/QB into an isq_buf of the flip-flop's own variant, and that into the least input pin; `[heldrun] wire_ff` on every driven rail |
+| heldrun_rst_p0, heldrun_rst_p1 | the flip-flop circuit of heldrun_srff once for each entry of `[heldrun] rst_sweep`, each on clock rails of its own, through `[heldrun] sequence_rst`; RST/RSTB step full swing with edges of `[heldrun] rst_edge_ns` centred that share of a period after the flip-flop's PHI trough, from the PHI peak that starts the master's hold to the trough that ends it, in cycles where the output flips (a set right before a reset, one-cycle resets) |
+| heldrun_rstwin_p0, heldrun_rstwin_p1 | the same circuits with RST/RSTB edges at the first and the last share of `[heldrun] rst_window` and between them, inside the master's evaluate window; these edges must pass |
 
 A decision is taken `[heldrun] judge_before` of a period before the end of a stage's valid window.
 It is right when Q - QB has the bit's sign and at least `[shmoo] diff_min` x Vpc. The chains judge
