@@ -200,6 +200,10 @@ Binds: rules/isophase.toml, isq_rst, isq_srff, isq_tff, the block generator, hit
   RST input its sampling stage (the PHI stage), in `[phases.BASE]`.
 - The block generator checks every RST edge as a data edge and refuses an illegal one, naming both
   instances.
+- An RST edge must also fall inside the RST window of its consumers' rail (isq_srff above). This
+  part was simulated, by the RST-edge benches: an edge from a stage of the other rail comes at PHI's
+  50 % fall, in the master's hold, and loses an output that flips, so isq_rst's release and the
+  generator's check follow the window and not the other-rail rule alone.
 - No exemption by name for RST: `[cells] level_pins` lists RST_N only. RST's pin phases come
   with isq_rst and the sequential cells (pending: plan:case2:1, plan:cell:isq_rst).
   RST_N, the asynchronous input of isq_rst, stays a level pin.
