@@ -11,7 +11,7 @@ second review of the architecture.
 
 | topic | convention |
 |---|---|
-| power clock | two half-cosine rails in antiphase: PHI rises from 0 to Vpc and falls back once a period, PHIB = Vpc - PHI. Vpc is `[operating] vpc` at tt and the corner's vdd at the other corners; the working frequency is `[operating] f_op` (provisional while `[operating] provisional` is true) |
+| power clock | two half-cosine rails in antiphase: PHI rises from 0 to Vpc and falls back once a period, PHIB = Vpc - PHI. Vpc is `[operating] vpc` at tt and the corner's vdd at the other corners; the working frequency is `[operating] f_op` (provisional while `[operating] provisional` is true). The cells are shown only with PHIB equal to Vpc - PHI. An amplitude mismatch between the two rails can make a lightly loaded chain decide wrong |
 | static rails | VDD (the corner's vdd) on NWell ties and n+ rings, VSS (0 V) on substrate ties and p+ rings. In logic cells they bias wells, taps and rings only; only the cells of `[cells] interface` may draw current from them |
 | phases | a stage evaluates while its own PHI pin rises and holds while it falls. Its data inputs must be stable over its whole evaluate window, so they come from stages of the other phase; its outputs are valid from the end of its evaluate window to the start of the next |
 | dual rail | every signal is a pair X/XB. The diode devices reduce the swing; the guaranteed levels are `[levels] low_max` (highest 0) and `[levels] high_min` (lowest 1), expressions in vdd valid at every signed-off corner. Every bench drives inputs at them; signoff gets them as `levels` |
