@@ -17,7 +17,8 @@
 *   m_area, g_area          junction capacitor area on each of M/MB and on each of G/GB (um2)
 *   out_net_w, out_pair_w, out_pair_l
 *                           the output stage's networks and cross-coupled pair; its diodes are
-*                           the rule table's out_top_w/l and out_bottom_w/l of sizes.isq_srff
+*                           the rule table's out_top_w/l and out_bottom_w/l of sizes.isq_srff,
+*                           its networks out_net_l long
 *                           (1 um at 0.13 um, 4.75 um at 0.23 um), and its dpantenna on each of
 *                           Q/QB follows out_q_area (3 um2), 1.39 um wide and 2.16 um long as the
 *                           isq_srff recipe draws it; the study sizes none of them
@@ -50,8 +51,8 @@ XMPDQ  PQ  PQ  PHI VDD sg13_lv_pmos w=1u l=0.13u ng={out_top_ng}
 XMPDQB PQB PQB PHI VDD sg13_lv_pmos w=1u l=0.13u ng={out_top_ng}
 XMPQ   Q   QB  PQ  VDD sg13_lv_pmos w={out_pair_w*1u} l={out_pair_l*1u} ng={out_pair_ng}
 XMPQB  QB  Q   PQB VDD sg13_lv_pmos w={out_pair_w*1u} l={out_pair_l*1u} ng={out_pair_ng}
-XMNQ   Q   AB  NQ  VSS sg13_lv_nmos w={out_net_w*1u} l=0.13u ng={out_net_ng}
-XMNQB  QB  A   NQB VSS sg13_lv_nmos w={out_net_w*1u} l=0.13u ng={out_net_ng}
+XMNQ   Q   AB  NQ  VSS sg13_lv_nmos w={out_net_w*1u} l=0.2u ng={out_net_ng}
+XMNQB  QB  A   NQB VSS sg13_lv_nmos w={out_net_w*1u} l=0.2u ng={out_net_ng}
 XMNDQ  NQ  NQ  PHIB VSS sg13_lv_nmos w=4.75u l=0.23u ng={out_bottom_ng}
 XMNDQB NQB NQB PHIB VSS sg13_lv_nmos w=4.75u l=0.23u ng={out_bottom_ng}
 XCQ    Q   VDD dpantenna w=1.39u l=2.16u

@@ -24,7 +24,9 @@ vab a0b 0 pwl(@PWL_AB@)
 @STAGES@
 
 * Transient and waveforms
-.option klu method=gear reltol=1e-4
+* Allow 500 operating-point iterations and source steps: with the default 100, KLU does not find
+* the operating point of the extracted chain at ss -40 C.
+.option klu method=gear reltol=1e-4 itl1=500 itl6=500
 .control
 save @SAVE@
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@

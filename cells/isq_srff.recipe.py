@@ -63,7 +63,7 @@ def sizes(r) -> dict:
         "MND": ("nmos", s["bottom_w"], s["bottom_l"]),        # master recovering diode, NM to PHIB
         "QPD": ("pmos", s["out_top_w"], s["out_top_l"]),      # output charging diode, PHIB to PQ
         "QP": ("pmos", s["out_pair_w"], s["out_pair_l"]),     # output pair, PQ to Q
-        "QN": ("nmos", s["out_net_w"], r["devices.l"]),       # output network, Q to NQ
+        "QN": ("nmos", s["out_net_w"], s["out_net_l"]),       # output network, Q to NQ
         "QND": ("nmos", s["out_bottom_w"], s["out_bottom_l"]),  # output recovering diode, NQ to PHI
     }
 

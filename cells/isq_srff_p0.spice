@@ -46,9 +46,11 @@ XMPDQB PQB PQB PHIB VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * cross-coupled pair (out_pair_w 0.55 um at out_pair_l 1.2 um), PQ to Q
 XMPQ   Q   QB  PQ  VDD sg13_lv_pmos w=0.55u l=1.2u ng=1
 XMPQB  QB  Q   PQB VDD sg13_lv_pmos w=0.55u l=1.2u ng=1
-* networks (out_net_w 1 um): Q falls when MB is high, QB when M is high
-XMNQ   Q   MB  NQ  VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMNQB  QB  M   NQB VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* networks (out_net_w 1 um at out_net_l 0.2 um): Q falls when MB is high, QB when M is high. At
+* 0.2 um their threshold is lower than at the least length, and the stage flips further ahead of
+* its clock's peak.
+XMNQ   Q   MB  NQ  VSS sg13_lv_nmos w=1u l=0.2u ng=1
+XMNQB  QB  M   NQB VSS sg13_lv_nmos w=1u l=0.2u ng=1
 * recovering diodes (out_bottom_w 4.75 um at out_bottom_l 0.23 um), NQ/NQB to PHI
 XMNDQ  NQ  NQ  PHI VSS sg13_lv_nmos w=4.75u l=0.23u ng=5
 XMNDQB NQB NQB PHI VSS sg13_lv_nmos w=4.75u l=0.23u ng=5

@@ -192,8 +192,8 @@ runs, and from the signoff run named in the row.
    * - H3
      - A lightly loaded stage does not flip after a run of equal bits.
      - serious
-     - Light and heavy loads as rail totals; a junction capacitor on outputs (sections 3, 5).
-     - Spec rows heldrun_light_pass, heldrun_heavy_pass, heldrun_srff_p0_pass, heldrun_srff_p1_pass; the sizing search gates on them.
+     - Output capacitors; 0.16-0.2 um networks, whose lower threshold flips stages before the clock's peak.
+     - heldrun_* rows, nominal and in 8 mismatch samples; the sizing search gates on both.
      - built
    * - H5
      - An RST edge in the master's hold loses a flipping output.

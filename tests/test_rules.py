@@ -150,8 +150,14 @@ def test_missing_file_fails(tmp_path):
     ({"operating.provisional": 1}, ["key operating.provisional", "type"]),
     ({"phases.isq_buf": 3}, ["key phases.isq_buf"]),
     ({"variants.p1": {"PHI": 1, "PHIB": "A"}}, ["key variants.p1"]),
+    ({"shmoo.search.mismatch_seeds": [101, 101]}, ["key shmoo.search.mismatch_seeds"]),
+    ({"shmoo.search.mismatch_seeds": [0]}, ["key shmoo.search.mismatch_seeds"]),
+    ({"shmoo.search.mismatch_seeds": [101.0]}, ["key shmoo.search.mismatch_seeds"]),
+    ({"shmoo.search.mismatch_seeds": []}, ["key shmoo.search.mismatch_seeds"]),
+    ({"shmoo.search.mismatch_corner": "nokit_corner"}, ["key shmoo.search.mismatch_corner"]),
 ], ids=["kit", "height-pitch", "p1-eq-p0", "level-vcc", "level-1.2.3", "level-dot", "type-str",
-        "type-bool", "phases-not-table", "variant-int"])
+        "type-bool", "phases-not-table", "variant-int", "seeds-twice", "seed-zero", "seed-float", "seeds-empty",
+        "mismatch-corner"])
 def test_cross_checks_fail(tmp_path, changes, words):
     fails(table(tmp_path, changes), *words)
 

@@ -482,10 +482,11 @@ def test_output_stage_diodes_are_the_flip_flops():
             area = table[f"sizes.{cell}"]["out_q_area"]
             assert abs(lv["w_q"] * lv["l_cap"] - area) <= lv["l_cap"] * grid / 2 + 1e-9, (cell, area)
 
-    # the output stage's networks and the latch devices at the least gate length
+    # the output stage's networks at out_net_l, the latch devices at the least gate length
+    for cell in ("isq_srff", "isq_tff"):
+        for name in ("XMNQ ", "XMNQB "):
+            assert f"l={table[f'sizes.{cell}']['out_net_l']:g}u" in next(x for x in body.splitlines() if x.startswith(name))
     length = f"l={table['devices.l']:g}u"
-    for name in ("XMNQ ", "XMNQB "):
-        assert length in next(x for x in body.splitlines() if x.startswith(name))
     latch = text[text.index(".subckt seq_latch"):text.index(".ends seq_latch")]
     assert sum(1 for x in latch.splitlines() if x.startswith("XM") and length in x) == 4
 
@@ -497,16 +498,16 @@ def test_area_estimate_against_a_hand_sum():
     sz = seqform.sizing("plain", "data_low", sizes)
     got = seqform.area_estimate(table, sz)
 
-    # isq_buf: 2 x 1/0.13, 2 x 0.3/0.6, 2 x 2/0.13, 2 x 4.75/0.22 (w x (l + 0.62)); drawn 13.44 x 7.56 um
+    # isq_buf: 2 x 1/0.13, 2 x 0.4/0.7, 2 x 2/0.16, 2 x 4.75/0.22 (w x (l + 0.62)); drawn 13.92 x 7.56 um
     # with 2 x 6 um2 on Q/QB, which count 2.0 times their area as the flip-flop's capacitors do
-    buf = 2 * 1 * 0.75 + 2 * 0.3 * 1.22 + 2 * 2 * 0.75 + 2 * 4.75 * 0.84
-    scale = (13.44 * 7.56 - 2.0 * 2 * 6) / buf
+    buf = 2 * 1 * 0.75 + 2 * 0.4 * 1.32 + 2 * 2 * 0.78 + 2 * 4.75 * 0.84
+    scale = (13.92 * 7.56 - 2.0 * 2 * 6) / buf
 
     # plain form: master diodes 2/0.18 and 4.75/0.28, pair 0.45/0.6, 10 network devices
-    # 0.7/0.13; output stage diodes 1/0.13 and 4.75/0.23, pair 0.55/1.2, networks 0.7/0.13;
+    # 0.7/0.13; output stage diodes 1/0.13 and 4.75/0.23, pair 0.55/1.2, networks 0.7/0.2;
     # 2 x 54 um2 on M/MB and 2 x 3 um2 on Q/QB
     ff = (2 * 2 * 0.80 + 2 * 4.75 * 0.90 + 2 * 0.45 * 1.22 + 10 * 0.7 * 0.75
-          + 2 * 1 * 0.75 + 2 * 4.75 * 0.85 + 2 * 0.55 * 1.82 + 2 * 0.7 * 0.75)
+          + 2 * 1 * 0.75 + 2 * 4.75 * 0.85 + 2 * 0.55 * 1.82 + 2 * 0.7 * 0.82)
     hand = scale * ff + 2.0 * (2 * 54 + 2 * 3)
     print(f"area estimate {got} um2, hand sum {hand:.1f} um2")
     assert got == pytest.approx(hand, abs=0.1)

@@ -564,7 +564,7 @@ def test_search_resume_judges_latch_margin_again_and_skips_seen(monkeypatch):
     def row(wn, margin, fm):
         r = {k: str(v) for k, v in dict(base, wn=wn).items()}
         r.update({"area_um2": "50", "latch_margin_mv": str(margin), "latch_pass": "1", "fmax_least": str(fm),
-                  "heldrun_pass": "1", "heldrun_margin_mv": "100"})
+                  "heldrun_pass": "1", "heldrun_margin_mv": "100", "mismatch_fails": "0", "mismatch_margin_mv": "90"})
         r.update({f"fmax_{c}": str(fm) for c in shmoo.SIGNED})
         return r
     under, over = row(4.0, m - 0.1, 9.0), row(8.0, m + 0.1, 1.0)
@@ -596,3 +596,96 @@ def test_held_runs_refuse_a_missing_follower(tmp_path, monkeypatch):
     with pytest.raises(StudyError, match="isq_srff_p0.spice: missing"):
         shmoo.held_runs(rules, cells, corners, tmp_path / "run")
     print("held-run gate refuses a missing follower")
+
+
+def test_search_resume_runs_again_a_row_from_before_the_mismatch_gate(monkeypatch):
+    """A resumed row that passed the nominal held-run chains but has no mismatch figures is evaluated again."""
+    base = {k: rules[f"sizes.isq_buf.{k}"] for k in shmoo.KEYS}
+    old = {k: str(v) for k, v in base.items()}
+    old.update({"area_um2": "50", "latch_margin_mv": "30", "latch_pass": "1", "fmax_least": "2.0",
+                "heldrun_pass": "1", "heldrun_margin_mv": "100", **{f"fmax_{c}": "2.0" for c in shmoo.SIGNED}})
+    calls = []
+
+    def fake_many(rules, sizings, workers=None):
+        calls.extend(sizings)
+        return [dict(s, **{f"fmax_{c}": 0.0 for c in shmoo.SIGNED}, fmax_least=0.0, latch_pass=1,
+                     latch_margin_mv=30.0, heldrun_pass=0, mismatch_fails=1) for s in sizings]
+    monkeypatch.setattr(shmoo, "fmax_many", fake_many)
+    monkeypatch.setattr(shmoo, "area_of", lambda rules, s: 50.0)
+    shmoo.search(rules, log=lambda *_: None, resume=[old])
+    assert shmoo._key({k: float(v) for k, v in old.items() if k in shmoo.KEYS}) in {shmoo._key(s) for s in calls}
+    print("a row from before the mismatch gate is evaluated again")
+
+
+def _held_runs_faked(monkeypatch, tmp_path, wrong_at):
+    """held_runs with every run faked: a run gets `wrong_at`'s count of wrong decisions by (bench, seed)."""
+    from isophase.studies import heldrun
+    calls = []
+    for ff in ("isq_srff_p0", "isq_srff_p1"):
+        (tmp_path / f"{ff}.spice").write_text(f"* {ff}\n")
+    monkeypatch.setattr(shmoo, "EXTRACTED", tmp_path)
+
+    def fake_deck(rules, name, corner, nets, seed=None):
+        calls.append((name, corner.name, seed))
+        return f"{name} {corner.name} {seed}"
+    monkeypatch.setattr(heldrun, "deck", fake_deck)
+    monkeypatch.setattr(spice, "run", lambda text, folder, out, names: {"text": text})
+
+    def fake_judge(cols, pts, threshold):
+        name, corner, seed = cols["text"].split()
+        n = wrong_at.get((name, None if seed == "None" else int(seed)), 0)
+        return heldrun.Judgement(n == 0, n, -0.5 if n else 0.3, None, None, [])
+    monkeypatch.setattr(heldrun, "judge", fake_judge)
+    monkeypatch.setattr(heldrun, "points", lambda rules, name: [])
+    cells = shmoo.Cells("* p0\n", "* p1\n", "test")
+    return shmoo.held_runs(rules, cells, spice.corners(rules), tmp_path / "run"), calls
+
+
+def test_held_runs_fail_on_one_wrong_mismatch_sample_first_or_last(tmp_path, monkeypatch):
+    """One mismatch sample with a wrong decision fails the gate, whether it is the first or the last seed."""
+    seeds = rules["shmoo.search.mismatch_seeds"]
+    for seed in (seeds[0], seeds[-1]):
+        row, calls = _held_runs_faked(monkeypatch, tmp_path, {("heldrun_light", seed): 2})
+        assert row["heldrun_pass"] == 0 and row["mismatch_fails"] == 1 and row["heldrun_wrong"] == 0
+        assert row["mismatch_margin_mv"] == -500.0
+        assert [c[2] for c in calls if c[2] is not None] == seeds
+        assert {c[1] for c in calls if c[2] is not None} == {rules["shmoo.search.mismatch_corner"]}
+    row, _ = _held_runs_faked(monkeypatch, tmp_path, {})
+    assert row["heldrun_pass"] == 1 and row["mismatch_fails"] == 0 and row["mismatch_margin_mv"] == 300.0
+    print("one wrong mismatch sample fails the held-run gate, first or last")
+
+
+def test_held_runs_skip_the_samples_after_a_nominal_miss(tmp_path, monkeypatch):
+    """A wrong nominal run fails the gate and runs no mismatch sample."""
+    row, calls = _held_runs_faked(monkeypatch, tmp_path, {("heldrun_heavy", None): 1})
+    assert row["heldrun_pass"] == 0 and row["heldrun_wrong"] == len(shmoo.SIGNED)
+    assert row["mismatch_fails"] == "" and all(c[2] is None for c in calls)
+    print("a nominal miss runs no mismatch sample")
+
+
+def test_search_seeds_are_not_signoffs_samples():
+    """The search never runs a seed of signoff's mismatch rows (seeds 1 to samples)."""
+    spec = tomllib.loads((ROOT / "signoff" / "isophase.toml").read_text())
+    most = max(s.get("samples", 0) for s in spec["spec"])
+    assert most > 0
+    assert not set(rules["shmoo.search.mismatch_seeds"]) & set(range(1, most + 1))
+    print(f"search seeds {rules['shmoo.search.mismatch_seeds']} lie outside signoff's 1-{most}")
+
+
+def test_header_with_a_seed_takes_the_mismatch_section(tmp_path, monkeypatch):
+    """A seed selects the corner's mismatch section and ngspice's seed; a bad seed or a kit without the
+    section fails."""
+    c = spice.corners(rules)["typ_1p20V_25C"]
+    h = spice.header(c, 7)
+    assert " mos_tt_mismatch\n" in h and ".option seed=7\n" in h
+    assert "mismatch" not in spice.header(c) and "seed" not in spice.header(c)
+    for bad in (0, -1, True, "7", 1.5):
+        with pytest.raises(SimError, match="seed"):
+            spice.header(c, bad)
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / "cornerMOSlv.lib").write_text(".LIB mos_tt\n.ENDL mos_tt\n")
+    monkeypatch.setattr(spice, "pdk_root", lambda: tmp_path / "ihp-sg13g2")
+    with pytest.raises(SimError, match="no section mos_tt_mismatch"):
+        spice.header(c, 7)
+    print("mismatch header: section and seed, bad seeds and a missing section refused")

@@ -14,12 +14,12 @@ module isq_buf_p0 (A, AB, Q, QB, PHI, PHIB);
     end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_buf_p0; do not edit
   specify
-    (PHI => Q) = (283.822, 220.865);
-    (A => Q) = (450.781, 389.778);
-    (PHI => QB) = (285.91, 218.799);
-    (A => QB) = (451.768, 389.078);
-    $setuphold(negedge PHI, A, 409.484, -102.258);
-    $width(posedge PHI, 262.042);
+    (PHI => Q) = (143.32, 77.7257);
+    (A => Q) = (145.785, 79.5742);
+    (PHI => QB) = (143.504, 77.3962);
+    (A => QB) = (145.805, 79.6785);
+    $setuphold(negedge PHI, A, 114.36, -10.6254);
+    $width(posedge PHI, 101.832);
   endspecify
 // END GENERATED specify
 endmodule

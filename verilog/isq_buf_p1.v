@@ -17,12 +17,12 @@ module isq_buf_p1 (A, AB, Q, QB, PHI, PHIB);
     end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_buf_p1; do not edit
   specify
-    (PHI => Q) = (259.601, 195.849);
-    (A => Q) = (450.925, 389.982);
-    (PHI => QB) = (257.362, 198.493);
-    (A => QB) = (452.069, 389.225);
-    $setuphold(negedge PHI, A, 413.043, -25.4784);
-    $width(posedge PHI, 237.339);
+    (PHI => Q) = (140.949, 81.377);
+    (A => Q) = (145.843, 79.5603);
+    (PHI => QB) = (140.631, 81.8047);
+    (A => QB) = (145.841, 79.6759);
+    $setuphold(negedge PHI, A, 117.23, -6.22787);
+    $width(posedge PHI, 101.276);
   endspecify
 // END GENERATED specify
 endmodule

@@ -13,10 +13,10 @@ module isq_srff_p0 (S, SB, R, RB, RST, RSTB, Q, QB, PHI, PHIB);
   end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_srff_p0; do not edit
   specify
-    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (87.8628, 40.6281);
-    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (89.0803, 38.7687);
-    $setuphold(negedge PHI, S, 213.946, -152.036);
-    $setuphold(negedge PHI, R, 213.106, -6.39479);
+    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (85.6854, 34.4822);
+    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (83.5438, 33.0187);
+    $setuphold(negedge PHI, S, 159.51, -131.253);
+    $setuphold(negedge PHI, R, 159.87, -7.67375);
     $setuphold(negedge PHI, RST, 454.545, 272.727);
   endspecify
 // END GENERATED specify

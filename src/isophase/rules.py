@@ -86,11 +86,13 @@ SCHEMA: dict[str, tuple] = {
     "sizes.isq_srff.out_top_l": (NUMERIC, 0.13, 10.0),  # Gat.a
     "sizes.isq_srff.out_bottom_w": (NUMERIC, 0.15, 100.0),
     "sizes.isq_srff.out_bottom_l": (NUMERIC, 0.13, 10.0),
+    "sizes.isq_srff.out_net_l": (NUMERIC, 0.13, 10.0),   # Gat.a
     "sizes.isq_srff.out_q_area": (NUMERIC, 0.0, 100.0),  # dpantenna on each of Q/QB (um2), 0 for none
     "sizes.isq_tff.out_top_w": (NUMERIC, 0.15, 100.0),  # Act.a
     "sizes.isq_tff.out_top_l": (NUMERIC, 0.13, 10.0),   # Gat.a
     "sizes.isq_tff.out_bottom_w": (NUMERIC, 0.15, 100.0),
     "sizes.isq_tff.out_bottom_l": (NUMERIC, 0.13, 10.0),
+    "sizes.isq_tff.out_net_l": (NUMERIC, 0.13, 10.0),   # Gat.a
     "sizes.isq_tff.out_q_area": (NUMERIC, 0.0, 100.0),  # dpantenna on each of Q/QB (um2), 0 for none
     "corners.signed": (list,),
     "corners.next": (list,),
@@ -148,6 +150,8 @@ SCHEMA: dict[str, tuple] = {
     "shmoo.search.size_min": (NUMERIC, 0.15, 10.0),     # Act.a
     "shmoo.search.size_step": (NUMERIC, 0.005, 1.0),    # at least the manufacturing grid
     "shmoo.search.length_step": (NUMERIC, 0.005, 1.0),
+    "shmoo.search.mismatch_seeds": (list,),
+    "shmoo.search.mismatch_corner": (str,),
     "shmoo.check_tol_v": (NUMERIC, 0.0, 0.1),
     "shmoo.area_max_um2": (NUMERIC, 1.0, 10000.0),
     "study_corners": (dict,),
@@ -379,6 +383,13 @@ def load(path: str | os.PathLike | None = None) -> Rules:
     if not xs or not all(isinstance(x, NUMERIC) and not isinstance(x, bool) and x >= 0
                          and math.isfinite(x) for x in xs):
         raise RuleError(f"{path}: key shmoo.search.q_area: a non-empty list of numbers, 0 or more")
+    seeds = r["shmoo.search.mismatch_seeds"]
+    if not seeds or not all(isinstance(s, int) and not isinstance(s, bool) and s > 0 for s in seeds) \
+            or len(set(seeds)) != len(seeds):
+        raise RuleError(f"{path}: key shmoo.search.mismatch_seeds: a non-empty list of distinct positive whole numbers")
+    if r["shmoo.search.mismatch_corner"] not in r["study_corners"]:
+        raise RuleError(f"{path}: key shmoo.search.mismatch_corner: "
+                        f"{r['shmoo.search.mismatch_corner']!r} is not in study_corners")
 
     # Sequential-cell study axes and sequences
     for key in ("seqform.map_f_mhz", "seqform.map_vpc"):

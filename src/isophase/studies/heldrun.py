@@ -490,8 +490,9 @@ def fill(rules, name: str, vdd: str, header: str, cells: str, circ: Circuit) -> 
     return text
 
 
-def deck(rules, name: str, corner: Corner, netlists: Path) -> str:
-    """The bench for a study run at a corner, on the netlists in a folder, with the kit's diode models."""
+def deck(rules, name: str, corner: Corner, netlists: Path, seed: int | None = None) -> str:
+    """The bench for a study run at a corner, on the netlists in a folder, with the kit's diode
+    models; with a seed, in that mismatch sample of the kit's models (spice.header)."""
     from isophase.studies.seqform import diodes_lib
     circ = circuit(rules, name, pin_capacitances(rules))
     texts = []
@@ -500,7 +501,7 @@ def deck(rules, name: str, corner: Corner, netlists: Path) -> str:
         if not p.is_file():
             raise HeldRunError(f"{p}: missing" + ("; run `make extracted`" if Path(netlists) == EXTRACTED else ""))
         texts.append(p.read_text())
-    head = spice.header(corner) + f".include {diodes_lib()}"
+    head = spice.header(corner, seed) + f".include {diodes_lib()}"
     return fill(rules, name, f"{corner.vdd:g}", head, "\n".join(texts), circ)
 
 

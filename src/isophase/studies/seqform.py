@@ -137,7 +137,7 @@ def _devices(rules, sz: Sizing) -> list[tuple[float, float, int]]:
     out = [(s["top_w"], s["top_l"], 2), (s["pair_w"], s["pair_l"], 2), (s["bottom_w"], s["bottom_l"], 2),
            (s["net_w"], s["net_l"], 10),
            (out_stage["out_top_w"], out_stage["out_top_l"], 2), (out_stage["out_bottom_w"], out_stage["out_bottom_l"], 2),
-           (s["out_pair_w"], s["out_pair_l"], 2), (s["out_net_w"], rules["devices.l"], 2)]
+           (s["out_pair_w"], s["out_pair_l"], 2), (s["out_net_w"], out_stage["out_net_l"], 2)]
     if sz.form == "latch":
         out.append((s["latch_w"], rules["devices.l"], 4))
     return out

@@ -858,7 +858,8 @@ def _sizing_task(args):
         if row["latch_pass"]:
             row.update(held_runs(rules, cells, corners, (_folder or RUNS / "w0") / "heldrun"))
         else:
-            row.update({"heldrun_pass": 0, "heldrun_wrong": "", "heldrun_margin_mv": ""})
+            row.update({"heldrun_pass": 0, "heldrun_wrong": "", "heldrun_margin_mv": "",
+                        "mismatch_fails": "", "mismatch_margin_mv": ""})
 
         # f_max by level closure
         runs = 0
@@ -879,7 +880,9 @@ def _sizing_task(args):
 
 def held_runs(rules, cells: Cells, corners: dict, folder: Path) -> dict:
     """The held-run chains (isophase.studies.heldrun, light and heavy) on a sizing's buffers at each
-    signed corner: heldrun_pass, the wrong decisions over all runs and the least margin (mV).
+    signed corner, then the light chains in the mismatch samples of shmoo.search.mismatch_seeds:
+    heldrun_pass, the wrong decisions of the nominal runs, their least margin (mV), and the samples
+    with a wrong decision and the least margin over the samples (mV).
 
     The chains' followers are the flip-flops of build/extracted, and the heavy wires come from the
     committed Liberty's pin capacitances, as the signoff benches take them."""
@@ -894,14 +897,31 @@ def held_runs(rules, cells: Cells, corners: dict, folder: Path) -> dict:
         if not src.is_file():
             raise StudyError(f"{src}: missing; the held-run chains take it as their follower")
         (nets / f"{ff}.spice").write_text(src.read_text())
+    def run(name, corner, seed=None):
+        cols = spice.run(heldrun.deck(rules, name, corner, nets, seed), folder / "run", heldrun.OUT, ["time"])
+        return heldrun.judge(cols, heldrun.points(rules, name), heldrun.threshold(rules, corner.vdd))
+
+    # nominal runs
     wrong, margin = 0, float("inf")
     for name in ("heldrun_light", "heldrun_heavy"):
         for c in SIGNED:
-            cols = spice.run(heldrun.deck(rules, name, corners[c], nets), folder / "run", heldrun.OUT, ["time"])
-            j = heldrun.judge(cols, heldrun.points(rules, name), heldrun.threshold(rules, corners[c].vdd))
+            j = run(name, corners[c])
             wrong += j.wrong
             margin = min(margin, j.margin)
-    return {"heldrun_pass": int(wrong == 0), "heldrun_wrong": wrong, "heldrun_margin_mv": round(margin * 1e3, 1)}
+    row = {"heldrun_pass": int(wrong == 0), "heldrun_wrong": wrong, "heldrun_margin_mv": round(margin * 1e3, 1),
+           "mismatch_fails": "", "mismatch_margin_mv": ""}
+    if wrong:
+        return row
+
+    # mismatch samples of the light chains
+    corner = corners[rules["shmoo.search.mismatch_corner"]]
+    fails, least = 0, float("inf")
+    for seed in rules["shmoo.search.mismatch_seeds"]:
+        j = run("heldrun_light", corner, seed)
+        fails += int(j.wrong > 0)
+        least = min(least, j.margin)
+    row.update({"heldrun_pass": int(fails == 0), "mismatch_fails": fails, "mismatch_margin_mv": round(least * 1e3, 1)})
+    return row
 
 
 def fmax_many(rules, sizings: list[dict], workers=None) -> list[dict]:
@@ -971,8 +991,8 @@ def rank(r: dict) -> tuple:
 def search(rules, workers=None, log=print, resume: list[dict] | None = None) -> list[dict]:
     """Sizing search on extracted cells at the signed corners, Vpc = vdd; returns every sizing evaluated.
 
-    Each sizing runs the latch bench at the rule table's levels, and where it passes f_max by level
-    closure. `resume` holds the rows of an earlier search of the same rule table, which are not
+    Each sizing runs the latch bench at the rule table's levels, then the held-run chains
+    (held_runs), and where both pass f_max by level closure. `resume` holds the rows of an earlier search of the same rule table, which are not
     evaluated again; their latch pass is judged again against latch.margin_min_mv."""
     space = rules["shmoo.search"]
     area_max = rules["shmoo.area_max_um2"]
@@ -994,6 +1014,9 @@ def search(rules, workers=None, log=print, resume: list[dict] | None = None) -> 
                 row["fmax_least"] = 0.0
         if not row.get("error"):
             row.pop("error", None)
+        # a row from before the mismatch gate is evaluated again where it passed the nominal runs
+        if str(row.get("heldrun_pass", "")) == "1" and row.get("mismatch_fails") in (None, ""):
+            continue
         seen[_key(row)] = row
 
     def evaluate(sizings):

@@ -200,7 +200,8 @@ def chosen_note(ok: list[dict], chosen: list[dict], rules) -> list[str]:
         faster &= int(r.get("latch_pass", 0)) == 1 and str(r.get("heldrun_pass")) == "1" and f > f_op
         above.append(f"{size_tag(r)} (least f_max {r['fmax_least']} MHz, f_op {f:g} MHz)")
     if not faster:
-        return [f"The rule table's sizing is the search's number {at + 1}; ranked above it: {'; '.join(above)}."]
+        return [f"The rule table's sizing is the search's number {at + 1}; ranked above it: {'; '.join(above)}. "
+                "The comment on [sizes.isq_buf] in the rule table gives why these are not taken."]
     return [f"The rule table's sizing is the search's number {at + 1}. Each sizing ranked above it passes the same "
             f"benches with a greater f_max, which would raise f_op from {f_op:g} MHz: {'; '.join(above)}. At such an "
             "f_op isq_srff no longer passes its form bench (reports/seqform.md, the map), so the sizing with "
@@ -343,7 +344,9 @@ def main(argv=None) -> int:
               f"margin is at least {rules['latch.margin_min_mv']:g} mV then runs the held-run chains (benches heldrun_light "
               "and heldrun_heavy, both signed corners, isophase.studies.shmoo.held_runs; the followers are the "
               "flip-flops of build/extracted and the heavy wires come from the committed Liberty's pin capacitances), "
-              "and only one without a wrong decision gets an f_max. Rank: passes both, then least f_max of the two "
+              f"then the light chains at {rules['shmoo.search.mismatch_corner']} in the mismatch samples of the kit's models "
+              f"with seeds {', '.join(str(s) for s in rules['shmoo.search.mismatch_seeds'])} (signoff's mismatch rows take "
+              "other seeds), and only one without a wrong decision in any of these runs gets an f_max. Rank: passes both, then least f_max of the two "
               f"signed corners, then the greater, then the smaller area, then the smaller sizes. {len(search_rows)} sizings: "
               f"{len(ok)} with an f_max, {len(held)} through the held-run chains, "
               f"{sum(1 for r in search_rows if str(r.get('note', '')).startswith('area'))} over the area bound, "
@@ -351,12 +354,14 @@ def main(argv=None) -> int:
               f"{sum(1 for r in search_rows if r.get('error'))} whose runs failed (listed with the error); "
               "reports/shmoo_search.csv has every one. In rank order:", "",
               "| wn | wp | wd_top | wd_bot | ln | lp | ld_top | ld_bot | q_area (um2) | area (um2) | latch margin (mV) | "
-              "held-run wrong | held-run margin (mV) | f_max tt (MHz) | f_max ss 125 C (MHz) | least |",
-              "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+              "held-run wrong | held-run margin (mV) | mismatch samples wrong | mismatch margin (mV) | f_max tt (MHz) | "
+              "f_max ss 125 C (MHz) | least |",
+              "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for r in ok[:16]:
         lines.append(f"| {r['wn']} | {r['wp']} | {r['wd_top']} | {r['wd_bot']} | {r.get('ln', '')} | {r.get('lp', '')} | "
                      f"{r.get('ld_top', '')} | {r.get('ld_bot', '')} | {r.get('q_area', '')} | {r['area_um2']} | "
                      f"{r.get('latch_margin_mv', '')} | {r.get('heldrun_wrong', '')} | {r.get('heldrun_margin_mv', '')} | "
+                     f"{r.get('mismatch_fails', '')} | {r.get('mismatch_margin_mv', '')} | "
                      f"{r.get('fmax_typ_1p20V_25C', '')} | {r.get('fmax_slow_1p08V_125C', '')} | {r['fmax_least']} |")
     lines += [""] + chosen_note(ok, chosen, rules)
 

@@ -33,13 +33,21 @@ def corners(rules) -> dict[str, Corner]:
             for n, c in rules["study_corners"].items()}
 
 
-def header(corner: Corner) -> str:
-    """Model and temperature lines of a corner."""
+def header(corner: Corner, seed: int | None = None) -> str:
+    """Model and temperature lines of a corner; with a seed, the kit's mismatch section of the corner
+    and ngspice's random seed, so that each device draws its own offset (one mismatch sample)."""
     # load the sg13_lv models only, since the cells use no other device
     lib = pdk_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     if not lib.is_file():
         raise SimError(f"{lib}: kit model file missing")
-    return f".lib {lib} mos_{corner.process}\n.temp {corner.temp:g}\n"
+    if seed is None:
+        return f".lib {lib} mos_{corner.process}\n.temp {corner.temp:g}\n"
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise SimError(f"mismatch seed {seed!r}: a positive whole number")
+    section = f"mos_{corner.process}_mismatch"
+    if not re.search(rf"^\.lib\s+{section}\b", lib.read_text(), re.M | re.I):
+        raise SimError(f"{lib}: no section {section}")
+    return f".lib {lib} {section}\n.temp {corner.temp:g}\n.option seed={seed}\n"
 
 
 def diodes_lib() -> Path:

@@ -32,7 +32,9 @@ is a latch enabled by PHI. Every signal is a pair X/XB at reduced levels, which 
 as shares of vdd. Each logic cell comes in two variants with identical transistors: `_p0` puts PHI
 on rail A and `_p1` on rail B. Every output that drives other cells (isq_buf's Q/QB and isq_srff's)
 carries a junction capacitor of its own, the kit's dpantenna to its NWell, so that a lightly loaded
-stage still flips after a run of equal bits (the held-run bench). doc/spec.md gives the electrical
+stage still flips after a run of equal bits (the held-run bench). Their NMOS networks are drawn longer
+than the least gate length, where the kit's sg13_lv_nmos has a lower threshold, so that a stage flips
+ahead of its clock's peak in the mismatch samples of that bench. doc/spec.md gives the electrical
 conventions, the rule-table keys and the rules still to be built.
 
 | cell | function | views |

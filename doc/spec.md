@@ -54,10 +54,10 @@ writer, flow or these notes.
 | `[levels] low_max`, `high_min` | guaranteed dual-rail levels, shares of vdd, written by the same run: the chain's held envelope at f_op and margin x f_op over both signed corners, rounded outward to `[shmoo] level_step`, written only when the level bench (stage 1 driven exactly at them) cascades at both corners and both frequencies |
 | `[study_corners.NAME]` | process, temperature and vdd of each study corner; the signed ones equal the locked limits file (tests/test_shmoo.py) |
 | `[shmoo]` | grid (vpc, f_mhz, corners), chain (stages, cycles, judged, load_ff, steps_per_period, edge_at, edge_width), judge (diff_min), f_op margin, level_step, the thesis's rch_rule, the f_max ladder and its bisection count, the search's area bound |
-| `[shmoo.search]` | the sizing search's grid (widths, gate lengths and the capacitor area `q_area`), refinement factor and rounds, size floor and steps. A sizing passes the latch bench and the held-run chains before it gets an f_max |
+| `[shmoo.search]` | the sizing search's grid (widths, gate lengths and the capacitor area `q_area`), refinement factor and rounds, size floor and steps, and the corner and seeds of its mismatch samples. A sizing passes the latch bench and the held-run chains, nominal and in those samples, before it gets an f_max |
 | `[sizes.BASE] wn`, `wp`, `wd_top`, `wd_bot` | NMOS network, cross-coupled pair, charging and recovering diode widths; the recipe (cells/BASE.recipe.py) splits each into the fewest equal fingers that fit its row, and the schematic states w and ng (tests/test_isq_buf.py) |
 | `[sizes.isq_buf] q_area` | the dpantenna on each of Q and QB in um2, 0 for none. The recipe draws it between the charging diode and the pair, l as long as the n+ ring's height allows and w = q_area / l on the grid, and the schematic states w and l (tests/test_isq_buf.py). `[roles.isq_buf] capacitors` lists both where q_area is above 0 and is empty at 0 |
-| `[sizes.isq_srff] out_top_w`, `out_top_l`, `out_bottom_w`, `out_bottom_l`, `out_q_area` | the flip-flop's output stage: its charging and recovering diodes and the dpantenna on each of Q/QB. The form study does not size them; its flip-flops (benches/seqform_cells.spice) hold the same values (tests/test_seqform.py) |
+| `[sizes.isq_srff] out_top_w`, `out_top_l`, `out_bottom_w`, `out_bottom_l`, `out_q_area`, `out_net_l` | the flip-flop's output stage: its charging and recovering diodes, the dpantenna on each of Q/QB and the gate length of its networks. The form study does not size them; its flip-flops (benches/seqform_cells.spice) hold the same values (tests/test_seqform.py) |
 | `[corners] signed`, `next` | corner names as the kit's Liberty files |
 | `[pins] full_swing` | static CMOS pairs (RST/RSTB) that every bench and signoff drive rail to rail; the other data pins are driven at the levels |
 | `[devices] capacitor` | the junction capacitor's device, the kit's dpantenna |
@@ -114,7 +114,9 @@ isq_srff_p0 and isq_srff_p1 are the plain two-stage form that the form study cho
 output stage on PHIB (the buffer's circuit with its PHI pin on PHIB, at the `out_*` sizes of
 `[sizes.isq_srff]`) drives Q/QB from M/MB, so Q changes once PHI has fallen. A dpantenna on each of
 M/MB holds the master's result while the output stage evaluates from it, and one on each of Q/QB
-(`out_q_area`) lets the output stage flip after a run of equal bits into a lightly loaded pin.
+(`out_q_area`) lets the output stage flip after a run of equal bits into a lightly loaded pin. Its
+networks are `out_net_l` long, where the kit's sg13_lv_nmos has a lower threshold than at the least
+length, so that the output stage flips ahead of its clock's peak in the mismatch samples.
 
 | pin | direction | level | phase | meaning |
 |---|---|---|---|---|
@@ -184,7 +186,8 @@ wrong decision in its log.
 Signoff runs every bench at both signed corners (spec rows `BENCH_pass`), and the light chains and
 the flip-flop benches again in `[heldrun] samples` mismatch samples at the typical corner (spec rows
 `BENCH_mismatch_pass`), where every sample must pass. The sizing search of isq_buf runs the light and
-the heavy chains on each sizing (reports/shmoo.md).
+the heavy chains on each sizing, and the light chains again in the mismatch samples of
+`[shmoo.search] mismatch_seeds`, which signoff's rows never take (reports/shmoo.md).
 
 ## Rules from the second review
 

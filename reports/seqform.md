@@ -25,9 +25,9 @@ The SR flip-flop is also run on the held-clock bench (isophase.studies.hold, the
 
 ## Results in short
 
-- Chosen sizing (rule table sizes.isq_srff and sizes.isq_tff, the search's best): plain form, data high stacks; master networks 1/0.13 um, pair 0.4/3 um, charging diodes 2/0.13 um, recovering diodes 9.5/0.39 um; 27 um2 on each of M/MB; output stage networks 1 um, pair 0.55/1.2 um (w/l). Estimated area 388 um2, against 102 um2 for the drawn isq_buf and 52.6 um2 for sg13g2_dfrbp_1 (the kit's LEF).
-- Least margin of the chosen sizing in its own form at f_op = 1.1 MHz: SR 92 mV at tt 25 C, SR 72 mV at ss 125 C, T 79 mV at tt 25 C, T 65 mV at ss 125 C; at 1.65 MHz: SR miss -509 mV at tt 25 C, SR miss -421 mV at ss 125 C, T miss -533 mV at tt 25 C, T miss -410 mV at ss 125 C.
-- On the map the chosen sizing passes the SR flip-flop at tt 25 C at 0.25-1.1 MHz and at Vpc 1.2-1.5 V; the SR flip-flop at ss 125 C at 0.354-1.1 MHz and at Vpc 1.08-1.5 V; the T flip-flop at tt 25 C at 0.25-1.1 MHz and at Vpc 1.2-1.5 V; the T flip-flop at ss 125 C at 0.354-1.1 MHz and at Vpc 1.08-1.5 V.
+- Chosen sizing (rule table sizes.isq_srff and sizes.isq_tff, the search's best): plain form, data high stacks; master networks 1/0.13 um, pair 0.4/3 um, charging diodes 2/0.13 um, recovering diodes 9.5/0.39 um; 27 um2 on each of M/MB; output stage networks 1 um, pair 0.55/1.2 um (w/l). Estimated area 392 um2, against 105 um2 for the drawn isq_buf and 52.6 um2 for sg13g2_dfrbp_1 (the kit's LEF).
+- Least margin of the chosen sizing in its own form at f_op = 1.1 MHz: SR 81 mV at tt 25 C, SR 48 mV at ss 125 C, T 65 mV at tt 25 C, T 40 mV at ss 125 C; at 1.65 MHz: SR miss -200 mV at tt 25 C, SR miss -241 mV at ss 125 C, T miss -202 mV at tt 25 C, T miss -225 mV at ss 125 C.
+- On the map the chosen sizing passes the SR flip-flop at tt 25 C at 0.25-1.1 MHz and at Vpc 1.2-1.5 V; the SR flip-flop at ss 125 C at 0.5-1.1 MHz and at Vpc 1.08-1.5 V; the T flip-flop at tt 25 C at 0.25-1.1 MHz and at Vpc 1.2-1.5 V; the T flip-flop at ss 125 C at 0.5-1.1 MHz and at Vpc 1.08-1.5 V.
 - The search listed 204 sizings; 44 pass every run at f_op, 112 were not run (over the area bound of 600 um2, or not drawable by the isq_srff recipe), and 1 could not be judged because an ngspice run of theirs stopped (first: build/studies/seqform/search/w23: Error: Transient op failed, timestep too small).
 - 4 runs of the chosen sizing miss at a signed corner; each stands as a pending row.
 
@@ -37,28 +37,28 @@ Least margin in mV of each form with the chosen sizes (the plain form drops the 
 
 | form | cell | tt 25 C, 1.1 MHz | tt 25 C, 1.65 MHz | ss 125 C, 1.1 MHz | ss 125 C, 1.65 MHz |
 |---|---|---|---|---|---|
-| latch | SR | 39 | miss -473 | miss -10 | miss -454 |
-| latch | T | 28 | miss -521 | miss -1 | miss -457 |
-| plain | SR | 92 | miss -509 | 72 | miss -421 |
-| plain | T | 79 | miss -533 | 65 | miss -410 |
+| latch | SR | 45 | miss -276 | miss -12 | miss -326 |
+| latch | T | 42 | miss -286 | miss -1 | miss -318 |
+| plain | SR | 81 | miss -200 | 48 | miss -241 |
+| plain | T | 65 | miss -202 | 40 | miss -225 |
 
 The same at the search's starting point (rule table seqform.start: plain form, data low stacks; master networks 1/0.13 um, pair 0.3/3 um, charging diodes 2/0.13 um, recovering diodes 9.5/0.28 um; 27 um2 on each of M/MB; output stage networks 1 um, pair 0.3/1.2 um (w/l)):
 
 | form | cell | tt 25 C, 1.1 MHz | tt 25 C, 1.65 MHz | ss 125 C, 1.1 MHz | ss 125 C, 1.65 MHz |
 |---|---|---|---|---|---|
-| latch | SR | miss -27 | miss -640 | miss -97 | miss -569 |
-| latch | T | miss -93 | miss -593 | miss -126 | miss -571 |
-| plain | SR | 74 | miss -661 | 40 | miss -568 |
-| plain | T | 20 | miss -586 | 21 | miss -575 |
+| latch | SR | miss -7 | miss -426 | miss -87 | miss -437 |
+| latch | T | miss -14 | miss -364 | miss -82 | miss -422 |
+| plain | SR | 61 | miss -376 | 29 | miss -364 |
+| plain | T | 74 | miss -282 | 37 | miss -341 |
 
 With the drivers' own inputs exactly at the levels instead of full swing, chosen sizing:
 
 | form | cell | tt 25 C, 1.1 MHz | ss 125 C, 1.1 MHz |
 |---|---|---|---|
-| plain | SR | miss -648 | 76 |
-| plain | T | miss -633 | 66 |
+| plain | SR | miss -642 | 51 |
+| plain | T | 65 | 41 |
 
-A driver whose input sits at the levels gives the flip-flop a least 1 of 0.034 V and a greatest 0 of 0.654 V while the master decides (from PHI at Vpc/2 to the end of its evaluation); from full swing 0.742 V and 0.266 V. An isq_buf stage driven exactly at the levels does not flip after a held 0 of several cycles at tt and f_op; the buffer's level bench toggles every cycle and does not see this. It stands as a pending row of the levels.
+A driver whose input sits at the levels gives the flip-flop a least 1 of 0.053 V and a greatest 0 of 0.627 V while the master decides (from PHI at Vpc/2 to the end of its evaluation); from full swing 0.739 V and 0.270 V. An isq_buf stage driven exactly at the levels does not flip after a held 0 of several cycles at tt and f_op; the buffer's level bench toggles every cycle and does not see this. It stands as a pending row of the levels.
 
 ## Sizing search
 
@@ -91,28 +91,28 @@ The chosen sizing of each cell over f at the corner's vdd and over Vpc at f_op (
 
 | f (MHz) at the corner's vdd | SR tt 25 C | SR ss 125 C | T tt 25 C | T ss 125 C |
 |---|---|---|---|---|
-| 0.25 | 136 | miss -5 | 117 | miss -13 |
-| 0.354 | 127 | 41 | 110 | 34 |
-| 0.5 | 118 | 71 | 103 | 64 |
-| 0.707 | 111 | 86 | 97 | 74 |
-| 1 | 102 | 84 | 86 | 69 |
-| 1.1 | 92 | 72 | 79 | 65 |
-| 1.41 | miss -177 | miss -146 | miss -197 | miss -127 |
-| 1.65 | miss -509 | miss -421 | miss -533 | miss -410 |
-| 2 | miss -723 | miss -618 | miss -706 | miss -619 |
-| 2.83 | miss -738 | miss -621 | miss -677 | miss -603 |
-| 4 | miss -683 | miss -594 | miss -642 | miss -614 |
+| 0.25 | 115 | miss -78 | 96 | miss -83 |
+| 0.354 | 107 | miss -28 | 90 | miss -31 |
+| 0.5 | 100 | 9 | 85 | 11 |
+| 0.707 | 93 | 37 | 79 | 36 |
+| 1 | 85 | 48 | 70 | 41 |
+| 1.1 | 81 | 48 | 65 | 40 |
+| 1.41 | miss -21 | miss -75 | miss -26 | miss -59 |
+| 1.65 | miss -200 | miss -241 | miss -202 | miss -225 |
+| 2 | miss -625 | miss -520 | miss -530 | miss -516 |
+| 2.83 | miss -755 | miss -640 | miss -708 | miss -626 |
+| 4 | miss -701 | miss -611 | miss -670 | miss -605 |
 
 | Vpc (V) at f_op = 1.1 MHz | SR tt 25 C | SR ss 125 C | T tt 25 C | T ss 125 C |
 |---|---|---|---|---|
-| 1.08 | miss -674 | 72 | miss -632 | 65 |
-| 1.14 | miss -585 | 98 | miss -558 | 84 |
-| 1.2 | 92 | 114 | 79 | 100 |
-| 1.26 | 113 | 128 | 98 | 115 |
-| 1.32 | 123 | 140 | 108 | 129 |
-| 1.38 | 133 | 152 | 116 | 139 |
-| 1.44 | 142 | 163 | 123 | 148 |
-| 1.5 | 152 | 174 | 131 | 156 |
+| 1.08 | miss -681 | 48 | miss -641 | 40 |
+| 1.14 | miss -279 | 62 | miss -248 | 55 |
+| 1.2 | 81 | 72 | 65 | 68 |
+| 1.26 | 95 | 82 | 79 | 80 |
+| 1.32 | 103 | 91 | 88 | 90 |
+| 1.38 | 111 | 99 | 94 | 101 |
+| 1.44 | 119 | 107 | 100 | 111 |
+| 1.5 | 126 | 114 | 106 | 119 |
 
 ## The drawn cell
 
@@ -120,25 +120,25 @@ The form bench again with the library cell isq_srff in place of the study's form
 
 | netlist | tt 25 C, 1.1 MHz | ss 125 C, 1.1 MHz | tt 25 C, 1.65 MHz | ss 125 C, 1.65 MHz |
 |---|---:|---:|---:|---:|
-| isq_srff_p0 schematic | 91 | 71 | miss -523 | miss -432 |
-| isq_srff_p1 schematic | 91 | 71 | miss -523 | miss -432 |
-| isq_srff_p0 extracted | 79 | 13 | miss -584 | miss -580 |
-| isq_srff_p1 extracted | 60 | 19 | miss -636 | miss -573 |
+| isq_srff_p0 schematic | 81 | 49 | miss -204 | miss -244 |
+| isq_srff_p1 schematic | 81 | 49 | miss -204 | miss -244 |
+| isq_srff_p0 extracted | 74 | 13 | miss -276 | miss -397 |
+| isq_srff_p1 extracted | 67 | 24 | miss -332 | miss -402 |
 
 ## Misses at the signed corners
 
 | cell | corner | f (MHz) | margin (mV) | first miss | nearest working point on the map |
 |---|---|---|---|---|---|
-| SR | typ_1p20V_25C | 1.65 | -509 | cycle 3, Q = 1: Q/QB margin -509 mV, state pair margin 94 mV | 1.1 MHz at Vpc 1.2 V, margin 92 mV |
-| SR | slow_1p08V_125C | 1.65 | -421 | cycle 3, Q = 1: Q/QB margin -421 mV, state pair margin 78 mV | 1.1 MHz at Vpc 1.08 V, margin 72 mV |
-| T | typ_1p20V_25C | 1.65 | -533 | cycle 4, Q = 1: Q/QB margin -533 mV, state pair margin 81 mV | 1.1 MHz at Vpc 1.2 V, margin 79 mV |
-| T | slow_1p08V_125C | 1.65 | -410 | cycle 4, Q = 1: Q/QB margin -410 mV, state pair margin 71 mV | 1.1 MHz at Vpc 1.08 V, margin 65 mV |
+| SR | typ_1p20V_25C | 1.65 | -200 | cycle 3, Q = 1: Q/QB margin -200 mV, state pair margin 112 mV | 1.1 MHz at Vpc 1.2 V, margin 81 mV |
+| SR | slow_1p08V_125C | 1.65 | -241 | cycle 3, Q = 1: Q/QB margin -241 mV, state pair margin 91 mV | 1.1 MHz at Vpc 1.08 V, margin 48 mV |
+| T | typ_1p20V_25C | 1.65 | -202 | cycle 4, Q = 1: Q/QB margin -202 mV, state pair margin 107 mV | 1.1 MHz at Vpc 1.2 V, margin 65 mV |
+| T | slow_1p08V_125C | 1.65 | -225 | cycle 4, Q = 1: Q/QB margin -225 mV, state pair margin 88 mV | 1.1 MHz at Vpc 1.08 V, margin 40 mV |
 
 ## Runs
 
 | file | run |
 |---|---|
 | reports/seqform_search.csv | 2026-12-20 17:29 UTC, commit 7bd64b5, 8 cores |
-| reports/seqform_forms.csv | 2026-12-21 07:23 UTC, commit 62be22b with uncommitted changes in src/cells/rules/benches, 8 cores |
-| reports/seqform_map.csv | 2026-12-21 07:24 UTC, commit 62be22b with uncommitted changes in src/cells/rules/benches, 8 cores |
-| reports/seqform_drawn.csv | 2026-12-21 07:24 UTC, commit 62be22b with uncommitted changes in src/cells/rules/benches, 8 cores |
+| reports/seqform_forms.csv | 2026-12-21 15:38 UTC, commit c9ee64d with uncommitted changes in src/cells/rules/benches, 8 cores |
+| reports/seqform_map.csv | 2026-12-21 15:41 UTC, commit c9ee64d with uncommitted changes in src/cells/rules/benches, 8 cores |
+| reports/seqform_drawn.csv | 2026-12-21 15:41 UTC, commit c9ee64d with uncommitted changes in src/cells/rules/benches, 8 cores |
