@@ -897,6 +897,8 @@ def held_runs(rules, cells: Cells, corners: dict, folder: Path) -> dict:
         if not src.is_file():
             raise StudyError(f"{src}: missing; the held-run chains take it as their follower")
         (nets / f"{ff}.spice").write_text(src.read_text())
+
+    # one judged run of a bench, nominal or in one mismatch sample
     def run(name, corner, seed=None):
         cols = spice.run(heldrun.deck(rules, name, corner, nets, seed), folder / "run", heldrun.OUT, ["time"])
         return heldrun.judge(cols, heldrun.points(rules, name), heldrun.threshold(rules, corner.vdd))
@@ -992,8 +994,9 @@ def search(rules, workers=None, log=print, resume: list[dict] | None = None) -> 
     """Sizing search on extracted cells at the signed corners, Vpc = vdd; returns every sizing evaluated.
 
     Each sizing runs the latch bench at the rule table's levels, then the held-run chains
-    (held_runs), and where both pass f_max by level closure. `resume` holds the rows of an earlier search of the same rule table, which are not
-    evaluated again; their latch pass is judged again against latch.margin_min_mv."""
+    (held_runs), and where both pass f_max by level closure. `resume` holds the rows of an earlier
+    search of the same rule table, which are not evaluated again; their latch pass is judged again
+    against latch.margin_min_mv."""
     space = rules["shmoo.search"]
     area_max = rules["shmoo.area_max_um2"]
 
