@@ -16,8 +16,8 @@ module isq_srff_p1 (S, SB, R, RB, RST, RSTB, Q, QB, PHI, PHIB);
   end
 // BEGIN GENERATED specify: python -m isophase.specify from lib/isophase_typ_1p20V_25C.lib, cell isq_srff_p1; do not edit
   specify
-    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (85.2202, 36.6222);
-    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (83.4988, 34.9515);
+    (negedge PHI => (Q +: !RST & (S | (!R & Q)))) = (85.2186, 36.6222);
+    (negedge PHI => (QB -: !RST & (S | (!R & Q)))) = (83.4988, 34.9511);
     $setuphold(negedge PHI, S, 163.761, -134.348);
     $setuphold(negedge PHI, R, 163.523, -7.3136);
     $setuphold(negedge PHI, RST, 454.545, 272.727);
